@@ -71,8 +71,9 @@ Xc rb sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 
 Xf cin swa0 swa1 swa2 swa3 swa4 swb1 swb2 swb3 swb4 swb5 swb6 fout vddf 0 fine
 Xb fout fb vddb 0 finebuf
 
-* monitor copy parked with no code selected, its input is the second load on the coarse line
-Xm cin 0 0 0 0 0 0 0 0 0 0 0 mout vddm 0 fine
+* input buffer of the monitor copy, the second load on the coarse line
+Xm1 cin vdd mib vddm 0 nand2 k=1
+Xm2 mib vdd mc0 vddm 0 nand2 k=4
 
 * dqs_driver and two clk_driver first stages
 XL1 d1 fb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -101,7 +102,7 @@ foreach c 0 1 2 3 4
       reset
       tran 25p 5.5n
       set file = fine_c{$c}_b{$b}.txt
-      wrdata $file v(rb) v(fb) v(swa0) v(swa1) v(swa2) v(swa3) v(swa4) v(swb1) v(swb2) v(swb3) v(swb4) v(swb5) v(swb6) v(sel1) v(sel2) v(xf.a1) v(xf.a6)
+      wrdata $file v(rb) v(fb) v(swa0) v(swa1) v(swa2) v(swa3) v(swa4) v(swb1) v(swb2) v(swb3) v(swb4) v(swb5) v(swb6) v(sel1) v(sel2) v(xf.a1) v(fout)
       let runs = runs + 1
     end
   end
@@ -113,7 +114,7 @@ alterparam pa = 2
 alterparam pb = 3
 reset
 tran 25p 5.5n
-wrdata fine_coarse2.txt v(rb) v(fb) v(swa0) v(swa1) v(swa2) v(swa3) v(swa4) v(swb1) v(swb2) v(swb3) v(swb4) v(swb5) v(swb6) v(sel1) v(sel2) v(xf.a1) v(xf.a6)
+wrdata fine_coarse2.txt v(rb) v(fb) v(swa0) v(swa1) v(swa2) v(swa3) v(swa4) v(swb1) v(swb2) v(swb3) v(swb4) v(swb5) v(swb6) v(sel1) v(sel2) v(xf.a1) v(fout)
 
 * supply power at fine code 9 (b 4, c 1), averaged over four periods
 alterparam csel = 1

@@ -21,9 +21,10 @@ from waves import MeasureError  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 1.25e-9
 STEPS_PER_PERIOD = 50
-# run length in reference cycles, fixed so that every corner does the same work
-CYCLES = 320
+# longest run in reference cycles; the deck stops HOLD_CYCLES + 2 logic cycles after lock
+CYCLES = 480
 HOLD_CYCLES = 10
+LOGIC_DIVIDE = 8
 FINE_PER_COARSE = 10
 
 
@@ -47,7 +48,8 @@ def write_deck(folder, vdd):
     deck = (ROOT / "bench" / "loop.sp").read_text().replace("{ROOT}", str(ROOT))
     (folder / "loop.sp").write_text(deck)
     (folder / "run.spice").write_text(
-        f".param period={PERIOD:.6g} tstep={PERIOD / STEPS_PER_PERIOD:.6g} tstop={CYCLES * PERIOD:.6g}\n")
+        f".param period={PERIOD:.6g} tstep={PERIOD / STEPS_PER_PERIOD:.6g} tstop={CYCLES * PERIOD:.6g}"
+        f" thold={(HOLD_CYCLES + 2) * LOGIC_DIVIDE * PERIOD:.6g}\n")
     for name, source in (("header.spice", need("SIGNOFF_HEADER")), ("cells.spice", need("SIGNOFF_NETLIST"))):
         target = folder / name
         if target.resolve() != Path(source).resolve():

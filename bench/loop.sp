@@ -49,9 +49,17 @@ aout [d_sel25 d_sel24 d_sel23 d_sel22 d_sel21 d_sel20 d_sel19 d_sel18 d_sel17 d_
 
 .option method=trap
 .tran {tstep} {tstop}
+.csparam thold={thold}
+
+* Stop a fixed number of logic cycles after lock; tstop bounds a loop that never locks.
 .control
 set num_threads=1
+stop when v(locked) > 0.9
 run
+let tend = time[length(time)-1] + thold
+delete all
+stop when time > $&tend
+resume
 wrdata waves.txt v(ref_in) v(dqs_pad) v(clk_wr) i(vcore) v(locked)
 .endc
 .end

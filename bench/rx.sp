@@ -1,6 +1,5 @@
 * rx bench: receiver delay against input edge, rxbuf edge and supply power
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 25
 .param vdd=1.8
 .param period=1.25n
 .csparam vsup={vdd}
@@ -19,8 +18,8 @@ XM4 y sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.
 Cy y vss 3f $ est. wire and next stage
 .ends entry_gate
 
-* rxbuf load: 26 entry gates along the coarse line, divider and two detector clocks
-.subckt rxbuf_load near far capclk vdd vss
+* rxbuf load: 26 entry gates along the coarse line and the branch to the clock loads
+.subckt rxbuf_load near far clk vdd vss
 R1 near n1 sky130_fd_pr__res_generic_m2 w=0.3 l=40 $ est. wire, line spine
 R2 n1 n2 sky130_fd_pr__res_generic_m2 w=0.3 l=40
 R3 n2 n3 sky130_fd_pr__res_generic_m2 w=0.3 l=40
@@ -56,14 +55,8 @@ XG23 far vss y23 vdd vss entry_gate
 XG24 far vss y24 vdd vss entry_gate
 XG25 far vss y25 vdd vss entry_gate
 XG26 far vdd y26 vdd vss entry_gate
-R5 near c1 sky130_fd_pr__res_generic_m2 w=0.3 l=60 $ est. wire, branch to the clocks
-C5 c1 vss 12f $ est. wire
-XDIV c1 logic capclk vdd vss div8
-Clogic logic vss 50f $ logic clock tree
-XPD1 c1 vss capclk e1 vdd vss bbpd
-XPD2 c1 vss capclk e2 vdd vss bbpd
-Ce1 e1 vss 5f $ logic flop input
-Ce2 e2 vss 5f $ logic flop input
+R5 near clk sky130_fd_pr__res_generic_m2 w=0.3 l=60 $ est. wire, branch to the clocks
+C5 clk vss 12f $ est. wire
 .ends rxbuf_load
 
 * receiver copies, one for each input edge (10 to 90%)
@@ -72,7 +65,13 @@ Rs src pin 50 $ source impedance
 Cpin pin vss 5f $ est. wire
 XRX pin rxo vdd_rx vss rx
 XBUF rxo bo vdd_buf vss rxbuf
-XLOAD bo far capclk vdd vss rxbuf_load
+XLOAD bo far clk vdd vss rxbuf_load
+XDIV clk logic capclk vdd vss div8
+Clogic logic vss 50f $ logic clock tree
+XPD1 clk vss capclk e1 vdd vss bbpd
+XPD2 clk vss capclk e2 vdd vss bbpd
+Ce1 e1 vss 5f $ logic flop input
+Ce2 e2 vss 5f $ logic flop input
 .ends rx_case
 
 * source edges: pulse rise time is 0 to 100%, so 10 to 90% is 0.8 of it
@@ -93,6 +92,21 @@ VBUF vbuf 0 {vdd}
 
 .control
 run
+* A .meas that finds no edge keeps an old value, so every result starts out of range.
+let rise_50 = -1
+let fall_50 = -1
+let rise_100 = -1
+let fall_100 = -1
+let rise_150 = -1
+let fall_150 = -1
+let rise_200 = -1
+let fall_200 = -1
+let buf_rise = -1
+let buf_fall = -1
+let far_tr = -1
+let far_tf = -1
+let near_tr = -1
+let near_tf = -1
 let vh = vsup/2
 let v10 = 0.1*vsup
 let v90 = 0.9*vsup
@@ -114,6 +128,17 @@ meas tran near_tr trig v(x100.bo) val=$&v10 rise=5 targ v(x100.bo) val=$&v90 ris
 meas tran near_tf trig v(x100.bo) val=$&v90 fall=5 targ v(x100.bo) val=$&v10 fall=5
 meas tran irx avg i(vrx) from=$&t0 to=$&t1
 meas tran ibuf avg i(vbuf) from=$&t0 to=$&t1
+let ok = 1
+if rise_50 lt 0 | rise_100 lt 0 | rise_150 lt 0 | rise_200 lt 0
+  let ok = 0
+end
+if fall_50 lt 0 | fall_100 lt 0 | fall_150 lt 0 | fall_200 lt 0
+  let ok = 0
+end
+if buf_rise lt 0 | buf_fall lt 0 | far_tr lt 0 | far_tf lt 0 | near_tr lt 0 | near_tf lt 0
+  let ok = 0
+end
+echo "rx_valid = $&ok"
 echo "rx_delay_rise_50 = $&rise_50"
 echo "rx_delay_rise_100 = $&rise_100"
 echo "rx_delay_rise_150 = $&rise_150"

@@ -10,7 +10,7 @@ xrep line fb vdd vss replica
 xpd clk fb capclk early vdd vss bbpd
 
 * dummy driver inputs
-xdqs_in line vdd vss gateload wn=4 wp=8 l=0.15
-xclk_in line vdd vss gateload wn=0.42 wp=0.84 l=0.15
+xdqs_in line vdd vss gateload wn=10 wp=22 l=0.15
+xclk_in line vdd vss gateload wn=0.7 wp=1.55 l=0.15
 cwire line vss 15f
 .ends mondet

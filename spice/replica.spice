@@ -16,7 +16,7 @@ xrx pad rxo vdd vss rx
 xbuf rxo out vdd vss rxbuf
 
 * rxbuf's own loads, less the detector input that out drives here
-xcoarse_in out vdd vss gateload wn={26*0.84} wp={26*0.84} l=0.15
+xcoarse_in out vdd vss gateload wn={26*0.84} wp={26*1.26} l=0.18
 xdiv_in out vdd vss gateload wn=0.84 wp=0.84 l=0.15
 xbbpd_in out vdd vss gateload wn=1 wp=1 l=0.15
 cwire out vss 20f

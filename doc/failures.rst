@@ -1,0 +1,76 @@
+Design failures
+===============
+
+Each entry is a failure met while designing lenvern, with its cause and the fix that was made.
+
+Blocks
+------
+
+Divider stuck in an illegal loop
+   The first self-correcting feedback of the Johnson divider, d0 = !q3 & (q0 | !q1), kept a
+   three-state illegal loop (0010, 1001, 0100). An enumeration of all 16 power-up states in the
+   divider bench found it. The feedback is now d0 = !q3 & (q1 | !q2), which reaches the legal
+   cycle within five clocks from any state.
+
+Detector that never decided late
+   A single-ended StrongARM against a shorted-inverter reference (0.71 to 0.77 V) never resolved
+   toward the reference side before a late input arrived, so it read early over ±80 ps. The
+   reference-side pair was barely on. The detector now takes a full-swing pseudo-differential
+   input from an inverter and an inverter/pass-gate phase splitter.
+
+Detector pass gate wired backwards
+   The phase splitter's pass gate had gate and drain swapped. It still gave a plausible offset of
+   +18 ps, and was found only when a later variant showed no decision flip at all.
+
+Detector offset
+   The StrongARM samples about 28 ps after its clock, so with the splitter alone the offset was
+   +18 ps, and a minimum buffer pair overshot past −48 ps. One input inverter (1.68/3.36 µm) with
+   the splitter's polarity swapped gives −0.6, +0.6 and −1.9 ps at tt, ss and ff.
+
+Receiver edge sensitivity
+   A plain two-inverter receiver moved 0.24 to 0.27 ps per ps of input edge because of the first
+   stage's lag. A fanout-of-one first stage with equal widths (a low trip point) brings the rising
+   edge to 0.12 ps/ps at tt and 0.16 at ss. The 0.1 ps/ps aim of the plan is still missed.
+
+Slow divider output
+   clk_logic came 150 ps after the reference edge with a minimum TSPC output stage. Flop 0's last
+   two stages are three times wider and the output driver is 3/7.5 µm, giving 100 ps at tt.
+
+clk_driver not tracking the DQS driver
+   An exact 1/20 copy was 17 ps slower than the DQS driver at tt, because narrow devices and
+   their junction perimeter do not scale. Its first two stages are upsized (1/14 and 1/16), which
+   leaves −4 ps at tt and −13 ps at ss.
+
+Logic
+-----
+
+Icarus system functions on expressions
+   In Icarus 13, ``$isunknown({a, b})`` returned 1 on known values and ``$countones(x ^ y)``
+   miscounted. The simulator mishandles expression arguments to these functions. The bench
+   assigns the expression to a variable first and calls the function on the variable.
+
+Top-code failure masked by the early-run rule
+   The first top-code case still passed with the top-code rule removed, because its decisions at
+   the top were early and the early-run rule raised ``fail`` first. An extra case with every
+   decision late now checks that ``fail`` comes two cycles after the top code is reached.
+
+Register writes lost after reset
+   Writes issued right after ``rst_n`` rises were lost while the reset synchroniser was still
+   releasing the logic. The loop harness starts its register writes at logic cycle 5.
+
+Benches
+-------
+
+Comparisons in ngspice control blocks
+   In a ``.control`` block, ``>`` and ``<`` are redirections, so ``let bit = dec > vh`` silently
+   wrote a file. The benches use ``gt`` and ``lt``.
+
+Coincident source breakpoints
+   Two sliding pulse sources with coincident breakpoints stopped a bench with "timestep too
+   small". One source's edges are shifted by 1 ps.
+
+Double clock edges through the bridge
+   The first behavioural loop counted two logic cycles per divider period. The ``adc_bridge``
+   that feeds ``clk_logic`` to Icarus had a band between its two thresholds, so a rising input
+   went 0, X, 1, and Verilog counts both steps as rising edges. The bridge now has one threshold
+   at vdd/2.
