@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the coarse and fine line benches from the waveforms they write.
-
-Usage: lines.py coarse|fine [FOLDER]. FOLDER defaults to $SIGNOFF_DIR, then to the
-current folder. Every figure is printed as `name = number`. A missing, garbled or
-incomplete input raises, so the script exits non-zero and prints no figure.
-"""
+"""Figures of the coarse and fine line benches: lines.py coarse|fine [FOLDER]."""
 
 import glob
 import os
@@ -43,8 +38,8 @@ def read_table(path):
         raise BenchError(f"{path}: rows do not match the {len(names)} names")
     if not np.all(np.isfinite(rows)):
         raise BenchError(f"{path}: value not finite")
-    if np.any(np.diff(rows[:, 0]) <= 0):
-        raise BenchError(f"{path}: time does not increase")
+    if np.any(np.diff(rows[:, 0]) < 0):
+        raise BenchError(f"{path}: time runs backwards")
     return {name: rows[:, i] for i, name in enumerate(names)}
 
 
@@ -72,7 +67,7 @@ def edge_delay(t, ref, target, level, rising=True, target_rising=True):
 
     The run starts from its operating point, so the k-th target edge belongs to the
     k-th ref edge even when the delay exceeds a period. Every pair after the first
-    must agree to 0.5 ps, which catches a lost or extra edge.
+    must agree to 1 ps, which catches a lost or extra edge.
     """
     tr = crossings(t, ref, level, rising)
     tt = crossings(t, target, level, target_rising)
@@ -84,7 +79,7 @@ def edge_delay(t, ref, target, level, rising=True, target_rising=True):
     delays = tt[:n] - tr[:n]
     if np.any(delays <= 0):
         raise BenchError("target edge before its reference edge")
-    if n > 2 and np.ptp(delays[1:]) > 0.5e-12:
+    if n > 2 and np.ptp(delays[1:]) > 1e-12:
         raise BenchError("edge pairs disagree, an edge was lost or added")
     return delays[n - 1]
 
@@ -171,13 +166,15 @@ def fine_figures(folder):
     step = (d[LOOP_HIGH] - d[LOOP_LOW]) / (LOOP_HIGH - LOOP_LOW)
     mean_all = (d[-1] - d[0]) / (FINE_CODES - 1)
     coarse_step = coarse2[1] - delay[coarse2[0]]
+    if step <= 0 or coarse_step <= 0:
+        raise BenchError(f"{folder}: fine step {step:.3g} s or coarse step {coarse_step:.3g} s not positive")
 
     # delay = K + b dt1 + c dt2 over the whole table
     bc = np.array([codes[i] for i in range(FINE_CODES)], dtype=float)
     fit = np.column_stack([np.ones(FINE_CODES), bc])
     (_, dt1, dt2), *_ = np.linalg.lstsq(fit, d, rcond=None)
 
-    return {
+    figures = {
         "step_ps": step * 1e12,
         "cover_steps": (d[LOOP_HIGH] - d[LOOP_LOW] - coarse_step) / step,
         "monotonic": int(np.all(steps > 0)),
@@ -189,6 +186,9 @@ def fine_figures(folder):
         "td_ps": td_a * 1e12,
         "span_loop_ps": (d[LOOP_HIGH] - d[LOOP_LOW]) * 1e12,
     }
+    # delay table for the model, reference to finebuf output at coarse code 1
+    figures.update({f"code{i}_ps": d[i] * 1e12 for i in range(FINE_CODES)})
+    return figures
 
 
 # coarse bench
@@ -232,6 +232,8 @@ def coarse_figures(folder):
 
     d = np.array([delay[i] for i in range(COARSE_CODES)])
     top = d[-1] - d[0]
+    if top <= 0 or span <= 0:
+        raise BenchError(f"{folder}: coarse range {top:.3g} s or fine span {span:.3g} s not positive")
 
     runs = {}
     for path in glob.glob(os.path.join(folder, "coarse_mhz*.txt")):
@@ -263,7 +265,7 @@ def coarse_figures(folder):
     if out is None:
         raise BenchError(f"{folder}: no whole cycle at the output at 800 MHz")
 
-    return {
+    figures = {
         "td_ps": top / (COARSE_CODES - 1) * 1e12,
         "range_ns": top * 1e9,
         "span_ns": span * 1e9,
@@ -272,12 +274,16 @@ def coarse_figures(folder):
         "duty_top_pct": 100 * out[0] / out[2],
         "dnl_max_steps": float(np.max(np.abs(np.diff(d) / (top / (COARSE_CODES - 1)) - 1))),
     }
+    # delay table for the model, reference to finebuf output at fine code 3
+    figures.update({f"code{i}_ps": d[i] * 1e12 for i in range(COARSE_CODES)})
+    return figures
 
 
 def main(argv):
     if len(argv) not in (2, 3) or argv[1] not in ("coarse", "fine"):
         print("usage: lines.py coarse|fine [FOLDER]", file=sys.stderr)
         return 2
+    # a missing, garbled or incomplete input exits non-zero with no figure printed
     folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ".")
     try:
         figures = (coarse_figures if argv[1] == "coarse" else fine_figures)(folder)

@@ -41,6 +41,20 @@ clk_driver not tracking the DQS driver
    their junction perimeter do not scale. Its first two stages are upsized (1/14 and 1/16), which
    leaves −4 ps at tt and −13 ps at ss.
 
+Fine cell mismatch at twice the coarse width (attempt 1 on fine_monotonic and fine_dnl)
+   The fine cell was first built at eight times the coarse width and drew 1.6 mW, so the loop
+   and the monitor copy together took 3.3 mW of the 6 mW budget. At twice the coarse width it
+   draws 0.82 mW, but the fixed-seed mismatch run gives fine steps from −0.6 to 2.6 times the
+   mean, with DNL of 0.65 to 1.6 steps and non-monotonic codes in two of three samples. Matching
+   and power pull the width in opposite directions. The cell stays at twice the width while the
+   power saving elsewhere (a gated monitor copy) is worked out, and both rows are listed as
+   unmet.
+
+Replica power
+   The replica's receiver and rxbuf copies carried a full copy of rxbuf's 300 fF load, and each
+   of the two replicas drew 1.16 mW. The copies are now quarter size with quarter loads, which
+   gives the same delay for 0.64 mW.
+
 Logic
 -----
 

@@ -1,8 +1,10 @@
-* Coarse line: 26 NAND2-pair stages with a one-hot entry, sel0 entering at the last stage
-* The entry NAND inverts, so out is the inverse of in.
+* Coarse line, 26 NAND2-pair stages with a one-hot entry; out is the inverse of in
 .include stage.spice
 
 .subckt coarse in sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 out vdd vss
+
+* Code k enters k + 1 stages before out, so sel0 enters at the last stage. Stages
+* before the entry sit high and pass nothing.
 
 * entry gates
 XE0 in sel25 e0 vdd vss nand2 k=1
@@ -31,9 +33,11 @@ XE22 in sel3 e22 vdd vss nand2 k=1
 XE23 in sel2 e23 vdd vss nand2 k=1
 XE24 in sel1 e24 vdd vss nand2 k=1
 XE25 in sel0 e25 vdd vss nand2 k=1
+Cin in vss 15f $ est. wire along the entry gates
 
-* stages, start tied high
-XS0 vdd e0 s0 vdd vss stage k=1
+* stages, the first one's idle input held high like the others
+XH vss vdd h vdd vss nand2 k=1
+XS0 h e0 s0 vdd vss stage k=1
 XS1 s0 e1 s1 vdd vss stage k=1
 XS2 s1 e2 s2 vdd vss stage k=1
 XS3 s2 e3 s3 vdd vss stage k=1

@@ -1,13 +1,14 @@
-# Preset codes of the closed-loop bench at each corner: a few fine steps from where the loop
-# settles, so that the run starts with a phase error. The bench prints the error it started with.
+# Preset codes of the closed-loop bench at each corner: about five fine steps from where an
+# open-loop run of the schematic put the balance, so that each run starts with a phase error.
+# The bench prints the error it started with (preset_error_steps).
 [tt]
 coarse = 4
-fine = 14
+fine = 15
 
 [ss]
-coarse = 4
-fine = 14
+coarse = 7
+fine = 8
 
 [ff]
-coarse = 4
-fine = 14
+coarse = 12
+fine = 12
