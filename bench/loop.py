@@ -22,7 +22,7 @@ ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 1.25e-9
 STEPS_PER_PERIOD = 50
 # longest run in reference cycles; the deck stops HOLD_CYCLES + 2 logic cycles after lock
-CYCLES = 400
+CYCLES = 480
 HOLD_CYCLES = 10
 LOGIC_DIVIDE = 8
 FINE_PER_COARSE = 10

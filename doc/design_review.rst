@@ -27,30 +27,33 @@ Findings of the plan review
      - Capture half a period after edge 6 in a fast flop inside bbpd; the logic registers
        ``early`` with no gate in front of the flop; the fine counter acts every second logic
        cycle; the search steps on one-cycle-old decisions and backs off two steps.
-     - Loop bench (``loop.alternated`` and ``loop.locked`` at tt). Flow slack on the ``early``
-       path: pending with the flow.
+     - Loop bench: at tt the loop locked after alternating decisions (``loop.alternated`` = 1,
+       ``loop.locked`` = 1). Flow slack on the ``early`` path: pending with the flow.
    * - 2
      - Fine DNL and monotonicity failed the 20-sample mismatch run at a stage spread of 1.5% of t_d.
      - High
      - Fine cell at eight times the coarse width; stage spread under 0.5% of t_d; Δt1 and Δt2
-       within 2% of their ratios.
-     - Rows ``fine_dnl`` and ``fine_monotonic`` at 20 samples and the fine bench's
-       ``dt1_ratio`` and ``dt2_ratio``.
+       within 2% of their ratios. The cell is built at twice the coarse width for power.
+     - Rows ``fine_dnl`` and ``fine_monotonic`` at 20 samples, both unmet so far with the cell at
+       twice the coarse width (see the design failures), and the fine bench's ``dt1_ratio`` and
+       ``dt2_ratio`` (0.201 and 0.505 at tt, 0.203 and 0.508 at ss, 0.200 and 0.501 at ff).
    * - 3
      - The static phase error budget missed the local step, the receiver copy's load and the
        replica's MIM corner spread, adding to 50 to 85 ps.
      - High
      - rxbuf isolates the receiver; the replica copies source edge, receiver and rxbuf with dummy
        loads; the DQS driver's load-dependent delay is at most 50 ps at ss.
-     - Row ``phase_error`` at every corner (met at tt, other corners pending). Receiver bench of
-       delay against input edge (``bench/rx.sp``).
+     - Row ``phase_error`` at every corner (loop bench, −8.6 ps at tt). Receiver bench of delay
+       against input edge (``bench/rx.sp``), which gives 0.12 ps/ps at tt and 0.16 at ss on the
+       rising edge, above the plan's 0.1.
    * - 4
      - The NAND-and-inverter stage drifted the duty cycle by 10 to 15 ps a stage, so the high
        time at the top code fell to 19 to 29% of an 800 MHz period.
      - High
      - The stage's inverter is a NAND2 with its spare input tied high, so each edge crosses one
        stack and one single device per stage.
-     - Row ``lock_high`` at every corner and the coarse bench's ``duty_top_pct`` at ss.
+     - Row ``lock_high`` at every corner and the coarse bench's ``duty_top_pct`` (48.9% at ss,
+       800 MHz, top code).
    * - 5
      - The 300 MHz failure depended on the minimum loop delay and could lock at one period at ff.
      - Medium
@@ -69,12 +72,13 @@ Findings of the plan review
        no longer made one coarse step.
      - High
      - One stage design for both lines at the same length and ratios, scaled in width only.
-     - The fine bench's ``coarse_in_fine_steps`` at tt, ss and ff.
+     - The fine bench's ``coarse_in_fine_steps`` at tt, ss and ff: 10.6, 10.8 and 10.3, so a
+       carry still moves the delay the right way but by 0.3 to 0.8 of a step too much.
    * - 8
      - The write clock was not aligned: clk_wr led the pad by 140 to 200 ps.
      - High
      - clk_driver is the DQS driver at 1/20 scale into 100 fF, used for clk_wr and in the replica.
-     - Loop bench ``loop.wr_skew_ps``.
+     - Loop bench ``loop.wr_skew_ps`` (9.1 ps at tt).
    * - 9
      - Tracking stalled at either end of the code range after a temperature or supply drift.
      - Medium
