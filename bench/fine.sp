@@ -68,7 +68,7 @@ Xb fout fb vddb 0 finebuf
 
 * input buffer of the monitor copy, the second load on the coarse line
 Xm1 cin vdd mib vdd 0 nand2 k=1
-Xm2 mib vdd mc0 vdd 0 nand2 k=4
+Xm2 mib vdd mc0 vdd 0 nand2 k=2
 
 * first stages of dqs_driver and of the two clk_drivers
 XL1 d1 fb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -36,7 +36,7 @@ Findings of the plan review
        within 2% of their ratios. The cell is built at twice the coarse width for power.
      - Rows ``fine_dnl`` and ``fine_monotonic`` at 20 samples, both unmet so far with the cell at
        twice the coarse width (see the design failures), and the fine bench's ``dt1_ratio`` and
-       ``dt2_ratio`` (0.201 and 0.505 at tt, 0.203 and 0.508 at ss, 0.200 and 0.501 at ff).
+       ``dt2_ratio`` (0.200 and 0.501 at tt, 0.199 and 0.501 at ss, 0.200 and 0.498 at ff).
    * - 3
      - The static phase error budget missed the local step, the receiver copy's load and the
        replica's MIM corner spread, adding to 50 to 85 ps.
@@ -52,7 +52,7 @@ Findings of the plan review
      - High
      - The stage's inverter is a NAND2 with its spare input tied high, so each edge crosses one
        stack and one single device per stage.
-     - Row ``lock_high`` at every corner and the coarse bench's ``duty_top_pct`` (48.9% at ss,
+     - Row ``lock_high`` at every corner and the coarse bench's ``duty_top_pct`` (48.0% at ss,
        800 MHz, top code).
    * - 5
      - The 300 MHz failure depended on the minimum loop delay and could lock at one period at ff.
@@ -72,8 +72,7 @@ Findings of the plan review
        no longer made one coarse step.
      - High
      - One stage design for both lines at the same length and ratios, scaled in width only.
-     - The fine bench's ``coarse_in_fine_steps`` at tt, ss and ff: 10.6, 10.8 and 10.3, so a
-       carry still moves the delay the right way but by 0.3 to 0.8 of a step too much.
+     - The fine bench's ``coarse_in_fine_steps`` at tt, ss and ff: 10.2, 10.4 and 10.0.
    * - 8
      - The write clock was not aligned: clk_wr led the pad by 140 to 200 ps.
      - High

@@ -42,8 +42,9 @@ clk_driver not tracking the DQS driver
    leaves −4 ps at tt and −13 ps at ss.
 
 Fine cell mismatch at twice the coarse width (attempt 1 on fine_monotonic and fine_dnl)
-   The fine cell was first built at eight times the coarse width and drew 1.6 mW, so the loop
-   and the monitor copy together took 3.3 mW of the 6 mW budget. At twice the coarse width it
+   The first fine cell was built at four times the coarse width and drew 1.6 mW, so the loop's
+   cell and the monitor copy together took 3.3 mW of the 6 mW budget, and the first closed loop
+   drew 8.2 mW. The plan's eight times would cost twice that again. At twice the coarse width it
    draws 0.82 mW, but the fixed-seed mismatch run gives fine steps from −0.6 to 2.6 times the
    mean, with DNL of 0.65 to 1.6 steps and non-monotonic codes in two of three samples. Matching
    and power pull the width in opposite directions. The cell stays at twice the width while the

@@ -10,12 +10,8 @@ Cw y vss {1f*k} $ est. wire
 .ends nand2
 
 * The second NAND has its spare input high and inverts, so each edge crosses one stack
-* and one single pull-up per stage and the duty cycle holds along a line. Both nodes carry
-* an idle NAND2 input, the load that the fine line's crossings put on its stages, so the
-* coarse and fine t_d agree.
+* and one single pull-up per stage and the duty cycle holds along a line.
 .subckt stage a b y vdd vss k=1
 X1 a b n vdd vss nand2 k={k}
 X2 n vdd y vdd vss nand2 k={k}
-XLN n vss ln vdd vss nand2 k={k}
-XLY y vss ly vdd vss nand2 k={k}
 .ends stage

@@ -26,29 +26,38 @@ both once the decisions alternate.
 ## Results
 
 The figures below come from the schematic: transistor netlists of the kit with junction areas
-and estimated wire loads, no layout yet. Each names the bench of `signoff/lenvern.toml` that made
-it, as run by `signoff run` at the corner named (tt 1.8 V 25 °C; ss 1.71 V 125 °C with high
-resistors and capacitors; ff 1.89 V −40 °C with low ones).
+and estimated wire loads, no layout yet. The loop figures are from `make loop CORNER=tt` (the
+configuration's loop bench at tt). The line figures are from the coarse and fine benches of the
+configuration, run nominally (no mismatch) with `signoff sim` at each corner (tt 1.8 V 25 °C;
+ss 1.71 V 125 °C with high resistors and capacitors; ff 1.89 V −40 °C with low ones). The loop at
+ss and ff and the 20-sample mismatch run of the fine bench are run by `signoff run` in CI and are
+not recorded here yet.
 
 | Figure | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
-| Loop locked from preset codes, held 10 logic cycles | 1 | 1 | LOOP_SS_LOCK | LOOP_FF_LOCK | loop | met at tt |
-| Static phase error, ref_in to dqs_pad, 800 MHz | ±40 ps | −8.6 ps | LOOP_SS_PE | LOOP_FF_PE | loop | met at tt |
+| Loop locked from preset codes, held 10 logic cycles | 1 | 1 | | | loop | met at tt |
+| Static phase error, ref_in to dqs_pad, 800 MHz | ±40 ps | −8.6 ps | | | loop | met at tt |
 | Power at 800 MHz in lock, DQS driver excluded | 6 mW | 5.45 mW | | | loop | met |
-| clk_wr to dqs_pad skew | | 9.1 ps | LOOP_SS_WR | LOOP_FF_WR | loop | reported |
+| clk_wr to dqs_pad skew | | 9.1 ps | | | loop | reported |
 | Settling from a 4-step preset error | | 16 logic cycles | | | loop | reported |
-| Lowest lock frequency (coarse range plus fine span) | 533 MHz | 267 MHz | 200 MHz | COARSE_FF_LOW | coarse | met |
-| Highest frequency with 40% high and low times at the top code | 800 MHz | 1600 MHz | 1250 MHz | COARSE_FF_HIGH | coarse | met |
-| Fine step, mean over the loop codes | 25 ps | 13.5 ps | 17.8 ps | 10.4 ps | fine | met |
-| Fine span less one coarse step | 1 step | 1.39 | 1.23 | 1.67 | fine | met |
-| Fine DNL, nominal / worst of 20 mismatch samples | 0.8 step | 0.04 / FINE_DNL_MC | 0.04 | 0.03 | fine | unmet in mismatch |
-| Fine monotonic in 20 mismatch samples | 1 | FINE_MONO_MC | | | fine | unmet |
-| Δt1 / t_d and Δt2 / t_d (0.2 and 0.5 within 2%) | | 0.201, 0.505 | 0.203, 0.508 | 0.200, 0.501 | fine | |
-| One coarse step in fine steps (10 intended) | | 10.6 | 10.8 | 10.3 | fine | |
+| Lowest lock frequency (coarse range plus fine span) | 533 MHz | 362 MHz | 269 MHz | 487 MHz | coarse | met |
+| Highest frequency with 40% high and low times at the top code | 800 MHz | 1600 MHz | 1250 MHz | 1600 MHz | coarse | met |
+| Duty cycle at the top coarse code, 800 MHz | | 49.5% | 48.0% | 50.1% | coarse | reported |
+| Coarse step t_d | | 105 ps | 142 ps | 78 ps | coarse | reported |
+| Fine step, mean over the loop codes | 25 ps | 10.4 ps | 13.6 ps | 7.8 ps | fine | met |
+| Fine span less one coarse step | 1 step | 1.83 | 1.61 | 2.00 | fine | met |
+| Fine monotonic and DNL, nominal | 0.8 step | 1, 0.03 | 1, 0.03 | 1, 0.02 | fine | met nominally |
+| Fine monotonic and DNL, 20 mismatch samples | 0.8 step | | | | fine | unmet, see below |
+| Δt1 / t_d and Δt2 / t_d (0.2 and 0.5 within 2%) | | 0.200, 0.501 | 0.199, 0.501 | 0.200, 0.498 | fine | |
+| One coarse step in fine steps (10 intended) | | 10.2 | 10.4 | 10.0 | fine | |
+| Fine cell power at 800 MHz | | 0.82 mW | 0.76 mW | 0.89 mW | fine | |
 
 The loop run at tt starts four fine steps from balance at coarse code 4, fine code 15, and locks
-at coarse code 4, fine code 11 after alternating decisions. The model, the supply ripple and
-jitter runs, the monitor, the logic's flow and the fine line's layout are not built yet.
+at coarse code 4, fine code 11 after alternating decisions. The fine cell meets its rows
+nominally, but in a three-sample mismatch run outside CI at twice the coarse width its
+steps ranged from −0.6 to 2.6 times the mean, so the mismatch rows are listed as unmet. The model,
+the supply ripple and jitter runs, the monitor, the logic's flow and the fine line's layout are not
+built yet.
 
 Only a `signoff run` whose last line is SIGNOFF PASS signs lenvern off. The rows that are not
 met yet, and the parts of the specification that are not built yet, are listed with their
@@ -59,8 +68,8 @@ reasons in `signoff/pending`, which CI prints.
 - The fine cell's chains have 4 (C), 7 (B) and 6 (A) stages, so that a path with no B stage
   (codes 1, 6, 11 and 16) still crosses C to B and B to A at one position. Every path passes
   eight stages and two crossing gates.
-- The fine cell is twice the coarse width, not eight times. At eight times it drew 1.6 mW, and
-  the loop's cell and the monitor copy together would have taken more than half of the power
+- The fine cell is twice the coarse width, not eight times. At four times it already drew
+  1.6 mW, and the loop's cell and the monitor copy together took more than half of the power
   limit. The mismatch rows are unmet at this width.
 - The replica's receiver and rxbuf copies are quarter size with quarter loads.
 - The DQS driver has its own supply pin (vdd_dqs) so that its power is kept apart.
