@@ -27,7 +27,7 @@ Findings of the plan review
      - Capture half a period after edge 6 in a fast flop inside bbpd; the logic registers
        ``early`` with no gate in front of the flop; the fine counter acts every second logic
        cycle; the search steps on one-cycle-old decisions and backs off two steps.
-     - Loop bench: at tt the loop locked after alternating decisions (``loop.alternated`` = 1,
+     - Loop bench: at tt and ss the loop locked after alternating decisions (``loop.alternated`` = 1,
        ``loop.locked`` = 1). Flow slack on the ``early`` path: pending with the flow.
    * - 2
      - Fine DNL and monotonicity failed the 20-sample mismatch run at a stage spread of 1.5% of t_d.
@@ -43,9 +43,9 @@ Findings of the plan review
      - High
      - rxbuf isolates the receiver; the replica copies source edge, receiver and rxbuf with dummy
        loads; the DQS driver's load-dependent delay is at most 50 ps at ss.
-     - Row ``phase_error`` at every corner (loop bench, −8.6 ps at tt). Receiver bench of delay
-       against input edge (``bench/rx.sp``), which gives 0.12 ps/ps at tt and 0.16 at ss on the
-       rising edge, above the plan's 0.1.
+     - Row ``phase_error`` at every corner (loop bench, −7.5 ps at tt, −28.9 ps at ss).
+       Receiver bench of delay against input edge (``bench/rx.sp``), which gives 0.12 ps/ps at
+       tt and 0.16 at ss on the rising edge, above the plan's 0.1.
    * - 4
      - The NAND-and-inverter stage drifted the duty cycle by 10 to 15 ps a stage, so the high
        time at the top code fell to 19 to 29% of an 800 MHz period.
@@ -77,7 +77,7 @@ Findings of the plan review
      - The write clock was not aligned: clk_wr led the pad by 140 to 200 ps.
      - High
      - clk_driver is the DQS driver at 1/20 scale into 100 fF, used for clk_wr and in the replica.
-     - Loop bench ``loop.wr_skew_ps`` (9.1 ps at tt).
+     - Loop bench ``loop.wr_skew_ps`` (−4.1 ps at tt, 2.1 ps at ss).
    * - 9
      - Tracking stalled at either end of the code range after a temperature or supply drift.
      - Medium

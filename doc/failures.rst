@@ -38,8 +38,13 @@ Slow divider output
 
 clk_driver not tracking the DQS driver
    An exact 1/20 copy was 17 ps slower than the DQS driver at tt, because narrow devices and
-   their junction perimeter do not scale. Its first two stages are upsized (1/14 and 1/16), which
-   leaves −4 ps at tt and −13 ps at ss.
+   their junction perimeter do not scale. Its first two stages were upsized (1/14 and 1/16),
+   which left it 9 ps behind at tt and 19 ps behind at ss on the rising pad edge in the loop,
+   where finebuf's slow edge drives both. The first CI run of the closed loop then froze at
+   −43.4 ps at ss, past the ±40 ps limit: the replica's copy of clk_driver made the feedback
+   late, and the lock froze one fine step early on top of that. A stage-by-stage bench with
+   finebuf's edge found the lag in the first stage's pull-down, a 0.7 µm nfet that is weak and
+   weaker when hot. At 0.9 µm the rising-edge skew is −4, +4 and +5 ps at tt, ss and ff.
 
 Fine cell mismatch at twice the coarse width (attempt 1 on fine_monotonic and fine_dnl)
    The first fine cell was built at four times the coarse width and drew 1.6 mW, so the loop's

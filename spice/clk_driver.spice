@@ -2,7 +2,7 @@
 .subckt clk_driver in out vdd vss
 
 * stage 1
-XM1 s1 in vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XM1 s1 in vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ wider than 1/20: at 0.7 this narrow nfet fell 8 to 15 ps behind the DQS driver
 XM2 s1 in vdd vdd sky130_fd_pr__pfet_01v8 w=1.55 l=0.15 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
 
 * stage 2

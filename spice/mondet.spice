@@ -11,6 +11,6 @@ xpd clk fb capclk early vdd vss bbpd
 
 * dummy driver inputs
 xdqs_in line vdd vss gateload wn=10 wp=22 l=0.15
-xclk_in line vdd vss gateload wn=0.7 wp=1.55 l=0.15
+xclk_in line vdd vss gateload wn=0.9 wp=1.55 l=0.15
 cwire line vss 15f
 .ends mondet

@@ -3,7 +3,7 @@
 # The bench prints the error it started with (preset_error_steps).
 [tt]
 coarse = 4
-fine = 15
+fine = 7
 
 [ss]
 coarse = 7
