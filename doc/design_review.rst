@@ -27,8 +27,9 @@ Findings of the plan review
      - Capture half a period after edge 6 in a fast flop inside bbpd; the logic registers
        ``early`` with no gate in front of the flop; the fine counter acts every second logic
        cycle; the search steps on one-cycle-old decisions and backs off two steps.
-     - Loop bench: at tt and ss the loop locked after alternating decisions (``loop.alternated`` = 1,
-       ``loop.locked`` = 1). Flow slack on the ``early`` path: pending with the flow.
+     - Loop bench: at tt, ss and ff the loop locked after alternating decisions
+       (``loop.alternated`` = 1, ``loop.locked`` = 1). Flow slack on the ``early`` path: pending
+       with the flow.
    * - 2
      - Fine DNL and monotonicity failed the 20-sample mismatch run at a stage spread of 1.5% of t_d.
      - High
@@ -43,7 +44,7 @@ Findings of the plan review
      - High
      - rxbuf isolates the receiver; the replica copies source edge, receiver and rxbuf with dummy
        loads; the DQS driver's load-dependent delay is at most 50 ps at ss.
-     - Row ``phase_error`` at every corner (loop bench, −7.5 ps at tt, −28.9 ps at ss).
+     - Row ``phase_error`` at every corner (loop bench, −7.5, −28.9 and −8.9 ps at tt, ss and ff).
        Receiver bench of delay against input edge (``bench/rx.sp``), which gives 0.12 ps/ps at
        tt and 0.16 at ss on the rising edge, above the plan's 0.1.
    * - 4
@@ -77,7 +78,7 @@ Findings of the plan review
      - The write clock was not aligned: clk_wr led the pad by 140 to 200 ps.
      - High
      - clk_driver is the DQS driver at 1/20 scale into 100 fF, used for clk_wr and in the replica.
-     - Loop bench ``loop.wr_skew_ps`` (−4.1 ps at tt, 2.1 ps at ss).
+     - Loop bench ``loop.wr_skew_ps`` (−4.1, 2.1 and 4.0 ps at tt, ss and ff).
    * - 9
      - Tracking stalled at either end of the code range after a temperature or supply drift.
      - Medium

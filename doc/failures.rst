@@ -81,6 +81,13 @@ Register writes lost after reset
 Benches
 -------
 
+Loop preset too close to the balance at ff
+   The loop bench's presets were placed from quick open-loop decks that loaded the kit's plain
+   process corner, without the low and high resistor and capacitor corners that sign-off applies.
+   At ff the capacitors are low, and the closed loop balanced between fine codes 9 and 10 instead
+   of near 6, so the ff run started only two fine steps from its lock code. The ff preset is now
+   fine code 15, and presets are placed from the sign-off run's own lock codes.
+
 Comparisons in ngspice control blocks
    In a ``.control`` block, ``>`` and ``<`` are redirections, so ``let bit = dec > vh`` silently
    wrote a file. The benches use ``gt`` and ``lt``.
