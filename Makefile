@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/lenvern.toml
 PYTHON ?= python3
 
-.PHONY: setup loop test unit rtl-test signoff clean
+.PHONY: setup loop crossings power model tables test unit rtl-test signoff clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -11,6 +11,25 @@ setup:
 # closed loop on transistors at one corner
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# block benches at the crossings of the corners, outside CI
+crossings:
+	signoff sim bench/crossings.toml rx div8 bbpd drivers coarse fine -j 2
+
+# power by block in lock at tt, outside CI
+power:
+	signoff sim bench/studies.toml power --corner tt
+
+# real-number model bench at each corner
+model:
+	for corner in tt ss ff; do signoff sim $(CONFIG) model --corner $$corner || exit 1; done
+
+# model tables of each corner, from the model bench's decks, into tests/cases
+tables:
+	for corner in tt ss ff; do \
+	  signoff sim $(CONFIG) model --corner $$corner && \
+	  cp build/signoff/lenvern.sim.model/spec/model/$$corner/tables.txt tests/cases/tables_$$corner.txt || exit 1; \
+	done
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -63,7 +63,7 @@ Vcoarse vddc 0 {vdd}
 Vfine vddf 0 {vdd}
 Vfinebuf vddb 0 {vdd}
 Xc rb sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 cin vddc 0 coarse
-Xf cin swa0 swa1 swa2 swa3 swa4 swb1 swb2 swb3 swb4 swb5 swb6 fout vddf 0 fine
+Xf cin vdd swa0 swa1 swa2 swa3 swa4 swb1 swb2 swb3 swb4 swb5 swb6 fout vddf 0 fine
 Xb fout fb vddb 0 finebuf
 
 * input buffer of the monitor copy, the second load on the coarse line

@@ -1,11 +1,13 @@
 """Closed loop on transistors: run bench/loop.sp at one corner and print the loop figures.
 
 It runs as the command of signoff's loop bench, which sets SIGNOFF_DIR, SIGNOFF_HEADER,
-SIGNOFF_NETLIST, SIGNOFF_CORNER and SIGNOFF_VDD.
+SIGNOFF_NETLIST, SIGNOFF_CORNER and SIGNOFF_VDD. After the transistor run the model replays
+the same preset (bench/model.py, agreement) for model_error_pct.
 """
 
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -21,11 +23,19 @@ from waves import MeasureError  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 1.25e-9
 STEPS_PER_PERIOD = 50
-# longest run in reference cycles; the deck stops HOLD_CYCLES + 2 logic cycles after lock
+# longest run in reference cycles; a run that locks stops HALF_CYCLES after mon_en rises
 CYCLES = 480
-HOLD_CYCLES = 10
 LOGIC_DIVIDE = 8
 FINE_PER_COARSE = 10
+
+# lock is held for two logic cycles with the monitor copy off, then two with it on
+HALF_CYCLES = 2
+HOLD_CYCLES = 2 * HALF_CYCLES
+SKIP_PERIODS = 4
+WINDOW_PERIODS = LOGIC_DIVIDE
+
+# the copy runs one window in four at the smallest idle gap
+COPY_SHARE = 0.25
 
 
 def need(name):
@@ -37,7 +47,7 @@ def need(name):
 
 def compile_logic(folder, coarse, fine):
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-    command = ["iverilog", "-g2012", f"-DPRESET_COARSE={coarse}", f"-DPRESET_FINE={fine}",
+    command = ["iverilog", "-g2012", f"-Ploop_harness.PRESET_COARSE={coarse}", f"-Ploop_harness.PRESET_FINE={fine}",
                "-s", "loop_harness", "-o", str(folder / "logic.vvp"), *sources]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode:
@@ -49,7 +59,7 @@ def write_deck(folder, vdd):
     (folder / "loop.sp").write_text(deck)
     (folder / "run.spice").write_text(
         f".param period={PERIOD:.6g} tstep={PERIOD / STEPS_PER_PERIOD:.6g} tstop={CYCLES * PERIOD:.6g}"
-        f" thold={(HOLD_CYCLES + 2) * LOGIC_DIVIDE * PERIOD:.6g}\n")
+        f" thold={HALF_CYCLES * LOGIC_DIVIDE * PERIOD:.6g}\n")
     for name, source in (("header.spice", need("SIGNOFF_HEADER")), ("cells.spice", need("SIGNOFF_NETLIST"))):
         target = folder / name
         if target.resolve() != Path(source).resolve():
@@ -57,13 +67,18 @@ def write_deck(folder, vdd):
 
 
 def run_ngspice(folder):
+    """Run the deck; return the CPU minutes it took and the largest memory of any child process so far, in MB."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(folder / "ngspice.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = (folder / "ngspice.log").read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if re.search(r"^\s*(Error|ERROR|Fatal)|Timestep too small|simulation\(s\) aborted", line)]
     if done.returncode or bad:
         raise MeasureError(f"ngspice failed (exit {done.returncode}): {' | '.join(bad[:3])}")
+    cpu = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
+    return cpu, after.ru_maxrss / 1024
 
 
 def read_decisions(path):
@@ -90,7 +105,7 @@ def read_decisions(path):
 
 
 def lock_summary(preset, records, preset_code, hold_cycles=HOLD_CYCLES):
-    """Settling from the preset, whether lock held to the end, and the decisions before lock.
+    """Settling from the preset, whether lock held to the end of the log, and the decisions before lock.
 
     preset_code is the (coarse, fine) pair that the preset register loaded."""
     after = [record for record in records if record["cycle"] > preset]
@@ -103,30 +118,84 @@ def lock_summary(preset, records, preset_code, hold_cycles=HOLD_CYCLES):
     alternated = int(len(last) == 3 and last[0] != last[1] and last[1] != last[2])
     end = held[-1]
     return {
-        "locked": int(all(record["locked"] for record in held) and len(held) > hold_cycles),
+        "locked": int(all(record["locked"] for record in held) and len(held) >= hold_cycles),
         "settle_cycles": held[0]["cycle"] - preset,
         "held_cycles": len(held) - 1,
         "alternated": alternated,
-        "lock_time": held[0]["time"],
+        "lock_code": (end["coarse"], end["fine"]),
         "preset_error_steps": abs((end["coarse"] - preset_code[0]) * FINE_PER_COARSE + end["fine"] - preset_code[1]),
     }
 
 
-def measure(folder, vdd, summary):
-    time, (ref, pad, wr, current, _) = waves.load_wrdata(folder / "waves.txt", 5)
-    # let the frozen codes settle through the line before judging edges and power
-    start, stop = waves.whole_periods(summary["lock_time"] + 4 * PERIOD, time[-1] - PERIOD, PERIOD)
+def lock_held(time, locked, vdd):
+    """1 when locked rose during the run and never fell again."""
+    rises = waves.crossings(time, locked, vdd / 2, rising=True)
+    if rises.size == 0:
+        return 0
+    falls = waves.crossings(time, locked, vdd / 2, rising=False)
+    return int(not np.any(falls > rises[0]))
+
+
+def halves(time, locked, mon_en, vdd, period=PERIOD):
+    """The two windows of one logic cycle after lock: the last before mon_en rises, and one after it has settled.
+
+    Returns (lock_time, on_time, (low_start, low_stop), (high_start, high_stop))."""
+    rises = waves.crossings(time, locked, vdd / 2, rising=True)
+    if rises.size == 0:
+        raise MeasureError("locked never rose")
+    lock_time = rises[0]
+    if np.interp(lock_time, time, mon_en) > vdd / 2:
+        raise MeasureError("mon_en was already high when locked rose")
+    on = waves.crossings(time, mon_en, vdd / 2, rising=True)
+    on = on[on > lock_time]
+    if on.size == 0:
+        raise MeasureError("mon_en never rose after lock")
+    on_time = on[0]
+    off = waves.crossings(time, mon_en, vdd / 2, rising=False)
+    if np.any(off > on_time):
+        raise MeasureError("mon_en fell again before the end of the run")
+    low = (on_time - WINDOW_PERIODS * period, on_time)
+    high = (on_time + SKIP_PERIODS * period, on_time + (SKIP_PERIODS + WINDOW_PERIODS) * period)
+    if low[0] < lock_time:
+        raise MeasureError("mon_en rose less than one logic cycle after lock")
+    if high[1] > time[-1]:
+        raise MeasureError("the run ended before a settled logic cycle with mon_en high")
+    return lock_time, on_time, low, high
+
+
+def larger(first, second):
+    """Whichever of two signed figures has the larger magnitude."""
+    return first if abs(first) >= abs(second) else second
+
+
+def cycle_power(copy_off, copy_on, share=COPY_SHARE):
+    """Mean power over a monitor cycle in which the copy runs `share` of the time."""
+    if not 0 <= share <= 1:
+        raise MeasureError(f"copy share {share} lies outside 0..1")
+    return copy_off + (copy_on - copy_off) * share
+
+
+def measure(time, vectors, vdd):
+    """The locked figures from the saved vectors: ref_in, dqs_pad, clk_wr, i(vcore), locked, mon_en."""
+    ref, pad, wr, current, locked, mon_en = vectors
+    _, _, low, high = halves(time, locked, mon_en, vdd)
     ref_edges = waves.crossings(time, ref, vdd / 2)
     pad_edges = waves.crossings(time, pad, vdd / 2)
     wr_edges = waves.crossings(time, wr, vdd / 2)
-    errors = waves.edge_errors(ref_edges, pad_edges, PERIOD, start, stop)
-    skews = waves.edge_errors(pad_edges, wr_edges, PERIOD, start, stop)
+    errors = [waves.edge_errors(ref_edges, pad_edges, PERIOD, *window) for window in (low, high)]
+    skews = np.concatenate([waves.edge_errors(pad_edges, wr_edges, PERIOD, *window) for window in (low, high)])
+    power_off, power_on = (waves.mean_power(time, current, vdd, *window) for window in (low, high))
+    error_low, error_high = (float(np.mean(each)) for each in errors)
     return {
-        "phase_error_ps": float(np.mean(errors)) * 1e12,
-        "phase_spread_ps": float(np.ptp(errors)) * 1e12,
+        "phase_error_ps": larger(error_low, error_high) * 1e12,
+        "phase_error_mon_low_ps": error_low * 1e12,
+        "phase_error_mon_high_ps": error_high * 1e12,
+        "phase_error_mon_shift_ps": (error_high - error_low) * 1e12,
+        "phase_spread_ps": max(float(np.ptp(each)) for each in errors) * 1e12,
         "wr_skew_ps": float(np.mean(skews)) * 1e12,
-        "power_mw": waves.mean_power(time, current, vdd, start, stop) * 1e3,
-        "window_cycles": round((stop - start) / PERIOD),
+        "power_mw": cycle_power(power_off, power_on) * 1e3,
+        "power_copy_on_mw": power_on * 1e3,
+        "power_copy_off_mw": power_off * 1e3,
     }
 
 
@@ -137,24 +206,57 @@ def presets(corner):
     return table[corner]["coarse"], table[corner]["fine"]
 
 
+def model_agreement(folder, preset, records, preset_code, time, vectors, vdd):
+    """model_error_pct from the model bench's agreement(), or None when bench/model.py has none.
+
+    The model replays the preset with tables measured at this corner at the loop's own time step,
+    in a folder of its own, so that its logs do not overwrite the transistor run's."""
+    try:
+        import model
+        agreement = model.agreement
+    except (ImportError, AttributeError) as error:
+        print(f"model agreement not measured: bench/model.py gives no agreement() ({error})")
+        return None
+    folder = Path(folder)
+    folder.mkdir(exist_ok=True)
+    figures = agreement(folder, preset, records, preset_code, time, vectors[0], vectors[1], vdd, PERIOD,
+                        PERIOD / STEPS_PER_PERIOD * 1e12)
+    print("model against transistors: step {:.1f} ps from cycle {} to {}, worst at cycle {}, model codes {} {}, "
+          "tables {:.1f} minutes of CPU".format(figures["step_ps"], figures["first_cycle"], figures["last_cycle"],
+                                                figures["worst_cycle"], *figures["model_codes"],
+                                                figures["table_cpu_minutes"]))
+    return figures["model_error_pct"]
+
+
 def main():
     folder = Path(need("SIGNOFF_DIR"))
     corner, vdd = need("SIGNOFF_CORNER"), float(need("SIGNOFF_VDD"))
     coarse, fine = presets(corner)
     compile_logic(folder, coarse, fine)
     write_deck(folder, vdd)
-    run_ngspice(folder)
+    cpu_minutes, memory_mb = run_ngspice(folder)
     preset, records = read_decisions(folder / "decisions.txt")
     summary = lock_summary(preset, records, (coarse, fine))
+    time, vectors = waves.load_wrdata(folder / "waves.txt", 6)
     print(f"loop at {corner}: transistor schematics with estimated wire loads, logic in Icarus; figures from the schematic")
-    print(f"locked = {summary['locked']}")
-    if not summary["locked"]:
+    print(f"ngspice took {cpu_minutes:.1f} minutes of CPU and {memory_mb:.0f} MB at most, {time[-1] * 1e9:.0f} ns simulated")
+    print(f"preset {coarse} {fine}")
+    locked = summary["locked"] and lock_held(time, vectors[4], vdd)
+    print(f"locked = {int(locked)}")
+    if not locked:
         return 0
-    figures = measure(folder, vdd, summary) | summary
-    for name in ("phase_error_ps", "phase_spread_ps", "wr_skew_ps", "power_mw", "settle_cycles", "held_cycles",
-                 "alternated", "preset_error_steps", "window_cycles"):
+    print("lock code {} {}".format(*summary["lock_code"]))
+    figures = measure(time, vectors, vdd) | summary
+    for name in ("phase_error_ps", "phase_error_mon_low_ps", "phase_error_mon_high_ps", "phase_error_mon_shift_ps",
+                 "phase_spread_ps", "wr_skew_ps", "power_mw", "power_copy_on_mw", "power_copy_off_mw",
+                 "settle_cycles", "held_cycles", "alternated", "preset_error_steps"):
         value = figures[name]
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    sys.stdout.flush()
+
+    error = model_agreement(folder / "model", preset, records, (coarse, fine), time, vectors, vdd)
+    if error is not None:
+        print(f"model_error_pct = {error:.4g}")
     return 0
 
 

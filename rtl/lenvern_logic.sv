@@ -3,30 +3,62 @@
 // The sequencer starts at coarse code 0, waits two cycles and steps the coarse
 // code up once a cycle on decisions that are one cycle old, backing off two
 // steps at the first early-to-late turn. A Gray-coded fine counter then moves
-// one fine code every second cycle, so each decision judges the code still in
-// force, and carries into the coarse code by ten fine codes at either end. Both
-// codes freeze once three successive fine decisions alternate, and any later
-// fall of locked holds the codes for DRAIN_CYCLES cycles before they move.
+// one fine code every second cycle, carries into the coarse code by ten fine
+// codes at either end, and freezes both codes once three successive decisions
+// alternate. After lock the monitor calibrates a copy of the fine cell against
+// the loop's last pair of codes, then reads the locked error through five taps
+// of the copy and raises lol at a reading of two steps either way.
 //
-// | Addr | Register      | Bits                                                            |
-// |------|---------------|-----------------------------------------------------------------|
-// | 0    | control       | 0 enable, 1 relock, 2 monitor enable, 3 preset load, 7:4 window |
-// | 1    | status        | 0 locked, 1 fail, 2 lol, 6:4 state (state_t)                    |
-// | 2    | coarse code   | 0 to COARSE_STAGES-1                                            |
-// | 3    | fine code     | 3 to 15 in the loop                                             |
-// | 4    | monitor       | reads 0                                                         |
-// | 5    | preset coarse | clamped to the top code                                         |
-// | 6    | preset fine   | clamped to 3 to 15                                              |
+// | Addr | Register        | Bits                                                              |
+// |------|-----------------|-------------------------------------------------------------------|
+// | 0    | control         | 0 enable (1), 1 relock, 2 monitor enable (1), 3 preset load,      |
+// |      |                 | 7:4 window code n (8), W = 2^n decisions a tap, clamped to 1..8   |
+// | 1    | status          | 0 locked, 1 fail, 2 lol, 3 reading valid, 6:4 state (state_t),    |
+// |      |                 | 7 monitor halted                                                  |
+// | 2    | coarse code     | 0 to COARSE_STAGES-1, read only                                   |
+// | 3    | fine code       | 3 to 15 in the loop, read only                                    |
+// | 4    | monitor reading | R in 1/32 fine step, two's complement, positive late, read only   |
+// | 5    | preset coarse   | stored clamped to the top code (PRESET_COARSE_RESET)              |
+// | 6    | preset fine     | stored clamped to 3 to 15 (PRESET_FINE_RESET)                     |
+// | 7    | monitor gap     | idle windows between readings, stored as 3 or more (3)            |
 //
-// Relock and preset load are actions and read back as 0. The window code n
-// sets W = 8 * 2^n decisions (5 after reset).
+// Reset values are in parentheses and other fields reset to 0. Relock and
+// preset load are actions and read back as 0. Reading valid means a reading
+// has completed since the last lock.
+//
+// The loop's last three decisions alternate between L (early) and L + 1
+// (late), and it freezes at F, which is L after an early last decision and
+// L + 1 after a late one. Monitor codes are fine codes of the copy at F's
+// coarse code, 0 to 18. A pair that straddled a carry is still L and L + 1 in
+// these codes, since every fine step, carry included, is one code.
+//
+// Calibration starts the copy at L and takes W decisions a code, early on a
+// majority (a tie is early at L and below, late above). It walks the code up
+// while early or down while late, and the first turn gives G, the copy's last
+// early code. A reading counts W decisions at each tap F + (G - L) + k,
+// k = -2..2, and reports R = 2.5 - N_early / W truncated toward zero, so lol
+// is raised exactly when the register reads 64 or more in magnitude. Each
+// calibration code is held for two cycles more than its W counted ones, so
+// that every verdict uses registered counts only.
+//
+// Copy codes are never wrapped. A calibration that would step past code 0 or
+// 18, or whose taps would leave 0 to 18, halts the monitor with mon_en low and
+// status bit 7 set until locked or monitor enable falls.
+//
+// mon_en rises one cycle after locked, and the decisions on its first two
+// cycles are dropped. A window is those two cycles plus five taps of W cycles.
+// Calibration runs straight into the first reading, and every reading is
+// followed by two evaluation cycles and then gap idle windows. The window code
+// is taken at the start of calibration and at each evaluation.
 
 `timescale 1ns/1ps
 
 module lenvern_logic #(
-    parameter int COARSE_STAGES   = 26,
-    parameter int EARLY_RUN_LIMIT = 14,
-    parameter int DRAIN_CYCLES    = 4
+    parameter int COARSE_STAGES       = 26,
+    parameter int EARLY_RUN_LIMIT     = 14,
+    parameter int DRAIN_CYCLES        = 4,
+    parameter int PRESET_COARSE_RESET = 0,
+    parameter int PRESET_FINE_RESET   = 9
 ) (
     input  logic                     clk,
     input  logic                     rst_n,
@@ -43,7 +75,8 @@ module lenvern_logic #(
     output logic [4:0]               fine_swa,
     output logic [5:0]               fine_swb,
     output logic [4:0]               mon_swa,
-    output logic [5:0]               mon_swb
+    output logic [5:0]               mon_swb,
+    output logic                     mon_en
 );
 
   localparam int CW = $clog2(COARSE_STAGES);
@@ -56,10 +89,26 @@ module lenvern_logic #(
   localparam logic [3:0] INDEX_MID  = 4'd6;
   localparam logic [3:0] CARRY      = 4'd10;
 
+  // copy codes
+  localparam logic [4:0] COPY_TOP   = 5'd18;
+
+  localparam logic [3:0] WINDOW_LOW  = 4'd1;
+  localparam logic [3:0] WINDOW_HIGH = 4'd8;
+  localparam logic [7:0] GAP_LOW     = 8'd3;
+
   localparam int RUN_WIDTH  = $clog2(EARLY_RUN_LIMIT + 1);
   localparam int HOLD_WIDTH = $clog2(DRAIN_CYCLES + 2);
   // the cycle in which locked falls is the first drain cycle
   localparam logic [HOLD_WIDTH-1:0] HOLD_LOAD = HOLD_WIDTH'(DRAIN_CYCLES > 0 ? DRAIN_CYCLES - 1 : 0);
+
+  // preset reset values, clamped as a write would be
+  localparam int PRESET_COARSE_CLAMPED = PRESET_COARSE_RESET < 0 ? 0 :
+                                         PRESET_COARSE_RESET > COARSE_STAGES - 1 ? COARSE_STAGES - 1 :
+                                         PRESET_COARSE_RESET;
+  localparam int PRESET_FINE_CLAMPED   = PRESET_FINE_RESET < 3 ? 3 :
+                                         PRESET_FINE_RESET > 15 ? 15 : PRESET_FINE_RESET;
+  localparam logic [CW-1:0] PRESET_COARSE_INIT = CW'(PRESET_COARSE_CLAMPED);
+  localparam logic [3:0]    PRESET_INDEX_INIT  = 4'(PRESET_FINE_CLAMPED - 3);
 
   typedef enum logic [2:0] {
     IDLE   = 3'd0,
@@ -71,6 +120,20 @@ module lenvern_logic #(
     FAIL   = 3'd6,
     PRESET = 3'd7
   } state_t;
+
+  // A window is two skipped cycles (SKIP) and five taps of W cycles (COUNT),
+  // with the copy on for a reading and off for an idle window. Every verdict
+  // waits a cycle for the last decision to reach the balance register.
+  typedef enum logic [2:0] {
+    MONITOR_OFF     = 3'd0,
+    CALIBRATE_SKIP  = 3'd1,
+    CALIBRATE_COUNT = 3'd2,
+    CALIBRATE_TURN  = 3'd3,
+    WINDOW_SKIP     = 3'd4,
+    WINDOW_COUNT    = 3'd5,
+    EVALUATE        = 3'd6,
+    HALTED          = 3'd7
+  } monitor_t;
 
   // fine code to chain crossings, code = 2b + 5c - 4
   function automatic logic [5:0] fine_crossings(input logic [4:0] code);
@@ -131,9 +194,7 @@ module lenvern_logic #(
   // Both come from bbpd capture flops launched half a reference period before
   // this edge, so nothing may sit in front of these flops.
   logic early_q;
-  /* verilator lint_off UNUSEDSIGNAL */
   logic mon_early_q;
-  /* verilator lint_on UNUSEDSIGNAL */
 
   always_ff @(posedge clk or negedge rst_n_int)
     if (!rst_n_int) begin
@@ -145,10 +206,12 @@ module lenvern_logic #(
     end
 
   // registers
-  logic       enable, mon_enable;
-  logic [3:0] window;
-  logic [7:0] preset_coarse, preset_fine;
-  logic       control_write, relock_request, preset_request;
+  logic          enable, mon_enable;
+  logic [3:0]    window_code;
+  logic [7:0]    gap;
+  logic [CW-1:0] preset_coarse;
+  logic [3:0]    preset_fine_index;
+  logic          control_write, relock_request, preset_request;
 
   assign control_write  = reg_we && reg_addr == 3'd0;
   assign relock_request = control_write && reg_wdata[1];
@@ -156,32 +219,28 @@ module lenvern_logic #(
 
   always_ff @(posedge clk or negedge rst_n_int)
     if (!rst_n_int) begin
-      enable        <= 1'b1;
-      mon_enable    <= 1'b0;
-      window        <= 4'd5;
-      preset_coarse <= 8'd0;
-      preset_fine   <= 8'(FINE_LOW + INDEX_MID);
+      enable            <= 1'b1;
+      mon_enable        <= 1'b1;
+      window_code       <= WINDOW_HIGH;
+      gap               <= GAP_LOW;
+      preset_coarse     <= PRESET_COARSE_INIT;
+      preset_fine_index <= PRESET_INDEX_INIT;
     end else if (reg_we) begin
       case (reg_addr)
         3'd0: begin
-          enable     <= reg_wdata[0];
-          mon_enable <= reg_wdata[2];
-          window     <= reg_wdata[7:4];
+          enable      <= reg_wdata[0];
+          mon_enable  <= reg_wdata[2];
+          window_code <= (reg_wdata[7:4] < WINDOW_LOW)  ? WINDOW_LOW  :
+                         (reg_wdata[7:4] > WINDOW_HIGH) ? WINDOW_HIGH : reg_wdata[7:4];
         end
-        3'd5:    preset_coarse <= reg_wdata;
-        3'd6:    preset_fine   <= reg_wdata;
+        3'd5: preset_coarse     <= (reg_wdata > 8'(COARSE_TOP)) ? COARSE_TOP : CW'(reg_wdata);
+        3'd6: preset_fine_index <= (reg_wdata < 8'(FINE_LOW))  ? 4'd0 :
+                                   (reg_wdata > 8'(FINE_HIGH)) ? INDEX_TOP :
+                                   4'(reg_wdata - 8'(FINE_LOW));
+        3'd7: gap <= (reg_wdata < GAP_LOW) ? GAP_LOW : reg_wdata;
         default: ;
       endcase
     end
-
-  // presets clamped to the loop range
-  logic [CW-1:0] preset_coarse_code;
-  logic [3:0]    preset_fine_index;
-
-  assign preset_coarse_code = (preset_coarse > 8'(COARSE_TOP)) ? COARSE_TOP : CW'(preset_coarse);
-  assign preset_fine_index  = (preset_fine < 8'(FINE_LOW))  ? 4'd0 :
-                              (preset_fine > 8'(FINE_HIGH)) ? INDEX_TOP :
-                              4'(preset_fine - 8'(FINE_LOW));
 
   // loop state
   state_t                state, state_next;
@@ -196,6 +255,9 @@ module lenvern_logic #(
   logic                  before_up, before_up_next;
   logic [1:0]            decision_count, decision_count_next;
   logic [HOLD_WIDTH-1:0] hold, hold_next;
+  logic                  lock_late, lock_late_next;
+  logic [4:0]            loop_early_code, loop_early_code_next;
+  logic                  loss;
 
   // fine counter decision, also read by the loop bench harness
   /* verilator lint_off UNUSEDSIGNAL */
@@ -208,17 +270,19 @@ module lenvern_logic #(
   assign fine_code  = FINE_LOW + 5'(fine_index);
 
   always_comb begin
-    state_next          = state;
-    coarse_next         = coarse;
-    fine_gray_next      = fine_gray;
-    wait_count_next     = wait_count;
-    prev_early_next     = prev_early;
-    early_run_next      = early_run;
-    act_next            = act;
-    last_up_next        = last_up;
-    before_up_next      = before_up;
-    decision_count_next = decision_count;
-    fine_eval           = 1'b0;
+    state_next           = state;
+    coarse_next          = coarse;
+    fine_gray_next       = fine_gray;
+    wait_count_next      = wait_count;
+    prev_early_next      = prev_early;
+    early_run_next       = early_run;
+    act_next             = act;
+    last_up_next         = last_up;
+    before_up_next       = before_up;
+    decision_count_next  = decision_count;
+    lock_late_next       = lock_late;
+    loop_early_code_next = loop_early_code;
+    fine_eval            = 1'b0;
 
     case (state)
       IDLE:
@@ -270,7 +334,9 @@ module lenvern_logic #(
             before_up_next      = last_up;
             decision_count_next = (decision_count == 2'd2) ? 2'd2 : decision_count + 1'b1;
             if (decision_count == 2'd2 && early_q != last_up && last_up != before_up) begin
-              state_next = LOCKED;
+              lock_late_next       = !early_q;
+              loop_early_code_next = early_q ? fine_code : fine_code - 1'b1;
+              state_next           = LOCKED;
             end else if (early_q) begin
               if (fine_index != INDEX_TOP)
                 fine_gray_next = gray_of(fine_index + 1'b1);
@@ -291,16 +357,25 @@ module lenvern_logic #(
           end
         end
 
+      // The first decision after the hold judges the frozen code, so act
+      // starts high and the codes move right after the hold.
+      LOCKED:
+        if (loss) begin
+          act_next            = 1'b1;
+          decision_count_next = 2'd0;
+          state_next          = TRACK;
+        end
+
       PRESET:
         if (hold == '0) begin
-          coarse_next         = preset_coarse_code;
+          coarse_next         = preset_coarse;
           fine_gray_next      = gray_of(preset_fine_index);
           act_next            = 1'b0;
           decision_count_next = 2'd0;
           state_next          = TRACK;
         end
 
-      default: ;  // LOCKED and FAIL hold their codes
+      default: ;  // FAIL holds its codes
     endcase
 
     // enable and requests take over from any state
@@ -315,70 +390,313 @@ module lenvern_logic #(
 
   assign fine_code_next = FINE_LOW + 5'(binary_of(fine_gray_next));
 
-  logic [10:0] switches_reset, switches_next;
+  always_ff @(posedge clk or negedge rst_n_int)
+    if (!rst_n_int) begin
+      state           <= START;
+      coarse          <= '0;
+      judged          <= '0;
+      fine_gray       <= gray_of(INDEX_MID);
+      wait_count      <= 1'b0;
+      prev_early      <= 1'b0;
+      early_run       <= '0;
+      act             <= 1'b0;
+      last_up         <= 1'b0;
+      before_up       <= 1'b0;
+      decision_count  <= 2'd0;
+      hold            <= '0;
+      lock_late       <= 1'b0;
+      loop_early_code <= '0;
+    end else begin
+      state           <= state_next;
+      coarse          <= coarse_next;
+      judged          <= coarse;
+      fine_gray       <= fine_gray_next;
+      wait_count      <= wait_count_next;
+      prev_early      <= prev_early_next;
+      early_run       <= early_run_next;
+      act             <= act_next;
+      last_up         <= last_up_next;
+      before_up       <= before_up_next;
+      decision_count  <= decision_count_next;
+      hold            <= hold_next;
+      lock_late       <= lock_late_next;
+      loop_early_code <= loop_early_code_next;
+    end
 
-  assign switches_reset = switches_of(FINE_LOW + 5'(INDEX_MID));
-  assign switches_next  = switches_of(fine_code_next);
+  // monitor state
+  monitor_t           monitor, monitor_next;
+  logic               copy_on, copy_on_next;
+  logic [4:0]         copy_code, copy_code_next;
+  logic [4:0]         tap_low, tap_low_next;
+  logic               taps_fit, taps_fit_next;
+  logic [2:0]         tap, tap_next;
+  logic [7:0]         slot, slot_next;
+  logic               slot_last;
+  logic [7:0]         gap_left, gap_left_next;
+  logic [3:0]         window_active, window_active_next;
+  logic               walk_up, walk_up_next;
+  logic               walk_first, walk_first_next;
+  logic               counted, counted_next;
+  logic signed [11:0] balance, balance_next;
+  logic [7:0]         reading, reading_next;
+  logic               reading_valid, reading_valid_next;
+  logic               lol_next;
+  logic               monitor_run, copy_enable_next;
+
+  // decisions and window
+  logic [8:0]  decisions;
+  logic [7:0]  slot_load;
+  logic        code_early;
+
+  // calibration offset and taps
+  logic [4:0] copy_early_code;
+  logic [4:0] tap_centre;
+  logic       centre_fits;
+
+  assign decisions = 9'd1 << window_active;
+  assign slot_load = 8'(decisions - 9'd1);
+
+  // A tie takes the loop's own side, so a matched copy keeps G = L when L
+  // sits close to the balance. The walk starts at L, so the copy's code is L
+  // or below on the first code and on a walk down, and the count starts at -1
+  // there and at +1 on a walk up. W is even, so only a tie is moved across
+  // zero and the verdict is the sign.
+  assign code_early = balance < 0;
+
+  // F - L is lock_late, so the centre F + (G - L) is G + lock_late, which
+  // keeps the Gray decode of the fine code out of these paths.
+  assign copy_early_code = walk_up ? copy_code - 1'b1 : copy_code;
+  assign tap_centre      = copy_early_code + 5'(lock_late);
+  assign centre_fits     = tap_centre >= 5'd2 && tap_centre <= 5'd16;
+
+  // reading
+  // balance counts late minus early decisions, 5W - 2N over a reading, so
+  // R * 32 = 16 balance / W, truncated toward zero, and |R| >= 2 is
+  // |balance| >= 4W.
+  logic [11:0]        magnitude;
+  logic [15:0]        scaled;
+  logic signed [11:0] loss_limit;
+
+  assign magnitude  = balance < 0 ? 12'(-balance) : 12'(balance);
+  assign scaled     = {magnitude, 4'b0} >> window_active;
+  assign loss_limit = 12'({decisions, 2'b0});
+  assign loss       = monitor == EVALUATE && slot_last && (balance >= loss_limit || balance <= -loss_limit);
+
+  always_comb begin
+    monitor_next       = monitor;
+    copy_on_next       = copy_on;
+    copy_code_next     = copy_code;
+    tap_low_next       = tap_low;
+    taps_fit_next      = taps_fit;
+    tap_next           = tap;
+    slot_next          = slot;
+    gap_left_next      = gap_left;
+    window_active_next = window_active;
+    walk_up_next       = walk_up;
+    walk_first_next    = walk_first;
+    balance_next       = counted ? balance + (mon_early_q ? -12'sd1 : 12'sd1) : balance;
+    reading_next       = reading;
+    reading_valid_next = reading_valid;
+
+    // the decision that judges this cycle is counted in the next
+    counted_next = monitor == CALIBRATE_COUNT || (monitor == WINDOW_COUNT && copy_on);
+
+    case (monitor)
+      MONITOR_OFF:
+        if (state == LOCKED && mon_enable) begin
+          copy_code_next     = loop_early_code;
+          window_active_next = window_code;
+          walk_first_next    = 1'b1;
+          slot_next          = 8'd1;
+          monitor_next       = CALIBRATE_SKIP;
+        end
+
+      CALIBRATE_SKIP:
+        if (!slot_last) slot_next = slot - 1'b1;
+        else begin
+          slot_next    = slot_load;
+          balance_next = -12'sd1;
+          monitor_next = CALIBRATE_COUNT;
+        end
+
+      CALIBRATE_COUNT:
+        if (!slot_last) slot_next = slot - 1'b1;
+        else begin
+          slot_next    = 8'd1;
+          monitor_next = CALIBRATE_TURN;
+        end
+
+      // The first cycle waits for the last decision and keeps the taps that a
+      // turn would give. The copy's code is held through both cycles, and
+      // their decisions are not counted.
+      CALIBRATE_TURN:
+        if (!slot_last) begin
+          slot_next     = slot - 1'b1;
+          tap_low_next  = tap_centre - 5'd2;
+          taps_fit_next = centre_fits;
+        end else if (walk_first || code_early == walk_up) begin
+          if (code_early ? copy_code == COPY_TOP : copy_code == 5'd0)
+            monitor_next = HALTED;
+          else begin
+            copy_code_next  = code_early ? copy_code + 1'b1 : copy_code - 1'b1;
+            walk_up_next    = code_early;
+            walk_first_next = 1'b0;
+            slot_next       = slot_load;
+            balance_next    = code_early ? 12'sd1 : -12'sd1;
+            monitor_next    = CALIBRATE_COUNT;
+          end
+        end else if (!taps_fit)
+          monitor_next = HALTED;
+        else begin
+          copy_code_next = tap_low;
+          copy_on_next   = 1'b1;
+          tap_next       = 3'd0;
+          slot_next      = slot_load;
+          balance_next   = '0;
+          monitor_next   = WINDOW_COUNT;
+        end
+
+      WINDOW_SKIP:
+        if (!slot_last) slot_next = slot - 1'b1;
+        else begin
+          tap_next     = 3'd0;
+          slot_next    = slot_load;
+          balance_next = '0;
+          monitor_next = WINDOW_COUNT;
+        end
+
+      // a tap change is counted for the tap it judged, one cycle later
+      WINDOW_COUNT:
+        if (!slot_last) slot_next = slot - 1'b1;
+        else if (tap != 3'd4) begin
+          tap_next  = tap + 1'b1;
+          slot_next = slot_load;
+          if (copy_on) copy_code_next = copy_code + 1'b1;
+        end else if (copy_on) begin
+          slot_next    = 8'd1;
+          monitor_next = EVALUATE;
+        end else begin
+          gap_left_next = gap_left - 1'b1;
+          copy_on_next  = gap_left == 8'd1;
+          if (gap_left == 8'd1) copy_code_next = tap_low;
+          slot_next     = 8'd1;
+          monitor_next  = WINDOW_SKIP;
+        end
+
+      // the first cycle waits for the last decision
+      EVALUATE:
+        if (!slot_last) slot_next = slot - 1'b1;
+        else begin
+          reading_next       = balance < 0 ? 8'(-scaled) : 8'(scaled);
+          reading_valid_next = 1'b1;
+          window_active_next = window_code;
+          gap_left_next      = gap;
+          copy_on_next       = 1'b0;
+          slot_next          = 8'd1;
+          monitor_next       = WINDOW_SKIP;
+        end
+
+      default: ;  // HALTED until locked or monitor enable falls
+    endcase
+
+    monitor_run = state_next == LOCKED && mon_enable;
+    if (!monitor_run) begin
+      monitor_next = MONITOR_OFF;
+      copy_on_next = 1'b0;
+    end
+
+    // The copy's code holds when the monitor stops. A loss comes only in
+    // EVALUATE, where the code holds anyway, so it is left out of this path.
+    if (!mon_enable || !enable || preset_request || relock_request) copy_code_next = copy_code;
+
+    copy_enable_next = monitor_next == CALIBRATE_SKIP || monitor_next == CALIBRATE_COUNT ||
+                       monitor_next == CALIBRATE_TURN ||
+                       ((monitor_next == WINDOW_SKIP || monitor_next == WINDOW_COUNT) && copy_on_next);
+
+    if (state_next == LOCKED && state != LOCKED) reading_valid_next = 1'b0;
+
+    if (relock_request || (state_next == LOCKED && state != LOCKED)) lol_next = 1'b0;
+    else if (loss && state_next == TRACK)                             lol_next = 1'b1;
+    else                                                              lol_next = lol;
+  end
 
   always_ff @(posedge clk or negedge rst_n_int)
     if (!rst_n_int) begin
-      state          <= START;
-      coarse         <= '0;
-      judged         <= '0;
-      fine_gray      <= gray_of(INDEX_MID);
-      wait_count     <= 1'b0;
-      prev_early     <= 1'b0;
-      early_run      <= '0;
-      act            <= 1'b0;
-      last_up        <= 1'b0;
-      before_up      <= 1'b0;
-      decision_count <= 2'd0;
-      hold           <= '0;
+      monitor       <= MONITOR_OFF;
+      copy_on       <= 1'b0;
+      copy_code     <= FINE_LOW + 5'(INDEX_MID);
+      tap_low       <= '0;
+      taps_fit      <= 1'b0;
+      tap           <= '0;
+      slot          <= '0;
+      slot_last     <= 1'b1;
+      gap_left      <= '0;
+      window_active <= WINDOW_HIGH;
+      walk_up       <= 1'b0;
+      walk_first    <= 1'b0;
+      counted       <= 1'b0;
+      balance       <= '0;
+      reading       <= '0;
+      reading_valid <= 1'b0;
+      lol           <= 1'b0;
     end else begin
-      state          <= state_next;
-      coarse         <= coarse_next;
-      judged         <= coarse;
-      fine_gray      <= fine_gray_next;
-      wait_count     <= wait_count_next;
-      prev_early     <= prev_early_next;
-      early_run      <= early_run_next;
-      act            <= act_next;
-      last_up        <= last_up_next;
-      before_up      <= before_up_next;
-      decision_count <= decision_count_next;
-      hold           <= hold_next;
+      monitor       <= monitor_next;
+      copy_on       <= copy_on_next;
+      copy_code     <= copy_code_next;
+      tap_low       <= tap_low_next;
+      taps_fit      <= taps_fit_next;
+      tap           <= tap_next;
+      slot          <= slot_next;
+      slot_last     <= slot_next == 8'd0;
+      gap_left      <= gap_left_next;
+      window_active <= window_active_next;
+      walk_up       <= walk_up_next;
+      walk_first    <= walk_first_next;
+      counted       <= counted_next;
+      balance       <= balance_next;
+      reading       <= reading_next;
+      reading_valid <= reading_valid_next;
+      lol           <= lol_next;
     end
 
   // registered line controls
+  // The copy keeps its last code while it is off.
+  logic [10:0] switches_reset, switches_next, copy_switches_next;
+
+  assign switches_reset     = switches_of(FINE_LOW + 5'(INDEX_MID));
+  assign switches_next      = switches_of(fine_code_next);
+  assign copy_switches_next = switches_of(copy_code_next);
+
   always_ff @(posedge clk or negedge rst_n_int)
     if (!rst_n_int) begin
       coarse_sel           <= COARSE_STAGES'(1);
       {fine_swb, fine_swa} <= switches_reset;
       {mon_swb, mon_swa}   <= switches_reset;
+      mon_en               <= 1'b0;
       locked               <= 1'b0;
       fail                 <= 1'b0;
     end else begin
       coarse_sel           <= COARSE_STAGES'(1) << coarse_next;
       {fine_swb, fine_swa} <= switches_next;
-      {mon_swb, mon_swa}   <= switches_next;
+      {mon_swb, mon_swa}   <= copy_switches_next;
+      mon_en               <= copy_enable_next;
       locked               <= state_next == LOCKED;
       fail                 <= state_next == FAIL;
     end
-
-  assign lol = 1'b0;
 
   // register read, one cycle after the address
   always_ff @(posedge clk or negedge rst_n_int)
     if (!rst_n_int) reg_rdata <= 8'd0;
     else
       case (reg_addr)
-        3'd0:    reg_rdata <= {window, 1'b0, mon_enable, 1'b0, enable};
-        3'd1:    reg_rdata <= {1'b0, state, 1'b0, lol, fail, locked};
+        3'd0:    reg_rdata <= {window_code, 1'b0, mon_enable, 1'b0, enable};
+        3'd1:    reg_rdata <= {monitor == HALTED, state, reading_valid, lol, fail, locked};
         3'd2:    reg_rdata <= 8'(coarse);
         3'd3:    reg_rdata <= 8'(fine_code);
-        3'd5:    reg_rdata <= preset_coarse;
-        3'd6:    reg_rdata <= preset_fine;
-        default: reg_rdata <= 8'd0;
+        3'd4:    reg_rdata <= reading;
+        3'd5:    reg_rdata <= 8'(preset_coarse);
+        3'd6:    reg_rdata <= 8'(FINE_LOW + 5'(preset_fine_index));
+        default: reg_rdata <= gap;
       endcase
 
 endmodule

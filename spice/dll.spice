@@ -7,7 +7,7 @@
 + coarse_sel16 coarse_sel17 coarse_sel18 coarse_sel19 coarse_sel20 coarse_sel21 coarse_sel22 coarse_sel23
 + coarse_sel24 coarse_sel25
 + fine_swa0 fine_swa1 fine_swa2 fine_swa3 fine_swa4 fine_swb1 fine_swb2 fine_swb3 fine_swb4 fine_swb5 fine_swb6
-+ mon_swa0 mon_swa1 mon_swa2 mon_swa3 mon_swa4 mon_swb1 mon_swb2 mon_swb3 mon_swb4 mon_swb5 mon_swb6
++ mon_swa0 mon_swa1 mon_swa2 mon_swa3 mon_swa4 mon_swb1 mon_swb2 mon_swb3 mon_swb4 mon_swb5 mon_swb6 mon_en
 + vdd vdd_dqs vss
 
 * input
@@ -22,7 +22,7 @@ xcoarse ck
 + coarse_sel16 coarse_sel17 coarse_sel18 coarse_sel19 coarse_sel20 coarse_sel21 coarse_sel22 coarse_sel23
 + coarse_sel24 coarse_sel25
 + cout vdd vss coarse
-xfine cout fine_swa0 fine_swa1 fine_swa2 fine_swa3 fine_swa4
+xfine cout vdd fine_swa0 fine_swa1 fine_swa2 fine_swa3 fine_swa4
 + fine_swb1 fine_swb2 fine_swb3 fine_swb4 fine_swb5 fine_swb6 fout vdd vss fine
 xfinebuf fout line vdd vss finebuf
 
@@ -33,7 +33,7 @@ xclk line clk_wr vdd vss clk_driver
 * detection
 xrep line fb vdd vss replica
 xpd ck fb clk_capture early vdd vss bbpd
-xmon cout mon_swa0 mon_swa1 mon_swa2 mon_swa3 mon_swa4
+xmon cout mon_en mon_swa0 mon_swa1 mon_swa2 mon_swa3 mon_swa4
 + mon_swb1 mon_swb2 mon_swb3 mon_swb4 mon_swb5 mon_swb6 ck clk_capture mon_early vdd vss mondet
 
 * estimated wire loads

@@ -1,7 +1,7 @@
 * Fine line, three vernier chains of NAND2-pair stages: C has 4 stages, B 7, A 6, and every path passes 8 stages and 2 crossings
 .include stage.spice
 
-.subckt fine in swa0 swa1 swa2 swa3 swa4 swb1 swb2 swb3 swb4 swb5 swb6 out vdd vss
+.subckt fine in en swa0 swa1 swa2 swa3 swa4 swb1 swb2 swb3 swb4 swb5 swb6 out vdd vss
 
 * The path runs c stages in C, crosses to B at swa position c, runs b more stages in B,
 * crosses to A at swb position b + c and ends at A6. B stages carry 0.2 t_d of extra load
@@ -10,7 +10,7 @@
 
 * input buffer
 XI1 in vdd ib vdd vss nand2 k=1 $ light load on the coarse line
-XI2 ib eni c0 vdd vss nand2 k=2 $ drives c0 like a C stage
+XI2 ib en c0 vdd vss nand2 k=2 $ drives c0 like a C stage; en low holds c0 high and stops the cell
 
 * chain C
 XC1a c0 vdd cn1 vdd vss nand2 k=2
@@ -170,6 +170,5 @@ XEenb4 nenb4 vdd enb4 vdd vss nand2 k=1
 XEenb5 nenb5 vdd enb5 vdd vss nand2 k=1
 XEenb6 nswb6 vdd enb6 vdd vss nand2 k=1
 XEenb0 vss vdd enb0 vdd vss nand2 k=1
-XEeni vss vdd eni vdd vss nand2 k=1
 
 .ends fine

@@ -1,4 +1,4 @@
-// Self-checking testbench of lenvern_logic around a phase model of the loop
+// Self-checking testbench of lenvern_logic around a phase model of the loop and the monitor copy
 `timescale 1ns/100ps
 
 module lenvern_logic_tb;
@@ -10,6 +10,12 @@ module lenvern_logic_tb;
   // status state field
   localparam logic [2:0] S_IDLE = 3'd0, S_START = 3'd1, S_SEARCH = 3'd3, S_TRACK = 3'd4,
                          S_LOCKED = 3'd5, S_FAIL = 3'd6;
+
+  // monitor states
+  localparam logic [2:0] M_CALIBRATE_SKIP = 3'd1, M_EVALUATE = 3'd6, M_HALTED = 3'd7;
+
+  // control values: enable and monitor enable with a window code
+  localparam logic [7:0] CONTROL_RESET = 8'h85;
 
   logic              clk = 1'b0;
   logic              rst_n = 1'b0;
@@ -23,8 +29,20 @@ module lenvern_logic_tb;
   logic [STAGES-1:0] coarse_sel;
   logic [4:0]        fine_swa, mon_swa;
   logic [5:0]        fine_swb, mon_swb;
+  logic              mon_en;
 
   lenvern_logic #(.COARSE_STAGES(STAGES), .DRAIN_CYCLES(DRAIN)) dut (.*);
+
+  // preset reset values out of range, clamped
+  logic              preset_we = 1'b0;
+  logic [7:0]        preset_rdata;
+  logic [STAGES-1:0] preset_coarse_sel;
+  logic [4:0]        preset_fine_swa;
+  logic [5:0]        preset_fine_swb;
+  lenvern_logic #(.COARSE_STAGES(STAGES), .PRESET_COARSE_RESET(40), .PRESET_FINE_RESET(20)) dut_preset (
+      .clk, .rst_n, .early, .mon_early, .reg_addr, .reg_wdata, .reg_we(preset_we),
+      .reg_rdata(preset_rdata), .locked(), .fail(), .lol(), .coarse_sel(preset_coarse_sel),
+      .fine_swa(preset_fine_swa), .fine_swb(preset_fine_swb), .mon_swa(), .mon_swb(), .mon_en());
 
   always #5 clk = !clk;
 
@@ -59,13 +77,31 @@ module lenvern_logic_tb;
   // loop model
   // Delay in tenths of t_d: 10 a coarse step, 0.2 t_d per B stage and 0.5 t_d
   // per C stage. A nonzero period wraps the error into half a period either
-  // way, as the detector sees it.
+  // way, as the detector sees it. The balance is target + fraction.
   int  period = 0;
   int  target = 0;
+  real fraction = 0.0;
   int  base = 0;
   bit  driven = 1'b0;
   bit  scripted = 1'b0;
   bit  script_up = 1'b0;
+
+  // copy model
+  // The copy runs the same coarse code with its own fine code, copy_skew
+  // steps later than the loop's cell. With dither on, cycle j adds
+  // (j mod W + 0.5) / W - 0.5 steps, so W decisions at one code sample its
+  // error uniformly over one step. The copy decides the opposite of its error
+  // on its first two cycles on and gives x while it is off, so a counted
+  // filling or idle decision changes the reading.
+  real copy_skew = 0.0;
+  bit  dither = 1'b0;
+  int  window = 8;
+  int  model_cycle = 0;
+  int  copy_on_cycles = 0;
+
+  // fine code to b and c
+  int  chain_b[19] = '{2, 0, 3, 1, 4, 2, 0, 3, 1, 4, 2, 0, 3, 1, 4, 2, 0, 3, 1};
+  int  chain_c[19] = '{0, 1, 0, 1, 0, 1, 2, 1, 2, 1, 2, 3, 2, 3, 2, 3, 4, 3, 4};
 
   function automatic int line_delay();
     int b, c;
@@ -82,16 +118,51 @@ module lenvern_logic_tb;
     return (2 * error >= period) ? error - period : error;
   endfunction
 
+  function automatic real wrapped(input real error);
+    if (period == 0) return error;
+    while (2.0 * error >= period) error -= period;
+    while (2.0 * error < -period) error += period;
+    return error;
+  endfunction
+
+  // copy code from mon_swa and mon_swb, -1 if not a code of the cell
+  function automatic int copy_code();
+    int b, c, code;
+    if (!$onehot(mon_swa) || !$onehot(mon_swb)) return -1;
+    c = position(32'(mon_swa));
+    b = position(32'(mon_swb)) + 1 - c;
+    code = 2 * b + 5 * c - 4;
+    if (code < 0 || code > 18 || chain_b[code] != b || chain_c[code] != c) return -1;
+    return code;
+  endfunction
+
+  function automatic real dither_of(input int j);
+    return dither ? ((j % window) + 0.5) / window - 0.5 : 0.0;
+  endfunction
+
+  // copy error at a copy code of the present coarse code, in fine steps
+  function automatic real copy_error(input int code);
+    return wrapped(base + 10 * coarse_code() + code + 4 - target - fraction + copy_skew);
+  endfunction
+
+  function automatic bit copy_early_at(input int code, input int j);
+    return copy_error(code) + dither_of(j) < 0.0;
+  endfunction
+
   // The decision on the code in force reaches the logic at the next edge. In
   // scripted mode the decision that the fine counter will act on is script_up
   // and the ignored one is its opposite.
   always @(posedge clk) begin
     #1;
+    model_cycle++;
+    copy_on_cycles = mon_en ? copy_on_cycles + 1 : 0;
     if (driven) begin
-      if (!scripted) early <= phase_error() < 0;
+      if (!scripted) early <= wrapped(line_delay() - target - fraction) < 0.0;
       else if (dut.state == S_TRACK && !dut.act && dut.hold == 0) early <= script_up;
       else early <= !script_up;
-      mon_early <= !mon_early;
+      if (!mon_en)                  mon_early <= 1'bx;
+      else if (copy_on_cycles <= 2) mon_early <= !copy_early_at(copy_code(), model_cycle);
+      else                          mon_early <= copy_early_at(copy_code(), model_cycle);
     end
   end
 
@@ -104,22 +175,25 @@ module lenvern_logic_tb;
   int  step_errors = 0, steps = 0;
   int  spacing_errors = 0, gray_errors = 0;
   int  unknown_errors = 0;
+  int  enable_errors = 0, copy_code_errors = 0;
   int  previous_coarse = 0, previous_fine = 9, previous_delay = 0;
   bit  previous_locked = 1'b0;
   logic [2:0] previous_state = S_START;
   logic [3:0] previous_gray = 4'd0;
+  logic [4:0] previous_mon_swa;
+  logic [5:0] previous_mon_swb;
   logic [3:0] gray_change;
-  logic [58:0] outputs;
+  logic [59:0] outputs;
 
   // Icarus misreads $isunknown and $countones of an expression, so they are
   // given variables only.
-  function automatic logic [58:0] all_outputs();
-    return {reg_rdata, locked, fail, lol, coarse_sel, fine_swa, fine_swb, mon_swa, mon_swb};
+  function automatic logic [59:0] all_outputs();
+    return {reg_rdata, locked, fail, lol, coarse_sel, fine_swa, fine_swb, mon_swa, mon_swb, mon_en};
   endfunction
 
-  function automatic int unknown_count(input logic [58:0] value);
+  function automatic int unknown_count(input logic [59:0] value);
     int count = 0;
-    for (int i = 0; i < 59; i++) if (value[i] !== 1'b0 && value[i] !== 1'b1) count++;
+    for (int i = 0; i < 60; i++) if (value[i] !== 1'b0 && value[i] !== 1'b1) count++;
     return count;
   endfunction
 
@@ -130,7 +204,9 @@ module lenvern_logic_tb;
       outputs = all_outputs();
       if ($isunknown(outputs)) unknown_errors++;
       if (!$onehot(coarse_sel) || !$onehot(fine_swa) || !$onehot(fine_swb)) onehot_errors++;
-      if (mon_swa !== fine_swa || mon_swb !== fine_swb) mirror_errors++;
+      if (!mon_en && (mon_swa !== previous_mon_swa || mon_swb !== previous_mon_swb)) mirror_errors++;
+      if (mon_en && !locked) enable_errors++;
+      if (copy_code() < 0) copy_code_errors++;
 
       if (coarse_code() != previous_coarse || fine_code() != previous_fine) begin
         if (previous_locked || low_count < DRAIN) drain_errors++;
@@ -152,6 +228,40 @@ module lenvern_logic_tb;
     previous_delay  = line_delay();
     previous_state  = dut.state;
     previous_gray   = dut.fine_gray;
+    previous_mon_swa = mon_swa;
+    previous_mon_swb = mon_swb;
+  end
+
+  // copy code segments while recording, OFF_MARK while mon_en is low
+  localparam int OFF_MARK = 99;
+  bit recording = 1'b0;
+  int segment_code[$], segment_length[$];
+  int run_code = -2, run_length = 0, sample = 0;
+  int lock_rise_cycle = -1, enable_rise_cycle = -1, record_cycle = 0;
+  bit previous_enable = 1'b0, recorded_locked = 1'b0;
+  int burst_high = 0, burst_low = 0;
+  int calibrated_offset = 0;
+
+  always @(posedge clk) begin
+    #2;
+    if (recording) begin
+      sample = mon_en ? copy_code() : OFF_MARK;
+      if (sample == run_code) run_length++;
+      else begin
+        if (run_length > 0) begin
+          segment_code.push_back(run_code);
+          segment_length.push_back(run_length);
+        end
+        run_code   = sample;
+        run_length = 1;
+      end
+      if (locked && !recorded_locked && lock_rise_cycle < 0) lock_rise_cycle = record_cycle;
+      if (mon_en && !previous_enable && enable_rise_cycle < 0) enable_rise_cycle = record_cycle;
+    end
+    record_cycle++;
+    previous_enable = mon_en;
+    recorded_locked = locked;
+    if (dut.monitor == M_CALIBRATE_SKIP) calibrated_offset = copy_early_code() - loop_early_code();
   end
 
   // register port
@@ -187,10 +297,11 @@ module lenvern_logic_tb;
     end
   endtask
 
-  task automatic preset_load(input int coarse, input int fine);
+  // control defaults to enable with the monitor off and window code 5
+  task automatic preset_load(input int coarse, input int fine, input logic [7:0] control = 8'h51);
     write_reg(3'd5, 8'(coarse));
     write_reg(3'd6, 8'(fine));
-    write_reg(3'd0, 8'h59);
+    write_reg(3'd0, control | 8'h08);
   endtask
 
   // tests
@@ -201,6 +312,9 @@ module lenvern_logic_tb;
   int coarse_at_fail, fail_cases, locked_cases;
   bit seen, locked_seen;
   int code_before, fine_before, hold_cycles;
+  int expected;
+  real applied, worst_reading;
+  real drifts[8] = '{1.2, -1.8, 0.8, -0.2, 1.0, -1.0, 1.9, -1.9};
 
   initial begin
     // reset, with unknown decisions while held
@@ -224,17 +338,51 @@ module lenvern_logic_tb;
     cases++;
 
     // registers after reset
-    read_reg(3'd0, data); check(data == 8'h51, "registers: control resets to enable, window 5");
+    read_reg(3'd0, data); check(data == CONTROL_RESET, "registers: control resets to enable, monitor, window 8");
+    read_reg(3'd1, data); check((data & 8'h8c) == 8'd0, "registers: status resets with lol, valid and bit 7 low");
+    read_reg(3'd4, data); check(data == 8'd0, "registers: monitor reading resets to 0");
     read_reg(3'd5, data); check(data == 8'd0, "registers: preset coarse resets to 0");
     read_reg(3'd6, data); check(data == 8'd9, "registers: preset fine resets to 9");
-    read_reg(3'd4, data); check(data == 8'd0, "registers: monitor reads 0");
-    read_reg(3'd7, data); check(data == 8'd0, "registers: address 7 reads 0");
-    write_reg(3'd5, 8'd17); read_reg(3'd5, data); check(data == 8'd17, "registers: preset coarse write");
-    write_reg(3'd6, 8'd12); read_reg(3'd6, data); check(data == 8'd12, "registers: preset fine write");
-    write_reg(3'd2, 8'd7);  write_reg(3'd4, 8'd9);
-    read_reg(3'd4, data); check(data == 8'd0, "registers: monitor ignores writes");
-    write_reg(3'd0, 8'h37); read_reg(3'd0, data); check(data == 8'h35, "registers: control reads back, relock clears");
+    read_reg(3'd7, data); check(data == 8'd3, "registers: monitor gap resets to 3");
+    @(negedge clk) reg_addr = 3'd5;
+    @(posedge clk) #1 check(preset_rdata == 8'(STAGES - 1), "registers: preset coarse reset 40 clamps to the top");
+    @(negedge clk) reg_addr = 3'd6;
+    @(posedge clk) #1 check(preset_rdata == 8'd15, "registers: preset fine reset 20 clamps to 15");
+    @(negedge clk) begin reg_addr = 3'd0; reg_wdata = 8'h59; preset_we = 1'b1; end
+    @(negedge clk) preset_we = 1'b0;
+    @(posedge clk);
+    #1 check(position(32'(preset_coarse_sel)) == STAGES - 1 && preset_fine_swa == 5'b01000 &&
+             preset_fine_swb == 6'b010000, "registers: one preset load takes the reset presets");
+
+    write_reg(3'd5, 8'd17);  read_reg(3'd5, data); check(data == 8'd17, "registers: preset coarse write");
+    write_reg(3'd5, 8'd25);  read_reg(3'd5, data); check(data == 8'd25, "registers: preset coarse top code");
+    write_reg(3'd5, 8'd26);  read_reg(3'd5, data); check(data == 8'd25, "registers: preset coarse 26 clamps to 25");
+    write_reg(3'd5, 8'd255); read_reg(3'd5, data); check(data == 8'd25, "registers: preset coarse 255 clamps to 25");
+    write_reg(3'd5, 8'd0);   read_reg(3'd5, data); check(data == 8'd0, "registers: preset coarse 0");
+    write_reg(3'd6, 8'd12);  read_reg(3'd6, data); check(data == 8'd12, "registers: preset fine write");
+    write_reg(3'd6, 8'd3);   read_reg(3'd6, data); check(data == 8'd3, "registers: preset fine 3");
+    write_reg(3'd6, 8'd2);   read_reg(3'd6, data); check(data == 8'd3, "registers: preset fine 2 clamps to 3");
+    write_reg(3'd6, 8'd0);   read_reg(3'd6, data); check(data == 8'd3, "registers: preset fine 0 clamps to 3");
+    write_reg(3'd6, 8'd15);  read_reg(3'd6, data); check(data == 8'd15, "registers: preset fine 15");
+    write_reg(3'd6, 8'd16);  read_reg(3'd6, data); check(data == 8'd15, "registers: preset fine 16 clamps to 15");
+    write_reg(3'd6, 8'd200); read_reg(3'd6, data); check(data == 8'd15, "registers: preset fine 200 clamps to 15");
+    write_reg(3'd7, 8'd0);   read_reg(3'd7, data); check(data == 8'd3, "registers: gap 0 stored as 3");
+    write_reg(3'd7, 8'd2);   read_reg(3'd7, data); check(data == 8'd3, "registers: gap 2 stored as 3");
+    write_reg(3'd7, 8'd4);   read_reg(3'd7, data); check(data == 8'd4, "registers: gap 4");
+    write_reg(3'd7, 8'd255); read_reg(3'd7, data); check(data == 8'd255, "registers: gap 255");
+    write_reg(3'd7, 8'd3);
+    write_reg(3'd0, 8'h37);  read_reg(3'd0, data); check(data == 8'h35, "registers: control reads back, relock clears");
+    write_reg(3'd0, 8'h0d);  read_reg(3'd0, data); check(data == 8'h15, "registers: window 0 clamps to 1, preset clears");
+    write_reg(3'd0, 8'h95);  read_reg(3'd0, data); check(data == 8'h85, "registers: window 9 clamps to 8");
+    write_reg(3'd0, 8'hf5);  read_reg(3'd0, data); check(data == 8'h85, "registers: window 15 clamps to 8");
+    write_reg(3'd0, 8'h21);  read_reg(3'd0, data); check(data == 8'h21, "registers: window 2, monitor off");
     write_reg(3'd0, 8'h51);
+    repeat (3) @(posedge clk);
+    code_before = coarse_code(); fine_before = fine_code();
+    write_reg(3'd1, 8'hff);  read_reg(3'd1, data); check((data & 8'h8c) == 8'd0, "registers: status ignores writes");
+    write_reg(3'd2, 8'd7);   read_reg(3'd2, data); check(data == 8'(coarse_code()), "registers: coarse code reads the line");
+    write_reg(3'd3, 8'd4);   read_reg(3'd3, data); check(data == 8'(fine_code()), "registers: fine code reads the line");
+    write_reg(3'd4, 8'd9);   read_reg(3'd4, data); check(data == 8'd0, "registers: monitor reading ignores writes");
 
     cases++;
 
@@ -496,10 +644,305 @@ module lenvern_logic_tb;
 
     cases++;
 
+    // monitor: G - L = 0 with the loop frozen at L, W = 2
+    monitor_setup(4'd1, 8'd3);
+    target = 137; fraction = 0.3; copy_skew = 0.0; dither = 1'b0;
+    monitor_lock(12, 11, 4'd1);
+    check(locked && coarse_code() == 12 && fine_code() == 13 && loop_early_code() == 13,
+          "calibration: loop frozen at L = 13 (U D U)");
+    wait_evaluation(100, seen, expected, applied);
+    check(seen && reading_value() == expected && expected == -16 && applied_within(applied, 0.5),
+          $sformatf("calibration: F = L reads %0d/32 for -0.3 applied", reading_value()));
+    read_reg(3'd4, data); check(data == 8'hf0, "calibration: reading register -16");
+    read_reg(3'd1, data); check(data == {1'b0, S_LOCKED, 4'b1001}, "calibration: status locked, reading valid");
+    wait_evaluation(100, seen, expected, applied);
+    check(seen && reading_value() == expected, "calibration: second reading");
+    check(enable_rise_cycle - lock_rise_cycle == 1,
+          $sformatf("monitor: mon_en rises %0d cycles after locked", enable_rise_cycle - lock_rise_cycle));
+    check(segments(1, 13) == "13:6 14:4 11:2 12:2 13:2 14:2 15:2 off:38 11:4 12:2 13:2 14:2 15:2",
+          {"calibration: G - L = 0 walks 13, 14 and reads 11 to 15: ", segments(1, 13)});
+    check(bursts_match(12, 38), "duty: W = 2, on 12 and off 38 cycles at the smallest gap");
+    $display("      monitor at W = 2: calibration %0d cycles, reading %0d cycles (%0d after calibration), idle %0d cycles",
+             segment_length[1] + segment_length[2], burst_high, 5 * 2, burst_low);
+
+    cases++;
+
+    // monitor: G - L = 0 with the loop frozen at L + 1
+    monitor_setup(4'd1, 8'd3);
+    target = 137; fraction = 0.3; copy_skew = 0.0; dither = 1'b0;
+    monitor_lock(12, 15, 4'd1);
+    check(locked && fine_code() == 14 && loop_early_code() == 13, "calibration: loop frozen at L + 1 = 14 (D U D)");
+    wait_evaluation(100, seen, expected, applied);
+    check(seen && reading_value() == expected && expected == 16 && applied_within(applied, 0.5),
+          $sformatf("calibration: F = L + 1 reads %0d/32 for 0.7 applied", reading_value()));
+    check(segments(1, 7) == "13:6 14:4 12:2 13:2 14:2 15:2 16:2",
+          {"calibration: F = L + 1 walks from L and reads 12 to 16: ", segments(1, 7)});
+
+    cases++;
+
+    // monitor: copy one step early, G - L = 1
+    monitor_setup(4'd1, 8'd3);
+    target = 137; fraction = 0.3; copy_skew = -1.0; dither = 1'b0;
+    monitor_lock(12, 11, 4'd1);
+    wait_evaluation(100, seen, expected, applied);
+    check(seen && reading_value() == expected && expected == -16,
+          $sformatf("calibration: G - L = 1 reads %0d/32 for -0.3 applied", reading_value()));
+    check(segments(1, 8) == "13:6 14:4 15:4 12:2 13:2 14:2 15:2 16:2",
+          {"calibration: G - L = 1 walks 13 to 15 and reads 12 to 16: ", segments(1, 8)});
+
+    cases++;
+
+    // monitor: copy one step late, G - L = -1
+    monitor_setup(4'd1, 8'd3);
+    target = 137; fraction = 0.3; copy_skew = 1.0; dither = 1'b0;
+    monitor_lock(12, 11, 4'd1);
+    wait_evaluation(100, seen, expected, applied);
+    check(seen && reading_value() == expected && expected == -16,
+          $sformatf("calibration: G - L = -1 reads %0d/32 for -0.3 applied", reading_value()));
+    check(segments(1, 7) == "13:6 12:4 10:2 11:2 12:2 13:2 14:2",
+          {"calibration: G - L = -1 walks down to 12 and reads 10 to 14: ", segments(1, 7)});
+
+    cases++;
+
+    // monitor: a tie at L counts as early, W = 2 with dither
+    monitor_setup(4'd1, 8'd3);
+    target = 137; fraction = 0.1; copy_skew = 0.0; dither = 1'b1;
+    monitor_lock(12, 11, 4'd1);
+    wait_evaluation(100, seen, expected, applied);
+    check(seen && reading_value() == expected && expected == 0 && applied_within(applied, 0.5),
+          $sformatf("calibration: tie at L reads %0d/32 for -0.1 applied", reading_value()));
+    check(segments(1, 3) == "13:6 14:4 11:2", {"calibration: one early decision of two at L walks up: ", segments(1, 3)});
+    dither = 1'b0;
+
+    cases++;
+
+    // monitor: pair across a carry up, frozen at L
+    monitor_setup(4'd1, 8'd3);
+    target = 69; fraction = 0.3; copy_skew = 0.0; dither = 1'b0;
+    monitor_lock(5, 13, 4'd1);
+    check(locked && coarse_code() == 6 && fine_code() == 5 && loop_early_code() == 5,
+          "carry: U at coarse 5 fine 15, D at 6/6, U at 6/5 freezes at L = 5");
+    wait_evaluation(100, seen, expected, applied);
+    check(seen && reading_value() == expected && expected == -16, "carry: frozen at L reads -16/32 for -0.3");
+    check(segments(1, 7) == "5:6 6:4 3:2 4:2 5:2 6:2 7:2", {"carry: L = 5 at coarse 6: ", segments(1, 7)});
+
+    cases++;
+
+    // monitor: pair across a carry down, frozen at L + 1
+    monitor_setup(4'd1, 8'd3);
+    target = 46; fraction = 0.3; copy_skew = 0.0; dither = 1'b0;
+    monitor_lock(4, 4, 4'd1);
+    check(locked && coarse_code() == 3 && fine_code() == 13 && loop_early_code() == 12,
+          "carry: D at coarse 4 fine 3, U at 3/12, D at 3/13 freezes at L + 1 = 13");
+    wait_evaluation(100, seen, expected, applied);
+    check(seen && reading_value() == expected && expected == 16, "carry: frozen at L + 1 reads 16/32 for 0.7");
+    check(segments(1, 7) == "12:6 13:4 11:2 12:2 13:2 14:2 15:2", {"carry: L = 12 at coarse 3: ", segments(1, 7)});
+
+    cases++;
+
+    // monitor: W = 256 with a uniform dither, errors before and after calibration
+    monitor_setup(4'd8, 8'd3);
+    target = 137; fraction = 0.3; copy_skew = 0.0; dither = 1'b1;
+    monitor_lock(12, 11, 4'd8);
+    worst_reading = 0.0;
+    wait_evaluation(2000, seen, expected, applied);
+    check_dithered(seen, expected, applied, "W = 256: residual -0.3 before calibration");
+    check(segments(1, 2) == "13:260 14:258", {"W = 256: calibration 13, 14: ", segments(1, 2)});
+    $display("      monitor at W = 256: calibration %0d cycles", segment_length[1] + segment_length[2]);
+    foreach (drifts[i]) begin
+      set_applied(drifts[i]);
+      wait_evaluation(6000, seen, expected, applied);
+      check_dithered(seen, expected, applied, $sformatf("W = 256: %0.1f applied after calibration", drifts[i]));
+      check(locked && !lol, $sformatf("W = 256: no lol at %0.1f", drifts[i]));
+    end
+    check(bursts_match(1282, 3848), "duty: W = 256, on 1282 and off 3848 cycles at the smallest gap");
+    $display("      monitor at W = 256: reading %0d cycles, idle %0d cycles", burst_high, burst_low);
+
+    set_applied(2.1);
+    wait_evaluation(6000, seen, expected, applied);
+    check_dithered(seen, expected, applied, "W = 256: 2.1 applied");
+    check(lol && !locked, "W = 256: lol at 2.1");
+    run_until_settled(100, cycles);
+    check(locked && !lol, "W = 256: relocked after 2.1, lol cleared");
+    wait_evaluation(6000, seen, expected, applied);
+    check_dithered(seen, expected, applied, "W = 256: residual after relock");
+    set_applied(-2.1);
+    wait_evaluation(6000, seen, expected, applied);
+    check_dithered(seen, expected, applied, "W = 256: -2.1 applied");
+    check(lol && !locked, "W = 256: lol at -2.1");
+    $display("      W = 256: largest |R - applied| %0.4f step", worst_reading);
+
+    cases++;
+
+    // monitor: W = 256 with the copy one step early and the loop at L + 1
+    monitor_setup(4'd8, 8'd3);
+    target = 137; fraction = 0.2; copy_skew = -1.0; dither = 1'b1;
+    monitor_lock(12, 15, 4'd8);
+    check(locked && fine_code() == 14 && loop_early_code() == 13, "W = 256: frozen at L + 1 with G - L = 1");
+    wait_evaluation(3000, seen, expected, applied);
+    check_dithered(seen, expected, applied, "W = 256: G - L = 1, residual 0.8 at L + 1");
+    set_applied(-1.2);
+    wait_evaluation(6000, seen, expected, applied);
+    check_dithered(seen, expected, applied, "W = 256: G - L = 1, -1.2 applied");
+
+    cases++;
+
+    // lol at +2 and -2, W = 2
+    monitor_setup(4'd1, 8'd3);
+    target = 137; fraction = 0.3; copy_skew = 0.0; dither = 1'b0;
+    monitor_lock(12, 11, 4'd1);
+    wait_evaluation(100, seen, expected, applied);
+    target = 135;  // 1.7 applied, reads 1.5
+    wait_evaluation(100, seen, expected, applied);
+    check(seen && reading_value() == 48 && expected == 48 && locked && !lol, "lol: 1.7 applied reads 1.5, no lol");
+    target = 134;  // 2.7 applied, reads 2.5
+    code_before = coarse_code(); fine_before = fine_code();
+    wait_evaluation(100, seen, expected, applied);
+    check(seen && reading_value() == 80 && expected == 80, "lol: 2.7 applied reads 2.5");
+    check(lol && !locked, "lol: raised with locked cleared at +2.5");
+    hold_cycles = 0;
+    while (coarse_code() == code_before && fine_code() == fine_before && hold_cycles < 20) begin
+      @(posedge clk);
+      #3 hold_cycles++;
+    end
+    check(hold_cycles == DRAIN, $sformatf("lol: codes held %0d cycles, then fine tracking resumes", hold_cycles));
+    check(line_delay() == 136 && dut.state == S_TRACK && lol, "lol: one step down, lol held while tracking");
+    read_reg(3'd1, data); check(data == {1'b0, S_TRACK, 4'b1100}, "lol: status lol and reading valid, tracking");
+    run_until_settled(100, cycles);
+    check(locked && !lol && (line_delay() == 134 || line_delay() == 135), "lol: relocked, lol cleared");
+    read_reg(3'd1, data); check(data == {1'b0, S_LOCKED, 4'b0001}, "lol: status after relock, reading not valid");
+    wait_evaluation(100, seen, expected, applied);
+    check(seen && reading_value() == expected && !lol, "lol: reading after relock");
+    target = 137;  // -2.3 or less applied
+    wait_evaluation(100, seen, expected, applied);
+    check(seen && reading_value() == -80 && lol && !locked, "lol: raised at -2.5");
+    run_until_settled(100, cycles);
+    check(locked && !lol, "lol: relocked after -2.5");
+
+    // lol at exactly R = 2 (one early decision of ten)
+    dither = 1'b1;
+    wait_evaluation(100, seen, expected, applied);
+    set_applied(1.9);
+    wait_evaluation(100, seen, expected, applied);
+    check(seen && reading_value() == 64 && expected == 64 && lol && !locked,
+          $sformatf("lol: raised at exactly 2.0 (reads %0d/32, expected %0d/32, applied %0.2f)",
+                    reading_value(), expected, applied));
+
+    cases++;
+
+    // relock clears lol
+    write_reg(3'd0, 8'h17);
+    check(!lol, "lol: relock request clears lol");
+    dither = 1'b0;
+
+    cases++;
+
+    // duty at W = 8 with a gap written as 0, and gap 5 at W = 2
+    monitor_setup(4'd3, 8'd0);
+    target = 137; fraction = 0.3; copy_skew = 0.0; dither = 1'b0;
+    monitor_lock(12, 11, 4'd3);
+    wait_evaluation(200, seen, expected, applied);
+    wait_evaluation(400, seen, expected, applied);
+    check(seen && reading_value() == expected, "duty: W = 8 readings");
+    check(bursts_match(42, 128), "duty: W = 8, on 42 and off 128 cycles with gap 0 stored as 3");
+    $display("      monitor at W = 8: calibration %0d cycles, reading %0d cycles, idle %0d cycles",
+             segment_length[1] + segment_length[2], burst_high, burst_low);
+    monitor_setup(4'd1, 8'd5);
+    monitor_lock(12, 11, 4'd1);
+    wait_evaluation(100, seen, expected, applied);
+    wait_evaluation(200, seen, expected, applied);
+    check(bursts_match(12, 62), "duty: W = 2, off 62 cycles at gap 5");
+
+    cases++;
+
+    // window code taken at each evaluation
+    monitor_setup(4'd1, 8'd3);
+    monitor_lock(12, 11, 4'd1);
+    write_reg(3'd0, 8'h35);
+    wait_evaluation(100, seen, expected, applied);
+    window = 8;
+    wait_evaluation(400, seen, expected, applied);
+    check(seen && reading_value() == expected, "window: reading at the new window");
+    check(segments(1, 14) == "13:6 14:4 11:2 12:2 13:2 14:2 15:2 off:128 11:10 12:8 13:8 14:8 15:8",
+          {"window: change during calibration takes effect at the evaluation: ", segments(1, 14)});
+
+    cases++;
+
+    // monitor enable cleared in a reading, then set again
+    monitor_setup(4'd3, 8'd3);
+    monitor_lock(12, 11, 4'd3);
+    repeat (30) @(posedge clk);
+    write_reg(3'd0, 8'h31);
+    @(posedge clk);
+    #3 check(!mon_en && locked && !dut.reading_valid, "monitor enable: cleared in a reading stops the copy");
+    repeat (40) @(posedge clk);
+    #3 check(!mon_en && !dut.reading_valid, "monitor enable: copy stays off");
+    start_recording();
+    write_reg(3'd0, 8'h35);
+    wait_evaluation(200, seen, expected, applied);
+    check(seen && reading_value() == expected, "monitor enable: set again calibrates and reads");
+    check(segments(1, 2) == "13:12 14:10", {"monitor enable: calibration starts again at L: ", segments(1, 2)});
+
+    cases++;
+
+    // calibration with no turn inside codes 0 to 18
+    monitor_setup(4'd1, 8'd3);
+    target = 137; fraction = 0.3; copy_skew = 25.0; dither = 1'b0;
+    monitor_lock(12, 11, 4'd1);
+    wait_halted(200, seen);
+    check(seen && segment_code[segment_code.size() - 1] == 0, "range: copy late everywhere walks down to 0 and halts");
+    read_reg(3'd1, data); check(data == {1'b1, S_LOCKED, 4'b0001}, "range: status bit 7 set, locked, no lol");
+    repeat (50) @(posedge clk);
+    #3 check(!mon_en && locked && !lol && !dut.reading_valid, "range: copy stays off, no reading, no lol");
+    copy_skew = -25.0;
+    monitor_setup(4'd1, 8'd3);
+    monitor_lock(12, 11, 4'd1);
+    wait_halted(200, seen);
+    check(seen && segment_code[segment_code.size() - 1] == 18, "range: copy early everywhere walks up to 18 and halts");
+    copy_skew = 0.0;
+    write_reg(3'd0, 8'h11);
+    write_reg(3'd0, 8'h15);
+    wait_evaluation(100, seen, expected, applied);
+    check(seen && reading_value() == expected && dut.reading_valid, "range: monitor enable written again recovers");
+
+    // taps past code 0 and 18
+    monitor_setup(4'd1, 8'd3);
+    target = 57; fraction = 0.5; copy_skew = 2.0;
+    monitor_lock(5, 3, 4'd1);
+    check(locked && fine_code() == 3 && loop_early_code() == 3, "range: loop frozen at L = 3");
+    wait_halted(200, seen);
+    check(seen && segments(1, 3) == "3:6 2:4 1:4", {"range: G = 1 puts a tap below 0 and halts: ", segments(1, 3)});
+    copy_skew = 1.0;
+    write_reg(3'd0, 8'h11);
+    write_reg(3'd0, 8'h15);
+    wait_evaluation(100, seen, expected, applied);
+    check(seen && reading_value() == expected && expected == -16, "range: G = 2 reads taps 0 to 4");
+    monitor_setup(4'd1, 8'd3);
+    target = 68; fraction = 0.5; copy_skew = -2.0;
+    monitor_lock(5, 15, 4'd1);
+    check(locked && fine_code() == 15 && loop_early_code() == 14, "range: loop frozen at L + 1 = 15");
+    wait_halted(200, seen);
+    check(seen, "range: G = 16 puts a tap above 18 and halts");
+    copy_skew = -1.0;
+    write_reg(3'd0, 8'h11);
+    write_reg(3'd0, 8'h15);
+    wait_evaluation(100, seen, expected, applied);
+    check(seen && reading_value() == expected && expected == 16, "range: G = 15 reads taps 14 to 18");
+    copy_skew = 0.0;
+
+    cases++;
+
+    // the copy model's wrong filling decisions and x while off
+    check(unknown_errors == 0, "dropped decisions: no x from the copy while off reached an output");
+
+    cases++;
+
     // running checks
     check(unknown_errors == 0, "all runs: no unknown output after reset");
     check(onehot_errors == 0, "all runs: selects one-hot");
-    check(mirror_errors == 0, "all runs: monitor copy follows the loop code");
+    check(mirror_errors == 0, "all runs: the copy's switches move only at an edge that leaves mon_en high");
+    check(enable_errors == 0, "all runs: mon_en never high while locked is low");
+    check(copy_code_errors == 0, "all runs: copy switches always a code from 0 to 18");
     check(drain_errors == 0 && drain_events > 0,
           $sformatf("all runs: codes move only %0d cycles after locked falls (%0d cases)", DRAIN, drain_events));
     check(step_errors == 0 && steps > 0, $sformatf("all runs: every fine action moves one step (%0d)", steps));
@@ -523,6 +966,150 @@ module lenvern_logic_tb;
     $display("failures = %0d", failed);
     $display("%0d passed, %0d failed", passed, failed);
   end
+
+  // monitor helpers
+  task automatic start_recording();
+    segment_code.delete();
+    segment_length.delete();
+    run_code          = -2;
+    run_length        = 0;
+    lock_rise_cycle   = -1;
+    enable_rise_cycle = -1;
+    recording         = 1'b1;
+  endtask
+
+  // Icarus returns an empty string from a conditional of strings, so each
+  // case assigns its own.
+  function automatic string segments(input int first, input int count);
+    string text;
+    text = "";
+    for (int i = first; i < first + count && i < segment_code.size(); i++) begin
+      if (segment_code[i] == OFF_MARK) text = $sformatf("%s off:%0d", text, segment_length[i]);
+      else                             text = $sformatf("%s %0d:%0d", text, segment_code[i], segment_length[i]);
+    end
+    return text.substr(1, text.len() - 1);
+  endfunction
+
+  // the second on burst and the off run before it, from the recording
+
+  function automatic bit bursts_match(input int high, input int low);
+    int i = 1;
+    while (i < segment_code.size() && segment_code[i] != OFF_MARK) i++;
+    if (i >= segment_code.size()) return 1'b0;
+    burst_low  = segment_length[i];
+    burst_high = 0;
+    i++;
+    while (i < segment_code.size() && segment_code[i] != OFF_MARK) begin
+      burst_high += segment_length[i];
+      i++;
+    end
+    return burst_high == high && burst_low == low && 4 * burst_high <= burst_high + burst_low;
+  endfunction
+
+  // reset, then gap and control with the monitor on
+  task automatic monitor_setup(input logic [3:0] window_code, input logic [7:0] gap);
+    reset_dut();
+    repeat (2) @(posedge clk);
+    write_reg(3'd7, gap);
+    write_reg(3'd0, {window_code, 4'b0101});
+    window = 1 << window_code;
+  endtask
+
+  task automatic monitor_lock(input int coarse, input int fine, input logic [3:0] window_code);
+    int cycles;
+    preset_load(coarse, fine, {window_code, 4'b0101});
+    start_recording();
+    run_until_settled(100, cycles);
+  endtask
+
+  // the loop's last early code, as a copy code of the present coarse code
+  function automatic int loop_early_code();
+    int code = -10;
+    while (code < 30 && wrapped(base + 10 * coarse_code() + code + 5 - target - fraction) < 0.0) code++;
+    return code;
+  endfunction
+
+  // the copy's last early code, W decisions a code on a majority, with a tie
+  // early at L and below
+  function automatic int copy_early_code();
+    int last = -1, count, loop_code;
+    loop_code = loop_early_code();
+    for (int code = 0; code <= 18; code++) begin
+      count = 0;
+      for (int j = 0; j < window; j++) count += copy_early_at(code, j);
+      if (2 * count > window || (2 * count == window && code <= loop_code)) last = code;
+    end
+    return last;
+  endfunction
+
+  // R * 32 over the taps around F + (G - L), truncated toward zero, with
+  // G - L as the model stood at calibration
+  function automatic int expected_reading();
+    int centre, count = 0, balance, magnitude;
+    centre = fine_code() + calibrated_offset;
+    for (int k = -2; k <= 2; k++)
+      for (int j = 0; j < window; j++) count += copy_early_at(centre + k, j);
+    balance   = 5 * window - 2 * count;
+    magnitude = (balance < 0 ? -balance : balance) * 16 / window;
+    return balance < 0 ? -magnitude : magnitude;
+  endfunction
+
+  function automatic int reading_value();
+    return int'($signed(dut.reading));
+  endfunction
+
+  function automatic bit applied_within(input real value, input real limit);
+    real difference;
+    difference = reading_value() / 32.0 - value;
+    return difference <= limit + 1.0 / 32 && -difference <= limit + 1.0 / 32;
+  endfunction
+
+  // moves the balance so that the frozen output is this many steps late
+  task automatic set_applied(input real value);
+    real balance;
+    balance  = line_delay() - value;
+    target   = $rtoi($floor(balance));
+    fraction = balance - target;
+  endtask
+
+  // waits for the next evaluation, keeps the expected reading and the applied
+  // error of that cycle, and returns just after it
+  task automatic wait_evaluation(input int limit, output bit seen, output int expected, output real applied);
+    int guard = 0;
+    seen = 1'b0;
+    expected = 0;
+    applied = 0.0;
+    while (!seen && guard < limit) begin
+      @(posedge clk);
+      #3 guard++;
+      if (dut.monitor == M_EVALUATE && dut.slot == 8'd0) begin
+        seen     = 1'b1;
+        expected = expected_reading();
+        applied  = line_delay() - target - fraction;
+      end
+    end
+    @(posedge clk);
+    #3;
+  endtask
+
+  task automatic wait_halted(input int limit, output bit seen);
+    int guard = 0;
+    while (dut.monitor != M_HALTED && guard < limit) begin
+      @(posedge clk);
+      #3 guard++;
+    end
+    seen = dut.monitor == M_HALTED;
+  endtask
+
+  // a dithered reading is the applied error within 1/W and the truncation
+  task automatic check_dithered(input bit seen, input int expected, input real applied, input string name);
+    real difference;
+    difference = reading_value() / 32.0 - applied;
+    if (difference < 0.0) difference = -difference;
+    if (seen && difference > worst_reading) worst_reading = difference;
+    check(seen && reading_value() == expected && difference <= 1.0 / 32 + 1.0 / window + 1e-6,
+          $sformatf("%s: reads %0d/32, expected %0d/32, applied %0.3f", name, reading_value(), expected, applied));
+  endtask
 
   // decisions from the oldest (bit 2) after a preset at coarse 10, fine 9
   task automatic check_sequence(input logic [2:0] decisions, input string name);

@@ -1,5 +1,5 @@
 #!/bin/sh
-# Loop logic: lint, testbench, harness build and synthesis
+# Loop logic: lint, testbench, reset test, harness build and synthesis
 set -eu
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -18,6 +18,16 @@ status=0
 cat "$work/tb.log"
 if [ "$status" -ne 0 ] || ! tail -n 1 "$work/tb.log" | grep -q '^[0-9]* passed, 0 failed$'; then
     echo "test_rtl: testbench failed" >&2
+    exit 1
+fi
+
+# reset test
+iverilog -g2012 -o "$work/reset.vvp" "$root/rtl/lenvern_logic.sv" "$root/tb/reset_tb.sv"
+status=0
+(cd "$work" && vvp -n reset.vvp) > "$work/reset.log" || status=$?
+cat "$work/reset.log"
+if [ "$status" -ne 0 ] || ! tail -n 1 "$work/reset.log" | grep -q '^unknown_outputs = 0$'; then
+    echo "test_rtl: reset test failed" >&2
     exit 1
 fi
 

@@ -113,7 +113,7 @@ def test_lock_summary_alternating(tmp_path):
     summary = loop.lock_summary(preset, records, (12, 9))
     assert summary["locked"] == 1 and summary["alternated"] == 1
     assert summary["settle_cycles"] == 7 and summary["held_cycles"] == 12
-    assert summary["preset_error_steps"] == 1
+    assert summary["preset_error_steps"] == 1 and summary["lock_code"] == (12, 10)
     assert loop.lock_summary(preset, records, (13, 3))["preset_error_steps"] == 3
     assert loop.lock_summary(preset, records, (11, 14))["preset_error_steps"] == 6
 
@@ -127,6 +127,10 @@ def test_lock_summary_same_direction_is_not_alternation(tmp_path):
 def test_lock_summary_short_hold_or_lost_lock(tmp_path):
     summary = loop.lock_summary(*loop.read_decisions(write(tmp_path, DECISIONS)), (12, 9))
     assert summary["locked"] == 0
+    three = DECISIONS + "".join(f"{c} {c}00 0 - 12 10 1\n" for c in range(12, 14))
+    assert loop.lock_summary(*loop.read_decisions(write(tmp_path, three)), (12, 9))["locked"] == 0
+    four = DECISIONS + "".join(f"{c} {c}00 0 - 12 10 1\n" for c in range(12, 15))
+    assert loop.lock_summary(*loop.read_decisions(write(tmp_path, four)), (12, 9))["locked"] == 1
     lost = DECISIONS + "".join(f"{c} {c}00 0 - 12 10 1\n" for c in range(12, 24)) + "24 2400 0 - 12 10 0\n"
     assert loop.lock_summary(*loop.read_decisions(write(tmp_path, lost)), (12, 9))["locked"] == 0
     never = DECISIONS.replace(" 1\n", " 0\n")

@@ -1,0 +1,719 @@
+"""Real-number model bench: the block tables at one corner, then lock from reset at 533 and 800 MHz.
+
+It runs as the command of signoff's model bench, which sets SIGNOFF_DIR, SIGNOFF_HEADER,
+SIGNOFF_NETLIST, SIGNOFF_CORNER, SIGNOFF_VDD and SIGNOFF_TEMP. The loop bench calls agreement()
+after its transistor run, with the same decks at its own corner.
+"""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import waves  # noqa: E402
+from waves import MeasureError  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = ROOT / "bench" / "tables"
+
+# tables are measured at 800 MHz with a 10 ps step, 125 a period
+PERIOD_PS = 1250.0
+TABLE_STEP_PS = 10.0
+COARSE_CODES = 26
+FINE_CODES = 19
+LOOP_LOW, LOOP_HIGH = 3, 15
+LOGIC_DIVIDE = 8
+
+# fine code to (b, c): code = 2b + 5c - 4, swa one-hot at c, swb one-hot at b + c
+FINE_PATHS = [(2, 0), (0, 1), (3, 0), (1, 1), (4, 0), (2, 1), (0, 2), (3, 1), (1, 2), (4, 1),
+              (2, 2), (0, 3), (3, 2), (1, 3), (4, 2), (2, 3), (0, 4), (3, 3), (1, 4)]
+
+# core deck: code 0 for three reference edges, then the top code
+CORE_SWITCH_PERIODS = 3.9
+CORE_PERIODS = 11
+
+# fine deck: three periods a code; selects switch this long before the code's first edge
+FINE_PERIODS = 3
+FINE_SETTLE_PS = 380.0
+FINE_TAIL_PS = 3000.0
+
+# detector deck
+BBPD_STEP_PS = 1.0
+BBPD_RANGE_PS = 10.0
+BBPD_LEAD = 4
+BBPD_PROBE_PERIODS = 4
+
+# model runs
+LOCK_LIMIT_CYCLES = 2048
+AGREEMENT_LIMIT_PCT = 20.0
+
+# table file: delays in ps, "_rise" for the edge that a rising ref_in edge makes
+TABLE_SCALARS = ["rx_rise", "rx_fall", "finebuf_rise", "finebuf_fall", "dqs_rise", "dqs_fall",
+                 "clk_wr_rise", "clk_wr_fall", "replica_rise", "replica_fall",
+                 "mon_finebuf_rise", "mon_finebuf_fall", "mon_replica_rise", "mon_replica_fall",
+                 "logic_rise", "logic_fall", "capture_edge", "capture_rise", "capture_fall",
+                 "bbpd_offset", "bbpd_window", "bbpd_decide", "bbpd_capture"]
+TABLE_ARRAYS = {"coarse_rise": COARSE_CODES, "coarse_fall": COARSE_CODES,
+                "fine_rise": FINE_CODES, "fine_fall": FINE_CODES}
+
+
+def need(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set: run this through signoff (make model)")
+    return value
+
+
+# ngspice runs
+
+def prepare_folder(folder, header, netlist):
+    """A run folder with its own copies of the corner's header and cells."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, source in (("header.spice", header), ("cells.spice", netlist)):
+        if not Path(source).is_file():
+            raise MeasureError(f"{source}: no such file")
+        target = folder / name
+        if target.resolve() != Path(source).resolve():
+            shutil.copyfile(source, target)
+    return folder
+
+
+def run_deck(folder, name, parameters, extra=None):
+    """Run bench/tables/NAME.sp in folder with .param lines; return its CPU minutes."""
+    folder = Path(folder)
+    deck = (DECKS / f"{name}.sp").read_text().replace("{ROOT}", str(ROOT))
+    (folder / f"{name}.sp").write_text(deck)
+    (folder / "run.spice").write_text(".param " + " ".join(f"{key}={value:.6g}" for key, value in parameters.items()) + "\n")
+    for file_name, text in (extra or {}).items():
+        (folder / file_name).write_text(text)
+    log_path = folder / f"{name}.log"
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    text = log_path.read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if re.search(r"^\s*(Error|ERROR|Fatal)|Timestep too small|simulation\(s\) aborted|bbpd_probe_failed", line)]
+    if process.returncode or bad:
+        raise MeasureError(f"ngspice {name}.sp failed (exit {process.returncode}): {' | '.join(bad[:3])}")
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+def read_columns(path):
+    """Vectors of a wrdata file written with wr_vecnames and wr_singlescale, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        names = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise MeasureError(f"{path}: not a numeric table ({error})") from None
+    if not names or names[0] != "time" or data.shape[0] < 2 or data.shape[1] != len(names):
+        raise MeasureError(f"{path}: expected a header of vector names over {len(names)} columns")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time is not increasing or a value is not finite")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+class Edges:
+    """Rising and falling vdd/2 crossings of the vectors of one run, in ps."""
+
+    def __init__(self, columns, vdd):
+        self.columns, self.vdd = columns, vdd
+        self.time = columns["time"]
+
+    def __call__(self, name, rising):
+        if name not in self.columns:
+            raise MeasureError(f"no vector {name} in the run")
+        return waves.crossings(self.time, self.columns[name], self.vdd / 2, rising) * 1e12
+
+
+def next_edge(edges, after, within, what):
+    """The first edge later than `after` by no more than `within` ps."""
+    later = edges[(edges > after) & (edges <= after + within)]
+    if later.size == 0:
+        raise MeasureError(f"no {what} edge within {within:.0f} ps after {after:.0f} ps")
+    return float(later[0])
+
+
+def last_edge(edges, before, within, what):
+    """The last edge earlier than `before` by no more than `within` ps."""
+    earlier = edges[(edges < before) & (edges >= before - within)]
+    if earlier.size == 0:
+        raise MeasureError(f"no {what} edge within {within:.0f} ps before {before:.0f} ps")
+    return float(earlier[-1])
+
+
+# core deck: receiver, coarse taps, output and monitor paths, divider
+
+def core_tables(edges, period=PERIOD_PS):
+    """Receiver, coarse, output path, monitor path and divider delays from the core deck's edges.
+
+    Reference edge n (from 1) comes at n periods; code 0 holds for edges 1 to 3 and the top code
+    from edge 4. Code 0 is read on edges 2 and 3, which must agree, and the top code and its taps
+    on edge 5. The fixed paths are averaged over those three edges."""
+    half = period / 2
+    table = {}
+    ref = {True: edges("v(ref_in)", True), False: edges("v(ref_in)", False)}
+    ck = {True: edges("v(ck)", True), False: edges("v(ck)", False)}
+    if ref[True].size < CORE_PERIODS - 2:
+        raise MeasureError(f"core deck: {ref[True].size} reference edges, expected {CORE_PERIODS - 1}")
+
+    # receiver, every edge but the first
+    for rising, name in ((True, "rx_rise"), (False, "rx_fall")):
+        delays = [next_edge(ck[rising], t, half, "ck") - t for t in ref[rising][1:]]
+        table[name] = float(np.mean(delays))
+        table[name + "_spread"] = float(np.ptp(delays))
+
+    # coarse line: code 0 at edges 2 and 3, top code at edge 5 with its taps
+    switch = CORE_SWITCH_PERIODS * period
+    code0 = [t for t in ck[True][1:3] if t < switch]
+    top = [t for t in ck[True] if t > switch + period]
+    if len(code0) != 2 or len(top) < 1:
+        raise MeasureError("core deck: ck edges do not match the code schedule")
+    taps = [f"v(xcoarse.s{k})" for k in range(COARSE_CODES - 1)] + ["v(cout)"]
+    clean = []
+    for rising, suffix in ((True, "rise"), (False, "fall")):
+        # the ck rising edge makes a falling wave down the line
+        wave = not rising
+        start0 = code0 if rising else [next_edge(ck[False], t, period, "ck") for t in code0]
+        cout0 = [next_edge(edges("v(cout)", wave), t, half, "cout") for t in start0]
+        if abs(cout0[1] - cout0[0] - (start0[1] - start0[0])) > 2.0:
+            raise MeasureError(f"core deck: code 0 {suffix} delay not settled ({cout0[0] - start0[0]:.1f}, {cout0[1] - start0[1]:.1f} ps)")
+        begin = top[0] if rising else next_edge(ck[False], top[0], period, "ck")
+        times, last = [], begin
+        for tap in taps:
+            last = next_edge(edges(tap, wave), last, half, tap)
+            times.append(last)
+        entry = times[0] - begin
+        delays = [cout0[1] - start0[1]] + [entry + times[-1] - times[COARSE_CODES - 1 - k] for k in range(1, COARSE_CODES)]
+        table[f"coarse_{suffix}"] = delays
+        clean.append((rising, list(zip(start0, cout0)) + [(begin, times[-1])]))
+
+    # output and monitor paths from the clean cout edges
+    paths = [("v(cout)", "v(fout)", None, False), ("v(fout)", "v(line)", "finebuf", True),
+             ("v(line)", "v(dqs_pad)", "dqs", False), ("v(line)", "v(clk_wr)", "clk_wr", False),
+             ("v(line)", "v(fb)", "replica", False), ("v(cout)", "v(mfout)", None, False),
+             ("v(mfout)", "v(mline)", "mon_finebuf", True), ("v(mline)", "v(mfb)", "mon_replica", False)]
+    for rising, pairs in clean:
+        suffix = "rise" if rising else "fall"
+        for _, cout in pairs:
+            # polarity of each node for this reference edge: cout and fout fall, line and after rise
+            level = {"v(cout)": not rising, "v(fout)": not rising, "v(mfout)": not rising}
+            times = {"v(cout)": cout}
+            for source, target, name, inverts in paths:
+                level[target] = (not level[source]) if inverts else level[source]
+                times[target] = next_edge(edges(target, level[target]), times[source], half, target)
+                if name:
+                    table.setdefault(f"{name}_{suffix}_list", []).append(times[target] - times[source])
+    for key in [key for key in table if key.endswith("_list")]:
+        values = table.pop(key)
+        table[key[:-5]] = float(np.mean(values))
+        table[key[:-5] + "_spread"] = float(np.ptp(values))
+
+    # divider: the last whole logic cycle of the run; clk_capture's edge counts from clk_logic's
+    logic_rise = edges("v(clk_logic)", True)
+    logic_fall = edges("v(clk_logic)", False)
+    capture_rise = edges("v(clk_capture)", True)
+    capture_fall = edges("v(clk_capture)", False)
+    if min(logic_rise.size, logic_fall.size, capture_rise.size, capture_fall.size) < 1:
+        raise MeasureError("core deck: the divider made no whole logic cycle")
+    table["logic_rise"] = logic_rise[-1] - last_edge(ck[True], logic_rise[-1], half, "ck")
+    table["logic_fall"] = logic_fall[-1] - last_edge(ck[True], logic_fall[-1], half, "ck")
+    table["capture_rise"] = capture_rise[-1] - last_edge(ck[False], capture_rise[-1], half, "ck")
+    table["capture_fall"] = capture_fall[-1] - last_edge(ck[True], capture_fall[-1], half, "ck")
+    before = logic_rise[logic_rise < capture_rise[-1]]
+    if before.size == 0:
+        raise MeasureError("core deck: no clk_logic edge before clk_capture")
+    edge0 = int(np.searchsorted(ck[True], last_edge(ck[True], before[-1], half, "ck")))
+    capture = int(np.searchsorted(ck[False], last_edge(ck[False], capture_rise[-1], half, "ck")))
+    table["capture_edge"] = float((capture - edge0) % LOGIC_DIVIDE)
+    table["ref_first"] = float(ref[True][0])
+    return table
+
+
+def measure_core(folder, vdd, step_ps):
+    minutes = run_deck(folder, "core", {"period": PERIOD_PS * 1e-12, "tstep": step_ps * 1e-12,
+                              "tstop": CORE_PERIODS * PERIOD_PS * 1e-12,
+                              "tswitch": CORE_SWITCH_PERIODS * PERIOD_PS * 1e-12})
+    return core_tables(Edges(read_columns(Path(folder) / "core.txt"), vdd)), minutes
+
+
+# fine deck: the fine cell stepped through its codes
+
+def fine_entry_times(core, count, period=PERIOD_PS):
+    """Times at which the ck rising edge of reference edges 1..count enters the fine cell, in ps."""
+    first = core["ref_first"] + core["rx_rise"] + core["coarse_rise"][0]
+    return [first + n * period for n in range(count)]
+
+
+def fine_schedule(core, vdd, period=PERIOD_PS):
+    """Select sources of the fine deck and the reference edge (from 1) at which each code is measured.
+
+    Code k holds for reference edges 3k + 1 to 3k + 3, and its selects switch FINE_SETTLE_PS
+    before edge 3k + 1 reaches the cell. A change garbles the waves then in the cell (a newly
+    selected crossing can see a gated stage at its active level) and, while the enables
+    settle, the wave that follows. The waves measured are the falling half of edge 3k + 1,
+    which enters 1.0 ns after the change, and the rising edge 3k + 2, 1.6 ns after; both leave
+    the cell 2.1 ns or more before the next change, longer than the longest fine delay at ss
+    (1.9 ns). The returned edge is 3k + 2."""
+    edge_of = [FINE_PERIODS * code + 2 for code in range(FINE_CODES)]
+    entries = fine_entry_times(core, edge_of[-1] + 1, period)
+    switch = [0.0] + [entries[edge_of[code] - 2] - FINE_SETTLE_PS for code in range(1, FINE_CODES)]
+    lines = []
+    for name, position_of in [(f"swa{k}", lambda code, k=k: FINE_PATHS[code][1] == k) for k in range(5)] + \
+                             [(f"swb{k}", lambda code, k=k: sum(FINE_PATHS[code]) == k) for k in range(1, 7)]:
+        points, level = [(0.0, position_of(0))], position_of(0)
+        for code in range(1, FINE_CODES):
+            if position_of(code) != level:
+                points += [(switch[code], level), (switch[code] + 150.0, position_of(code))]
+                level = position_of(code)
+        text = " ".join(f"{t * 1e-12:.6g} {vdd if high else 0}" for t, high in points)
+        lines.append(f"v{name} {name} 0 pwl({text})")
+    stop = entries[edge_of[-1] - 1] + period / 2 + FINE_TAIL_PS
+    return "\n".join(lines) + "\n", edge_of, stop
+
+
+def fine_tables(edges, core, edge_of, period=PERIOD_PS):
+    """Fine delays, cout to fout, for every code, each paired with the previous code's delay as guide.
+
+    The rising reference edge is measured on edge_of[code], the falling one half a period
+    after the edge before it (after edge 2 at code 0, which has no change before it)."""
+    half = period / 2
+    ck_rise = edges("v(ck)", True)
+    table = {}
+    td = (core["coarse_rise"][-1] - core["coarse_rise"][1]) / (COARSE_CODES - 2)
+    for rising, suffix in ((True, "rise"), (False, "fall")):
+        wave = not rising
+        cout = edges("v(cout)", wave)
+        fout = edges("v(fout)", wave)
+        delays = []
+        for code in range(FINE_CODES):
+            edge = edge_of[code] if rising or code == 0 else edge_of[code] - 1
+            if len(ck_rise) < edge:
+                raise MeasureError(f"fine deck: no reference edge {edge}")
+            start = ck_rise[edge - 1] + (0.0 if rising else half)
+            entered = next_edge(cout, start - 1.0, half, "cout")
+            if code == 0:
+                # no code has changed yet, so count edges from the start
+                index = int(np.searchsorted(cout, entered))
+                if index >= fout.size:
+                    raise MeasureError("fine deck: fewer fout edges than cout edges at code 0")
+                out = fout[index]
+            else:
+                guess = entered + delays[-1] + 0.1 * td
+                out = fout[np.argmin(np.abs(fout - guess))]
+                if abs(out - guess) > period / 4:
+                    raise MeasureError(f"fine deck: no fout edge near {guess:.0f} ps for code {code}")
+            delays.append(out - entered)
+        table[f"fine_{suffix}"] = delays
+    return table
+
+
+def check_fine_codes(columns, vdd, edges, edge_of):
+    """The selects in force at each measured edge must spell the code the schedule meant."""
+    ck_rise = edges("v(ck)", True)
+    time = columns["time"] * 1e12
+    for code in range(FINE_CODES):
+        at = ck_rise[edge_of[code] - 1]
+        swa = [np.interp(at, time, columns[f"v(swa{k})"]) > vdd / 2 for k in range(5)]
+        swb = [np.interp(at, time, columns[f"v(swb{k})"]) > vdd / 2 for k in range(1, 7)]
+        if sum(swa) != 1 or sum(swb) != 1:
+            raise MeasureError(f"fine deck: selects not one-hot at code {code}")
+        c, p = swa.index(True), swb.index(True) + 1
+        if (p - c, c) != FINE_PATHS[code]:
+            raise MeasureError(f"fine deck: selects spell crossings {c}, {p} at code {code}")
+
+
+def measure_fine(folder, vdd, step_ps, core):
+    codes, edge_of, stop = fine_schedule(core, vdd)
+    minutes = run_deck(folder, "fine", {"period": PERIOD_PS * 1e-12, "tstep": step_ps * 1e-12, "tstop": stop * 1e-12},
+                       {"codes.spice": codes})
+    columns = read_columns(Path(folder) / "fine.txt")
+    edges = Edges(columns, vdd)
+    check_fine_codes(columns, vdd, edges, edge_of)
+    return fine_tables(edges, core, edge_of), minutes
+
+
+# detector deck: offset, resolution window, decision and capture delays
+
+def sweep_decisions(edges, columns, vdd, detector, period=PERIOD_PS):
+    """(skew in ps, decision) for every clock edge of one sweep; decision 1 is early."""
+    ck = edges("v(ck)", True)
+    data = edges(f"v(d{detector})", True)
+    time = columns["time"] * 1e12
+    hold = columns[f"v(xpd{detector}.hold)"]
+    result = []
+    for clock in ck[BBPD_LEAD - 1:]:
+        if clock + 0.45 * period > time[-1] or data.size == 0:
+            break
+        skew = data[np.argmin(np.abs(data - clock))] - clock
+        result.append((float(skew), int(np.interp(clock + 0.45 * period, time, hold) > vdd / 2)))
+    return result
+
+
+def detector_figures(up, down):
+    """Offset and resolution window from an upward and a downward skew sweep.
+
+    Each sweep must turn exactly once (early to late going up, late to early going down). The
+    offset is the middle of the band between the largest skew judged early and the smallest
+    judged late, and the window is that band's width, whichever way round the two lie."""
+    for name, sweep, first in (("upward", up, 1), ("downward", down, 0)):
+        decisions = [decision for _, decision in sweep]
+        turns = sum(a != b for a, b in zip(decisions, decisions[1:]))
+        if len(decisions) < 4 or decisions[0] != first or turns != 1:
+            raise MeasureError(f"detector {name} sweep: {turns} turns in {decisions}")
+    early = max(skew for skew, decision in up + down if decision)
+    late = min(skew for skew, decision in up + down if not decision)
+    return {"bbpd_offset": (early + late) / 2, "bbpd_window": abs(early - late)}
+
+
+def measure_bbpd(folder, vdd, step_ps):
+    sweep_periods = BBPD_LEAD + int(round(2 * BBPD_RANGE_PS / BBPD_STEP_PS)) + 4
+    minutes = run_deck(folder, "bbpd", {"period": PERIOD_PS * 1e-12, "tstep": step_ps * 1e-12,
+                              "tprobe": BBPD_PROBE_PERIODS * PERIOD_PS * 1e-12,
+                              "tstop": sweep_periods * PERIOD_PS * 1e-12, "step": BBPD_STEP_PS * 1e-12,
+                              "range": BBPD_RANGE_PS * 1e-12, "lead": BBPD_LEAD})
+    columns = read_columns(Path(folder) / "bbpd.txt")
+    edges = Edges(columns, vdd)
+    up = sweep_decisions(edges, columns, vdd, 1)
+    down = sweep_decisions(edges, columns, vdd, 2)
+    table = detector_figures(up, down)
+
+    # slowest decision of either sense amplifier, clock edge to its first output falling
+    half = PERIOD_PS / 2
+    slowest = 0.0
+    for detector in (1, 2):
+        outputs = [edges(f"v(xpd{detector}.{side})", False) for side in ("outp", "outm")]
+        for clock in edges("v(ck)", True)[BBPD_LEAD - 1:-1]:
+            first = min((next_edge(out, clock, half, "sense amplifier") for out in outputs if
+                         np.any((out > clock) & (out <= clock + half))), default=None)
+            if first is None:
+                raise MeasureError(f"detector {detector}: no decision within half a period of {clock:.0f} ps")
+            slowest = max(slowest, first - clock)
+    table["bbpd_decide"] = slowest
+
+    # capture flop: each change of early after its clk_capture edge
+    capture = edges("v(clk_capture)", True)
+    delays = []
+    for detector in (1, 2):
+        for rising in (True, False):
+            for change in edges(f"v(early{detector})", rising):
+                delays.append(change - last_edge(capture, change, half, "clk_capture"))
+    if not delays:
+        raise MeasureError("detector deck: early never changed, so the capture delay is unmeasured")
+    table["bbpd_capture"] = float(np.mean(delays))
+    return table, minutes
+
+
+# all tables
+
+def measure_tables(folder, vdd, header, netlist, step_ps=TABLE_STEP_PS):
+    """Measure every table at one corner; return the table, spreads, and each deck's CPU minutes."""
+    folder = Path(folder)
+    paths = {name: prepare_folder(folder / name, header, netlist) for name in ("core", "fine", "bbpd")}
+    core, core_minutes = measure_core(paths["core"], vdd, step_ps)
+
+    # the fine and detector decks run side by side, each on one core
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        fine_job = pool.submit(measure_fine, paths["fine"], vdd, step_ps, core)
+        bbpd_job = pool.submit(measure_bbpd, paths["bbpd"], vdd, step_ps)
+        (fine, fine_minutes), (bbpd, bbpd_minutes) = fine_job.result(), bbpd_job.result()
+
+    table = {key: value for key, value in core.items() if key in TABLE_SCALARS or key in TABLE_ARRAYS}
+    table.update(fine)
+    table.update(bbpd)
+    spreads = {key: value for key, value in core.items() if key.endswith("_spread")}
+    return table, spreads, {"core": core_minutes, "fine": fine_minutes, "bbpd": bbpd_minutes}
+
+
+# table files
+
+def write_tables(path, table, corner, written_by="make tables"):
+    """Write a table file: one comment line naming its generator, then one entry a line."""
+    lines = [f"# generated by bench/model.py ({written_by}) from the schematic at corner {corner}, "
+             f"decks at a {TABLE_STEP_PS:g} ps step; do not edit"]
+    for name in TABLE_SCALARS:
+        if name not in table:
+            raise MeasureError(f"table entry {name} missing")
+        lines.append(f"{name} {table[name]:.4f}")
+    for name, count in TABLE_ARRAYS.items():
+        values = table.get(name)
+        if values is None or len(values) != count:
+            raise MeasureError(f"table {name} needs {count} entries")
+        lines += [f"{name} {index} {value:.4f}" for index, value in enumerate(values)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_tables(path):
+    """Read a table file back; every entry must be there once and parse as a number."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    text = path.read_text().splitlines()
+    if not text or not text[0].startswith("#"):
+        raise MeasureError(f"{path}:1: the first line must be a comment naming the generator")
+    table = {name: [None] * count for name, count in TABLE_ARRAYS.items()}
+    for number, line in enumerate(text[1:], 2):
+        words = line.split()
+        try:
+            if len(words) == 2 and words[0] in TABLE_SCALARS and words[0] not in table:
+                table[words[0]] = float(words[1])
+            elif len(words) == 3 and words[0] in TABLE_ARRAYS and table[words[0]][int(words[1])] is None:
+                if int(words[1]) < 0:
+                    raise IndexError
+                table[words[0]][int(words[1])] = float(words[2])
+            else:
+                raise ValueError
+        except (ValueError, IndexError):
+            raise MeasureError(f"{path}:{number}: unreadable or repeated entry {line!r}") from None
+        if not np.isfinite(np.array(table[words[0]], dtype=float)).all() and len(words) == 2:
+            raise MeasureError(f"{path}:{number}: value not finite")
+    missing = [name for name in TABLE_SCALARS if name not in table]
+    missing += [f"{name} {index}" for name in TABLE_ARRAYS for index, value in enumerate(table[name]) if value is None]
+    if missing:
+        raise MeasureError(f"{path}: entries missing: {', '.join(missing[:5])}")
+    return table
+
+
+# model runs
+
+def compile_model(folder, preset_code=None):
+    """Compile lenvern_model_run with the real logic; preset_code sets the preset registers' reset values."""
+    sources = sorted(str(path) for path in (ROOT / "model").glob("*.sv")) + [str(ROOT / "rtl" / "lenvern_logic.sv")]
+    command = ["iverilog", "-g2012", "-s", "lenvern_model_run", "-o", str(Path(folder).resolve() / "model.vvp")]
+    if preset_code is not None:
+        command += [f"-Plenvern_model_run.PRESET_COARSE={preset_code[0]}",
+                    f"-Plenvern_model_run.PRESET_FINE={preset_code[1]}"]
+    done = subprocess.run(command + sources, capture_output=True, text=True)
+    if done.returncode:
+        raise MeasureError("iverilog failed: " + (done.stderr or done.stdout).strip()[:600])
+
+
+def run_model(folder, tables_path, period_ps, cycles, preset_cycle=None, log=False):
+    """Run the compiled model; return its printed figures. Any assertion failure or error fails the run."""
+    command = ["vvp", "-n", str(Path(folder).resolve() / "model.vvp"), f"+tables={Path(tables_path).resolve()}",
+               f"+period_ps={period_ps:.4f}", f"+cycles={cycles}"]
+    if preset_cycle is not None:
+        command.append(f"+preset_cycle={preset_cycle}")
+    if log:
+        command.append("+log")
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    if done.returncode or re.search(r"^(ERROR|FATAL|VVP ERROR)|Error:", output, re.M):
+        raise MeasureError(f"model run failed (exit {done.returncode}): {output.strip()[-600:]}")
+    figures = {}
+    for line in output.splitlines():
+        match = re.fullmatch(r"(\w+) = (.+)", line.strip())
+        if match:
+            figures[match.group(1)] = match.group(2)
+    for name in ("ref_cycles", "locked", "assertion_failures", "codes", "pad_error_ps"):
+        if name not in figures:
+            raise MeasureError(f"model run printed no {name}: {output.strip()[-400:]}")
+    if int(figures["assertion_failures"]) != 0:
+        raise MeasureError(f"model assertions failed {figures['assertion_failures']} times: {output.strip()[-600:]}")
+    return figures
+
+
+def lock_from_reset(folder, tables_path, mhz):
+    """Reference cycles from reset release to locked at mhz, or LOCK_LIMIT_CYCLES if it never locks."""
+    figures = run_model(folder, tables_path, 1e6 / mhz, LOCK_LIMIT_CYCLES // LOGIC_DIVIDE)
+    match = re.fullmatch(r"\d+", figures.get("lock_cycles", ""))
+    return (int(match.group(0)) if match else None), figures
+
+
+# agreement with the transistor loop
+
+def read_log(path):
+    """The preset cycle and the records of a decisions.txt: cycle, time in ps, coarse, fine, locked."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    preset, records = None, []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if len(words) == 2 and words[0] == "preset" and words[1].isdigit():
+            preset = int(words[1])
+        elif len(words) == 7 and words[3] in ("U", "D", "-") and all(w.lstrip("-").isdigit() for w in words[:3] + words[4:]):
+            records.append({"cycle": int(words[0]), "time": int(words[1]) * 1e-12, "coarse": int(words[4]),
+                            "fine": int(words[5]), "locked": int(words[6])})
+        else:
+            raise MeasureError(f"{path}:{number}: unreadable record {line!r}")
+    if preset is None or not records:
+        raise MeasureError(f"{path}: no preset line or no records")
+    return preset, records
+
+
+def read_model_edges(path):
+    """ref_in and dqs_pad rising edges of a model run, in ps."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    edges = {"ref": [], "pad": []}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        try:
+            if len(words) != 2 or words[0] not in edges:
+                raise ValueError
+            edges[words[0]].append(float(words[1]))
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unreadable edge {line!r}") from None
+    return np.array(edges["ref"]), np.array(edges["pad"])
+
+
+def cycle_errors(records, ref_edges, pad_edges, period_ps):
+    """Phase error at the pad in each logic cycle, in ps, keyed by the record's cycle.
+
+    A record is logged at the falling clk_logic edge, which follows reference edge 4 of its
+    cycle by less than a period, so the third reference edge after it is edge 7, the last of
+    the cycle: by then the codes of the cycle have passed the line. The cycle's error is the
+    time from that reference edge to the dqs_pad rising edge nearest it, positive late. A cycle
+    without that reference edge, or whose nearest pad edge is half a period away or more, is
+    left out."""
+    ref_edges, pad_edges = np.sort(np.asarray(ref_edges, float)), np.sort(np.asarray(pad_edges, float))
+    errors = {}
+    if pad_edges.size == 0:
+        return errors
+    for record in records:
+        logged = record["time"] * 1e12
+        later = ref_edges[ref_edges > logged]
+        if later.size < 3:
+            continue
+        reference = later[2]
+        offset = pad_edges[np.argmin(np.abs(pad_edges - reference))] - reference
+        if abs(offset) < period_ps / 2:
+            errors[record["cycle"]] = float(offset)
+    return errors
+
+
+def model_error(preset, records, preset_code, transistor, model):
+    """Largest difference in phase error after the phase step, as a share of the step, in percent.
+
+    The phase step is the preset load. Both runs are aligned at it: their logic cycles count from
+    the same reset, and the preset is loaded in the same cycle. The first cycle compared is the
+    first transistor record after the preset whose codes are the preset codes; the step is the
+    transistor's phase error in that cycle less its phase error in its last record, and every
+    transistor cycle from the first to the last must have a model figure. The result is
+    100 * max |e_model - e_transistor| / |step| over those cycles."""
+    first = next((record["cycle"] for record in records
+                  if record["cycle"] > preset and (record["coarse"], record["fine"]) == tuple(preset_code)), None)
+    if first is None:
+        raise MeasureError(f"no record after the preset at cycle {preset} holds the preset codes {preset_code}")
+    last = records[-1]["cycle"]
+    compared = [cycle for cycle in range(first, last + 1)]
+    missing = [cycle for cycle in compared if cycle not in transistor]
+    if missing:
+        raise MeasureError(f"transistor run has no phase error for cycles {missing[:5]}")
+    missing = [cycle for cycle in compared if cycle not in model]
+    if missing:
+        raise MeasureError(f"model run has no phase error for cycles {missing[:5]}")
+    step = transistor[first] - transistor[last]
+    if abs(step) < 1.0:
+        raise MeasureError(f"the phase step is {step:.2f} ps, too small to judge the model against")
+    differences = {cycle: model[cycle] - transistor[cycle] for cycle in compared}
+    worst = max(compared, key=lambda cycle: abs(differences[cycle]))
+    return {"model_error_pct": 100 * abs(differences[worst]) / abs(step), "step_ps": step,
+            "worst_cycle": worst, "first_cycle": first, "last_cycle": last}
+
+
+def agreement(folder, preset, records, preset_code, time, ref, pad, vdd, period):
+    """The model's agreement with a transistor loop run, for the loop bench.
+
+    preset and records are the transistor run's decisions.txt as loop.read_decisions gives
+    them (the preset cycle, and records with cycle, time, coarse, fine and locked),
+    preset_code the (coarse, fine) that the preset loaded, time, ref and pad the run's
+    waveforms (s, V) of ref_in and dqs_pad, and period its reference period (s). The tables
+    are measured in folder with the model bench's own decks at the loop's corner
+    (SIGNOFF_HEADER and SIGNOFF_NETLIST). The model then replays the preset in the same logic
+    cycle at the same period, and model_error() compares the two runs. Returns
+    model_error()'s figures, the tables' CPU minutes and both runs' last codes."""
+    folder = Path(folder)
+    period_ps = period * 1e12
+    table, _, minutes = measure_tables(folder / "tables", vdd, need("SIGNOFF_HEADER"), need("SIGNOFF_NETLIST"))
+    write_tables(folder / "tables.txt", table, os.environ.get("SIGNOFF_CORNER", "of the loop bench"),
+                 "the loop bench's agreement")
+    compile_model(folder, preset_code)
+    run_model(folder, folder / "tables.txt", period_ps, records[-1]["cycle"] + 1, preset, log=True)
+    model_preset, model_records = read_log(folder / "decisions.txt")
+    if model_preset != preset:
+        raise MeasureError(f"the model loaded its preset in cycle {model_preset}, the transistors in {preset}")
+    ref_model, pad_model = read_model_edges(folder / "edges.txt")
+    transistor = cycle_errors(records, waves.crossings(time, ref, vdd / 2) * 1e12,
+                              waves.crossings(time, pad, vdd / 2) * 1e12, period_ps)
+    model = cycle_errors(model_records, ref_model, pad_model, period_ps)
+    figures = model_error(preset, records, preset_code, transistor, model)
+    figures.update({"table_cpu_minutes": sum(minutes.values()),
+                    "model_codes": (model_records[-1]["coarse"], model_records[-1]["fine"]),
+                    "transistor_codes": (records[-1]["coarse"], records[-1]["fine"])})
+    return figures
+
+
+# bench
+
+def main():
+    folder = Path(need("SIGNOFF_DIR"))
+    corner, vdd = need("SIGNOFF_CORNER"), float(need("SIGNOFF_VDD"))
+    table, spreads, minutes = measure_tables(folder / "tables", vdd, need("SIGNOFF_HEADER"), need("SIGNOFF_NETLIST"))
+    tables_path = folder / "tables.txt"
+    write_tables(tables_path, table, corner)
+    compile_model(folder)
+
+    print(f"model at {corner}: tables from the schematic (transistor decks at a {TABLE_STEP_PS:g} ps step), "
+          f"loop in the real-number model with the real logic; figures from the model")
+    for mhz in (533, 800):
+        cycles, figures = lock_from_reset(folder, tables_path, mhz)
+        if cycles is None:
+            print(f"no lock at {mhz} MHz within {LOCK_LIMIT_CYCLES} reference cycles (fail = {figures.get('fail')}); "
+                  f"the figure is the run's limit")
+            cycles = LOCK_LIMIT_CYCLES
+        else:
+            coarse, fine = figures["codes"].split()
+            print(f"locked at {mhz} MHz at coarse {coarse}, fine {fine}, pad error {float(figures['pad_error_ps']):.1f} ps")
+        print(f"lock_cycles_{mhz} = {cycles}")
+
+    td = (table["coarse_rise"][-1] - table["coarse_rise"][1]) / (COARSE_CODES - 2)
+    step = (table["fine_rise"][LOOP_HIGH] - table["fine_rise"][LOOP_LOW]) / (LOOP_HIGH - LOOP_LOW)
+    summary = {
+        "td_ps": td,
+        "fine_step_ps": step,
+        "coarse_in_fine_steps": td / step,
+        "coarse_code0_ps": table["coarse_rise"][0],
+        "coarse_top_ps": table["coarse_rise"][-1],
+        "fine_code0_ps": table["fine_rise"][0],
+        "rx_ps": table["rx_rise"],
+        "finebuf_ps": table["finebuf_rise"],
+        "dqs_ps": table["dqs_rise"],
+        "clk_wr_ps": table["clk_wr_rise"],
+        "replica_ps": table["replica_rise"],
+        "mon_path_difference_ps": table["mon_finebuf_rise"] + table["mon_replica_rise"]
+                                  - table["finebuf_rise"] - table["replica_rise"],
+        "logic_delay_ps": table["logic_rise"],
+        "capture_edge": table["capture_edge"],
+        "bbpd_offset_ps": table["bbpd_offset"],
+        "bbpd_window_ps": table["bbpd_window"],
+        "bbpd_capture_ps": table["bbpd_capture"],
+        "rx_spread_ps": spreads["rx_rise_spread"],
+        "core_deck_cpu_minutes": minutes["core"],
+        "fine_deck_cpu_minutes": minutes["fine"],
+        "bbpd_deck_cpu_minutes": minutes["bbpd"],
+    }
+    for name, value in summary.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except MeasureError as error:
+        print(f"model bench error: {error}", file=sys.stderr)
+        sys.exit(1)

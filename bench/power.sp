@@ -1,0 +1,149 @@
+lenvern power by block in lock at 800 MHz, tt lock codes, monitor copy off and on
+* The dll subcircuit is laid out here block by block, with the same nets and wire loads, so
+* that each block has its own supply. Each supply carries the charge of the nets its block drives.
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+.param period=1.25n
+.csparam vsup={vdd}
+.csparam period={period}
+.include ../spice/rx.spice
+.include ../spice/rxbuf.spice
+.include ../spice/div8.spice
+.include ../spice/coarse.spice
+.include ../spice/fine.spice
+.include ../spice/finebuf.spice
+.include ../spice/dqs_driver.spice
+.include ../spice/clk_driver.spice
+.include ../spice/bbpd.spice
+.include ../spice/replica.spice
+
+* supplies, one a block
+vrx vdd_rx 0 {vdd}
+vrxbuf vdd_rxbuf 0 {vdd}
+vdiv vdd_div 0 {vdd}
+vcoarse vdd_coarse 0 {vdd}
+vfine vdd_fine 0 {vdd}
+vfinebuf vdd_finebuf 0 {vdd}
+vclk vdd_clk 0 {vdd}
+vrep vdd_rep 0 {vdd}
+vpd vdd_pd 0 {vdd}
+vmfine vdd_mfine 0 {vdd}
+vmfinebuf vdd_mfinebuf 0 {vdd}
+vmrep vdd_mrep 0 {vdd}
+vmpd vdd_mpd 0 {vdd}
+vdqs vdd_dqs 0 {vdd} $ pad driver, outside the power row
+vctl vdd_ctl 0 {vdd} $ select levels
+
+* controller clock, pin and loads as in the loop bench
+vsrc src 0 pulse(0 {vdd} {period} 125p 125p {period/2-125p} {period})
+rsrc src ref_in 50
+xcpad ref_in 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcdqs dqs_pad 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcwr clk_wr 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* input
+xrx ref_in rxo vdd_rx 0 rx
+xrxbuf rxo ck vdd_rxbuf 0 rxbuf
+xdiv ck clk_logic clk_capture vdd_div 0 div8
+clogic clk_logic 0 50f $ logic clock tree
+
+* lines at coarse code 4, fine code 11 (swa3, swb3)
+xcoarse ck 0 0 0 0 vdd_ctl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cout vdd_coarse 0 coarse
+xfine cout vdd_fine 0 0 0 vdd_ctl 0 0 0 vdd_ctl 0 0 0 fout vdd_fine 0 fine
+xfinebuf fout line vdd_finebuf 0 finebuf
+
+* outputs
+xdqs line dqs_pad vdd_dqs 0 dqs_driver
+xclk line clk_wr vdd_clk 0 clk_driver
+
+* detection
+xrep line fb vdd_rep 0 replica
+xpd ck fb clk_capture early vdd_pd 0 bbpd
+cearly early 0 5f $ logic flop input
+
+* monitor copy at the loop's code, enabled by mon_en
+xmfine cout mon_en 0 0 0 vdd_ctl 0 0 0 vdd_ctl 0 0 0 mfout vdd_mfine 0 fine
+xmfinebuf mfout mline vdd_mfinebuf 0 finebuf
+xmrep mline mfb vdd_mrep 0 replica
+xmpd ck mfb clk_capture mon_early vdd_mpd 0 bbpd
+cmon_early mon_early 0 5f $ logic flop input
+xmdqs_in mline vdd_mfinebuf 0 gateload wn=10 wp=22 l=0.15 $ dummy driver inputs
+xmclk_in mline vdd_mfinebuf 0 gateload wn=0.9 wp=1.55 l=0.15
+cmwire mline 0 15f $ est. wire
+vmon mon_en 0 0
+
+* estimated wire loads
+cw_ck ck 0 30f
+cw_cout cout 0 10f
+cw_line line 0 15f
+cw_cap clk_capture 0 10f
+
+.options method=trap
+.save i(vrx) i(vrxbuf) i(vdiv) i(vcoarse) i(vfine) i(vfinebuf) i(vclk) i(vrep) i(vpd)
++ i(vmfine) i(vmfinebuf) i(vmrep) i(vmpd) i(vdqs) v(ck) v(line) v(mline) v(dqs_pad)
+
+.control
+set num_threads=1
+* Settle for eight periods, then average over two logic cycles, a whole number of divider cycles.
+* Vectors made after a run belong to its plot and go with it, so every one is made here first.
+let t0 = 9*period
+let t1 = 25*period
+let tstep = period/50
+let valid = 1
+let vh = vsup/2
+let p = 0
+let core = 0
+let core_off = 0
+let core_on = 0
+let edges = -1
+let pad_edges = -1
+let copy_edges = -1
+foreach block rx rxbuf div coarse fine finebuf clk rep pd mfine mfinebuf mrep mpd dqs
+  let i_$block = 1
+end
+foreach copy 0 1
+  set state = off
+  if $copy = 1
+    set state = on
+    alter vmon dc = $&vsup
+  end
+  tran $&tstep $&t1
+  * A .meas that finds nothing keeps its old value, so each result starts at an impossible sign.
+  foreach block rx rxbuf div coarse fine finebuf clk rep pd mfine mfinebuf mrep mpd dqs
+    let i_$block = 1
+    meas tran i_$block avg i(v$block) from=$&t0 to=$&t1
+    if i_$block gt 0
+      let valid = 0
+    end
+    let p = -1e6*vsup*i_$block
+    echo "power_{$block}_copy_{$state}_uw = $&p"
+  end
+  let core = -1e3*vsup*(i_rx + i_rxbuf + i_div + i_coarse + i_fine + i_finebuf + i_clk + i_rep + i_pd + i_mfine + i_mfinebuf + i_mrep + i_mpd)
+  echo "power_core_copy_{$state}_mw = $&core"
+  let core_{$state} = core
+
+  * edges must reach the line, the pad and, with the copy on, the copy's line
+  let edges = -1
+  let pad_edges = -1
+  let copy_edges = -1
+  meas tran edges trig v(line) val=$&vh rise=3 targ v(line) val=$&vh rise=4
+  meas tran pad_edges trig v(dqs_pad) val=$&vh rise=3 targ v(dqs_pad) val=$&vh rise=4
+  if edges lt 0 | pad_edges lt 0
+    let valid = 0
+  end
+  if $copy = 1
+    meas tran copy_edges trig v(mline) val=$&vh rise=3 targ v(mline) val=$&vh rise=4
+    if copy_edges lt 0
+      let valid = 0
+    end
+  end
+  destroy all
+end
+
+* The monitor runs its copy at most one window in four, at the smallest idle gap.
+let average = core_off + (core_on - core_off)/4
+echo "power_core_monitor_average_mw = $&average"
+echo "power_valid = $&valid"
+quit 0
+.endc
+.end

@@ -1,0 +1,85 @@
+// Bang-bang detector: sense amplifier, SR latch and capture flop
+//
+// At each rising clk the amplifier reads the level of d at clk + offset and the latch takes it
+// decide_ps later; early is 1 when d was already high. A d edge within half the resolution
+// window of that instant gives no defined answer on transistors, so the model takes the bit
+// from a 16-bit Fibonacci LFSR (x^16 + x^14 + x^13 + x^11 + 1) seeded with SEED, which repeats
+// run for run. clk_capture copies the latch to early capture_ps after its rising edge.
+`timescale 1ps/1fs
+
+module bbpd #(
+    parameter logic [15:0] SEED = 16'hace1
+) (
+    input  logic clk,
+    input  logic d,
+    input  logic capclk,
+    output logic early
+);
+
+  real offset_ps, window_ps, decide_ps, capture_ps;
+  int  loaded = 0;
+
+  // recent data edges, newest first
+  real  edge_time  [4];
+  logic edge_value [4];
+  int   edge_count = 0;
+
+  logic        latch = 1'b0;
+  logic [15:0] lfsr  = SEED;
+  int          undecided = 0;
+
+  initial early = 1'b0;
+
+  always @(d) begin
+    for (int i = 3; i > 0; i--) begin
+      edge_time[i]  = edge_time[i-1];
+      edge_value[i] = edge_value[i-1];
+    end
+    edge_time[0]  = $realtime;
+    edge_value[0] = d;
+    if (edge_count < 4) edge_count++;
+  end
+
+  function automatic logic random_bit();
+    lfsr = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
+    return lfsr[0];
+  endfunction
+
+  // level of d at the sampling instant, or a random bit inside the window
+  function automatic logic decision(input real instant);
+    logic level;
+    level = (edge_count == 0) ? d : ~edge_value[edge_count-1];
+    for (int i = edge_count - 1; i >= 0; i--) begin
+      if (edge_time[i] <= instant) level = edge_value[i];
+      if (edge_time[i] > instant - window_ps / 2 && edge_time[i] < instant + window_ps / 2) begin
+        undecided++;
+        return random_bit();
+      end
+    end
+    return level;
+  endfunction
+
+  always @(posedge clk) begin : sense
+    real instant;
+    instant = $realtime + offset_ps;
+    #(decide_ps) latch = decision(instant);
+  end
+
+  always @(posedge capclk) early <= #(capture_ps) latch;
+
+  function automatic int accept(input string name, input int index, input real value);
+    if (index >= 0) return 0;
+    if (name == "bbpd_offset") offset_ps = value;
+    else if (name == "bbpd_window") window_ps = value;
+    else if (name == "bbpd_decide") decide_ps = value;
+    else if (name == "bbpd_capture") capture_ps = value;
+    else return 0;
+    loaded++;
+    return 1;
+  endfunction
+
+  function automatic bit complete();
+    return loaded == 4;
+  endfunction
+
+endmodule

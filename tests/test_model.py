@@ -1,0 +1,442 @@
+"""Tests of the model bench's measurements, its table files and the model's agreement."""
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+import model  # noqa: E402
+from waves import MeasureError  # noqa: E402
+
+PERIOD = model.PERIOD_PS
+TABLES_TT = ROOT / "tests" / "cases" / "tables_tt.txt"
+
+
+class FakeEdges:
+    """Stands in for model.Edges: edge times in ps by vector name and direction."""
+
+    def __init__(self):
+        self.edges = {}
+
+    def add(self, name, rising, times):
+        key = (name, rising)
+        self.edges[key] = np.sort(np.concatenate([self.edges.get(key, np.array([])), np.asarray(times, float)]))
+
+    def __call__(self, name, rising):
+        if (name, rising) not in self.edges:
+            raise MeasureError(f"no vector {name}")
+        return self.edges[(name, rising)]
+
+
+# core deck
+
+CORE = {"rx_rise": 143.0, "rx_fall": 182.0, "entry": 160.0, "stage": 105.0, "code0": 220.0,
+        "stand_in": 270.0, "finebuf": 122.0, "dqs": 203.0, "clk_wr": 199.0, "replica": 342.0,
+        "mon_finebuf": 124.0, "mon_replica": 339.0}
+
+
+def core_edges(values=CORE, fall_extra=11.0):
+    """Edges of the core deck's schedule with known delays: code 0 for reference edges 1 to 3,
+    the top code from edge 4. Falling reference edges take fall_extra more in the coarse line."""
+    edges = FakeEdges()
+    refs = [n * PERIOD + 78.0 for n in range(1, model.CORE_PERIODS)]
+    for rising, rx in ((True, values["rx_rise"]), (False, values["rx_fall"])):
+        shift = 0.0 if rising else PERIOD / 2
+        wave = not rising
+        extra = 0.0 if rising else fall_extra
+        edges.add("v(ref_in)", rising, [t + shift for t in refs])
+        ck = [t + shift + rx for t in refs]
+        edges.add("v(ck)", rising, ck)
+        couts = []
+        for n, t in enumerate(ck, 1):
+            if n <= 3:
+                couts.append(t + values["code0"] + extra)
+            elif t > model.CORE_SWITCH_PERIODS * PERIOD + 150:
+                tap = t + values["entry"] + extra
+                for k in range(model.COARSE_CODES - 1):
+                    edges.add(f"v(xcoarse.s{k})", wave, [tap])
+                    tap += values["stage"]
+                couts.append(tap)
+        edges.add("v(cout)", wave, couts)
+        for prefix in ("", "m"):
+            fouts = [t + values["stand_in"] for t in couts]
+            lines = [t + values[f"{'mon_' if prefix else ''}finebuf"] for t in fouts]
+            edges.add(f"v({prefix}fout)", wave, fouts)
+            edges.add(f"v({prefix}line)", rising, lines)
+            edges.add(f"v({prefix}fb)", rising, [t + values[f"{'mon_' if prefix else ''}replica"] for t in lines])
+            if not prefix:
+                edges.add("v(dqs_pad)", rising, [t + values["dqs"] for t in lines])
+                edges.add("v(clk_wr)", rising, [t + values["clk_wr"] for t in lines])
+    ck_rise = edges("v(ck)", True)
+    ck_fall = edges("v(ck)", False)
+    edges.add("v(clk_logic)", True, [ck_rise[0] + 97.0, ck_rise[8] + 97.0])
+    edges.add("v(clk_logic)", False, [ck_rise[4] + 131.0])
+    edges.add("v(clk_capture)", True, [ck_fall[6] + 158.0])
+    edges.add("v(clk_capture)", False, [ck_rise[7] + 130.0])
+    return edges
+
+
+def test_core_known_delays():
+    table = model.core_tables(core_edges())
+    assert table["rx_rise"] == pytest.approx(143.0)
+    assert table["rx_fall"] == pytest.approx(182.0)
+    assert table["coarse_rise"][0] == pytest.approx(220.0)
+    assert table["coarse_rise"][1] == pytest.approx(160.0 + 105.0)
+    assert table["coarse_rise"][25] == pytest.approx(160.0 + 25 * 105.0)
+    assert table["coarse_fall"][25] == pytest.approx(171.0 + 25 * 105.0)
+    for name in ("finebuf", "dqs", "clk_wr", "replica", "mon_finebuf", "mon_replica"):
+        assert table[f"{name}_rise"] == pytest.approx(CORE[name])
+    assert table["logic_rise"] == pytest.approx(97.0)
+    assert table["logic_fall"] == pytest.approx(131.0)
+    assert table["capture_edge"] == 6
+    assert table["capture_rise"] == pytest.approx(158.0)
+    assert table["capture_fall"] == pytest.approx(130.0)
+
+
+def test_core_capture_edge_follows_the_divider():
+    edges = core_edges()
+    ck_rise, ck_fall = edges("v(ck)", True), edges("v(ck)", False)
+    edges.edges[("v(clk_capture)", True)] = np.array([ck_fall[1] + 158.0])
+    edges.edges[("v(clk_capture)", False)] = np.array([ck_rise[2] + 130.0])
+    assert model.core_tables(edges)["capture_edge"] == 1
+
+
+def test_core_stage_twice_as_long_doubles_the_step():
+    slow = model.core_tables(core_edges(CORE | {"stage": 210.0}))
+    steps = np.diff(slow["coarse_rise"][1:])
+    assert steps == pytest.approx(210.0)
+
+
+def test_core_output_before_its_input_fails():
+    with pytest.raises(MeasureError):
+        model.core_tables(core_edges(CORE | {"replica": -40.0}))
+
+
+def test_core_missing_vector_fails():
+    edges = core_edges()
+    del edges.edges[("v(xcoarse.s7)", False)]
+    with pytest.raises(MeasureError):
+        model.core_tables(edges)
+
+
+# fine deck
+
+def fine_edges(core, delays_rise, delays_fall, lose_code=None):
+    """The fine deck's cout and fout edges for known fine delays; lose_code drops that code's output."""
+    edges = FakeEdges()
+    entries = model.fine_entry_times(core, 3 * model.FINE_CODES + 2)
+    ck = [t - core["coarse_rise"][0] for t in entries]
+    edges.add("v(ck)", True, ck)
+    edges.add("v(cout)", False, entries)
+    edges.add("v(cout)", True, [t + PERIOD / 2 for t in entries])
+    _, edge_of, _ = model.fine_schedule(core, 1.8)
+    code_of = {}
+    for code, edge in enumerate(edge_of):
+        for n in range(edge - 1, edge + 2):
+            code_of[n] = code
+    for wave, delays, shift in ((False, delays_rise, 0.0), (True, delays_fall, PERIOD / 2)):
+        outs = [t + shift + delays[code_of.get(n, 0)] for n, t in enumerate(entries, 1)
+                if code_of.get(n, 0) != lose_code]
+        edges.add("v(fout)", wave, outs)
+    return edges
+
+
+def test_fine_known_delays():
+    core = model.core_tables(core_edges())
+    rise = [1267.0 + 10.4 * code for code in range(model.FINE_CODES)]
+    fall = [1271.0 + 10.2 * code for code in range(model.FINE_CODES)]
+    _, edge_of, _ = model.fine_schedule(core, 1.8)
+    table = model.fine_tables(fine_edges(core, rise, fall), core, edge_of)
+    assert table["fine_rise"] == pytest.approx(rise)
+    assert table["fine_fall"] == pytest.approx(fall)
+
+
+def test_fine_steps_twice_as_large():
+    core = model.core_tables(core_edges())
+    rise = [1267.0 + 20.8 * code for code in range(model.FINE_CODES)]
+    _, edge_of, _ = model.fine_schedule(core, 1.8)
+    table = model.fine_tables(fine_edges(core, rise, rise), core, edge_of)
+    assert np.diff(table["fine_rise"]) == pytest.approx(20.8)
+
+
+def test_fine_lost_edge_fails():
+    core = model.core_tables(core_edges())
+    rise = [1267.0 + 10.4 * code for code in range(model.FINE_CODES)]
+    _, edge_of, _ = model.fine_schedule(core, 1.8)
+    with pytest.raises(MeasureError):
+        model.fine_tables(fine_edges(core, rise, rise, lose_code=7), core, edge_of)
+
+
+def test_fine_schedule_spells_every_code():
+    core = model.core_tables(core_edges())
+    text, edge_of, stop = model.fine_schedule(core, 1.8)
+    assert len(text.splitlines()) == 11
+    assert edge_of[0] == 2 and edge_of[-1] == 3 * (model.FINE_CODES - 1) + 2
+    assert stop > model.fine_entry_times(core, edge_of[-1])[-1]
+
+
+# detector deck
+
+def sweep(offset, start, step, count, upward=True):
+    skews = [start + (k if upward else -k) * step for k in range(count)]
+    return [(skew, int(skew < offset)) for skew in skews]
+
+
+def test_detector_known_offset():
+    up = sweep(-0.9, -10.0, 1.0, 21)
+    down = sweep(-0.9, 9.5, 1.0, 21, upward=False)
+    figures = model.detector_figures(up, down)
+    assert figures["bbpd_offset"] == pytest.approx(-0.75)
+    assert figures["bbpd_window"] == pytest.approx(0.5)
+
+
+def test_detector_offset_sign():
+    figures = model.detector_figures(sweep(3.2, -10.0, 1.0, 21), sweep(3.2, 9.5, 1.0, 21, upward=False))
+    assert figures["bbpd_offset"] == pytest.approx(3.25)
+
+
+def test_detector_hysteresis_either_way():
+    # upward turns late at 1.5 ps, downward at -1.5 ps, and the other way round
+    up = [(skew, int(skew < 1.5)) for skew in np.arange(-10.0, 10.5, 1.0)]
+    down = [(skew, int(skew < -1.5)) for skew in np.arange(9.5, -10.0, -1.0)]
+    one = model.detector_figures(up, down)
+    up = [(skew, int(skew < -1.5)) for skew in np.arange(-10.0, 10.5, 1.0)]
+    down = [(skew, int(skew < 1.5)) for skew in np.arange(9.5, -10.0, -1.0)]
+    other = model.detector_figures(up, down)
+    assert one["bbpd_window"] == pytest.approx(2.5)
+    assert other["bbpd_window"] == pytest.approx(1.5)
+    assert one["bbpd_offset"] == pytest.approx(-0.25)
+    assert other["bbpd_offset"] == pytest.approx(-0.25)
+
+
+def test_detector_sweep_without_one_turn_fails():
+    with pytest.raises(MeasureError):
+        model.detector_figures(sweep(20.0, -10.0, 1.0, 21), sweep(-0.9, 9.5, 1.0, 21, upward=False))
+    noisy = sweep(-0.9, -10.0, 1.0, 21)
+    noisy[3] = (noisy[3][0], 0)
+    with pytest.raises(MeasureError):
+        model.detector_figures(noisy, sweep(-0.9, 9.5, 1.0, 21, upward=False))
+
+
+def test_detector_swapped_sense_fails():
+    up = [(skew, 1 - decision) for skew, decision in sweep(-0.9, -10.0, 1.0, 21)]
+    with pytest.raises(MeasureError):
+        model.detector_figures(up, sweep(-0.9, 9.5, 1.0, 21, upward=False))
+
+
+# files
+
+def sample_table():
+    table = {name: 100.0 + index for index, name in enumerate(model.TABLE_SCALARS)}
+    table.update({name: [10.0 * i for i in range(count)] for name, count in model.TABLE_ARRAYS.items()})
+    return table
+
+
+def test_table_file_round_trip(tmp_path):
+    model.write_tables(tmp_path / "t.txt", sample_table(), "tt")
+    text = (tmp_path / "t.txt").read_text()
+    assert text.startswith("# generated by bench/model.py")
+    back = model.read_tables(tmp_path / "t.txt")
+    assert back["coarse_rise"][25] == pytest.approx(250.0)
+    assert back["bbpd_offset"] == pytest.approx(sample_table()["bbpd_offset"])
+
+
+@pytest.mark.parametrize("change", ["drop", "garble", "repeat", "comment", "index"])
+def test_table_file_damaged(tmp_path, change):
+    model.write_tables(tmp_path / "t.txt", sample_table(), "tt")
+    lines = (tmp_path / "t.txt").read_text().splitlines()
+    if change == "drop":
+        lines = [line for line in lines if not line.startswith("fine_rise 7 ")]
+    elif change == "garble":
+        lines = [line.replace("rx_rise 100.0000", "rx_rise 1x0") for line in lines]
+    elif change == "repeat":
+        lines.append("coarse_fall 3 12.0")
+    elif change == "comment":
+        lines = lines[1:]
+    else:
+        lines.append("fine_rise 19 1.0")
+    (tmp_path / "t.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        model.read_tables(tmp_path / "t.txt")
+
+
+def test_wrdata_garbled(tmp_path):
+    (tmp_path / "a.txt").write_text("time v(a)\n0 0\n1e-9 abc\n")
+    with pytest.raises(MeasureError):
+        model.read_columns(tmp_path / "a.txt")
+    with pytest.raises(MeasureError):
+        model.read_columns(tmp_path / "missing.txt")
+
+
+# agreement
+
+def records_and_edges(errors, start=0, period=PERIOD):
+    """Records logged 4.3 periods into each cycle and pad edges with the given error at edge 7."""
+    records, refs, pads = [], [], []
+    for cycle, error in enumerate(errors, start):
+        base = cycle * 8 * period
+        records.append({"cycle": cycle, "time": (base + 4.3 * period) * 1e-12, "coarse": 4, "fine": 8, "locked": 0})
+        for edge in range(8):
+            refs.append(base + edge * period)
+            pads.append(base + edge * period + (error if edge == 7 else 0.0))
+    return records, np.array(refs), np.array(pads)
+
+
+def test_cycle_errors_known_answer_and_sign():
+    records, refs, pads = records_and_edges([30.0, -12.0, 0.0])
+    errors = model.cycle_errors(records, refs, pads, PERIOD)
+    assert errors == pytest.approx({0: 30.0, 1: -12.0, 2: 0.0})
+    records, refs, pads = records_and_edges([60.0, -24.0, 0.0])
+    assert model.cycle_errors(records, refs, pads, PERIOD)[0] == pytest.approx(60.0)
+
+
+def test_cycle_errors_skip_cycles_without_edges():
+    records, refs, pads = records_and_edges([30.0, -12.0])
+    errors = model.cycle_errors(records, refs[:10], pads, PERIOD)
+    assert 0 in errors and 1 not in errors
+
+
+def trace(step=40.0, fine=10.0, first=4):
+    """Records and per-cycle errors of a loop preset at cycle 2: its codes are in force from
+    cycle `first`, `step` late, and it moves one fine step every second cycle until balanced."""
+    records, errors, error = [], {}, step
+    for cycle in range(30):
+        preset = cycle >= first
+        records.append({"cycle": cycle, "time": 0.0, "coarse": 4 if preset else 0, "fine": 8 if preset else 9,
+                        "locked": 0})
+        errors[cycle] = error if preset else 400.0
+        if preset and (cycle - first) % 2 == 1 and error > 0:
+            error -= fine
+    return records, errors
+
+
+def test_model_error_identical_is_zero():
+    records, errors = trace()
+    figures = model.model_error(2, records, (4, 8), errors, dict(errors))
+    assert figures["model_error_pct"] == 0.0
+    assert figures["step_ps"] == pytest.approx(40.0)
+
+
+def test_model_error_one_cycle_shift_is_caught():
+    records, errors = trace()
+    shifted = {cycle: errors[cycle - 1] if cycle > 4 else errors[cycle] for cycle in errors}
+    figures = model.model_error(2, records, (4, 8), errors, shifted)
+    assert figures["model_error_pct"] == pytest.approx(25.0)
+    assert figures["model_error_pct"] > model.AGREEMENT_LIMIT_PCT
+
+
+def test_model_error_worst_in_either_direction():
+    records, errors = trace()
+    late = dict(errors)
+    late[8] += 6.0
+    late[12] -= 2.0
+    early = dict(errors)
+    early[8] -= 2.0
+    early[12] += 6.0
+    assert model.model_error(2, records, (4, 8), errors, late)["worst_cycle"] == 8
+    assert model.model_error(2, records, (4, 8), errors, early)["worst_cycle"] == 12
+    assert model.model_error(2, records, (4, 8), errors, late)["model_error_pct"] == pytest.approx(15.0)
+
+
+def test_model_error_missing_cycle_or_step_fails():
+    records, errors = trace()
+    partial = {cycle: value for cycle, value in errors.items() if cycle != 9}
+    with pytest.raises(MeasureError):
+        model.model_error(2, records, (4, 8), errors, partial)
+    with pytest.raises(MeasureError):
+        model.model_error(2, records, (4, 8), partial, errors)
+    with pytest.raises(MeasureError):
+        model.model_error(2, records, (7, 7), errors, errors)
+    flat, flat_errors = trace(step=0.5, fine=0.0)
+    with pytest.raises(MeasureError):
+        model.model_error(2, flat, (4, 8), flat_errors, flat_errors)
+
+
+@pytest.mark.parametrize("text", ["preset 2\n1 100 0 - 0 9\n", "1 100 0 - 0 9 0\n", "preset 2\n1 100 0 X 0 9 0\n"])
+def test_log_garbled(tmp_path, text):
+    (tmp_path / "decisions.txt").write_text(text)
+    with pytest.raises(MeasureError):
+        model.read_log(tmp_path / "decisions.txt")
+
+
+def test_edges_garbled(tmp_path):
+    (tmp_path / "edges.txt").write_text("ref 625.0\npad x\n")
+    with pytest.raises(MeasureError):
+        model.read_model_edges(tmp_path / "edges.txt")
+
+
+# the model itself, in Icarus
+
+needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
+
+
+def replay(folder, tables, preset_code, cycles=50, preset=2):
+    folder.mkdir(parents=True, exist_ok=True)
+    model.compile_model(folder, preset_code)
+    model.run_model(folder, tables, PERIOD, cycles, preset, log=True)
+    preset_cycle, records = model.read_log(folder / "decisions.txt")
+    errors = model.cycle_errors(records, *model.read_model_edges(folder / "edges.txt"), PERIOD)
+    return preset_cycle, records, errors
+
+
+def scaled_fine_steps(source, target, factor):
+    """A copy of a table file with every fine step around code 3 scaled by factor."""
+    lines = []
+    rise = {int(line.split()[1]): float(line.split()[2]) for line in source.read_text().splitlines()
+            if line.startswith("fine_rise ")}
+    fall = {int(line.split()[1]): float(line.split()[2]) for line in source.read_text().splitlines()
+            if line.startswith("fine_fall ")}
+    for line in source.read_text().splitlines():
+        words = line.split()
+        if words[0] in ("fine_rise", "fine_fall"):
+            base = (rise if words[0] == "fine_rise" else fall)[3]
+            words[2] = f"{base + factor * (float(words[2]) - base):.4f}"
+        lines.append(" ".join(words))
+    target.write_text("\n".join(lines) + "\n")
+
+
+@needs_icarus
+def test_model_against_itself_and_scaled_table(tmp_path):
+    if not TABLES_TT.is_file():
+        pytest.fail("tests/cases/tables_tt.txt is missing: run make tables")
+    preset, records, reference = replay(tmp_path / "reference", TABLES_TT, (4, 8))
+    _, _, same = replay(tmp_path / "same", TABLES_TT, (4, 8))
+    assert model.model_error(preset, records, (4, 8), reference, same)["model_error_pct"] == 0.0
+    scaled_fine_steps(TABLES_TT, tmp_path / "scaled.txt", 2.0)
+    _, _, scaled = replay(tmp_path / "scaled", tmp_path / "scaled.txt", (4, 8))
+    assert model.model_error(preset, records, (4, 8), reference, scaled)["model_error_pct"] > model.AGREEMENT_LIMIT_PCT
+
+
+@needs_icarus
+def test_model_refuses_incomplete_table(tmp_path):
+    if not TABLES_TT.is_file():
+        pytest.fail("tests/cases/tables_tt.txt is missing: run make tables")
+    lines = [line for line in TABLES_TT.read_text().splitlines() if not line.startswith("bbpd_window")]
+    (tmp_path / "short.txt").write_text("\n".join(lines) + "\n")
+    model.compile_model(tmp_path)
+    with pytest.raises(MeasureError):
+        model.run_model(tmp_path, tmp_path / "short.txt", PERIOD, 20)
+
+
+@needs_icarus
+def test_model_counts_assertion_failures(tmp_path):
+    # a copy of the logic that locks after any three decisions must trip the lock assertion
+    if not TABLES_TT.is_file():
+        pytest.fail("tests/cases/tables_tt.txt is missing: run make tables")
+    rule = "decision_count == 2'd2 && early_q != last_up && last_up != before_up"
+    text = (ROOT / "rtl" / "lenvern_logic.sv").read_text()
+    assert rule in text, "the lock rule of rtl/lenvern_logic.sv moved; update this test"
+    copy = tmp_path / "logic.sv"
+    copy.write_text(text.replace(rule, "decision_count == 2'd2"))
+    sources = sorted(str(path) for path in (ROOT / "model").glob("*.sv")) + [str(copy)]
+    done = subprocess.run(["iverilog", "-g2012", "-s", "lenvern_model_run", "-Plenvern_model_run.PRESET_COARSE=4",
+                           "-Plenvern_model_run.PRESET_FINE=8", "-o", str(tmp_path / "model.vvp"), *sources],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    with pytest.raises(MeasureError, match="locked rose after decisions"):
+        model.run_model(tmp_path, TABLES_TT, PERIOD, 40, 2)

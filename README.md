@@ -64,14 +64,15 @@ Only a `signoff run` whose last line is SIGNOFF PASS signs lenvern off. The rows
 met yet, and the parts of the specification that are not built yet, are listed with their
 reasons in `signoff/pending`, which CI prints.
 
-## Where the build differs from the plan
+## Design decisions
 
 - The fine cell's chains have 4 (C), 7 (B) and 6 (A) stages, so that a path with no B stage
   (codes 1, 6, 11 and 16) still crosses C to B and B to A at one position. Every path passes
   eight stages and two crossing gates.
-- The fine cell is twice the coarse width, not eight times. At four times it already drew
-  1.6 mW, and the loop's cell and the monitor copy together took more than half of the power
-  limit. The mismatch rows are unmet at this width.
+- The fine cell is kept narrow for power. At four times the coarse width it drew 1.6 mW, and the
+  loop's cell and the monitor copy together took more than half of the power limit.
+- The monitor copy has its own enable (mon_en) on the second gate of its input buffer, so it runs
+  only for calibration and readings, while the coarse line sees the same load either way.
 - The replica's receiver and rxbuf copies are quarter size with quarter loads.
 - The DQS driver has its own supply pin (vdd_dqs) so that its power is kept apart.
 
