@@ -209,8 +209,8 @@ def presets(corner):
 def model_agreement(folder, preset, records, preset_code, time, vectors, vdd):
     """model_error_pct from the model bench's agreement(), or None when bench/model.py has none.
 
-    The model replays the preset with tables measured at this corner at the loop's own time step,
-    in a folder of its own, so that its logs do not overwrite the transistor run's."""
+    The model replays the preset with tables measured at this corner with the model bench's own
+    decks (10 ps step), in a folder of its own, so that its logs do not overwrite the transistor run's."""
     try:
         import model
         agreement = model.agreement
@@ -219,8 +219,7 @@ def model_agreement(folder, preset, records, preset_code, time, vectors, vdd):
         return None
     folder = Path(folder)
     folder.mkdir(exist_ok=True)
-    figures = agreement(folder, preset, records, preset_code, time, vectors[0], vectors[1], vdd, PERIOD,
-                        PERIOD / STEPS_PER_PERIOD * 1e12)
+    figures = agreement(folder, preset, records, preset_code, time, vectors[0], vectors[1], vdd, PERIOD)
     print("model against transistors: step {:.1f} ps from cycle {} to {}, worst at cycle {}, model codes {} {}, "
           "tables {:.1f} minutes of CPU".format(figures["step_ps"], figures["first_cycle"], figures["last_cycle"],
                                                 figures["worst_cycle"], *figures["model_codes"],

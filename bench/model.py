@@ -402,13 +402,15 @@ def measure_bbpd(folder, vdd, step_ps):
             slowest = max(slowest, first - clock)
     table["bbpd_decide"] = slowest
 
-    # capture flop: each change of early after its clk_capture edge
+    # capture flop: each change of early after its clk_capture edge; changes before the first
+    # capture edge are the flop settling from its operating point
     capture = edges("v(clk_capture)", True)
     delays = []
     for detector in (1, 2):
         for rising in (True, False):
             for change in edges(f"v(early{detector})", rising):
-                delays.append(change - last_edge(capture, change, half, "clk_capture"))
+                if capture.size and change > capture[0]:
+                    delays.append(change - last_edge(capture, change, half, "clk_capture"))
     if not delays:
         raise MeasureError("detector deck: early never changed, so the capture delay is unmeasured")
     table["bbpd_capture"] = float(np.mean(delays))
@@ -639,8 +641,7 @@ def agreement(folder, preset, records, preset_code, time, ref, pad, vdd, period)
     folder = Path(folder)
     period_ps = period * 1e12
     table, _, minutes = measure_tables(folder / "tables", vdd, need("SIGNOFF_HEADER"), need("SIGNOFF_NETLIST"))
-    write_tables(folder / "tables.txt", table, os.environ.get("SIGNOFF_CORNER", "of the loop bench"),
-                 "the loop bench's agreement")
+    write_tables(folder / "tables.txt", table, need("SIGNOFF_CORNER"), "the loop bench's agreement")
     compile_model(folder, preset_code)
     run_model(folder, folder / "tables.txt", period_ps, records[-1]["cycle"] + 1, preset, log=True)
     model_preset, model_records = read_log(folder / "decisions.txt")

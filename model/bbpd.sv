@@ -17,7 +17,7 @@ module bbpd #(
 );
 
   real offset_ps, window_ps, decide_ps, capture_ps;
-  int  loaded = 0;
+  bit [3:0] loaded = '0;
 
   // recent data edges, newest first
   real  edge_time  [4];
@@ -69,17 +69,16 @@ module bbpd #(
 
   function automatic int accept(input string name, input int index, input real value);
     if (index >= 0) return 0;
-    if (name == "bbpd_offset") offset_ps = value;
-    else if (name == "bbpd_window") window_ps = value;
-    else if (name == "bbpd_decide") decide_ps = value;
-    else if (name == "bbpd_capture") capture_ps = value;
+    if (name == "bbpd_offset") begin offset_ps = value; loaded[0] = 1'b1; end
+    else if (name == "bbpd_window") begin window_ps = value; loaded[1] = 1'b1; end
+    else if (name == "bbpd_decide") begin decide_ps = value; loaded[2] = 1'b1; end
+    else if (name == "bbpd_capture") begin capture_ps = value; loaded[3] = 1'b1; end
     else return 0;
-    loaded++;
     return 1;
   endfunction
 
   function automatic bit complete();
-    return loaded == 4;
+    return &loaded;
   endfunction
 
 endmodule

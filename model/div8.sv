@@ -11,7 +11,7 @@ module div8 (
 
   real logic_rise_ps, logic_fall_ps, capture_rise_ps, capture_fall_ps;
   int  capture_edge = -1;
-  int  loaded = 0;
+  bit [4:0] loaded = '0;
   int  count = 0;
 
   initial begin
@@ -31,18 +31,17 @@ module div8 (
 
   function automatic int accept(input string name, input int index, input real value);
     if (index >= 0) return 0;
-    if (name == "logic_rise") logic_rise_ps = value;
-    else if (name == "logic_fall") logic_fall_ps = value;
-    else if (name == "capture_edge" && value >= 0 && value <= 7 && value == $floor(value)) capture_edge = $rtoi(value);
-    else if (name == "capture_rise") capture_rise_ps = value;
-    else if (name == "capture_fall") capture_fall_ps = value;
+    if (name == "logic_rise") begin logic_rise_ps = value; loaded[0] = 1'b1; end
+    else if (name == "logic_fall") begin logic_fall_ps = value; loaded[1] = 1'b1; end
+    else if (name == "capture_edge" && value >= 0 && value <= 7 && value == $floor(value)) begin capture_edge = $rtoi(value); loaded[2] = 1'b1; end
+    else if (name == "capture_rise") begin capture_rise_ps = value; loaded[3] = 1'b1; end
+    else if (name == "capture_fall") begin capture_fall_ps = value; loaded[4] = 1'b1; end
     else return 0;
-    loaded++;
     return 1;
   endfunction
 
   function automatic bit complete();
-    return loaded == 5;
+    return &loaded;
   endfunction
 
 endmodule

@@ -9,7 +9,7 @@ module finebuf_drivers (
 );
 
   real finebuf_rise_ps, finebuf_fall_ps, dqs_rise_ps, dqs_fall_ps, clk_wr_rise_ps, clk_wr_fall_ps;
-  int  loaded = 0;
+  bit [5:0] loaded = '0;
 
   initial begin
     line    = 1'b0;
@@ -28,19 +28,18 @@ module finebuf_drivers (
 
   function automatic int accept(input string name, input int index, input real value);
     if (index >= 0) return 0;
-    if (name == "finebuf_rise") finebuf_rise_ps = value;
-    else if (name == "finebuf_fall") finebuf_fall_ps = value;
-    else if (name == "dqs_rise") dqs_rise_ps = value;
-    else if (name == "dqs_fall") dqs_fall_ps = value;
-    else if (name == "clk_wr_rise") clk_wr_rise_ps = value;
-    else if (name == "clk_wr_fall") clk_wr_fall_ps = value;
+    if (name == "finebuf_rise") begin finebuf_rise_ps = value; loaded[0] = 1'b1; end
+    else if (name == "finebuf_fall") begin finebuf_fall_ps = value; loaded[1] = 1'b1; end
+    else if (name == "dqs_rise") begin dqs_rise_ps = value; loaded[2] = 1'b1; end
+    else if (name == "dqs_fall") begin dqs_fall_ps = value; loaded[3] = 1'b1; end
+    else if (name == "clk_wr_rise") begin clk_wr_rise_ps = value; loaded[4] = 1'b1; end
+    else if (name == "clk_wr_fall") begin clk_wr_fall_ps = value; loaded[5] = 1'b1; end
     else return 0;
-    loaded++;
     return 1;
   endfunction
 
   function automatic bit complete();
-    return loaded == 6;
+    return &loaded;
   endfunction
 
 endmodule

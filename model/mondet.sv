@@ -17,7 +17,7 @@ module mondet #(
 
   logic fout, line, fb;
   real  finebuf_rise_ps, finebuf_fall_ps;
-  int   loaded = 0;
+  bit [1:0] loaded = '0;
 
   fine_line fine (.in, .en, .swa, .swb, .out(fout));
 
@@ -32,15 +32,14 @@ module mondet #(
 
   function automatic int accept(input string name, input int index, input real value);
     if (index >= 0) return 0;
-    if (name == "mon_finebuf_rise") finebuf_rise_ps = value;
-    else if (name == "mon_finebuf_fall") finebuf_fall_ps = value;
+    if (name == "mon_finebuf_rise") begin finebuf_rise_ps = value; loaded[0] = 1'b1; end
+    else if (name == "mon_finebuf_fall") begin finebuf_fall_ps = value; loaded[1] = 1'b1; end
     else return 0;
-    loaded++;
     return 1;
   endfunction
 
   function automatic bit complete();
-    return loaded == 2;
+    return &loaded;
   endfunction
 
 endmodule

@@ -38,7 +38,6 @@ module logic_bench;
   // a reading lands within this many cycles of mon_en falling
   localparam int EVALUATION_CYCLES = 8;
 
-
   logic       rst_n = 1'b0;
   logic [2:0] reg_addr = 3'd0;
   logic [7:0] reg_wdata = 8'd0;
@@ -68,6 +67,11 @@ module logic_bench;
 
   function automatic real magnitude(input real value);
     return value < 0.0 ? -value : value;
+  endfunction
+
+  // fine steps with their sign, as +0.80
+  function automatic string with_sign(input real value);
+    return $sformatf("%s%.2f", value < 0.0 ? "-" : "+", magnitude(value));
   endfunction
 
   // line decode
@@ -104,7 +108,6 @@ module logic_bench;
   function automatic int copy_code();
     return fine_code_of(dut.logic_core.mon_swa, dut.logic_core.mon_swb);
   endfunction
-
 
   // running checks, cleared by each case
   // A code is also kept as one index, 10 coarse + fine, in which a carry is a step of one.
@@ -256,7 +259,7 @@ module logic_bench;
     dut.drift_ps = dut.drift_ps + (x - applied_error()) * dut.fine_step_ps;
     wait_cycles(2);
     check(magnitude(applied_error() - x) < 0.02,
-          $sformatf("error of %+.2f steps applied, %+.3f seen", x, applied_error()));
+          $sformatf("error of %s steps applied, %s seen", with_sign(x), with_sign(applied_error())));
   endtask
 
   // case frame
@@ -315,13 +318,13 @@ module logic_bench;
     pad_error = dut.pad_error_ps;
     x = applied_error();
     check(magnitude(pad_error) <= PAD_LIMIT_PS, $sformatf("%s: pad error %.1f ps", what, pad_error));
-    check(magnitude(x) <= 1.2, $sformatf("%s: frozen %+.2f fine steps from the balance", what, x));
+    check(magnitude(x) <= 1.2, $sformatf("%s: frozen %s fine steps from the balance", what, with_sign(x)));
 
     // A step down into the lock leaves it at L, which must read early, and a step up at L + 1,
     // unless the feedback sits inside the detector's window, where the decision is random.
     check((last_move(0) == -1 && x < 0.0) || (last_move(0) == 1 && x > 0.0) ||
           magnitude(x * dut.fine_step_ps) < detector_window_ps / 2.0,
-          $sformatf("%s: last move %0d into a lock %+.2f steps from the balance", what, last_move(0), x));
+          $sformatf("%s: last move %0d into a lock %s steps from the balance", what, last_move(0), with_sign(x)));
   endtask
 
   task automatic check_registers_locked();
@@ -348,17 +351,18 @@ module logic_bench;
     check(reference_cycles <= LOCK_LIMIT, $sformatf("lock after %0d reference cycles", reference_cycles));
     check_lock("lock", pad_error, x);
     check_registers_locked();
-    end_case($sformatf("lock after %0d reference cycles at %s, pad error %.1f ps, %+.2f steps from the balance",
-                       reference_cycles, code_name(coarse_now, fine_now), pad_error, x));
+    end_case($sformatf("lock after %0d reference cycles at %s, pad error %.1f ps, %s steps from the balance",
+                       reference_cycles, code_name(coarse_now, fine_now), pad_error, with_sign(x)));
   endtask
 
   // 300 MHz at ff: the period exceeds the whole range, so the search must fail
   task automatic slow_reference();
-    int waited, fail_code;
+    int waited, fail_code, fail_cycles;
     logic [7:0] status;
     begin_case("300 MHz ff fails", PERIOD_300);
     wait_settled(SETTLE_LIMIT, waited);
-    fail_code = coarse_now;
+    fail_code   = coarse_now;
+    fail_cycles = dut.ref_cycles;
     check(fail, $sformatf("no fail within %0d logic cycles", waited));
     wait_cycles(16);
     check(fail && !locked && locked_rises == 0, "locked raised or fail dropped");
@@ -366,7 +370,7 @@ module logic_bench;
     read_register(3'd1, status);
     check(status[1] && !status[0] && status[6:4] == STATE_FAIL, $sformatf("status %b after fail", status));
     end_case($sformatf("fail %0d and locked %0d after %0d reference cycles at coarse %0d", fail, locked_rises > 0,
-                       dut.ref_cycles, fail_code));
+                       fail_cycles, fail_code));
   endtask
 
   // reset asserted during the search, then a fresh search and lock
@@ -601,9 +605,10 @@ module logic_bench;
     case_readings++;
     if (difference > largest_reading_error) largest_reading_error = difference;
     if (difference > case_reading_error) case_reading_error = difference;
-    check(difference <= READING_BUDGET, $sformatf("reading %+.2f for an applied error of %+.2f steps", reading, x));
-    check(raised == (magnitude(reading) >= 2.0), $sformatf("lol %0d after a reading of %+.2f", raised, reading));
-    $display("      reading %+.2f at an applied error of %+.2f steps%s", reading, x, raised ? ", lol" : "");
+    check(difference <= READING_BUDGET, $sformatf("reading %s for an applied error of %s steps", with_sign(reading), with_sign(x)));
+    check(raised == (magnitude(reading) >= 2.0), $sformatf("lol %0d after a reading of %s", raised, with_sign(reading)));
+    if (raised) $display("      reading %s at an applied error of %s steps, lol", with_sign(reading), with_sign(x));
+    else $display("      reading %s at an applied error of %s steps", with_sign(reading), with_sign(x));
   endtask
 
   // Places the balance so that a preset at the present codes freezes there, residual steps from
@@ -626,7 +631,7 @@ module logic_bench;
       check(last_move(1) == -1 && last_move(0) == 1,
             $sformatf("moves %0d and %0d into a lock at L + 1", last_move(1), last_move(0)));
     end
-    check(magnitude(applied_error() - residual) < 0.02, $sformatf("residual %+.3f at lock", applied_error()));
+    check(magnitude(applied_error() - residual) < 0.02, $sformatf("residual %s at lock", with_sign(applied_error())));
   endtask
 
   // A lock frozen residual steps from the balance, read by the monitor, then readings at each of
@@ -656,8 +661,8 @@ module logic_bench;
         if (done) judge_reading(x, reading, raised);
       end
     end
-    end_case($sformatf("frozen at %s, copy offset %+.1f steps, %0d readings, largest difference %.2f steps",
-                       frozen_at, copy_offset, case_readings, case_reading_error));
+    end_case($sformatf("frozen at %s, copy offset %s steps, %0d readings, largest difference %.2f steps",
+                       frozen_at, with_sign(copy_offset), case_readings, case_reading_error));
   endtask
 
   // drift read by the monitor in lock: lol, locked cleared, codes held, relock
@@ -686,7 +691,7 @@ module logic_bench;
     check(lol_rise_cycle == last_fall_cycle, "lol and the fall of locked in different cycles");
     read_register(3'd4, data);
     late_reading = $itor($signed(data)) / 32.0;
-    check(data == 8'd80, $sformatf("reading %+.2f three steps late", late_reading));
+    check(data == 8'd80, $sformatf("reading %s three steps late", with_sign(late_reading)));
 
     // codes held, then tracked back with lol high until the relock
     lol_drops = 0;
@@ -708,8 +713,8 @@ module logic_bench;
     // the relock calibrates and reads again
     next_reading(done, x, reading, raised);
     if (done) judge_reading(x, reading, raised);
-    end_case($sformatf("reading %+.2f three steps late, codes held %0d cycles, relock %0d logic cycles after locked fell at %s, pad error %.1f ps",
-                       late_reading, held, relock_cycles, code_name(coarse_now, fine_now), pad_error));
+    end_case($sformatf("reading %s three steps late, codes held %0d cycles, relock %0d logic cycles after locked fell at %s, pad error %.1f ps",
+                       with_sign(late_reading), held, relock_cycles, code_name(coarse_now, fine_now), pad_error));
   endtask
 
   // top code without an early-to-late turn

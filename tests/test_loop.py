@@ -144,14 +144,14 @@ def test_model_agreement_hook(tmp_path, monkeypatch, capsys):
 
     calls = []
 
-    def agreement(folder, preset, records, preset_code, time, ref, pad, vdd, period, table_step_ps):
-        calls.append((preset, preset_code, ref is vectors[0], pad is vectors[1], period, table_step_ps))
+    def agreement(folder, preset, records, preset_code, time, ref, pad, vdd, period):
+        calls.append((preset, preset_code, ref is vectors[0], pad is vectors[1], period))
         return {"model_error_pct": 12.5, "step_ps": -40.0, "first_cycle": 4, "last_cycle": 21, "worst_cycle": 7,
                 "model_codes": (4, 10), "table_cpu_minutes": 2.0}
 
     empty.agreement = agreement
     assert loop.model_agreement(tmp_path / "model", 2, [], (4, 7), time, vectors, VDD) == 12.5
-    assert calls == [(2, (4, 7), True, True, PERIOD, pytest.approx(25.0))]
+    assert calls == [(2, (4, 7), True, True, PERIOD)]
 
     def broken(*arguments):
         raise MeasureError("table deck failed")
