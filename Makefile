@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/lenvern.toml
 PYTHON ?= python3
 
-.PHONY: setup loop crossings power model tables test unit rtl-test signoff clean
+.PHONY: setup loop crossings power model tables logic-sweep test unit rtl-test signoff clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -30,6 +30,12 @@ tables:
 	  signoff sim $(CONFIG) model --corner $$corner && \
 	  cp build/signoff/lenvern.sim.model/spec/model/$$corner/tables.txt tests/cases/tables_$$corner.txt || exit 1; \
 	done
+
+# monitor readings with the loop's balance swept across one step, tt tables, outside CI
+logic-sweep:
+	mkdir -p build
+	iverilog -g2012 -s logic_bench -o build/logic_sweep.vvp tb/logic_bench.sv rtl/lenvern_logic.sv model/*.sv
+	vvp -n build/logic_sweep.vvp +corner=tt +sweep +cases=tests/cases
 
 unit:
 	$(PYTHON) -m pytest -q tests

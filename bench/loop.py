@@ -207,16 +207,12 @@ def presets(corner):
 
 
 def model_agreement(folder, preset, records, preset_code, time, vectors, vdd):
-    """model_error_pct from the model bench's agreement(), or None when bench/model.py has none.
+    """model_error_pct from the model bench's agreement().
 
     The model replays the preset with tables measured at this corner with the model bench's own
     decks (10 ps step), in a folder of its own, so that its logs do not overwrite the transistor run's."""
-    try:
-        import model
-        agreement = model.agreement
-    except (ImportError, AttributeError) as error:
-        print(f"model agreement not measured: bench/model.py gives no agreement() ({error})")
-        return None
+    from model import agreement
+
     folder = Path(folder)
     folder.mkdir(exist_ok=True)
     figures = agreement(folder, preset, records, preset_code, time, vectors[0], vectors[1], vdd, PERIOD)
@@ -254,8 +250,7 @@ def main():
     sys.stdout.flush()
 
     error = model_agreement(folder / "model", preset, records, (coarse, fine), time, vectors, vdd)
-    if error is not None:
-        print(f"model_error_pct = {error:.4g}")
+    print(f"model_error_pct = {error:.4g}")
     return 0
 
 

@@ -91,6 +91,65 @@ Findings of the plan review
        stage.
      - Rows ``fine_step`` and ``phase_error`` on the extracted cell: pending with the layout.
 
+Findings of the review of the amended plan
+------------------------------------------
+
+After the first loop locked on transistors, the amended parts of the plan (the fine cell as
+built, the monitor's calibration and gating, and the simulation budgets) were reviewed once more
+by a reviewer who had no part in them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The monitor's taps were centred on the copy's own crossing, so a reading lost the locked
+       error. A loop balanced at code 10.1 and frozen at 10 with the output 0.2 step late read
+       1.5, and lol came only at −3 steps.
+     - High
+     - The loop's own crossing is the pair L, L + 1 that it alternated between. The offset is
+       G − L, with G the copy's last early code, and the taps sit around F + (G − L).
+     - Logic bench (``logic`` bench, model with each corner's tables): readings at W = 256 for
+       errors from −2 to +2 steps at whole steps and a fifth of a step either side of each tap,
+       with the loop frozen at L and at L + 1, and a copy one code early and one code late.
+       {R11} The monitor bench on transistors is pending (row ``monitor``). See also S4.
+   * - 12
+     - Widening the fine cell cannot meet the DNL row within the power row. 7 of 20 monotonic
+       means a step spread near 0.63 step against about 0.25 needed.
+     - High
+     - Fewer and larger random terms per step first, then the width that the power left after
+       gating allows, and the analysis recorded if the rows stay out of reach.
+     - Rows ``fine_monotonic`` and ``fine_dnl`` at 20 samples, with attempts 2 and 3 in the
+       design failures. {R12}
+   * - 13
+     - The power row's figure depended on the monitor's mode, because the copy now runs only
+       for calibration and readings.
+     - Medium
+     - The smallest idle gap is three windows, so the copy runs at most a quarter of the time.
+       The row's figure is the average over a monitor cycle at that gap, from transistor runs
+       with the copy on and off, and the copy-on figure is reported beside it.
+     - Row ``power`` from the loop bench, which runs two logic cycles with mon_en low and two
+       with it high after lock. {R13} The logic's unit bench checks the copy's duty at the
+       smallest gap (24.0% at W = 2, 24.99% at W = 256).
+   * - 14
+     - The monitor bench could set the CI time. A reading at W = 8 is 40 logic cycles.
+     - Medium
+     - CI runs the monitor bench at W = 2, and ``make bist`` runs W = 8 over the whole sweep.
+     - Each bench's minutes in ``doc/verification.rst``, and CI's own time. {R14}
+   * - 15
+     - The copy's enable changed the load on the coarse output, so the loop's delay moved by
+       half a step to a step whenever mon_en toggled.
+     - High
+     - The enable sits on the second gate of each fine cell's input buffer, so the coarse
+       output's load does not depend on mon_en.
+     - Loop bench at tt, ss and ff: ``phase_error_mon_low_ps`` and ``phase_error_mon_high_ps``.
+       {R15}
+
 Cases of the second reading
 ---------------------------
 
@@ -125,3 +184,15 @@ Cases of the second reading
      - The copy's finebuf carries dummy inputs of the DQS driver and clk_driver.
      - ``spice/mondet.spice``; the comparison of the two crossing codes on transistors at each
        corner is pending with the monitor bench.
+   * - S4
+     - The calibration's offset G − L is a whole number of codes, but the copy's path differs
+       from the loop's by a fraction d of a step as well (0.27, 0.24 and 0.38 step at tt, ss and
+       ff in the model's tables). When the loop's balance lies within d of a code, G − L is off
+       by one, and later readings are off by up to 1 − d plus the half step of tap
+       quantisation. With the balance 0.9 step above L at tt, two readings were 1.10 steps off.
+     - High
+     - Not fixed. With noiseless decisions at whole codes the fraction cannot be measured, so
+       either the copy's path must match the loop's to about 0.1 step, or the copy needs a
+       finer offset than one code. Listed in ``signoff/pending`` (``monitor_correction``).
+     - ``make logic-sweep`` (logic bench with the tt tables, the balance swept across one step).
+

@@ -64,6 +64,32 @@ Replica power
 Logic
 -----
 
+Monitor evaluation too slow for 100 MHz
+   The first monitor took each reading through an adder of the last decision, then 5W − 2N, an
+   absolute value and a shifter straight into the state logic, which left −11.3 ns of slack in a
+   rough synthesis check at the slow library and a 10 ns clock. The monitor now keeps a signed
+   count of late minus early decisions, waits one cycle for the last decision, compares the count
+   with ±4W for lol, registers the tap base and its range check in that cycle, and folds the tie
+   rule into the count's start value, so the verdict is its sign bit (+2.04 ns in the same check).
+
+Calibration tie at L
+   At W = 2, with L 0.1 step from the balance, one early decision of two at L counted as late, so
+   the copy walked down a code and the reading came out a step low. A tie now takes the loop's
+   side: early at L and below, late above.
+
+Icarus conditional of strings
+   In Icarus 13 a ``?:`` between two strings returns an empty string. The testbench assigns the
+   string in each branch.
+
+Monitor correction by whole codes
+   The calibration finds G − L in whole codes, but the copy's path differs from the loop's by a
+   fraction of a step as well (0.26, 0.24 and 0.37 step at tt, ss and ff in the model's tables).
+   When the loop's balance lies within that fraction of a code, G − L is off by one and the
+   readings are off by up to one step less the fraction, plus the half step of tap quantisation.
+   The logic bench's balance sweep (``make logic-sweep``) read 1.10 steps off with the balance
+   0.9 step above L at tt. Decisions in transient are noiseless, so the fraction cannot be
+   measured with whole codes. This is not fixed and is listed as ``monitor_correction``.
+
 Icarus system functions on expressions
    In Icarus 13, ``$isunknown({a, b})`` returned 1 on known values and ``$countones(x ^ y)``
    miscounted. The simulator mishandles expression arguments to these functions. The bench
@@ -77,6 +103,38 @@ Top-code failure masked by the early-run rule
 Register writes lost after reset
    Writes issued right after ``rst_n`` rises were lost while the reset synchroniser was still
    releasing the logic. The loop harness starts its register writes at logic cycle 5.
+
+Model
+-----
+
+Table decks at a 25 ps step
+   In the short table decks a 25 ps step gave ±2 ps of edge noise and stages 1.2 ps slow, and
+   tables measured at that step put the model 13 ps off the transistor loop. The decks now use a
+   10 ps step, 0.2 ps a stage from a 5 ps one.
+
+Coarse deck from the top code to code 0
+   Switching the coarse table deck from the top code to code 0 merged edges still in the line.
+   The deck runs code 0 first.
+
+Fine code changes inside a run
+   A newly selected crossing sees a gated stage at its active level, so the first edge after a
+   code change is garbled, and measuring the second edge at two periods a code lost edges at ss.
+   The deck holds each code three periods.
+
+Detector hysteresis
+   The detector's two sweep directions turn 1.4 ps apart at tt. The model's resolution window is
+   the band where both decisions are seen: 1.6, 3.7 and 2.3 ps at tt, ss and ff.
+
+A circuit fault that moved no row
+   The first circuit fault drew the delay stage's nfets at 0.15 µm instead of 0.18 µm, meant to
+   shorten the coarse range so that 533 MHz no longer locked at ff. The model still locked at ff
+   in 177 and 217 cycles, because the minimum loop delay at ff (1.43 ns) is below the 533 MHz
+   period and the loop locks at one period. The fault is now a slip in the divider's capture
+   decode (qb1 for qb3), which fails both lock rows at every corner.
+
+Model tables loaded once only
+   The model's blocks counted the entries they took, so a second table file stopped the model.
+   Each block now marks the entries it has, and a later file overwrites them.
 
 Benches
 -------

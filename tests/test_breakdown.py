@@ -136,9 +136,16 @@ def test_edge_skew_known_answer():
 def test_detector_offset_midway_in_either_order():
     points = [(-10 * PS, True), (-2 * PS, True), (1 * PS, False), (8 * PS, False)]
     for ordered in (points, points[::-1]):
-        offset, resolution = breakdown.detector_offset(ordered)
+        offset, spread = breakdown.detector_offset(ordered)
         assert offset == pytest.approx(-0.5 * PS)
-        assert resolution == pytest.approx(3 * PS)
+        assert spread == pytest.approx(3 * PS)
+
+
+def test_detector_offset_with_sides_overlapping_near_the_turn():
+    points = [(-10 * PS, True), (0.9 * PS, True), (0.1 * PS, False), (8 * PS, False)]
+    offset, spread = breakdown.detector_offset(points)
+    assert offset == pytest.approx(0.5 * PS)
+    assert spread == pytest.approx(0.8 * PS)
 
 
 def test_detector_offset_one_sided_fails():
@@ -149,6 +156,8 @@ def test_detector_offset_one_sided_fails():
 def test_detector_offset_swapped_sense_fails():
     with pytest.raises(MeasureError):
         breakdown.detector_offset([(-3 * PS, False), (2 * PS, True)])
+    with pytest.raises(MeasureError):
+        breakdown.detector_offset([(-9 * PS, False), (-1 * PS, False), (1 * PS, True), (7 * PS, True)])
 
 
 # lock pair and terms

@@ -139,8 +139,9 @@ def test_model_agreement_hook(tmp_path, monkeypatch, capsys):
     time, vectors = run()
     empty = types.ModuleType("model")
     monkeypatch.setitem(sys.modules, "model", empty)
-    assert loop.model_agreement(tmp_path / "model", 2, [], (4, 7), time, vectors, VDD) is None
-    assert "not measured" in capsys.readouterr().out
+    # a model bench without the agreement is an error, never a skipped row
+    with pytest.raises(ImportError):
+        loop.model_agreement(tmp_path / "model", 2, [], (4, 7), time, vectors, VDD)
 
     calls = []
 

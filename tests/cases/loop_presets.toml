@@ -3,12 +3,12 @@
 # The bench prints the error it started with (preset_error_steps).
 [tt]
 coarse = 4
-fine = 7
+fine = 11
 
 [ss]
 coarse = 7
-fine = 8
+fine = 12
 
 [ff]
-coarse = 12
+coarse = 11
 fine = 15
