@@ -117,7 +117,7 @@ by a reviewer who had no part in them.
      - Logic bench (``logic`` bench, model with each corner's tables): readings at W = 256 for
        errors from −2 to +2 steps at whole steps and a fifth of a step either side of each tap,
        with the loop frozen at L and at L + 1, and a copy one code early and one code late.
-       {R11} The monitor bench on transistors is pending (row ``monitor``). See also S4.
+       All 23 cases passed, with the largest reading 0.80 step from its applied error. The monitor bench on transistors is pending (row ``monitor``). See also S4.
    * - 12
      - Widening the fine cell cannot meet the DNL row within the power row. 7 of 20 monotonic
        means a step spread near 0.63 step against about 0.25 needed.
@@ -125,7 +125,8 @@ by a reviewer who had no part in them.
      - Fewer and larger random terms per step first, then the width that the power left after
        gating allows, and the analysis recorded if the rows stay out of reach.
      - Rows ``fine_monotonic`` and ``fine_dnl`` at 20 samples, with attempts 2 and 3 in the
-       design failures. {R12}
+       design failures. Attempt 3 (4.5 times the coarse width, crossings as wide as the stages): 20 of 20
+       samples monotonic, DNL 0.23 to 0.804 steps, so ``fine_dnl`` stays unmet by 0.004 step.
    * - 13
      - The power row's figure depended on the monitor's mode, because the copy now runs only
        for calibration and readings.
@@ -134,13 +135,15 @@ by a reviewer who had no part in them.
        The row's figure is the average over a monitor cycle at that gap, from transistor runs
        with the copy on and off, and the copy-on figure is reported beside it.
      - Row ``power`` from the loop bench, which runs two logic cycles with mon_en low and two
-       with it high after lock. {R13} The logic's unit bench checks the copy's duty at the
+       with it high after lock. At tt the row's figure is 5.42 mW, with 7.52 mW with the copy on and
+       4.72 mW with it off (CI run). The logic's unit bench checks the copy's duty at the
        smallest gap (24.0% at W = 2, 24.99% at W = 256).
    * - 14
      - The monitor bench could set the CI time. A reading at W = 8 is 40 logic cycles.
      - Medium
      - CI runs the monitor bench at W = 2, and ``make bist`` runs W = 8 over the whole sweep.
-     - Each bench's minutes in ``doc/verification.rst``, and CI's own time. {R14}
+     - Each bench's minutes in ``doc/verification.rst``, and CI's own time. CI took about 75 minutes; the transistor loop sets it, and the monitor's
+       transistor bench is not built yet.
    * - 15
      - The copy's enable changed the load on the coarse output, so the loop's delay moved by
        half a step to a step whenever mon_en toggled.
@@ -148,7 +151,7 @@ by a reviewer who had no part in them.
      - The enable sits on the second gate of each fine cell's input buffer, so the coarse
        output's load does not depend on mon_en.
      - Loop bench at tt, ss and ff: ``phase_error_mon_low_ps`` and ``phase_error_mon_high_ps``.
-       {R15}
+       The shift is -0.07, -0.91 and -0.19 ps at tt, ss and ff (CI run).
 
 Cases of the second reading
 ---------------------------

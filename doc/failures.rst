@@ -52,9 +52,60 @@ Fine cell mismatch at twice the coarse width (attempt 1 on fine_monotonic and fi
    drew 8.2 mW. The plan's eight times would cost twice that again. At twice the coarse width it
    draws 0.82 mW, but the fixed-seed mismatch run gives fine steps from −0.6 to 2.6 times the
    mean, with DNL of 0.65 to 1.6 steps and non-monotonic codes in two of three samples. Matching
-   and power pull the width in opposite directions. The cell stays at twice the width while the
-   power saving elsewhere (a gated monitor copy) is worked out, and both rows are listed as
-   unmet.
+   and power pull the width in opposite directions. The cell stayed at twice the width until the
+   monitor copy was gated.
+
+Crossing gates dominated the fine step spread (attempt 2 on fine_monotonic and fine_dnl)
+   A group-by-group mismatch run of the first cell (kit threshold mismatch applied to one device
+   group at a time, fixed seeds 1 and 2, tt, 36 steps) gave a step spread of 0.585 step for the
+   whole cell, 0.350 from the 34 stage gates, 0.427 from the 13 crossing gates at k = 0.8, and
+   nothing measurable from the enables, which are static while a code holds, or from the loads.
+   The crossings carried 53% of the variance. Each k = 0.8 crossing drove a k = 2 input, so it was
+   slower and matched worse than a stage gate. Attempt 2 made the crossings as wide as the stages
+   at twice the coarse width. Its nominal runs held the Δt ratios (tt 10.37 ps, 0.204 and 0.500 in
+   the analysis deck; ss 13.58 ps, 0.198 and 0.499; ff 7.80 ps, 0.202 and 0.497). Its 20-sample
+   run was not made, and width scaling puts its spread near 0.34 step, an estimate.
+
+Stage-width crossings into chain A overloaded chain B
+   A full NAND2 crossing on every b node gave Δt1 of 0.223, 0.205 and 0.236 t_d at tt, ss and ff,
+   and with every other B load removed still 0.193, 0.173 and 0.209, because a gate load rises at
+   ff and falls at ss against a junction load. The crossings into A now have stage-width nfets,
+   through which the timed edge falls, and quarter-width pfets, with the rest of chain B's load
+   on its bn nodes. A gate load on chain A to flatten Δt1 over corners cut Δt1 to 0.136 and Δt2
+   to 0.428 and was dropped.
+
+Wide fine cell faster than the coarse stage
+   At 4.7 times the coarse width the fine t_d was 98.3 ps against the coarse 105.2 ps, so one
+   coarse step was 10.57 fine steps, because the stage's fixed drain perimeter does not scale with
+   width. Every node of the cell now carries a w = 2 µm drain load and the B and C loads are 8%
+   larger, which gives 10.03, 10.18 and 9.71 fine steps a coarse step at tt, ss and ff.
+
+Duty cycle moved by the narrow crossing pfets
+   The quarter-width pfets of the crossings into A delay the edge the loop does not time by 111,
+   153 and 80 ps at tt, ss and ff, which would have left the low time near 39% of a period at ss.
+   The cell's first input gate is skewed (nfets 1.5, pfets 0.65 times the coarse gate, the same
+   input load as a k = 1 NAND2) to delay the timed edge as much. The top-code duty cycle is 49.0,
+   47.4 and 49.6% at tt, ss and ff.
+
+Fine cell at 4.5 times the coarse width (attempt 3 on fine_monotonic and fine_dnl)
+   Attempt 2's cell at 4.5 times the coarse width, with the drain loads and the skewed input
+   gate, draws 1.93 mW at 800 MHz tt (fine bench). The loop's power row, averaged over a monitor
+   cycle, comes to 5.42 mW at tt (loop bench). In the fixed-seed 20-sample run at tt every sample
+   is monotonic, so fine_monotonic is met, and the DNL ranges from 0.23 to 0.804 steps with one
+   sample 0.004 step over the 0.8 limit; the step spread is 0.226 step. fine_dnl stays unmet.
+
+Fine DNL against width and power (analysis after attempt 3)
+   The step spread falls as the square root of the width once the crossings are as wide as the
+   stages: 0.585 step at twice the coarse width with k = 0.8 crossings, about 0.34 estimated at
+   twice the width with wide crossings, and 0.21 to 0.23 at 4.5 to 4.7 times. The cell costs
+   about 0.43 mW for each unit of coarse width, and it counts 1.25 times in the power row, since
+   the monitor copy runs a quarter of the time. With a margin of 0.4 mW the widest cell is 4.68
+   times the coarse width, which would bring the spread only to about 0.222 step, within the
+   scatter of this seed set. The worst step of the failing sample is 0.75 step of random error
+   plus 0.05 of systematic error: at nominal the inner steps alternate by −0.07 and +0.05 step,
+   because Δt2/Δt1 is 2.47 across them against the fit's 2.52. Balancing Δt2/Δt1 by about 1%
+   would bring the systematic part near 0.02 and the worst sample near 0.76 step. That is the
+   next lever, with the start-up map of the fine codes beyond it. Both are outside this plan.
 
 Replica power
    The replica's receiver and rxbuf copies carried a full copy of rxbuf's 300 fF load, and each
@@ -145,6 +196,21 @@ Loop preset too close to the balance at ff
    At ff the capacitors are low, and the closed loop balanced between fine codes 9 and 10 instead
    of near 6, so the ff run started only two fine steps from its lock code. The ff preset is now
    fine code 15, and presets are placed from the sign-off run's own lock codes.
+
+Vectors lost with their plot
+   In an ngspice control block a vector made after a run belongs to that run's plot, and
+   ``destroy all`` removes it, so the breakdown bench's first period sweep stopped. Every vector
+   is now made before the first run.
+
+Detector decisions overlapping near the turn
+   With the lighter replica load the breakdown's period sweep saw an early decision at +0.9 ps of
+   skew and a late one at +0.1 ps, from the detector's hysteresis and about 1 ps of ripple on ck
+   from the divider. The offset is now taken midway between the two and the spread is reported.
+
+Lock codes of another fine cell
+   The 4.5 times cell moved the lock by five fine codes at tt and ss, outside the breakdown
+   bench's search window of two codes around the last lock code, so the bench's lock codes now
+   follow the loop runs with the present cell.
 
 Comparisons in ngspice control blocks
    In a ``.control`` block, ``>`` and ``<`` are redirections, so ``let bit = dec > vh`` silently

@@ -14,7 +14,34 @@ Benches and their minutes
 Each bench's wall-clock minutes at each corner, from signoff's logs of the CI run named below.
 A bench runs one ngspice thread, and signoff runs benches side by side.
 
-{BENCH_MINUTES}
+.. list-table:: Wall-clock minutes of each bench in the CI run, 8 benches side by side
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+     - Samples at tt
+   * - coarse
+     - 10.7
+     - 11.0
+     - 12.8
+     - 
+   * - fine
+     - 9.1
+     - 8.2
+     - 9.8
+     - 20 samples, 1.3 to 11.9 each
+   * - loop
+     - 41.9
+     - 35.3
+     - 33.1
+     - 
+   * - model
+     - 0.2
+     - not run
+     - not run
+     -
 
 Closed loop on transistors
 --------------------------
@@ -30,17 +57,325 @@ run the bench measures the model's tables at its corner, replays the same preset
 and prints the largest difference in phase error per logic cycle as a share of the phase step
 (``model_error_pct``).
 
-{LOOP_TABLE}
+The figures are from the CI run (provisional), schematic.
+
+.. list-table:: Closed loop on transistors, 800 MHz, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Preset, lock code (coarse, fine)
+     - 4, 11; 4, 6
+     - 7, 12; 7, 7
+     - 12, 10; 11, 11
+   * - Settling from the preset (logic cycles)
+     - 18
+     - 18
+     - 26
+   * - Phase error, mon_en low and high (ps)
+     - +3.66, +3.59
+     - -10.14, -11.04
+     - -13.13, -13.31
+   * - clk_wr to dqs_pad skew (ps)
+     - -4.2
+     - +2.1
+     - +4.0
+   * - Power, copy off and on (mW)
+     - 4.72, 7.52
+     - 4.54, 7.20
+     - 5.35, 8.43
+   * - Power over a monitor cycle (mW; the row is at tt)
+     - 5.42
+     - 5.21
+     - 6.12
+   * - Model against transistors (% of the phase step)
+     - 8.9
+     - 8.3
+     - 16.3
+
+The copy's enable moves the loop's phase error by -0.07, -0.91 and -0.19 ps at tt, ss
+and ff (review finding 15), a small part of a fine step. Each loop run held about 1.5 GB.
 
 Static phase error breakdown
 ----------------------------
 
-{BREAKDOWN}
+The loop freezes at one code of the pair it was alternating between, so its error at the pad is
+the error at the balance of that pair plus the distance of the frozen code from the balance. The
+breakdown bench (``bench/breakdown.sp`` with ``bench/breakdown.py``, bench ``breakdown`` of
+``bench/studies.toml``) holds the loop's ``dll`` at fixed codes, with the loop bench's source
+(50 ohm, 100 ps edges, pin capacitance) and loads and no logic. It runs the five fine codes
+around the last lock code, and at each one it reads, at mid-rail and over eight reference
+cycles:
+
+* the pad error, ``ref_in`` to ``dqs_pad``;
+* the driver term, ``dqs_pad`` against the replica's own clk_driver output into 100 fF;
+* the replica term, the reference path ``ref_in`` to ``ck`` less the replica's path from its
+  100 fF node to ``fb`` (receiver copy, rxbuf copy and their loads, with the source edge that
+  the clk_driver copy stands in for);
+* the skew at the detector pins, ``fb`` against ``ck``, and the detector's decision.
+
+The pad error is the sum of the driver term, the replica term and the skew, modulo a period.
+The detector offset is the skew at which the decision turns. The bench finds it at the lock
+code by moving the reference period, which slides ``fb`` against ``ck`` by the number of
+periods in the loop while the codes, edges and loads stay those of the loop, and bisecting on
+the decision. The quantisation term is the skew at a code less the offset. The figures below
+come from the schematic. Each corner's run took 23 to 26 minutes on a loaded machine.
+
+.. list-table:: Static phase error at the two codes of the lock pair, 800 MHz (ps)
+   :header-rows: 1
+   :stub-columns: 1
+
+   * -
+     - tt, 11
+     - tt, 12
+     - ss, 12
+     - ss, 13
+     - ff, 8
+     - ff, 9
+   * - Decision
+     - early
+     - late
+     - early
+     - late
+     - early
+     - late
+   * - Pad error
+     - −5.7
+     - +3.9
+     - −26.9
+     - −12.7
+     - −19.7
+     - −12.0
+   * - Quantisation
+     - −7.7
+     - +2.3
+     - −10.1
+     - +3.3
+     - −2.5
+     - +4.5
+   * - Replica receiver and rxbuf copies
+     - −0.9
+     - −1.0
+     - −11.4
+     - −10.7
+     - −8.3
+     - −7.4
+   * - clk_driver against dqs_driver
+     - +3.3
+     - +3.2
+     - −3.1
+     - −3.2
+     - −4.8
+     - −5.0
+   * - Detector offset
+     - −0.6
+     - −0.6
+     - −2.2
+     - −2.2
+     - −4.1
+     - −4.1
+   * - Left over
+     - +0.1
+     - +0.1
+     - −0.1
+     - +0.1
+     - −0.2
+     - +0.1
+
+The codes are fine codes at coarse codes 4, 7 and 12. The four terms add up to the pad error
+within 0.2 ps; what is left is the difference between the reference edges that each term
+averages over. The pad error moves by up to 1.1 ps from cycle to cycle with the divider's
+state, and the figures are means over eight cycles.
+
+.. list-table:: Balance of the lock pair
+   :header-rows: 1
+   :stub-columns: 1
+
+   * -
+     - tt
+     - ss
+     - ff
+   * - Balance code (fraction of the pair)
+     - 11.77
+     - 12.75
+     - 8.35
+   * - Pad error at the balance (ps)
+     - +1.7
+     - −16.2
+     - −17.0
+   * - Fine step at the pad (ps)
+     - 9.7
+     - 14.3
+     - 7.7
+   * - Closed loop: frozen code and pad error (ps)
+     - 11, −7.5
+     - 12, −28.9
+     - 10, −8.9
+   * - Shift of the pad edge with the monitor copy running (ps)
+     - −0.08
+     - −0.29
+     - −0.04
+
+The systematic part is the error at the balance. At ss and ff it is −16 to −17 ps, and most of it
+is the replica's receiver and rxbuf copies. They are quarter size, and against the full reference
+path the receiver copy is 0.9 ps faster at tt but 3.8 ps slower at ss and 2.3 ps slower at ff,
+and the rxbuf copy is 1.8, 7.6 and 6.0 ps slower. The source edge does not explain it: the
+replica's 100 fF node rises in 76, 99 and 57 ps (10 to 90%), against 104 ps at ``ref_in``, and
+the receiver slows with a slower edge. A private run of the same path with full-size copies
+and the same dummy loads put the copies 8.4, 6.2 and 5.0 ps faster than the real path at tt,
+ss and ff. The quarter-size devices themselves are therefore slow at the ss and ff corners,
+while the copies' faster input edge and dummy loads make the path fast at every corner. The
+detector's offset at its own clocks and edges is −0.6, −2.2 and −4.1 ps, against −0.6, +0.6 and
+−1.9 ps in the detector bench, whose two inputs both come from full rxbufs.
+
+The breakdown ran with the fine cell at twice the coarse width (the cell before the present
+one). The replica, driver and offset terms do not depend on the fine cell, so the errors at the
+balance hold for the present cell, and only the lock pair and the quantisation move. The loop
+bench with the present cell froze at +3.7, −11.0 and −13.3 ps at tt, ss and ff, which fits these
+balances with the late code of the pair at ss and ff. With the earlier cell, the loop bench at
+tt froze at fine code 11 with −7.6 ps, 1.9 ps earlier than the fixed-code figure at that code.
+The loop bench takes 50 time points a period against 100 here, and the difference was not
+tracked down further. At ff the earlier closed loop froze at fine code 10, more than a step above
+the fixed-code balance at 8.35, which this bench does not explain.
+
+Centring the systematic part
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The systematic part can be centred without a trim by lightening the replica's dummy loads,
+which speeds up its rxbuf copy at every corner. The quarter-size devices are slow at ss and ff
+but not at tt, so no load centres all three corners at once, and the aim is the smallest worst
+case. With the dummy loads at 12 of the 26 entry gates and 3.5 fF of wire (the plan's quarter
+was 26 gates and 7.5 fF), measured on a private copy with the same bench:
+
+.. list-table:: Static phase error with the lighter replica load, against the present load (ps)
+   :header-rows: 1
+   :stub-columns: 1
+
+   * -
+     - tt
+     - ss
+     - ff
+   * - Lock pair (present load)
+     - 12, 13 (11, 12)
+     - 13, 14 (12, 13)
+     - 9, 10 (8, 9)
+   * - Replica term, mean of the pair
+     - +8.1 (−1.0)
+     - 0.0 (−11.1)
+     - −0.4 (−7.8)
+   * - clk_driver against dqs_driver
+     - +3.2 (+3.2)
+     - −3.2 (−3.2)
+     - −5.0 (−4.9)
+   * - Detector offset
+     - +0.5 (−0.6)
+     - 0.0 (−2.2)
+     - −1.1 (−4.1)
+   * - Pad error at the balance
+     - +12.3 (+1.7)
+     - −3.2 (−16.2)
+     - −6.7 (−17.0)
+   * - Pad error at the early and the late code
+     - +4.0, +14.8 (−5.7, +3.9)
+     - −12.7, +0.3 (−26.9, −12.7)
+     - −12.0, −4.7 (−19.7, −12.0)
+   * - Balance plus one fine step
+     - 23.1 (11.4)
+     - 16.2 (30.5)
+     - 14.0 (24.7)
+
+The loop can freeze at either code of its pair, so the worst frozen error at these three points
+falls from 26.9 ps (ss) to 14.8 ps (tt). The balance moves with supply, temperature and
+mismatch, so the balance plus one fine step is the bound to design to, and it falls from 30.5
+to 23.1 ps, inside the specification's ±25 ps stretch figure at all three corners. With the
+faster ``fb`` edge the detector offset also moves toward zero at ss and ff. The same replica
+serves the monitor copy, so the copy still matches the loop. The edit is to ``spice/replica.spice``::
+
+   * Dummy loads at about half of a quarter of rxbuf's. The quarter-size copies run slower than the
+   * full reference path at ss and ff, and the lighter load centres the balance over the corners.
+   * The detector input on out stands in for the two detector clocks.
+   xcoarse_in out vdd vss gateload wn={0.25*12*0.84} wp={0.25*12*1.26} l=0.18 $ 12 of the 26 entry gates
+   xdiv_in out vdd vss gateload wn=0.42 wp=0.42 l=0.15
+   cwire out vss 3.5f $ est. wire, an eighth of the clock spine
+
+tt is now the corner with the largest error. By linear interpolation between the two runs, a
+load between them (about 14 gates and 4 fF) would move about 2 ps from tt to ss and ff; it was
+not run. Wider receiver and rxbuf copies
+would remove most of the corner dependence itself. In a private run, full-size copies with the
+same dummy loads were 8.4, 6.2 and 5.0 ps faster than the reference path at tt, ss and ff, a
+spread of 3.4 ps against 10.0 ps for the quarter-size copies in the same run, but they cost up
+to four times the replica's power, and were not taken further. The lighter load's effect on the
+power was not measured.
 
 Power by block
 --------------
 
-{POWER}
+The power bench (``bench/power.sp``, ``make power``) lays the ``dll`` subcircuit out block by
+block with the same nets and wire loads and gives each block its own supply, so each supply
+carries the charge of the nets its block drives. It runs at tt and 800 MHz at the tt lock codes
+(coarse 4, fine 11), with the loop bench's source and loads, and averages over two logic cycles
+after eight periods. The figures come from the schematic with the fine cell at 4.5 times the
+coarse width. The run took 9.5 minutes.
+
+.. list-table:: Power in lock at tt, 800 MHz (µW)
+   :header-rows: 1
+
+   * - Block
+     - Copy off
+     - Copy on
+   * - rx
+     - 157
+     - 157
+   * - rxbuf, with the ``ck`` net (entry gates, divider and detector clocks, 30 fF wire)
+     - 761
+     - 761
+   * - div8, with a 50 fF logic clock tree
+     - 114
+     - 114
+   * - coarse line, its 26 entry gates included
+     - 217
+     - 217
+   * - fine cell
+     - 1955
+     - 1955
+   * - finebuf, with the driver inputs
+     - 195
+     - 195
+   * - clk_driver, with ``clk_wr`` at 100 fF
+     - 502
+     - 502
+   * - replica
+     - 729
+     - 729
+   * - bbpd
+     - 109
+     - 109
+   * - monitor fine copy
+     - 35
+     - 1955
+   * - monitor finebuf, with its dummy driver inputs
+     - 0
+     - 184
+   * - monitor replica
+     - 0
+     - 729
+   * - monitor bbpd
+     - 48
+     - 109
+   * - Core total
+     - 4822
+     - 7717
+   * - DQS driver into 2 pF, outside the power row
+     - 9628
+     - 9629
+
+The monitor runs its copy at most one window in four (the smallest idle gap is three windows),
+so the average over a monitor cycle is 4.82 + (7.72 − 4.82) / 4 = 5.55 mW. With the copy off its
+first input gate still switches, as the plan intends, and its detector is still clocked. The
+fine cell at 4.5 times the coarse width is the largest block, and with the copy on it is two
+fifths of the core.
 
 Real-number model
 -----------------
@@ -150,7 +485,136 @@ two readings were 1.10 steps off, past the specification's 1-step limit. The cau
 whole-code calibration described as case S4 in the design review, and it is listed in
 ``signoff/pending``.
 
-Cross-corner run
-----------------
+Block benches at the crossing corners
+-------------------------------------
 
-{CROSSINGS}
+``make crossings`` runs each block's bench once, outside CI, at four corners that cross the
+sign-off corners: slow and cold (ss, 1.71 V, −40 °C), fast and hot at low supply (ff, 1.71 V,
+125 °C), and passives against transistors (ss at 1.71 V and 125 °C with low resistors and
+capacitors, ff at 1.89 V and −40 °C with high ones). The figures come from the schematic.
+
+.. list-table:: Block benches at the crossing corners, schematic
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - ss, 1.71 V, −40 °C
+     - ff, 1.71 V, 125 °C
+     - ss, 1.71 V, 125 °C, low R and C
+     - ff, 1.89 V, −40 °C, high R and C
+   * - coarse
+     - lock_low, at most 533 MHz
+     - 287
+     - 373
+     - 269
+     - 486
+   * - coarse
+     - lock_high, at least 800 MHz
+     - 1000
+     - 1250
+     - 1000
+     - 1600
+   * - coarse
+     - Duty cycle at the top code, 800 MHz (%)
+     - 47.4
+     - 49.2
+     - 47.4
+     - 49.6
+   * - coarse
+     - Coarse step t_d (ps)
+     - 133
+     - 102
+     - 142
+     - 78
+   * - fine
+     - fine_step, at most 25 ps
+     - 13.0
+     - 10.2
+     - 13.6
+     - 7.8
+   * - fine
+     - fine_cover, at least 1 step
+     - 1.73
+     - 1.96
+     - 1.61
+     - 2.00
+   * - fine
+     - Monotonic, nominal DNL (steps)
+     - 1, 0.20
+     - 1, 0.12
+     - 1, 0.03
+     - 1, 0.02
+   * - rx
+     - Valid; rising delay at a 100 ps edge (ps)
+     - 1; 68.9
+     - 1; 53.8
+     - 1; 65.9
+     - 1; 38.9
+   * - rx
+     - Delay per ps of input edge, rising and falling
+     - 0.20, 0.39
+     - 0.10, 0.19
+     - 0.16, 0.28
+     - 0.03, 0.24
+   * - div8
+     - Valid; self-starting states of 16
+     - 1; 16
+     - 1; 16
+     - 1; 16
+     - 1; 16
+   * - div8
+     - clk_logic delay (ps); clk_capture position (periods)
+     - 127; 6.59
+     - 101; 6.54
+     - 126; 6.57
+     - 79; 6.56
+   * - bbpd
+     - Valid; capture errors
+     - 1; 0
+     - 1; 0
+     - 1; 0
+     - 1; 0
+   * - bbpd
+     - Offset and hysteresis (ps)
+     - +2.4, 8.0
+     - −0.1, 3.8
+     - +0.4, 4.7
+     - −2.2, 2.4
+   * - bbpd
+     - Slowest decision (ps)
+     - 269
+     - 238
+     - 336
+     - 98
+   * - drivers
+     - Valid; load-dependent DQS delay (ps)
+     - 1; 41.9
+     - 1; 35.2
+     - 1; 37.0
+     - 1; 30.4
+   * - drivers
+     - DQS less clk_driver delay, rising and falling (ps)
+     - +3.1, −4.0
+     - +13.9, −0.7
+     - +0.9, −4.2
+     - −2.9, −6.0
+
+Every block works at the four corners, and every specification row that a block bench's figure
+is holds there. The coarse figures are from the present fine cell (4.5 times the coarse width);
+the fine figures are from the previous cell at twice the width, because the rerun of the fine
+bench with the present cell was stopped before it finished. The corners with the passives
+swapped give the same line figures as the sign-off ss and ff corners to three digits, since the
+lines' benches have no kit resistor or capacitor in their delay path.
+
+Four figures move at the crossings enough to note. The DQS driver runs 13.9 ps behind
+clk_driver on the rising edge at ff, 1.71 V and 125 °C, against +3.8 ps at tt and −2.9 ps at ff,
+1.89 V and −40 °C, so at that corner the pad lands 10 to 17 ps later against the replica; the
+static phase error at the crossing corners was not run. The receiver moves 0.20 ps per ps of input
+edge at ss and −40 °C, twice the plan's 0.1. The detector's hysteresis grows to 8 ps at ss and
+−40 °C, which widens the band in which the loop can freeze but does not move the offset. With
+the present fine cell the top code passes 1000 MHz at ss instead of 1250 MHz, still above
+800 MHz.
+
+The first run (rx, div8, bbpd, drivers, coarse and fine at the four corners, with the earlier
+fine cell) took 137 minutes, about 13 minutes for each coarse run, 10 for each fine run and 1 to
+8 for the others. The coarse rerun with the present cell took 23 to 26 minutes a corner.

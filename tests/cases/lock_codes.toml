@@ -1,13 +1,13 @@
-# Codes at which the closed transistor loop froze at each corner, read by the breakdown bench,
-# which looks for the lock pair within two fine codes of them.
+# Codes near the lock at each corner, around which the breakdown bench looks for the lock pair
+# within two fine codes.
 [tt]
 coarse = 4
-fine = 11
+fine = 6
 
 [ss]
 coarse = 7
-fine = 12
+fine = 7
 
 [ff]
-coarse = 12
+coarse = 11
 fine = 10

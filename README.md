@@ -25,40 +25,53 @@ both once the decisions alternate.
 
 ## Results
 
-The figures below come from the schematic: transistor netlists of the kit with junction areas and
-estimated wire loads, no layout yet. The loop figures are from `make loop CORNER=tt`, `ss` and `ff`
-(the configuration's loop bench) with the presets of `tests/cases/loop_presets.toml`. The line
-figures are from the coarse and fine benches of the configuration, run nominally (no mismatch) with
-`signoff sim` at each corner (tt 1.8 V 25 °C; ss 1.71 V 125 °C with high resistors and capacitors;
-ff 1.89 V −40 °C with low ones). The mismatch figures are from `signoff run` (CI) on the same fine
-cell.
+The transistor figures below come from the schematic: transistor netlists of the kit with
+junction areas and estimated wire loads, no layout yet. The model figures come from the
+real-number model with tables measured on the schematic at the same corner. Every figure is
+from the CI run of `signoff run signoff/lenvern.toml` named in `doc/verification.rst` (provisional),
+at tt 1.8 V 25 °C, ss 1.71 V 125 °C with high resistors and capacitors and ff 1.89 V −40 °C with
+low ones. The loop figures are from the loop bench with the presets of
+`tests/cases/loop_presets.toml`, the line figures from the coarse and fine benches, the lock
+times from the model bench, and the logic figures from the logic bench.
 
 | Figure | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
-| Loop locked from preset codes, held 10 logic cycles | 1 | 1 | 1 | 1 | loop | met |
-| Static phase error, ref_in to dqs_pad, 800 MHz | ±40 ps | −7.5 ps | −28.9 ps | −8.9 ps | loop | met |
-| Power at 800 MHz in lock, DQS driver excluded | 6 mW | 5.44 mW | 5.25 mW | 6.03 mW | loop | met (the row is at tt) |
-| clk_wr to dqs_pad skew | | −4.1 ps | 2.1 ps | 4.0 ps | loop | reported |
-| Settling from the preset (4 fine steps or more) | | 16 logic cycles | 16 logic cycles | 18 logic cycles | loop | reported |
-| Lowest lock frequency (coarse range plus fine span) | 533 MHz | 362 MHz | 269 MHz | 487 MHz | coarse | met |
-| Highest frequency with 40% high and low times at the top code | 800 MHz | 1600 MHz | 1250 MHz | 1600 MHz | coarse | met |
-| Duty cycle at the top coarse code, 800 MHz | | 49.5% | 48.0% | 50.1% | coarse | reported |
-| Coarse step t_d | | 105 ps | 142 ps | 78 ps | coarse | reported |
-| Fine step, mean over the loop codes | 25 ps | 10.4 ps | 13.6 ps | 7.8 ps | fine | met |
-| Fine span less one coarse step | 1 step | 1.83 | 1.61 | 2.00 | fine | met |
-| Fine monotonic and DNL, nominal | 0.8 step | 1, 0.03 | 1, 0.03 | 1, 0.02 | fine | met nominally |
-| Fine monotonic and DNL, 20 mismatch samples (CI) | 0.8 step | monotonic in 7 of 20, DNL 0.66 to 2.78 | | | fine | unmet, see below |
-| Δt1 / t_d and Δt2 / t_d (0.2 and 0.5 within 2%) | | 0.200, 0.501 | 0.199, 0.501 | 0.200, 0.498 | fine | |
-| One coarse step in fine steps (10 intended) | | 10.2 | 10.4 | 10.0 | fine | |
-| Fine cell power at 800 MHz | | 0.82 mW | 0.76 mW | 0.89 mW | fine | |
+| Loop locked from preset codes and held to the end of the run | 1 | 1 | 1 | 1 | loop | met |
+| Static phase error, ref_in to dqs_pad, 800 MHz (larger of mon_en low and high) | ±40 ps | +3.7 ps | -11.0 ps | -13.3 ps | loop | met, and inside the ±25 ps stretch figure |
+| Shift of the phase error when the monitor copy runs | | -0.07 ps | -0.91 ps | -0.19 ps | loop | reported (review finding 15) |
+| Power at 800 MHz in lock, DQS driver excluded, averaged over a monitor cycle | 6 mW | 5.42 mW | 5.21 mW | 6.12 mW | loop | met (the row is at tt) |
+| Power with the copy on, and off | | 7.52, 4.72 mW | 7.20, 4.54 mW | 8.43, 5.35 mW | loop | reported |
+| clk_wr to dqs_pad skew | | -4.2 ps | +2.1 ps | +4.0 ps | loop | reported |
+| Preset, lock code (coarse, fine) and settling | | 4, 11 to 4, 6, 18 logic cycles | 7, 12 to 7, 7, 18 logic cycles | 12, 10 to 11, 11, 26 logic cycles | loop | reported |
+| Model against transistors after the preset's phase step | 20% | 8.9% | 8.3% | 16.3% | loop | met at tt and ss; ff not yet measured in CI |
+| Lock time from reset at 533 and 800 MHz (model) | 512 cycles | 297, 217 | 257, 257 | 137, 185 | model | met |
+| Lowest lock frequency (coarse range plus fine span) | 533 MHz | 362 MHz | 269 MHz | 486 MHz | coarse | met |
+| Highest frequency with 40% high and low times at the top code | 800 MHz | 1250 MHz | 1000 MHz | 1600 MHz | coarse | met |
+| Duty cycle at the top coarse code, 800 MHz | | 49.0% | 47.4% | 49.6% | coarse | reported |
+| Coarse step t_d | | 105.4 ps | 141.9 ps | 78.5 ps | coarse | reported |
+| Fine step, mean over the loop codes | 25 ps | 10.48 ps | 13.92 ps | 8.06 ps | fine | met |
+| Fine span less one coarse step | 1 step | 1.97 | 1.82 | 2.29 | fine | met |
+| Fine monotonic and DNL, nominal | | 1, 0.08 | 1, 0.10 | 1, 0.06 | fine | reported |
+| Fine monotonic, 20 fixed-seed mismatch samples at tt | 1 | 20 of 20 | | | fine | met |
+| Fine DNL, 20 fixed-seed mismatch samples at tt | 0.8 step | 0.23 to 0.804 | | | fine | unmet in one sample, after three attempts |
+| Δt1 / t_d and Δt2 / t_d (0.2 and 0.5 within 2%) | | 0.200, 0.504 | 0.198, 0.502 | 0.201, 0.504 | fine | |
+| One coarse step in fine steps (10 intended) | | 10.03 | 10.18 | 9.71 | fine | |
+| Fine cell power at 800 MHz | | 1.93 mW | 1.79 mW | 2.08 mW | fine | |
+| Logic bench failures and cases (model, all corners' tables) | 0, 8 | 0 failures, 23 cases | | | logic | met |
+| Output bits unknown after reset (Icarus) | 0 | 0 | | | logic | met |
 
-The loop run at tt starts at coarse code 4, fine code 7 and locks at coarse code 4, fine code 11
-after alternating decisions. At ff it starts at 12, 15 and locks at 12, 10. At ss it starts at 7, 8
-and locks at 7, 12, where the static phase error of −28.9 ps meets the ±40 ps limit but misses the
-specification's stretch figure of ±25 ps. The fine cell meets its rows nominally. In the fixed-seed
-20-sample mismatch run of `signoff run` at tt, only 7 samples are monotonic and the DNL ranges from
-0.66 to 2.78 steps, so both rows are listed as unmet. The model, the supply ripple and jitter runs,
-the monitor, the logic's flow and the fine line's layout are not built yet.
+The loop starts from preset codes four or five fine steps from its lock code, locks after
+alternating decisions at every corner and holds lock with the monitor copy off and on. The static
+phase error is +3.7, -11.0 and -13.3 ps at tt, ss and ff, inside the ±25 ps stretch
+figure. Most of it is systematic: at ss and ff the replica's quarter-size receiver and rxbuf
+copies run 8 to 11 ps slow (the breakdown in `doc/verification.rst`), and a lighter dummy load in
+the replica that centres it is measured but not applied yet. The power row's figure is
+5.42 mW at tt, averaged over a monitor cycle in which the copy runs one window in four.
+The fine cell at 4.5 times the coarse width is monotonic in every mismatch sample, and its DNL
+misses the 0.8 step limit by 0.004 step in one sample of 20 after three recorded attempts. The
+model follows the transistor loop to the same lock code at tt and ss. The supply ripple and
+jitter runs, the monitor's transistor bench, the logic's flow and the fine line's layout are not
+built yet.
 
 Only a `signoff run` whose last line is SIGNOFF PASS signs lenvern off. The rows that are not
 met yet, and the parts of the specification that are not built yet, are listed with their
@@ -69,8 +82,10 @@ reasons in `signoff/pending`, which CI prints.
 - The fine cell's chains have 4 (C), 7 (B) and 6 (A) stages, so that a path with no B stage
   (codes 1, 6, 11 and 16) still crosses C to B and B to A at one position. Every path passes
   eight stages and two crossing gates.
-- The fine cell is kept narrow for power. At four times the coarse width it drew 1.6 mW, and the
-  loop's cell and the monitor copy together took more than half of the power limit.
+- The fine cell is 4.5 times the coarse width, with crossing gates as wide as its stages, as wide
+  as the power row allows once the monitor copy runs only a quarter of the time. The crossings
+  into chain A keep stage-width nfets with quarter pfets, and the cell's input gate is skewed to
+  keep the output's duty cycle.
 - The monitor copy has its own enable (mon_en) on the second gate of its input buffer, so it runs
   only for calibration and readings, while the coarse line sees the same load either way.
 - The replica's receiver and rxbuf copies are quarter size with quarter loads.
@@ -88,15 +103,27 @@ make test               # unit tests, the logic bench, then signoff run, whole
 ```
 
 `make setup` installs the Python packages of `requirements.txt`; `.ci/run` does it first. The
-transistor loop takes 45 to 70 minutes a corner, so CI, which runs it at three corners beside the
-other benches, takes about an hour.
+transistor loop takes 20 to 40 minutes a corner with its model tables, and it sets the time of
+CI, which runs it at three corners beside the other benches (about 75 minutes on an idle
+8-core machine).
+
+Other targets run outside CI, and their results are recorded in `doc/verification.rst`:
+
+```
+make model         # real-number model bench at tt, ss and ff
+make tables        # the model's tables of each corner into tests/cases (logic bench input)
+make logic-sweep   # monitor readings with the loop's balance swept across one step
+make power         # power by block in lock at tt
+make crossings     # block benches at the four crossing corners (about 2.5 hours)
+```
 
 | Path | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block; `replica`, `mondet` and `dll` are the levels above |
 | `bench/` | ngspice benches of the blocks and of the loop, with their measurement scripts |
 | `rtl/` | loop logic in SystemVerilog, and the harness that runs it inside ngspice |
-| `tb/` | self-checking Icarus bench of the logic |
+| `model/` | real-number model of the analog blocks around the real logic |
+| `tb/` | self-checking Icarus benches of the logic: unit bench, logic bench around the model, reset test |
 | `tests/` | unit tests of the measurement scripts and the logic; `tests/cases/` holds inputs |
 | `signoff/` | the sign-off configuration, the locked specification table and the pending list |
-| `doc/` | design review table and design failures |
+| `doc/` | design review table, design failures and verification results |
