@@ -142,7 +142,7 @@ by a reviewer who had no part in them.
      - The monitor bench could set the CI time. A reading at W = 8 is 40 logic cycles.
      - Medium
      - CI runs the monitor bench at W = 2, and ``make bist`` runs W = 8 over the whole sweep.
-     - Each bench's minutes in ``doc/verification.rst``, and CI's own time. CI took about 75 minutes; the transistor loop sets it, and the monitor's
+     - Each bench's minutes in ``doc/verification.rst``, and CI's own time. CI took 59 minutes; the transistor loop sets it, and the monitor's
        transistor bench is not built yet.
    * - 15
      - The copy's enable changed the load on the coarse output, so the loop's delay moved by
@@ -151,7 +151,7 @@ by a reviewer who had no part in them.
      - The enable sits on the second gate of each fine cell's input buffer, so the coarse
        output's load does not depend on mon_en.
      - Loop bench at tt, ss and ff: ``phase_error_mon_low_ps`` and ``phase_error_mon_high_ps``.
-       The shift is -0.07, -0.91 and -0.19 ps at tt, ss and ff (CI run).
+       The shift is -0.07, -0.91 and -0.26 ps at tt, ss and ff (CI run).
 
 Cases of the second reading
 ---------------------------

@@ -11,8 +11,16 @@ schematic at the same corner.
 Benches and their minutes
 -------------------------
 
-Each bench's wall-clock minutes at each corner, from signoff's logs of the CI run named below.
-A bench runs one ngspice thread, and signoff runs benches side by side.
+Each bench's wall-clock minutes at each corner come from the files signoff wrote in its run
+folders during one run of ``bash .ci/run`` on a clean clone with an empty HOME, on an 8-core
+machine with nothing else running. A bench runs one ngspice thread, and signoff runs eight
+benches side by side. The whole run took 59 minutes: 0.7 for the unit tests and the logic's
+tests, 55 for the specification's benches and 3 for the two faults, which rerun the model bench
+at every corner and the logic bench. That is past the plan's aim of 45 minutes. The transistor
+loop sets it: with eight simulations sharing the machine it runs at about 10 s of CPU per
+simulated nanosecond, against about 2 s when it ran alone, so each corner's 213 to 233 ns took
+33 to 46 minutes with its model tables. The rx, div8, bbpd and drivers benches feed no row, so
+signoff does not run them in CI.
 
 .. list-table:: Wall-clock minutes of each bench in the CI run, 8 benches side by side
    :header-rows: 1
@@ -31,16 +39,21 @@ A bench runs one ngspice thread, and signoff runs benches side by side.
      - 9.1
      - 8.2
      - 9.8
-     - 20 samples, 1.3 to 11.9 each
+     - 20 samples, 9.1 to 11.9 each
+   * - logic
+     - 2.1 (no corner)
+     - 
+     - 
+     - 
    * - loop
      - 41.9
      - 35.3
-     - 33.1
+     - 46.5
      - 
    * - model
-     - 0.2
-     - not run
-     - not run
+     - 3.2
+     - 2.6
+     - 2.4
      -
 
 Closed loop on transistors
@@ -57,7 +70,7 @@ run the bench measures the model's tables at its corner, replays the same preset
 and prints the largest difference in phase error per logic cycle as a share of the phase step
 (``model_error_pct``).
 
-The figures are from the CI run (provisional), schematic.
+The figures are from the CI run (bash .ci/run on a clean clone with an empty HOME, 2026-12-21, 8-core machine with nothing else running), schematic.
 
 .. list-table:: Closed loop on transistors, 800 MHz, schematic
    :header-rows: 1
@@ -69,15 +82,15 @@ The figures are from the CI run (provisional), schematic.
    * - Preset, lock code (coarse, fine)
      - 4, 11; 4, 6
      - 7, 12; 7, 7
-     - 12, 10; 11, 11
+     - 11, 15; 11, 11
    * - Settling from the preset (logic cycles)
      - 18
      - 18
-     - 26
+     - 16
    * - Phase error, mon_en low and high (ps)
      - +3.66, +3.59
      - -10.14, -11.04
-     - -13.13, -13.31
+     - -13.15, -13.41
    * - clk_wr to dqs_pad skew (ps)
      - -4.2
      - +2.1
@@ -93,9 +106,9 @@ The figures are from the CI run (provisional), schematic.
    * - Model against transistors (% of the phase step)
      - 8.9
      - 8.3
-     - 16.3
+     - 34.5
 
-The copy's enable moves the loop's phase error by -0.07, -0.91 and -0.19 ps at tt, ss
+The copy's enable moves the loop's phase error by -0.07, -0.91 and -0.26 ps at tt, ss
 and ff (review finding 15), a small part of a fine step. Each loop run held about 1.5 GB.
 
 Static phase error breakdown

@@ -28,7 +28,7 @@ both once the decisions alternate.
 The transistor figures below come from the schematic: transistor netlists of the kit with
 junction areas and estimated wire loads, no layout yet. The model figures come from the
 real-number model with tables measured on the schematic at the same corner. Every figure is
-from the CI run of `signoff run signoff/lenvern.toml` named in `doc/verification.rst` (provisional),
+from the CI run of `signoff run signoff/lenvern.toml` named in `doc/verification.rst` (bash .ci/run on a clean clone with an empty HOME, 2026-12-21, 8-core machine with nothing else running),
 at tt 1.8 V 25 °C, ss 1.71 V 125 °C with high resistors and capacitors and ff 1.89 V −40 °C with
 low ones. The loop figures are from the loop bench with the presets of
 `tests/cases/loop_presets.toml`, the line figures from the coarse and fine benches, the lock
@@ -37,13 +37,13 @@ times from the model bench, and the logic figures from the logic bench.
 | Figure | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
 | Loop locked from preset codes and held to the end of the run | 1 | 1 | 1 | 1 | loop | met |
-| Static phase error, ref_in to dqs_pad, 800 MHz (larger of mon_en low and high) | ±40 ps | +3.7 ps | -11.0 ps | -13.3 ps | loop | met, and inside the ±25 ps stretch figure |
-| Shift of the phase error when the monitor copy runs | | -0.07 ps | -0.91 ps | -0.19 ps | loop | reported (review finding 15) |
+| Static phase error, ref_in to dqs_pad, 800 MHz (larger of mon_en low and high) | ±40 ps | +3.7 ps | -11.0 ps | -13.4 ps | loop | met, and inside the ±25 ps stretch figure |
+| Shift of the phase error when the monitor copy runs | | -0.07 ps | -0.91 ps | -0.26 ps | loop | reported (review finding 15) |
 | Power at 800 MHz in lock, DQS driver excluded, averaged over a monitor cycle | 6 mW | 5.42 mW | 5.21 mW | 6.12 mW | loop | met (the row is at tt) |
 | Power with the copy on, and off | | 7.52, 4.72 mW | 7.20, 4.54 mW | 8.43, 5.35 mW | loop | reported |
 | clk_wr to dqs_pad skew | | -4.2 ps | +2.1 ps | +4.0 ps | loop | reported |
-| Preset, lock code (coarse, fine) and settling | | 4, 11 to 4, 6, 18 logic cycles | 7, 12 to 7, 7, 18 logic cycles | 12, 10 to 11, 11, 26 logic cycles | loop | reported |
-| Model against transistors after the preset's phase step | 20% | 8.9% | 8.3% | 16.3% | loop | met at tt and ss; ff not yet measured in CI |
+| Preset, lock code (coarse, fine) and settling | | 4, 11 to 4, 6, 18 logic cycles | 7, 12 to 7, 7, 18 logic cycles | 11, 15 to 11, 11, 16 logic cycles | loop | reported |
+| Model against transistors after the preset's phase step | 20% | 8.9% | 8.3% | 34.5% | loop | met at tt and ss, missed at ff (pending) |
 | Lock time from reset at 533 and 800 MHz (model) | 512 cycles | 297, 217 | 257, 257 | 137, 185 | model | met |
 | Lowest lock frequency (coarse range plus fine span) | 533 MHz | 362 MHz | 269 MHz | 486 MHz | coarse | met |
 | Highest frequency with 40% high and low times at the top code | 800 MHz | 1250 MHz | 1000 MHz | 1600 MHz | coarse | met |
@@ -62,7 +62,7 @@ times from the model bench, and the logic figures from the logic bench.
 
 The loop starts from preset codes four or five fine steps from its lock code, locks after
 alternating decisions at every corner and holds lock with the monitor copy off and on. The static
-phase error is +3.7, -11.0 and -13.3 ps at tt, ss and ff, inside the ±25 ps stretch
+phase error is +3.7, -11.0 and -13.4 ps at tt, ss and ff, inside the ±25 ps stretch
 figure. Most of it is systematic: at ss and ff the replica's quarter-size receiver and rxbuf
 copies run 8 to 11 ps slow (the breakdown in `doc/verification.rst`), and a lighter dummy load in
 the replica that centres it is measured but not applied yet. The power row's figure is
@@ -104,7 +104,7 @@ make test               # unit tests, the logic bench, then signoff run, whole
 
 `make setup` installs the Python packages of `requirements.txt`; `.ci/run` does it first. The
 transistor loop takes 20 to 40 minutes a corner with its model tables, and it sets the time of
-CI, which runs it at three corners beside the other benches (about 75 minutes on an idle
+CI, which runs it at three corners beside the other benches (59 minutes on an idle
 8-core machine).
 
 Other targets run outside CI, and their results are recorded in `doc/verification.rst`:
