@@ -53,7 +53,8 @@ aout [d_sel25 d_sel24 d_sel23 d_sel22 d_sel21 d_sel20 d_sel19 d_sel18 d_sel17 d_
 .tran {tstep} {tstop}
 .csparam thold={thold}
 
-* Only the measured vectors are kept; with every node the run held 1.8 GB.
+* Only the measured vectors are kept. The kit's models take about 1.5 GB before the first time
+* step, and saving every node added about 5 MB per simulated ns on top.
 .save v(ref_in) v(dqs_pad) v(clk_wr) i(vcore) v(locked) v(mon_en)
 
 * Lock, then mon_en, then stop thold later; tstop bounds a loop that never gets there.

@@ -153,7 +153,8 @@ Top-code failure masked by the early-run rule
 
 Register writes lost after reset
    Writes issued right after ``rst_n`` rises were lost while the reset synchroniser was still
-   releasing the logic. The loop harness starts its register writes at logic cycle 5.
+   releasing the logic. The loop harness pulses reset before the first logic edge and makes its
+   single write in cycle 2, after the synchroniser has released the logic.
 
 Model
 -----
@@ -211,6 +212,20 @@ Lock codes of another fine cell
    The 4.5 times cell moved the lock by five fine codes at tt and ss, outside the breakdown
    bench's search window of two codes around the last lock code, so the bench's lock codes now
    follow the loop runs with the present cell.
+
+Loop presets placed for the previous fine cell
+   The 4.5 times cell moved the loop's balance five fine steps down at tt and ss and nine at ff,
+   so the first runs on it started one step (tt, ss) or nine steps (ff, 78 minutes of wall
+   time) from their lock codes. The presets now come from these runs' lock codes.
+
+Monitor enable written one cycle late
+   The monitor raises mon_en at the edge after it sees its enable while locked, so the harness's
+   write one cycle after lock put mon_en three cycles after lock and past the run's window. The
+   write now goes out in the first locked cycle.
+
+Hidden logic output delay
+   d_cosim's outputs default to 1 ns of delay, which every loop run had without saying so. The
+   deck now sets it explicitly, and the model's select delay includes it.
 
 Comparisons in ngspice control blocks
    In a ``.control`` block, ``>`` and ``<`` are redirections, so ``let bit = dec > vh`` silently
