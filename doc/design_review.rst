@@ -35,16 +35,18 @@ Findings of the plan review
      - High
      - Fine cell at eight times the coarse width; stage spread under 0.5% of t_d; Δt1 and Δt2
        within 2% of their ratios. The cell is built at twice the coarse width for power.
-     - Rows ``fine_dnl`` and ``fine_monotonic`` at 20 samples, both unmet so far with the cell at
-       twice the coarse width (see the design failures), and the fine bench's ``dt1_ratio`` and
-       ``dt2_ratio`` (0.200 and 0.501 at tt, 0.199 and 0.501 at ss, 0.200 and 0.498 at ff).
+     - Rows ``fine_dnl`` and ``fine_monotonic`` at 20 samples (CI run, cell at 4.5 times the
+       coarse width): 20 of 20 monotonic, DNL 0.23 to 0.804, one sample over. The fine bench's
+       ``dt1_ratio`` and ``dt2_ratio``: 0.200 and 0.504 at tt, 0.198 and 0.502 at ss, 0.201 and
+       0.504 at ff (CI run, schematic).
    * - 3
      - The static phase error budget missed the local step, the receiver copy's load and the
        replica's MIM corner spread, adding to 50 to 85 ps.
      - High
      - rxbuf isolates the receiver; the replica copies source edge, receiver and rxbuf with dummy
        loads; the DQS driver's load-dependent delay is at most 50 ps at ss.
-     - Row ``phase_error`` at every corner (loop bench, −7.5, −28.9 and −8.9 ps at tt, ss and ff).
+     - Row ``phase_error`` at every corner (loop bench, CI run, schematic: +3.7, −11.0 and −13.4 ps
+       at tt, ss and ff), and the breakdown in ``doc/verification.rst``.
        Receiver bench of delay against input edge (``bench/rx.sp``), which gives 0.12 ps/ps at
        tt and 0.16 at ss on the rising edge, above the plan's 0.1.
    * - 4
@@ -59,31 +61,34 @@ Findings of the plan review
      - The 300 MHz failure depended on the minimum loop delay and could lock at one period at ff.
      - Medium
      - A run of more than 14 early decisions raises ``fail``.
-     - The logic's unit bench (``tb/``) has the over-range case; the 300 MHz case with the ff
-       tables is pending with the model.
+     - The logic bench's 300 MHz case with the ff tables (model): fail raised, never locked. The
+       rerun with the extracted fine cell's table waits for the layout.
    * - 6
      - The monitor copy was not loaded like the main output and its taps quantised a whole step.
      - High
      - Both fine outputs drive an identical finebuf with matched loads; a centre tap; the monitor
        calibrates its zero.
-     - The copy's finebuf carries dummy driver inputs in ``spice/mondet.spice``. Row ``monitor``
-       is pending with the monitor logic.
+     - The copy's finebuf carries dummy driver inputs in ``spice/mondet.spice``. The logic bench
+       checks readings at every corner's tables (model); row ``monitor`` on transistors is pending
+       with its bench.
    * - 7
      - Fine chains at twice the minimum length were no longer the coarse stage, so ten fine codes
        no longer made one coarse step.
      - High
      - One stage design for both lines at the same length and ratios, scaled in width only.
-     - The fine bench's ``coarse_in_fine_steps`` at tt, ss and ff: 10.2, 10.4 and 10.0.
+     - The fine bench's ``coarse_in_fine_steps`` at tt, ss and ff: 10.03, 10.18 and 9.71 (CI run,
+       schematic).
    * - 8
      - The write clock was not aligned: clk_wr led the pad by 140 to 200 ps.
      - High
      - clk_driver is the DQS driver at 1/20 scale into 100 fF, used for clk_wr and in the replica.
-     - Loop bench ``loop.wr_skew_ps`` (−4.1, 2.1 and 4.0 ps at tt, ss and ff).
+     - Loop bench ``loop.wr_skew_ps`` (−4.2, +2.1 and +4.0 ps at tt, ss and ff, CI run, schematic).
    * - 9
      - Tracking stalled at either end of the code range after a temperature or supply drift.
      - Medium
      - A step asked for past either end restarts the search from code 0.
-     - The logic's unit bench (``tb/``) has both ends; the model case is pending with the model.
+     - The logic's unit bench (``tb/``) has both ends, and the logic bench drifts the model past
+       the bottom and the top of the range; the search restarts and locks again.
    * - 10
      - The fine budgets ignored extraction, which slows the cell by about 20%.
      - Medium
@@ -179,7 +184,7 @@ Cases of the second reading
      - Not built yet. The monitor logic must centre its taps on the frozen loop code, corrected
        only by the difference between the copy's and the loop's crossing codes, and its bench
        must apply fractional errors, some present before calibration.
-     - Pending with the monitor logic (row ``monitor``).
+     - Built as finding 11; covered by the logic bench (model). See S4.
    * - S3
      - The copy's finebuf drove one replica while the loop's drove 22 units of load, so the copy
        ran about four fine steps early and the monitor read −2.5 after every lock.
