@@ -8,7 +8,7 @@ lenvern fine line bench
 
 * reference, 800 MHz through 50 ohm, 100 ps edges (10 to 90%)
 Vdd vdd 0 {vdd}
-Vref src 0 pulse(0 {vdd} 0.2n 125p 125p 500p 1.25n)
+Vref src 0 pulse(0 {vdd} 0.2n 125p 125p 500p {period})
 Rsrc src ref 50
 
 * rxbuf stand-in
@@ -17,10 +17,31 @@ XM2 r1 ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 XM3 rb r1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM4 rb r1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* coarse code 1
+* code windows
+* All codes run in one transient. Window 0 starts from the operating point and lasts four
+* periods; the others last three, and the last one, code 9, runs on for the power. The selects
+* switch with 150 ps edges 400 ps after a reference edge leaves the source, while rb is high.
+* The edge that enters the fine cell just after a switch can be lost or garbled, so the edge
+* measured is the next one, which leaves the fine cell 0.37 ns before the following switch at ss.
+* The codes go by crossing into B, most B stages first, so that the B nodes of a code toggled
+* under the code before. The idle crossings on those nodes have floating stack nodes that
+* remember the toggling for tens of nanoseconds; in this order each delay stays within
+* 0.25 ps of a run of the code from its operating point, against up to 0.4 ps in code order.
+* window  0  1  2  3  4  5  6  7  8  9 10 11 12 13 14 15 16 17 18 19 20
+* fine    0  4  2  9  7  5  3  1 14 12 10  8  8  6 17 15 13 11 18 16  9
+* coarse  1  1  1  1  1  1  1  1  1  1  1  1  2  1  1  1  1  1  1  1  1
+* window k starts at sw(k)
+.param period=1.25n ramp=150p
+.func sw(k) {0.6n+(4+3*(k-1))*period}
+
+* coarse code 1, and 2 for the coarse step
 Vsel0 sel0 0 0
-Vsel1 sel1 0 {vdd}
-Vsel2 sel2 0 0
+Vsel1 sel1 0 pwl(0 {vdd}
++ {sw(12)} {vdd} {sw(12)+ramp} 0
++ {sw(13)} 0 {sw(13)+ramp} {vdd})
+Vsel2 sel2 0 pwl(0 0
++ {sw(12)} 0 {sw(12)+ramp} {vdd}
++ {sw(13)} {vdd} {sw(13)+ramp} 0)
 Vsel3 sel3 0 0
 Vsel4 sel4 0 0
 Vsel5 sel5 0 0
@@ -45,18 +66,67 @@ Vsel23 sel23 0 0
 Vsel24 sel24 0 0
 Vsel25 sel25 0 0
 
-* fine code, set below
-Vswa0 swa0 0 0
-Vswa1 swa1 0 0
-Vswa2 swa2 0 0
-Vswa3 swa3 0 0
-Vswa4 swa4 0 0
-Vswb1 swb1 0 0
-Vswb2 swb2 0 0
-Vswb3 swb3 0 0
-Vswb4 swb4 0 0
-Vswb5 swb5 0 0
-Vswb6 swb6 0 0
+* fine code
+Vswa0 swa0 0 pwl(0 {vdd}
++ {sw(3)} {vdd} {sw(3)+ramp} 0)
+Vswa1 swa1 0 pwl(0 0
++ {sw(3)} 0 {sw(3)+ramp} {vdd}
++ {sw(8)} {vdd} {sw(8)+ramp} 0
++ {sw(20)} 0 {sw(20)+ramp} {vdd})
+Vswa2 swa2 0 pwl(0 0
++ {sw(8)} 0 {sw(8)+ramp} {vdd}
++ {sw(14)} {vdd} {sw(14)+ramp} 0)
+Vswa3 swa3 0 pwl(0 0
++ {sw(14)} 0 {sw(14)+ramp} {vdd}
++ {sw(18)} {vdd} {sw(18)+ramp} 0)
+Vswa4 swa4 0 pwl(0 0
++ {sw(18)} 0 {sw(18)+ramp} {vdd}
++ {sw(20)} {vdd} {sw(20)+ramp} 0)
+Vswb1 swb1 0 pwl(0 0
++ {sw(7)} 0 {sw(7)+ramp} {vdd}
++ {sw(8)} {vdd} {sw(8)+ramp} 0)
+Vswb2 swb2 0 pwl(0 {vdd}
++ {sw(1)} {vdd} {sw(1)+ramp} 0
++ {sw(6)} 0 {sw(6)+ramp} {vdd}
++ {sw(7)} {vdd} {sw(7)+ramp} 0
++ {sw(13)} 0 {sw(13)+ramp} {vdd}
++ {sw(14)} {vdd} {sw(14)+ramp} 0)
+Vswb3 swb3 0 pwl(0 0
++ {sw(2)} 0 {sw(2)+ramp} {vdd}
++ {sw(3)} {vdd} {sw(3)+ramp} 0
++ {sw(5)} 0 {sw(5)+ramp} {vdd}
++ {sw(6)} {vdd} {sw(6)+ramp} 0
++ {sw(11)} 0 {sw(11)+ramp} {vdd}
++ {sw(13)} {vdd} {sw(13)+ramp} 0
++ {sw(17)} 0 {sw(17)+ramp} {vdd}
++ {sw(18)} {vdd} {sw(18)+ramp} 0)
+Vswb4 swb4 0 pwl(0 0
++ {sw(1)} 0 {sw(1)+ramp} {vdd}
++ {sw(2)} {vdd} {sw(2)+ramp} 0
++ {sw(4)} 0 {sw(4)+ramp} {vdd}
++ {sw(5)} {vdd} {sw(5)+ramp} 0
++ {sw(10)} 0 {sw(10)+ramp} {vdd}
++ {sw(11)} {vdd} {sw(11)+ramp} 0
++ {sw(16)} 0 {sw(16)+ramp} {vdd}
++ {sw(17)} {vdd} {sw(17)+ramp} 0
++ {sw(19)} 0 {sw(19)+ramp} {vdd}
++ {sw(20)} {vdd} {sw(20)+ramp} 0)
+Vswb5 swb5 0 pwl(0 0
++ {sw(3)} 0 {sw(3)+ramp} {vdd}
++ {sw(4)} {vdd} {sw(4)+ramp} 0
++ {sw(9)} 0 {sw(9)+ramp} {vdd}
++ {sw(10)} {vdd} {sw(10)+ramp} 0
++ {sw(15)} 0 {sw(15)+ramp} {vdd}
++ {sw(16)} {vdd} {sw(16)+ramp} 0
++ {sw(18)} 0 {sw(18)+ramp} {vdd}
++ {sw(19)} {vdd} {sw(19)+ramp} 0
++ {sw(20)} 0 {sw(20)+ramp} {vdd})
+Vswb6 swb6 0 pwl(0 0
++ {sw(8)} 0 {sw(8)+ramp} {vdd}
++ {sw(9)} {vdd} {sw(9)+ramp} 0
++ {sw(14)} 0 {sw(14)+ramp} {vdd}
++ {sw(15)} {vdd} {sw(15)+ramp} 0)
+
 
 * lines, each on its own supply
 Vcoarse vddc 0 {vdd}
@@ -82,52 +152,20 @@ XC2 k1 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XC3 k2 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 .control
+set num_threads=1
 set wr_vecnames
 set wr_singlescale
-let high = @vdd[dc]
-save v(rb) v(fb) v(swa0) v(swa1) v(swa2) v(swa3) v(swa4) v(swb1) v(swb2) v(swb3) v(swb4) v(swb5) v(swb6) v(sel1) v(sel2) v(xf.a1) v(fout) i(vfine) i(vfinebuf) v(vddf) v(vddb)
+save v(rb) v(cin) v(fout) v(fb) v(xf.a1) v(swa0) v(swa1) v(swa2) v(swa3) v(swa4) v(swb1) v(swb2) v(swb3) v(swb4) v(swb5) v(swb6) v(sel1) v(sel2) i(vfine) i(vfinebuf) v(vddf) v(vddb)
 
-* Codes are set with alter, since reset would reload the netlist and draw a new mismatch
-* sample. Steps of 5 ps hold the delay error under 1 ps; the third edge is taken, after
-* the line has settled from its operating point.
-foreach c 0 1 2 3 4
-  foreach b 0 1 2 3 4
-    let code = 2*$b + 5*$c - 4
-    let p = $b + $c
-    if (code >= 0) & (code <= 18) & (p <= 6)
-      alter vswa$c dc = $&high
-      alter vswb$&p dc = $&high
-      tran 5p 5.6n
-      set file = fine_c{$c}_b{$b}.txt
-      wrdata $file v(rb) v(fb) v(swa0) v(swa1) v(swa2) v(swa3) v(swa4) v(swb1) v(swb2) v(swb3) v(swb4) v(swb5) v(swb6) v(sel1) v(sel2) v(xf.a1) v(fout)
-      alter vswa$c dc = 0
-      alter vswb$&p dc = 0
-      destroy all
-    end
-  end
-end
+* Steps of 5 ps hold the delay error under 1 ps.
+tran 5p 82.7n
+wrdata fine.txt v(rb) v(cin) v(fout) v(fb) v(xf.a1) v(swa0) v(swa1) v(swa2) v(swa3) v(swa4) v(swb1) v(swb2) v(swb3) v(swb4) v(swb5) v(swb6) v(sel1) v(sel2)
 
-* one coarse step at fine code 8
-alter vsel1 dc = 0
-alter vsel2 dc = $&high
-alter vswa2 dc = $&high
-alter vswb3 dc = $&high
-tran 5p 5.6n
-wrdata fine_coarse2.txt v(rb) v(fb) v(swa0) v(swa1) v(swa2) v(swa3) v(swa4) v(swb1) v(swb2) v(swb3) v(swb4) v(swb5) v(swb6) v(sel1) v(sel2) v(xf.a1) v(fout)
-destroy all
-
-* supply power at fine code 9, over four periods once the line is full
-alter vsel2 dc = 0
-alter vsel1 dc = $&high
-alter vswa2 dc = 0
-alter vswb3 dc = 0
-alter vswa1 dc = $&high
-alter vswb5 dc = $&high
-tran 5p 10.2n
+* supply power at fine code 9, over two periods once the waves garbled by its switch have left
 let pfine = -i(vfine)*v(vddf)
 let pfinebuf = -i(vfinebuf)*v(vddb)
-meas tran power_fine avg pfine from=5.2n to=10.2n
-meas tran power_finebuf avg pfinebuf from=5.2n to=10.2n
+meas tran power_fine avg pfine from=80.2n to=82.7n
+meas tran power_finebuf avg pfinebuf from=80.2n to=82.7n
 let power_fine_uw = power_fine*1e6
 let power_finebuf_uw = power_finebuf*1e6
 echo "power_fine_uw = $&power_fine_uw"

@@ -1,16 +1,47 @@
 #!/usr/bin/env python3
 """Figures of the coarse and fine line benches: lines.py coarse|fine [FOLDER]."""
 
-import glob
 import os
 import sys
 
 import numpy as np
 
+PERIOD = 1.25e-9
 FINE_CODES = 19
 LOOP_LOW, LOOP_HIGH = 3, 15
 COARSE_CODES = 26
 HIGH_MIN = 0.4
+TOP_MHZ = [800, 1000, 1250, 1600]
+
+# fine code to (b, c): code = 2b + 5c - 4, swa one-hot at c, swb one-hot at b + c
+FINE_PATHS = [(2, 0), (0, 1), (3, 0), (1, 1), (4, 0), (2, 1), (0, 2), (3, 1), (1, 2), (4, 1),
+              (2, 2), (0, 3), (3, 2), (1, 3), (4, 2), (2, 3), (0, 4), (3, 3), (1, 4)]
+
+FINE_SELECTS = [f"v(swa{i})" for i in range(5)] + [f"v(swb{i})" for i in range(1, 7)]
+COARSE_SELECTS = [f"v(sel{i})" for i in range(COARSE_CODES)]
+
+# Code windows of bench/fine.sp in its order: (fine code, coarse code, reference edges that
+# the window holds, index of the measured one). The first window starts from the operating
+# point and takes its third edge; later ones take their first, since the edge that enters the
+# fine cell just after a switch falls before the window. Code 8 comes again at coarse code 2
+# for the coarse step, and the last window only holds the power.
+FINE_SEQUENCE = [(0, 1), (4, 1), (2, 1), (9, 1), (7, 1), (5, 1), (3, 1), (1, 1), (14, 1), (12, 1),
+                 (10, 1), (8, 1), (8, 2), (6, 1), (17, 1), (15, 1), (13, 1), (11, 1), (18, 1), (16, 1)]
+FINE_WINDOWS = ([FINE_SEQUENCE[0] + (5, 2)] + [codes + (3, 0) for codes in FINE_SEQUENCE[1:]]
+                + [(9, 1, 4, None)])
+
+# Code windows of bench/coarse.sp: (coarse code, fine code, reference edges, measured one).
+# The coarse code steps down from the top every two periods (code 13 holds five, for the
+# power), and then the fine code steps up at coarse code 0 for the fine span. A coarse window
+# takes its second edge, since the falling edge before the first ran at the previous code.
+COARSE_WINDOWS = ([(COARSE_CODES - 1, LOOP_LOW, 3, 2)]
+                  + [(code, LOOP_LOW, 5 if code == 13 else 2, 1) for code in range(COARSE_CODES - 2, 0, -1)]
+                  + [(0, LOOP_LOW, 4, 1), (0, LOOP_HIGH, 3, 0)])
+
+# select edges of one switch lie within this of each other; away from them selects sit on a rail
+SWITCH_SPREAD = 50e-12
+SWITCH_GUARD = 150e-12
+CAUGHT = "measured edge still in the fine cell at the next switch"
 
 
 class BenchError(Exception):
@@ -62,15 +93,13 @@ def crossings(t, v, level, rising):
     return t[idx] + (level - v0) / (v1 - v0) * (t[idx + 1] - t[idx])
 
 
-def edge_delay(t, ref, target, level, rising=True, target_rising=True):
-    """Delay from the last paired ref edge to its target edge.
+def paired_delay(tr, tt):
+    """Delay from the last reference edge in tr to its edge in tt, both counted from the start.
 
-    The run starts from its operating point, so the k-th target edge belongs to the
-    k-th ref edge even when the delay exceeds a period. Every pair after the first
-    must agree to 1 ps, which catches a lost or extra edge.
+    From an operating point the k-th target edge belongs to the k-th reference edge even
+    when the delay exceeds a period. Every pair after the first must agree to 1 ps, which
+    catches a lost or extra edge.
     """
-    tr = crossings(t, ref, level, rising)
-    tt = crossings(t, target, level, target_rising)
     n = min(len(tr), len(tt))
     if n < 2:
         raise BenchError("fewer than two edge pairs")
@@ -82,6 +111,12 @@ def edge_delay(t, ref, target, level, rising=True, target_rising=True):
     if n > 2 and np.ptp(delays[1:]) > 1e-12:
         raise BenchError("edge pairs disagree, an edge was lost or added")
     return delays[n - 1]
+
+
+def exit_time(leave, out):
+    """The fine cell's output edge (falling fout) that made the fb edge at out, or None."""
+    before = leave[(leave < out) & (leave > out - PERIOD / 2)]
+    return before[-1] if len(before) else None
 
 
 def supply_level(table, path):
@@ -96,15 +131,18 @@ def supply_level(table, path):
 
 # select decoding
 
-def one_hot(table, names, path, vdd):
-    """Index of the one select that is high; all must be settled rails."""
+def one_hot(table, names, path, vdd, where=None):
+    """Index of the one select that is high; all must be settled rails (within where, a mask)."""
     high = []
     for i, name in enumerate(names):
         if name is None:
             continue
         v = column(table, name, path)
+        if where is not None:
+            v = v[where]
         if np.ptp(v) > 0.05 * vdd:
-            raise BenchError(f"{path}: {name} moves during the run")
+            span = "a code window" if where is not None else "the run"
+            raise BenchError(f"{path}: {name} moves within {span}")
         if v[0] > 0.5 * vdd:
             high.append(i)
     if len(high) != 1:
@@ -112,9 +150,9 @@ def one_hot(table, names, path, vdd):
     return high[0]
 
 
-def fine_code(table, path, vdd):
-    c = one_hot(table, [f"v(swa{i})" for i in range(5)], path, vdd)
-    p = one_hot(table, [None] + [f"v(swb{i})" for i in range(1, 7)], path, vdd)
+def fine_code(table, path, vdd, where=None):
+    c = one_hot(table, [f"v(swa{i})" for i in range(5)], path, vdd, where)
+    p = one_hot(table, [None] + [f"v(swb{i})" for i in range(1, 7)], path, vdd, where)
     b = p - c
     code = 2 * b + 5 * c - 4
     if not (0 <= b <= 4 and 0 <= code < FINE_CODES):
@@ -122,44 +160,139 @@ def fine_code(table, path, vdd):
     return code, b, c
 
 
+def switch_times(table, names, path, vdd):
+    """Mid-rail times at which the selects change, one per switch of the code."""
+    edges = np.sort(np.concatenate([crossings(table["time"], column(table, name, path), vdd / 2, rising)
+                                    for name in names for rising in (True, False)]))
+    switches = []
+    for group in np.split(edges, np.nonzero(np.diff(edges) > SWITCH_SPREAD)[0] + 1):
+        if group.size:
+            switches.append(float(np.mean(group)))
+    return switches
+
+
+def windows(table, names, path, vdd):
+    """(start, end, settled-sample mask) of each code window, from one switch to the next."""
+    t = table["time"]
+    bounds = [t[0]] + switch_times(table, names, path, vdd) + [t[-1]]
+    result = []
+    for start, end in zip(bounds[:-1], bounds[1:]):
+        inside = (t > start + SWITCH_GUARD) & (t < end - SWITCH_GUARD)
+        if start == t[0]:
+            inside = (t >= start) & (t < end - SWITCH_GUARD)
+        if not np.any(inside):
+            raise BenchError(f"{path}: code window at {start * 1e9:.3f} ns is too short")
+        result.append((start, end, inside))
+    return result
+
+
+def measure_windows(table, path, vdd, spans, plan, decode, fine_of):
+    """Delay of the measured reference edge of each code window, with its checks.
+
+    plan holds a (codes..., reference edges, measured index) entry for each window, decode(inside)
+    gives the codes that a window holds and fine_of(codes) its fine code. Returns, for each
+    window, its codes, the delay and the time at which the measured edge left the fine cell
+    (None for a window without a measured edge), and the smallest time from such an exit to
+    the next change of the fine code."""
+    t = table["time"]
+    level = vdd / 2
+    ref = crossings(t, column(table, "v(rb)", path), level, True)
+    out = crossings(t, column(table, "v(fb)", path), level, True)
+    entry = crossings(t, column(table, "v(cin)", path), level, False)
+    leave = crossings(t, column(table, "v(fout)", path), level, False)
+    if len(spans) != len(plan):
+        raise BenchError(f"{path}: {len(spans)} code windows, expected {len(plan)}")
+
+    decoded = [decode(inside) for _, _, inside in spans]
+    result = []
+    margin = None
+    previous = None
+    for k, ((start, end, _), want) in enumerate(zip(spans, plan)):
+        codes, count, measured = decoded[k], want[-2], want[-1]
+        if codes != tuple(want[:-2]):
+            raise BenchError(f"{path}: window {k} holds codes {codes}, expected {tuple(want[:-2])}")
+        mine = ref[(ref >= start) & (ref < end)]
+        if len(mine) != count:
+            raise BenchError(f"{path}: window {k} holds {len(mine)} reference edges, expected {count}")
+        if measured is None:
+            result.append((codes, None, None))
+            continue
+
+        # A change of the fine code garbles the waves then in the fine cell, so the measured
+        # edge must cross the cell between the fine switches around it, and an output edge
+        # that left the cell after the next fine switch belongs to no code.
+        fine_next = k + 1 < len(spans) and fine_of(decoded[k + 1]) != fine_of(codes)
+        r = mine[measured]
+        if k == 0:
+            # no switch before it, so the edges pair up from the start
+            first = ref[ref <= r]
+            try:
+                f = r + paired_delay(first, out[:len(first)])
+            except BenchError as error:
+                raise BenchError(f"{path}: window 0: {error}") from None
+        else:
+            near = out[np.abs(out - (r + previous)) < PERIOD / 2]
+            if fine_next:
+                left = np.array([exit_time(leave, x) or np.inf for x in near])
+                if len(near) == 1 and not left[0] < end:
+                    raise BenchError(f"{path}: window {k}: {CAUGHT}")
+                near = near[left < end]
+            if len(near) != 1:
+                raise BenchError(f"{path}: window {k}: {len(near)} output edges within half a period "
+                                 f"of {(r + previous) * 1e9:.3f} ns")
+            f = near[0]
+        d = previous = f - r
+
+        came_out = exit_time(leave, f)
+        if came_out is None:
+            raise BenchError(f"{path}: window {k}: measured edge not seen leaving the fine cell")
+        if k > 0 and fine_of(decoded[k - 1]) != fine_of(codes):
+            # where the fine code changes, the coarse line delays by less than half a period
+            went_in = entry[(entry > r) & (entry < r + PERIOD / 2)]
+            if len(went_in) != 1:
+                raise BenchError(f"{path}: window {k}: measured edge not seen entering the fine cell")
+            if went_in[0] < start:
+                raise BenchError(f"{path}: window {k}: measured edge entered the fine cell before its switch")
+        if fine_next:
+            if came_out > end:
+                raise BenchError(f"{path}: window {k}: {CAUGHT}")
+            margin = end - came_out if margin is None else min(margin, end - came_out)
+        result.append((codes, d, came_out))
+    return result, margin
+
+
 # fine bench
 
 def fine_figures(folder):
-    paths = sorted(glob.glob(os.path.join(folder, "fine_*.txt")))
-    if not paths:
-        raise BenchError(f"{folder}: no fine_*.txt files")
+    path = os.path.join(folder, "fine.txt")
+    table = read_table(path)
+    vdd = supply_level(table, path)
+    a1 = crossings(table["time"], column(table, "v(xf.a1)", path), vdd / 2, False)
+    spans = windows(table, FINE_SELECTS + ["v(sel1)", "v(sel2)"], path, vdd)
+
+    def decode(inside):
+        code = fine_code(table, path, vdd, inside)[0]
+        return code, one_hot(table, [None, "v(sel1)", "v(sel2)"], path, vdd, inside)
+
+    measured, margin = measure_windows(table, path, vdd, spans, FINE_WINDOWS, decode, lambda codes: codes[0])
     delay = {}
-    codes = {}
     coarse2 = None
     td_a = None
-    for path in paths:
-        table = read_table(path)
-        vdd = supply_level(table, path)
-        t = table["time"]
-        d = edge_delay(t, column(table, "v(rb)", path), column(table, "v(fb)", path), vdd / 2)
-        code, b, c = fine_code(table, path, vdd)
-        coarse = one_hot(table, [None, "v(sel1)", "v(sel2)"], path, vdd)
-        if coarse == 1:
-            if code in delay:
-                raise BenchError(f"{path}: code {code} twice")
-            delay[code] = d
-            codes[code] = (b, c)
-            if b == 0 and c == 1:
-                # A stages 1 to 6 are all in this path; their nodes fall as fb rises
-                td_a = edge_delay(t, column(table, "v(xf.a1)", path),
-                                  column(table, "v(fout)", path), vdd / 2,
-                                  rising=False, target_rising=False) / 5
-        else:
-            if coarse2 is not None:
-                raise BenchError(f"{path}: second coarse step run")
+    for (code, coarse), d, left in measured:
+        if d is None:
+            continue
+        if coarse == 2:
             coarse2 = (code, d)
-    missing = sorted(set(range(FINE_CODES)) - set(delay))
-    if missing:
-        raise BenchError(f"{folder}: no run for fine codes {missing}")
-    if coarse2 is None:
-        raise BenchError(f"{folder}: no coarse step run")
-    if td_a is None:
-        raise BenchError(f"{folder}: no A-chain delay")
+            continue
+        delay[code] = d
+        if FINE_PATHS[code] == (0, 1):
+            # A stages 1 to 6 are all in this path; their nodes fall as fb rises
+            start = a1[(a1 < left) & (a1 > left - PERIOD)]
+            if len(start) != 1:
+                raise BenchError(f"{path}: no A-chain edge before the output at code {code}")
+            td_a = (left - start[0]) / 5
+    if coarse2 is None or td_a is None or len(delay) != FINE_CODES:
+        raise BenchError(f"{path}: windows do not cover every fine code, the coarse step and the A chain")
 
     d = np.array([delay[i] for i in range(FINE_CODES)])
     steps = np.diff(d)
@@ -167,10 +300,10 @@ def fine_figures(folder):
     mean_all = (d[-1] - d[0]) / (FINE_CODES - 1)
     coarse_step = coarse2[1] - delay[coarse2[0]]
     if step <= 0 or coarse_step <= 0:
-        raise BenchError(f"{folder}: fine step {step:.3g} s or coarse step {coarse_step:.3g} s not positive")
+        raise BenchError(f"{path}: fine step {step:.3g} s or coarse step {coarse_step:.3g} s not positive")
 
     # delay = K + b dt1 + c dt2 over the whole table
-    bc = np.array([codes[i] for i in range(FINE_CODES)], dtype=float)
+    bc = np.array(FINE_PATHS, dtype=float)
     fit = np.column_stack([np.ones(FINE_CODES), bc])
     (_, dt1, dt2), *_ = np.linalg.lstsq(fit, d, rcond=None)
 
@@ -185,6 +318,7 @@ def fine_figures(folder):
         "coarse_step_ps": coarse_step * 1e12,
         "td_ps": td_a * 1e12,
         "span_loop_ps": (d[LOOP_HIGH] - d[LOOP_LOW]) * 1e12,
+        "switch_margin_ps": margin * 1e12,
     }
     # delay table for the model, reference to finebuf output at coarse code 1
     figures.update({f"code{i}_ps": d[i] * 1e12 for i in range(FINE_CODES)})
@@ -208,27 +342,32 @@ def high_low(t, v, level, period):
 
 
 def coarse_figures(folder):
-    delay = {}
-    for code in range(COARSE_CODES):
-        path = os.path.join(folder, f"coarse_sel{code}.txt")
-        table = read_table(path)
-        vdd = supply_level(table, path)
-        names = [f"v(sel{i})" for i in range(COARSE_CODES)]
-        if one_hot(table, names, path, vdd) != code:
-            raise BenchError(f"{path}: not coarse code {code}")
-        if fine_code(table, path, vdd)[0] != LOOP_LOW:
-            raise BenchError(f"{path}: not fine code {LOOP_LOW}")
-        delay[code] = edge_delay(table["time"], column(table, "v(rb)", path),
-                                 column(table, "v(fb)", path), vdd / 2)
-    path = os.path.join(folder, "coarse_span.txt")
+    path = os.path.join(folder, "coarse.txt")
     table = read_table(path)
     vdd = supply_level(table, path)
-    if fine_code(table, path, vdd)[0] != LOOP_HIGH:
-        raise BenchError(f"{path}: not fine code {LOOP_HIGH}")
-    if one_hot(table, [f"v(sel{i})" for i in range(COARSE_CODES)], path, vdd) != 0:
-        raise BenchError(f"{path}: not coarse code 0")
-    span = edge_delay(table["time"], column(table, "v(rb)", path),
-                      column(table, "v(fb)", path), vdd / 2) - delay[0]
+    t = table["time"]
+    spans = windows(table, COARSE_SELECTS + FINE_SELECTS, path, vdd)
+
+    # no edge may be at the entry gates when the coarse code changes
+    rb = column(table, "v(rb)", path)
+    coarse_switches = switch_times(table, COARSE_SELECTS, path, vdd)
+    if np.any(np.interp(coarse_switches, t, rb) > vdd / 2):
+        raise BenchError(f"{path}: coarse code changes while rb is high")
+
+    def decode(inside):
+        return one_hot(table, COARSE_SELECTS, path, vdd, inside), fine_code(table, path, vdd, inside)[0]
+
+    measured, _ = measure_windows(table, path, vdd, spans, COARSE_WINDOWS, decode, lambda codes: codes[1])
+    delay = {}
+    span_high = None
+    for (coarse, fine), d, _ in measured:
+        if fine == LOOP_LOW:
+            delay[coarse] = d
+        else:
+            span_high = d
+    if len(delay) != COARSE_CODES or span_high is None:
+        raise BenchError(f"{path}: windows do not cover every coarse code and the fine span")
+    span = span_high - delay[0]
 
     d = np.array([delay[i] for i in range(COARSE_CODES)])
     top = d[-1] - d[0]
@@ -236,24 +375,23 @@ def coarse_figures(folder):
         raise BenchError(f"{folder}: coarse range {top:.3g} s or fine span {span:.3g} s not positive")
 
     runs = {}
-    for path in glob.glob(os.path.join(folder, "coarse_mhz*.txt")):
-        mhz = float(os.path.basename(path)[len("coarse_mhz"):-len(".txt")])
+    for mhz in TOP_MHZ:
+        path = os.path.join(folder, f"coarse_mhz{mhz}.txt")
         table = read_table(path)
         vdd = supply_level(table, path)
-        if one_hot(table, [f"v(sel{i})" for i in range(COARSE_CODES)], path, vdd) != COARSE_CODES - 1:
+        if one_hot(table, COARSE_SELECTS, path, vdd) != COARSE_CODES - 1:
             raise BenchError(f"{path}: not the top coarse code")
+        if fine_code(table, path, vdd)[0] != LOOP_HIGH:
+            raise BenchError(f"{path}: not fine code {LOOP_HIGH}")
         period = 1e-6 / mhz
         ref = high_low(table["time"], column(table, "v(rb)", path), vdd / 2, period)
         if ref is None or abs(ref[2] - period) > 0.01 * period:
             raise BenchError(f"{path}: reference is not at {mhz:g} MHz")
-        out = high_low(table["time"], column(table, "v(fb)", path), vdd / 2, period)
-        runs[mhz] = out
-    if 800.0 not in runs:
-        raise BenchError(f"{folder}: no 800 MHz run")
+        runs[mhz] = high_low(table["time"], column(table, "v(fb)", path), vdd / 2, period)
 
     # highest frequency below which every tested one passes
     lock_high = 0.0
-    for mhz in sorted(runs):
+    for mhz in TOP_MHZ:
         out = runs[mhz]
         period = 1e-6 / mhz
         ok = (out is not None and abs(out[2] - period) < 0.01 * period
@@ -261,7 +399,7 @@ def coarse_figures(folder):
         if not ok:
             break
         lock_high = mhz
-    out = runs[800.0]
+    out = runs[800]
     if out is None:
         raise BenchError(f"{folder}: no whole cycle at the output at 800 MHz")
 

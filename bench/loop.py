@@ -7,11 +7,11 @@ the same preset (bench/model.py, agreement) for model_error_pct.
 
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -22,7 +22,8 @@ from waves import MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 1.25e-9
-STEPS_PER_PERIOD = 50
+# A 5 ps step: at 25 ps the pad's phase came out 4 ps late at ff, for about the same CPU time.
+STEPS_PER_PERIOD = 250
 # longest run in reference cycles; a run that locks stops HALF_CYCLES after mon_en rises
 CYCLES = 480
 LOGIC_DIVIDE = 8
@@ -67,18 +68,17 @@ def write_deck(folder, vdd):
 
 
 def run_ngspice(folder):
-    """Run the deck; return the CPU minutes it took and the largest memory of any child process so far, in MB."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    """Run the deck; return the CPU minutes it took and its largest memory, in MB."""
     with open(folder / "ngspice.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        process = subprocess.Popen(["ngspice", "-b", "loop.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    returncode = os.waitstatus_to_exitcode(status)
     text = (folder / "ngspice.log").read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if re.search(r"^\s*(Error|ERROR|Fatal)|Timestep too small|simulation\(s\) aborted", line)]
-    if done.returncode or bad:
-        raise MeasureError(f"ngspice failed (exit {done.returncode}): {' | '.join(bad[:3])}")
-    cpu = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
-    return cpu, after.ru_maxrss / 1024
+    if returncode or bad:
+        raise MeasureError(f"ngspice failed (exit {returncode}): {' | '.join(bad[:3])}")
+    return (usage.ru_utime + usage.ru_stime) / 60, usage.ru_maxrss / 1024
 
 
 def read_decisions(path):
@@ -116,12 +116,17 @@ def lock_summary(preset, records, preset_code, hold_cycles=HOLD_CYCLES):
     actions = [record["action"] for record in after[:first] if record["action"] != "-"]
     last = actions[-3:]
     alternated = int(len(last) == 3 and last[0] != last[1] and last[1] != last[2])
+    # U U D D or D D U U, the dither around a code inside the detector's window
+    pairs = actions[-4:]
+    paired = int(not alternated and len(pairs) == 4 and pairs[0] == pairs[1] and pairs[1] != pairs[2]
+                 and pairs[2] == pairs[3])
     end = held[-1]
     return {
         "locked": int(all(record["locked"] for record in held) and len(held) >= hold_cycles),
         "settle_cycles": held[0]["cycle"] - preset,
         "held_cycles": len(held) - 1,
         "alternated": alternated,
+        "paired": paired,
         "lock_code": (end["coarse"], end["fine"]),
         "preset_error_steps": abs((end["coarse"] - preset_code[0]) * FINE_PER_COARSE + end["fine"] - preset_code[1]),
     }
@@ -206,16 +211,15 @@ def presets(corner):
     return table[corner]["coarse"], table[corner]["fine"]
 
 
-def model_agreement(folder, preset, records, preset_code, time, vectors, vdd):
+def model_agreement(folder, preset, records, preset_code, time, vectors, vdd, minutes):
     """model_error_pct from the model bench's agreement().
 
-    The model replays the preset with tables measured at this corner with the model bench's own
-    decks (10 ps step), in a folder of its own, so that its logs do not overwrite the transistor run's."""
+    The model replays the preset with the tables that model.agreement_tables() measured in
+    folder, a folder of its own so that its logs do not overwrite the transistor run's; minutes
+    are its decks' CPU minutes."""
     from model import agreement
 
-    folder = Path(folder)
-    folder.mkdir(exist_ok=True)
-    figures = agreement(folder, preset, records, preset_code, time, vectors[0], vectors[1], vdd, PERIOD)
+    figures = agreement(folder, preset, records, preset_code, time, vectors[0], vectors[1], vdd, PERIOD, minutes)
     print("model against transistors: step {:.1f} ps from cycle {} to {}, worst at cycle {}, model codes {} {}, "
           "tables {:.1f} minutes of CPU".format(figures["step_ps"], figures["first_cycle"], figures["last_cycle"],
                                                 figures["worst_cycle"], *figures["model_codes"],
@@ -229,7 +233,13 @@ def main():
     coarse, fine = presets(corner)
     compile_logic(folder, coarse, fine)
     write_deck(folder, vdd)
-    cpu_minutes, memory_mb = run_ngspice(folder)
+
+    # The model's tables do not depend on the loop run, so their decks run beside it.
+    from model import agreement_tables
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        tables_job = pool.submit(agreement_tables, folder / "model", vdd)
+        cpu_minutes, memory_mb = run_ngspice(folder)
+        table_minutes = tables_job.result()
     preset, records = read_decisions(folder / "decisions.txt")
     summary = lock_summary(preset, records, (coarse, fine))
     time, vectors = waves.load_wrdata(folder / "waves.txt", 6)
@@ -244,12 +254,12 @@ def main():
     figures = measure(time, vectors, vdd) | summary
     for name in ("phase_error_ps", "phase_error_mon_low_ps", "phase_error_mon_high_ps", "phase_error_mon_shift_ps",
                  "phase_spread_ps", "wr_skew_ps", "power_mw", "power_copy_on_mw", "power_copy_off_mw",
-                 "settle_cycles", "held_cycles", "alternated", "preset_error_steps"):
+                 "settle_cycles", "held_cycles", "alternated", "paired", "preset_error_steps"):
         value = figures[name]
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     sys.stdout.flush()
 
-    error = model_agreement(folder / "model", preset, records, (coarse, fine), time, vectors, vdd)
+    error = model_agreement(folder / "model", preset, records, (coarse, fine), time, vectors, vdd, table_minutes)
     print(f"model_error_pct = {error:.4g}")
     return 0
 

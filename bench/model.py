@@ -22,9 +22,10 @@ from waves import MeasureError  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "bench" / "tables"
 
-# tables are measured at 800 MHz with a 10 ps step, 125 a period
+# Tables are measured at 800 MHz with a 5 ps step, as the loop bench's. At 10 ps the
+# coarse taps came out up to 8 ps late at ff against a 2.5 ps step.
 PERIOD_PS = 1250.0
-TABLE_STEP_PS = 10.0
+TABLE_STEP_PS = 5.0
 COARSE_CODES = 26
 FINE_CODES = 19
 LOOP_LOW, LOOP_HIGH = 3, 15
@@ -627,21 +628,32 @@ def model_error(preset, records, preset_code, transistor, model):
             "worst_cycle": worst, "first_cycle": first, "last_cycle": last}
 
 
-def agreement(folder, preset, records, preset_code, time, ref, pad, vdd, period):
+def agreement_tables(folder, vdd):
+    """The loop bench's tables: measured in folder/tables with the model bench's own decks at the
+    loop's corner (SIGNOFF_HEADER and SIGNOFF_NETLIST) and written to folder/tables.txt.
+    Returns each deck's CPU minutes."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    table, _, minutes = measure_tables(folder / "tables", vdd, need("SIGNOFF_HEADER"), need("SIGNOFF_NETLIST"))
+    write_tables(folder / "tables.txt", table, need("SIGNOFF_CORNER"), "the loop bench's agreement")
+    return minutes
+
+
+def agreement(folder, preset, records, preset_code, time, ref, pad, vdd, period, minutes=None):
     """The model's agreement with a transistor loop run, for the loop bench.
 
     preset and records are the transistor run's decisions.txt as loop.read_decisions gives
     them (the preset cycle, and records with cycle, time, coarse, fine and locked),
     preset_code the (coarse, fine) that the preset loaded, time, ref and pad the run's
     waveforms (s, V) of ref_in and dqs_pad, and period its reference period (s). The tables
-    are measured in folder with the model bench's own decks at the loop's corner
-    (SIGNOFF_HEADER and SIGNOFF_NETLIST). The model then replays the preset in the same logic
-    cycle at the same period, and model_error() compares the two runs. Returns
+    are those of agreement_tables() in folder: measured here unless minutes, the decks' CPU
+    minutes, says that they were measured already. The model then replays the preset in the
+    same logic cycle at the same period, and model_error() compares the two runs. Returns
     model_error()'s figures, the tables' CPU minutes and both runs' last codes."""
     folder = Path(folder)
     period_ps = period * 1e12
-    table, _, minutes = measure_tables(folder / "tables", vdd, need("SIGNOFF_HEADER"), need("SIGNOFF_NETLIST"))
-    write_tables(folder / "tables.txt", table, need("SIGNOFF_CORNER"), "the loop bench's agreement")
+    if minutes is None:
+        minutes = agreement_tables(folder, vdd)
     compile_model(folder, preset_code)
     run_model(folder, folder / "tables.txt", period_ps, records[-1]["cycle"] + 1, preset, log=True)
     model_preset, model_records = read_log(folder / "decisions.txt")

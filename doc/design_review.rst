@@ -26,10 +26,14 @@ Findings of the plan review
      - High
      - Capture half a period after edge 6 in a fast flop inside bbpd; the logic registers
        ``early`` with no gate in front of the flop; the fine counter acts every second logic
-       cycle; the search steps on one-cycle-old decisions and backs off two steps.
-     - Loop bench: at tt, ss and ff the loop locked after alternating decisions
-       (``loop.alternated`` = 1, ``loop.locked`` = 1). Flow slack on the ``early`` path: pending
-       with the flow.
+       cycle; the search steps on one-cycle-old decisions and backs off two steps. The same
+       cycle also comes from the detector's hysteresis when a code lies inside its resolution
+       window (seen at ff with the loop deck at a 5 ps step), so the lock indicator also
+       freezes on U U D D or D D U U, at the middle code.
+     - Loop bench: lock at tt, ss and ff (``loop.locked`` = 1, with ``loop.alternated`` or
+       ``loop.paired`` = 1). The logic's unit bench (scripted decisions) and the logic bench's
+       case with a code at the balance inside the detector's window. Flow slack on the
+       ``early`` path: pending with the flow.
    * - 2
      - Fine DNL and monotonicity failed the 20-sample mismatch run at a stage spread of 1.5% of t_d.
      - High

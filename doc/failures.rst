@@ -156,13 +156,26 @@ Register writes lost after reset
    releasing the logic. The loop harness pulses reset before the first logic edge and makes its
    single write in cycle 2, after the synchroniser has released the logic.
 
+U U D D limit cycle at ff
+   With the loop deck at a 5 ps step, the ff loop never locked: from code 10 it stepped up to 11
+   and on to 12, then down to 11 and on to 10, and repeated that U U D D cycle for 37 logic
+   cycles without three alternating decisions. The detector keeps its last decision for skews
+   inside its resolution window (its table sweeps turn 1.7 ps apart in the two directions at ff),
+   and code 11 lay inside it, so it read early when reached from below and late from above. This
+   is the limit cycle of design review finding 1, here from the detector's hysteresis rather than
+   from loop delay. The lock indicator now also freezes on four decisions U U D D or D D U U, at
+   the middle code where the fourth falls, which is the code inside the window. The model's
+   detector, which drew a random bit inside the window, now keeps its last decision as the
+   transistors do.
+
 Model
 -----
 
 Table decks at a 25 ps step
    In the short table decks a 25 ps step gave ±2 ps of edge noise and stages 1.2 ps slow, and
-   tables measured at that step put the model 13 ps off the transistor loop. The decks now use a
-   10 ps step, 0.2 ps a stage from a 5 ps one.
+   tables measured at that step put the model 13 ps off the transistor loop. The decks went to a
+   10 ps step, 0.2 ps a stage from a 5 ps one, and then to 5 ps with the loop deck (below, under
+   Benches).
 
 Coarse deck from the top code to code 0
    Switching the coarse table deck from the top code to code 0 merged edges still in the line.
@@ -190,6 +203,38 @@ Model tables loaded once only
 
 Benches
 -------
+
+Loop deck at a 25 ps step
+   The loop deck ran at 50 steps a period. Three 60 ns runs of the ff deck from the same preset,
+   differing only in the step, put the pad's phase at the preset code at 19.6, 18.5 and 15.4 ps
+   for 25, 10 and 5 ps steps, for 13.0, 12.5 and 13.5 minutes of CPU: the busy loop's steps are
+   set by the truncation error, so a smaller cap costs little. The model's 10 ps table decks put
+   the pad 2 to 6 ps later than the 25 ps loop at the same codes, and in the short core deck a
+   10 ps step left the coarse taps up to 8 ps late against a 2.5 ps one (0.7 ps at a 5 ps step,
+   code 11). The loop deck and the table decks now run at 5 ps. Device bypass, measured on the
+   same 40 ns deck side by side, takes 15% off the loop's CPU time and moves the pad's phase by
+   0.1 ps, so the loop deck uses it.
+
+History in the fine cell during a code sweep
+   The line benches now step every code in one transient. The fine cell's idle crossings into A,
+   its B0 dummy and the coarse line's idle entry gates have floating stack nodes that creep for
+   tens of nanoseconds, so a sweep in code order carried 0.1 to 0.4 ps of the previous codes,
+   which put the DNL, the cover and the coarse step in fine steps 0.03 step off the per-code
+   runs. The fine bench steps the codes in groups of the same crossing into B, most B stages
+   first, which keeps each delay within 0.25 ps of a run from its operating point.
+
+First edge after a fine code switch
+   The edge that enters the fine cell just after its selects switch is lost or 0.5 to 1.6 ps
+   off, and an edge still in A6 at the next switch read 0.5 ps early. The bench measures the
+   next edge, switches 400 ps after a source edge, and checks that the measured edge left the
+   cell before the next switch (0.37 ns of margin at ss).
+
+Coarse code switches in one transient
+   With one period a code the coarse delays read 1.9 ps fast at ss, because the falling edge
+   before the measured one had entered one stage away, and a switch while rb was high made a runt
+   pulse. The coarse bench holds each code two periods, switches while rb is low, and takes the
+   power over the last two of five periods, since it reads up to 7% high for two periods after a
+   switch.
 
 Loop preset too close to the balance at ff
    The loop bench's presets were placed from quick open-loop decks that loaded the kit's plain

@@ -65,10 +65,11 @@ cycles after reset, four to six fine steps from the corner's lock code. The run 
 cycles after lock: two with the monitor copy off (mon_en low) and two with it on. The static
 phase error is taken in each half after the line has settled, and the row judges the one of
 larger magnitude. The power row's figure is the average over a monitor cycle at the smallest idle
-gap, where the copy runs one window in four: P_off + (P_on − P_off) / 4. After the transistor
-run the bench measures the model's tables at its corner, replays the same preset in the model,
-and prints the largest difference in phase error per logic cycle as a share of the phase step
-(``model_error_pct``).
+gap, where the copy runs one window in four: P_off + (P_on − P_off) / 4. The deck runs at a
+5 ps step with device bypass; at 25 ps the pad's phase came out 4 ps late at ff (Design
+failures, Benches). Beside the transistor run the bench measures the model's tables at its
+corner, then replays the same preset in the model and prints the largest difference in phase
+error per logic cycle as a share of the phase step (``model_error_pct``).
 
 The figures are from the CI run (bash .ci/run on a clean clone with an empty HOME, 2026-12-21, 8-core machine with nothing else running), schematic.
 
@@ -396,16 +397,17 @@ Real-number model
 The model (``model/``) represents each analog block by its measured delay around the real
 logic. The pad edge follows ref_in by rx + coarse(c) + fine(f) + finebuf + dqs. The detector's
 data edge follows ck by coarse(c) + fine(f) + finebuf + replica, and the detector calls it early
-when it is already high at ck plus its offset. Inside the detector's resolution window a
-fixed-seed LFSR decides. The divider raises clk_logic on edge 0 and clk_capture in the low half
+when it is already high at ck plus its offset. Inside the detector's resolution window it keeps
+its last decision, as the transistor detector does: its two sweep directions turn a window
+apart. The divider raises clk_logic on edge 0 and clk_capture in the low half
 after edge 6, and the selects reach the lines 1.075 ns after the logic edge, as in the
 transistor bench's co-simulation.
 
 ``bench/model.py`` measures every table at each corner with three short transistor decks at a
-10 ps step: the receiver, the 26 coarse codes from a top-code run with stage taps, the 19 fine
+5 ps step, the loop deck's: the receiver, the 26 coarse codes from a top-code run with stage taps, the 19 fine
 codes stepped three periods a code, the fixed output, replica and monitor paths, the divider's
 timing, and the detector's offset and resolution window from two skew sweeps. The same decks
-run inside the loop bench for the model's agreement. ``make tables`` writes the three table
+run inside the loop bench for the model's agreement, beside its transistor run. ``make tables`` writes the three table
 files that the logic bench reads (``tests/cases/tables_*.txt``).
 
 .. list-table:: Model bench (``make model``), model with schematic tables

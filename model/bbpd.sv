@@ -1,15 +1,13 @@
 // Bang-bang detector: sense amplifier, SR latch and capture flop
 //
 // At each rising clk the amplifier reads the level of d at clk + offset and the latch takes it
-// decide_ps later; early is 1 when d was already high. A d edge within half the resolution
-// window of that instant gives no defined answer on transistors, so the model takes the bit
-// from a 16-bit Fibonacci LFSR (x^16 + x^14 + x^13 + x^11 + 1) seeded with SEED, which repeats
-// run for run. clk_capture copies the latch to early capture_ps after its rising edge.
+// decide_ps later; early is 1 when d was already high. For a d edge within half the resolution
+// window of that instant the latch keeps its last decision, as the transistor detector does:
+// its table sweeps turn at skews a window apart in the two directions. clk_capture copies the
+// latch to early capture_ps after its rising edge.
 `timescale 1ps/1fs
 
-module bbpd #(
-    parameter logic [15:0] SEED = 16'hace1
-) (
+module bbpd (
     input  logic clk,
     input  logic d,
     input  logic capclk,
@@ -24,9 +22,8 @@ module bbpd #(
   logic edge_value [4];
   int   edge_count = 0;
 
-  logic        latch = 1'b0;
-  logic [15:0] lfsr  = SEED;
-  int          undecided = 0;
+  logic latch = 1'b0;
+  int   undecided = 0;
 
   initial early = 1'b0;
 
@@ -40,12 +37,7 @@ module bbpd #(
     if (edge_count < 4) edge_count++;
   end
 
-  function automatic logic random_bit();
-    lfsr = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
-    return lfsr[0];
-  endfunction
-
-  // level of d at the sampling instant, or a random bit inside the window
+  // level of d at the sampling instant, or the last decision inside the window
   function automatic logic decision(input real instant);
     logic level;
     level = (edge_count == 0) ? d : ~edge_value[edge_count-1];
@@ -53,7 +45,7 @@ module bbpd #(
       if (edge_time[i] <= instant) level = edge_value[i];
       if (edge_time[i] > instant - window_ps / 2 && edge_time[i] < instant + window_ps / 2) begin
         undecided++;
-        return random_bit();
+        return latch;
       end
     end
     return level;

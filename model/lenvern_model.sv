@@ -94,9 +94,9 @@ module lenvern_model #(
 
   replica loop_replica (.line, .extra_ps(0.0), .fb);
 
-  bbpd #(.SEED(16'hace1)) detector (.clk(ck), .d(fb), .capclk(clk_capture), .early);
+  bbpd detector (.clk(ck), .d(fb), .capclk(clk_capture), .early);
 
-  mondet #(.SEED(16'h1d0c)) monitor (
+  mondet monitor (
       .in(cout), .en(mon_en_line), .swa(mon_swa_line), .swb(mon_swb_line),
       .clk(ck), .capclk(clk_capture), .copy_offset_ps, .early(mon_early)
   );
@@ -204,19 +204,25 @@ module lenvern_model #(
     return failures + coarse.failures + fine.failures + monitor.fine.failures;
   endfunction
 
-  // lock only after three alternating fine decisions
-  logic [2:0] decisions;
+  // lock only after three alternating fine decisions, or four in U U D D or D D U U
+  logic [3:0] decisions;
   int         decision_count = 0;
+
+  function automatic bit lock_pattern();
+    return (decision_count >= 3 && decisions[2] != decisions[1] && decisions[1] != decisions[0])
+        || (decision_count == 4 && decisions[3] == decisions[2] && decisions[2] != decisions[1]
+            && decisions[1] == decisions[0]);
+  endfunction
 
   always @(posedge clk_logic or negedge rst_n)
     if (!rst_n) decision_count = 0;
     else if (logic_core.fine_eval) begin
-      decisions = {decisions[1:0], logic_core.early_q};
-      if (decision_count < 3) decision_count++;
+      decisions = {decisions[2:0], logic_core.early_q};
+      if (decision_count < 4) decision_count++;
     end
 
   always @(posedge locked) begin
-    assert (decision_count == 3 && decisions[2] != decisions[1] && decisions[1] != decisions[0])
+    assert (lock_pattern())
     else begin
       failures++;
       $error("locked rose after decisions %b (%0d of them)", decisions, decision_count);

@@ -2,9 +2,7 @@
 // its detector; copy_offset_ps adds to the copy's path alone
 `timescale 1ps/1fs
 
-module mondet #(
-    parameter logic [15:0] SEED = 16'h1d0c
-) (
+module mondet (
     input  logic       in,
     input  logic       en,
     input  logic [4:0] swa,
@@ -28,7 +26,7 @@ module mondet #(
 
   replica #(.TABLE("mon_replica")) copy_replica (.line, .extra_ps(copy_offset_ps), .fb);
 
-  bbpd #(.SEED(SEED)) detector (.clk, .d(fb), .capclk, .early);
+  bbpd detector (.clk, .d(fb), .capclk, .early);
 
   function automatic int accept(input string name, input int index, input real value);
     if (index >= 0) return 0;

@@ -5,7 +5,7 @@
 // steps at the first early-to-late turn. A Gray-coded fine counter then moves
 // one fine code every second cycle, carries into the coarse code by ten fine
 // codes at either end, and freezes both codes once three successive decisions
-// alternate. After lock the monitor calibrates a copy of the fine cell against
+// alternate, or once four run U U D D or D D U U. After lock the monitor calibrates a copy of the fine cell against
 // the loop's last pair of codes, then reads the locked error through five taps
 // of the copy and raises lol at a reading of two steps either way.
 //
@@ -28,7 +28,12 @@
 //
 // The loop's last three decisions alternate between L (early) and L + 1
 // (late), and it freezes at F, which is L after an early last decision and
-// L + 1 after a late one. Monitor codes are fine codes of the copy at F's
+// L + 1 after a late one. The detector holds its last decision for skews inside
+// its resolution window, so a code inside the window reads early when reached
+// from below and late from above, and the dither becomes U U D D over three
+// codes. That cycle locks at its middle code F, where its fourth decision
+// falls, with L = F after an early fourth decision and L = F - 1 after a late
+// one, as for three alternating decisions. Monitor codes are fine codes of the copy at F's
 // coarse code, 0 to 18. A pair that straddled a carry is still L and L + 1 in
 // these codes, since every fine step, carry included, is one code.
 //
@@ -253,6 +258,7 @@ module lenvern_logic #(
   logic                  act, act_next;
   logic                  last_up, last_up_next;
   logic                  before_up, before_up_next;
+  logic                  third_up, third_up_next;
   logic [1:0]            decision_count, decision_count_next;
   logic [HOLD_WIDTH-1:0] hold, hold_next;
   logic                  lock_late, lock_late_next;
@@ -279,6 +285,7 @@ module lenvern_logic #(
     act_next             = act;
     last_up_next         = last_up;
     before_up_next       = before_up;
+    third_up_next        = third_up;
     decision_count_next  = decision_count;
     lock_late_next       = lock_late;
     loop_early_code_next = loop_early_code;
@@ -332,8 +339,11 @@ module lenvern_logic #(
             fine_eval           = 1'b1;
             last_up_next        = early_q;
             before_up_next      = last_up;
-            decision_count_next = (decision_count == 2'd2) ? 2'd2 : decision_count + 1'b1;
-            if (decision_count == 2'd2 && early_q != last_up && last_up != before_up) begin
+            third_up_next       = before_up;
+            decision_count_next = (decision_count == 2'd3) ? 2'd3 : decision_count + 1'b1;
+            if ((decision_count >= 2'd2 && early_q != last_up && last_up != before_up)
+                || (decision_count == 2'd3 && early_q == last_up && last_up != before_up
+                    && before_up == third_up)) begin
               lock_late_next       = !early_q;
               loop_early_code_next = early_q ? fine_code : fine_code - 1'b1;
               state_next           = LOCKED;
@@ -402,6 +412,7 @@ module lenvern_logic #(
       act             <= 1'b0;
       last_up         <= 1'b0;
       before_up       <= 1'b0;
+      third_up        <= 1'b0;
       decision_count  <= 2'd0;
       hold            <= '0;
       lock_late       <= 1'b0;
@@ -417,6 +428,7 @@ module lenvern_logic #(
       act             <= act_next;
       last_up         <= last_up_next;
       before_up       <= before_up_next;
+      third_up        <= third_up_next;
       decision_count  <= decision_count_next;
       hold            <= hold_next;
       lock_late       <= lock_late_next;

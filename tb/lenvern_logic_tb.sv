@@ -306,7 +306,6 @@ module lenvern_logic_tb;
 
   // tests
   int period_list[3] = '{120, 180, 250};
-  bit pairs[8] = '{1'b1, 1'b1, 1'b0, 1'b0, 1'b1, 1'b1, 1'b0, 1'b0};
   logic [7:0] data;
   int cycles, worst_cycles, worst_error, unlocked_cases;
   int coarse_at_fail, fail_cases, locked_cases;
@@ -630,16 +629,12 @@ module lenvern_logic_tb;
     // lock indicator on scripted decisions
     period = 0; base = 0; target = 137;
     scripted = 1'b1;
-    script_up = pairs[0];
-    preset_load(10, 9);
-    wait_for_track();
-    foreach (pairs[i]) begin
-      script_up = pairs[i];
-      wait_for_evaluation();
-    end
-    #3 check(!locked && coarse_code() == 10 && fine_code() == 9, "lock indicator: U U D D repeated never locks");
-    check_sequence(3'b101, "lock indicator: U D U locks without the third step");
-    check_sequence(3'b010, "lock indicator: D U D locks without the third step");
+    check_decisions(4'b0101, 3, 1'b1, 9, 9, "lock indicator: U D U locks without the third step");
+    check_decisions(4'b0010, 3, 1'b1, 9, 8, "lock indicator: D U D locks without the third step");
+    check_decisions(4'b1100, 4, 1'b1, 10, 9, "lock indicator: U U D D locks at its middle code, L below it");
+    check_decisions(4'b0011, 4, 1'b1, 8, 8, "lock indicator: D D U U locks at its middle code, L at it");
+    check_decisions(4'b1110, 4, 1'b0, 11, 0, "lock indicator: U U U D does not lock");
+    check_decisions(4'b1001, 4, 1'b0, 9, 0, "lock indicator: U D D U does not lock on the pairs rule");
     scripted = 1'b0;
 
     cases++;
@@ -1112,16 +1107,19 @@ module lenvern_logic_tb;
   endtask
 
   // decisions from the oldest (bit 2) after a preset at coarse 10, fine 9
-  task automatic check_sequence(input logic [2:0] decisions, input string name);
-    script_up = decisions[2];
+  // count scripted decisions from 10/9, oldest in the highest bit; L is checked only on a lock
+  task automatic check_decisions(input logic [3:0] decisions, input int count, input logic lock, input int fine,
+                                 input int early_code, input string name);
+    script_up = decisions[count-1];
     preset_load(10, 9);
     wait_for_track();
-    for (int i = 2; i >= 0; i--) begin
+    for (int i = count - 1; i >= 0; i--) begin
       script_up = decisions[i];
       wait_for_evaluation();
     end
     @(posedge clk);
-    #3 check(locked && coarse_code() == 10 && fine_code() == 9, name);
+    #3 check(locked == lock && coarse_code() == 10 && fine_code() == fine
+             && (!lock || int'(dut.loop_early_code) == early_code), name);
   endtask
 
   task automatic wait_for_track();

@@ -321,7 +321,7 @@ module logic_bench;
     check(magnitude(x) <= 1.2, $sformatf("%s: frozen %s fine steps from the balance", what, with_sign(x)));
 
     // A step down into the lock leaves it at L, which must read early, and a step up at L + 1,
-    // unless the feedback sits inside the detector's window, where the decision is random.
+    // unless the feedback sits inside the detector's window, where it keeps its last decision.
     check((last_move(0) == -1 && x < 0.0) || (last_move(0) == 1 && x > 0.0) ||
           magnitude(x * dut.fine_step_ps) < detector_window_ps / 2.0,
           $sformatf("%s: last move %0d into a lock %s steps from the balance", what, last_move(0), with_sign(x)));
@@ -634,6 +634,33 @@ module logic_bench;
     check(magnitude(applied_error() - residual) < 0.02, $sformatf("residual %s at lock", with_sign(applied_error())));
   endtask
 
+  // A code at the balance, inside the detector's window: the detector keeps its last decision
+  // there, so from three codes below the loop runs U U D D around it and locks on those four
+  // decisions at that code.
+  task automatic window_case();
+    int waited, coarse, fine, undecided_before;
+    begin_case("balance inside the window", PERIOD_800);
+    wait_settled(2 * LOCK_LIMIT / 8, waited);
+    check(locked, "no cold lock to start from");
+    coarse = coarse_now;
+    fine   = fine_now;
+    apply_error(0.0);
+    undecided_before = dut.detector.undecided;
+    preset_load(coarse, fine - 3);
+    wait_cycles(2);
+    wait_settled(SETTLE_LIMIT, waited);
+    check(locked && coarse_now == coarse && fine_now == fine,
+          $sformatf("lock from a preset 3 codes below %s ended at %s", code_name(coarse, fine),
+                    code_name(coarse_now, fine_now)));
+    check(last_move(2) == 1 && last_move(1) == 1 && last_move(0) == -1,
+          $sformatf("moves %0d, %0d and %0d into the lock, not up, up and down", last_move(2), last_move(1),
+                    last_move(0)));
+    check(dut.detector.undecided > undecided_before, "no decision fell inside the detector's window");
+    end_case($sformatf("locked at %s after U U D D, %0d decisions inside the %.2f ps window",
+                       code_name(coarse_now, fine_now), dut.detector.undecided - undecided_before,
+                       detector_window_ps));
+  endtask
+
   // A lock frozen residual steps from the balance, read by the monitor, then readings at each of
   // errors applied by drift after the calibration. A reading that raises lol is followed by the
   // relock and its first reading, of the loop's own residual.
@@ -821,6 +848,7 @@ module logic_bench;
       cold_lock(PERIOD_800, "cold lock ff 800 MHz");
       cold_lock(PERIOD_533, "cold lock ff 533 MHz");
       slow_reference();
+      window_case();
       errors = '{-1.2, 1.8};
       monitor_case("monitor ff", 0.0, 0.2, errors);
     end else $fatal(1, "no cases for corner %s", corner);

@@ -135,28 +135,31 @@ def test_garbled_waves_fail(tmp_path):
         loop.measure(time, vectors, VDD)
 
 
+MINUTES = {"core": 1.0, "fine": 2.0, "bbpd": 1.0}
+
+
 def test_model_agreement_hook(tmp_path, monkeypatch, capsys):
     time, vectors = run()
     empty = types.ModuleType("model")
     monkeypatch.setitem(sys.modules, "model", empty)
     # a model bench without the agreement is an error, never a skipped row
     with pytest.raises(ImportError):
-        loop.model_agreement(tmp_path / "model", 2, [], (4, 7), time, vectors, VDD)
+        loop.model_agreement(tmp_path / "model", 2, [], (4, 7), time, vectors, VDD, MINUTES)
 
     calls = []
 
-    def agreement(folder, preset, records, preset_code, time, ref, pad, vdd, period):
-        calls.append((preset, preset_code, ref is vectors[0], pad is vectors[1], period))
+    def agreement(folder, preset, records, preset_code, time, ref, pad, vdd, period, minutes):
+        calls.append((preset, preset_code, ref is vectors[0], pad is vectors[1], period, minutes is MINUTES))
         return {"model_error_pct": 12.5, "step_ps": -40.0, "first_cycle": 4, "last_cycle": 21, "worst_cycle": 7,
                 "model_codes": (4, 10), "table_cpu_minutes": 2.0}
 
     empty.agreement = agreement
-    assert loop.model_agreement(tmp_path / "model", 2, [], (4, 7), time, vectors, VDD) == 12.5
-    assert calls == [(2, (4, 7), True, True, PERIOD)]
+    assert loop.model_agreement(tmp_path / "model", 2, [], (4, 7), time, vectors, VDD, MINUTES) == 12.5
+    assert calls == [(2, (4, 7), True, True, PERIOD, True)]
 
     def broken(*arguments):
         raise MeasureError("table deck failed")
 
     empty.agreement = broken
     with pytest.raises(MeasureError):
-        loop.model_agreement(tmp_path / "model", 2, [], (4, 7), time, vectors, VDD)
+        loop.model_agreement(tmp_path / "model", 2, [], (4, 7), time, vectors, VDD, MINUTES)

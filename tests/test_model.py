@@ -428,11 +428,13 @@ def test_model_counts_assertion_failures(tmp_path):
     # a copy of the logic that locks after any three decisions must trip the lock assertion
     if not TABLES_TT.is_file():
         pytest.fail("tests/cases/tables_tt.txt is missing: run make tables")
-    rule = "decision_count == 2'd2 && early_q != last_up && last_up != before_up"
+    rule = ("(decision_count >= 2'd2 && early_q != last_up && last_up != before_up)\n"
+            "                || (decision_count == 2'd3 && early_q == last_up && last_up != before_up\n"
+            "                    && before_up == third_up)")
     text = (ROOT / "rtl" / "lenvern_logic.sv").read_text()
     assert rule in text, "the lock rule of rtl/lenvern_logic.sv moved; update this test"
     copy = tmp_path / "logic.sv"
-    copy.write_text(text.replace(rule, "decision_count == 2'd2"))
+    copy.write_text(text.replace(rule, "decision_count >= 2'd2"))
     sources = sorted(str(path) for path in (ROOT / "model").glob("*.sv")) + [str(copy)]
     done = subprocess.run(["iverilog", "-g2012", "-s", "lenvern_model_run", "-Plenvern_model_run.PRESET_COARSE=4",
                            "-Plenvern_model_run.PRESET_FINE=8", "-o", str(tmp_path / "model.vvp"), *sources],

@@ -124,6 +124,28 @@ def test_lock_summary_same_direction_is_not_alternation(tmp_path):
     assert summary["alternated"] == 0
 
 
+PAIRS = """preset 2
+3 100 0 - 11 12 0
+4 200 0 D 11 12 0
+5 300 0 - 11 11 0
+6 400 0 D 11 11 0
+7 500 1 - 11 10 0
+8 600 1 U 11 10 0
+9 700 1 - 11 11 0
+10 800 1 U 11 11 0
+"""
+
+
+def test_lock_summary_pairs(tmp_path):
+    held = "".join(f"{c} {c}00 0 - 11 11 1\n" for c in range(11, 16))
+    summary = loop.lock_summary(*loop.read_decisions(write(tmp_path, PAIRS + held)), (11, 12))
+    assert summary["locked"] == 1 and summary["paired"] == 1 and summary["alternated"] == 0
+    # D U U D is neither pattern
+    swapped = PAIRS.replace("6 400 0 D", "6 400 0 U").replace("10 800 1 U", "10 800 1 D")
+    summary = loop.lock_summary(*loop.read_decisions(write(tmp_path, swapped + held)), (11, 12))
+    assert summary["paired"] == 0 and summary["alternated"] == 0
+
+
 def test_lock_summary_short_hold_or_lost_lock(tmp_path):
     summary = loop.lock_summary(*loop.read_decisions(write(tmp_path, DECISIONS)), (12, 9))
     assert summary["locked"] == 0

@@ -21,7 +21,8 @@ ref_in ─► rx ─► rxbuf ─┬─► coarse ──┬─► fine ─► fi
 A bang-bang detector compares the line output, fed back through a replica of the output and
 input paths, with the received reference. The logic runs on the reference divided by eight. It
 searches the coarse code, tracks the fine code with a Gray-coded up/down counter and freezes
-both once the decisions alternate.
+both once the decisions alternate (three in turn, or U U D D around a code inside the detector's
+resolution window).
 
 ## Results
 
@@ -88,6 +89,11 @@ reasons in `signoff/pending`, which CI prints.
   keep the output's duty cycle.
 - The monitor copy has its own enable (mon_en) on the second gate of its input buffer, so it runs
   only for calibration and readings, while the coarse line sees the same load either way.
+- The lock indicator freezes both codes on three alternating decisions and also on four that
+  run U U D D or D D U U, at the middle code where the fourth falls. The detector keeps its last
+  decision for skews inside its resolution window, so a code inside the window reads early when
+  reached from below and late from above, and the dither around it never alternates three
+  times; the ff loop ran 37 logic cycles that way without locking.
 - The replica's receiver and rxbuf copies are quarter size with quarter loads.
 - The DQS driver has its own supply pin (vdd_dqs) so that its power is kept apart.
 
