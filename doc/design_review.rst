@@ -40,7 +40,7 @@ Findings of the plan review
      - Fine cell at eight times the coarse width; stage spread under 0.5% of t_d; Δt1 and Δt2
        within 2% of their ratios. The cell is built at twice the coarse width for power.
      - Rows ``fine_dnl`` and ``fine_monotonic`` at 20 samples (CI run, cell at 4.5 times the
-       coarse width): 20 of 20 monotonic, DNL 0.23 to 0.804, one sample over. The fine bench's
+       coarse width): 20 of 20 monotonic, DNL 0.22 to 0.8002, one sample over. The fine bench's
        ``dt1_ratio`` and ``dt2_ratio``: 0.200 and 0.504 at tt, 0.198 and 0.502 at ss, 0.201 and
        0.504 at ff (CI run, schematic).
    * - 3
@@ -126,7 +126,7 @@ by a reviewer who had no part in them.
      - Logic bench (``logic`` bench, model with each corner's tables): readings at W = 256 for
        errors from −2 to +2 steps at whole steps and a fifth of a step either side of each tap,
        with the loop frozen at L and at L + 1, and a copy one code early and one code late.
-       All 23 cases passed, with the largest reading 0.80 step from its applied error. The monitor bench on transistors is pending (row ``monitor``). See also S4.
+       All 24 cases passed, with the largest reading 0.70 step from its applied error. The monitor bench on transistors is pending (row ``monitor``). See also S4.
    * - 12
      - Widening the fine cell cannot meet the DNL row within the power row. 7 of 20 monotonic
        means a step spread near 0.63 step against about 0.25 needed.
@@ -135,7 +135,8 @@ by a reviewer who had no part in them.
        gating allows, and the analysis recorded if the rows stay out of reach.
      - Rows ``fine_monotonic`` and ``fine_dnl`` at 20 samples, with attempts 2 and 3 in the
        design failures. Attempt 3 (4.5 times the coarse width, crossings as wide as the stages): 20 of 20
-       samples monotonic, DNL 0.23 to 0.804 steps, so ``fine_dnl`` stays unmet by 0.004 step.
+       samples monotonic, DNL 0.22 to 0.8002 steps (CI run), so ``fine_dnl`` stays unmet by
+       0.0002 step.
    * - 13
      - The power row's figure depended on the monitor's mode, because the copy now runs only
        for calibration and readings.
@@ -151,8 +152,9 @@ by a reviewer who had no part in them.
      - The monitor bench could set the CI time. A reading at W = 8 is 40 logic cycles.
      - Medium
      - CI runs the monitor bench at W = 2, and ``make bist`` runs W = 8 over the whole sweep.
-     - Each bench's minutes in ``doc/verification.rst``, and CI's own time. CI took 59 minutes; the transistor loop sets it, and the monitor's
-       transistor bench is not built yet.
+     - Each bench's minutes in ``doc/verification.rst``, and CI's own time. CI took 57 minutes; the ff loop sets it (it starts after the
+       first coarse run and runs 42 minutes), and the monitor's transistor bench is not built
+       yet.
    * - 15
      - The copy's enable changed the load on the coarse output, so the loop's delay moved by
        half a step to a step whenever mon_en toggled.
@@ -160,7 +162,7 @@ by a reviewer who had no part in them.
      - The enable sits on the second gate of each fine cell's input buffer, so the coarse
        output's load does not depend on mon_en.
      - Loop bench at tt, ss and ff: ``phase_error_mon_low_ps`` and ``phase_error_mon_high_ps``.
-       The shift is -0.07, -0.91 and -0.26 ps at tt, ss and ff (CI run).
+       The shift is -0.15, -0.50 and -0.06 ps at tt, ss and ff (CI run).
 
 Cases of the second reading
 ---------------------------

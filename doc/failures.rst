@@ -93,6 +93,8 @@ Fine cell at 4.5 times the coarse width (attempt 3 on fine_monotonic and fine_dn
    cycle, comes to 5.42 mW at tt (loop bench). In the fixed-seed 20-sample run at tt every sample
    is monotonic, so fine_monotonic is met, and the DNL ranges from 0.23 to 0.804 steps with one
    sample 0.004 step over the 0.8 limit; the step spread is 0.226 step. fine_dnl stays unmet.
+   With the bench's codes stepped in one transient the same samples give 0.22 to 0.8002 (CI
+   run), still 0.0002 over in sample 6.
 
 Fine DNL against width and power (analysis after attempt 3)
    The step spread falls as the square root of the width once the crossings are as wide as the
@@ -188,7 +190,20 @@ Fine code changes inside a run
 
 Detector hysteresis
    The detector's two sweep directions turn 1.4 ps apart at tt. The model's resolution window is
-   the band where both decisions are seen: 1.6, 3.7 and 2.3 ps at tt, ss and ff.
+   the band where both decisions are seen: 0.6, 3.8 and 1.7 ps at tt, ss and ff with the decks
+   at a 5 ps step. Inside it the model first drew a random bit; it now keeps its last decision,
+   which is what the sweeps show.
+
+Model one code off the transistors after the phase step
+   Attempt 1: with 10 ps tables against the 25 ps loop deck, the model put the pad 4.5, 5.8 and
+   2.4 ps later than the transistors at tt, ss and ff at the same codes, and at ff it judged the
+   code next to the balance the other way and froze one code low (34.5% of the 34 ps step).
+   Attempt 2: both decks at 5 ps, the detector's hold in the model and the U U D D lock rule.
+   The model now follows the transistors to their lock code at tt (6.9%) and ff (5.9%), but its
+   pad still comes out 3.4 ps (tt) and 6.0 ps (ss) late, and at ss that is enough to read code 7
+   late where the transistors read it early, so it freezes one code low (38.6%). The offset lies
+   between the table decks and the loop deck (drive, loads or the coarse taps taken from a
+   top-code run) and is not found yet; the row stays pending.
 
 A circuit fault that moved no row
    The first circuit fault drew the delay stage's nfets at 0.15 µm instead of 0.18 µm, meant to

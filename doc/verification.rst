@@ -12,15 +12,18 @@ Benches and their minutes
 -------------------------
 
 Each bench's wall-clock minutes at each corner come from the files signoff wrote in its run
-folders during one run of ``bash .ci/run`` on a clean clone with an empty HOME, on an 8-core
-machine with nothing else running. A bench runs one ngspice thread, and signoff runs eight
-benches side by side. The whole run took 59 minutes: 0.7 for the unit tests and the logic's
-tests, 55 for the specification's benches and 3 for the two faults, which rerun the model bench
-at every corner and the logic bench. That is past the plan's aim of 45 minutes. The transistor
-loop sets it: with eight simulations sharing the machine it runs at about 10 s of CPU per
-simulated nanosecond, against about 2 s when it ran alone, so each corner's 213 to 233 ns took
-33 to 46 minutes with its model tables. The rx, div8, bbpd and drivers benches feed no row, so
-signoff does not run them in CI.
+folders during one run of ``bash .ci/run`` on a clean clone of the commit that brought the 5 ps
+decks and the U U D D lock rule, with an empty HOME, on an 8-core machine with nothing else
+running. A bench runs one ngspice thread, and signoff runs eight benches side by side. The whole
+run took 57 minutes: 1 for the unit tests and the logic's tests, 50 for the specification's
+benches and 6 for the two faults, which rerun the model bench at every corner and the logic
+bench. That is past the plan's aim of 45 minutes. The ff loop sets it: signoff starts the
+benches in the order of the specification's rows, so the ff loop waits for the first coarse run
+to end (8.4 minutes) and then runs 42 minutes. With eight simulations sharing the machine a loop
+run takes about 11 s of CPU per simulated nanosecond. The line benches now step all their codes
+in one transient, which took their CPU time down by 31% (fine) and 55% (coarse), and the loop's
+model tables run beside its transistor run. The rx, div8, bbpd and drivers benches feed no row,
+so signoff does not run them in CI.
 
 .. list-table:: Wall-clock minutes of each bench in the CI run, 8 benches side by side
    :header-rows: 1
@@ -31,29 +34,29 @@ signoff does not run them in CI.
      - ff
      - Samples at tt
    * - coarse
-     - 10.7
-     - 11.0
-     - 12.8
+     - 8.4
+     - 8.5
+     - 9.0
      - 
    * - fine
      - 9.1
-     - 8.2
+     - 8.5
      - 9.8
-     - 20 samples, 9.1 to 11.9 each
+     - 20 samples, 6.3 to 7.9 each
    * - logic
-     - 2.1 (no corner)
+     - 2.8 (no corner)
      - 
      - 
      - 
    * - loop
-     - 41.9
-     - 35.3
-     - 46.5
+     - 41.6
+     - 35.7
+     - 41.8 (started at 8.4)
      - 
    * - model
-     - 3.2
-     - 2.6
-     - 2.4
+     - 4.4
+     - 3.6
+     - 4.5
      -
 
 Closed loop on transistors
@@ -71,7 +74,8 @@ failures, Benches). Beside the transistor run the bench measures the model's tab
 corner, then replays the same preset in the model and prints the largest difference in phase
 error per logic cycle as a share of the phase step (``model_error_pct``).
 
-The figures are from the CI run (bash .ci/run on a clean clone with an empty HOME, 2026-12-21, 8-core machine with nothing else running), schematic.
+The figures are from the CI run (bash .ci/run on a clean clone with an empty HOME, 2026-12-21,
+8-core machine with nothing else running), schematic.
 
 .. list-table:: Closed loop on transistors, 800 MHz, schematic
    :header-rows: 1
@@ -82,35 +86,47 @@ The figures are from the CI run (bash .ci/run on a clean clone with an empty HOM
      - ff
    * - Preset, lock code (coarse, fine)
      - 4, 11; 4, 6
-     - 7, 12; 7, 7
+     - 7, 12; 7, 8
      - 11, 15; 11, 11
+   * - Lock rule that froze the codes
+     - three alternating
+     - three alternating
+     - U U D D
    * - Settling from the preset (logic cycles)
      - 18
-     - 18
+     - 16
      - 16
    * - Phase error, mon_en low and high (ps)
-     - +3.66, +3.59
-     - -10.14, -11.04
-     - -13.15, -13.41
+     - +1.07, +0.93
+     - +0.80, +0.31
+     - -15.98, -16.04
    * - clk_wr to dqs_pad skew (ps)
-     - -4.2
-     - +2.1
+     - -4.1
+     - +2.0
      - +4.0
    * - Power, copy off and on (mW)
      - 4.72, 7.52
-     - 4.54, 7.20
-     - 5.35, 8.43
+     - 4.56, 7.23
+     - 5.37, 8.46
    * - Power over a monitor cycle (mW; the row is at tt)
      - 5.42
-     - 5.21
-     - 6.12
+     - 5.22
+     - 6.15
    * - Model against transistors (% of the phase step)
-     - 8.9
-     - 8.3
-     - 34.5
+     - 6.9
+     - 38.6
+     - 5.9
+   * - ngspice CPU minutes, simulated ns
+     - 38.8, 233
+     - 33.4, 213
+     - 40.8, 213
 
-The copy's enable moves the loop's phase error by -0.07, -0.91 and -0.26 ps at tt, ss
-and ff (review finding 15), a small part of a fine step. Each loop run held about 1.5 GB.
+With the deck at a 5 ps step the phase error at tt and ss is within about 1 ps of zero, where
+the 25 ps deck had +3.7 and -11.0 ps; most of what the breakdown below attributes to the replica
+at ss was the step's error. At ff the code next to the balance lies inside the detector's
+window, and the loop locked on U U D D at its middle code. The copy's enable moves the loop's
+phase error by -0.15, -0.50 and -0.06 ps at tt, ss and ff (review finding 15), a small part of a
+fine step. Each loop run held about 1.5 GB.
 
 Static phase error breakdown
 ----------------------------
@@ -253,6 +269,12 @@ tt froze at fine code 11 with −7.6 ps, 1.9 ps earlier than the fixed-code figu
 The loop bench takes 50 time points a period against 100 here, and the difference was not
 tracked down further. At ff the earlier closed loop froze at fine code 10, more than a step above
 the fixed-code balance at 8.35, which this bench does not explain.
+
+This breakdown ran at a 12.5 ps step. The loop deck now runs at 5 ps, and the loop froze at
++1.1, +0.8 and −16.0 ps at tt, ss and ff: the ss figure moved by 12 ps, so much of the replica
+term found here at ss and ff was the step's error rather than the quarter-size copies. The
+breakdown and the centring below are to be rerun at 5 ps with the present cell before the
+replica is changed (``breakdown_cell`` and ``replica_centring`` in ``signoff/pending``).
 
 Centring the systematic part
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -424,31 +446,32 @@ files that the logic bench reads (``tests/cases/tables_*.txt``).
    * - tt
      - 297 cycles
      - 217 cycles
-     - 105.4 ps
-     - 10.48 ps
-     - 10.06
-     - −2.8 ps (−0.26 step)
-     - 3.5
+     - 105.2 ps
+     - 10.49 ps
+     - 10.03
+     - −2.7 ps (−0.25 step)
+     - 4.6
    * - ss
      - 257 cycles
      - 257 cycles
-     - 141.9 ps
-     - 13.90 ps
-     - 10.21
+     - 141.8 ps
+     - 13.92 ps
+     - 10.19
      - −3.3 ps (−0.24 step)
-     - 3.2
+     - 6.3
    * - ff
-     - 137 cycles
-     - 185 cycles
-     - 78.4 ps
-     - 8.04 ps
-     - 9.76
-     - −3.0 ps (−0.37 step)
-     - 3.4
+     - 153 cycles
+     - 201 cycles
+     - 78.2 ps
+     - 8.07 ps
+     - 9.69
+     - −2.6 ps (−0.32 step)
+     - 3.6
 
 The lock time is counted in reference cycles from reset release to ``locked``; the
-specification's limit is 512. These figures are from ``make tables`` on the final fine cell
-(each corner's model bench run under ``signoff sim``).
+specification's limit is 512. These figures are from ``make model`` with the decks at a 5 ps
+step and the detector's hold inside its window (each corner's model bench run under ``signoff
+sim``, on a machine shared with other runs, so the CPU minutes are high).
 
 Logic bench
 -----------
@@ -464,19 +487,21 @@ with the model's drift. Some errors are present before calibration as the loop's
 L or at L + 1, and the rest are applied after it. The reset test (``tb/reset_tb.sv``) holds every
 input unknown until reset and checks every output bit on each of 256 cycles after release.
 
-.. list-table:: Logic bench, model with the committed tables (``sh bench/logic.sh``, 3.4 minutes)
+.. list-table:: Logic bench, model with the committed tables (``sh bench/logic.sh``)
    :header-rows: 1
 
    * - Case
      - Result
    * - Cold lock at 800 and 533 MHz, tt tables
-     - Lock after 224 and 304 reference cycles, pad error −2.9 and −2.0 ps
+     - Lock after 224 and 304 reference cycles, pad error −6.5 and −7.5 ps
    * - Cold lock at 800 and 533 MHz, ss tables
-     - Lock after 264 and 264 reference cycles, pad error −17.7 and −20.1 ps
+     - Lock after 264 and 264 reference cycles, pad error −20.6 and −23.0 ps
    * - Cold lock at 800 and 533 MHz, ff tables
-     - Lock after 192 and 144 reference cycles, pad error −24.5 and −19.7 ps
+     - Lock after 208 and 160 reference cycles, pad error −22.4 and −15.9 ps
    * - 300 MHz, ff tables
      - fail raised after 160 reference cycles at coarse code 15, never locked
+   * - A code at the balance, inside the detector's window, ff tables
+     - From a preset three codes below, lock on U U D D at that code
    * - Top code with no turn (all late, and late then early)
      - fail two logic cycles after the top code
    * - Drift past the bottom and past the top of the range
@@ -486,17 +511,19 @@ input unknown until reset and checks every output bit on each of 256 cycles afte
    * - Preset with clamps, relock, reset during the search
      - Pass
    * - Monitor readings, frozen at L and at L + 1, whole steps, balance at L + 0.2
-     - Largest difference 0.80 step
+     - Largest difference 0.70 step
    * - Copy one code early and one code late (G − L = ±1)
-     - Largest difference 0.30 step
+     - Largest difference 0.70 step
    * - Monitor readings with the ss and ff tables
-     - Largest difference 0.30 and 0.70 step
+     - Largest difference 0.70 and 0.70 step
    * - Reset test
      - No output bit unknown after reset
 
-All 23 cases ran with no failure. ``make logic-sweep`` sweeps the loop's balance across one step
-with the tt tables, outside CI. Two of its five cases fail: with the balance 0.9 step above L,
-two readings were 1.10 steps off, past the specification's 1-step limit. The cause is the
+All 24 cases ran with no failure. ``make logic-sweep`` sweeps the loop's balance across one step
+with the tt tables, outside CI. In its last run, with the 10 ps tables and the detector drawing
+a random bit inside its window, two of its five cases failed: with the balance 0.9 step above
+L, two readings were 1.10 steps off, past the specification's 1-step limit. It has not been
+rerun with the present tables and detector model. The cause is the
 whole-code calibration described as case S4 in the design review, and it is listed in
 ``signoff/pending``.
 

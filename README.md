@@ -38,41 +38,42 @@ times from the model bench, and the logic figures from the logic bench.
 | Figure | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
 | Loop locked from preset codes and held to the end of the run | 1 | 1 | 1 | 1 | loop | met |
-| Static phase error, ref_in to dqs_pad, 800 MHz (larger of mon_en low and high) | ±40 ps | +3.7 ps | -11.0 ps | -13.4 ps | loop | met, and inside the ±25 ps stretch figure |
-| Shift of the phase error when the monitor copy runs | | -0.07 ps | -0.91 ps | -0.26 ps | loop | reported (review finding 15) |
-| Power at 800 MHz in lock, DQS driver excluded, averaged over a monitor cycle | 6 mW | 5.42 mW | 5.21 mW | 6.12 mW | loop | met (the row is at tt) |
-| Power with the copy on, and off | | 7.52, 4.72 mW | 7.20, 4.54 mW | 8.43, 5.35 mW | loop | reported |
-| clk_wr to dqs_pad skew | | -4.2 ps | +2.1 ps | +4.0 ps | loop | reported |
-| Preset, lock code (coarse, fine) and settling | | 4, 11 to 4, 6, 18 logic cycles | 7, 12 to 7, 7, 18 logic cycles | 11, 15 to 11, 11, 16 logic cycles | loop | reported |
-| Model against transistors after the preset's phase step | 20% | 8.9% | 8.3% | 34.5% | loop | met at tt and ss, missed at ff (pending) |
-| Lock time from reset at 533 and 800 MHz (model) | 512 cycles | 297, 217 | 257, 257 | 137, 185 | model | met |
+| Static phase error, ref_in to dqs_pad, 800 MHz (larger of mon_en low and high) | ±40 ps | +1.1 ps | +0.8 ps | -16.0 ps | loop | met, and inside the ±25 ps stretch figure |
+| Shift of the phase error when the monitor copy runs | | -0.15 ps | -0.50 ps | -0.06 ps | loop | reported (review finding 15) |
+| Power at 800 MHz in lock, DQS driver excluded, averaged over a monitor cycle | 6 mW | 5.42 mW | 5.22 mW | 6.15 mW | loop | met (the row is at tt) |
+| Power with the copy on, and off | | 7.52, 4.72 mW | 7.23, 4.56 mW | 8.46, 5.37 mW | loop | reported |
+| clk_wr to dqs_pad skew | | -4.1 ps | +2.0 ps | +4.0 ps | loop | reported |
+| Preset, lock code (coarse, fine) and settling | | 4, 11 to 4, 6, 18 logic cycles | 7, 12 to 7, 8, 16 logic cycles | 11, 15 to 11, 11, 16 logic cycles (U U D D) | loop | reported |
+| Model against transistors after the preset's phase step | 20% | 6.9% | 38.6% | 5.9% | loop | met at tt and ff, missed at ss (pending) |
+| Lock time from reset at 533 and 800 MHz (model) | 512 cycles | 297, 217 | 257, 257 | 153, 201 | model | met |
 | Lowest lock frequency (coarse range plus fine span) | 533 MHz | 362 MHz | 269 MHz | 486 MHz | coarse | met |
 | Highest frequency with 40% high and low times at the top code | 800 MHz | 1250 MHz | 1000 MHz | 1600 MHz | coarse | met |
 | Duty cycle at the top coarse code, 800 MHz | | 49.0% | 47.4% | 49.6% | coarse | reported |
 | Coarse step t_d | | 105.4 ps | 141.9 ps | 78.5 ps | coarse | reported |
 | Fine step, mean over the loop codes | 25 ps | 10.48 ps | 13.92 ps | 8.06 ps | fine | met |
-| Fine span less one coarse step | 1 step | 1.97 | 1.82 | 2.29 | fine | met |
+| Fine span less one coarse step | 1 step | 1.97 | 1.82 | 2.30 | fine | met |
 | Fine monotonic and DNL, nominal | | 1, 0.08 | 1, 0.10 | 1, 0.06 | fine | reported |
 | Fine monotonic, 20 fixed-seed mismatch samples at tt | 1 | 20 of 20 | | | fine | met |
-| Fine DNL, 20 fixed-seed mismatch samples at tt | 0.8 step | 0.23 to 0.804 | | | fine | unmet in one sample, after three attempts |
+| Fine DNL, 20 fixed-seed mismatch samples at tt | 0.8 step | 0.22 to 0.8002 | | | fine | unmet in one sample, after three attempts |
 | Δt1 / t_d and Δt2 / t_d (0.2 and 0.5 within 2%) | | 0.200, 0.504 | 0.198, 0.502 | 0.201, 0.504 | fine | |
-| One coarse step in fine steps (10 intended) | | 10.03 | 10.18 | 9.71 | fine | |
+| One coarse step in fine steps (10 intended) | | 10.03 | 10.18 | 9.70 | fine | |
 | Fine cell power at 800 MHz | | 1.93 mW | 1.79 mW | 2.08 mW | fine | |
-| Logic bench failures and cases (model, all corners' tables) | 0, 8 | 0 failures, 23 cases | | | logic | met |
+| Logic bench failures and cases (model, all corners' tables) | 0, 8 | 0 failures, 24 cases | | | logic | met |
 | Output bits unknown after reset (Icarus) | 0 | 0 | | | logic | met |
 
-The loop starts from preset codes four or five fine steps from its lock code, locks after
-alternating decisions at every corner and holds lock with the monitor copy off and on. The static
-phase error is +3.7, -11.0 and -13.4 ps at tt, ss and ff, inside the ±25 ps stretch
-figure. Most of it is systematic: at ss and ff the replica's quarter-size receiver and rxbuf
-copies run 8 to 11 ps slow (the breakdown in `doc/verification.rst`), and a lighter dummy load in
-the replica that centres it is measured but not applied yet. The power row's figure is
-5.42 mW at tt, averaged over a monitor cycle in which the copy runs one window in four.
-The fine cell at 4.5 times the coarse width is monotonic in every mismatch sample, and its DNL
-misses the 0.8 step limit by 0.004 step in one sample of 20 after three recorded attempts. The
-model follows the transistor loop to the same lock code at tt and ss. The supply ripple and
-jitter runs, the monitor's transistor bench, the logic's flow and the fine line's layout are not
-built yet.
+The loop starts from preset codes four or five fine steps from its lock code, locks at every
+corner and holds lock with the monitor copy off and on. At tt and ss it locks after three
+alternating decisions; at ff the code next to the balance lies inside the detector's resolution
+window, and it locks on U U D D at that code (design decisions, above). The loop deck and the
+model's table decks run at a 5 ps step: at the 25 ps step used before, the pad's phase came out
+4 ps late at ff and 12 ps off at ss. The static phase error is +1.1, +0.8 and -16.0 ps at tt, ss
+and ff, inside the ±25 ps stretch figure. The power row's figure is 5.42 mW at tt, averaged over
+a monitor cycle in which the copy runs one window in four. The fine cell at 4.5 times the coarse
+width is monotonic in every mismatch sample, and its DNL misses the 0.8 step limit by a hair in
+one sample of 20 after three recorded attempts. The model follows the transistor loop to the
+same lock code at tt and ff, and at ss locks one code low, since its pad path runs 6 ps slow
+there. The supply ripple and jitter runs, the monitor's transistor bench, the logic's flow and
+the fine line's layout are not built yet.
 
 Only a `signoff run` whose last line is SIGNOFF PASS signs lenvern off. The rows that are not
 met yet, and the parts of the specification that are not built yet, are listed with their
@@ -109,8 +110,8 @@ make test               # unit tests, the logic bench, then signoff run, whole
 ```
 
 `make setup` installs the Python packages of `requirements.txt`; `.ci/run` does it first. The
-transistor loop takes 20 to 40 minutes a corner with its model tables, and it sets the time of
-CI, which runs it at three corners beside the other benches (59 minutes on an idle
+transistor loop takes 35 to 42 minutes a corner with its model tables beside the other
+benches, and it sets the time of CI, which runs it at three corners (57 minutes on an idle
 8-core machine).
 
 Other targets run outside CI, and their results are recorded in `doc/verification.rst`:
