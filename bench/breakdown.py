@@ -29,7 +29,8 @@ from waves import MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 1.25e-9
-STEPS_PER_PERIOD = 100
+# the loop deck's step, 5 ps
+STEPS_PER_PERIOD = 250
 SETTLE_CYCLES = 6
 MEASURE_CYCLES = 8
 SWEEP = 15e-12
@@ -206,11 +207,16 @@ def need(name):
     return value
 
 
-def lock_codes(corner):
-    table = tomllib.loads((ROOT / "tests" / "cases" / "lock_codes.toml").read_text())
-    if corner not in table:
-        raise MeasureError(f"tests/cases/lock_codes.toml has no lock code for corner {corner}")
-    coarse, fine = table[corner]["coarse"], table[corner]["fine"]
+def lock_codes(corner, path=ROOT / "tests" / "cases" / "lock_codes.toml"):
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if not isinstance(table.get(corner), dict):
+        raise MeasureError(f"{path} has no lock code for corner {corner}")
+    coarse, fine = table[corner].get("coarse"), table[corner].get("fine")
+    if not isinstance(coarse, int) or not isinstance(fine, int):
+        raise MeasureError(f"{path}: corner {corner} needs integer coarse and fine codes")
     if not (0 <= fine < FINE_CODES):
         raise MeasureError(f"fine code {fine} is outside 0 to {FINE_CODES - 1}")
     return coarse, fine

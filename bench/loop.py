@@ -22,18 +22,21 @@ from waves import MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 1.25e-9
-# A 5 ps step: at 25 ps the pad's phase came out 4 ps late at ff, for about the same CPU time.
+# A 5 ps step. At 2.5 ps the phase error came out 1.2 ps (tt) and 0.5 ps (ss) lower, for 3.4
+# times the CPU time, which CI's time does not allow (Design failures).
 STEPS_PER_PERIOD = 250
-# longest run in reference cycles; a run that locks stops HALF_CYCLES after mon_en rises
+# longest run in reference cycles; a run that locks stops STOP_PERIODS after mon_en rises
 CYCLES = 480
 LOGIC_DIVIDE = 8
 FINE_PER_COARSE = 10
 
-# lock is held for two logic cycles with the monitor copy off, then two with it on
-HALF_CYCLES = 2
-HOLD_CYCLES = 2 * HALF_CYCLES
+# Lock is held for one logic cycle with the monitor copy off (mon_en rises one cycle after
+# locked) and then for the skip and the window with it on.
+HOLD_CYCLES = 2
 SKIP_PERIODS = 4
 WINDOW_PERIODS = LOGIC_DIVIDE
+# the run stops one period after the window with mon_en high
+STOP_PERIODS = SKIP_PERIODS + WINDOW_PERIODS + 1
 
 # the copy runs one window in four at the smallest idle gap
 COPY_SHARE = 0.25
@@ -60,7 +63,7 @@ def write_deck(folder, vdd):
     (folder / "loop.sp").write_text(deck)
     (folder / "run.spice").write_text(
         f".param period={PERIOD:.6g} tstep={PERIOD / STEPS_PER_PERIOD:.6g} tstop={CYCLES * PERIOD:.6g}"
-        f" thold={HALF_CYCLES * LOGIC_DIVIDE * PERIOD:.6g}\n")
+        f" thold={STOP_PERIODS * PERIOD:.6g}\n")
     for name, source in (("header.spice", need("SIGNOFF_HEADER")), ("cells.spice", need("SIGNOFF_NETLIST"))):
         target = folder / name
         if target.resolve() != Path(source).resolve():

@@ -10,6 +10,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -50,6 +51,15 @@ BBPD_RANGE_PS = 10.0
 BBPD_LEAD = 4
 BBPD_PROBE_PERIODS = 4
 
+# assembled-core deck: a 2.5 ps step, within 0.2 ps of a 1 ps one; a settling time; one window of
+# the divider's eight states
+DLL_STEP_PS = 2.5
+DLL_SETTLE_PERIODS = 4
+DLL_PERIODS = 8
+# bound on the fine cell's delay (1.9 ns at its top code at ss)
+FINE_LONGEST_PS = 2200.0
+LOCK_CODES = ROOT / "tests" / "cases" / "lock_codes.toml"
+
 # model runs
 LOCK_LIMIT_CYCLES = 2048
 AGREEMENT_LIMIT_PCT = 20.0
@@ -59,7 +69,7 @@ TABLE_SCALARS = ["rx_rise", "rx_fall", "finebuf_rise", "finebuf_fall", "dqs_rise
                  "clk_wr_rise", "clk_wr_fall", "replica_rise", "replica_fall",
                  "mon_finebuf_rise", "mon_finebuf_fall", "mon_replica_rise", "mon_replica_fall",
                  "logic_rise", "logic_fall", "capture_edge", "capture_rise", "capture_fall",
-                 "bbpd_offset", "bbpd_window", "bbpd_decide", "bbpd_capture"]
+                 "bbpd_sense", "bbpd_offset", "bbpd_window", "bbpd_decide", "bbpd_capture"]
 TABLE_ARRAYS = {"coarse_rise": COARSE_CODES, "coarse_fall": COARSE_CODES,
                 "fine_rise": FINE_CODES, "fine_fall": FINE_CODES}
 
@@ -363,19 +373,28 @@ def sweep_decisions(edges, columns, vdd, detector, period=PERIOD_PS):
 
 
 def detector_figures(up, down):
-    """Offset and resolution window from an upward and a downward skew sweep.
+    """Sense, offset and resolution window from an upward and a downward skew sweep.
 
-    Each sweep must turn exactly once (early to late going up, late to early going down). The
-    offset is the middle of the band between the largest skew judged early and the smallest
-    judged late, and the window is that band's width, whichever way round the two lie."""
-    for name, sweep, first in (("upward", up, 1), ("downward", down, 0)):
+    Each sweep must turn exactly once, and the two must start on opposite decisions. The sense
+    is 1 when the upward sweep starts early (early when the data edge leads the clock) and -1
+    when it starts late, as a detector with its input arms crossed reads. With the decisions
+    taken in that sense, the offset is the middle of the band between the largest skew judged
+    early and the smallest judged late, and the window is that band's width, whichever way
+    round the two lie."""
+    starts = []
+    for name, sweep in (("upward", up), ("downward", down)):
         decisions = [decision for _, decision in sweep]
         turns = sum(a != b for a, b in zip(decisions, decisions[1:]))
-        if len(decisions) < 4 or decisions[0] != first or turns != 1:
+        if len(decisions) < 4 or turns != 1:
             raise MeasureError(f"detector {name} sweep: {turns} turns in {decisions}")
-    early = max(skew for skew, decision in up + down if decision)
-    late = min(skew for skew, decision in up + down if not decision)
-    return {"bbpd_offset": (early + late) / 2, "bbpd_window": abs(early - late)}
+        starts.append(decisions[0])
+    if starts[0] == starts[1]:
+        raise MeasureError(f"detector sweeps both start on decision {starts[0]}")
+    sense = 1 if starts[0] == 1 else -1
+    taken = [(skew, decision if sense > 0 else 1 - decision) for skew, decision in up + down]
+    early = max(skew for skew, decision in taken if decision)
+    late = min(skew for skew, decision in taken if not decision)
+    return {"bbpd_sense": sense, "bbpd_offset": (early + late) / 2, "bbpd_window": abs(early - late)}
 
 
 def measure_bbpd(folder, vdd, step_ps):
@@ -420,23 +439,125 @@ def measure_bbpd(folder, vdd, step_ps):
 
 # all tables
 
-def measure_tables(folder, vdd, header, netlist, step_ps=TABLE_STEP_PS):
-    """Measure every table at one corner; return the table, spreads, and each deck's CPU minutes."""
-    folder = Path(folder)
-    paths = {name: prepare_folder(folder / name, header, netlist) for name in ("core", "fine", "bbpd")}
-    core, core_minutes = measure_core(paths["core"], vdd, step_ps)
+def measure_tables(folder, vdd, header, netlist, corner, step_ps=TABLE_STEP_PS):
+    """Measure every table at one corner; return the table, spreads and shifts, and each deck's CPU minutes.
 
-    # the fine and detector decks run side by side, each on one core
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    The fixed delays are anchored on the assembled core at the corner's lock code (anchor())."""
+    folder = Path(folder)
+    paths = {name: prepare_folder(folder / name, header, netlist) for name in ("core", "fine", "bbpd", "dll")}
+    core, core_minutes = measure_core(paths["core"], vdd, step_ps)
+    coarse, fine_code = lock_code(corner)
+    stop = dll_stop(core, coarse)
+
+    # the fine, detector and assembled-core decks run side by side, each on one core
+    with ThreadPoolExecutor(max_workers=3) as pool:
         fine_job = pool.submit(measure_fine, paths["fine"], vdd, step_ps, core)
         bbpd_job = pool.submit(measure_bbpd, paths["bbpd"], vdd, step_ps)
+        dll_job = pool.submit(run_dll, paths["dll"], vdd, coarse, fine_code, stop)
         (fine, fine_minutes), (bbpd, bbpd_minutes) = fine_job.result(), bbpd_job.result()
+        dll_columns, dll_minutes = dll_job.result()
 
     table = {key: value for key, value in core.items() if key in TABLE_SCALARS or key in TABLE_ARRAYS}
     table.update(fine)
     table.update(bbpd)
+    assembled = assembled_delays(Edges(dll_columns, vdd), table, coarse, fine_code)
+    table, shifts = anchor(table, assembled, coarse, fine_code)
     spreads = {key: value for key, value in core.items() if key.endswith("_spread")}
-    return table, spreads, {"core": core_minutes, "fine": fine_minutes, "bbpd": bbpd_minutes}
+    spreads.update({f"{key}_shift": value for key, value in shifts.items()})
+    return table, spreads, {"core": core_minutes, "fine": fine_minutes, "bbpd": bbpd_minutes, "dll": dll_minutes}
+
+
+# assembled-core deck: fixed delays at the corner's lock code
+
+def lock_code(corner, path=LOCK_CODES):
+    """(coarse, fine) near the loop's lock at corner, from tests/cases/lock_codes.toml."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    try:
+        entry = tomllib.loads(path.read_text())[corner]
+        coarse, fine = int(entry["coarse"]), int(entry["fine"])
+    except (KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"{path}: no lock code for corner {corner} ({error})") from None
+    if not (0 <= coarse < COARSE_CODES and 0 <= fine < FINE_CODES):
+        raise MeasureError(f"{path}: lock code {coarse}, {fine} at {corner} is outside the lines")
+    return coarse, fine
+
+
+def code_selects(coarse, fine, vdd):
+    """Static select sources of the assembled-core deck; the copy holds the loop's fine code."""
+    b, c = FINE_PATHS[fine]
+    lines = [f"vsel{k} sel{k} 0 {vdd if k == coarse else 0}" for k in range(COARSE_CODES)]
+    for prefix in ("", "m"):
+        lines += [f"v{prefix}swa{k} {prefix}swa{k} 0 {vdd if k == c else 0}" for k in range(5)]
+        lines += [f"v{prefix}swb{k} {prefix}swb{k} 0 {vdd if k == b + c else 0}" for k in range(1, 7)]
+    return "\n".join(lines) + "\n"
+
+
+def run_dll(folder, vdd, coarse, fine, stop_ps, step_ps=DLL_STEP_PS):
+    minutes = run_deck(folder, "dll", {"period": PERIOD_PS * 1e-12, "tstep": step_ps * 1e-12, "tstop": stop_ps * 1e-12},
+                       {"codes.spice": code_selects(coarse, fine, vdd)})
+    return read_columns(Path(folder) / "dll.txt"), minutes
+
+
+def dll_stop(core, coarse, period=PERIOD_PS):
+    """End of the assembled-core run: the window's last falling reference edge through the longest path."""
+    longest = max(core[f"rx_{s}"] + core[f"coarse_{s}"][coarse] + FINE_LONGEST_PS + core[f"finebuf_{s}"]
+                  + max(core[f"dqs_{s}"], core[f"clk_wr_{s}"], core[f"replica_{s}"]) for s in ("rise", "fall"))
+    return (1 + DLL_SETTLE_PERIODS + DLL_PERIODS) * period + longest + period
+
+
+def assembled_delays(edges, table, coarse, fine, period=PERIOD_PS):
+    """Mean segment delays of the assembled core over the window's reference edges, rise and fall.
+
+    For each reference edge the deck's edge at each node is the one nearest the tables'
+    prediction, which must lie within a quarter period of it. line_* is ck to line."""
+    result = {}
+    for rising, s in ((True, "rise"), (False, "fall")):
+        ref = edges("v(ref_in)", rising)
+        ref = ref[ref > (DLL_SETTLE_PERIODS + 0.5) * period][:DLL_PERIODS]
+        if ref.size < DLL_PERIODS:
+            raise MeasureError(f"dll deck: {ref.size} {s} reference edges in the window, expected {DLL_PERIODS}")
+
+        def near(node, after, expected):
+            found = edges(node, rising)
+            if found.size == 0:
+                raise MeasureError(f"dll deck: no {s} edge at {node}")
+            edge = float(found[np.argmin(np.abs(found - after - expected))])
+            if abs(edge - after - expected) > period / 4:
+                raise MeasureError(f"dll deck: no {node} edge within a quarter period of {after + expected:.0f} ps")
+            return edge
+
+        segments = {name: [] for name in ("rx", "line", "dqs", "clk_wr", "replica")}
+        for edge in ref:
+            ck = near("v(xdll.ck)", edge, table[f"rx_{s}"])
+            line = near("v(xdll.line)", ck, table[f"coarse_{s}"][coarse] + table[f"fine_{s}"][fine] + table[f"finebuf_{s}"])
+            segments["rx"].append(ck - edge)
+            segments["line"].append(line - ck)
+            for node, name in (("v(dqs_pad)", "dqs"), ("v(clk_wr)", "clk_wr"), ("v(xdll.fb)", "replica")):
+                segments[name].append(near(node, line, table[f"{name}_{s}"]) - line)
+        result.update({f"{name}_{s}": float(np.mean(values)) for name, values in segments.items()})
+    return result
+
+
+def anchor(table, assembled, coarse, fine):
+    """The table with its fixed delays taken from the assembled core at (coarse, fine), and the shifts.
+
+    rx, dqs, clk_wr and replica become the assembled core's. finebuf becomes its ck-to-line delay
+    less the coarse and fine tables at the code, so that the line tables' error at the lock code
+    sits in the fixed delay after the fine cell. The copy's finebuf and replica move as the
+    loop's do."""
+    new, shifts = dict(table), {}
+    for s in ("rise", "fall"):
+        shifts[f"finebuf_{s}"] = (assembled[f"line_{s}"] - table[f"coarse_{s}"][coarse] - table[f"fine_{s}"][fine]
+                                  - table[f"finebuf_{s}"])
+        for name in ("rx", "dqs", "clk_wr", "replica"):
+            shifts[f"{name}_{s}"] = assembled[f"{name}_{s}"] - table[f"{name}_{s}"]
+        for name in ("finebuf", "replica"):
+            shifts[f"mon_{name}_{s}"] = shifts[f"{name}_{s}"]
+    for name, shift in shifts.items():
+        new[name] = table[name] + shift
+    return new, shifts
 
 
 # table files
@@ -444,7 +565,8 @@ def measure_tables(folder, vdd, header, netlist, step_ps=TABLE_STEP_PS):
 def write_tables(path, table, corner, written_by="make tables"):
     """Write a table file: one comment line naming its generator, then one entry a line."""
     lines = [f"# generated by bench/model.py ({written_by}) from the schematic at corner {corner}, "
-             f"decks at a {TABLE_STEP_PS:g} ps step; do not edit"]
+             f"decks at a {TABLE_STEP_PS:g} ps step, fixed delays from the assembled core at a {DLL_STEP_PS:g} ps "
+             f"step; do not edit"]
     for name in TABLE_SCALARS:
         if name not in table:
             raise MeasureError(f"table entry {name} missing")
@@ -634,9 +756,21 @@ def agreement_tables(folder, vdd):
     Returns each deck's CPU minutes."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    table, _, minutes = measure_tables(folder / "tables", vdd, need("SIGNOFF_HEADER"), need("SIGNOFF_NETLIST"))
+    table, _, minutes = measure_tables(folder / "tables", vdd, need("SIGNOFF_HEADER"), need("SIGNOFF_NETLIST"),
+                                      need("SIGNOFF_CORNER"))
     write_tables(folder / "tables.txt", table, need("SIGNOFF_CORNER"), "the loop bench's agreement")
     return minutes
+
+
+def covered_records(records, end_ps, period_ps):
+    """The records whose cycle the transistor run covers to the end of cycle_errors()'s reference edge.
+
+    The loop bench stops inside its last logic cycle, so that cycle's reference edge 7 and the pad
+    edge near it (up to half a period later) may lie past the run's end at end_ps."""
+    kept = [record for record in records if record["time"] * 1e12 + 3.5 * period_ps <= end_ps]
+    if not kept:
+        raise MeasureError(f"the transistor run ends at {end_ps:.0f} ps, before its first logic cycle is complete")
+    return kept
 
 
 def agreement(folder, preset, records, preset_code, time, ref, pad, vdd, period, minutes=None):
@@ -654,6 +788,7 @@ def agreement(folder, preset, records, preset_code, time, ref, pad, vdd, period,
     period_ps = period * 1e12
     if minutes is None:
         minutes = agreement_tables(folder, vdd)
+    records = covered_records(records, time[-1] * 1e12, period_ps)
     compile_model(folder, preset_code)
     run_model(folder, folder / "tables.txt", period_ps, records[-1]["cycle"] + 1, preset, log=True)
     model_preset, model_records = read_log(folder / "decisions.txt")
@@ -675,13 +810,15 @@ def agreement(folder, preset, records, preset_code, time, ref, pad, vdd, period,
 def main():
     folder = Path(need("SIGNOFF_DIR"))
     corner, vdd = need("SIGNOFF_CORNER"), float(need("SIGNOFF_VDD"))
-    table, spreads, minutes = measure_tables(folder / "tables", vdd, need("SIGNOFF_HEADER"), need("SIGNOFF_NETLIST"))
+    table, spreads, minutes = measure_tables(folder / "tables", vdd, need("SIGNOFF_HEADER"), need("SIGNOFF_NETLIST"), corner)
     tables_path = folder / "tables.txt"
     write_tables(tables_path, table, corner)
     compile_model(folder)
 
-    print(f"model at {corner}: tables from the schematic (transistor decks at a {TABLE_STEP_PS:g} ps step), "
-          f"loop in the real-number model with the real logic; figures from the model")
+    coarse, fine = lock_code(corner)
+    print(f"model at {corner}: tables from the schematic (transistor decks at a {TABLE_STEP_PS:g} ps step, fixed "
+          f"delays from the assembled core at code {coarse}, {fine} at a {DLL_STEP_PS:g} ps step), loop in the "
+          f"real-number model with the real logic; figures from the model")
     for mhz in (533, 800):
         cycles, figures = lock_from_reset(folder, tables_path, mhz)
         if cycles is None:
@@ -718,7 +855,9 @@ def main():
         "core_deck_cpu_minutes": minutes["core"],
         "fine_deck_cpu_minutes": minutes["fine"],
         "bbpd_deck_cpu_minutes": minutes["bbpd"],
+        "dll_deck_cpu_minutes": minutes["dll"],
     }
+    summary.update({f"{name}_shift_ps": spreads[f"{name}_rise_shift"] for name in ("rx", "finebuf", "dqs", "clk_wr", "replica")})
     for name, value in summary.items():
         print(f"{name} = {value:.4g}")
     return 0

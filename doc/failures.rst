@@ -201,9 +201,19 @@ Model one code off the transistors after the phase step
    Attempt 2: both decks at 5 ps, the detector's hold in the model and the U U D D lock rule.
    The model now follows the transistors to their lock code at tt (6.9%) and ff (5.9%), but its
    pad still comes out 3.4 ps (tt) and 6.0 ps (ss) late, and at ss that is enough to read code 7
-   late where the transistors read it early, so it freezes one code low (38.6%). The offset lies
-   between the table decks and the loop deck (drive, loads or the coarse taps taken from a
-   top-code run) and is not found yet; the row stays pending.
+   late where the transistors read it early, so it freezes one code low (38.6%).
+   Attempt 3: the core deck's stand-in for the fine cell's output stage was k = 2 against the
+   cell's 4.5 with drain loads, which slowed finebuf's input edge; at the cell's width finebuf
+   came 5.0, 6.6 and 3.2 ps faster at tt, ss and ff. The model also takes its fixed delays from
+   the assembled core at the lock code at a 2.5 ps step. Its pad then follows the 2.5 ps loop
+   within 0.4 ps at every code visited, and at ff it follows that loop's decisions to the same
+   lock (1.4%). At tt and ss it still reads the code next to the balance the other way, likely
+   because after a code change the transistor detector reads the wrong way for 5 to 7 clock edges (above), so
+   the closed loop's decision in the cycle after a change is not that of the same core held at
+   the code, and the model's detector has no such memory.
+   Against the CI's 5 ps loop the model gives 63.1%, 65.4% and 60.3% at tt, ss and ff, since
+   the phase step is now three codes and one code of difference is a third of it. The row stays
+   pending after three attempts.
 
 A circuit fault that moved no row
    The first circuit fault drew the delay stage's nfets at 0.15 µm instead of 0.18 µm, meant to
@@ -211,6 +221,21 @@ A circuit fault that moved no row
    in 177 and 217 cycles, because the minimum loop delay at ff (1.43 ns) is below the 533 MHz
    period and the loop locks at one period. The fault is now a slip in the divider's capture
    decode (qb1 for qb3), which fails both lock rows at every corner.
+
+Capture slip caught no longer
+   With the U U D D lock rule the divider's capture slip (decisions one cycle old) only turns
+   the dither into that cycle, and the loop locks at its middle code in 193, 201 and 337 cycles
+   at tt, ss and ff (CI run), inside the lock rows. The fault stays in as a listed miss.
+
+Detector fault read as a bench error
+   The next circuit fault crossed the StrongARM's input arms. Its table sweeps turned once the
+   wrong way, the model bench stopped on them, and signoff counts a bench error as no value, so
+   the fault was not caught. The bench now measures the detector's sense (1, or -1 when both
+   sweeps turn the other way) and the model's detector applies it. Under the fault the model
+   then locks half a period off, with the pad 567 ps late at 800 MHz at tt, in 185 cycles: the
+   crossed detector takes the falling edge of fb for its balance. Only the loop bench's phase
+   error row sees that, and a fault reruns its row at every corner, which the loop bench's run
+   time does not allow in CI. The fault stays in as a listed miss.
 
 Model tables loaded once only
    The model's blocks counted the entries they took, so a second table file stopped the model.
@@ -229,6 +254,24 @@ Loop deck at a 25 ps step
    code 11). The loop deck and the table decks now run at 5 ps. Device bypass, measured on the
    same 40 ns deck side by side, takes 15% off the loop's CPU time and moves the pad's phase by
    0.1 ps, so the loop deck uses it.
+
+Loop deck at a 5 ps step
+   The loop bench run at a 2.5 ps step (``signoff sim``, 2026-12-21) locked at the same codes at
+   tt and ss with phase errors of −0.15 and +0.30 ps (+1.08 and +0.76 at 5 ps), and at ff at
+   11, 12 after three alternating decisions with −9.8 ps (11, 11 after U U D D with −16.0 ps at
+   5 ps), but took 48 to 51 minutes of CPU a corner against 15 to 19, 3.4 times as much. A deck
+   of the assembled core at fixed codes, run outside signoff (so without its ngspice settings),
+   moved the pad by 1.3 ps from a 5 ps to a 2.5 ps step and by 0.16 ps from 2.5 to 1 ps;
+   neither a tighter truncation tolerance (trtol = 1) nor Gear integration closed the 5 ps
+   gap. The 2.5 ps loop does not fit CI, so the loop deck stays at 5 ps and its figures carry
+   about 1.5 ps of step error; the model's assembled-core deck runs at 2.5 ps.
+
+Loop frozen more than a step from the balance
+   The ss loop froze at fine code 8, 1.27 codes above the balance of the breakdown bench. A step
+   of the code from 8 to 7 swallows one fb edge, and the detector then reads early for 5 clock
+   edges (7 with device bypass) before it reads late at the same skews; the loop captured a
+   decision from that run. Balance plus one fine step is therefore not a safe bound on the frozen
+   error. Not fixed; listed in ``signoff/pending`` (``detector_memory``).
 
 History in the fine cell during a code sweep
    The line benches now step every code in one transient. The fine cell's idle crossings into A,

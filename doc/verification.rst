@@ -63,19 +63,20 @@ Closed loop on transistors
 --------------------------
 
 The loop bench (``bench/loop.py``, ``make loop CORNER=…``) runs the whole analog core on
-transistors with the logic co-simulated in Icarus. The preset codes are loaded in the first logic
-cycles after reset, four to six fine steps from the corner's lock code. The run stops four logic
-cycles after lock: two with the monitor copy off (mon_en low) and two with it on. The static
-phase error is taken in each half after the line has settled, and the row judges the one of
-larger magnitude. The power row's figure is the average over a monitor cycle at the smallest idle
+transistors with the logic co-simulated in Icarus. The preset codes are written as soon as the
+logic leaves reset and are in force from logic cycle 4, three fine steps above the corner's lock
+code. mon_en rises one logic cycle after lock, and the run stops 13 reference periods later. The
+static phase error is taken over the eight periods before mon_en rises and over eight periods
+from four after it, and the row judges the one of larger magnitude. The power row's figure is the average over a monitor cycle at the smallest idle
 gap, where the copy runs one window in four: P_off + (P_on − P_off) / 4. The deck runs at a
 5 ps step with device bypass; at 25 ps the pad's phase came out 4 ps late at ff (Design
 failures, Benches). Beside the transistor run the bench measures the model's tables at its
 corner, then replays the same preset in the model and prints the largest difference in phase
 error per logic cycle as a share of the phase step (``model_error_pct``).
 
-The figures are from the CI run (bash .ci/run on a clean clone with an empty HOME, 2026-12-21,
-8-core machine with nothing else running), schematic.
+The figures are from ``signoff sim signoff/lenvern.toml loop model --corner tt,ss,ff`` of
+2026-12-21 (schematic, 5 ps deck, the presets above), with the model's error replayed on the
+same transistor runs with the model's present decks; CI runs the same decks.
 
 .. list-table:: Closed loop on transistors, 800 MHz, schematic
    :header-rows: 1
@@ -85,21 +86,21 @@ The figures are from the CI run (bash .ci/run on a clean clone with an empty HOM
      - ss
      - ff
    * - Preset, lock code (coarse, fine)
-     - 4, 11; 4, 6
-     - 7, 12; 7, 8
-     - 11, 15; 11, 11
+     - 4, 9; 4, 6
+     - 7, 11; 7, 8
+     - 11, 14; 11, 11
    * - Lock rule that froze the codes
      - three alternating
      - three alternating
      - U U D D
    * - Settling from the preset (logic cycles)
-     - 18
-     - 16
-     - 16
+     - 14
+     - 14
+     - 14
    * - Phase error, mon_en low and high (ps)
-     - +1.07, +0.93
-     - +0.80, +0.31
-     - -15.98, -16.04
+     - +1.08, +0.94
+     - +0.76, +0.26
+     - -15.99, -16.04
    * - clk_wr to dqs_pad skew (ps)
      - -4.1
      - +2.0
@@ -113,57 +114,84 @@ The figures are from the CI run (bash .ci/run on a clean clone with an empty HOM
      - 5.22
      - 6.15
    * - Model against transistors (% of the phase step)
-     - 6.9
-     - 38.6
-     - 5.9
+     - 63.1
+     - 65.4
+     - 60.3
    * - ngspice CPU minutes, simulated ns
-     - 38.8, 233
-     - 33.4, 213
-     - 40.8, 213
+     - 16.6, 189
+     - 15.1, 189
+     - 18.9, 189
 
-With the deck at a 5 ps step the phase error at tt and ss is within about 1 ps of zero, where
-the 25 ps deck had +3.7 and -11.0 ps; most of what the breakdown below attributes to the replica
-at ss was the step's error. At ff the code next to the balance lies inside the detector's
-window, and the loop locked on U U D D at its middle code. The copy's enable moves the loop's
-phase error by -0.15, -0.50 and -0.06 ps at tt, ss and ff (review finding 15), a small part of a
-fine step. Each loop run held about 1.5 GB.
+The phase error at tt and ss is within about 1 ps of zero. At ff the code next to the balance lies
+inside the detector's window, and the loop locked on U U D D at its middle code. The copy's
+enable moves the loop's phase error by -0.14, -0.50 and -0.06 ps at tt, ss and ff (review
+finding 15), a small part of a fine step. Each loop run held about 1.5 GB.
+
+The 5 ps deck carries about 1.5 ps of step error (Design failures, Benches). The same bench at a
+2.5 ps step (``signoff sim``, 2026-12-21) gave:
+
+.. list-table:: Closed loop at a 2.5 ps step, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Lock code, rule
+     - 4, 6, three alternating
+     - 7, 8, three alternating
+     - 11, 12, three alternating
+   * - Phase error, mon_en low and high (ps)
+     - -0.06, -0.15
+     - +0.30, -0.05
+     - -9.72, -9.79
+   * - Power over a monitor cycle (mW)
+     - 5.43
+     - 5.22
+     - 6.14
+   * - Model against transistors (%)
+     - 66.5
+     - 64.1
+     - 1.4
+   * - ngspice CPU minutes, simulated ns
+     - 48.6, 189
+     - 47.7, 189
+     - 51.3, 169
 
 Static phase error breakdown
 ----------------------------
 
 The loop freezes at one code of the pair it was alternating between, so its error at the pad is
 the error at the balance of that pair plus the distance of the frozen code from the balance. The
-breakdown bench (``bench/breakdown.sp`` with ``bench/breakdown.py``, bench ``breakdown`` of
-``bench/studies.toml``) holds the loop's ``dll`` at fixed codes, with the loop bench's source
-(50 ohm, 100 ps edges, pin capacitance) and loads and no logic. It runs the five fine codes
-around the last lock code, and at each one it reads, at mid-rail and over eight reference
-cycles:
+breakdown bench holds the loop's ``dll`` at fixed codes, with the loop bench's source (50 ohm,
+100 ps edges, pin capacitance) and loads and no logic, and at each of five fine codes around the
+lock code reads, at mid-rail and over eight reference cycles, the pad error, the driver term
+(``dqs_pad`` against the replica's own clk_driver output), the replica term (the reference path
+``ref_in`` to ``ck`` less the replica's path to ``fb``) and the skew at the detector pins. The
+detector offset is found at the lock code by moving the reference period and bisecting on the
+decision, and the quantisation term is the skew at a code less the offset.
 
-* the pad error, ``ref_in`` to ``dqs_pad``;
-* the driver term, ``dqs_pad`` against the replica's own clk_driver output into 100 fF;
-* the replica term, the reference path ``ref_in`` to ``ck`` less the replica's path from its
-  100 fF node to ``fb`` (receiver copy, rxbuf copy and their loads, with the source edge that
-  the clk_driver copy stands in for);
-* the skew at the detector pins, ``fb`` against ``ck``, and the detector's decision.
+The breakdown bench (bench ``breakdown`` of ``bench/studies.toml``, ``bench/breakdown.py`` with
+``bench/breakdown.sp``) was rerun with ``signoff sim bench/studies.toml breakdown --corner
+tt,ss,ff -j 3 --samples 0`` on 2026-12-21, schematic (the kit's devices with junction areas and
+estimated wire loads), with the fine cell at 4.5 times the coarse width and the loop deck's step
+of 5 ps (250 points a period). The bench has no device bypass; the loop deck has it. It ran the
+five fine codes around the closed loop's frozen codes (coarse/fine tt 4/6, ss 7/8,
+ff 11/11). The three corners ran side by side on an 8-core machine shared with other runs (six
+simulations at once at the start), and took 22.4 (tt), 22.1 (ss) and 34.7 (ff) minutes of wall
+clock.
 
-The pad error is the sum of the driver term, the replica term and the skew, modulo a period.
-The detector offset is the skew at which the decision turns. The bench finds it at the lock
-code by moving the reference period, which slides ``fb`` against ``ck`` by the number of
-periods in the loop while the codes, edges and loads stay those of the loop, and bisecting on
-the decision. The quantisation term is the skew at a code less the offset. The figures below
-come from the schematic. Each corner's run took 23 to 26 minutes on a loaded machine.
-
-.. list-table:: Static phase error at the two codes of the lock pair, 800 MHz (ps)
+.. list-table:: Static phase error at the two codes of the lock pair, 800 MHz, 5 ps step (ps)
    :header-rows: 1
    :stub-columns: 1
 
    * -
-     - tt, 11
-     - tt, 12
-     - ss, 12
-     - ss, 13
-     - ff, 8
-     - ff, 9
+     - tt, 5
+     - tt, 6
+     - ss, 6
+     - ss, 7
+     - ff, 10
+     - ff, 11
    * - Decision
      - early
      - late
@@ -172,54 +200,52 @@ come from the schematic. Each corner's run took 23 to 26 minutes on a loaded mac
      - early
      - late
    * - Pad error
-     - −5.7
-     - +3.9
-     - −26.9
-     - −12.7
-     - −19.7
-     - −12.0
+     - −9.8
+     - +1.1
+     - −25.7
+     - −13.2
+     - −24.2
+     - −16.0
    * - Quantisation
+     - −9.7
+     - +1.4
+     - −9.0
+     - +3.3
      - −7.7
-     - +2.3
-     - −10.1
-     - +3.3
-     - −2.5
-     - +4.5
+     - +0.5
    * - Replica receiver and rxbuf copies
-     - −0.9
      - −1.0
-     - −11.4
-     - −10.7
-     - −8.3
-     - −7.4
+     - −1.1
+     - −10.9
+     - −10.9
+     - −8.0
+     - −7.9
    * - clk_driver against dqs_driver
-     - +3.3
+     - +3.2
      - +3.2
      - −3.1
      - −3.2
      - −4.8
-     - −5.0
+     - −4.8
    * - Detector offset
-     - −0.6
-     - −0.6
-     - −2.2
-     - −2.2
-     - −4.1
-     - −4.1
+     - −2.3
+     - −2.3
+     - −2.5
+     - −2.5
+     - −3.7
+     - −3.7
    * - Left over
      - +0.1
-     - +0.1
+     - −0.1
      - −0.1
      - +0.1
-     - −0.2
-     - +0.1
+     - −0.1
+     - −0.1
 
-The codes are fine codes at coarse codes 4, 7 and 12. The four terms add up to the pad error
-within 0.2 ps; what is left is the difference between the reference edges that each term
-averages over. The pad error moves by up to 1.1 ps from cycle to cycle with the divider's
-state, and the figures are means over eight cycles.
+The codes are fine codes at coarse codes 4, 7 and 11. The four terms add up to the pad error
+within 0.2 ps.
 
-.. list-table:: Balance of the lock pair
+.. list-table:: Balance of the lock pair, 5 ps step
    :header-rows: 1
    :stub-columns: 1
 
@@ -228,62 +254,112 @@ state, and the figures are means over eight cycles.
      - ss
      - ff
    * - Balance code (fraction of the pair)
-     - 11.77
-     - 12.75
-     - 8.35
+     - 5.87
+     - 6.73
+     - 10.94
    * - Pad error at the balance (ps)
-     - +1.7
-     - −16.2
-     - −17.0
+     - −0.3
+     - −16.5
+     - −16.5
    * - Fine step at the pad (ps)
-     - 9.7
-     - 14.3
-     - 7.7
-   * - Closed loop: frozen code and pad error (ps)
-     - 11, −7.5
-     - 12, −28.9
-     - 10, −8.9
+     - 10.8
+     - 12.6
+     - 8.2
+   * - Balance plus one fine step (ps)
+     - 11.2
+     - 29.1
+     - 24.7
+   * - Closed loop, 5 ps deck: frozen code and pad error (ps)
+     - 6, +1.1
+     - 8, +0.8
+     - 11, −16.0
+   * - This bench at the closed loop's frozen code (ps)
+     - +1.1
+     - +1.4
+     - −16.0
    * - Shift of the pad edge with the monitor copy running (ps)
+     - −0.16
+     - −0.49
      - −0.08
-     - −0.29
-     - −0.04
+   * - Detector offset, gap of the period bisection (ps)
+     - 0.2
+     - 0.3
+     - 0.2
 
-The systematic part is the error at the balance. At ss and ff it is −16 to −17 ps, and most of it
-is the replica's receiver and rxbuf copies. They are quarter size, and against the full reference
-path the receiver copy is 0.9 ps faster at tt but 3.8 ps slower at ss and 2.3 ps slower at ff,
-and the rxbuf copy is 1.8, 7.6 and 6.0 ps slower. The source edge does not explain it: the
-replica's 100 fF node rises in 76, 99 and 57 ps (10 to 90%), against 104 ps at ``ref_in``, and
-the receiver slows with a slower edge. A private run of the same path with full-size copies
-and the same dummy loads put the copies 8.4, 6.2 and 5.0 ps faster than the real path at tt,
-ss and ff. The quarter-size devices themselves are therefore slow at the ss and ff corners,
-while the copies' faster input edge and dummy loads make the path fast at every corner. The
-detector's offset at its own clocks and edges is −0.6, −2.2 and −4.1 ps, against −0.6, +0.6 and
-−1.9 ps in the detector bench, whose two inputs both come from full rxbufs.
+.. list-table:: Reference path against the replica's copies, mean of the pair (ps)
+   :header-rows: 1
+   :stub-columns: 1
 
-The breakdown ran with the fine cell at twice the coarse width (the cell before the present
-one). The replica, driver and offset terms do not depend on the fine cell, so the errors at the
-balance hold for the present cell, and only the lock pair and the quantisation move. The loop
-bench with the present cell froze at +3.7, −11.0 and −13.3 ps at tt, ss and ff, which fits these
-balances with the late code of the pair at ss and ff. With the earlier cell, the loop bench at
-tt froze at fine code 11 with −7.6 ps, 1.9 ps earlier than the fixed-code figure at that code.
-The loop bench takes 50 time points a period against 100 here, and the difference was not
-tracked down further. At ff the earlier closed loop froze at fine code 10, more than a step above
-the fixed-code balance at 8.35, which this bench does not explain.
+   * -
+     - tt
+     - ss
+     - ff
+   * - Receiver, real and copy
+     - 53.5, 52.2
+     - 65.5, 68.9
+     - 38.1, 40.1
+   * - rxbuf, real and copy
+     - 89.5, 92.0
+     - 112.5, 120.1
+     - 67.7, 73.6
+   * - 10 to 90% rise at ``ref_in`` and at the replica's 100 fF node
+     - 104, 74
+     - 105, 99
+     - 103, 56
 
-This breakdown ran at a 12.5 ps step. The loop deck now runs at 5 ps, and the loop froze at
-+1.1, +0.8 and −16.0 ps at tt, ss and ff: the ss figure moved by 12 ps, so much of the replica
-term found here at ss and ff was the step's error rather than the quarter-size copies. The
-breakdown and the centring below are to be rerun at 5 ps with the present cell before the
-replica is changed (``breakdown_cell`` and ``replica_centring`` in ``signoff/pending``).
+What the systematic part is made of
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The error at the balance is the replica term, the driver term and the detector offset. At tt they
+almost cancel (−1.1, +3.2 and −2.3 ps). At ss (−10.9, −3.1 and −2.5 ps) and ff (−7.9, −4.8 and −3.7
+ps) they add up to −16.5 ps, and the replica term is two thirds of it at ss and half at ff. Against
+the 12.5 ps run with the twice-width cell, the replica term moved by 0.2 ps or less at every
+corner (−1.0, −11.1 and −7.8 ps then) and the driver term did not move at all. The detector offset
+moved from −0.6 to −2.3 ps at tt, −2.2 to −2.5 ps at ss and −4.1 to −3.7 ps at ff, and the
+balance moved from +1.7, −16.2 and −17.0 ps to −0.3, −16.5 and −16.5 ps. So the step did not
+cause the replica term at ss and ff. The quarter-size copies are slow at ss and ff: the receiver
+copy is 3.4 and 2.0 ps slower than the real receiver (1.4 ps faster at tt), and the rxbuf copy
+is 7.6 and 5.9 ps slower (2.4 ps at tt). The copies' faster input edge does not make up for it.
+
+Where the bench and the closed loop agree, they agree closely. At the closed loop's frozen codes
+the pad errors here are +1.1, +1.4 and −16.0 ps, against +1.1, +0.8 and −16.0 ps in the loop.
+The copy's shift (−0.16, −0.49 and −0.08 ps) matches the loop's (−0.15, −0.50 and −0.06 ps). At
+tt and ff the loop froze at the late code of the pair found here. At ff that code is 0.5 ps above
+the detector offset, which is why the loop locked there on U U D D. At ss the loop froze at code
+8, 1.27 codes above the balance, where this bench reads the decision late at a skew of +15.6 ps.
+The 12 ps that the ss error moved against the 25 ps loop deck fits this extra code (code 7 gives
+−13.2 ps here), not a smaller replica term. The ss balance is still −16.5 ps.
+
+Why the ss loop froze at code 8
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop bench at ss above (preset 7, 11, 5 ps deck) froze at code 8 with +0.76 ps. In it, code
+7 read early once and late once.
+Here it reads late at every edge, at a skew of +0.7 ps against an offset of −2.5 ps. A private deck shows where the early reading
+comes from. It is the bench's circuit, source and loads at ss through signoff's ngspice settings,
+but not run by signoff. It steps the fine code from 8 to 7 at 15.4 ns with 150 ps select edges,
+and back to 8 at 40.4 ns. The step from 8 to 7 swallows one ``fb`` edge, and the detector
+reads early for the next 5 clock edges (7 with device bypass, as in the loop deck). Over
+those edges the skew is +0.1 to +0.5 ps without bypass and −0.4 to +0.3 ps with it. After that it
+reads late at the same skews. In that loop run, the logic read the decision that moved the code
+up about 9 reference periods after code 7 reached the pad (from the run's pad edges). The capture
+flop and the logic take one or two of those periods, so the detector edge it judged falls at or
+just past the end of the early run in the private deck. The settled decision at code 7 is late,
+and the loop's pair should be 6 and 7. A decision this close to a code change, together with the
+detector's memory of the swallowed edge, let the loop freeze more than a step from the balance. The bound of balance plus one fine step
+does not hold while that can happen. In this deck, device bypass moved the pad edge and the skew
+at ss 0.6 to 0.9 ps earlier at codes 7 and 8, more than the 0.1 ps the loop deck records for it.
+A closed loop at ss without bypass was not run.
 
 Centring the systematic part
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The systematic part can be centred without a trim by lightening the replica's dummy loads,
-which speeds up its rxbuf copy at every corner. The quarter-size devices are slow at ss and ff
-but not at tt, so no load centres all three corners at once, and the aim is the smallest worst
-case. With the dummy loads at 12 of the 26 entry gates and 3.5 fF of wire (the plan's quarter
-was 26 gates and 7.5 fF), measured on a private copy with the same bench:
+Most of the systematic part at ss and ff is in the replica's copies, so one lighter dummy load was
+run on a private copy of the project (``spice/`` in the project unchanged). The load was 15 of the
+26 entry gates and 4.5 fF of wire, against 26 gates and 7.5 fF. It was run with the same bench,
+command and date, schematic, 5 ps step. It took 39.1 (tt), 36.2 (ss) and 55.6 (ff) minutes on a
+machine shared with other runs (eight simulations at once when checked). The ff time is close to
+the bench's 60-minute limit.
 
 .. list-table:: Static phase error with the lighter replica load, against the present load (ps)
    :header-rows: 1
@@ -294,56 +370,55 @@ was 26 gates and 7.5 fF), measured on a private copy with the same bench:
      - ss
      - ff
    * - Lock pair (present load)
-     - 12, 13 (11, 12)
-     - 13, 14 (12, 13)
-     - 9, 10 (8, 9)
+     - 6, 7 (5, 6)
+     - 7, 8 (6, 7)
+     - 11, 12 (10, 11)
+   * - rxbuf copy
+     - 85.6 (92.0)
+     - 112.0 (120.1)
+     - 68.1 (73.6)
    * - Replica term, mean of the pair
-     - +8.1 (−1.0)
-     - 0.0 (−11.1)
-     - −0.4 (−7.8)
+     - +5.4 (−1.1)
+     - −2.9 (−10.9)
+     - −2.4 (−7.9)
    * - clk_driver against dqs_driver
      - +3.2 (+3.2)
-     - −3.2 (−3.2)
-     - −5.0 (−4.9)
+     - −3.1 (−3.1)
+     - −4.8 (−4.8)
    * - Detector offset
-     - +0.5 (−0.6)
-     - 0.0 (−2.2)
-     - −1.1 (−4.1)
+     - −0.9 (−2.3)
+     - −0.5 (−2.5)
+     - −2.4 (−3.7)
    * - Pad error at the balance
-     - +12.3 (+1.7)
-     - −3.2 (−16.2)
-     - −6.7 (−17.0)
+     - +7.7 (−0.3)
+     - −6.6 (−16.5)
+     - −9.6 (−16.5)
    * - Pad error at the early and the late code
-     - +4.0, +14.8 (−5.7, +3.9)
-     - −12.7, +0.3 (−26.9, −12.7)
-     - −12.0, −4.7 (−19.7, −12.0)
+     - +1.1, +10.8 (−9.8, +1.1)
+     - −13.2, +1.4 (−25.7, −13.2)
+     - −16.0, −8.1 (−24.2, −16.0)
+   * - Fine step of the pair
+     - 9.7 (10.8)
+     - 14.6 (12.6)
+     - 7.9 (8.2)
    * - Balance plus one fine step
-     - 23.1 (11.4)
-     - 16.2 (30.5)
-     - 14.0 (24.7)
+     - 17.4 (11.2)
+     - 21.2 (29.1)
+     - 17.5 (24.7)
 
-The loop can freeze at either code of its pair, so the worst frozen error at these three points
-falls from 26.9 ps (ss) to 14.8 ps (tt). The balance moves with supply, temperature and
-mismatch, so the balance plus one fine step is the bound to design to, and it falls from 30.5
-to 23.1 ps, inside the specification's ±25 ps stretch figure at all three corners. With the
-faster ``fb`` edge the detector offset also moves toward zero at ss and ff. The same replica
-serves the monitor copy, so the copy still matches the loop. The edit is to ``spice/replica.spice``::
-
-   * Dummy loads at about half of a quarter of rxbuf's. The quarter-size copies run slower than the
-   * full reference path at ss and ff, and the lighter load centres the balance over the corners.
-   * The detector input on out stands in for the two detector clocks.
-   xcoarse_in out vdd vss gateload wn={0.25*12*0.84} wp={0.25*12*1.26} l=0.18 $ 12 of the 26 entry gates
-   xdiv_in out vdd vss gateload wn=0.42 wp=0.42 l=0.15
-   cwire out vss 3.5f $ est. wire, an eighth of the clock spine
-
-tt is now the corner with the largest error. By linear interpolation between the two runs, a
-load between them (about 14 gates and 4 fF) would move about 2 ps from tt to ss and ff; it was
-not run. Wider receiver and rxbuf copies
-would remove most of the corner dependence itself. In a private run, full-size copies with the
-same dummy loads were 8.4, 6.2 and 5.0 ps faster than the reference path at tt, ss and ff, a
-spread of 3.4 ps against 10.0 ps for the quarter-size copies in the same run, but they cost up
-to four times the replica's power, and were not taken further. The lighter load's effect on the
-power was not measured.
+The lighter load speeds up the rxbuf copy by 6.4, 8.1 and 5.6 ps. The receiver copy does not
+change, and neither do the pad errors at each code. With the faster ``fb`` edge the detector
+offset moves toward zero by 1.4, 2.0 and 1.3 ps. The worst bound over the corners falls from
+29.1 ps (ss) to 21.2 ps (ss), inside the ±25 ps stretch figure at all three corners, and the worst
+pad error at the pair's codes falls from 25.7 to 16.0 ps. The load centres the balance but not
+its corner spread. The copies are 9.8 ps apart over the corners at the present load and 8.2 ps
+at the lighter one, and that spread is what the quarter-size devices contribute. A load
+between this one and the 12-gate, 3.5 fF load of the 12.5 ps study would trade tt against ss.
+By linear interpolation the best worst case is about 19 ps, but the fine step changes from one
+pair to the next, so only a run can tell. Wider copies would remove most of the spread. With
+the lighter load, the ff code above the balance (12) sits 1.5 ps above the detector offset, within
+the post-switch memory seen at ss, so the closed loop may freeze at code 13 (−0.1 ps) rather than
+12 (−8.1 ps). The closed loop with the lighter load was not run.
 
 Power by block
 --------------
@@ -428,7 +503,13 @@ transistor bench's co-simulation.
 ``bench/model.py`` measures every table at each corner with three short transistor decks at a
 5 ps step, the loop deck's: the receiver, the 26 coarse codes from a top-code run with stage taps, the 19 fine
 codes stepped three periods a code, the fixed output, replica and monitor paths, the divider's
-timing, and the detector's offset and resolution window from two skew sweeps. The same decks
+timing, and the detector's sense, offset and resolution window from two skew sweeps. A fourth
+deck runs the assembled core (``bench/tables/dll.sp``) at the corner's lock code from
+``tests/cases/lock_codes.toml`` with static selects, the loop bench's source and loads and a
+2.5 ps step, and the fixed delays are taken from it: receiver, DQS driver, clk_driver and
+replica as measured there, and finebuf as the assembled core's ck-to-line delay less the coarse
+and fine tables at that code, so that the line tables' error at the lock code sits in the fixed
+delay after the fine cell. The copy's finebuf and replica move with the loop's. The same decks
 run inside the loop bench for the model's agreement, beside its transistor run. ``make tables`` writes the three table
 files that the logic bench reads (``tests/cases/tables_*.txt``).
 
@@ -444,34 +525,38 @@ files that the logic bench reads (``tests/cases/tables_*.txt``).
      - Copy path against loop path
      - Decks, CPU minutes
    * - tt
-     - 297 cycles
-     - 217 cycles
+     - 313 cycles
+     - 233 cycles
      - 105.2 ps
      - 10.49 ps
      - 10.03
      - −2.7 ps (−0.25 step)
-     - 4.6
+     - 12.2
    * - ss
-     - 257 cycles
-     - 257 cycles
+     - 273 cycles
+     - 273 cycles
      - 141.8 ps
      - 13.92 ps
      - 10.19
-     - −3.3 ps (−0.24 step)
-     - 6.3
+     - −3.2 ps (−0.23 step)
+     - 12.6
    * - ff
      - 153 cycles
-     - 201 cycles
+     - 217 cycles
      - 78.2 ps
      - 8.07 ps
      - 9.69
      - −2.6 ps (−0.32 step)
-     - 3.6
+     - 13.1
 
 The lock time is counted in reference cycles from reset release to ``locked``; the
-specification's limit is 512. These figures are from ``make model`` with the decks at a 5 ps
-step and the detector's hold inside its window (each corner's model bench run under ``signoff
-sim``, on a machine shared with other runs, so the CPU minutes are high).
+specification's limit is 512. These figures are from the model bench at each corner under
+``signoff sim`` (2026-12-21, with the loop runs beside it on a loaded machine, so the CPU minutes
+are high), with the core deck's output stage at the fine cell's width, the detector's measured
+sense and the fixed delays from the assembled core. The output stage at the cell's width moved
+finebuf's delay by −5.0, −6.6 and −3.2 ps at tt, ss and ff against the earlier k = 2 stand-in.
+The assembled core then moved finebuf by +0.6, +2.2 and 0.0 ps and the other fixed delays by
+less than 0.4 ps. The assembled-core deck takes about 7 of the CPU minutes.
 
 Logic bench
 -----------
@@ -487,17 +572,17 @@ with the model's drift. Some errors are present before calibration as the loop's
 L or at L + 1, and the rest are applied after it. The reset test (``tb/reset_tb.sv``) holds every
 input unknown until reset and checks every output bit on each of 256 cycles after release.
 
-.. list-table:: Logic bench, model with the committed tables (``sh bench/logic.sh``)
+.. list-table:: Logic bench, model with the committed tables (``sh bench/logic.sh``, 2026-12-21)
    :header-rows: 1
 
    * - Case
      - Result
    * - Cold lock at 800 and 533 MHz, tt tables
-     - Lock after 224 and 304 reference cycles, pad error −6.5 and −7.5 ps
+     - Lock after 240 and 320 reference cycles, pad error −0.2 and −1.1 ps
    * - Cold lock at 800 and 533 MHz, ss tables
-     - Lock after 264 and 264 reference cycles, pad error −20.6 and −23.0 ps
+     - Lock after 280 and 280 reference cycles, pad error −15.0 and −17.4 ps
    * - Cold lock at 800 and 533 MHz, ff tables
-     - Lock after 208 and 160 reference cycles, pad error −22.4 and −15.9 ps
+     - Lock after 224 and 160 reference cycles, pad error −17.7 and −19.4 ps
    * - 300 MHz, ff tables
      - fail raised after 160 reference cycles at coarse code 15, never locked
    * - A code at the balance, inside the detector's window, ff tables
@@ -570,22 +655,22 @@ capacitors, ff at 1.89 V and −40 °C with high ones). The figures come from th
      - 78
    * - fine
      - fine_step, at most 25 ps
-     - 13.0
-     - 10.2
-     - 13.6
-     - 7.8
+     - 12.6
+     - 10.4
+     - 13.9
+     - 8.1
    * - fine
      - fine_cover, at least 1 step
-     - 1.73
-     - 1.96
-     - 1.61
-     - 2.00
+     - 1.48
+     - 2.20
+     - 1.82
+     - 2.30
    * - fine
      - Monotonic, nominal DNL (steps)
-     - 1, 0.20
-     - 1, 0.12
-     - 1, 0.03
-     - 1, 0.02
+     - 1, 0.13
+     - 1, 0.04
+     - 1, 0.10
+     - 1, 0.06
    * - rx
      - Valid; rising delay at a 100 ps edge (ps)
      - 1; 68.9
@@ -643,8 +728,9 @@ capacitors, ff at 1.89 V and −40 °C with high ones). The figures come from th
 
 Every block works at the four corners, and every specification row that a block bench's figure
 is holds there. The coarse figures are from the present fine cell (4.5 times the coarse width);
-the fine figures are from the previous cell at twice the width, because the rerun of the fine
-bench with the present cell was stopped before it finished. The corners with the passives
+the fine figures are from the present cell too, from the one-transient fine bench run at the
+four corners with ``signoff sim bench/crossings.toml fine`` (2026-12-21, 5 to 6 minutes a
+corner). The corners with the passives
 swapped give the same line figures as the sign-off ss and ff corners to three digits, since the
 lines' benches have no kit resistor or capacitor in their delay path.
 

@@ -3,8 +3,9 @@
 // At each rising clk the amplifier reads the level of d at clk + offset and the latch takes it
 // decide_ps later; early is 1 when d was already high. For a d edge within half the resolution
 // window of that instant the latch keeps its last decision, as the transistor detector does:
-// its table sweeps turn at skews a window apart in the two directions. clk_capture copies the
-// latch to early capture_ps after its rising edge.
+// its table sweeps turn at skews a window apart in the two directions. A sense of -1 inverts
+// the decision, as the table measures it on a detector whose input arms are crossed.
+// clk_capture copies the latch to early capture_ps after its rising edge.
 `timescale 1ps/1fs
 
 module bbpd (
@@ -15,7 +16,8 @@ module bbpd (
 );
 
   real offset_ps, window_ps, decide_ps, capture_ps;
-  bit [3:0] loaded = '0;
+  logic inverted = 1'b0;
+  bit [4:0] loaded = '0;
 
   // recent data edges, newest first
   real  edge_time  [4];
@@ -48,7 +50,7 @@ module bbpd (
         return latch;
       end
     end
-    return level;
+    return level ^ inverted;
   endfunction
 
   always @(posedge clk) begin : sense
@@ -65,6 +67,10 @@ module bbpd (
     else if (name == "bbpd_window") begin window_ps = value; loaded[1] = 1'b1; end
     else if (name == "bbpd_decide") begin decide_ps = value; loaded[2] = 1'b1; end
     else if (name == "bbpd_capture") begin capture_ps = value; loaded[3] = 1'b1; end
+    else if (name == "bbpd_sense") begin
+      if (value != 1.0 && value != -1.0) $fatal(1, "bbpd_sense %f is neither 1 nor -1", value);
+      inverted = (value < 0); loaded[4] = 1'b1;
+    end
     else return 0;
     return 1;
   endfunction

@@ -229,6 +229,23 @@ def test_detector_swapped_sense_fails():
         model.detector_figures(up, sweep(-0.9, 9.5, 1.0, 21, upward=False))
 
 
+def test_detector_sense():
+    assert model.detector_figures(sweep(-0.9, -10.0, 1.0, 21), sweep(-0.9, 9.5, 1.0, 21, upward=False))["bbpd_sense"] == 1
+    # crossed arms: both sweeps inverted, same turn
+    up = [(skew, 1 - decision) for skew, decision in sweep(2.1, -10.0, 1.0, 21)]
+    down = [(skew, 1 - decision) for skew, decision in sweep(2.1, 9.5, 1.0, 21, upward=False)]
+    figures = model.detector_figures(up, down)
+    assert figures["bbpd_sense"] == -1
+    assert figures["bbpd_offset"] == pytest.approx(2.25)
+    assert figures["bbpd_window"] == pytest.approx(0.5)
+
+
+def test_detector_sweeps_on_the_same_decision_fail():
+    down = [(skew, 1 - decision) for skew, decision in sweep(-0.9, 9.5, 1.0, 21, upward=False)]
+    with pytest.raises(MeasureError):
+        model.detector_figures(sweep(-0.9, -10.0, 1.0, 21), down)
+
+
 # files
 
 def sample_table():
@@ -442,3 +459,118 @@ def test_model_counts_assertion_failures(tmp_path):
     assert done.returncode == 0, done.stderr
     with pytest.raises(MeasureError, match="locked rose after decisions"):
         model.run_model(tmp_path, TABLES_TT, PERIOD, 40, 2)
+
+
+def test_covered_records_drop_the_unfinished_cycle():
+    records = [{"cycle": cycle, "time": (cycle * 10000 + 6500) * 1e-12} for cycle in range(3, 8)]
+    # cycle 7 is logged at 76.5 ns; its reference edge 7 and pad edge need 4.4 ns more
+    kept = model.covered_records(records, 80000.0, 1250.0)
+    assert [record["cycle"] for record in kept] == [3, 4, 5, 6]
+    kept = model.covered_records(records, 81000.0, 1250.0)
+    assert [record["cycle"] for record in kept] == [3, 4, 5, 6, 7]
+    with pytest.raises(MeasureError):
+        model.covered_records(records, 35000.0, 1250.0)
+
+
+# assembled core
+
+def square(time, rise_at, fall_delay=0.0, period=1250.0):
+    """Clock rising at rise_at + k period and falling half a period later plus fall_delay, 20 ps edges, ps."""
+    phase_rise = np.mod(time - rise_at, period)
+    phase_fall = np.mod(time - rise_at - period / 2 - fall_delay, period)
+    high = np.where(phase_fall < phase_rise, 0.0, 1.0)
+    return 1.8 * high
+
+
+def dll_columns(delays, fall_extra=0.0):
+    """A synthetic assembled-core run at 1 ps: ref at 1250 ps phase, each node its delay later."""
+    time = np.arange(0.0, 21000.0, 1.0)
+    ref = 1250.0
+    ck = ref + delays["rx"]
+    line = ck + delays["line"]
+    columns = {"time": time * 1e-12, "v(ref_in)": square(time, ref), "v(xdll.ck)": square(time, ck),
+               "v(xdll.line)": square(time, line, fall_extra),
+               "v(dqs_pad)": square(time, line + delays["dqs"], fall_extra),
+               "v(clk_wr)": square(time, line + delays["clk_wr"], fall_extra),
+               "v(xdll.fb)": square(time, line + delays["replica"], fall_extra)}
+    return columns
+
+
+def dll_table():
+    table = {f"{name}_{s}": value for s in ("rise", "fall")
+             for name, value in (("rx", 140.0), ("finebuf", 117.0), ("dqs", 203.0), ("clk_wr", 199.0), ("replica", 344.0),
+                                 ("mon_finebuf", 118.0), ("mon_replica", 341.0))}
+    for s in ("rise", "fall"):
+        table[f"coarse_{s}"] = [220.0 + 105.0 * k for k in range(model.COARSE_CODES)]
+        table[f"fine_{s}"] = [1333.0 + 10.5 * k for k in range(model.FINE_CODES)]
+    return table
+
+
+def test_assembled_delays_known_answer():
+    table = dll_table()
+    # code 4, 6: the tables predict 640 + 1396 + 117 = 2153 ps from ck to line
+    delays = {"rx": 143.0, "line": 2156.0, "dqs": 201.0, "clk_wr": 197.0, "replica": 340.0}
+    found = model.assembled_delays(model.Edges(dll_columns(delays, fall_extra=4.0), 1.8), table, 4, 6)
+    for name, value in delays.items():
+        assert found[f"{name}_rise"] == pytest.approx(value, abs=0.05)
+    # line and after fall 4 ps late
+    assert found["line_fall"] == pytest.approx(delays["line"] + 4.0, abs=0.05)
+    assert found["dqs_fall"] == pytest.approx(delays["dqs"], abs=0.05)
+    assert found["rx_fall"] == pytest.approx(delays["rx"], abs=0.05)
+
+
+def test_assembled_delays_missing_or_far_edges_fail():
+    table = dll_table()
+    delays = {"rx": 143.0, "line": 2156.0, "dqs": 201.0, "clk_wr": 197.0, "replica": 340.0}
+    columns = dll_columns(delays)
+    del columns["v(xdll.fb)"]
+    with pytest.raises(MeasureError):
+        model.assembled_delays(model.Edges(columns, 1.8), table, 4, 6)
+    # a line half a period away from the prediction
+    far = dict(delays, line=2156.0 + 625.0)
+    with pytest.raises(MeasureError):
+        model.assembled_delays(model.Edges(dll_columns(far), 1.8), table, 4, 6)
+    short = {key: value[:8000] for key, value in dll_columns(delays).items()}
+    with pytest.raises(MeasureError):
+        model.assembled_delays(model.Edges(short, 1.8), table, 4, 6)
+
+
+def test_anchor_moves_the_fixed_delays():
+    table = dll_table()
+    assembled = {f"{name}_{s}": value for s in ("rise", "fall")
+                 for name, value in (("rx", 143.0), ("line", 2156.5), ("dqs", 201.0), ("clk_wr", 197.0), ("replica", 340.5))}
+    new, shifts = model.anchor(table, assembled, 4, 6)
+    # ck to line: 2156.5 against 640 + 1396 + 117 in the tables
+    assert shifts["finebuf_rise"] == pytest.approx(2156.5 - 640.0 - 1396.0 - 117.0)
+    assert new["finebuf_rise"] == pytest.approx(120.5)
+    assert new["rx_rise"] == 143.0 and new["dqs_rise"] == 201.0 and new["replica_fall"] == 340.5
+    assert new["mon_finebuf_rise"] == pytest.approx(118.0 + 3.5)
+    assert new["mon_replica_rise"] == pytest.approx(341.0 - 3.5)
+    # the line tables themselves are untouched
+    assert new["coarse_rise"] == table["coarse_rise"] and new["fine_fall"] == table["fine_fall"]
+    assert table["finebuf_rise"] == 117.0
+
+
+def test_code_selects_one_hot_and_copy():
+    text = model.code_selects(4, 6, 1.8)
+    high = sorted(line.split()[1] for line in text.splitlines() if line.split()[-1] == "1.8")
+    # fine code 6 crosses into B at position 2 and into A at position 2 (b = 0)
+    assert high == ["mswa2", "mswb2", "sel4", "swa2", "swb2"]
+    text = model.code_selects(11, 11, 1.89)
+    high = sorted(line.split()[1] for line in text.splitlines() if line.split()[-1] == "1.89")
+    assert high == ["mswa3", "mswb3", "sel11", "swa3", "swb3"]
+
+
+def test_lock_code(tmp_path):
+    assert model.lock_code("tt") == (4, 6)
+    path = tmp_path / "codes.toml"
+    path.write_text("[tt]\ncoarse = 4\n")
+    with pytest.raises(MeasureError):
+        model.lock_code("tt", path)
+    path.write_text("[tt]\ncoarse = 30\nfine = 2\n")
+    with pytest.raises(MeasureError):
+        model.lock_code("tt", path)
+    with pytest.raises(MeasureError):
+        model.lock_code("nocorner")
+    with pytest.raises(MeasureError):
+        model.lock_code("tt", tmp_path / "absent.toml")

@@ -149,10 +149,10 @@ def test_lock_summary_pairs(tmp_path):
 def test_lock_summary_short_hold_or_lost_lock(tmp_path):
     summary = loop.lock_summary(*loop.read_decisions(write(tmp_path, DECISIONS)), (12, 9))
     assert summary["locked"] == 0
-    three = DECISIONS + "".join(f"{c} {c}00 0 - 12 10 1\n" for c in range(12, 14))
-    assert loop.lock_summary(*loop.read_decisions(write(tmp_path, three)), (12, 9))["locked"] == 0
-    four = DECISIONS + "".join(f"{c} {c}00 0 - 12 10 1\n" for c in range(12, 15))
-    assert loop.lock_summary(*loop.read_decisions(write(tmp_path, four)), (12, 9))["locked"] == 1
+    # one locked record is short of the hold, two make it
+    assert loop.HOLD_CYCLES == 2
+    two = DECISIONS + "12 1200 0 - 12 10 1\n"
+    assert loop.lock_summary(*loop.read_decisions(write(tmp_path, two)), (12, 9))["locked"] == 1
     lost = DECISIONS + "".join(f"{c} {c}00 0 - 12 10 1\n" for c in range(12, 24)) + "24 2400 0 - 12 10 0\n"
     assert loop.lock_summary(*loop.read_decisions(write(tmp_path, lost)), (12, 9))["locked"] == 0
     never = DECISIONS.replace(" 1\n", " 0\n")

@@ -33,13 +33,21 @@ xcoarse ck sel0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sel25 cout vdd 0
 cw_cout cout 0 10f $ est. wire
 
 * Fine cells reduced to their input buffers and last stage: the tables of the fine cell come
-* from its own deck, and here its output stage gives finebuf its real input edge.
+* from its own deck, and here its output stage gives finebuf its real input edge. The last
+* stage is A6 at the cell's width with its two drain loads; a k = 2 stand-in gave finebuf a
+* slower edge and put the model's pad edge 3 to 6 ps late.
 xi1 cout vdd ib vdd 0 nand2 k=1
-xi2 ib vdd c0 vdd 0 nand2 k=2
-xa c0 vdd fout vdd 0 stage k=2
+xi2 ib vdd c0 vdd 0 nand2 k=4.5
+xa1 c0 vdd an vdd 0 nand2 k=4.5
+xa2 an vdd fout vdd 0 nand2 k=4.5
+xjan an 0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drain load
+xjout fout 0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drain load
 xmi1 cout vdd mib vdd 0 nand2 k=1
-xmi2 mib vdd mc0 vdd 0 nand2 k=2
-xma mc0 vdd mfout vdd 0 stage k=2
+xmi2 mib vdd mc0 vdd 0 nand2 k=4.5
+xma1 mc0 vdd man vdd 0 nand2 k=4.5
+xma2 man vdd mfout vdd 0 nand2 k=4.5
+xjman man 0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drain load
+xjmout mfout 0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drain load
 
 * output path and loop detector, as in the dll
 xfinebuf fout line vdd 0 finebuf
