@@ -12,18 +12,19 @@ Benches and their minutes
 -------------------------
 
 Each bench's wall-clock minutes at each corner come from the files signoff wrote in its run
-folders during one run of ``bash .ci/run`` on a clean clone of the commit that brought the 5 ps
-decks and the U U D D lock rule, with an empty HOME, on an 8-core machine with nothing else
-running. A bench runs one ngspice thread, and signoff runs eight benches side by side. The whole
-run took 57 minutes: 1 for the unit tests and the logic's tests, 50 for the specification's
-benches and 6 for the two faults, which rerun the model bench at every corner and the logic
-bench. That is past the plan's aim of 45 minutes. The ff loop sets it: signoff starts the
-benches in the order of the specification's rows, so the ff loop waits for the first coarse run
-to end (8.4 minutes) and then runs 42 minutes. With eight simulations sharing the machine a loop
-run takes about 11 s of CPU per simulated nanosecond. The line benches now step all their codes
-in one transient, which took their CPU time down by 31% (fine) and 55% (coarse), and the loop's
-model tables run beside its transistor run. The rx, div8, bbpd and drivers benches feed no row,
-so signoff does not run them in CI.
+folders during one run of ``bash .ci/run`` on a clean clone of the commit that anchored the
+model's fixed delays on the assembled core (2026-12-21), with an empty HOME, on an 8-core
+machine with nothing else running. A bench runs one ngspice thread (the model bench three
+decks side by side), and signoff runs eight benches side by side. The whole run took 43.7
+minutes: about 1 for the unit tests and the logic's tests, 33.5 for the specification's benches
+and 9.4 for the three faults, which rerun the model bench at every corner twice and the logic
+bench once. The ff loop sets the specification's part: signoff starts the benches in the order
+of the specification's rows, so the ff loop waits for the first coarse run to end (6.2 minutes)
+and then runs 27.3. Three changes brought CI under 45 minutes: the presets three fine steps
+from lock and the stop 13 periods after mon_en rises (189 ns simulated against 213 to 233),
+device bypass in the coarse bench (29% less time, every code within 0.1 ps), and an idle
+machine on which a loop run took 21 to 24 minutes of CPU where the earlier CI run's took 33
+to 41. The rx, div8, bbpd and drivers benches feed no row, so signoff does not run them in CI.
 
 .. list-table:: Wall-clock minutes of each bench in the CI run, 8 benches side by side
    :header-rows: 1
@@ -34,29 +35,34 @@ so signoff does not run them in CI.
      - ff
      - Samples at tt
    * - coarse
-     - 8.4
-     - 8.5
-     - 9.0
+     - 6.2
+     - 6.7
+     - 6.7
      - 
    * - fine
-     - 9.1
-     - 8.5
-     - 9.8
-     - 20 samples, 6.3 to 7.9 each
+     - 7.9
+     - 8.4
+     - 9.6
+     - 20 samples, 3.7 to 7.9 each
    * - logic
-     - 2.8 (no corner)
+     - 1.6 (no corner)
      - 
      - 
      - 
    * - loop
-     - 41.6
-     - 35.7
-     - 41.8 (started at 8.4)
+     - 26.5
+     - 24.8
+     - 27.3 (started at 6.2)
      - 
    * - model
-     - 4.4
-     - 3.6
-     - 4.5
+     - 4.9
+     - 5.6
+     - 5.9
+     -
+   * - model, under the two model faults
+     - 5.0, 5.1
+     - 4.7, 4.8
+     - 4.7, 4.2
      -
 
 Closed loop on transistors
@@ -74,9 +80,8 @@ failures, Benches). Beside the transistor run the bench measures the model's tab
 corner, then replays the same preset in the model and prints the largest difference in phase
 error per logic cycle as a share of the phase step (``model_error_pct``).
 
-The figures are from ``signoff sim signoff/lenvern.toml loop model --corner tt,ss,ff`` of
-2026-12-21 (schematic, 5 ps deck, the presets above), with the model's error replayed on the
-same transistor runs with the model's present decks; CI runs the same decks.
+The figures are from the CI run above (schematic, 5 ps deck, the presets above); the loop bench
+under ``signoff sim`` on the same day gave the same figures.
 
 .. list-table:: Closed loop on transistors, 800 MHz, schematic
    :header-rows: 1
@@ -118,9 +123,9 @@ same transistor runs with the model's present decks; CI runs the same decks.
      - 65.4
      - 60.3
    * - ngspice CPU minutes, simulated ns
-     - 16.6, 189
-     - 15.1, 189
-     - 18.9, 189
+     - 22.4, 189
+     - 20.9, 189
+     - 24.4, 189
 
 The phase error at tt and ss is within about 1 ps of zero. At ff the code next to the balance lies
 inside the detector's window, and the loop locked on U U D D at its middle code. The copy's

@@ -28,10 +28,11 @@ resolution window).
 
 The transistor figures below come from the schematic: transistor netlists of the kit with
 junction areas and estimated wire loads, no layout yet. The model figures come from the
-real-number model with tables measured on the schematic at the same corner. The loop and model
-figures are from `signoff sim` runs of the loop and model benches of 2026-12-21, the line and
-logic figures from the CI run of `signoff run signoff/lenvern.toml` of the same day, all named
-in `doc/verification.rst`; CI runs the same decks. The corners are tt 1.8 V 25 °C, ss 1.71 V 125 °C with high resistors and capacitors and ff 1.89 V −40 °C with
+real-number model with tables measured on the schematic at the same corner. Every figure is
+from the CI run of `signoff run signoff/lenvern.toml` named in `doc/verification.rst` (bash
+.ci/run on a clean clone with an empty HOME, 2026-12-21, 8-core machine with nothing else
+running), except the 2.5 ps loop figures, from `signoff sim` runs of the same day. The corners
+are tt 1.8 V 25 °C, ss 1.71 V 125 °C with high resistors and capacitors and ff 1.89 V −40 °C with
 low ones. The loop figures are from the loop bench with the presets of
 `tests/cases/loop_presets.toml`, the line figures from the coarse and fine benches, the lock
 times from the model bench, and the logic figures from the logic bench.
@@ -114,7 +115,8 @@ make test               # unit tests, the logic bench, then signoff run, whole
 
 `make setup` installs the Python packages of `requirements.txt`; `.ci/run` does it first. The
 transistor loop takes 15 to 19 minutes of CPU a corner at its 5 ps step, with its model tables
-beside it, and it sets the time of CI, which runs it at three corners.
+beside it, and it sets the time of CI, which runs it at three corners (43.7 minutes on an
+idle 8-core machine).
 
 Other targets run outside CI, and their results are recorded in `doc/verification.rst`:
 
