@@ -18,7 +18,6 @@ import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -26,6 +25,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waves  # noqa: E402
 from waves import MeasureError  # noqa: E402
+from model import lock_code as lock_codes  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 1.25e-9
@@ -205,21 +205,6 @@ def need(name):
     if not value:
         raise MeasureError(f"{name} is not set: run this through signoff")
     return value
-
-
-def lock_codes(corner, path=ROOT / "tests" / "cases" / "lock_codes.toml"):
-    try:
-        table = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise MeasureError(f"{path}: {error}") from None
-    if not isinstance(table.get(corner), dict):
-        raise MeasureError(f"{path} has no lock code for corner {corner}")
-    coarse, fine = table[corner].get("coarse"), table[corner].get("fine")
-    if not isinstance(coarse, int) or not isinstance(fine, int):
-        raise MeasureError(f"{path}: corner {corner} needs integer coarse and fine codes")
-    if not (0 <= fine < FINE_CODES):
-        raise MeasureError(f"fine code {fine} is outside 0 to {FINE_CODES - 1}")
-    return coarse, fine
 
 
 def write_deck(folder, hierarchy, coarse, fine):

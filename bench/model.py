@@ -471,14 +471,16 @@ def measure_tables(folder, vdd, header, netlist, corner, step_ps=TABLE_STEP_PS):
 
 def lock_code(corner, path=LOCK_CODES):
     """(coarse, fine) near the loop's lock at corner, from tests/cases/lock_codes.toml."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
     try:
-        entry = tomllib.loads(path.read_text())[corner]
-        coarse, fine = int(entry["coarse"]), int(entry["fine"])
-    except (KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
-        raise MeasureError(f"{path}: no lock code for corner {corner} ({error})") from None
+        table = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+    entry = table.get(corner)
+    if not isinstance(entry, dict):
+        raise MeasureError(f"{path} has no lock code for corner {corner}")
+    coarse, fine = entry.get("coarse"), entry.get("fine")
+    if type(coarse) is not int or type(fine) is not int:
+        raise MeasureError(f"{path}: corner {corner} needs integer coarse and fine codes")
     if not (0 <= coarse < COARSE_CODES and 0 <= fine < FINE_CODES):
         raise MeasureError(f"{path}: lock code {coarse}, {fine} at {corner} is outside the lines")
     return coarse, fine

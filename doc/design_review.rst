@@ -1,10 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who worked
-concrete cases through it. A second set of cases came later from a reading of the plan and the
-specification, without simulation. Each finding that held is kept here with the test or run that
-covers it. "Pending" means that the covering run is listed in ``signoff/pending`` and has not
+The findings of the plan's review are kept here, each with the test or run that covers it. A
+second set of cases (S1 to S4) came from a reading of the plan and the specification, without
+simulation. "Pending" means that the covering run is listed in ``signoff/pending`` and has not
 been run yet.
 
 Findings of the plan review
@@ -38,7 +37,8 @@ Findings of the plan review
      - Fine DNL and monotonicity failed the 20-sample mismatch run at a stage spread of 1.5% of t_d.
      - High
      - Fine cell at eight times the coarse width; stage spread under 0.5% of t_d; Δt1 and Δt2
-       within 2% of their ratios. The cell is built at twice the coarse width for power.
+       within 2% of their ratios. The cell is built at 4.5 times the coarse width, as wide as
+       the power row allows (finding 12).
      - Rows ``fine_dnl`` and ``fine_monotonic`` at 20 samples (CI run, cell at 4.5 times the
        coarse width): 20 of 20 monotonic, DNL 0.22 to 0.8002, one sample over. The fine bench's
        ``dt1_ratio`` and ``dt2_ratio``: 0.200 and 0.504 at tt, 0.198 and 0.502 at ss, 0.201 and
@@ -49,8 +49,9 @@ Findings of the plan review
      - High
      - rxbuf isolates the receiver; the replica copies source edge, receiver and rxbuf with dummy
        loads; the DQS driver's load-dependent delay is at most 50 ps at ss.
-     - Row ``phase_error`` at every corner (loop bench, CI run, schematic: +3.7, −11.0 and −13.4 ps
-       at tt, ss and ff), and the breakdown in ``doc/verification.rst``.
+     - Row ``phase_error`` at every corner (loop bench, CI run, schematic: +1.08, +0.76 and
+       −16.04 ps at tt, ss and ff), and the breakdown in ``doc/verification.rst`` (breakdown
+       bench at a 5 ps step, schematic).
        Receiver bench of delay against input edge (``bench/rx.sp``), which gives 0.12 ps/ps at
        tt and 0.16 at ss on the rising edge, above the plan's 0.1.
    * - 4
@@ -59,8 +60,8 @@ Findings of the plan review
      - High
      - The stage's inverter is a NAND2 with its spare input tied high, so each edge crosses one
        stack and one single device per stage.
-     - Row ``lock_high`` at every corner and the coarse bench's ``duty_top_pct`` (48.0% at ss,
-       800 MHz, top code).
+     - Row ``lock_high`` at every corner and the coarse bench's ``duty_top_pct`` (49.0%, 47.5%
+       and 49.6% at tt, ss and ff, 800 MHz, top code; CI run, schematic).
    * - 5
      - The 300 MHz failure depended on the minimum loop delay and could lock at one period at ff.
      - Medium
@@ -80,13 +81,13 @@ Findings of the plan review
        no longer made one coarse step.
      - High
      - One stage design for both lines at the same length and ratios, scaled in width only.
-     - The fine bench's ``coarse_in_fine_steps`` at tt, ss and ff: 10.03, 10.18 and 9.71 (CI run,
+     - The fine bench's ``coarse_in_fine_steps`` at tt, ss and ff: 10.03, 10.18 and 9.70 (CI run,
        schematic).
    * - 8
      - The write clock was not aligned: clk_wr led the pad by 140 to 200 ps.
      - High
      - clk_driver is the DQS driver at 1/20 scale into 100 fF, used for clk_wr and in the replica.
-     - Loop bench ``loop.wr_skew_ps`` (−4.2, +2.1 and +4.0 ps at tt, ss and ff, CI run, schematic).
+     - Loop bench ``loop.wr_skew_ps`` (−4.1, +2.0 and +4.0 ps at tt, ss and ff, CI run, schematic).
    * - 9
      - Tracking stalled at either end of the code range after a temperature or supply drift.
      - Medium
@@ -103,9 +104,9 @@ Findings of the plan review
 Findings of the review of the amended plan
 ------------------------------------------
 
-After the first loop locked on transistors, the amended parts of the plan (the fine cell as
-built, the monitor's calibration and gating, and the simulation budgets) were reviewed once more
-by a reviewer who had no part in them.
+These findings come from the review of the amended parts of the plan (the fine cell as built,
+the monitor's calibration and gating, and the simulation budgets) after the first loop locked
+on transistors.
 
 .. list-table::
    :header-rows: 1
@@ -190,7 +191,7 @@ Cases of the second reading
      - Not built yet. The monitor logic must centre its taps on the frozen loop code, corrected
        only by the difference between the copy's and the loop's crossing codes, and its bench
        must apply fractional errors, some present before calibration.
-     - Built as finding 11; covered by the logic bench (model). See S4.
+     - Built as finding 11; the logic bench's monitor cases (model) test it. See S4.
    * - S3
      - The copy's finebuf drove one replica while the loop's drove 22 units of load, so the copy
        ran about four fine steps early and the monitor read −2.5 after every lock.

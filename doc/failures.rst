@@ -266,6 +266,23 @@ Loop deck at a 5 ps step
    gap. The 2.5 ps loop does not fit CI, so the loop deck stays at 5 ps and its figures carry
    about 1.5 ps of step error; the model's assembled-core deck runs at 2.5 ps.
 
+Last logic cycle cut by the earlier stop
+   With the loop run stopping 13 periods after mon_en rises, the last logged cycle had no
+   reference edge 7 in the run, and the model's agreement stopped on "no phase error for cycle
+   19" at every corner. The agreement now compares only the cycles whose reference edge and pad
+   edge lie inside the transistor run.
+
+Decks run outside signoff
+   A fixed-code deck run by hand without signoff's ngspice settings (its .spiceinit) put the pad
+   edges about 4 ps off the same deck run with them. Only differences between such runs at
+   different steps are quoted here; every other figure comes from runs through signoff.
+
+Coarse bench on a much faster line
+   With the delay stage's NAND2 drawn at 0.15 µm (t_d 0.80 times at ff), tried as a circuit
+   fault, the coarse bench stopped at ff on its first window ("target edge before its reference
+   edge"), since its windows assume the line's own delays. Signoff counts that as no value, so
+   the slip could not serve as a fault. Not changed.
+
 Loop frozen more than a step from the balance
    The ss loop froze at fine code 8, 1.27 codes above the balance of the breakdown bench. A step
    of the code from 8 to 7 swallows one fb edge, and the detector then reads early for 5 clock

@@ -567,6 +567,9 @@ def test_lock_code(tmp_path):
     path.write_text("[tt]\ncoarse = 4\n")
     with pytest.raises(MeasureError):
         model.lock_code("tt", path)
+    path.write_text("[tt]\ncoarse = 4.0\nfine = 6\n")
+    with pytest.raises(MeasureError):
+        model.lock_code("tt", path)
     path.write_text("[tt]\ncoarse = 30\nfine = 2\n")
     with pytest.raises(MeasureError):
         model.lock_code("tt", path)
