@@ -69,7 +69,7 @@ TABLE_SCALARS = ["rx_rise", "rx_fall", "finebuf_rise", "finebuf_fall", "dqs_rise
                  "clk_wr_rise", "clk_wr_fall", "replica_rise", "replica_fall",
                  "mon_finebuf_rise", "mon_finebuf_fall", "mon_replica_rise", "mon_replica_fall",
                  "logic_rise", "logic_fall", "capture_edge", "capture_rise", "capture_fall",
-                 "bbpd_sense", "bbpd_offset", "bbpd_window", "bbpd_decide", "bbpd_capture"]
+                 "bbpd_sense", "bbpd_stuck", "bbpd_offset", "bbpd_window", "bbpd_decide", "bbpd_capture"]
 TABLE_ARRAYS = {"coarse_rise": COARSE_CODES, "coarse_fall": COARSE_CODES,
                 "fine_rise": FINE_CODES, "fine_fall": FINE_CODES}
 
@@ -380,7 +380,14 @@ def detector_figures(up, down):
     when it starts late, as a detector with its input arms crossed reads. With the decisions
     taken in that sense, the offset is the middle of the band between the largest skew judged
     early and the smallest judged late, and the window is that band's width, whichever way
-    round the two lie."""
+    round the two lie.
+
+    A detector whose two sweeps give one and the same decision throughout is stuck: its sense
+    is 0, bbpd_stuck is that decision, and the offset and window, which it does not have, are 0.
+    bbpd_stuck is -1 for a detector that turns."""
+    whole = [decision for _, decision in up + down]
+    if len(up) >= 4 and len(down) >= 4 and len(set(whole)) == 1:
+        return {"bbpd_sense": 0, "bbpd_stuck": whole[0], "bbpd_offset": 0.0, "bbpd_window": 0.0}
     starts = []
     for name, sweep in (("upward", up), ("downward", down)):
         decisions = [decision for _, decision in sweep]
@@ -394,7 +401,8 @@ def detector_figures(up, down):
     taken = [(skew, decision if sense > 0 else 1 - decision) for skew, decision in up + down]
     early = max(skew for skew, decision in taken if decision)
     late = min(skew for skew, decision in taken if not decision)
-    return {"bbpd_sense": sense, "bbpd_offset": (early + late) / 2, "bbpd_window": abs(early - late)}
+    return {"bbpd_sense": sense, "bbpd_stuck": -1, "bbpd_offset": (early + late) / 2,
+            "bbpd_window": abs(early - late)}
 
 
 def measure_bbpd(folder, vdd, step_ps):
@@ -423,7 +431,11 @@ def measure_bbpd(folder, vdd, step_ps):
     table["bbpd_decide"] = slowest
 
     # capture flop: each change of early after its clk_capture edge; changes before the first
-    # capture edge are the flop settling from its operating point
+    # capture edge are the flop settling from its operating point. A stuck detector's early
+    # never changes, so its capture delay has no edge to measure and no effect; it is written as 0.
+    if table["bbpd_sense"] == 0:
+        table["bbpd_capture"] = 0.0
+        return table, minutes
     capture = edges("v(clk_capture)", True)
     delays = []
     for detector in (1, 2):
@@ -850,6 +862,7 @@ def main():
                                   - table["finebuf_rise"] - table["replica_rise"],
         "logic_delay_ps": table["logic_rise"],
         "capture_edge": table["capture_edge"],
+        "bbpd_sense": table["bbpd_sense"],
         "bbpd_offset_ps": table["bbpd_offset"],
         "bbpd_window_ps": table["bbpd_window"],
         "bbpd_capture_ps": table["bbpd_capture"],

@@ -237,6 +237,17 @@ Detector fault read as a bench error
    error row sees that, and a fault reruns its row at every corner, which the loop bench's run
    time does not allow in CI. The fault stays in as a listed miss.
 
+A detector that never turns
+   The next circuit fault takes the gate of the SR latch's pull-down on hold from outp instead
+   of outm, so the latch is never set and the detector reads late at every skew of the table
+   sweeps at tt, ss and ff (decks on a patched copy). The model bench stopped on those sweeps
+   ("0 turns"), a bench error again. A detector whose two sweeps give one decision throughout
+   is now recorded as stuck (sense 0, with that decision), and the model's detector gives it at
+   every skew. Under the fault the model's search then runs to the top code and raises fail,
+   and both lock rows read the run's limit of 2048 cycles at tt (model bench on a patched copy).
+   A sweep that turns the wrong number of times, or two sweeps stuck on opposite decisions,
+   still stop the bench.
+
 Model tables loaded once only
    The model's blocks counted the entries they took, so a second table file stopped the model.
    Each block now marks the entries it has, and a later file overwrites them.

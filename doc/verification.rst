@@ -617,6 +617,41 @@ rerun with the present tables and detector model. The cause is the
 whole-code calibration described as case S4 in the design review, and it is listed in
 ``signoff/pending``.
 
+Faults
+------
+
+Each fault is a patch in ``tests/faults/`` that ``signoff run`` applies to a copy of the
+project; it reruns the named row at every corner and counts the fault as caught when that row
+goes from met to missed. A fault that is not caught stays in as a listed miss in
+``signoff/pending``.
+
+.. list-table:: Faults and their outcome
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Row
+     - Outcome
+   * - detector_latch
+     - bbpd: the SR latch's pull-down on hold gated by outp instead of outm
+     - lock_time_800
+     - Caught. The detector reads late at every skew, the model's search raises fail at the top
+       code, and both lock rows read the run's limit of 2048 cycles at tt (model bench on a
+       patched copy, 2026-12-21)
+   * - monitor_offset_sign
+     - logic: the monitor's taps centred on F + (L − G)
+     - logic_failures
+     - Caught (CI run)
+   * - capture_decode
+     - div8: clk_capture decoded from qb1 instead of qb3
+     - lock_time_800
+     - Listed miss: lock in 193, 201 and 337 cycles at tt, ss and ff (CI run)
+   * - detector_arms
+     - bbpd: the StrongARM's input arms crossed
+     - lock_time_800
+     - Listed miss: the model locks half a period off, in 185 cycles at tt (model bench on a
+       patched copy); only the loop's phase_error row would see it
+
 Block benches at the crossing corners
 -------------------------------------
 

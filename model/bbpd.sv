@@ -4,7 +4,8 @@
 // decide_ps later; early is 1 when d was already high. For a d edge within half the resolution
 // window of that instant the latch keeps its last decision, as the transistor detector does:
 // its table sweeps turn at skews a window apart in the two directions. A sense of -1 inverts
-// the decision, as the table measures it on a detector whose input arms are crossed.
+// the decision, as the table measures it on a detector whose input arms are crossed. A detector
+// whose sweeps never turn has a sense of 0 and gives its one decision, bbpd_stuck, at every skew.
 // clk_capture copies the latch to early capture_ps after its rising edge.
 `timescale 1ps/1fs
 
@@ -17,7 +18,9 @@ module bbpd (
 
   real offset_ps, window_ps, decide_ps, capture_ps;
   logic inverted = 1'b0;
-  bit [4:0] loaded = '0;
+  real  sense_value = 0.0;
+  int   stuck = -1;
+  bit [5:0] loaded = '0;
 
   // recent data edges, newest first
   real  edge_time  [4];
@@ -42,6 +45,7 @@ module bbpd (
   // level of d at the sampling instant, or the last decision inside the window
   function automatic logic decision(input real instant);
     logic level;
+    if (stuck >= 0) return stuck[0];
     level = (edge_count == 0) ? d : ~edge_value[edge_count-1];
     for (int i = edge_count - 1; i >= 0; i--) begin
       if (edge_time[i] <= instant) level = edge_value[i];
@@ -68,14 +72,20 @@ module bbpd (
     else if (name == "bbpd_decide") begin decide_ps = value; loaded[2] = 1'b1; end
     else if (name == "bbpd_capture") begin capture_ps = value; loaded[3] = 1'b1; end
     else if (name == "bbpd_sense") begin
-      if (value != 1.0 && value != -1.0) $fatal(1, "bbpd_sense %f is neither 1 nor -1", value);
-      inverted = (value < 0); loaded[4] = 1'b1;
+      if (value != 1.0 && value != -1.0 && value != 0.0) $fatal(1, "bbpd_sense %f is not 1, -1 or 0", value);
+      sense_value = value; inverted = (value < 0); loaded[4] = 1'b1;
+    end
+    else if (name == "bbpd_stuck") begin
+      if (value != 1.0 && value != 0.0 && value != -1.0) $fatal(1, "bbpd_stuck %f is not 1, 0 or -1", value);
+      stuck = $rtoi(value); loaded[5] = 1'b1;
     end
     else return 0;
     return 1;
   endfunction
 
   function automatic bit complete();
+    if (&loaded && ((sense_value == 0.0) != (stuck >= 0)))
+      $fatal(1, "bbpd_sense %f does not agree with bbpd_stuck %0d", sense_value, stuck);
     return &loaded;
   endfunction
 

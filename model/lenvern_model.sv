@@ -28,7 +28,9 @@
 // |                            |       | takes: 6 by design (a count, not a delay)              |
 // | capture_rise, _fall        |       | that ck falling edge, and the next rising, to          |
 // |                            |       | clk_capture                                            |
-// | bbpd_sense                 |       | 1, or -1 for a detector that reads early as late       |
+// | bbpd_sense                 |       | 1, or -1 for a detector that reads early as late, or 0 |
+// |                            |       | for one whose decision never turns                     |
+// | bbpd_stuck                 |       | -1, or that one decision (1 early, 0 late)             |
 // | bbpd_offset, bbpd_window   |       | data-to-clock skew at the decision's turn, and the     |
 // |                            |       | band of skew where it is not defined                   |
 // | bbpd_decide, bbpd_capture  |       | clk to the latch, clk_capture to early                 |

@@ -240,6 +240,27 @@ def test_detector_sense():
     assert figures["bbpd_window"] == pytest.approx(0.5)
 
 
+def test_detector_stuck():
+    late = [(skew, 0) for skew, _ in sweep(-0.9, -10.0, 1.0, 21)]
+    early = [(skew, 1) for skew, _ in sweep(-0.9, 9.5, 1.0, 21, upward=False)]
+    figures = model.detector_figures(late, [(skew, 0) for skew, _ in early])
+    assert figures["bbpd_sense"] == 0 and figures["bbpd_stuck"] == 0
+    figures = model.detector_figures([(skew, 1) for skew, _ in late], early)
+    assert figures["bbpd_sense"] == 0 and figures["bbpd_stuck"] == 1
+    assert model.detector_figures(sweep(-0.9, -10.0, 1.0, 21),
+                                  sweep(-0.9, 9.5, 1.0, 21, upward=False))["bbpd_stuck"] == -1
+
+
+def test_detector_stuck_on_opposite_decisions_fails():
+    late = [(skew, 0) for skew, _ in sweep(-0.9, -10.0, 1.0, 21)]
+    early = [(skew, 1) for skew, _ in sweep(-0.9, 9.5, 1.0, 21, upward=False)]
+    for up, down in ((late, early), ([(s, 1) for s, _ in late], [(s, 0) for s, _ in early])):
+        with pytest.raises(MeasureError):
+            model.detector_figures(up, down)
+    with pytest.raises(MeasureError):
+        model.detector_figures(late[:3], [(skew, 0) for skew, _ in early[:3]])
+
+
 def test_detector_sweeps_on_the_same_decision_fail():
     down = [(skew, 1 - decision) for skew, decision in sweep(-0.9, 9.5, 1.0, 21, upward=False)]
     with pytest.raises(MeasureError):
