@@ -153,9 +153,10 @@ on transistors.
      - The monitor bench could set the CI time. A reading at W = 8 is 40 logic cycles.
      - Medium
      - CI runs the monitor bench at W = 2, and ``make bist`` runs W = 8 over the whole sweep.
-     - Each bench's minutes in ``doc/verification.rst``, and CI's own time: 43.7 minutes on a
-       clean clone of an idle 8-core machine, with the ff loop setting it (27.3 minutes from
-       6.2). The monitor's transistor bench is not built yet.
+     - Each bench's minutes in ``doc/verification.rst``, and CI's own time: 22.6 minutes on a
+       clean clone of an idle 8-core machine, with the ff loop setting it (13.5 minutes from
+       2.1), and 43.7 minutes with the same benches earlier the same day. The monitor's transistor
+       bench is not built yet.
    * - 15
      - The copy's enable changed the load on the coarse output, so the loop's delay moved by
        half a step to a step whenever mon_en toggled.

@@ -244,7 +244,7 @@ A detector that never turns
    ("0 turns"), a bench error again. A detector whose two sweeps give one decision throughout
    is now recorded as stuck (sense 0, with that decision), and the model's detector gives it at
    every skew. Under the fault the model's search then runs to the top code and raises fail,
-   and both lock rows read the run's limit of 2048 cycles at tt (model bench on a patched copy).
+   and both lock rows read the run's limit of 2048 cycles at tt, ss and ff (CI run).
    A sweep that turns the wrong number of times, or two sweeps stuck on opposite decisions,
    still stop the bench.
 

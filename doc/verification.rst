@@ -12,19 +12,25 @@ Benches and their minutes
 -------------------------
 
 Each bench's wall-clock minutes at each corner come from the files signoff wrote in its run
-folders during one run of ``bash .ci/run`` on a clean clone of the commit that anchored the
-model's fixed delays on the assembled core (2026-12-21), with an empty HOME, on an 8-core
-machine with nothing else running. A bench runs one ngspice thread (the model bench three
-decks side by side), and signoff runs eight benches side by side. The whole run took 43.7
-minutes: about 1 for the unit tests and the logic's tests, 33.5 for the specification's benches
-and 9.4 for the three faults, which rerun the model bench at every corner twice and the logic
-bench once. The ff loop sets the specification's part: signoff starts the benches in the order
-of the specification's rows, so the ff loop waits for the first coarse run to end (6.2 minutes)
-and then runs 27.3. Three changes brought CI under 45 minutes: the presets three fine steps
-from lock and the stop 13 periods after mon_en rises (189 ns simulated against 213 to 233),
-device bypass in the coarse bench (29% less time, every code within 0.1 ps), and an idle
-machine on which a loop run took 21 to 24 minutes of CPU where the earlier CI run's took 33
-to 41. The rx, div8, bbpd and drivers benches feed no row, so signoff does not run them in CI.
+folders during one run of ``bash .ci/run`` on a clean clone of the commit that added the
+detector_latch fault (2026-12-21), with an empty HOME, on an 8-core machine with nothing else
+running. A bench runs one ngspice thread (the model bench three decks side by side), and
+signoff runs eight benches side by side. The whole run took 22.6 minutes: about 0.5 for the
+unit tests and the logic's tests, 15.6 for the specification's benches and 6.5 for the four
+faults, which rerun the model bench at every corner three times and the logic bench once. The
+ff loop sets the specification's part: signoff starts the benches in the order of the
+specification's rows, so the ff loop waits for the first coarse run to end (2.1 minutes) and
+then runs 13.5.
+
+An earlier CI run of the same day, on the commit that anchored the model's fixed delays on the
+assembled core, took 43.7 minutes with the same decks and the same figures: its coarse runs
+took 6.2 to 6.7 minutes and its loop runs 24.8 to 27.3. Between the two commits the benches
+changed only by the detector's new table entry, so the machine, not the benches, halved the
+time; the 43.7 minutes are the figure to plan against. Three changes had brought CI under 45
+minutes: the presets three fine steps from lock and the stop 13 periods after mon_en rises
+(189 ns simulated against 213 to 233), device bypass in the coarse bench (29% less time, every
+code within 0.1 ps), and an idle machine. The rx, div8, bbpd and drivers benches feed no row,
+so signoff does not run them in CI.
 
 .. list-table:: Wall-clock minutes of each bench in the CI run, 8 benches side by side
    :header-rows: 1
@@ -35,34 +41,39 @@ to 41. The rx, div8, bbpd and drivers benches feed no row, so signoff does not r
      - ff
      - Samples at tt
    * - coarse
-     - 6.2
-     - 6.7
-     - 6.7
+     - 2.2
+     - 2.1
+     - 2.2
      - 
    * - fine
-     - 7.9
-     - 8.4
-     - 9.6
-     - 20 samples, 3.7 to 7.9 each
+     - 3.1
+     - 2.8
+     - 3.2
+     - 20 samples, 1.9 to 2.9 each
    * - logic
-     - 1.6 (no corner)
+     - 1.2 (no corner)
      - 
      - 
      - 
    * - loop
-     - 26.5
-     - 24.8
-     - 27.3 (started at 6.2)
+     - 12.6
+     - 11.9
+     - 13.5 (started at 2.1)
      - 
    * - model
-     - 4.9
-     - 5.6
-     - 5.9
+     - 3.2
+     - 3.3
+     - 2.9
      -
-   * - model, under the two model faults
-     - 5.0, 5.1
-     - 4.7, 4.8
-     - 4.7, 4.2
+   * - model, under the three model faults (detector_arms, capture_decode, detector_latch)
+     - 3.8, 3.9, 3.8
+     - 3.8, 3.8, 3.9
+     - 2.4, 2.5, 2.7
+     -
+   * - logic, under monitor_offset_sign
+     - 1.6 (no corner)
+     -
+     -
      -
 
 Closed loop on transistors
@@ -635,9 +646,9 @@ goes from met to missed. A fault that is not caught stays in as a listed miss in
    * - detector_latch
      - bbpd: the SR latch's pull-down on hold gated by outp instead of outm
      - lock_time_800
-     - Caught. The detector reads late at every skew, the model's search raises fail at the top
-       code, and both lock rows read the run's limit of 2048 cycles at tt (model bench on a
-       patched copy, 2026-12-21)
+     - Caught. The model bench measures the detector as stuck late at tt, ss and ff, the model's
+       search raises fail at the top code, and both lock rows read the run's limit of 2048
+       cycles at every corner (CI run)
    * - monitor_offset_sign
      - logic: the monitor's taps centred on F + (L − G)
      - logic_failures

@@ -115,8 +115,9 @@ make test               # unit tests, the logic bench, then signoff run, whole
 
 `make setup` installs the Python packages of `requirements.txt`; `.ci/run` does it first. The
 transistor loop takes 15 to 19 minutes of CPU a corner at its 5 ps step, with its model tables
-beside it, and it sets the time of CI, which runs it at three corners (43.7 minutes on an
-idle 8-core machine).
+beside it, and it sets the time of CI, which runs it at three corners (22.6 minutes on an
+idle 8-core machine in the last CI run, and 43.7 minutes with the same benches earlier
+the same day; `doc/verification.rst` gives both).
 
 Other targets run outside CI, and their results are recorded in `doc/verification.rst`:
 
