@@ -25,7 +25,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waves  # noqa: E402
 from waves import MeasureError  # noqa: E402
-from model import lock_code as lock_codes  # noqa: E402
+from model import lock_code  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 1.25e-9
@@ -298,7 +298,7 @@ def main(argv=None):
             raise MeasureError(f"{hierarchy}: no {name}.spice")
     folder = Path(need("SIGNOFF_DIR"))
     corner, vdd = need("SIGNOFF_CORNER"), float(need("SIGNOFF_VDD"))
-    coarse, fine = lock_codes(corner)
+    coarse, fine = lock_code(corner)
     write_deck(folder, hierarchy, coarse, fine)
     run_ngspice(folder)
     figures = measure(folder, vdd, fine)

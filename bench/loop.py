@@ -22,8 +22,8 @@ from waves import MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 1.25e-9
-# A 5 ps step. At 2.5 ps the phase error came out 1.2 ps (tt) and 0.5 ps (ss) lower, for 3.4
-# times the CPU time, which CI's time does not allow (Design failures).
+# A 5 ps step. At 2.5 ps the phase error came out 1.2 ps (tt) and 0.5 ps (ss) lower, and ff
+# locked one fine code higher, for 3.4 times the CPU time, which CI's time does not allow.
 STEPS_PER_PERIOD = 250
 # longest run in reference cycles; a run that locks stops STOP_PERIODS after mon_en rises
 CYCLES = 480

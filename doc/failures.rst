@@ -224,15 +224,17 @@ A circuit fault that moved no row
 
 Capture slip caught no longer
    With the U U D D lock rule the divider's capture slip (decisions one cycle old) only turns
-   the dither into that cycle, and the loop locks at its middle code in 193, 201 and 337 cycles
-   at tt, ss and ff (CI run), inside the lock rows. The fault stays in as a listed miss.
+   the dither into that cycle, and the loop locks at its middle code in 193, 201 and 321 cycles
+   at tt, ss and ff (model, CI run of the commit that added detector_latch), inside the lock
+   rows. The fault stays in as a listed miss.
 
 Detector fault read as a bench error
    The next circuit fault crossed the StrongARM's input arms. Its table sweeps turned once the
    wrong way, the model bench stopped on them, and signoff counts a bench error as no value, so
    the fault was not caught. The bench now measures the detector's sense (1, or -1 when both
    sweeps turn the other way) and the model's detector applies it. Under the fault the model
-   then locks half a period off, with the pad 567 ps late at 800 MHz at tt, in 185 cycles: the
+   then locks half a period off, with the pad 567 ps late at 800 MHz at tt, in 185 cycles (model,
+   same CI run): the
    crossed detector takes the falling edge of fb for its balance. Only the loop bench's phase
    error row sees that, and a fault reruns its row at every corner, which the loop bench's run
    time does not allow in CI. The fault stays in as a listed miss.
@@ -244,7 +246,8 @@ A detector that never turns
    ("0 turns"), a bench error again. A detector whose two sweeps give one decision throughout
    is now recorded as stuck (sense 0, with that decision), and the model's detector gives it at
    every skew. Under the fault the model's search then runs to the top code and raises fail,
-   and both lock rows read the run's limit of 2048 cycles at tt, ss and ff (CI run).
+   and both lock rows read the run's limit of 2048 cycles at tt, ss and ff (model, CI run of
+   the commit that added the fault).
    A sweep that turns the wrong number of times, or two sweeps stuck on opposite decisions,
    still stop the bench.
 

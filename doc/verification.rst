@@ -634,7 +634,9 @@ Faults
 Each fault is a patch in ``tests/faults/`` that ``signoff run`` applies to a copy of the
 project; it reruns the named row at every corner and counts the fault as caught when that row
 goes from met to missed. A fault that is not caught stays in as a listed miss in
-``signoff/pending``.
+``signoff/pending``. The outcomes below come from the fault pass of the CI run named under
+Benches and their minutes: the model with tables measured on the patched schematic, and the
+logic bench on the patched logic.
 
 .. list-table:: Faults and their outcome
    :header-rows: 1
@@ -656,12 +658,13 @@ goes from met to missed. A fault that is not caught stays in as a listed miss in
    * - capture_decode
      - div8: clk_capture decoded from qb1 instead of qb3
      - lock_time_800
-     - Listed miss: lock in 193, 201 and 337 cycles at tt, ss and ff (CI run)
+     - Listed miss: lock in 193, 201 and 321 cycles at 800 MHz at tt, ss and ff (CI run)
    * - detector_arms
      - bbpd: the StrongARM's input arms crossed
      - lock_time_800
-     - Listed miss: the model locks half a period off, in 185 cycles at tt (model bench on a
-       patched copy); only the loop's phase_error row would see it
+     - Listed miss: the model locks half a period off at 800 MHz, the pad 567, 584 and 545 ps
+       late at tt, ss and ff, in 185, 145 and 177 cycles (CI run); only the loop's phase_error
+       row would see it
 
 Block benches at the crossing corners
 -------------------------------------

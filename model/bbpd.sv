@@ -17,7 +17,6 @@ module bbpd (
 );
 
   real offset_ps, window_ps, decide_ps, capture_ps;
-  logic inverted = 1'b0;
   real  sense_value = 0.0;
   int   stuck = -1;
   bit [5:0] loaded = '0;
@@ -54,7 +53,7 @@ module bbpd (
         return latch;
       end
     end
-    return level ^ inverted;
+    return (sense_value < 0.0) ? ~level : level;
   endfunction
 
   always @(posedge clk) begin : sense
@@ -73,7 +72,7 @@ module bbpd (
     else if (name == "bbpd_capture") begin capture_ps = value; loaded[3] = 1'b1; end
     else if (name == "bbpd_sense") begin
       if (value != 1.0 && value != -1.0 && value != 0.0) $fatal(1, "bbpd_sense %f is not 1, -1 or 0", value);
-      sense_value = value; inverted = (value < 0); loaded[4] = 1'b1;
+      sense_value = value; loaded[4] = 1'b1;
     end
     else if (name == "bbpd_stuck") begin
       if (value != 1.0 && value != 0.0 && value != -1.0) $fatal(1, "bbpd_stuck %f is not 1, 0 or -1", value);

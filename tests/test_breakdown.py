@@ -219,28 +219,5 @@ def test_read_table_without_names_fails(tmp_path):
         breakdown.read_table(path)
 
 
-def test_unknown_corner_fails():
-    with pytest.raises(MeasureError):
-        breakdown.lock_codes("nocorner")
-
-
-def test_lock_codes_of_each_corner():
-    for corner in ("tt", "ss", "ff"):
-        coarse, fine = breakdown.lock_codes(corner)
-        assert 0 <= coarse < 26
-        assert 0 <= fine < breakdown.FINE_CODES
-
-
-def test_lock_codes_garbled_fails(tmp_path):
-    path = tmp_path / "codes.toml"
-    for text in ("[tt]\ncoarse = 4\n", "[tt]\ncoarse = 4\nfine = \"six\"\n", "[tt\ncoarse = 4\n",
-                 "[tt]\ncoarse = 4\nfine = 19\n", "[tt]\ncoarse = 4\nfine = -1\n", "tt = 6\n"):
-        path.write_text(text)
-        with pytest.raises(MeasureError):
-            breakdown.lock_codes("tt", path)
-    with pytest.raises(MeasureError):
-        breakdown.lock_codes("tt", tmp_path / "absent.toml")
-
-
 def test_step_is_the_loop_decks():
     assert breakdown.PERIOD / breakdown.STEPS_PER_PERIOD == pytest.approx(5 * PS)

@@ -584,16 +584,16 @@ def test_code_selects_one_hot_and_copy():
 
 def test_lock_code(tmp_path):
     assert model.lock_code("tt") == (4, 6)
+    for corner in ("tt", "ss", "ff"):
+        coarse, fine = model.lock_code(corner)
+        assert 0 <= coarse < model.COARSE_CODES and 0 <= fine < model.FINE_CODES
     path = tmp_path / "codes.toml"
-    path.write_text("[tt]\ncoarse = 4\n")
-    with pytest.raises(MeasureError):
-        model.lock_code("tt", path)
-    path.write_text("[tt]\ncoarse = 4.0\nfine = 6\n")
-    with pytest.raises(MeasureError):
-        model.lock_code("tt", path)
-    path.write_text("[tt]\ncoarse = 30\nfine = 2\n")
-    with pytest.raises(MeasureError):
-        model.lock_code("tt", path)
+    for text in ("[tt]\ncoarse = 4\n", "[tt]\ncoarse = 4.0\nfine = 6\n", "[tt]\ncoarse = 30\nfine = 2\n",
+                 "[tt]\ncoarse = 4\nfine = \"six\"\n", "[tt\ncoarse = 4\n", "[tt]\ncoarse = 4\nfine = 19\n",
+                 "[tt]\ncoarse = 4\nfine = -1\n", "tt = 6\n"):
+        path.write_text(text)
+        with pytest.raises(MeasureError):
+            model.lock_code("tt", path)
     with pytest.raises(MeasureError):
         model.lock_code("nocorner")
     with pytest.raises(MeasureError):
