@@ -227,6 +227,15 @@ def model_agreement(folder, preset, records, preset_code, time, vectors, vdd, mi
           "tables {:.1f} minutes of CPU".format(figures["step_ps"], figures["first_cycle"], figures["last_cycle"],
                                                 figures["worst_cycle"], *figures["model_codes"],
                                                 figures["table_cpu_minutes"]))
+    apart = figures["apart"]
+    if apart:
+        widest = max(apart, key=lambda entry: abs(entry[3]))
+        print("codes apart in {} cycles, at most {} fine steps (model longer when positive) in cycle {}: "
+              "transistors {} {}, model {} {}".format(len(apart), widest[3], widest[0], *widest[1], *widest[2]))
+        for cycle, ours, theirs, gap in apart:
+            print(f"  cycle {cycle}: transistors {ours[0]} {ours[1]}, model {theirs[0]} {theirs[1]}, {gap:+d}")
+    else:
+        print("codes apart in 0 cycles")
     return figures["model_error_pct"]
 
 

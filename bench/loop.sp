@@ -50,9 +50,8 @@ aout [d_sel25 d_sel24 d_sel23 d_sel22 d_sel21 d_sel20 d_sel19 d_sel18 d_sel17 d_
 + mswa4 mswa3 mswa2 mswa1 mswa0 mswb6 mswb5 mswb4 mswb3 mswb2 mswb1 mon_en locked] fromlogic
 
 .option method=trap
-* Device bypass skips the idle stages' evaluations: 15% less CPU. It moved the pad by 0.1 ps at
-* tt here, and by 0.6 to 0.9 ps at ss in a fixed-code deck.
-.option bypass=1
+* No device bypass. It saved 15% of CPU but moved the detector's hold band, and at ss it kept
+* the detector reading early for periods 4 to 9 after a fine step instead of 2 and 3.
 .tran {tstep} {tstop}
 .csparam thold={thold}
 

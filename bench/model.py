@@ -31,6 +31,8 @@ COARSE_CODES = 26
 FINE_CODES = 19
 LOOP_LOW, LOOP_HIGH = 3, 15
 LOGIC_DIVIDE = 8
+# a carry moves the coarse code by one and the fine code by ten
+FINE_PER_COARSE = 10
 
 # fine code to (b, c): code = 2b + 5c - 4, swa one-hot at c, swb one-hot at b + c
 FINE_PATHS = [(2, 0), (0, 1), (3, 0), (1, 1), (4, 0), (2, 1), (0, 2), (3, 1), (1, 2), (4, 1),
@@ -764,6 +766,23 @@ def model_error(preset, records, preset_code, transistor, model):
             "worst_cycle": worst, "first_cycle": first, "last_cycle": last}
 
 
+def code_gaps(records, model_records, first, last):
+    """The cycles from first to last in which the two runs' codes differ, as (cycle, transistor
+    codes, model codes, gap in fine steps, positive where the model's delay is longer). A cycle
+    missing from either run fails."""
+    transistor = {record["cycle"]: (record["coarse"], record["fine"]) for record in records}
+    model = {record["cycle"]: (record["coarse"], record["fine"]) for record in model_records}
+    apart = []
+    for cycle in range(first, last + 1):
+        if cycle not in transistor or cycle not in model:
+            raise MeasureError(f"cycle {cycle} has no codes in the {'transistor' if cycle not in transistor else 'model'} run")
+        ours, theirs = transistor[cycle], model[cycle]
+        gap = (theirs[0] - ours[0]) * FINE_PER_COARSE + theirs[1] - ours[1]
+        if gap:
+            apart.append((cycle, ours, theirs, gap))
+    return apart
+
+
 def agreement_tables(folder, vdd):
     """The loop bench's tables: measured in folder/tables with the model bench's own decks at the
     loop's corner (SIGNOFF_HEADER and SIGNOFF_NETLIST) and written to folder/tables.txt.
@@ -813,6 +832,7 @@ def agreement(folder, preset, records, preset_code, time, ref, pad, vdd, period,
                               waves.crossings(time, pad, vdd / 2) * 1e12, period_ps)
     model = cycle_errors(model_records, ref_model, pad_model, period_ps)
     figures = model_error(preset, records, preset_code, transistor, model)
+    figures["apart"] = code_gaps(records, model_records, figures["first_cycle"], figures["last_cycle"])
     figures.update({"table_cpu_minutes": sum(minutes.values()),
                     "model_codes": (model_records[-1]["coarse"], model_records[-1]["fine"]),
                     "transistor_codes": (records[-1]["coarse"], records[-1]["fine"])})

@@ -212,8 +212,15 @@ Model one code off the transistors after the phase step
    the closed loop's decision in the cycle after a change is not that of the same core held at
    the code, and the model's detector has no such memory.
    Against the CI's 5 ps loop the model gives 63.1%, 65.4% and 60.3% at tt, ss and ff, since
-   the phase step is now three codes and one code of difference is a third of it. The row stays
-   pending after three attempts.
+   the phase step is now three codes and one code of difference is a third of it.
+   Attempt 4: the cause of the figure was the size of the step, not the model. In a bang-bang
+   loop the code next to the balance reads within about a picosecond of the detector's turn, so
+   one run can step down there while the other turns, and they stand two codes apart for a cycle
+   and freeze one code apart. The loop bench now presets twelve fine steps above lock, through a
+   carry, and its deck and the model's assembled-core deck run without device bypass. The model
+   then takes the transistors' decision in every cycle but those two at tt and ff, and gives
+   15.6, 0.3 and 15.4% at tt, ss and ff (loop bench, ``signoff sim``, 2026-12-22, schematic).
+   The row is met.
 
 A circuit fault that moved no row
    The first circuit fault drew the delay stage's nfets at 0.15 µm instead of 0.18 µm, meant to
@@ -267,7 +274,8 @@ Loop deck at a 25 ps step
    10 ps step left the coarse taps up to 8 ps late against a 2.5 ps one (0.7 ps at a 5 ps step,
    code 11). The loop deck and the table decks now run at 5 ps. Device bypass, measured on the
    same 40 ns deck side by side, takes 15% off the loop's CPU time and moves the pad's phase by
-   0.1 ps, so the loop deck uses it.
+   0.1 ps, so the loop deck used it until it was found to move the detector's decisions
+   (below, Device bypass in the loop deck).
 
 Loop deck at a 5 ps step
    The loop bench run at a 2.5 ps step (``signoff sim``, 2026-12-21) locked at the same codes at
@@ -279,6 +287,17 @@ Loop deck at a 5 ps step
    neither a tighter truncation tolerance (trtol = 1) nor Gear integration closed the 5 ps
    gap. The 2.5 ps loop does not fit CI, so the loop deck stays at 5 ps and its figures carry
    about 1.5 ps of step error; the model's assembled-core deck runs at 2.5 ps.
+
+Device bypass in the loop deck
+   Device bypass skips a device's evaluation while its terminal voltages barely move, which is
+   the state of a sense amplifier resolving a skew of a picosecond. In a fixed-code deck of the
+   whole core at ss, run outside the project on 2026-12-21, it kept the detector reading early for periods 4 to 9 after a fine step from 8 to 7, against
+   periods 2 and 3 without it, and it moved the pad and the skew 0.6 to 0.9 ps earlier. The ss
+   loop captured one of those early decisions and froze at code 8, 1.27 codes above the balance,
+   with +0.8 ps. Without bypass it freezes at code 7, the late code of the balance's pair, with
+   −13.9 ps (loop bench, ``signoff sim``, 2026-12-22, schematic). The loop deck and the model's
+   assembled-core deck now run without bypass, for about 15% more CPU time. The coarse bench
+   keeps it, since its figures are delays that it moved by 0.1 ps at most.
 
 Last logic cycle cut by the earlier stop
    With the loop run stopping 13 periods after mon_en rises, the last logged cycle had no

@@ -151,11 +151,15 @@ def test_model_agreement_hook(tmp_path, monkeypatch, capsys):
     def agreement(folder, preset, records, preset_code, time, ref, pad, vdd, period, minutes):
         calls.append((preset, preset_code, ref is vectors[0], pad is vectors[1], period, minutes is MINUTES))
         return {"model_error_pct": 12.5, "step_ps": -40.0, "first_cycle": 4, "last_cycle": 21, "worst_cycle": 7,
-                "model_codes": (4, 10), "table_cpu_minutes": 2.0}
+                "model_codes": (4, 10), "table_cpu_minutes": 2.0,
+                "apart": [(9, (4, 9), (4, 11), 2), (10, (4, 8), (4, 9), 1)]}
 
     empty.agreement = agreement
     assert loop.model_agreement(tmp_path / "model", 2, [], (4, 7), time, vectors, VDD, MINUTES) == 12.5
     assert calls == [(2, (4, 7), True, True, PERIOD, True)]
+    printed = capsys.readouterr().out
+    assert "codes apart in 2 cycles, at most 2 fine steps (model longer when positive) in cycle 9" in printed
+    assert "cycle 10: transistors 4 8, model 4 9, +1" in printed
 
     def broken(*arguments):
         raise MeasureError("table deck failed")

@@ -395,6 +395,19 @@ def test_model_error_missing_cycle_or_step_fails():
         model.model_error(2, flat, (4, 8), flat_errors, flat_errors)
 
 
+def test_code_gaps_sign_carry_and_missing_cycle():
+    records, _ = trace()
+    shifted = [dict(record) for record in records]
+    shifted[6]["fine"] += 2
+    shifted[9]["coarse"], shifted[9]["fine"] = 3, 15
+    apart = model.code_gaps(records, shifted, 4, 12)
+    assert apart == [(6, (4, 8), (4, 10), 2), (9, (4, 8), (3, 15), -3)]
+    assert model.code_gaps(shifted, records, 4, 12)[0][3] == -2
+    assert model.code_gaps(records, records, 4, 12) == []
+    with pytest.raises(MeasureError):
+        model.code_gaps(records, shifted[:10], 4, 12)
+
+
 @pytest.mark.parametrize("text", ["preset 2\n1 100 0 - 0 9\n", "1 100 0 - 0 9 0\n", "preset 2\n1 100 0 X 0 9 0\n"])
 def test_log_garbled(tmp_path, text):
     (tmp_path / "decisions.txt").write_text(text)

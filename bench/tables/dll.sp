@@ -31,8 +31,8 @@ xdll ref_in dqs_pad clk_wr clk_logic early mon_early
 + mswa0 mswa1 mswa2 mswa3 mswa4 mswb1 mswb2 mswb3 mswb4 mswb5 mswb6 mon_en
 + vdd vdd_dqs 0 dll
 
+* No device bypass, as in the loop deck: it moved the pad and the detector skew by up to 0.9 ps at ss.
 .option method=trap
-.option bypass=1
 .save v(ref_in) v(xdll.ck) v(xdll.line) v(dqs_pad) v(clk_wr) v(xdll.fb)
 .tran {tstep} {tstop}
 

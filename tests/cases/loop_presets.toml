@@ -1,14 +1,15 @@
-# Preset codes of the closed-loop bench at each corner: three fine steps above the code where
-# the closed loop locked at that corner, so that each run starts with a phase error of three
-# steps. The bench prints the error it started with (preset_error_steps).
+# Preset codes of the closed-loop bench at each corner: twelve fine steps above the code where
+# the closed loop locked at that corner, so that the phase step passes a carry and the code next
+# to the balance is a small share of it. The bench prints the error it started with
+# (preset_error_steps).
 [tt]
-coarse = 4
-fine = 9
+coarse = 5
+fine = 8
 
 [ss]
-coarse = 7
-fine = 11
+coarse = 8
+fine = 9
 
 [ff]
-coarse = 11
-fine = 14
+coarse = 12
+fine = 13
