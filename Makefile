@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/lenvern.toml
 PYTHON ?= python3
 
-.PHONY: setup loop crossings power model tables logic-sweep test unit rtl-test signoff clean
+.PHONY: setup loop crossings power switching model tables logic-sweep test unit rtl-test signoff clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -19,6 +19,10 @@ crossings:
 # power by block in lock at tt, outside CI
 power:
 	signoff sim bench/studies.toml power --corner tt
+
+# code switching at fixed codes at tt, ss and ff, outside CI; one corner at a time, three runs at once
+switching:
+	for corner in tt ss ff; do signoff sim bench/studies.toml switching --corner $$corner || exit 1; done
 
 # real-number model bench at each corner
 model:

@@ -64,23 +64,28 @@ def write_deck(folder, vdd):
     (folder / "run.spice").write_text(
         f".param period={PERIOD:.6g} tstep={PERIOD / STEPS_PER_PERIOD:.6g} tstop={CYCLES * PERIOD:.6g}"
         f" thold={STOP_PERIODS * PERIOD:.6g}\n")
+    copy_netlists(folder)
+
+
+def copy_netlists(folder):
+    """signoff's model header and cells netlist into the run folder, for the deck's .include."""
     for name, source in (("header.spice", need("SIGNOFF_HEADER")), ("cells.spice", need("SIGNOFF_NETLIST"))):
         target = folder / name
         if target.resolve() != Path(source).resolve():
             shutil.copyfile(source, target)
 
 
-def run_ngspice(folder):
+def run_ngspice(folder, deck="loop.sp"):
     """Run the deck; return the CPU minutes it took and its largest memory, in MB."""
     with open(folder / "ngspice.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "loop.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     returncode = os.waitstatus_to_exitcode(status)
     text = (folder / "ngspice.log").read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if re.search(r"^\s*(Error|ERROR|Fatal)|Timestep too small|simulation\(s\) aborted", line)]
     if returncode or bad:
-        raise MeasureError(f"ngspice failed (exit {returncode}): {' | '.join(bad[:3])}")
+        raise MeasureError(f"{Path(folder).name}: ngspice failed (exit {returncode}): {' | '.join(bad[:3])}")
     return (usage.ru_utime + usage.ru_stime) / 60, usage.ru_maxrss / 1024
 
 

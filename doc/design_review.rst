@@ -49,8 +49,8 @@ Findings of the plan review
      - High
      - rxbuf isolates the receiver; the replica copies source edge, receiver and rxbuf with dummy
        loads; the DQS driver's load-dependent delay is at most 50 ps at ss.
-     - Row ``phase_error`` at every corner (loop bench, CI run, schematic: +1.08, +0.76 and
-       −16.04 ps at tt, ss and ff), and the breakdown in ``doc/verification.rst`` (breakdown
+     - Row ``phase_error`` at every corner (loop bench, ``signoff sim``, 2026-12-22, schematic:
+       +1.01, −13.86 and −16.14 ps at tt, ss and ff), and the breakdown in ``doc/verification.rst`` (breakdown
        bench at a 5 ps step, schematic).
        Receiver bench of delay against input edge (``bench/rx.sp``), which gives 0.12 ps/ps at
        tt and 0.16 at ss on the rising edge, above the plan's 0.1.
@@ -87,7 +87,8 @@ Findings of the plan review
      - The write clock was not aligned: clk_wr led the pad by 140 to 200 ps.
      - High
      - clk_driver is the DQS driver at 1/20 scale into 100 fF, used for clk_wr and in the replica.
-     - Loop bench ``loop.wr_skew_ps`` (−4.1, +2.0 and +4.0 ps at tt, ss and ff, CI run, schematic).
+     - Loop bench ``loop.wr_skew_ps`` (−4.1, +2.1 and +4.0 ps at tt, ss and ff, ``signoff sim``,
+       2026-12-22, schematic).
    * - 9
      - Tracking stalled at either end of the code range after a temperature or supply drift.
      - Medium
@@ -147,7 +148,8 @@ on transistors.
        with the copy on and off, and the copy-on figure is reported beside it.
      - Row ``power`` from the loop bench, which measures eight periods with mon_en low before it
        rises and eight with it high from four periods after. At tt the row's figure is 5.42 mW,
-       with 7.52 mW with the copy on and 4.72 mW with it off (CI run). The logic's unit bench checks the copy's duty at the
+       with 7.52 mW with the copy on and 4.72 mW with it off (loop bench, ``signoff sim``,
+       2026-12-22, schematic). The logic's unit bench checks the copy's duty at the
        smallest gap (24.0% at W = 2, 24.99% at W = 256).
    * - 14
      - The monitor bench could set the CI time. A reading at W = 8 is 40 logic cycles.
@@ -164,7 +166,63 @@ on transistors.
      - The enable sits on the second gate of each fine cell's input buffer, so the coarse
        output's load does not depend on mon_en.
      - Loop bench at tt, ss and ff: ``phase_error_mon_low_ps`` and ``phase_error_mon_high_ps``.
-       The shift is -0.14, -0.50 and -0.06 ps at tt, ss and ff (CI run).
+       The shift is −0.17, −0.52 and −0.06 ps at tt, ss and ff (``signoff sim``, 2026-12-22,
+       schematic).
+
+Findings of the review of the logic, model and corners
+------------------------------------------------------
+
+These findings come from reading the loop's decisions cycle by cycle beside the model's, and from
+a fixed-code deck of the whole core whose selects switch once at a chosen instant. The plan's
+architecture did not change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The model's agreement was judged on a phase step of three fine steps. At the code next to
+       the balance the model and the transistors took opposite decisions, stood two codes apart
+       for a cycle and froze one code apart, 60 to 65% of the step, although the model took the
+       transistors' decision in every other cycle.
+     - Medium
+     - The loop bench presets twelve fine steps above each corner's lock code, so that the step
+       passes a carry.
+     - Row ``model_agreement`` at tt, ss and ff (loop bench, ``signoff sim``, 2026-12-22,
+       schematic): 15.6, 0.3 and 15.4%. The two runs' codes differ only at the code next to the
+       balance at tt and ff, by two codes for two cycles and one code at lock; the bench prints
+       every such cycle.
+   * - 17
+     - Device bypass in the loop deck moved the detector's hold band. After a fine step from 8
+       to 7 at ss the detector read early for periods 4 to 9 with bypass and 2 and 3 without, and
+       the ss loop froze at code 8, 1.27 codes above the balance.
+     - Medium
+     - No device bypass in the loop deck, nor in the model's assembled-core deck.
+     - Loop bench without bypass at tt, ss and ff (``signoff sim``, 2026-12-22, schematic): ss
+       freezes at code 7, the late code of the balance's pair, with −13.9 ps; tt and ff freeze at
+       the codes they froze at with bypass. 27.2, 24.2 and 30.5 minutes of CPU for 369 ns on a
+       shared machine; the CI run's minutes are in ``doc/verification.rst``.
+   * - 18
+     - The docs placed the decision that moves a code about nine periods after the change. From
+       the RTL and the divider's phase it is the one latched at reference edge 6 of the cycle in
+       which the new code reached the lines, five to six periods after the selects switch, while
+       a change misses, moves or adds fb and pad edges for the first periods.
+     - Medium
+     - The switching bench holds the core at fixed codes and switches its selects once through
+       the loop's bridges, at the logic's own instant and a quarter, a half and three quarters of
+       a period later, for a fine step and a carry each way. The verification notes now place
+       the decision at the sixth ck edge after the switch.
+     - Switching bench at tt, ss and ff (``make switching``, ``signoff sim``, 2026-12-22,
+       schematic), 60 runs: every moving decision judges an fb edge within 1 ps of its settled
+       position and gives its settled decision. The detector reads otherwise only at edges 1 to
+       3. fb settles from edge 2 or 3 at tt and ff and from edge 3 to 5 at ss, so the ss carries
+       keep one edge of margin at the logic's instant (listed in ``signoff/pending``). Only ff's
+       lock code lies inside the hold band, and the loop freezes there on D D U U.
 
 Cases of the second reading
 ---------------------------

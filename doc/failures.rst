@@ -321,7 +321,9 @@ Loop frozen more than a step from the balance
    of the code from 8 to 7 swallows one fb edge, and the detector then reads early for 5 clock
    edges (7 with device bypass) before it reads late at the same skews; the loop captured a
    decision from that run. Balance plus one fine step is therefore not a safe bound on the frozen
-   error. Not fixed; listed in ``signoff/pending`` (``detector_memory``).
+   error. Fixed with device bypass off in the loop deck (Device bypass in the loop deck, below):
+   the same step then reads early only at ck edges 2 and 3, and the decision that moves the code
+   judges edge 6 (switching bench, 2026-12-22, schematic).
 
 History in the fine cell during a code sweep
    The line benches now step every code in one transient. The fine cell's idle crossings into A,

@@ -81,18 +81,23 @@ Closed loop on transistors
 
 The loop bench (``bench/loop.py``, ``make loop CORNER=…``) runs the whole analog core on
 transistors with the logic co-simulated in Icarus. The preset codes are written as soon as the
-logic leaves reset and are in force from logic cycle 4, three fine steps above the corner's lock
-code. mon_en rises one logic cycle after lock, and the run stops 13 reference periods later. The
-static phase error is taken over the eight periods before mon_en rises and over eight periods
-from four after it, and the row judges the one of larger magnitude. The power row's figure is the average over a monitor cycle at the smallest idle
-gap, where the copy runs one window in four: P_off + (P_on − P_off) / 4. The deck runs at a
-5 ps step with device bypass; at 25 ps the pad's phase came out 4 ps late at ff (Design
-failures, Benches). Beside the transistor run the bench measures the model's tables at its
-corner, then replays the same preset in the model and prints the largest difference in phase
-error per logic cycle as a share of the phase step (``model_error_pct``).
+logic leaves reset and are in force from logic cycle 4, twelve fine steps above the corner's
+lock code, so that the loop slews through a carry before it reaches the balance. mon_en rises
+one logic cycle after lock, and the run stops 13 reference periods later. The static phase
+error is taken over the eight periods before mon_en rises and over eight periods from four
+after it, and the row judges the one of larger magnitude. The power row's figure is the average
+over a monitor cycle at the smallest idle gap, where the copy runs one window in four:
+P_off + (P_on − P_off) / 4. The deck runs at a 5 ps step without device bypass, which moved the
+detector's decisions (Design failures, Benches); at 25 ps the pad's phase came out 4 ps late at
+ff. Beside the transistor run the bench measures the model's tables at its corner, then replays
+the same preset in the model and prints the largest difference in phase error per logic cycle
+as a share of the phase step (``model_error_pct``), and every cycle in which the two runs' codes
+differ.
 
-The figures are from the CI run above (schematic, 5 ps deck, the presets above); the loop bench
-under ``signoff sim`` on the same day gave the same figures.
+The figures are from ``signoff sim signoff/lenvern.toml loop --corner tt,ss,ff -j 3`` on
+2026-12-22 (schematic, 5 ps deck without bypass, the presets above). The three corners ran side
+by side with up to three switching-bench runs and the model's table decks on the same 8-core
+machine, so the minutes are an upper bound for an idle one.
 
 .. list-table:: Closed loop on transistors, 800 MHz, schematic
    :header-rows: 1
@@ -102,49 +107,74 @@ under ``signoff sim`` on the same day gave the same figures.
      - ss
      - ff
    * - Preset, lock code (coarse, fine)
-     - 4, 9; 4, 6
-     - 7, 11; 7, 8
-     - 11, 14; 11, 11
+     - 5, 8; 4, 6
+     - 8, 9; 7, 7
+     - 12, 13; 11, 11
    * - Lock rule that froze the codes
      - three alternating
      - three alternating
-     - U U D D
+     - D D U U
    * - Settling from the preset (logic cycles)
-     - 14
-     - 14
-     - 14
+     - 32
+     - 32
+     - 32
    * - Phase error, mon_en low and high (ps)
-     - +1.08, +0.94
-     - +0.76, +0.26
-     - -15.99, -16.04
+     - +1.01, +0.84
+     - −13.34, −13.86
+     - −16.08, −16.14
    * - clk_wr to dqs_pad skew (ps)
-     - -4.1
-     - +2.0
+     - −4.1
+     - +2.1
      - +4.0
    * - Power, copy off and on (mW)
      - 4.72, 7.52
-     - 4.56, 7.23
+     - 4.55, 7.20
      - 5.37, 8.46
    * - Power over a monitor cycle (mW; the row is at tt)
      - 5.42
-     - 5.22
+     - 5.21
      - 6.15
+   * - Phase step (ps)
+     - 126.1
+     - 169.6
+     - 94.3
    * - Model against transistors (% of the phase step)
-     - 63.1
-     - 65.4
-     - 60.3
+     - 15.6
+     - 0.3
+     - 15.4
+   * - Cycles with the two runs' codes apart, largest gap
+     - 7, 2 steps
+     - 0
+     - 7, 2 steps
    * - ngspice CPU minutes, simulated ns
-     - 22.4, 189
-     - 20.9, 189
-     - 24.4, 189
+     - 27.2, 369
+     - 24.2, 369
+     - 30.5, 369
+   * - Wall minutes of the bench, with its model tables
+     - 28.5
+     - 25.5
+     - 31.8
 
-The phase error at tt and ss is within about 1 ps of zero. At ff the code next to the balance lies
-inside the detector's window, and the loop locked on U U D D at its middle code. The copy's
-enable moves the loop's phase error by -0.14, -0.50 and -0.06 ps at tt, ss and ff (review
-finding 15), a small part of a fine step. Each loop run held about 1.5 GB.
+The model takes the transistors' decision in every cycle of the slew, through the carry at each
+corner, except at the code next to the balance at tt and ff. There the transistors read code 6
+(tt) and code 11 (ff) late and step down once more, while the model reads it early and turns, so
+the two runs stand two codes apart for two cycles (cycles 30 and 31) and freeze one code apart
+(tt 4, 6 against 4, 7; ff 11, 11 against 11, 12). Those two cycles set the figure, 19.7 ps of
+126.1 at tt and 14.5 ps of 94.3 at ff. At ss the model follows every decision to the same lock.
+A first run of the same day with presets thirteen fine steps above lock (fourteen at ss, whose
+lock code had moved) gave 14.5, 0.4 and 14.2% in 389 to 409 ns and 30 to 34 CPU minutes, with
+the same disagreement.
+
+Without device bypass the ss loop froze at code 7, the late code of the pair 6, 7 that the
+breakdown bench finds, with −13.9 ps. With bypass it had frozen at code 8, 1.27 codes above
+the balance, with +0.8 ps (Why the ss loop froze at code 8, below). tt and ff froze at the same
+codes as with bypass, within 0.1 ps of the same phase error. The copy's enable moves the loop's
+phase error by −0.17, −0.52 and −0.06 ps at tt, ss and ff (review finding 15), a small part of
+a fine step. Each loop run held about 1.5 GB.
 
 The 5 ps deck carries about 1.5 ps of step error (Design failures, Benches). The same bench at a
-2.5 ps step (``signoff sim``, 2026-12-21) gave:
+2.5 ps step, with device bypass and the presets three fine steps above lock (``signoff sim``,
+2026-12-21), gave:
 
 .. list-table:: Closed loop at a 2.5 ps step, schematic
    :header-rows: 1
@@ -349,23 +379,237 @@ The 12 ps that the ss error moved against the 25 ps loop deck fits this extra co
 Why the ss loop froze at code 8
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The loop bench at ss above (preset 7, 11, 5 ps deck) froze at code 8 with +0.76 ps. In it, code
-7 read early once and late once.
-Here it reads late at every edge, at a skew of +0.7 ps against an offset of −2.5 ps. A private deck shows where the early reading
+The loop bench at ss above (preset 7, 11, 5 ps deck with device bypass) froze at code 8 with
++0.76 ps. In it, code 7 read early once and late once. Here it reads late at every edge, at a
+skew of +0.7 ps against an offset of −2.5 ps. A private deck shows where the early reading
 comes from. It is the bench's circuit, source and loads at ss through signoff's ngspice settings,
 but not run by signoff. It steps the fine code from 8 to 7 at 15.4 ns with 150 ps select edges,
 and back to 8 at 40.4 ns. The step from 8 to 7 swallows one ``fb`` edge, and the detector
 reads early for the next 5 clock edges (7 with device bypass, as in the loop deck). Over
 those edges the skew is +0.1 to +0.5 ps without bypass and −0.4 to +0.3 ps with it. After that it
-reads late at the same skews. In that loop run, the logic read the decision that moved the code
-up about 9 reference periods after code 7 reached the pad (from the run's pad edges). The capture
-flop and the logic take one or two of those periods, so the detector edge it judged falls at or
-just past the end of the early run in the private deck. The settled decision at code 7 is late,
-and the loop's pair should be 6 and 7. A decision this close to a code change, together with the
-detector's memory of the swallowed edge, let the loop freeze more than a step from the balance. The bound of balance plus one fine step
-does not hold while that can happen. In this deck, device bypass moved the pad edge and the skew
-at ss 0.6 to 0.9 ps earlier at codes 7 and 8, more than the 0.1 ps the loop deck records for it.
-A closed loop at ss without bypass was not run.
+reads late at the same skews. The decision that moved the code up came sooner after the change
+than this section first said (about 9 reference periods after code 7 reached the pad). In the
+logic's TRACK state the fine counter acts in every second cycle on the decision registered at
+the clk_logic edge that starts the cycle, which clk_capture took from the detector in the low
+half after ck edge 6 of the cycle before, and the codes move at the clk_logic edge that ends
+it. The divider raises clk_logic 74 ps after ck edge 0 at ss, and the selects cross mid-rail
+1.08 ns after clk_logic (d_cosim's 1 ns and half the 150 ps edge), 99 ps before ck edge 1
+(Code changes at fixed codes, below). The decision that moves the codes after a change is
+therefore the one latched at ck edge 6 of the cycle in which the new code reached the lines:
+the sixth ck edge after the selects switch, 5.1 periods after them and two periods after the
+pad settles at the new code. Stepped from 8 to 7 at that instant without bypass, the switching
+bench reads early at ck edges 2 and 3 and late from edge 4, and edge 6 reads late. An early run
+of 7 clock edges, as the private deck gave with bypass, would cover edge 6 wherever the
+swallowed edge falls among the first three, which fits the early reading in the loop run; the
+switching bench was not run with bypass. The settled decision at code 7 is late, and the loop's
+pair should be 6 and 7. A decision this close to a code change, together with the detector's
+memory of the swallowed edge, let the loop freeze more than a step from the balance. The bound
+of balance plus one fine step does not hold while that can happen. In this deck, device bypass
+moved the pad edge and the skew at ss 0.6 to 0.9 ps earlier at codes 7 and 8, more than the
+0.1 ps the loop deck recorded for it. Without bypass the closed loop at ss froze at code 7
+(Closed loop on transistors, above).
+
+Code changes at fixed codes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The switching bench (bench ``switching`` of ``bench/studies.toml``, ``bench/switching.py`` with
+``bench/switching.sp``, ``make switching``, outside CI) holds the breakdown bench's core (the
+loop's ``dll`` with the loop bench's source and loads, the copy idle with mon_en low) at one
+code and switches its selects once to the next, as the loop's logic drives them: a flop on
+clk_logic through the loop's ``adc_bridge`` at vdd/2, with d_cosim's 1 ns clock-to-out, into
+the loop's ``dac_bridge`` with 150 ps edges. The switch comes at the first clk_logic edge after
+six periods (the logic's instant), and in three more runs a quarter, a half and three quarters
+of a period later. The cases are one fine code down and one up from the corner's lock code, and
+the logic's carry each way at the lock's coarse code C: fine 3 down to C − 1 with fine 12, and
+fine 15 up to C + 1 with fine 6, coarse and fine selects together. Four more runs, at the
+logic's instant, step into the lock code and the codes next to it from the side the cases do
+not, so each of the three is reached from below and from above. Edges are counted from the
+first ck edge after the selects cross mid-rail (edge 1). Each run goes on 20 periods past the
+switch, and its last logic cycle is the settled reference, compared edge by edge at the same
+divider phase, since the divider moves the skew at the detector by up to 1.4 ps over a cycle
+(ss). fb is judged against ck and the pad against ref_in. Each decision is read where
+clk_capture takes edge 6, since at 0.45 periods, the breakdown bench's instant, the latch was
+still turning at ss after a step into the lock code. The deck has the loop deck's settings:
+trap, a 5 ps step, no device bypass, one ngspice thread.
+
+The figures come from ``signoff sim bench/studies.toml switching --corner tt`` (then ss and
+ff) on 2026-12-22, schematic, one corner at a time with three runs at once, on the 8-core
+machine shared with the loop runs of the same day. tt took 24.7 minutes of wall clock, ss 22.3
+and ff 31.3, and a run 2.4 to 5.2 minutes of CPU.
+
+.. list-table:: The logic's timing around a code change, 800 MHz, schematic
+   :header-rows: 1
+   :stub-columns: 1
+
+   * -
+     - tt
+     - ss
+     - ff
+   * - clk_logic after ck edge 0 (ps)
+     - 56
+     - 74
+     - 42
+   * - Selects at mid-rail after clk_logic, logic's instant (ns)
+     - 1.076 to 1.078
+     - 1.077 to 1.080
+     - 1.076 to 1.079
+   * - Selects at mid-rail before ck edge 1 (ps)
+     - 116 to 118
+     - 97 to 99
+     - 129 to 132
+   * - clk_capture after ck edge 6 (periods)
+     - 0.66
+     - 0.69
+     - 0.63
+
+At the logic's instant the selects cross just before ck edge 1 of the logic's cycle, and the
+moving decision judges edge 6 after the switch. Switched a quarter of a period later or more,
+they cross after ck edge 1 of the cycle, and it judges edge 5.
+
+.. list-table:: After one code change: fb edges 1 to 4 against their settled positions (ps; m
+   missing, 0 within 1 ps, (+1) an extra edge), runts at fb, the edge from which fb stays within
+   1 ps, the edges at which the detector read other than its settled decision, and the edge that
+   the moving decision judges
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Case, switch
+     - tt (lock 4, 6)
+     - ss (lock 7, 7)
+     - ff (lock 11, 11)
+   * - One fine code down, logic's instant
+     - +11, m, 0, 0; from 3; other 1; edge 6
+     - +12, +27, +15, 0; from 4; other 1, 2, 3; edge 6
+     - +8, 0, 0, 0; from 2; other 1; edge 6
+   * - One fine code down, ¼ period later
+     - −107, 0, 0, 0; from 2; other none; edge 5
+     - m, m, 0, 0; from 3; other 1, 2; edge 5
+     - −420, 0, 0, 0; low runt 137 ps; from 2; other none; edge 5
+   * - One fine code down, ½ period later
+     - +11, 0, 0, 0; from 2; other 1; edge 5
+     - +12, m, 0, 0; from 3; other 1, 2; edge 5
+     - −93, 0, 0, 0; from 2; other none; edge 5
+   * - One fine code down, ¾ period later
+     - +11, −29, 0, 0; low runt 163 ps; from 3; other 1; edge 5
+     - +12, m, 0, 0; from 3; other 1, 2; edge 5
+     - +8, 0, 0, 0; from 2; other 1; edge 5
+   * - One fine code up, logic's instant
+     - −10, m, 0, 0; from 3; other 2; edge 6
+     - −15, −41, +15, 0; from 4; other 2; edge 6
+     - −8, m, 0, 0; from 3; other 2; edge 6
+   * - One fine code up, ¼ period later
+     - −233, m, 0, 0; from 3; other 1, 2; edge 5
+     - +168, m, 0, 0; from 3; other none; edge 5
+     - m, 0, 0, 0; from 2; other 1; edge 5
+   * - One fine code up, ½ period later
+     - −9, m, 0, 0; from 3; other 2; edge 5
+     - −15, m, 0, 0; from 3; other none; edge 5
+     - −190, 0, 0, 0; from 2; other 1; edge 5
+   * - One fine code up, ¾ period later
+     - −10, m, 0, 0; from 3; other 2; edge 5
+     - −15, m, 0, 0; from 3; other none; edge 5
+     - −8, m, 0, 0; from 3; other 2; edge 5
+   * - Carry down (fine 3 to C − 1, 12), logic's instant
+     - +11, m, 0, 0; from 3; other none; edge 6
+     - +17, −367, m, −11; low runt 217 ps; from 5; other none; edge 6
+     - +6, m, 0, 0; from 3; other none; edge 6
+   * - Carry down (fine 3 to C − 1, 12), ¼ period later
+     - −288, +92, 0, 0; low runt 274 ps, low runt 197 ps; from 3; other 2; edge 5
+     - −39, m, +139, 0; from 4; other 3; edge 5
+     - −451, +78, 0, 0; low runt 108 ps; from 3; other 2; edge 5
+   * - Carry down (fine 3 to C − 1, 12), ½ period later
+     - −11, m, 0, 0; from 3; other none; edge 5
+     - +17, m, +135, 0; from 4; other 3; edge 5
+     - −112, +78, 0, 0; from 3; other 2; edge 5
+   * - Carry down (fine 3 to C − 1, 12), ¾ period later
+     - +11, m, 0, 0; from 3; other none; edge 5
+     - +17, m, m, −12; from 5; other none; edge 5
+     - +6, m, 0, 0; from 3; other none; edge 5
+   * - Carry up (fine 15 to C + 1, 6), logic's instant
+     - −11, −436, 0, 0; low runt 225 ps; from 3; other 2; edge 6
+     - −17, −113, −142, +3; from 5; other 3; edge 6
+     - −6, −79, 0, 0; low runt 294 ps; from 3; other 2; edge 6
+   * - Carry up (fine 15 to C + 1, 6), ¼ period later
+     - −116, −105, 0, 0; from 3; other 1, 2; edge 5
+     - +198, −142, −141, 0; from 4; other 2, 3; edge 5
+     - −291, −78, 0, 0; low runt 280 ps; from 3; other 1, 2; edge 5
+   * - Carry up (fine 15 to C + 1, 6), ½ period later
+     - +196, −105, 0, 0; from 3; other none; edge 5
+     - +510, m, −142, +3; from 5; other 2, 3; edge 5
+     - +22, −78, 0, 0; from 3; other 2; edge 5
+   * - Carry up (fine 15 to C + 1, 6), ¾ period later
+     - −11 (+1), −106, 0, 0; low runt 8 ps; from 3; other none; edge 5
+     - −17, −436, −142, +2; low runt 293 ps; from 5; other 2, 3; edge 5
+     - −4 (+1), −78, 0, 0; high runt 220 ps, low runt 42 ps; from 3; other 2; edge 5
+   * - Fine − 2 to fine − 1, logic's instant
+     - −11, m, 0, 0; from 3; other 2; edge 6
+     - −15, +27, +15, 0; from 4; other 2, 3; edge 6
+     - −8, +15, 0, 0; from 3; other 2; edge 6
+   * - Fine − 1 to fine, logic's instant
+     - −11, +286, 0, 0; from 3; other 1; edge 6
+     - −12, −274, m, 0; from 4; other 1, 2, 3; edge 6
+     - −8, 0, 0, 0; from 2; other none; edge 6
+   * - Fine + 1 to fine, logic's instant
+     - +10, +285, 0, 0; from 3; other none; edge 6
+     - +15, −276, −10, 0; low runt 309 ps; from 4; other 2, 3; edge 6
+     - +8, 0, 0, 0; from 2; other none; edge 6
+   * - Fine + 2 to fine + 1, logic's instant
+     - +11, m, 0, 0; from 3; other 2; edge 6
+     - +13, −41, +15, 0; from 4; other 2; edge 6
+     - +8, 0, 0, 0; from 2; other none; edge 6
+
+Edge 1 often still has the old code's position, one fine step off. A change misses one fb
+edge (two at ss in two runs), or moves one to three edges by up to 510 ps, and some add a low
+runt of 8 to 309 ps or, once at ff, a high one of 220 ps. The pad misses or gains the same
+edges as fb, except at ss in the carry up half a period late, where it keeps the edge that fb
+misses after an 87 ps low runt. Its runts are mostly 30 to 40 ps wider than fb's, and in
+three carries up a runt appears at only one of the two. fb stays within 1 ps from edge 2 or 3
+at tt and ff, so it is back by the third period there, but only from edge 3 to 5 at ss. The
+detector reads other than settled only at edges 1 to 3, where fb still has the
+old code's position, a missing edge or a displaced one, and from edge 4 on it gives its
+settled decision at every corner.
+
+Every decision that moves a code judges a settled edge in all 60 runs: its fb edge is within
+1 ps of its settled position, the detector's decision there is the settled one, and early
+holds the same level when clk_logic takes it. The margin, the judged edge less the edge from
+which fb stays within 1 ps, is at least two edges at tt and ff. At ss it is one edge for the
+carries at the logic's instant, and none in three runs switched later (the carry down three
+quarters of a period late, the carry up half and three quarters late), where fb is within 1 ps
+from edge 5, the judged edge. A select delay 99 ps longer than the loop's at ss already puts
+the switch past ck edge 1 of the cycle, where the carries keep one edge of margin or none.
+
+.. list-table:: Codes next to the lock reached from each side at the logic's instant (settled
+   skew at the detector, settled decision from below and from above)
+   :header-rows: 1
+   :stub-columns: 1
+
+   * -
+     - tt
+     - ss
+     - ff
+   * - Fine − 1
+     - 5: −12.19 ps, early, early
+     - 6: −11.65 ps, early, early
+     - 10: −11.62 ps, early, early
+   * - Lock code
+     - 6: −1.05 ps, late, late
+     - 7: +0.70 ps, late, late
+     - 11: −3.40 ps, early, late
+   * - Fine + 1
+     - 7: +8.50 ps, late, late
+     - 8: +15.76 ps, late, late
+     - 12: +4.43 ps, late, late
+
+Only ff's lock code sits inside the detector's hold band: reached from below it reads early,
+from above late. At tt code 6 reads late from below as well, so in this deck the band's upper
+edge lies below −1.05 ps, not at −0.3 ps. Where a new code's skew sits inside the band, the
+moving decision is settled but repeats the decision that led to the code, so the loop steps on
+past it, turns at the next code, and on its way back reads the band code the other way and
+steps past it again. The fine counter then runs U U D D or D D U U around that code, never
+three alternating decisions, and the TRACK state freezes both codes on the fourth decision of
+such a run, which falls at the band code. The frozen code's skew then lies inside the hold
+band, less than a fine step from the detector's offset. The closed loop at ff froze that way
+at 11, 11 on D D U U (Closed loop on transistors, above).
 
 Centring the systematic part
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

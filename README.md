@@ -103,6 +103,13 @@ reasons in `signoff/pending`, which CI prints.
   reached from below and late from above, and the dither around it never alternates three
   times; the ff loop ran 37 logic cycles that way without locking.
 - The replica's receiver and rxbuf copies are quarter size with quarter loads.
+- Codes change only while locked is low, and the PHY holds writes until locked. A change
+  reaches the pad within the first two or three periods after the selects switch: the pad may
+  lose one or two rising edges, see one to three edges moved by up to about 500 ps, or get a
+  low runt of up to 310 ps (in one ff carry also high runts of up to 290 ps), so a DQS pulse can be stretched,
+  split or swallowed (switching bench at tt, ss and ff, schematic, `doc/verification.rst`). The
+  decision that moves the next code judges the sixth reference edge after the switch, which
+  has settled by then at every corner.
 - The DQS driver has its own supply pin (vdd_dqs) so that its power is kept apart.
 
 ## Set-up and use
@@ -129,6 +136,7 @@ make model         # real-number model bench at tt, ss and ff
 make tables        # the model's tables of each corner into tests/cases (logic bench input)
 make logic-sweep   # monitor readings with the loop's balance swept across one step
 make power         # power by block in lock at tt
+make switching     # one code change at fixed codes, fine step and carry each way, tt, ss, ff
 make crossings     # block benches at the four crossing corners (about 2.5 hours)
 ```
 
