@@ -155,9 +155,10 @@ on transistors.
      - The monitor bench could set the CI time. A reading at W = 8 is 40 logic cycles.
      - Medium
      - CI runs the monitor bench at W = 2, and ``make bist`` runs W = 8 over the whole sweep.
-     - Each bench's minutes in ``doc/verification.rst``, and CI's own time: 22.6 minutes on a
-       clean clone of an idle 8-core machine, with the ff loop setting it (13.5 minutes from
-       2.1), and 43.7 minutes with the same benches earlier the same day. The monitor's transistor
+     - Each bench's minutes in ``doc/verification.rst``, and CI's own time: 54.1 minutes on a
+       clean clone of an idle 8-core machine (2026-12-22), with the ff loop setting it (40.0
+       minutes from 3.8) since its twelve-step preset and the deck without bypass; over the 45
+       minutes planned and listed in ``signoff/pending`` (``ci_time``). The monitor's transistor
        bench is not built yet.
    * - 15
      - The copy's enable changed the load on the coarse output, so the loop's delay moved by
@@ -206,7 +207,8 @@ architecture did not change.
      - Loop bench without bypass at tt, ss and ff (``signoff sim``, 2026-12-22, schematic): ss
        freezes at code 7, the late code of the balance's pair, with −13.9 ps; tt and ff freeze at
        the codes they froze at with bypass. 27.2, 24.2 and 30.5 minutes of CPU for 369 ns on a
-       shared machine; the CI run's minutes are in ``doc/verification.rst``.
+       shared machine, and 37.1, 38.1 and 40.0 minutes of wall clock in the CI run of the same
+       day, which gave the same figures.
    * - 18
      - The docs placed the decision that moves a code about nine periods after the change. From
        the RTL and the divider's phase it is the one latched at reference edge 6 of the cycle in

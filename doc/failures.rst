@@ -299,6 +299,12 @@ Device bypass in the loop deck
    assembled-core deck now run without bypass, for about 15% more CPU time. The coarse bench
    keeps it, since its figures are delays that it moved by 0.1 ps at most.
 
+CI over its time with the twelve-step loop
+   The twelve-step preset doubles the loop's simulated time to 369 ns, and without device
+   bypass each nanosecond costs about 15% more. With eight benches sharing the machine the loop
+   runs took 37.1 to 40.0 minutes, and the clean-clone CI run took 54.1 minutes against 45 (CI
+   run of 2026-12-22). Not fixed yet; listed in ``signoff/pending`` (``ci_time``).
+
 Last logic cycle cut by the earlier stop
    With the loop run stopping 13 periods after mon_en rises, the last logged cycle had no
    reference edge 7 in the run, and the model's agreement stopped on "no phase error for cycle

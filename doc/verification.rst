@@ -13,24 +13,23 @@ Benches and their minutes
 
 Each bench's wall-clock minutes at each corner come from the files signoff wrote in its run
 folders during one run of ``bash .ci/run`` on a clean clone of the commit that added the
-detector_latch fault (2026-12-21), with an empty HOME, on an 8-core machine with nothing else
-running. A bench runs one ngspice thread (the model bench three decks side by side), and
-signoff runs eight benches side by side. The whole run took 22.6 minutes: about 0.5 for the
-unit tests and the logic's tests, 15.6 for the specification's benches and 6.5 for the four
-faults, which rerun the model bench at every corner three times and the logic bench once. The
-ff loop sets the specification's part: signoff starts the benches in the order of the
-specification's rows, so the ff loop waits for the first coarse run to end (2.1 minutes) and
-then runs 13.5.
+switching bench (2026-12-22), with an empty HOME, on an 8-core machine with nothing else
+running. A bench runs one ngspice thread (the model bench three decks side by side, and the
+loop bench the model's decks beside its own), and signoff runs eight benches side by side. The
+whole run took 54.1 minutes, over the 45 minutes planned: about 0.5 for the unit tests and the
+logic's tests, 43.8 for the specification's benches and 9.8 for the four faults, which rerun
+the model bench at every corner three times and the logic bench once. The ff loop sets the
+specification's part: signoff starts the benches in the order of the specification's rows, so
+the ff loop waits for the first coarse run to end (3.8 minutes) and then runs 40.0.
 
-An earlier CI run of the same day, on the commit that anchored the model's fixed delays on the
-assembled core, took 43.7 minutes with the same decks and the same figures: its coarse runs
-took 6.2 to 6.7 minutes and its loop runs 24.8 to 27.3. Between the two commits the benches
-changed only by the detector's new table entry, so the machine, not the benches, halved the
-time; the 43.7 minutes are the figure to plan against. Three changes had brought CI under 45
-minutes: the presets three fine steps from lock and the stop 13 periods after mon_en rises
-(189 ns simulated against 213 to 233), device bypass in the coarse bench (29% less time, every
-code within 0.1 ps), and an idle machine. The rx, div8, bbpd and drivers benches feed no row,
-so signoff does not run them in CI.
+The loop bench now presets twelve fine steps from lock and runs without device bypass, so it
+simulates 369 ns against 189 and takes about 15% more CPU a nanosecond. Its ngspice took 33.9
+to 37.8 minutes of CPU in this run against 24.2 to 30.5 in the ``signoff sim`` runs of the same
+day, where at most six simulations shared the machine. The previous CI run (2026-12-21, the
+commit that added the detector_latch fault, presets three steps from lock, bypass on) took 22.6
+minutes, with loop runs of 11.9 to 13.5 minutes, and an earlier one the same day 43.7. The CI
+time is listed in ``signoff/pending`` (``ci_time``). The rx, div8, bbpd and drivers benches
+feed no row, so signoff does not run them in CI.
 
 .. list-table:: Wall-clock minutes of each bench in the CI run, 8 benches side by side
    :header-rows: 1
@@ -41,37 +40,33 @@ so signoff does not run them in CI.
      - ff
      - Samples at tt
    * - coarse
-     - 2.2
-     - 2.1
-     - 2.2
+     - 3.7
+     - 3.8
+     - 4.2
      - 
    * - fine
-     - 3.1
-     - 2.8
-     - 3.2
-     - 20 samples, 1.9 to 2.9 each
+     - 4.8
+     - 5.8
+     - 5.6
+     - 20 samples, 2.2 to 4.8 each
    * - logic
-     - 1.2 (no corner)
+     - 1.6 (no corner)
      - 
      - 
      - 
    * - loop
-     - 12.6
-     - 11.9
-     - 13.5 (started at 2.1)
+     - 37.1
+     - 38.1
+     - 40.0 (started at 3.8)
      - 
    * - model
-     - 3.2
-     - 3.3
-     - 2.9
+     - 4.7
+     - 5.0
+     - 5.6
      -
-   * - model, under the three model faults (detector_arms, capture_decode, detector_latch)
-     - 3.8, 3.9, 3.8
-     - 3.8, 3.8, 3.9
-     - 2.4, 2.5, 2.7
-     -
-   * - logic, under monitor_offset_sign
-     - 1.6 (no corner)
+   * - faults, the four side by side: model at every corner under each circuit fault, logic
+       bench under monitor_offset_sign
+     - 9.7, 9.7 and 9.7 (capture_decode, detector_arms, detector_latch), 1.5 (logic)
      -
      -
      -
@@ -97,7 +92,8 @@ differ.
 The figures are from ``signoff sim signoff/lenvern.toml loop --corner tt,ss,ff -j 3`` on
 2026-12-22 (schematic, 5 ps deck without bypass, the presets above). The three corners ran side
 by side with up to three switching-bench runs and the model's table decks on the same 8-core
-machine, so the minutes are an upper bound for an idle one.
+machine. The CI run above gave the same figures to the last digit printed, with the minutes
+of its own table.
 
 .. list-table:: Closed loop on transistors, 800 MHz, schematic
    :header-rows: 1
