@@ -767,9 +767,10 @@ def model_error(preset, records, preset_code, transistor, model):
 
 
 def code_gaps(records, model_records, first, last):
-    """The cycles from first to last in which the two runs' codes differ, as (cycle, transistor
-    codes, model codes, gap in fine steps, positive where the model's delay is longer). A cycle
-    missing from either run fails."""
+    """The cycles from first to last in which the two runs stand at different fine positions
+    (coarse times ten plus fine, so a pair on either side of a carry counts as the same), as
+    (cycle, transistor codes, model codes, gap in fine steps, positive where the model's delay
+    is longer). A cycle missing from either run fails."""
     transistor = {record["cycle"]: (record["coarse"], record["fine"]) for record in records}
     model = {record["cycle"]: (record["coarse"], record["fine"]) for record in model_records}
     apart = []

@@ -226,6 +226,57 @@ architecture did not change.
        keep one edge of margin at the logic's instant (listed in ``signoff/pending``). Only ff's
        lock code lies inside the hold band, and the loop freezes there on D D U U.
 
+Findings of the review of the Supply amendment
+----------------------------------------------
+
+The plan gained quiet rails for the lines (linereg, vdd_line and vdd_copy), since with the codes
+frozen the pad moves 2.44 ps per mV of supply at tt. linereg is not built yet, so every row
+below is pending, and the covering runs are listed in ``signoff/pending`` (``linereg``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - On one shared follower the copy's current would move the loop's rail by at least 16 mV
+       when mon_en rises, about 43 ps at the pad at tt.
+     - High
+     - Two followers on the same filtered gate, vdd_line for the loop's lines and vdd_copy for
+       the copy, each sized to its own current at the same density.
+     - Pending: the loop bench's phase error with mon_en low and high at every corner on the
+       rails, and the linereg bench's rail step when mon_en toggles.
+   * - 20
+     - The drop was bounded where it is smallest, and the lines slow 20 to 35% on the rail, so
+       the ss minimum loop delay passes 3.0 ns and tt no longer locks at two periods.
+     - High
+     - Drop bounded at every corner and crossing, saturation checked at ff 1.71 V 125 °C, t_d and
+       the fine step restated on the rail, three-period lock at tt accepted.
+     - Pending: the linereg bench at every corner and at the crossings, the fine step and coarse
+       range rows on the rail, and the loop at every corner.
+   * - 21
+     - A 100 kHz filter pole left the rail 15 to 23 mV low 10 µs after power-up at the slow R·C
+       corners.
+     - Medium
+     - Pole near 200 kHz, the reset hold stated from the slowest R·C at both temperature ends.
+     - Pending: the settling run with the lines unclocked at the resistor and capacitor corners.
+   * - 22
+     - The PMOS header fallback could not work: gated from the filtered node it conducts nothing,
+       and biased lower it passes the ripple or lets the lines set the rail.
+     - Medium
+     - The fallback is a regulator with loop gain.
+     - Pending: the choice and its figures, recorded with the linereg bench.
+   * - 23
+     - The simulation budget used stale rates, and the settling figure had no bench that fits.
+     - Medium
+     - Budget rebased on recorded rates; settling measured with the lines unclocked.
+     - Each bench's minutes in ``doc/verification.rst`` (the 2026-12-22 CI run, 54.1 minutes,
+       over the 45 planned, ``ci_time``); the settling bench is pending.
+
 Cases of the second reading
 ---------------------------
 
