@@ -47,8 +47,12 @@ unit:
 rtl-test:
 	sh tests/test_rtl.sh
 
+# One job more than cores. Signoff starts the benches in the order of the specification's rows,
+# and on eight cores the ninth is the ff loop, the longest run, which then starts at once.
+JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
+
 signoff:
-	signoff run $(CONFIG)
+	signoff run -j $(JOBS) $(CONFIG)
 
 test: unit rtl-test signoff
 

@@ -50,6 +50,11 @@ aout [d_sel25 d_sel24 d_sel23 d_sel22 d_sel21 d_sel20 d_sel19 d_sel18 d_sel17 d_
 + mswa4 mswa3 mswa2 mswa1 mswa0 mswb6 mswb5 mswb4 mswb3 mswb2 mswb1 mon_en locked] fromlogic
 
 .option method=trap
+* Newton tolerances looser than the defaults. At 1e-12 A and 1e-14 C about one time point in ten
+* ran out of iterations and was retried at a shorter step; with these the run keeps to the 5 ps
+* grid and needs 24% fewer iterations, and the assembled core's edges at fixed codes move by
+* 0.03 ps or less at tt and ss, against 0.7 to 0.9 ps at ss for halving the step.
+.option reltol=2e-3 vntol=1e-4 abstol=1e-10 chgtol=1e-12
 * No device bypass. It saved 15% of CPU but moved the detector's hold band, and at ss it kept
 * the detector reading early for periods 4 to 9 after a fine step instead of 2 and 3.
 .tran {tstep} {tstop}

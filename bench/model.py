@@ -62,6 +62,10 @@ DLL_PERIODS = 8
 FINE_LONGEST_PS = 2200.0
 LOCK_CODES = ROOT / "tests" / "cases" / "lock_codes.toml"
 
+# The table decks run below the loop's priority. In CI they share the cores with the loop
+# transients, which set the run's length.
+DECK_NICE = 10
+
 # model runs
 LOCK_LIMIT_CYCLES = 2048
 AGREEMENT_LIMIT_PCT = 20.0
@@ -108,7 +112,8 @@ def run_deck(folder, name, parameters, extra=None):
         (folder / file_name).write_text(text)
     log_path = folder / f"{name}.log"
     with open(log_path, "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["nice", "-n", str(DECK_NICE), "ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                   stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     text = log_path.read_text(errors="replace")
@@ -453,18 +458,19 @@ def measure_bbpd(folder, vdd, step_ps):
 
 # all tables
 
-def measure_tables(folder, vdd, header, netlist, corner, step_ps=TABLE_STEP_PS):
+def measure_tables(folder, vdd, header, netlist, corner, step_ps=TABLE_STEP_PS, workers=3):
     """Measure every table at one corner; return the table, spreads and shifts, and each deck's CPU minutes.
 
-    The fixed delays are anchored on the assembled core at the corner's lock code (anchor())."""
+    The fixed delays are anchored on the assembled core at the corner's lock code (anchor()).
+    workers is how many of the fine, detector and assembled-core decks run at once."""
     folder = Path(folder)
     paths = {name: prepare_folder(folder / name, header, netlist) for name in ("core", "fine", "bbpd", "dll")}
     core, core_minutes = measure_core(paths["core"], vdd, step_ps)
     coarse, fine_code = lock_code(corner)
     stop = dll_stop(core, coarse)
 
-    # the fine, detector and assembled-core decks run side by side, each on one core
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    # the fine, detector and assembled-core decks, side by side unless workers says otherwise
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         fine_job = pool.submit(measure_fine, paths["fine"], vdd, step_ps, core)
         bbpd_job = pool.submit(measure_bbpd, paths["bbpd"], vdd, step_ps)
         dll_job = pool.submit(run_dll, paths["dll"], vdd, coarse, fine_code, stop)
@@ -787,11 +793,12 @@ def code_gaps(records, model_records, first, last):
 def agreement_tables(folder, vdd):
     """The loop bench's tables: measured in folder/tables with the model bench's own decks at the
     loop's corner (SIGNOFF_HEADER and SIGNOFF_NETLIST) and written to folder/tables.txt.
-    Returns each deck's CPU minutes."""
+    Returns each deck's CPU minutes. The decks run one at a time beside the loop's transient,
+    which takes five times as long, so that the loop bench holds two cores and no more."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     table, _, minutes = measure_tables(folder / "tables", vdd, need("SIGNOFF_HEADER"), need("SIGNOFF_NETLIST"),
-                                      need("SIGNOFF_CORNER"))
+                                      need("SIGNOFF_CORNER"), workers=1)
     write_tables(folder / "tables.txt", table, need("SIGNOFF_CORNER"), "the loop bench's agreement")
     return minutes
 

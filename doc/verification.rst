@@ -84,16 +84,17 @@ after it, and the row judges the one of larger magnitude. The power row's figure
 over a monitor cycle at the smallest idle gap, where the copy runs one window in four:
 P_off + (P_on − P_off) / 4. The deck runs at a 5 ps step without device bypass, which moved the
 detector's decisions (Design failures, Benches); at 25 ps the pad's phase came out 4 ps late at
-ff. Beside the transistor run the bench measures the model's tables at its corner, then replays
+ff. Its Newton tolerances are looser than ngspice's defaults (reltol 2e-3, vntol 0.1 mV, abstol
+0.1 nA, chgtol 1 pC), as described under Solver tolerances of the loop deck, below. Beside the transistor run the bench measures the model's tables at its corner, then replays
 the same preset in the model and prints the largest difference in phase error per logic cycle
 as a share of the phase step (``model_error_pct``), and every cycle in which the two runs' codes
 differ.
 
-The figures are from ``signoff sim signoff/lenvern.toml loop --corner tt,ss,ff -j 3`` on
-2026-12-22 (schematic, 5 ps deck without bypass, the presets above). The three corners ran side
-by side with up to three switching-bench runs and the model's table decks on the same 8-core
-machine. The CI run above gave the same figures to the last digit printed, with the minutes
-of its own table.
+The figures are from ``signoff sim signoff/lenvern.toml loop --corner C --out
+build/signoff/loop_C`` for C = tt, ss and ff, started together on 2026-12-22 (schematic, 5 ps
+deck without bypass and with the looser tolerances, the presets above). The three corners ran
+side by side on an otherwise idle 8-core machine, each with its own table decks one at a time
+beside it.
 
 .. list-table:: Closed loop on transistors, 800 MHz, schematic
    :header-rows: 1
@@ -115,13 +116,13 @@ of its own table.
      - 32
      - 32
    * - Phase error, mon_en low and high (ps)
-     - +1.01, +0.84
-     - −13.34, −13.86
-     - −16.08, −16.14
+     - +1.11, +0.94
+     - −13.30, −13.82
+     - −15.91, −15.99
    * - clk_wr to dqs_pad skew (ps)
      - −4.1
      - +2.1
-     - +4.0
+     - +3.9
    * - Power, copy off and on (mW)
      - 4.72, 7.52
      - 4.55, 7.20
@@ -133,30 +134,30 @@ of its own table.
    * - Phase step (ps)
      - 126.1
      - 169.6
-     - 94.3
+     - 94.4
    * - Model against transistors (% of the phase step)
-     - 15.6
+     - 15.5
      - 0.3
-     - 15.4
+     - 15.2
    * - Cycles with the two runs' codes apart, largest gap
      - 7, 2 steps
      - 0
      - 7, 2 steps
    * - ngspice CPU minutes, simulated ns
-     - 27.2, 369
-     - 24.2, 369
-     - 30.5, 369
+     - 19.4, 369
+     - 18.1, 369
+     - 20.5, 369
    * - Wall minutes of the bench, with its model tables
-     - 28.5
-     - 25.5
-     - 31.8
+     - 19.4
+     - 18.2
+     - 20.6
 
 The model takes the transistors' decision in every cycle of the slew, through the carry at each
 corner, except at the code next to the balance at tt and ff. There the transistors read code 6
 (tt) and code 11 (ff) late and step down once more, while the model reads it early and turns, so
 the two runs stand two codes apart for two cycles (cycles 30 and 31) and freeze one code apart
-(tt 4, 6 against 4, 7; ff 11, 11 against 11, 12). Those two cycles set the figure, 19.7 ps of
-126.1 at tt and 14.5 ps of 94.3 at ff. At ss the model follows every decision to the same lock.
+(tt 4, 6 against 4, 7; ff 11, 11 against 11, 12). Those two cycles set the figure, 19.6 ps of
+126.1 at tt and 14.3 ps of 94.4 at ff. At ss the model follows every decision to the same lock.
 A first run of the same day with presets thirteen fine steps above lock (fourteen at ss, whose
 lock code had moved) gave 14.5, 0.4 and 14.2% in 389 to 409 ns and 30 to 34 CPU minutes, with
 the same disagreement.
@@ -165,8 +166,47 @@ Without device bypass the ss loop froze at code 7, the late code of the pair 6, 
 breakdown bench finds, with −13.9 ps. With bypass it had frozen at code 8, 1.27 codes above
 the balance, with +0.8 ps (Why the ss loop froze at code 8, below). tt and ff froze at the same
 codes as with bypass, within 0.1 ps of the same phase error. The copy's enable moves the loop's
-phase error by −0.17, −0.52 and −0.06 ps at tt, ss and ff (review finding 15), a small part of
+phase error by −0.17, −0.52 and −0.08 ps at tt, ss and ff (review finding 15), a small part of
 a fine step. Each loop run held about 1.5 GB.
+
+Solver tolerances of the loop deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ngspice's default tolerances (reltol 1e-3, vntol 1 µV, abstol 1 pA, chgtol 0.01 pC) about
+one time point in ten of the loop run ran out of Newton iterations and was retried at a shorter
+step. The loop deck now sets reltol 2e-3, vntol 0.1 mV, abstol 0.1 nA and chgtol 1 pC. We
+compared the two on the first 25 ns of the ff loop, with signoff's ngspice settings, one run
+beside the other (2026-12-22):
+
+.. list-table:: The loop deck's first 25 ns at ff, 5 ps step
+   :header-rows: 1
+
+   * - Tolerances
+     - Time points (rejected)
+     - Newton iterations
+     - Transient CPU seconds
+   * - Defaults
+     - 6403 (600)
+     - 23240
+     - 107.2
+   * - abstol 0.1 nA, chgtol 1 pC
+     - 5240 (0)
+     - 19222
+     - 89.9
+   * - Those and reltol 2e-3, vntol 0.1 mV (the deck's)
+     - 5240 (0)
+     - 17669
+     - 76.8
+
+In the assembled-core deck of the model bench at fixed codes and the same 5 ps step, the
+deck's tolerances moved every edge of ck, line, dqs_pad, clk_wr and fb by 0.03 ps or less at tt
+and ss against the defaults, while halving the step moved them by 0.7 to 0.9 ps at ss. In the
+closed loop they moved the phase error by +0.10, +0.04 and +0.15 ps at tt, ss and ff, with the
+same lock codes, lock rules and settling, and the model's agreement by −0.1, 0 and −0.2 points
+(the run above against the earlier ``signoff sim`` runs of 2026-12-22 with the default
+tolerances, which took 27.2, 24.2 and 30.5 minutes of CPU on a machine shared with up to six
+simulations). The fixed-code decks of the model, the
+coarse and fine benches and the studies keep the defaults.
 
 The 5 ps deck carries about 1.5 ps of step error (Design failures, Benches). The same bench at a
 2.5 ps step, with device bypass and the presets three fine steps above lock (``signoff sim``,

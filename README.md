@@ -124,10 +124,10 @@ make test               # unit tests, the logic bench, then signoff run, whole
 ```
 
 `make setup` installs the Python packages of `requirements.txt`; `.ci/run` does it first. The
-transistor loop takes 24 to 38 minutes of CPU a corner at its 5 ps step without device bypass,
-for 369 ns from a twelve-step preset, with its model tables beside it. It sets the time of CI,
-which runs it at three corners: 54.1 minutes on an idle 8-core machine in the last CI run
-(2026-12-22), over the 45 minutes planned and listed in `signoff/pending`;
+transistor loop takes 18 to 21 minutes of CPU a corner at its 5 ps step without device bypass,
+for 369 ns from a twelve-step preset, with its model tables beside it at low priority. It sets
+the time of CI, which runs it at three corners. `make test` runs signoff with one job more than
+the machine has cores, so that all three loop corners start at once.
 `doc/verification.rst` gives each bench's minutes.
 
 Other targets run outside CI, and their results are recorded in `doc/verification.rst`:
