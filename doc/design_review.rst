@@ -49,8 +49,8 @@ Findings of the plan review
      - High
      - rxbuf isolates the receiver; the replica copies source edge, receiver and rxbuf with dummy
        loads; the DQS driver's load-dependent delay is at most 50 ps at ss.
-     - Row ``phase_error`` at every corner (loop bench, ``signoff sim``, 2026-12-22, schematic:
-       +1.01, −13.86 and −16.14 ps at tt, ss and ff), and the breakdown in ``doc/verification.rst`` (breakdown
+     - Row ``phase_error`` at every corner (loop bench, CI run of 2026-12-22, schematic:
+       +1.11, −13.82 and −15.99 ps at tt, ss and ff), and the breakdown in ``doc/verification.rst`` (breakdown
        bench at a 5 ps step, schematic).
        Receiver bench of delay against input edge (``bench/rx.sp``), which gives 0.12 ps/ps at
        tt and 0.16 at ss on the rising edge, above the plan's 0.1.
@@ -87,7 +87,7 @@ Findings of the plan review
      - The write clock was not aligned: clk_wr led the pad by 140 to 200 ps.
      - High
      - clk_driver is the DQS driver at 1/20 scale into 100 fF, used for clk_wr and in the replica.
-     - Loop bench ``loop.wr_skew_ps`` (−4.1, +2.1 and +4.0 ps at tt, ss and ff, ``signoff sim``,
+     - Loop bench ``loop.wr_skew_ps`` (−4.1, +2.1 and +3.9 ps at tt, ss and ff, CI run of
        2026-12-22, schematic).
    * - 9
      - Tracking stalled at either end of the code range after a temperature or supply drift.
@@ -148,18 +148,17 @@ on transistors.
        with the copy on and off, and the copy-on figure is reported beside it.
      - Row ``power`` from the loop bench, which measures eight periods with mon_en low before it
        rises and eight with it high from four periods after. At tt the row's figure is 5.42 mW,
-       with 7.52 mW with the copy on and 4.72 mW with it off (loop bench, ``signoff sim``,
-       2026-12-22, schematic). The logic's unit bench checks the copy's duty at the
+       with 7.52 mW with the copy on and 4.72 mW with it off (loop bench, CI run of 2026-12-22,
+       schematic). The logic's unit bench checks the copy's duty at the
        smallest gap (24.0% at W = 2, 24.99% at W = 256).
    * - 14
      - The monitor bench could set the CI time. A reading at W = 8 is 40 logic cycles.
      - Medium
      - CI runs the monitor bench at W = 2, and ``make bist`` runs W = 8 over the whole sweep.
-     - Each bench's minutes in ``doc/verification.rst``, and CI's own time: 54.1 minutes on a
-       clean clone of an idle 8-core machine (2026-12-22), with the ff loop setting it (40.0
-       minutes from 3.8) since its twelve-step preset and the deck without bypass; over the 45
-       minutes planned and listed in ``signoff/pending`` (``ci_time``). The monitor's transistor
-       bench is not built yet.
+     - Each bench's minutes in ``doc/verification.rst``, and CI's own time: 40.8 minutes on a
+       clean clone of an idle 8-core machine (2026-12-22), within the 45 planned, with the ff
+       loop setting it (29.9 minutes from the start). The monitor's transistor bench is not built
+       yet.
    * - 15
      - The copy's enable changed the load on the coarse output, so the loop's delay moved by
        half a step to a step whenever mon_en toggled.
@@ -194,8 +193,8 @@ architecture did not change.
      - Medium
      - The loop bench presets twelve fine steps above each corner's lock code, so that the step
        passes a carry.
-     - Row ``model_agreement`` at tt, ss and ff (loop bench, ``signoff sim``, 2026-12-22,
-       schematic): 15.6, 0.3 and 15.4%. The two runs' codes differ only at the code next to the
+     - Row ``model_agreement`` at tt, ss and ff (loop bench, CI run of 2026-12-22, schematic):
+       15.5, 0.3 and 15.2%. The two runs' codes differ only at the code next to the
        balance at tt and ff, by two codes for two cycles and one code at lock; the bench prints
        every such cycle.
    * - 17
@@ -208,7 +207,8 @@ architecture did not change.
        freezes at code 7, the late code of the balance's pair, with −13.9 ps; tt and ff freeze at
        the codes they froze at with bypass. 27.2, 24.2 and 30.5 minutes of CPU for 369 ns on a
        shared machine, and 37.1, 38.1 and 40.0 minutes of wall clock in the CI run of the same
-       day, which gave the same figures.
+       day, which gave the same figures. The looser Newton tolerances that followed kept every
+       lock code and moved the phase error by 0.15 ps at most (``doc/verification.rst``).
    * - 18
      - The docs placed the decision that moves a code about nine periods after the change. From
        the RTL and the divider's phase it is the one latched at reference edge 6 of the cycle in
@@ -274,8 +274,8 @@ below is pending, and the covering runs are listed in ``signoff/pending`` (``lin
      - The simulation budget used stale rates, and the settling figure had no bench that fits.
      - Medium
      - Budget rebased on recorded rates; settling measured with the lines unclocked.
-     - Each bench's minutes in ``doc/verification.rst`` (the 2026-12-22 CI run, 54.1 minutes,
-       over the 45 planned, ``ci_time``); the settling bench is pending.
+     - Each bench's minutes in ``doc/verification.rst`` (the 2026-12-22 CI run, 40.8 minutes,
+       within the 45 planned); the settling bench is pending.
 
 Cases of the second reading
 ---------------------------

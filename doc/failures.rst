@@ -303,7 +303,16 @@ CI over its time with the twelve-step loop
    The twelve-step preset doubles the loop's simulated time to 369 ns, and without device
    bypass each nanosecond costs about 15% more. With eight benches sharing the machine the loop
    runs took 37.1 to 40.0 minutes, and the clean-clone CI run took 54.1 minutes against 45 (CI
-   run of 2026-12-22). Not fixed yet; listed in ``signoff/pending`` (``ci_time``).
+   run of 2026-12-22). Three things lay behind it. Under ngspice's default Newton tolerances
+   about one time point in ten of the loop run ran out of iterations and was retried at a
+   shorter step. Signoff starts its benches in the order of the specification's rows, so the ff
+   loop, the ninth job, waited 3.8 minutes for a free slot. And the model's table decks, three
+   at a time in every loop and model bench, shared the cores with the loop transients. Fixed
+   with looser tolerances in the loop deck (reltol 2e-3, vntol 0.1 mV, abstol 0.1 nA, chgtol
+   1 pC), which moved the loop's phase error by 0.15 ps at most, with nine signoff jobs on
+   eight cores, and with the table decks at nice 10 and the loop bench's one at a time. The
+   next clean-clone CI run took 40.8 minutes, 29.9 of them for the specification's benches and
+   10.5 for the faults (CI run of 2026-12-22, ``doc/verification.rst``).
 
 Last logic cycle cut by the earlier stop
    With the loop run stopping 13 periods after mon_en rises, the last logged cycle had no

@@ -12,26 +12,27 @@ Benches and their minutes
 -------------------------
 
 Each bench's wall-clock minutes at each corner come from the files signoff wrote in its run
-folders during one run of ``bash .ci/run`` on a clean clone of the commit that added the
-switching bench (2026-12-22), with an empty HOME, on an 8-core machine with nothing else
-running. A bench runs one ngspice thread (the model bench three decks side by side, and the
-loop bench the model's decks beside its own), and signoff runs eight benches side by side. The
-whole run took 54.1 minutes, over the 45 minutes planned: about 0.5 for the unit tests and the
-logic's tests, 43.8 for the specification's benches and 9.8 for the four faults, which rerun
-the model bench at every corner three times and the logic bench once. The ff loop sets the
-specification's part: signoff starts the benches in the order of the specification's rows, so
-the ff loop waits for the first coarse run to end (3.8 minutes) and then runs 40.0.
+folders during one run of ``bash .ci/run`` on a clean clone of the commit that loosened the loop
+deck's Newton tolerances (2026-12-22), with an empty HOME, on an 8-core machine with nothing
+else running. A bench runs one ngspice thread, except that the model bench runs three table
+decks side by side and the loop bench runs the same decks one at a time beside its transient.
+The table decks run at nice 10, so that they take the cores the loops leave. ``make test`` runs
+signoff with nine jobs on eight cores, so that the ff loop, the ninth job in the order of the
+specification's rows, starts at once. The whole run took 40.8 minutes, within the 45 planned
+(the specification aims at 30): about 0.4 for the unit tests and the logic's tests, 29.9 for
+the specification's benches and 10.5 for the four faults, which rerun the model bench at every
+corner three times and the logic bench once. The ff loop sets the specification's part.
 
-The loop bench now presets twelve fine steps from lock and runs without device bypass, so it
-simulates 369 ns against 189 and takes about 15% more CPU a nanosecond. Its ngspice took 33.9
-to 37.8 minutes of CPU in this run against 24.2 to 30.5 in the ``signoff sim`` runs of the same
-day, where at most six simulations shared the machine. The previous CI run (2026-12-21, the
-commit that added the detector_latch fault, presets three steps from lock, bypass on) took 22.6
-minutes, with loop runs of 11.9 to 13.5 minutes, and an earlier one the same day 43.7. The CI
-time is listed in ``signoff/pending`` (``ci_time``). The rx, div8, bbpd and drivers benches
-feed no row, so signoff does not run them in CI.
+The loops' ngspice took 22.6, 22.1 and 26.9 minutes of CPU at tt, ss and ff in this run,
+against 19.4, 18.1 and 20.5 in the ``signoff sim`` runs of the same commit with only the three
+loops running, since for the first ten minutes they shared the cores with the coarse and fine
+benches and the fine bench's 20 samples. Signoff ran the faults' tt and ss runs first and their
+ff runs from 5.6 to 6.0 minutes, when the first model runs ended. The previous CI run (the
+commit that added the switching bench, default tolerances, eight jobs) took 54.1 minutes, with
+loop runs of 37.1 to 40.0 minutes, the ff loop starting at 3.8, and faults of 9.8 minutes. The
+rx, div8, bbpd and drivers benches feed no row, so signoff does not run them in CI.
 
-.. list-table:: Wall-clock minutes of each bench in the CI run, 8 benches side by side
+.. list-table:: Wall-clock minutes of each bench in the CI run, nine jobs on eight cores
    :header-rows: 1
 
    * - Bench
@@ -40,35 +41,35 @@ feed no row, so signoff does not run them in CI.
      - ff
      - Samples at tt
    * - coarse
-     - 3.7
-     - 3.8
-     - 4.2
+     - 1.9
+     - 1.9
+     - 2.1
      - 
    * - fine
-     - 4.8
-     - 5.8
-     - 5.6
-     - 20 samples, 2.2 to 4.8 each
+     - 2.7
+     - 2.3
+     - 2.8
+     - 20 samples, 2.2 to 2.8 each, started from 1.9 to 9.7
    * - logic
-     - 1.6 (no corner)
+     - 1.1 (no corner, started at 10.5)
      - 
      - 
      - 
    * - loop
-     - 37.1
-     - 38.1
-     - 40.0 (started at 3.8)
+     - 25.6
+     - 25.2
+     - 29.9
      - 
-   * - model
-     - 4.7
-     - 5.0
-     - 5.6
+   * - model, started at 10.0 to 10.5
+     - 6.6
+     - 6.2
+     - 6.9
      -
-   * - faults, the four side by side: model at every corner under each circuit fault, logic
-       bench under monitor_offset_sign
-     - 9.7, 9.7 and 9.7 (capture_decode, detector_arms, detector_latch), 1.5 (logic)
-     -
-     -
+   * - faults: model at every corner under each circuit fault, logic bench under
+       monitor_offset_sign
+     - 5.6 to 6.1 (model), 1.0 (logic)
+     - 5.7 to 6.0
+     - 4.1 to 4.5, started at 5.6 to 6.0
      -
 
 Closed loop on transistors
@@ -94,7 +95,8 @@ The figures are from ``signoff sim signoff/lenvern.toml loop --corner C --out
 build/signoff/loop_C`` for C = tt, ss and ff, started together on 2026-12-22 (schematic, 5 ps
 deck without bypass and with the looser tolerances, the presets above). The three corners ran
 side by side on an otherwise idle 8-core machine, each with its own table decks one at a time
-beside it.
+beside it. The CI run above gave the same figures to the last digit printed, with the minutes
+of its own table.
 
 .. list-table:: Closed loop on transistors, 800 MHz, schematic
    :header-rows: 1

@@ -28,12 +28,10 @@ resolution window).
 
 The transistor figures below come from the schematic: transistor netlists of the kit with
 junction areas and estimated wire loads, no layout yet. The model figures come from the
-real-number model with tables measured on the schematic at the same corner. The loop figures
-come from `signoff sim signoff/lenvern.toml loop` at tt, ss and ff on 2026-12-22, the lock times
-and the logic figures from `signoff sim` runs of the model and logic benches the same day, and
-the line figures from the CI run of `signoff run signoff/lenvern.toml` named in
-`doc/verification.rst` (bash .ci/run on a clean clone with an empty HOME, 2026-12-21, 8-core
-machine with nothing else running), whose line benches have not changed since. The corners
+real-number model with tables measured on the schematic at the same corner. Every figure below
+comes from the CI run of `signoff run signoff/lenvern.toml` named in `doc/verification.rst`
+(bash .ci/run on a clean clone with an empty HOME, 2026-12-22, 8-core machine with nothing else
+running). The corners
 are tt 1.8 V 25 °C, ss 1.71 V 125 °C with high resistors and capacitors and ff 1.89 V −40 °C with
 low ones. The loop figures are from the loop bench with the presets of
 `tests/cases/loop_presets.toml`, the line figures from the coarse and fine benches, the lock
@@ -42,13 +40,13 @@ times from the model bench, and the logic figures from the logic bench.
 | Figure | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
 | Loop locked from preset codes and held to the end of the run | 1 | 1 | 1 | 1 | loop | met |
-| Static phase error, ref_in to dqs_pad, 800 MHz (larger of mon_en low and high) | ±40 ps | +1.0 ps | -13.9 ps | -16.1 ps | loop | met, and inside the ±25 ps stretch figure |
-| Shift of the phase error when the monitor copy runs | | -0.17 ps | -0.52 ps | -0.06 ps | loop | reported (review finding 15) |
+| Static phase error, ref_in to dqs_pad, 800 MHz (larger of mon_en low and high) | ±40 ps | +1.1 ps | -13.8 ps | -16.0 ps | loop | met, and inside the ±25 ps stretch figure |
+| Shift of the phase error when the monitor copy runs | | -0.17 ps | -0.52 ps | -0.08 ps | loop | reported (review finding 15) |
 | Power at 800 MHz in lock, DQS driver excluded, averaged over a monitor cycle | 6 mW | 5.42 mW | 5.21 mW | 6.15 mW | loop | met (the row is at tt) |
 | Power with the copy on, and off | | 7.52, 4.72 mW | 7.20, 4.55 mW | 8.46, 5.37 mW | loop | reported |
-| clk_wr to dqs_pad skew | | -4.1 ps | +2.1 ps | +4.0 ps | loop | reported |
+| clk_wr to dqs_pad skew | | -4.1 ps | +2.1 ps | +3.9 ps | loop | reported |
 | Preset, lock code (coarse, fine) and settling | | 5, 8 to 4, 6, 32 logic cycles | 8, 9 to 7, 7, 32 logic cycles | 12, 13 to 11, 11, 32 logic cycles (D D U U) | loop | reported |
-| Model against transistors after the preset's twelve-step phase step | 20% | 15.6% | 0.3% | 15.4% | loop | met |
+| Model against transistors after the preset's twelve-step phase step | 20% | 15.5% | 0.3% | 15.2% | loop | met |
 | Lock time from reset at 533 and 800 MHz (model) | 512 cycles | 313, 233 | 273, 273 | 153, 217 | model | met |
 | Lowest lock frequency (coarse range plus fine span) | 533 MHz | 362 MHz | 269 MHz | 486 MHz | coarse | met |
 | Highest frequency with 40% high and low times at the top code | 800 MHz | 1250 MHz | 1000 MHz | 1600 MHz | coarse | met |
@@ -72,13 +70,15 @@ resolution window, and it locks on D D U U at that code (design decisions, below
 runs at a 5 ps step without device bypass, which moved the detector's decisions and had frozen
 the ss loop one code too high. The 5 ps step leaves about 1.5 ps of step error in the figures (a
 2.5 ps run with bypass gave -0.15, +0.30 and -9.8 ps at tt, ss and ff, for 3.4 times the CPU
-time). The static phase error is +1.0, -13.9 and -16.1 ps at tt, ss and ff, inside the ±25 ps
+time). Its Newton tolerances are looser than ngspice's defaults, which removed the retried time
+points and moved the phase error by 0.15 ps at most. The static phase error is +1.1, -13.8 and
+-16.0 ps at tt, ss and ff, inside the ±25 ps
 stretch figure. The power row's figure is 5.42 mW at tt, averaged over a monitor cycle in which the copy
 runs one window in four. The fine cell at 4.5 times the coarse width is monotonic in every
 mismatch sample, and its DNL misses the 0.8 step limit by a hair in one sample of 20 after three
 recorded attempts. The model takes the transistors' decision in every cycle of the twelve-step
 slew except at the code next to the balance at tt and ff, which it reads the other way, and it
-freezes one code from them there: 15.6, 0.3 and 15.4% of the phase step against the 20% row. The
+freezes one code from them there: 15.5, 0.3 and 15.2% of the phase step against the 20% row. The
 supply ripple and jitter runs, the monitor's transistor bench, the logic's flow and the fine
 line's layout are not built yet.
 
@@ -127,8 +127,9 @@ make test               # unit tests, the logic bench, then signoff run, whole
 transistor loop takes 18 to 21 minutes of CPU a corner at its 5 ps step without device bypass,
 for 369 ns from a twelve-step preset, with its model tables beside it at low priority. It sets
 the time of CI, which runs it at three corners. `make test` runs signoff with one job more than
-the machine has cores, so that all three loop corners start at once.
-`doc/verification.rst` gives each bench's minutes.
+the machine has cores, so that all three loop corners start at once. The last CI run took 40.8
+minutes on an idle 8-core machine (2026-12-22), within the 45 planned; the specification aims at
+30. `doc/verification.rst` gives each bench's minutes.
 
 Other targets run outside CI, and their results are recorded in `doc/verification.rst`:
 
