@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/lenvern.toml
 PYTHON ?= python3
 
-.PHONY: setup loop crossings power switching model tables logic-sweep test unit rtl-test signoff clean
+.PHONY: setup loop crossings power settling supply switching model tables logic-sweep test unit rtl-test signoff clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -14,11 +14,19 @@ loop:
 
 # block benches at the crossings of the corners, outside CI
 crossings:
-	signoff sim bench/crossings.toml rx div8 bbpd drivers coarse fine -j 2
+	signoff sim bench/crossings.toml rx div8 bbpd drivers coarse fine linereg -j 2
 
 # power by block in lock at tt, outside CI
 power:
 	signoff sim bench/studies.toml power --corner tt
+
+# linereg's rails from power-up at the slow and fast R.C corners, cold and hot, outside CI
+settling:
+	signoff sim bench/settling.toml settling -j 2
+
+# the core at the tt lock code with 10 MHz supply ripple, with linereg and with the lines on vdd, outside CI
+supply:
+	signoff sim bench/studies.toml supply --corner tt
 
 # code switching at fixed codes at tt, ss and ff, outside CI; one corner at a time, three runs at once
 switching:

@@ -3,14 +3,22 @@ lenvern coarse line bench
 .include ../spice/coarse.spice
 .include ../spice/fine.spice
 .include ../spice/finebuf.spice
+.include ../spice/linereg.spice
 .param vdd=1.8
 .option method=trap
-* Device bypass: 29% less time, every code's delay within 0.1 ps.
+* Device bypass: 29% less time at full supply, every code's delay within 0.1 ps there. On the
+* rails it moved a settled fine-cell delay by up to 4 ps, 0.2%, which the range figures bear.
 .option bypass=1
+.param n800=100 t2=1u
 
-* reference, 800 MHz through 50 ohm, 100 ps edges (10 to 90%)
+* reference through 50 ohm, 100 ps edges (10 to 90%): n800 periods at 800 MHz, then from t2
+* trains of 10 periods at 1000 MHz, 10 at 1250 MHz and 12 at 1600 MHz, each a period after the
+* last edge of the one before
 Vdd vdd 0 {vdd}
-Vref src 0 pulse(0 {vdd} 0.2n 125p 125p 500p 1.25n)
+Vref src s1 pulse(0 {vdd} 0.2n 125p 125p 500p 1.25n {n800})
+Vref2 s1 s2 pulse(0 {vdd} {t2} 125p 125p 375p 1n 10)
+Vref3 s2 s3 pulse(0 {vdd} {t2+10n} 125p 125p 275p 0.8n 10)
+Vref4 s3 0 pulse(0 {vdd} {t2+18n} 125p 125p 187.5p 0.625n 12)
 Rsrc src ref 50
 
 * rxbuf stand-in
@@ -19,66 +27,64 @@ XM2 r1 ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 XM3 rb r1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM4 rb r1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* code windows
-* The sweep runs in one transient at fine code 3: the top code from the operating point for
-* three periods, then each code down to 1 for two periods and code 13 for five, for the power.
-* The coarse code changes 400 ps after a falling reference edge leaves the source, while rb is
-* low, so that no edge is at the entry gates and the waves in the line run on undisturbed.
-* Each window's second edge is measured, since the falling edge before the first one entered
-* at the previous code's stage. Code 0 then holds for 3.5 periods, until the edge measured
-* there has left the fine cell, and the fine code steps to 15 for the fine span, switched and
-* measured as in the fine bench.
+* codes
+* Each run holds one coarse code from its operating point, at fine code 3 and then, from tsw,
+* fine code 15. alterparam sets them between runs (fine code 3 crosses into B at 1 and into A
+* at 2, code 15 at 3 and 5).
+.param code=25 tsw=1u
+Vsel0 sel0 0 {code == 0 ? vdd : 0}
+Vsel1 sel1 0 {code == 1 ? vdd : 0}
+Vsel2 sel2 0 {code == 2 ? vdd : 0}
+Vsel3 sel3 0 {code == 3 ? vdd : 0}
+Vsel4 sel4 0 {code == 4 ? vdd : 0}
+Vsel5 sel5 0 {code == 5 ? vdd : 0}
+Vsel6 sel6 0 {code == 6 ? vdd : 0}
+Vsel7 sel7 0 {code == 7 ? vdd : 0}
+Vsel8 sel8 0 {code == 8 ? vdd : 0}
+Vsel9 sel9 0 {code == 9 ? vdd : 0}
+Vsel10 sel10 0 {code == 10 ? vdd : 0}
+Vsel11 sel11 0 {code == 11 ? vdd : 0}
+Vsel12 sel12 0 {code == 12 ? vdd : 0}
+Vsel13 sel13 0 {code == 13 ? vdd : 0}
+Vsel14 sel14 0 {code == 14 ? vdd : 0}
+Vsel15 sel15 0 {code == 15 ? vdd : 0}
+Vsel16 sel16 0 {code == 16 ? vdd : 0}
+Vsel17 sel17 0 {code == 17 ? vdd : 0}
+Vsel18 sel18 0 {code == 18 ? vdd : 0}
+Vsel19 sel19 0 {code == 19 ? vdd : 0}
+Vsel20 sel20 0 {code == 20 ? vdd : 0}
+Vsel21 sel21 0 {code == 21 ? vdd : 0}
+Vsel22 sel22 0 {code == 22 ? vdd : 0}
+Vsel23 sel23 0 {code == 23 ? vdd : 0}
+Vsel24 sel24 0 {code == 24 ? vdd : 0}
+Vsel25 sel25 0 {code == 25 ? vdd : 0}
 
-* coarse code
-Vsel0 sel0 0 pwl(0 0 67.475n 0 67.625n {vdd})
-Vsel1 sel1 0 pwl(0 0 64.975n 0 65.125n {vdd} 67.475n {vdd} 67.625n 0)
-Vsel2 sel2 0 pwl(0 0 62.475n 0 62.625n {vdd} 64.975n {vdd} 65.125n 0)
-Vsel3 sel3 0 pwl(0 0 59.975n 0 60.125n {vdd} 62.475n {vdd} 62.625n 0)
-Vsel4 sel4 0 pwl(0 0 57.475n 0 57.625n {vdd} 59.975n {vdd} 60.125n 0)
-Vsel5 sel5 0 pwl(0 0 54.975n 0 55.125n {vdd} 57.475n {vdd} 57.625n 0)
-Vsel6 sel6 0 pwl(0 0 52.475n 0 52.625n {vdd} 54.975n {vdd} 55.125n 0)
-Vsel7 sel7 0 pwl(0 0 49.975n 0 50.125n {vdd} 52.475n {vdd} 52.625n 0)
-Vsel8 sel8 0 pwl(0 0 47.475n 0 47.625n {vdd} 49.975n {vdd} 50.125n 0)
-Vsel9 sel9 0 pwl(0 0 44.975n 0 45.125n {vdd} 47.475n {vdd} 47.625n 0)
-Vsel10 sel10 0 pwl(0 0 42.475n 0 42.625n {vdd} 44.975n {vdd} 45.125n 0)
-Vsel11 sel11 0 pwl(0 0 39.975n 0 40.125n {vdd} 42.475n {vdd} 42.625n 0)
-Vsel12 sel12 0 pwl(0 0 37.475n 0 37.625n {vdd} 39.975n {vdd} 40.125n 0)
-Vsel13 sel13 0 pwl(0 0 31.225n 0 31.375n {vdd} 37.475n {vdd} 37.625n 0)
-Vsel14 sel14 0 pwl(0 0 28.725n 0 28.875n {vdd} 31.225n {vdd} 31.375n 0)
-Vsel15 sel15 0 pwl(0 0 26.225n 0 26.375n {vdd} 28.725n {vdd} 28.875n 0)
-Vsel16 sel16 0 pwl(0 0 23.725n 0 23.875n {vdd} 26.225n {vdd} 26.375n 0)
-Vsel17 sel17 0 pwl(0 0 21.225n 0 21.375n {vdd} 23.725n {vdd} 23.875n 0)
-Vsel18 sel18 0 pwl(0 0 18.725n 0 18.875n {vdd} 21.225n {vdd} 21.375n 0)
-Vsel19 sel19 0 pwl(0 0 16.225n 0 16.375n {vdd} 18.725n {vdd} 18.875n 0)
-Vsel20 sel20 0 pwl(0 0 13.725n 0 13.875n {vdd} 16.225n {vdd} 16.375n 0)
-Vsel21 sel21 0 pwl(0 0 11.225n 0 11.375n {vdd} 13.725n {vdd} 13.875n 0)
-Vsel22 sel22 0 pwl(0 0 8.725n 0 8.875n {vdd} 11.225n {vdd} 11.375n 0)
-Vsel23 sel23 0 pwl(0 0 6.225n 0 6.375n {vdd} 8.725n {vdd} 8.875n 0)
-Vsel24 sel24 0 pwl(0 0 3.725n 0 3.875n {vdd} 6.225n {vdd} 6.375n 0)
-Vsel25 sel25 0 pwl(0 {vdd} 3.725n {vdd} 3.875n 0)
-
-* fine code 3, and 15 at the end for the fine span
 Vswa0 swa0 0 0
-Vswa1 swa1 0 pwl(0 {vdd} 71.85n {vdd} 72n 0)
+Vswa1 swa1 0 pwl(0 {vdd} {tsw} {vdd} {tsw+150p} 0)
 Vswa2 swa2 0 0
-Vswa3 swa3 0 pwl(0 0 71.85n 0 72n {vdd})
+Vswa3 swa3 0 pwl(0 0 {tsw} 0 {tsw+150p} {vdd})
 Vswa4 swa4 0 0
 Vswb1 swb1 0 0
-Vswb2 swb2 0 pwl(0 {vdd} 71.85n {vdd} 72n 0)
+Vswb2 swb2 0 pwl(0 {vdd} {tsw} {vdd} {tsw+150p} 0)
 Vswb3 swb3 0 0
 Vswb4 swb4 0 0
-Vswb5 swb5 0 pwl(0 0 71.85n 0 72n {vdd})
+Vswb5 swb5 0 pwl(0 0 {tsw} 0 {tsw+150p} {vdd})
 Vswb6 swb6 0 0
 
-* lines, the coarse line on its own supply
-Vcoarse vddc 0 {vdd}
-Xc rb sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 cin vddc 0 coarse
-Xf cin vdd swa0 swa1 swa2 swa3 swa4 swb1 swb2 swb3 swb4 swb5 swb6 fout vdd 0 fine
-Xb fout fb vdd 0 finebuf
+* quiet rails, with their own supply for their current, started near their loaded levels
+.param rl0={vdd-0.27} rc0={vdd-0.3} rk0={vdd-0.15}
+.ic v(vdd_line)={rl0} v(vdd_coarse)={rc0} v(vdd_copy)={rk0}
+Vreg vreg 0 {vdd}
+Xreg vreg vdd_coarse vdd_line vdd_copy 0 linereg
 
-* input buffer of the monitor copy, the second load on the coarse line
-Xm1 cin vdd mib vdd 0 nand2 k=1
-Xm2 mib vdd mc0 vdd 0 nand2 k=2
+* lines on their rails
+Xc rb sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 cin vdd_coarse 0 coarse
+Xf cin vdd swa0 swa1 swa2 swa3 swa4 swb1 swb2 swb3 swb4 swb5 swb6 fout vdd_line 0 fine
+Xb fout fb vdd_line 0 finebuf
+
+* input buffer of the monitor copy on its rail, the second load on the coarse line; mon_en low
+Xm1 cin vdd mib vdd_copy 0 crossing kn=1.5 kp=0.65
+Xm2 mib 0 mc0 vdd_copy 0 nand2 k=4.5
 
 * first stages of dqs_driver and of the two clk_drivers
 XL1 d1 fb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -95,40 +101,43 @@ XC3 k2 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-let high = @vdd[dc]
-save v(rb) v(cin) v(fout) v(fb) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7) v(sel8) v(sel9) v(sel10) v(sel11) v(sel12) v(sel13) v(sel14) v(sel15) v(sel16) v(sel17) v(sel18) v(sel19) v(sel20) v(sel21) v(sel22) v(sel23) v(sel24) v(sel25) v(swa0) v(swa1) v(swa2) v(swa3) v(swa4) v(swb1) v(swb2) v(swb3) v(swb4) v(swb5) v(swb6) i(vcoarse) v(vddc)
+save v(vdd_coarse) v(vdd_line) v(vdd_copy) v(rb) v(fb) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7) v(sel8) v(sel9) v(sel10) v(sel11) v(sel12) v(sel13) v(sel14) v(sel15) v(sel16) v(sel17) v(sel18) v(sel19) v(sel20) v(sel21) v(sel22) v(sel23) v(sel24) v(sel25) v(swa0) v(swa1) v(swa2) v(swa3) v(swa4) v(swb1) v(swb2) v(swb3) v(swb4) v(swb5) v(swb6) i(vreg)
 
-tran 10p 75.6n
-wrdata coarse.txt v(rb) v(cin) v(fout) v(fb) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7) v(sel8) v(sel9) v(sel10) v(sel11) v(sel12) v(sel13) v(sel14) v(sel15) v(sel16) v(sel17) v(sel18) v(sel19) v(sel20) v(sel21) v(sel22) v(sel23) v(sel24) v(sel25) v(swa0) v(swa1) v(swa2) v(swa3) v(swa4) v(swb1) v(swb2) v(swb3) v(swb4) v(swb5) v(swb6)
+* vdd_coarse carries 0.05 to 0.5 mA as the code goes from 0 to 25, its level moves by about
+* 0.1 V with the code, and its follower settles in 6 to 20 ns. The lines draw nothing at the
+* operating point, and a line 6 ns long fills for five periods, so each run starts its rails at
+* a guess and runs for several of their time constants; its last edges are measured, and the
+* script checks that they had stopped moving. The rails still wander by a few millivolts over
+* tens of nanoseconds, a few picoseconds on the top code's 6 ns.
 
-* supply power of the coarse line at code 13, over the last two of its five periods; the first
-* two after the switch read up to 7% high
-let pcoarse = -i(vcoarse)*v(vddc)
-meas tran power_coarse avg pcoarse from=33.95n to=36.45n
-let power_coarse_uw = power_coarse*1e6
-echo "power_coarse_uw = $&power_coarse_uw"
+* top code: fine code 3, then 15 from 29.35 ns (mid-rail, rb high) at 800 MHz, and the trains
+* above 800 MHz from 36.45 ns; each train's last whole output cycle gives its high and low time
+alterparam code = 25
+alterparam tsw = 29.275n
+alterparam n800 = 29
+alterparam t2 = 36.45n
+reset
+tran 10p 72n
+wrdata coarse_top.txt v(vdd_coarse) v(vdd_line) v(vdd_copy) v(rb) v(fb) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7) v(sel8) v(sel9) v(sel10) v(sel11) v(sel12) v(sel13) v(sel14) v(sel15) v(sel16) v(sel17) v(sel18) v(sel19) v(sel20) v(sel21) v(sel22) v(sel23) v(sel24) v(sel25) v(swa0) v(swa1) v(swa2) v(swa3) v(swa4) v(swb1) v(swb2) v(swb3) v(swb4) v(swb5) v(swb6)
+let preg = -i(vreg)*v(vreg)
+meas tran ptop avg preg from=26.3n to=28.8n
+let power_rails_top_uw = ptop*1e6
+echo "power_rails_top_uw = $&power_rails_top_uw"
 destroy all
 
-* top code, fine code 15, at 800 MHz and above, each from its operating point
-* alter @vsel$i[pwl] in a loop is ignored without a message; the name goes through a variable.
-foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
-  set pwl = @vsel{$i}[pwl]
-  alter $pwl = [ 0 0 1 0 ]
-end
-alter @vsel25[pwl] = [ 0 $&high 1 $&high ]
-alter @vswa1[pwl] = [ 0 0 1 0 ]
-alter @vswb2[pwl] = [ 0 0 1 0 ]
-alter @vswa3[pwl] = [ 0 $&high 1 $&high ]
-alter @vswb5[pwl] = [ 0 $&high 1 $&high ]
-foreach mhz 800 1000 1250 1600
-  let period = 1e-6/$mhz
-  let width = period/2 - 125p
-  alter @vref[pulse] = [ 0 $&high 0.2n 125p 125p $&width $&period ]
-  let tstop = 10n + 4*period
-  tran 10p $&tstop
-  set file = coarse_mhz{$mhz}.txt
-  wrdata $file v(rb) v(fb) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7) v(sel8) v(sel9) v(sel10) v(sel11) v(sel12) v(sel13) v(sel14) v(sel15) v(sel16) v(sel17) v(sel18) v(sel19) v(sel20) v(sel21) v(sel22) v(sel23) v(sel24) v(sel25) v(swa0) v(swa1) v(swa2) v(swa3) v(swa4) v(swb1) v(swb2) v(swb3) v(swb4) v(swb5) v(swb6)
-  destroy all
-end
+* code 0: fine code 3, then 15 from 26.85 ns for the fine span, at 800 MHz only
+alterparam code = 0
+alterparam tsw = 26.775n
+alterparam n800 = 100
+alterparam t2 = 1u
+let guess = @vdd[dc] - 0.2
+alterparam rc0 = $&guess
+reset
+tran 10p 46n
+wrdata coarse_bottom.txt v(vdd_coarse) v(vdd_line) v(vdd_copy) v(rb) v(fb) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7) v(sel8) v(sel9) v(sel10) v(sel11) v(sel12) v(sel13) v(sel14) v(sel15) v(sel16) v(sel17) v(sel18) v(sel19) v(sel20) v(sel21) v(sel22) v(sel23) v(sel24) v(sel25) v(swa0) v(swa1) v(swa2) v(swa3) v(swa4) v(swb1) v(swb2) v(swb3) v(swb4) v(swb5) v(swb6)
+let preg = -i(vreg)*v(vreg)
+meas tran pbot avg preg from=23.8n to=26.3n
+let power_rails_bottom_uw = pbot*1e6
+echo "power_rails_bottom_uw = $&power_rails_bottom_uw"
 .endc
 .end

@@ -3,6 +3,7 @@ lenvern fine line bench
 .include ../spice/coarse.spice
 .include ../spice/fine.spice
 .include ../spice/finebuf.spice
+.include ../spice/linereg.spice
 .param vdd=1.8
 .option method=trap
 
@@ -18,11 +19,14 @@ XM3 rb r1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM4 rb r1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * code windows
-* All codes run in one transient. Window 0 starts from the operating point and lasts four
-* periods; the others last three, and the last one, code 9, runs on for the power. The selects
+* All codes run in one transient. Window 0 starts from the operating point and lasts ten
+* periods, the others eight, and the last one, code 9, runs on for the power. The selects
 * switch with 150 ps edges 400 ps after a reference edge leaves the source, while rb is high.
-* The edge that enters the fine cell just after a switch can be lost or garbled, so the edge
-* measured is the next one, which leaves the fine cell 0.37 ns before the following switch at ss.
+* The edge that enters the fine cell just after a switch can be lost or garbled, and the lost
+* wave moves vdd_line by about 9 mV. The delays then close in by a third to two fifths a period.
+* The script times the last three edges that leave the fine cell before the next switch and
+* extrapolates them to the settled delay. At ss a window of eight periods holds five such edges;
+* at seven the first of the last three does not yet close in at the ratio of the rest.
 * The codes go by crossing into B, most B stages first, so that the B nodes of a code toggled
 * under the code before. The idle crossings on those nodes have floating stack nodes that
 * remember the toggling for tens of nanoseconds; in this order each delay stays within
@@ -32,7 +36,7 @@ XM4 rb r1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps
 * coarse  1  1  1  1  1  1  1  1  1  1  1  1  2  1  1  1  1  1  1  1  1
 * window k starts at sw(k)
 .param period=1.25n ramp=150p
-.func sw(k) {0.6n+(4+3*(k-1))*period}
+.func sw(k) {0.6n+(10+8*(k-1))*period}
 
 * coarse code 1, and 2 for the coarse step
 Vsel0 sel0 0 0
@@ -128,17 +132,20 @@ Vswb6 swb6 0 pwl(0 0
 + {sw(15)} {vdd} {sw(15)+ramp} 0)
 
 
-* lines, each on its own supply
-Vcoarse vddc 0 {vdd}
-Vfine vddf 0 {vdd}
-Vfinebuf vddb 0 {vdd}
-Xc rb sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 cin vddc 0 coarse
-Xf cin vdd swa0 swa1 swa2 swa3 swa4 swb1 swb2 swb3 swb4 swb5 swb6 fout vddf 0 fine
-Xb fout fb vddb 0 finebuf
+* quiet rails, with their own supply for their current, started at the levels the first run finds
+.param rl0={vdd-0.3} rc0={vdd-0.25} rk0={vdd-0.15}
+.ic v(vdd_line)={rl0} v(vdd_coarse)={rc0} v(vdd_copy)={rk0}
+Vreg vreg 0 {vdd}
+Xreg vreg vdd_coarse vdd_line vdd_copy 0 linereg
 
-* input buffer of the monitor copy, the second load on the coarse line
-Xm1 cin vdd mib vdd 0 nand2 k=1
-Xm2 mib vdd mc0 vdd 0 nand2 k=2
+* lines on their rails
+Xc rb sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 cin vdd_coarse 0 coarse
+Xf cin vdd swa0 swa1 swa2 swa3 swa4 swb1 swb2 swb3 swb4 swb5 swb6 fout vdd_line 0 fine
+Xb fout fb vdd_line 0 finebuf
+
+* input buffer of the monitor copy on its rail, the second load on the coarse line; mon_en low
+Xm1 cin vdd mib vdd_copy 0 crossing kn=1.5 kp=0.65
+Xm2 mib 0 mc0 vdd_copy 0 nand2 k=4.5
 
 * first stages of dqs_driver and of the two clk_drivers
 XL1 d1 fb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -155,20 +162,40 @@ XC3 k2 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(rb) v(cin) v(fout) v(fb) v(xf.a1) v(swa0) v(swa1) v(swa2) v(swa3) v(swa4) v(swb1) v(swb2) v(swb3) v(swb4) v(swb5) v(swb6) v(sel1) v(sel2) i(vfine) i(vfinebuf) v(vddf) v(vddb)
+save v(rb) v(cin) v(fout) v(fb) v(xf.a1) v(swa0) v(swa1) v(swa2) v(swa3) v(swa4) v(swb1) v(swb2) v(swb3) v(swb4) v(swb5) v(swb6) v(sel1) v(sel2) v(vdd_coarse) v(vdd_line) v(vdd_copy) i(vreg)
 
-* Steps of 5 ps hold the delay error under 1 ps.
-tran 5p 82.7n
-wrdata fine.txt v(rb) v(cin) v(fout) v(fb) v(xf.a1) v(swa0) v(swa1) v(swa2) v(swa3) v(swa4) v(swb1) v(swb2) v(swb3) v(swb4) v(swb5) v(swb6) v(sel1) v(sel2)
+* Rail levels. The followers settle in 5 to 20 ns, longer than a code window, and the lines
+* draw nothing at the operating point, so a first run of window 0 at a longer step finds each
+* rail's loaded level over its last period and the measured run starts from there. Starting
+* the lines lifts vdd_line by about 15 mV for a few nanoseconds, which window 0 waits out;
+* vdd_coarse goes on moving by a few millivolts, which the fine steps, timed from the fine
+* cell's input, do not see. Device bypass, which shortens the first run, moved settled delays
+* by up to 4 ps here and is off in the measured run.
+option bypass=1
+tran 20p 10.6n
+meas tran rl avg v(vdd_line) from=9.35n to=10.6n
+meas tran rc avg v(vdd_coarse) from=9.35n to=10.6n
+meas tran rk avg v(vdd_copy) from=9.35n to=10.6n
+echo "settle_line_v = $&rl"
+echo "settle_coarse_v = $&rc"
+echo "settle_copy_v = $&rk"
+alterparam rl0 = $&rl
+alterparam rc0 = $&rc
+alterparam rk0 = $&rk
+reset
+destroy all
+option bypass=0
 
-* supply power at fine code 9, over two periods once the waves garbled by its switch have left
-let pfine = -i(vfine)*v(vddf)
-let pfinebuf = -i(vfinebuf)*v(vddb)
-meas tran power_fine avg pfine from=80.2n to=82.7n
-meas tran power_finebuf avg pfinebuf from=80.2n to=82.7n
-let power_fine_uw = power_fine*1e6
-let power_finebuf_uw = power_finebuf*1e6
-echo "power_fine_uw = $&power_fine_uw"
-echo "power_finebuf_uw = $&power_finebuf_uw"
+* A 10 ps step moves the delays from ref by about 1.3 ps against a 5 ps step, nearly alike at
+* every code, and the steps, ratios and coarse step by 0.2 ps or less, for 0.6 of the CPU time.
+tran 10p 208.1n
+wrdata fine.txt v(rb) v(cin) v(fout) v(fb) v(xf.a1) v(swa0) v(swa1) v(swa2) v(swa3) v(swa4) v(swb1) v(swb2) v(swb3) v(swb4) v(swb5) v(swb6) v(sel1) v(sel2) v(vdd_coarse) v(vdd_line) v(vdd_copy)
+
+* power drawn from vdd by linereg and its three rails at fine code 9, over two periods once the
+* waves garbled by its switch have left
+let preg = -i(vreg)*v(vreg)
+meas tran power_rails avg preg from=205.6n to=208.1n
+let power_rails_uw = power_rails*1e6
+echo "power_rails_uw = $&power_rails_uw"
 .endc
 .end

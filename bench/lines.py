@@ -1,5 +1,10 @@
 #!/usr/bin/env python3
-"""Figures of the coarse and fine line benches: lines.py coarse|fine [FOLDER]."""
+"""Figures of the coarse and fine line benches: lines.py coarse|fine [FOLDER].
+
+The lines run on linereg's rails. The fine figures come from the delay from the coarse line's
+output (cin) to fb, so that vdd_coarse, which settles over tens of nanoseconds, does not enter
+the fine steps; the coarse step comes from ref to fb. Each bench reports its rails' levels and
+how far they moved while they were measured."""
 
 import os
 import sys
@@ -21,22 +26,38 @@ FINE_SELECTS = [f"v(swa{i})" for i in range(5)] + [f"v(swb{i})" for i in range(1
 COARSE_SELECTS = [f"v(sel{i})" for i in range(COARSE_CODES)]
 
 # Code windows of bench/fine.sp in its order: (fine code, coarse code, reference edges that
-# the window holds, index of the measured one). The first window starts from the operating
-# point and takes its third edge; later ones take their first, since the edge that enters the
-# fine cell just after a switch falls before the window. Code 8 comes again at coarse code 2
-# for the coarse step, and the last window only holds the power.
+# the window holds, measured). The edge that enters the fine cell just after a switch falls
+# before the window. Code 8 comes again at coarse code 2 for the coarse step, and the last
+# window only holds the power.
 FINE_SEQUENCE = [(0, 1), (4, 1), (2, 1), (9, 1), (7, 1), (5, 1), (3, 1), (1, 1), (14, 1), (12, 1),
                  (10, 1), (8, 1), (8, 2), (6, 1), (17, 1), (15, 1), (13, 1), (11, 1), (18, 1), (16, 1)]
-FINE_WINDOWS = ([FINE_SEQUENCE[0] + (5, 2)] + [codes + (3, 0) for codes in FINE_SEQUENCE[1:]]
-                + [(9, 1, 4, None)])
+# The first window lasts FIRST_PERIODS periods from the operating point, the others WINDOW
+# periods, so that the last three edges timed in each cross the fine cell while the rails close
+# in on their settled levels.
+FIRST_PERIODS = 10
+WINDOW = 8
+FINE_WINDOWS = ([FINE_SEQUENCE[0] + (FIRST_PERIODS + 1, True)]
+                + [codes + (WINDOW, True) for codes in FINE_SEQUENCE[1:]] + [(9, 1, 4, None)])
+# Three delays closing in by at most this ratio an edge are extrapolated. Others whose last
+# step is within STILL_PS are taken as they are: at ss the rails also drift by a fraction of a
+# millivolt a period for tens of nanoseconds, which no window here outlasts.
+SETTLING_RATIO = 0.85
+STILL_PS = 1.0
 
-# Code windows of bench/coarse.sp: (coarse code, fine code, reference edges, measured one).
-# The coarse code steps down from the top every two periods (code 13 holds five, for the
-# power), and then the fine code steps up at coarse code 0 for the fine span. A coarse window
-# takes its second edge, since the falling edge before the first ran at the previous code.
-COARSE_WINDOWS = ([(COARSE_CODES - 1, LOOP_LOW, 3, 2)]
-                  + [(code, LOOP_LOW, 5 if code == 13 else 2, 1) for code in range(COARSE_CODES - 2, 0, -1)]
-                  + [(0, LOOP_LOW, 4, 1), (0, LOOP_HIGH, 3, 0)])
+# Runs of bench/coarse.sp at 800 MHz: the top code and code 0, each at fine code 3 and then 15.
+# The top code's run goes on with trains of reference edges above 800 MHz: (MHz, first rising
+# edge at the source, edges).
+COARSE_RUNS = {COARSE_CODES - 1: "coarse_top.txt", 0: "coarse_bottom.txt"}
+TOP_TRAINS = [(800, 0.2e-9, 29), (1000, 36.45e-9, 10), (1250, 46.45e-9, 10), (1600, 54.45e-9, 12)]
+# A faster train draws more current and vdd_coarse sags through it, so the line's delay still
+# grows by about 1% of a period a cycle at the train's end; a lost or extra pulse moves the
+# output period by half or all of it.
+TRAIN_PERIOD_TOLERANCE = 0.05
+# pairs at the end of each part of a run that must agree, as a share of the delay, or a rail
+# still moved; a millivolt on vdd_coarse moves the top code's 6 ns by about 5 ps
+POINT_PAIRS = 3
+POINT_SETTLED = 0.005
+RAILS = ["v(vdd_coarse)", "v(vdd_line)", "v(vdd_copy)"]
 
 # select edges of one switch lie within this of each other; away from them selects sit on a rail
 SWITCH_SPREAD = 50e-12
@@ -120,13 +141,12 @@ def exit_time(leave, out):
 
 
 def supply_level(table, path):
-    vdd = None
-    for name in ("v(rb)", "v(fb)"):
-        top = np.max(column(table, name, path))
-        vdd = top if vdd is None else max(vdd, top)
-    if vdd < 1.0:
+    """vdd, as the level rb settles at while high; its edges overshoot it by tens of millivolts."""
+    rb = column(table, "v(rb)", path)
+    column(table, "v(fb)", path)
+    if np.max(rb) < 1.0:
         raise BenchError(f"{path}: signals never reach a logic high")
-    return vdd
+    return float(np.median(rb[rb > np.max(rb) / 2]))
 
 
 # select decoding
@@ -186,20 +206,40 @@ def windows(table, names, path, vdd):
     return result
 
 
-def measure_windows(table, path, vdd, spans, plan, decode, fine_of):
-    """Delay of the measured reference edge of each code window, with its checks.
+def settled(x, path, what):
+    """Settled value of three successive delays, and the last step.
 
-    plan holds a (codes..., reference edges, measured index) entry for each window, decode(inside)
-    gives the codes that a window holds and fine_of(codes) its fine code. Returns, for each
-    window, its codes, the delay and the time at which the measured edge left the fine cell
-    (None for a window without a measured edge), and the smallest time from such an exit to
-    the next change of the fine code."""
+    After a code change the rails settle over a few periods, and the delays approach their
+    settled value geometrically, which Aitken extrapolation finds. A sequence that does not
+    close in is taken at its last delay if its last step is within STILL_PS, and fails if not."""
+    d1, d2 = x[1] - x[0], x[2] - x[1]
+    if d1 * d2 > 0 and abs(d2) <= SETTLING_RATIO * abs(d1):
+        q = d2 / d1
+        return x[2] + d2 * q / (1 - q), d2
+    if abs(d2) <= STILL_PS * 1e-12:
+        return x[2], d2
+    raise BenchError(f"{path}: {what}: delays {', '.join(f'{v * 1e12:.2f}' for v in x)} ps "
+                     "do not settle, a rail still moves")
+
+
+def measure_windows(table, path, vdd, spans, plan, decode, fine_of):
+    """Settled delays of each code window, with their checks.
+
+    plan holds a (codes..., reference edges, measured) entry for each window, decode(inside)
+    gives the codes that a window holds and fine_of(codes) its fine code. In each measured
+    window the last three reference edges whose waves leave the fine cell before the next change
+    of the fine code are timed, and their delays extrapolated to the settled value. Returns, for
+    each window, its codes, the settled delay from ref to fb, the time at which the last timed
+    edge left the fine cell, the settled delay from entering the fine cell to fb and the mean of
+    each rail while the last edge crossed the lines (None for a window without a measurement),
+    and the smallest time from such an exit to the next change of the fine code."""
     t = table["time"]
     level = vdd / 2
     ref = crossings(t, column(table, "v(rb)", path), level, True)
     out = crossings(t, column(table, "v(fb)", path), level, True)
     entry = crossings(t, column(table, "v(cin)", path), level, False)
     leave = crossings(t, column(table, "v(fout)", path), level, False)
+    rails = {name: column(table, name, path) for name in RAILS}
     if len(spans) != len(plan):
         raise BenchError(f"{path}: {len(spans)} code windows, expected {len(plan)}")
 
@@ -214,50 +254,67 @@ def measure_windows(table, path, vdd, spans, plan, decode, fine_of):
         mine = ref[(ref >= start) & (ref < end)]
         if len(mine) != count:
             raise BenchError(f"{path}: window {k} holds {len(mine)} reference edges, expected {count}")
-        if measured is None:
-            result.append((codes, None, None))
+        if not measured:
+            result.append((codes, None, None, None, None))
             continue
 
-        # A change of the fine code garbles the waves then in the fine cell, so the measured
-        # edge must cross the cell between the fine switches around it, and an output edge
-        # that left the cell after the next fine switch belongs to no code.
+        # A change of the fine code garbles the waves then in the fine cell, so only edges that
+        # cross the cell between the fine switches around it are timed, and an output edge that
+        # left the cell after the next fine switch belongs to no code. A coarse switch kicks
+        # vdd_line through the followers' shared gate, so timed edges leave the fine cell before
+        # the next switch of either code, and leave the coarse line before it too.
         fine_next = k + 1 < len(spans) and fine_of(decoded[k + 1]) != fine_of(codes)
-        r = mine[measured]
         if k == 0:
-            # no switch before it, so the edges pair up from the start
-            first = ref[ref <= r]
-            try:
-                f = r + paired_delay(first, out[:len(first)])
-            except BenchError as error:
-                raise BenchError(f"{path}: window 0: {error}") from None
+            # no switch before it, so the edges that leave before the first switch pair up from
+            # the start
+            n = int(np.sum(out < end))
+            delays = out[:n] - ref[:n]
+            if n > len(mine) or np.any(delays <= 0) or np.any(np.abs(np.diff(delays)) > PERIOD / 4):
+                raise BenchError(f"{path}: window 0: edge pairs disagree, an edge was lost or added")
+            timed = list(zip(ref[:n], out[:n]))
         else:
-            near = out[np.abs(out - (r + previous)) < PERIOD / 2]
-            if fine_next:
-                left = np.array([exit_time(leave, x) or np.inf for x in near])
-                if len(near) == 1 and not left[0] < end:
-                    raise BenchError(f"{path}: window {k}: {CAUGHT}")
-                near = near[left < end]
-            if len(near) != 1:
-                raise BenchError(f"{path}: window {k}: {len(near)} output edges within half a period "
-                                 f"of {(r + previous) * 1e9:.3f} ns")
-            f = near[0]
-        d = previous = f - r
-
-        came_out = exit_time(leave, f)
-        if came_out is None:
-            raise BenchError(f"{path}: window {k}: measured edge not seen leaving the fine cell")
-        if k > 0 and fine_of(decoded[k - 1]) != fine_of(codes):
-            # where the fine code changes, the coarse line delays by less than half a period
-            went_in = entry[(entry > r) & (entry < r + PERIOD / 2)]
+            timed = []
+            for r in mine:
+                near = out[np.abs(out - (r + previous)) < PERIOD / 2]
+                if len(near) != 1 and r + previous > end:
+                    # still in the lines at the next switch, which may garble or lose it
+                    continue
+                if len(near) != 1:
+                    raise BenchError(f"{path}: window {k}: {len(near)} output edges within half a period "
+                                     f"of {(r + previous) * 1e9:.3f} ns")
+                timed.append((r, near[0]))
+        kept = []
+        for r, f in timed:
+            came_out = exit_time(leave, f)
+            if came_out is None:
+                raise BenchError(f"{path}: window {k}: edge at {f * 1e9:.3f} ns not seen leaving the cell")
+            if came_out > end and k + 1 < len(spans):
+                continue
+            went_in = entry[(entry > r) & (entry < r + PERIOD)]
             if len(went_in) != 1:
-                raise BenchError(f"{path}: window {k}: measured edge not seen entering the fine cell")
-            if went_in[0] < start:
-                raise BenchError(f"{path}: window {k}: measured edge entered the fine cell before its switch")
+                raise BenchError(f"{path}: window {k}: edge at {r * 1e9:.3f} ns not seen entering the cell")
+            if k > 0 and fine_of(decoded[k - 1]) != fine_of(codes) and went_in[0] < start:
+                raise BenchError(f"{path}: window {k}: edge entered the fine cell before its switch")
+            # an edge still in the coarse line at the next switch is left out
+            if went_in[0] < end:
+                kept.append((r, f, came_out, went_in[0]))
+        if len(kept) < 3:
+            raise BenchError(f"{path}: window {k}: {CAUGHT}; {len(kept)} edges crossed it in time, 3 needed")
+        kept = kept[-3:]
+        if any(b[0] - a[0] > PERIOD * 1.5 for a, b in zip(kept[:-1], kept[1:])):
+            raise BenchError(f"{path}: window {k}: timed edges are not successive")
+        d, _ = settled([f - r for r, f, _, _ in kept], path, f"window {k}")
+        through, last = settled([f - w for _, f, _, w in kept], path, f"window {k}")
+        r, f, came_out, went_in = kept[-1]
+        previous = f - r
         if fine_next:
-            if came_out > end:
-                raise BenchError(f"{path}: window {k}: {CAUGHT}")
             margin = end - came_out if margin is None else min(margin, end - came_out)
-        result.append((codes, d, came_out))
+        # each rail over the time the last edge spent in the lines it feeds
+        coarse_part, fine_part = (t >= r) & (t <= went_in), (t >= went_in) & (t <= f)
+        levels = {name: float(np.mean(rails[name][coarse_part if name == "v(vdd_coarse)" else fine_part]))
+                  for name in rails}
+        levels["last_step"] = last
+        result.append((codes, d, came_out, through, levels))
     return result, margin
 
 
@@ -276,15 +333,19 @@ def fine_figures(folder):
 
     measured, margin = measure_windows(table, path, vdd, spans, FINE_WINDOWS, decode, lambda codes: codes[0])
     delay = {}
+    path_delay = {}
+    rail = {}
     coarse2 = None
     td_a = None
-    for (code, coarse), d, left in measured:
+    for (code, coarse), d, left, through, levels in measured:
         if d is None:
             continue
         if coarse == 2:
-            coarse2 = (code, d)
+            coarse2 = (code, d, levels)
             continue
         delay[code] = d
+        path_delay[code] = through
+        rail[code] = levels
         if FINE_PATHS[code] == (0, 1):
             # A stages 1 to 6 are all in this path; their nodes fall as fb rises
             start = a1[(a1 < left) & (a1 > left - PERIOD)]
@@ -294,7 +355,8 @@ def fine_figures(folder):
     if coarse2 is None or td_a is None or len(delay) != FINE_CODES:
         raise BenchError(f"{path}: windows do not cover every fine code, the coarse step and the A chain")
 
-    d = np.array([delay[i] for i in range(FINE_CODES)])
+    # steps from the fine cell's entry; the table from ref, as the loop sees it
+    d = np.array([path_delay[i] for i in range(FINE_CODES)])
     steps = np.diff(d)
     step = (d[LOOP_HIGH] - d[LOOP_LOW]) / (LOOP_HIGH - LOOP_LOW)
     mean_all = (d[-1] - d[0]) / (FINE_CODES - 1)
@@ -306,6 +368,11 @@ def fine_figures(folder):
     bc = np.array(FINE_PATHS, dtype=float)
     fit = np.column_stack([np.ones(FINE_CODES), bc])
     (_, dt1, dt2), *_ = np.linalg.lstsq(fit, d, rcond=None)
+
+    # rails while the edges crossed the lines; the coarse step's window is the first at code 2
+    line = np.array([rail[i]["v(vdd_line)"] for i in range(FINE_CODES)])
+    coarse_rail = np.array([rail[i]["v(vdd_coarse)"] for i in range(FINE_CODES)])
+    loop = line[LOOP_LOW:LOOP_HIGH + 1]
 
     figures = {
         "step_ps": step * 1e12,
@@ -319,9 +386,17 @@ def fine_figures(folder):
         "td_ps": td_a * 1e12,
         "span_loop_ps": (d[LOOP_HIGH] - d[LOOP_LOW]) * 1e12,
         "switch_margin_ps": margin * 1e12,
+        "line_rail_v": float(np.mean(loop)),
+        "line_drop_mv": (vdd - float(np.mean(loop))) * 1e3,
+        "line_rail_spread_mv": float(np.ptp(line)) * 1e3,
+        "coarse_rail_v": float(np.mean(coarse_rail)),
+        "coarse_rail_drift_mv": float(np.ptp(coarse_rail)) * 1e3,
+        "coarse_rail_step_mv": (coarse2[2]["v(vdd_coarse)"] - rail[coarse2[0]]["v(vdd_coarse)"]) * 1e3,
+        "copy_rail_v": float(np.mean([rail[i]["v(vdd_copy)"] for i in range(FINE_CODES)])),
+        "settle_last_step_ps": max(abs(rail[i]["last_step"]) for i in range(FINE_CODES)) * 1e12,
     }
     # delay table for the model, reference to finebuf output at coarse code 1
-    figures.update({f"code{i}_ps": d[i] * 1e12 for i in range(FINE_CODES)})
+    figures.update({f"code{i}_ps": delay[i] * 1e12 for i in range(FINE_CODES)})
     return figures
 
 
@@ -341,60 +416,114 @@ def high_low(t, v, level, period):
     return high, r1 - r0 - high, r1 - r0
 
 
-def coarse_figures(folder):
-    path = os.path.join(folder, "coarse.txt")
+def settled_pairs(delays, path, part):
+    """The last delay of a part of a run, once its last POINT_PAIRS agree."""
+    if len(delays) < POINT_PAIRS:
+        raise BenchError(f"{path}: {part}: {len(delays)} edge pairs, expected {POINT_PAIRS} or more")
+    if np.any(np.abs(np.diff(delays)) > PERIOD / 4):
+        raise BenchError(f"{path}: {part}: edge pairs disagree, an edge was lost or added")
+    tail = np.array(delays[-POINT_PAIRS:])
+    if np.ptp(tail) > POINT_SETTLED * tail[-1]:
+        raise BenchError(f"{path}: {part}: delay still moves by {np.ptp(tail) * 1e12:.2f} ps, "
+                         "the rails had not settled")
+    return tail[-1], tail[-1] - tail[-2]
+
+
+def coarse_run(folder, coarse):
+    """One coarse code's run: settled delays at fine codes 3 and 15, rails and settling.
+
+    Edges pair from the start at fine code 3 up to the fine switch. After it, each reference
+    edge of the 800 MHz train that entered at fine code 15 pairs with the output edge within
+    half a period after its fine code 3 delay. Returns the table too, for the trains."""
+    path = os.path.join(folder, COARSE_RUNS[coarse])
     table = read_table(path)
     vdd = supply_level(table, path)
     t = table["time"]
-    spans = windows(table, COARSE_SELECTS + FINE_SELECTS, path, vdd)
+    switches = switch_times(table, FINE_SELECTS, path, vdd)
+    if len(switches) != 1:
+        raise BenchError(f"{path}: {len(switches)} fine switches, expected one")
+    switch = switches[0]
+    before, after = t < switch - SWITCH_GUARD, t > switch + SWITCH_GUARD
+    if one_hot(table, COARSE_SELECTS, path, vdd) != coarse:
+        raise BenchError(f"{path}: not coarse code {coarse}")
+    codes = fine_code(table, path, vdd, before)[0], fine_code(table, path, vdd, after)[0]
+    if codes != (LOOP_LOW, LOOP_HIGH):
+        raise BenchError(f"{path}: not fine code {LOOP_LOW} and then {LOOP_HIGH}")
+    ref = crossings(t, column(table, "v(rb)", path), vdd / 2, True)
+    out = crossings(t, column(table, "v(fb)", path), vdd / 2, True)
+    # edges of the 800 MHz train; the top code's faster trains start at the source after it
+    slow = ref[ref < TOP_TRAINS[1][1]] if coarse == COARSE_CODES - 1 else ref
 
-    # no edge may be at the entry gates when the coarse code changes
-    rb = column(table, "v(rb)", path)
-    coarse_switches = switch_times(table, COARSE_SELECTS, path, vdd)
-    if np.any(np.interp(coarse_switches, t, rb) > vdd / 2):
-        raise BenchError(f"{path}: coarse code changes while rb is high")
+    early = out[out < switch]
+    n = len(early)
+    if n > len(ref):
+        raise BenchError(f"{path}: more output edges than reference edges")
+    low = list(early - ref[:n])
+    if np.any(np.array(low) <= 0):
+        raise BenchError(f"{path}: output edge before its reference edge")
+    d_low, settle_low = settled_pairs(low, path, f"fine code {LOOP_LOW}")
+    r_low = ref[n - 1]
 
-    def decode(inside):
-        return one_hot(table, COARSE_SELECTS, path, vdd, inside), fine_code(table, path, vdd, inside)[0]
+    high = []
+    for r in slow[(slow > switch) & (slow + d_low + PERIOD / 2 < t[-1])]:
+        near = out[(out > r + d_low) & (out < r + d_low + PERIOD / 2)]
+        if len(near) != 1:
+            raise BenchError(f"{path}: {len(near)} output edges for one reference edge after the switch")
+        high.append(near[0] - r)
+    d_high, settle_high = settled_pairs(high, path, f"fine code {LOOP_HIGH}")
 
-    measured, _ = measure_windows(table, path, vdd, spans, COARSE_WINDOWS, decode, lambda codes: codes[1])
-    delay = {}
-    span_high = None
-    for (coarse, fine), d, _ in measured:
-        if fine == LOOP_LOW:
-            delay[coarse] = d
-        else:
-            span_high = d
-    if len(delay) != COARSE_CODES or span_high is None:
-        raise BenchError(f"{path}: windows do not cover every coarse code and the fine span")
-    span = span_high - delay[0]
+    crossing = (t >= r_low) & (t <= r_low + d_low)
+    levels = {name: float(np.mean(column(table, name, path)[crossing])) for name in RAILS}
+    return d_low, d_high, levels, max(abs(settle_low), abs(settle_high)), table, vdd
 
-    d = np.array([delay[i] for i in range(COARSE_CODES)])
-    top = d[-1] - d[0]
+
+def train_cycles(table, vdd, delay, path):
+    """High time, low time and period at fb of the last whole cycle of each reference train.
+
+    Each train's last two rising edges at rb pair with the fb edges within half its period of
+    the delay found for the train before, starting from the 800 MHz delay at fine code 15. A
+    train whose output edges do not pair gives None."""
+    t = table["time"]
+    ref = crossings(t, column(table, "v(rb)", path), vdd / 2, True)
+    out = crossings(t, column(table, "v(fb)", path), vdd / 2, True)
+    fall = crossings(t, column(table, "v(fb)", path), vdd / 2, False)
+    cycles = {}
+    for mhz, start, count in TOP_TRAINS:
+        period = 1e-6 / mhz
+        mine = ref[(ref > start) & (ref < start + (count - 0.5) * period + 0.5e-9)]
+        if len(mine) != count or np.any(np.abs(np.diff(mine) - period) > 0.01 * period):
+            raise BenchError(f"{path}: the {mhz} MHz train has {len(mine)} edges or is not at {mhz} MHz")
+        pair = [out[np.abs(out - (r + delay)) < period / 2] for r in mine[-2:]]
+        if any(len(p) != 1 for p in pair):
+            cycles[mhz] = None
+            continue
+        r0, r1 = pair[0][0], pair[1][0]
+        delay = r1 - mine[-1]
+        between = fall[(fall > r0) & (fall < r1)]
+        if len(between) != 1:
+            cycles[mhz] = None
+            continue
+        high = between[0] - r0
+        cycles[mhz] = (high, r1 - r0 - high, r1 - r0)
+    return cycles
+
+
+def coarse_figures(folder):
+    top_code = COARSE_CODES - 1
+    top_low, top_high, top_rails, top_settle, table, vdd = coarse_run(folder, top_code)
+    bottom_low, bottom_high, bottom_rails, bottom_settle, bottom_table, _ = coarse_run(folder, 0)
+    top = top_low - bottom_low
+    span = bottom_high - bottom_low
     if top <= 0 or span <= 0:
         raise BenchError(f"{folder}: coarse range {top:.3g} s or fine span {span:.3g} s not positive")
-
-    runs = {}
-    for mhz in TOP_MHZ:
-        path = os.path.join(folder, f"coarse_mhz{mhz}.txt")
-        table = read_table(path)
-        vdd = supply_level(table, path)
-        if one_hot(table, COARSE_SELECTS, path, vdd) != COARSE_CODES - 1:
-            raise BenchError(f"{path}: not the top coarse code")
-        if fine_code(table, path, vdd)[0] != LOOP_HIGH:
-            raise BenchError(f"{path}: not fine code {LOOP_HIGH}")
-        period = 1e-6 / mhz
-        ref = high_low(table["time"], column(table, "v(rb)", path), vdd / 2, period)
-        if ref is None or abs(ref[2] - period) > 0.01 * period:
-            raise BenchError(f"{path}: reference is not at {mhz:g} MHz")
-        runs[mhz] = high_low(table["time"], column(table, "v(fb)", path), vdd / 2, period)
+    runs = train_cycles(table, vdd, top_high, os.path.join(folder, COARSE_RUNS[top_code]))
 
     # highest frequency below which every tested one passes
     lock_high = 0.0
     for mhz in TOP_MHZ:
         out = runs[mhz]
         period = 1e-6 / mhz
-        ok = (out is not None and abs(out[2] - period) < 0.01 * period
+        ok = (out is not None and abs(out[2] - period) < TRAIN_PERIOD_TOLERANCE * period
               and min(out[0], out[1]) >= HIGH_MIN * period)
         if not ok:
             break
@@ -402,19 +531,26 @@ def coarse_figures(folder):
     out = runs[800]
     if out is None:
         raise BenchError(f"{folder}: no whole cycle at the output at 800 MHz")
+    supply = supply_level(bottom_table, folder)
 
-    figures = {
-        "td_ps": top / (COARSE_CODES - 1) * 1e12,
+    return {
+        "td_ps": top / top_code * 1e12,
         "range_ns": top * 1e9,
         "span_ns": span * 1e9,
+        "span_top_ns": (top_high - top_low) * 1e9,
         "lock_low_mhz": 1e3 / ((top + span) * 1e9),
         "lock_high_mhz": lock_high,
         "duty_top_pct": 100 * out[0] / out[2],
-        "dnl_max_steps": float(np.max(np.abs(np.diff(d) / (top / (COARSE_CODES - 1)) - 1))),
+        "code0_ps": bottom_low * 1e12,
+        f"code{top_code}_ps": top_low * 1e12,
+        "coarse_rail_bottom_v": bottom_rails["v(vdd_coarse)"],
+        "coarse_rail_top_v": top_rails["v(vdd_coarse)"],
+        "line_rail_v": top_rails["v(vdd_line)"],
+        "line_drop_mv": (supply - top_rails["v(vdd_line)"]) * 1e3,
+        "coarse_drop_top_mv": (supply - top_rails["v(vdd_coarse)"]) * 1e3,
+        "coarse_drop_bottom_mv": (supply - bottom_rails["v(vdd_coarse)"]) * 1e3,
+        "settle_last_ps": max(top_settle, bottom_settle) * 1e12,
     }
-    # delay table for the model, reference to finebuf output at fine code 3
-    figures.update({f"code{i}_ps": d[i] * 1e12 for i in range(COARSE_CODES)})
-    return figures
 
 
 def main(argv):

@@ -31,10 +31,15 @@ LOGIC_DIVIDE = 8
 FINE_PER_COARSE = 10
 
 # Lock is held for one logic cycle with the monitor copy off (mon_en rises one cycle after
-# locked) and then for the skip and the window with it on.
+# locked) and then for the skip and the window with it on. When mon_en rises, vdd_copy falls
+# about 0.15 V to the running copy's level; the skip is the two logic cycles whose decisions
+# the monitor drops, and the bench checks that the rail settled within it.
 HOLD_CYCLES = 2
-SKIP_PERIODS = 4
+SKIP_PERIODS = 2 * LOGIC_DIVIDE
 WINDOW_PERIODS = LOGIC_DIVIDE
+# vdd_copy counts as settled from the first period after mon_en rises whose mean, and every
+# later one's, lies within this of the mean over the run's last whole period
+COPY_SETTLE_MV = 1.0
 # the run stops one period after the window with mon_en high
 STOP_PERIODS = SKIP_PERIODS + WINDOW_PERIODS + 1
 
@@ -58,12 +63,16 @@ def compile_logic(folder, coarse, fine):
         raise MeasureError("iverilog failed: " + done.stderr.strip()[:400])
 
 
-def write_deck(folder, vdd):
+def write_deck(folder, vdd, corner):
+    """The deck and its run.spice; the rails start at their levels at the corner's lock code."""
+    from model import rail_starts
+
     deck = (ROOT / "bench" / "loop.sp").read_text().replace("{ROOT}", str(ROOT))
     (folder / "loop.sp").write_text(deck)
+    rails = " ".join(f"{name}={level:.6g}" for name, level in rail_starts(corner).items())
     (folder / "run.spice").write_text(
         f".param period={PERIOD:.6g} tstep={PERIOD / STEPS_PER_PERIOD:.6g} tstop={CYCLES * PERIOD:.6g}"
-        f" thold={STOP_PERIODS * PERIOD:.6g}\n")
+        f" thold={STOP_PERIODS * PERIOD:.6g} {rails}\n")
     copy_netlists(folder)
 
 
@@ -176,6 +185,26 @@ def halves(time, locked, mon_en, vdd, period=PERIOD):
     return lock_time, on_time, low, high
 
 
+def copy_settle(time, copy, on_time, period=PERIOD, tolerance_mv=COPY_SETTLE_MV):
+    """Whole periods after mon_en rises until vdd_copy has settled, and its final level.
+
+    The rail is averaged over each reference period from on_time; it has settled from the
+    first period whose mean, and every later one's, lies within tolerance_mv of the last whole
+    period's mean."""
+    count = int((time[-1] - on_time) // period)
+    if count < 2:
+        raise MeasureError("the run ended less than two periods after mon_en rose")
+    means = []
+    for k in range(count):
+        inside = (time >= on_time + k * period) & (time < on_time + (k + 1) * period)
+        if not np.any(inside):
+            raise MeasureError(f"no vdd_copy samples in period {k} after mon_en rose")
+        means.append(float(np.mean(copy[inside])))
+    final = means[-1]
+    outside = [k for k, mean in enumerate(means) if abs(mean - final) * 1e3 > tolerance_mv]
+    return (outside[-1] + 1 if outside else 0), final
+
+
 def larger(first, second):
     """Whichever of two signed figures has the larger magnitude."""
     return first if abs(first) >= abs(second) else second
@@ -189,9 +218,18 @@ def cycle_power(copy_off, copy_on, share=COPY_SHARE):
 
 
 def measure(time, vectors, vdd):
-    """The locked figures from the saved vectors: ref_in, dqs_pad, clk_wr, i(vcore), locked, mon_en."""
-    ref, pad, wr, current, locked, mon_en = vectors
-    _, _, low, high = halves(time, locked, mon_en, vdd)
+    """The locked figures from the saved vectors: ref_in, dqs_pad, clk_wr, i(vcore), locked, mon_en,
+    vdd_copy and vdd_line. The window with mon_en high must start after vdd_copy has settled."""
+    ref, pad, wr, current, locked, mon_en, copy, line = vectors
+    _, on_time, low, high = halves(time, locked, mon_en, vdd)
+    settle, _ = copy_settle(time, copy, on_time)
+    if on_time + settle * PERIOD > high[0]:
+        raise MeasureError(f"vdd_copy settled {settle} periods after mon_en rose, after the window with mon_en high "
+                           f"starts ({SKIP_PERIODS} periods)")
+
+    def level(rail, window):
+        inside = (time >= window[0]) & (time < window[1])
+        return float(np.mean(rail[inside]))
     ref_edges = waves.crossings(time, ref, vdd / 2)
     pad_edges = waves.crossings(time, pad, vdd / 2)
     wr_edges = waves.crossings(time, wr, vdd / 2)
@@ -209,6 +247,10 @@ def measure(time, vectors, vdd):
         "power_mw": cycle_power(power_off, power_on) * 1e3,
         "power_copy_on_mw": power_on * 1e3,
         "power_copy_off_mw": power_off * 1e3,
+        "copy_settle_periods": settle,
+        "copy_rail_step_mv": (level(copy, high) - level(copy, low)) * 1e3,
+        "copy_rail_offset_mv": (level(copy, high) - level(line, high)) * 1e3,
+        "line_rail_step_mv": (level(line, high) - level(line, low)) * 1e3,
     }
 
 
@@ -249,7 +291,7 @@ def main():
     corner, vdd = need("SIGNOFF_CORNER"), float(need("SIGNOFF_VDD"))
     coarse, fine = presets(corner)
     compile_logic(folder, coarse, fine)
-    write_deck(folder, vdd)
+    write_deck(folder, vdd, corner)
 
     # The model's tables do not depend on the loop run, so their decks run beside it.
     from model import agreement_tables
@@ -259,7 +301,7 @@ def main():
         table_minutes = tables_job.result()
     preset, records = read_decisions(folder / "decisions.txt")
     summary = lock_summary(preset, records, (coarse, fine))
-    time, vectors = waves.load_wrdata(folder / "waves.txt", 6)
+    time, vectors = waves.load_wrdata(folder / "waves.txt", 8)
     print(f"loop at {corner}: transistor schematics with estimated wire loads, logic in Icarus; figures from the schematic")
     print(f"ngspice took {cpu_minutes:.1f} minutes of CPU and {memory_mb:.0f} MB at most, {time[-1] * 1e9:.0f} ns simulated")
     print(f"preset {coarse} {fine}")
@@ -271,6 +313,7 @@ def main():
     figures = measure(time, vectors, vdd) | summary
     for name in ("phase_error_ps", "phase_error_mon_low_ps", "phase_error_mon_high_ps", "phase_error_mon_shift_ps",
                  "phase_spread_ps", "wr_skew_ps", "power_mw", "power_copy_on_mw", "power_copy_off_mw",
+                 "copy_settle_periods", "copy_rail_step_mv", "copy_rail_offset_mv", "line_rail_step_mv",
                  "settle_cycles", "held_cycles", "alternated", "paired", "preset_error_steps"):
         value = figures[name]
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")

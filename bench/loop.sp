@@ -27,6 +27,10 @@ xdll ref_in dqs_pad clk_wr clk_logic early mon_early
 + mswa0 mswa1 mswa2 mswa3 mswa4 mswb1 mswb2 mswb3 mswb4 mswb5 mswb6 mon_en
 + vdd vdd_dqs 0 dll
 
+* The rails start at their levels at the lock code (run.spice, from the lock codes' file), as
+* after the reset hold; from the idle operating point vdd_coarse takes 30 periods or more.
+.ic v(xdll.vdd_coarse)={vcoarse0} v(xdll.vdd_line)={vline0} v(xdll.vdd_copy)={vcopy0}
+
 * Logic in Icarus. Its flops drive the select wires through the bridges' 150 ps edges.
 * One threshold at vdd/2: a band between two would pass X, and 0-X-1 is two rising edges in Verilog.
 * The 1 ns output delay stands for the standard-cell flops' clock-to-Q and select buffering at ss;
@@ -62,7 +66,7 @@ aout [d_sel25 d_sel24 d_sel23 d_sel22 d_sel21 d_sel20 d_sel19 d_sel18 d_sel17 d_
 
 * Only the measured vectors are kept. The kit's models take about 1.5 GB before the first time
 * step, and saving every node added about 5 MB per simulated ns on top.
-.save v(ref_in) v(dqs_pad) v(clk_wr) i(vcore) v(locked) v(mon_en)
+.save v(ref_in) v(dqs_pad) v(clk_wr) i(vcore) v(locked) v(mon_en) v(xdll.vdd_copy) v(xdll.vdd_line)
 
 * Lock, then mon_en, then stop thold later; tstop bounds a loop that never gets there.
 .control
@@ -76,6 +80,6 @@ let tend = time[length(time)-1] + thold
 delete all
 stop when time > $&tend
 resume
-wrdata waves.txt v(ref_in) v(dqs_pad) v(clk_wr) i(vcore) v(locked) v(mon_en)
+wrdata waves.txt v(ref_in) v(dqs_pad) v(clk_wr) i(vcore) v(locked) v(mon_en) v(xdll.vdd_copy) v(xdll.vdd_line)
 .endc
 .end

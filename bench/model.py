@@ -38,12 +38,28 @@ FINE_PER_COARSE = 10
 FINE_PATHS = [(2, 0), (0, 1), (3, 0), (1, 1), (4, 0), (2, 1), (0, 2), (3, 1), (1, 2), (4, 1),
               (2, 2), (0, 3), (3, 2), (1, 3), (4, 2), (2, 3), (0, 4), (3, 3), (1, 4)]
 
-# core deck: code 0 for three reference edges, then the top code
-CORE_SWITCH_PERIODS = 3.9
-CORE_PERIODS = 11
+# core deck: code 0 for three reference edges, then a middle code just above the lock code,
+# then the top code. The coarse line has a rail of its own whose level falls as more stages
+# run, so each code is read from taps at a code near it: codes up to the middle one at the
+# middle code, the codes above from the top code's stages. Each code holds four periods
+# before its taps are read, for the rail to follow the new load.
+CORE_MID_SWITCH_PERIODS = 3.9
+CORE_TOP_SWITCH_PERIODS = 11.9
+CORE_MID_EDGE = 8
+CORE_TOP_EDGE = 16
+CORE_PERIODS = 23
+# code 0's delay on edges 2 and 3 must agree within this
+CODE0_AGREE_PS = 4.0
 
-# fine deck: three periods a code; selects switch this long before the code's first edge
-FINE_PERIODS = 3
+# fine deck: code 0 for a lead-in while vdd_line settles from the lines' start (it overshoots
+# by about 40 mV while the first waves fill the cell and comes back with a time constant of
+# about 2.3 periods), then eleven periods a code, read seven periods after the change. A
+# change that swallows a wave lifts vdd_line by about 10 mV for want of that wave's current,
+# which put the cell 10 to 20 ps early two periods later; by the eighth period the rail is
+# back within about 0.7 mV. Selects switch this long before the code's first edge.
+FINE_LEAD_PERIODS = 12
+FINE_PERIODS = 11
+FINE_READ_AFTER = 7
 FINE_SETTLE_PS = 380.0
 FINE_TAIL_PS = 3000.0
 
@@ -56,10 +72,17 @@ BBPD_PROBE_PERIODS = 4
 # assembled-core deck: a 2.5 ps step, within 0.2 ps of a 1 ps one; a settling time; one window of
 # the divider's eight states
 DLL_STEP_PS = 2.5
-DLL_SETTLE_PERIODS = 4
+DLL_SETTLE_PERIODS = 12
 DLL_PERIODS = 8
-# bound on the fine cell's delay (1.9 ns at its top code at ss)
-FINE_LONGEST_PS = 2200.0
+# bound on the fine cell's delay (2.7 ns at its top code at ss on vdd_line)
+FINE_LONGEST_PS = 3200.0
+# The rails start at their loaded levels at the lock code (lock_codes.toml) rather than at the
+# idle operating point, from which vdd_line takes about 20 periods to settle and vdd_coarse, at
+# a few stages' current, longer. From the start level vdd_line still overshoots by about 40 mV
+# while the first waves fill the lines, hence the settling time. Over the assembled core's
+# window each may move this much.
+RAIL_DRIFT_LIMIT_MV = 1.5
+RAILS = ("vdd_coarse", "vdd_line", "vdd_copy")
 LOCK_CODES = ROOT / "tests" / "cases" / "lock_codes.toml"
 
 # The table decks run below the loop's priority. In CI they share the cores with the loop
@@ -173,14 +196,18 @@ def last_edge(edges, before, within, what):
 
 # core deck: receiver, coarse taps, output and monitor paths, divider
 
-def core_tables(edges, period=PERIOD_PS):
+def core_tables(edges, mid, period=PERIOD_PS):
     """Receiver, coarse, output path, monitor path and divider delays from the core deck's edges.
 
-    Reference edge n (from 1) comes at n periods; code 0 holds for edges 1 to 3 and the top code
-    from edge 4. Code 0 is read on edges 2 and 3, which must agree, and the top code and its taps
-    on edge 5. The fixed paths are averaged over those three edges."""
+    Reference edge n (from 1) comes at n periods; code 0 holds for edges 1 to 3, code mid from
+    edge 4 and the top code from edge 12. Code 0 is read on edges 2 and 3, which must agree,
+    codes 1 to mid from the taps of the stages that edge 8 runs through at code mid, and the
+    codes above mid from edge 16's taps at the top code, added to code mid's delay. The fixed
+    paths are averaged over those four edges."""
     half = period / 2
     table = {}
+    if not 1 <= mid < COARSE_CODES:
+        raise MeasureError(f"core deck: middle code {mid} outside 1 to {COARSE_CODES - 1}")
     ref = {True: edges("v(ref_in)", True), False: edges("v(ref_in)", False)}
     ck = {True: edges("v(ck)", True), False: edges("v(ck)", False)}
     if ref[True].size < CORE_PERIODS - 2:
@@ -192,11 +219,11 @@ def core_tables(edges, period=PERIOD_PS):
         table[name] = float(np.mean(delays))
         table[name + "_spread"] = float(np.ptp(delays))
 
-    # coarse line: code 0 at edges 2 and 3, top code at edge 5 with its taps
-    switch = CORE_SWITCH_PERIODS * period
-    code0 = [t for t in ck[True][1:3] if t < switch]
-    top = [t for t in ck[True] if t > switch + period]
-    if len(code0) != 2 or len(top) < 1:
+    # coarse line: code 0 at edges 2 and 3, code mid at edge 8, top code at edge 16
+    mid_switch, top_switch = CORE_MID_SWITCH_PERIODS * period, CORE_TOP_SWITCH_PERIODS * period
+    code0 = [t for t in ck[True][1:3] if t < mid_switch]
+    reads = [t for t in ck[True][[CORE_MID_EDGE - 1, CORE_TOP_EDGE - 1]]] if ck[True].size >= CORE_TOP_EDGE else []
+    if len(code0) != 2 or len(reads) != 2 or not (mid_switch + period < reads[0] < top_switch - period < reads[1]):
         raise MeasureError("core deck: ck edges do not match the code schedule")
     taps = [f"v(xcoarse.s{k})" for k in range(COARSE_CODES - 1)] + ["v(cout)"]
     clean = []
@@ -205,34 +232,42 @@ def core_tables(edges, period=PERIOD_PS):
         wave = not rising
         start0 = code0 if rising else [next_edge(ck[False], t, period, "ck") for t in code0]
         cout0 = [next_edge(edges("v(cout)", wave), t, half, "cout") for t in start0]
-        if abs(cout0[1] - cout0[0] - (start0[1] - start0[0])) > 2.0:
+        # vdd_coarse creeps toward code 0's light-load level, about 1 ps of the two stages' delay a period
+        if abs(cout0[1] - cout0[0] - (start0[1] - start0[0])) > CODE0_AGREE_PS:
             raise MeasureError(f"core deck: code 0 {suffix} delay not settled ({cout0[0] - start0[0]:.1f}, {cout0[1] - start0[1]:.1f} ps)")
-        begin = top[0] if rising else next_edge(ck[False], top[0], period, "ck")
-        times, last = [], begin
-        for tap in taps:
-            last = next_edge(edges(tap, wave), last, half, tap)
-            times.append(last)
-        entry = times[0] - begin
-        delays = [cout0[1] - start0[1]] + [entry + times[-1] - times[COARSE_CODES - 1 - k] for k in range(1, COARSE_CODES)]
+        runs = []
+        for code, read in ((mid, reads[0]), (COARSE_CODES - 1, reads[1])):
+            # the wave enters at stage 25 - code and passes the taps from there to cout
+            begin = read if rising else next_edge(ck[False], read, period, "ck")
+            first = COARSE_CODES - 1 - code
+            times, last = {}, begin
+            for index in range(first, COARSE_CODES):
+                last = next_edge(edges(taps[index], wave), last, half, taps[index])
+                times[index] = last
+            entry = times[first] - begin
+            runs.append({k: entry + times[COARSE_CODES - 1] - times[COARSE_CODES - 1 - k] for k in range(1, code + 1)})
+            clean.append((rising, begin, times[COARSE_CODES - 1]))
+        at_mid, at_top = runs
+        delays = [cout0[1] - start0[1]] + [at_mid[k] if k <= mid else at_mid[mid] + at_top[k] - at_top[mid]
+                                           for k in range(1, COARSE_CODES)]
         table[f"coarse_{suffix}"] = delays
-        clean.append((rising, list(zip(start0, cout0)) + [(begin, times[-1])]))
+        clean += [(rising, start, cout) for start, cout in zip(start0, cout0)]
 
     # output and monitor paths from the clean cout edges
     paths = [("v(cout)", "v(fout)", None, False), ("v(fout)", "v(line)", "finebuf", True),
              ("v(line)", "v(dqs_pad)", "dqs", False), ("v(line)", "v(clk_wr)", "clk_wr", False),
              ("v(line)", "v(fb)", "replica", False), ("v(cout)", "v(mfout)", None, False),
              ("v(mfout)", "v(mline)", "mon_finebuf", True), ("v(mline)", "v(mfb)", "mon_replica", False)]
-    for rising, pairs in clean:
+    for rising, _, cout in clean:
         suffix = "rise" if rising else "fall"
-        for _, cout in pairs:
-            # polarity of each node for this reference edge: cout and fout fall, line and after rise
-            level = {"v(cout)": not rising, "v(fout)": not rising, "v(mfout)": not rising}
-            times = {"v(cout)": cout}
-            for source, target, name, inverts in paths:
-                level[target] = (not level[source]) if inverts else level[source]
-                times[target] = next_edge(edges(target, level[target]), times[source], half, target)
-                if name:
-                    table.setdefault(f"{name}_{suffix}_list", []).append(times[target] - times[source])
+        # polarity of each node for this reference edge: cout and fout fall, line and after rise
+        level = {"v(cout)": not rising, "v(fout)": not rising, "v(mfout)": not rising}
+        times = {"v(cout)": cout}
+        for source, target, name, inverts in paths:
+            level[target] = (not level[source]) if inverts else level[source]
+            times[target] = next_edge(edges(target, level[target]), times[source], half, target)
+            if name:
+                table.setdefault(f"{name}_{suffix}_list", []).append(times[target] - times[source])
     for key in [key for key in table if key.endswith("_list")]:
         values = table.pop(key)
         table[key[:-5]] = float(np.mean(values))
@@ -259,11 +294,32 @@ def core_tables(edges, period=PERIOD_PS):
     return table
 
 
-def measure_core(folder, vdd, step_ps):
+def core_selects(mid, vdd, period=PERIOD_PS):
+    """Coarse select sources of the core deck: code 0, then mid, then the top code, 150 ps edges."""
+    times = [CORE_MID_SWITCH_PERIODS * period * 1e-12, CORE_TOP_SWITCH_PERIODS * period * 1e-12]
+    spans = {0: (None, times[0]), mid: (times[0], times[1]), COARSE_CODES - 1: (times[1], None)}
+    if mid == COARSE_CODES - 1:
+        spans[mid] = (times[0], None)
+    lines = []
+    for k in range(COARSE_CODES):
+        if k not in spans:
+            lines.append(f"vsel{k} sel{k} 0 0")
+            continue
+        on, off = spans[k]
+        points = [(0.0, on is None)]
+        if on is not None:
+            points += [(on, False), (on + 150e-12, True)]
+        if off is not None:
+            points += [(off, True), (off + 150e-12, False)]
+        lines.append(f"vsel{k} sel{k} 0 pwl(" + " ".join(f"{t:.6g} {vdd if high else 0}" for t, high in points) + ")")
+    return "\n".join(lines) + "\n"
+
+
+def measure_core(folder, vdd, step_ps, mid, rails):
     minutes = run_deck(folder, "core", {"period": PERIOD_PS * 1e-12, "tstep": step_ps * 1e-12,
-                              "tstop": CORE_PERIODS * PERIOD_PS * 1e-12,
-                              "tswitch": CORE_SWITCH_PERIODS * PERIOD_PS * 1e-12})
-    return core_tables(Edges(read_columns(Path(folder) / "core.txt"), vdd)), minutes
+                              "tstop": CORE_PERIODS * PERIOD_PS * 1e-12} | rails,
+                       {"codes.spice": core_selects(mid, vdd)})
+    return core_tables(Edges(read_columns(Path(folder) / "core.txt"), vdd), mid), minutes
 
 
 # fine deck: the fine cell stepped through its codes
@@ -277,16 +333,19 @@ def fine_entry_times(core, count, period=PERIOD_PS):
 def fine_schedule(core, vdd, period=PERIOD_PS):
     """Select sources of the fine deck and the reference edge (from 1) at which each code is measured.
 
-    Code k holds for reference edges 3k + 1 to 3k + 3, and its selects switch FINE_SETTLE_PS
-    before edge 3k + 1 reaches the cell. A change garbles the waves then in the cell (a newly
-    selected crossing can see a gated stage at its active level) and, while the enables
-    settle, the wave that follows. The waves measured are the falling half of edge 3k + 1,
-    which enters 1.0 ns after the change, and the rising edge 3k + 2, 1.6 ns after; both leave
-    the cell 2.1 ns or more before the next change, longer than the longest fine delay at ss
-    (1.9 ns). The returned edge is 3k + 2."""
-    edge_of = [FINE_PERIODS * code + 2 for code in range(FINE_CODES)]
+    Code 0 holds for the lead-in of L periods and eleven more, and code k from edge L + 11k + 1
+    to L + 11k + 11; its selects switch FINE_SETTLE_PS before edge L + 11k + 1 reaches the cell.
+    A change garbles the waves then in the cell (a newly selected crossing can see a gated
+    stage at its active level) and, while the enables settle, the wave that follows, and
+    vdd_line takes several periods to recover from the garbled waves' current. The waves
+    measured are the falling half of edge L + 11k + 8, which enters 9.8 ns after the change,
+    and the rising edge L + 11k + 9, 10.4 ns after; both leave the cell 0.6 ns or more before
+    the next change with the longest fine delay at ss on vdd_line (2.7 ns). The returned edge
+    is L + 11k + 9."""
+    first = [FINE_LEAD_PERIODS + FINE_PERIODS * code + 1 for code in range(FINE_CODES)]
+    edge_of = [edge + FINE_READ_AFTER + 1 for edge in first]
     entries = fine_entry_times(core, edge_of[-1] + 1, period)
-    switch = [0.0] + [entries[edge_of[code] - 2] - FINE_SETTLE_PS for code in range(1, FINE_CODES)]
+    switch = [0.0] + [entries[first[code] - 1] - FINE_SETTLE_PS for code in range(1, FINE_CODES)]
     lines = []
     for name, position_of in [(f"swa{k}", lambda code, k=k: FINE_PATHS[code][1] == k) for k in range(5)] + \
                              [(f"swb{k}", lambda code, k=k: sum(FINE_PATHS[code]) == k) for k in range(1, 7)]:
@@ -305,7 +364,7 @@ def fine_tables(edges, core, edge_of, period=PERIOD_PS):
     """Fine delays, cout to fout, for every code, each paired with the previous code's delay as guide.
 
     The rising reference edge is measured on edge_of[code], the falling one half a period
-    after the edge before it (after edge 2 at code 0, which has no change before it)."""
+    after the edge before it."""
     half = period / 2
     ck_rise = edges("v(ck)", True)
     table = {}
@@ -316,7 +375,7 @@ def fine_tables(edges, core, edge_of, period=PERIOD_PS):
         fout = edges("v(fout)", wave)
         delays = []
         for code in range(FINE_CODES):
-            edge = edge_of[code] if rising or code == 0 else edge_of[code] - 1
+            edge = edge_of[code] if rising else edge_of[code] - 1
             if len(ck_rise) < edge:
                 raise MeasureError(f"fine deck: no reference edge {edge}")
             start = ck_rise[edge - 1] + (0.0 if rising else half)
@@ -352,9 +411,9 @@ def check_fine_codes(columns, vdd, edges, edge_of):
             raise MeasureError(f"fine deck: selects spell crossings {c}, {p} at code {code}")
 
 
-def measure_fine(folder, vdd, step_ps, core):
+def measure_fine(folder, vdd, step_ps, core, rails):
     codes, edge_of, stop = fine_schedule(core, vdd)
-    minutes = run_deck(folder, "fine", {"period": PERIOD_PS * 1e-12, "tstep": step_ps * 1e-12, "tstop": stop * 1e-12},
+    minutes = run_deck(folder, "fine", {"period": PERIOD_PS * 1e-12, "tstep": step_ps * 1e-12, "tstop": stop * 1e-12} | rails,
                        {"codes.spice": codes})
     columns = read_columns(Path(folder) / "fine.txt")
     edges = Edges(columns, vdd)
@@ -412,12 +471,12 @@ def detector_figures(up, down):
             "bbpd_window": abs(early - late)}
 
 
-def measure_bbpd(folder, vdd, step_ps):
+def measure_bbpd(folder, vdd, step_ps, rails):
     sweep_periods = BBPD_LEAD + int(round(2 * BBPD_RANGE_PS / BBPD_STEP_PS)) + 4
     minutes = run_deck(folder, "bbpd", {"period": PERIOD_PS * 1e-12, "tstep": step_ps * 1e-12,
                               "tprobe": BBPD_PROBE_PERIODS * PERIOD_PS * 1e-12,
                               "tstop": sweep_periods * PERIOD_PS * 1e-12, "step": BBPD_STEP_PS * 1e-12,
-                              "range": BBPD_RANGE_PS * 1e-12, "lead": BBPD_LEAD})
+                              "range": BBPD_RANGE_PS * 1e-12, "lead": BBPD_LEAD} | rails)
     columns = read_columns(Path(folder) / "bbpd.txt")
     edges = Edges(columns, vdd)
     up = sweep_decisions(edges, columns, vdd, 1)
@@ -465,25 +524,29 @@ def measure_tables(folder, vdd, header, netlist, corner, step_ps=TABLE_STEP_PS, 
     workers is how many of the fine, detector and assembled-core decks run at once."""
     folder = Path(folder)
     paths = {name: prepare_folder(folder / name, header, netlist) for name in ("core", "fine", "bbpd", "dll")}
-    core, core_minutes = measure_core(paths["core"], vdd, step_ps)
     coarse, fine_code = lock_code(corner)
+    rails = rail_starts(corner)
+    core, core_minutes = measure_core(paths["core"], vdd, step_ps, min(coarse + 1, COARSE_CODES - 1), rails)
     stop = dll_stop(core, coarse)
 
-    # the fine, detector and assembled-core decks, side by side unless workers says otherwise
+    # the assembled-core, fine and detector decks, side by side unless workers says otherwise;
+    # the assembled core is the longest and starts first
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        fine_job = pool.submit(measure_fine, paths["fine"], vdd, step_ps, core)
-        bbpd_job = pool.submit(measure_bbpd, paths["bbpd"], vdd, step_ps)
-        dll_job = pool.submit(run_dll, paths["dll"], vdd, coarse, fine_code, stop)
+        dll_job = pool.submit(run_dll, paths["dll"], vdd, coarse, fine_code, stop, rails)
+        fine_job = pool.submit(measure_fine, paths["fine"], vdd, step_ps, core, rails)
+        bbpd_job = pool.submit(measure_bbpd, paths["bbpd"], vdd, step_ps, rails)
         (fine, fine_minutes), (bbpd, bbpd_minutes) = fine_job.result(), bbpd_job.result()
         dll_columns, dll_minutes = dll_job.result()
 
     table = {key: value for key, value in core.items() if key in TABLE_SCALARS or key in TABLE_ARRAYS}
     table.update(fine)
     table.update(bbpd)
+    levels = rail_levels(dll_columns)
     assembled = assembled_delays(Edges(dll_columns, vdd), table, coarse, fine_code)
     table, shifts = anchor(table, assembled, coarse, fine_code)
     spreads = {key: value for key, value in core.items() if key.endswith("_spread")}
     spreads.update({f"{key}_shift": value for key, value in shifts.items()})
+    spreads.update(levels)
     return table, spreads, {"core": core_minutes, "fine": fine_minutes, "bbpd": bbpd_minutes, "dll": dll_minutes}
 
 
@@ -506,6 +569,53 @@ def lock_code(corner, path=LOCK_CODES):
     return coarse, fine
 
 
+def rail_starts(corner, path=LOCK_CODES):
+    """Start levels of the rails at corner, from tests/cases/lock_codes.toml, as deck parameters."""
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+    entry = table.get(corner)
+    if not isinstance(entry, dict):
+        raise MeasureError(f"{path} has no lock code for corner {corner}")
+    starts = {}
+    for rail in RAILS:
+        level = entry.get(rail)
+        if type(level) is not float or not 1.0 <= level <= 2.0:
+            raise MeasureError(f"{path}: corner {corner} needs {rail}, the rail's level in volts (1.0 to 2.0)")
+        starts[rail.replace("vdd_", "v") + "0"] = level
+    return starts
+
+
+def rail_levels(columns, period=PERIOD_PS):
+    """Mean level of each rail over the assembled core's window, and its drift across the window.
+
+    The drift is the mean over the window's second half less that over its first half; more
+    than RAIL_DRIFT_LIMIT_MV on vdd_coarse or vdd_line means the rails had not settled from
+    their start levels and the fixed delays would be read on a moving line."""
+    time = columns["time"] * 1e12
+    start = (1 + DLL_SETTLE_PERIODS) * period
+    middle, end = start + DLL_PERIODS * period / 2, start + DLL_PERIODS * period
+    if time[-1] < end:
+        raise MeasureError("dll deck: the run ends before the window does")
+    levels = {}
+    for rail in RAILS:
+        name = f"v(xdll.{rail})"
+        if name not in columns:
+            raise MeasureError(f"dll deck: no vector {name}")
+        first = columns[name][(time >= start) & (time < middle)]
+        second = columns[name][(time >= middle) & (time < end)]
+        if first.size == 0 or second.size == 0:
+            raise MeasureError(f"dll deck: no samples of {name} in the window")
+        levels[f"{rail}_v"] = float(np.mean(np.concatenate([first, second])))
+        levels[f"{rail}_drift_mv"] = float(np.mean(second) - np.mean(first)) * 1e3
+        if rail != "vdd_copy" and abs(levels[f"{rail}_drift_mv"]) > RAIL_DRIFT_LIMIT_MV:
+            raise MeasureError(f"dll deck: {rail} moved {levels[f'{rail}_drift_mv']:+.2f} mV across the window, more "
+                               f"than {RAIL_DRIFT_LIMIT_MV} mV, from a start level too far from where it settles "
+                               f"(window mean {levels[f'{rail}_v']:.4f} V)")
+    return levels
+
+
 def code_selects(coarse, fine, vdd):
     """Static select sources of the assembled-core deck; the copy holds the loop's fine code."""
     b, c = FINE_PATHS[fine]
@@ -516,8 +626,8 @@ def code_selects(coarse, fine, vdd):
     return "\n".join(lines) + "\n"
 
 
-def run_dll(folder, vdd, coarse, fine, stop_ps, step_ps=DLL_STEP_PS):
-    minutes = run_deck(folder, "dll", {"period": PERIOD_PS * 1e-12, "tstep": step_ps * 1e-12, "tstop": stop_ps * 1e-12},
+def run_dll(folder, vdd, coarse, fine, stop_ps, rails, step_ps=DLL_STEP_PS):
+    minutes = run_deck(folder, "dll", {"period": PERIOD_PS * 1e-12, "tstep": step_ps * 1e-12, "tstop": stop_ps * 1e-12} | rails,
                        {"codes.spice": code_selects(coarse, fine, vdd)})
     return read_columns(Path(folder) / "dll.txt"), minutes
 
@@ -901,6 +1011,7 @@ def main():
         "dll_deck_cpu_minutes": minutes["dll"],
     }
     summary.update({f"{name}_shift_ps": spreads[f"{name}_rise_shift"] for name in ("rx", "finebuf", "dqs", "clk_wr", "replica")})
+    summary.update({key: spreads[key] for rail in RAILS for key in (f"{rail}_v", f"{rail}_drift_mv")})
     for name, value in summary.items():
         print(f"{name} = {value:.4g}")
     return 0

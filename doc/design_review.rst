@@ -229,9 +229,12 @@ architecture did not change.
 Findings of the review of the Supply amendment
 ----------------------------------------------
 
-The plan gained quiet rails for the lines (linereg, vdd_line and vdd_copy), since with the codes
-frozen the pad moves 2.44 ps per mV of supply at tt. linereg is not built yet, so every row
-below is pending, and the covering runs are listed in ``signoff/pending`` (``linereg``).
+The plan gained quiet rails for the lines, since with the codes frozen the pad moved 2.44 ps per
+mV of supply at tt. linereg (``spice/linereg.spice``) now makes them: vdd_coarse for the coarse
+line, vdd_line for the loop's fine cell and finebuf, and vdd_copy for the monitor's copy. The
+linereg bench figures below are from ``signoff sim`` runs of 2026-12-22 on the schematic with the
+present linereg (one coarse follower, 16 and 5.6 pF output capacitors); ``doc/verification.rst``
+also gives the first version's.
 
 .. list-table::
    :header-rows: 1
@@ -246,36 +249,60 @@ below is pending, and the covering runs are listed in ``signoff/pending`` (``lin
      - On one shared follower the copy's current would move the loop's rail by at least 16 mV
        when mon_en rises, about 43 ps at the pad at tt.
      - High
-     - Two followers on the same filtered gate, vdd_line for the loop's lines and vdd_copy for
-       the copy, each sized to its own current at the same density.
-     - Pending: the loop bench's phase error with mon_en low and high at every corner on the
-       rails, and the linereg bench's rail step when mon_en toggles.
+     - vdd_line and vdd_copy come from followers of their own, each sized to its current at the
+       same density. Built with three followers rather than two: with the coarse line on
+       vdd_line the copy's rail sat 2.6 to 14.5 mV off the loop's over the coarse codes (design
+       failures), and the copy's follower has a gate filter of its own, which takes its turn-on
+       charge away from vdd_line.
+     - linereg bench at tt, ss, ff and ff 1.71 V 125 °C: vdd_line moves 0.005 to 0.015 mV when
+       mon_en falls, vdd_copy lies 0.33 to 0.47 mV below vdd_line with the copy running, and it
+       settles within 0.5 mV 6.25 to 10 ns after mon_en rises, inside the two dropped logic
+       cycles. Loop bench (``signoff sim``, 2026-12-22, schematic): phase error with mon_en low and
+       high +0.3 and −1.2 ps at tt, +28.6 and +26.7 at ss, −13.7 and −14.8 at ff; vdd_copy
+       settles within 1 mV 5 to 7 periods after mon_en rises, before the 16-period window
+       starts, and vdd_line moves 0.001 to 0.004 mV.
    * - 20
      - The drop was bounded where it is smallest, and the lines slow 20 to 35% on the rail, so
        the ss minimum loop delay passes 3.0 ns and tt no longer locks at two periods.
      - High
      - Drop bounded at every corner and crossing, saturation checked at ff 1.71 V 125 °C, t_d and
        the fine step restated on the rail, three-period lock at tt accepted.
-     - Pending: the linereg bench at every corner and at the crossings, the fine step and coarse
-       range rows on the rail, and the loop at every corner.
+     - linereg bench: drop 182 to 317 mV at tt, ss, ff and ff 1.71 V 125 °C (at most 400), the
+       followers 55.8 mV (line), 56.3 (copy) and 60.5 (coarse) into saturation at ff 1.71 V
+       125 °C. At ss 1.71 V −40 °C the fine cell stops passing the clock on the rail, so that
+       crossing has no figures (listed in ``signoff/pending``). The lines are 40 to 50% slower
+       than at full supply. Fine bench on the rail: fine step 16.2, 20.1 and 12.6 ps at tt, ss
+       and ff, t_d of the fine cell's chain A 183.8 ps at ss against the plan's 180 (listed).
+       Loop bench (``signoff sim``, 2026-12-22): tt and ss lock at three periods, ff at two, at
+       coarse 6 fine 5, coarse 1 fine 13 and coarse 2 fine 12; ss uses coarse 1, so its line
+       plus replica stays at three periods, under the four-period limit.
    * - 21
      - A 100 kHz filter pole left the rail 15 to 23 mV low 10 µs after power-up at the slow R·C
        corners.
      - Medium
-     - Pole near 200 kHz, the reset hold stated from the slowest R·C at both temperature ends.
-     - Pending: the settling run with the lines unclocked at the resistor and capacitor corners.
+     - Poles near 200 kHz (200 and 206 kHz), the reset hold stated from the slowest R·C at both
+       temperature ends.
+     - ``make settling`` (2026-12-22, schematic): 5.82 µs at the slow R·C corner at −40 °C and
+       5.76 at 125 °C, 4.14 to 4.18 at the fast one. ngspice drops the filter resistor's
+       temperature coefficient; with it put back by hand the hold is 6.87 µs, so the reset hold
+       is stated as 7 µs and no power-on switch is needed. The run used the first linereg; the
+       filters did not change.
    * - 22
      - The PMOS header fallback could not work: gated from the filtered node it conducts nothing,
        and biased lower it passes the ripple or lets the lines set the rail.
      - Medium
      - The fallback is a regulator with loop gain.
-     - Pending: the choice and its figures, recorded with the linereg bench.
+     - Not needed for the drop, ripple, copy match or bias, which the followers meet. The
+       followers miss the plan's settling within one period after a code change (3.75 to
+       13.75 ns, listed), and a regulator with loop gain was not built for it: its loop would be
+       slower than a follower, whose output resistance 1/gm is already the fastest this current
+       allows, so no regulator at a 50 µA bias settles within 1.25 ns. This is an argument, not a
+       run.
    * - 23
      - The simulation budget used stale rates, and the settling figure had no bench that fits.
      - Medium
      - Budget rebased on recorded rates; settling measured with the lines unclocked.
-     - Each bench's minutes in ``doc/verification.rst`` (the 2026-12-22 CI run, 40.8 minutes,
-       within the 45 planned); the settling bench is pending.
+     - Each bench's minutes in ``doc/verification.rst``, from the CI run named there.
 
 Cases of the second reading
 ---------------------------

@@ -114,6 +114,53 @@ Replica power
    of the two replicas drew 1.16 mW. The copies are now quarter size with quarter loads, which
    gives the same delay for 0.64 mW.
 
+Copy rail off the line rail with the coarse code
+   With two followers, the coarse line shared vdd_line with the loop's fine cell, so the loop's
+   follower carried 1.31 mA at coarse code 4 and 24 µA more for each code above it, while the
+   copy's follower carried the copy's fine cell alone. Sized for equal density at code 4, vdd_copy
+   sat 2.6, 6.0, 10.0 and 14.5 mV above vdd_line at codes 7, 11, 16 and 22 (a DC deck of the two
+   followers on current loads taken from the power bench at tt, schematic, 2026-12-22), against
+   the plan's 1 mV. The lock code moves with the corner and the rate, so no width holds it. The
+   coarse line now has a follower of its own (vdd_coarse), and vdd_line and vdd_copy carry the
+   same blocks from the same followers, so they match at any coarse code.
+
+Copy follower's charge taken from the shared gate
+   When mon_en rises the copy's follower goes from its bleeder's 12 µA to about 1.2 mA, and its
+   channel charge, about 0.2 pC, comes from the filtered gate node. On one 1 mm follower with a
+   10 pF filter the gate dipped 17.6 mV and the rail was still 4.8 mV off its final level 50 ns
+   after a 1.17 mA current step, recovering with the filter's 0.8 µs (linereg's follower alone on
+   a current step, tt, schematic, 2026-12-22). On a shared gate the dip would reach vdd_line and
+   the pad. The copy's follower now has its own filter with 250 pF: on the same step vdd_copy
+   was 0.76 to 0.80 mV below vdd_line from 20 to 100 ns after it and 0.18 mV at 1.2 µs, and
+   vdd_line did not move.
+
+Lines stopped at ss, −40 °C on the rail
+   At ss, 1.71 V, −40 °C the fine cell on vdd_line (1.39 to 1.42 V there) stopped passing the
+   800 MHz clock: the pulses narrowed stage by stage in chain A after the crossing from chain B,
+   whose quarter-width pfets restore the untimed edge, a5 fell for only about 100 ps a period
+   and the output stayed high (a scratch rerun of the fine bench's crossing run, 2026-12-22).
+   The input buffer XI1, skewed the other way to keep the duty cycle, reached only 1.13 V on its
+   output there. The same cell passed this corner at full supply. The linereg, coarse and fine
+   benches all fail there. The cell's crossing pfets and XI1 are to be resized for the rail, with
+   the vernier ratios that also moved on it; until then the corner is listed as pending.
+
+Slow rail recovery after a code change
+   A code change garbles one wave, so the lines draw less charge for a period. With 48 pF on
+   vdd_line and 17 pF on three coarse followers, vdd_line moved up to 8 mV and took 5 to 9 ns to
+   come within 0.5 mV, and vdd_coarse, at a few stages' current, 11 to 25 ns (linereg bench at
+   tt, ss, ff and ff 1.71 V 125 °C, 2026-12-22). The loop's first decision after a step then
+   judged an edge on a moving rail, and the model's agreement at tt fell to 63%. The output
+   capacitors are now 16 and 5.6 pF, the coarse rail has one follower at about the line's
+   density and a 25 µA bleeder, and the fine rails' bleeders are 8 µA: vdd_line settles in 3.75
+   to 6.25 ns after a fine step and vdd_coarse in 6.25 to 13.75 ns after a coarse step, and the
+   agreement at tt is 10.1% (loop bench, 2026-12-22). That still misses the plan's one period,
+   and is listed, and ss still fails the agreement after a carry (below, under the model).
+
+Coarse follower at the edge of saturation
+   With three coarse followers of 100 µm, the follower carried 0.09 mA at ff's lock code and sat
+   36 mV into saturation at ff, 1.71 V, 125 °C, against 50 (linereg bench, 2026-12-22). One
+   follower at the line's density sits 60 mV in.
+
 Logic
 -----
 
@@ -169,6 +216,17 @@ U U D D limit cycle at ff
    the middle code where the fourth falls, which is the code inside the window. The model's
    detector, which drew a random bit inside the window, now keeps its last decision as the
    transistors do.
+
+300 MHz inside the line's range at ff
+   The specification's logic case, 300 MHz with the fast corner's tables, expects the search to
+   fail because the period exceeds the line's range. On the rails the ff line is about 50%
+   slower: the shortest loop delay is 2.15 ns and codes 1 to 25 span 2.75 ns, so a delay of one
+   300 MHz period (3.33 ns) lies in range at coarse 10. From the shortest delay the search runs
+   10 early decisions, under the early-run limit of 14, turns, and locks at one period (logic
+   bench on the ff tables of the rails, 2026-12-22). No early-run limit separates it from
+   533 MHz, whose early half-period is 8 codes, by more than a code. The case stays in and fails;
+   the way out is a search that measures a whole half period before it accepts the first turn,
+   or a shorter minimum loop delay.
 
 Model
 -----
@@ -261,6 +319,34 @@ A detector that never turns
 Model tables loaded once only
    The model's blocks counted the entries they took, so a second table file stopped the model.
    Each block now marks the entries it has, and a later file overwrites them.
+
+Model agreement at ss after a carry on the rails
+   With the present linereg the loop bench met the model's agreement at tt (10.1%) and ff
+   (1.7%) but not at ss (30.5%, 2026-12-22, schematic). Coming down from its preset the ss loop
+   carried from coarse 2 fine 3 to coarse 1 fine 12, and its first decision there read early,
+   where the model read late; it then froze at coarse 1 fine 13 with +28.6 ps, two to three codes
+   above the model's 1, 10 to 11. The decision judges the sixth edge after the selects switch,
+   7.5 ns on, while vdd_coarse, at a few stages' current and 79 µA with its bleeder, takes
+   13.75 ns at ss to come within 0.5 mV of its new level after a coarse step (linereg bench):
+   the shorter line draws less, its rail is still high, and the line runs fast. The cure is a
+   faster coarse rail at ss (a larger bleeder with smaller fine-rail bleeders within the 50 µA,
+   or less capacitance on vdd_coarse), and the tables and loops rerun on it.
+
+Coarse table on a rail that moves with the code
+   vdd_coarse falls about 120 mV from coarse code 0 to 12 with three followers, since the line's
+   current grows with the code, so the top-code run's stage taps misstated the lower codes by up
+   to about 9%. The core deck now reads the codes up to one above the lock code from a run at that
+   code, and the codes above it from the top code.
+
+Fine table read too soon after a code change
+   On vdd_line a code change kicked the rail by about 10 mV, and read two periods after each
+   change the fine steps came out 0.6 to 31 ps. The deck now reads seven periods after a change,
+   with a 12-period lead-in and 11 periods a code.
+
+Detector deck's rail creeping
+   The detector deck's finebufs alone loaded vdd_line, so the rail crept up by about 1 ps of
+   delay a period and the period sweep never turned. Kit resistors now draw the fine cell's
+   current in the core and detector decks.
 
 Benches
 -------
@@ -410,3 +496,15 @@ Double clock edges through the bridge
    that feeds ``clk_logic`` to Icarus had a band between its two thresholds, so a rising input
    went 0, X, 1, and Verilog counts both steps as rising edges. The bridge now has one threshold
    at vdd/2.
+
+First edge after a switch on the rail
+   On the rails the fine bench's timing of the first edge after each code switch read codes one
+   or two steps wrong and made the cell look non-monotonic at tt, because vdd_line moves about
+   9 mV when a switch swallows a wave. The bench now times the last three edges before the next
+   switch and extrapolates them to the settled delay, checked against a run holding four codes
+   for 25 ns each (within 0.5 ps).
+
+Ripple run without a lead-in
+   The first supply ripple run started its ripple at the rails' operating point and read
+   36.2 ps pp at tt, with the pad still 20 ps off its later course 11 ns in. The run now finds the
+   loaded rail levels first and runs 32 periods without ripple: 11.74 ps pp.

@@ -718,15 +718,214 @@ the lighter load, the ff code above the balance (12) sits 1.5 ps above the detec
 the post-switch memory seen at ss, so the closed loop may freeze at code 13 (−0.1 ps) rather than
 12 (−8.1 ps). The closed loop with the lighter load was not run.
 
+Quiet rails
+-----------
+
+linereg (``spice/linereg.spice``) makes three rails from vdd with source followers of the kit's
+3.3 V native nfet at 0.9 µm on RC-filtered copies of vdd (poles at 200 and 206 kHz, gate
+filters of 100 and 250 pF of thin-oxide nfet). vdd_coarse feeds the coarse line (one follower of
+100 µm), vdd_line the loop's fine cell and finebuf (twelve), and vdd_copy the monitor's copy and
+its finebuf (twelve, with a gate filter of its own). Bleeders of 8, 8 and 25 µA hold the
+followers in conduction, and the rails have output capacitors of 16, 16 and 5.6 pF. Every other
+block stays on vdd or vdd_dqs.
+
+The linereg bench (``bench/linereg.sp`` with ``bench/linereg.py``) loads the rails with the
+whole core at 800 MHz at the corner's lock code. A 12 ns run finds the loaded rail levels, and
+the measured run starts from them. In it the copy turns on from rest, runs 22 periods, turns off,
+and the fine code and then the coarse code step once. A static point with the clock stopped and
+both line outputs high gives the current of the vdd gates that the lines drive, and at tt a
+second linereg, whose rails carry kit resistors drawing each rail's measured current, takes
+20 mV pp of 10 MHz on vdd. "Settled" is every one-period average within 0.5 mV of the final
+value, about 1.4 ps at the pad at tt. The bench feeds no row, so CI does not run it. The figures
+below come from ``signoff sim`` runs of 2026-12-22 on the schematic, at lock codes (6, 10),
+(1, 12) and (3, 4) at tt, ss and ff, 4.2 to 7.4 minutes a corner.
+
+.. list-table:: linereg bench, schematic, 800 MHz, at the lock code
+   :header-rows: 1
+
+   * - Figure
+     - Target
+     - tt
+     - ss
+     - ff
+     - ff, 1.71 V, 125 °C
+   * - Drop below vdd, line / copy / coarse (mV)
+     - ≤ 400
+     - 277 / 278 / 307
+     - 231 / 232 / 222
+     - 303 / 304 / 317
+     - 182 / 183 / 198
+   * - Vds − Vdsat of the followers, line / copy / coarse (mV)
+     - ≥ 50 at ff, 1.71 V, 125 °C
+     - 183 / 184 / 192
+     - 103 / 104 / 100
+     - 232 / 232 / 237
+     - 55.8 / 56.3 / 60.5
+   * - vdd_line ripple for 20 mV pp of 10 MHz on vdd (mV pp)
+     - ≤ 4, tt
+     - 1.33 (23.5 dB)
+     -
+     -
+     -
+   * - vdd_copy − vdd_line, copy running (mV)
+     - within 1
+     - −0.47
+     - −0.47
+     - −0.43
+     - −0.33
+   * - vdd_copy settled after mon_en rises (ns); its step (mV)
+     - within the two dropped logic cycles (20 ns)
+     - 8.75; −166
+     - 10.0; −194
+     - 6.25; −138
+     - 8.75; −162
+   * - vdd_line after a fine step: settled (ns), peak (mV), static shift (mV)
+     - one period (1.25 ns)
+     - 3.75, 2.7, −0.32
+     - 6.25, 14.1, −0.38
+     - 3.75, 3.3, −0.30
+     - 3.75, 6.5, −0.38
+   * - vdd_coarse after a coarse step: settled (ns), static shift (mV)
+     - one period
+     - 6.25, −5.3
+     - 13.75, −10.6
+     - 6.25, −5.6
+     - 10.0, −8.1
+   * - vdd_line settled after a coarse step (ns)
+     - one period
+     - 6.25
+     - 6.25
+     - 3.75
+     - 5.0
+   * - vdd_line's move when mon_en falls (mV)
+     -
+     - 0.020
+     - 0.027
+     - 0.037
+     - 0.038
+   * - Static current of the gates the lines drive, DQS driver / clk_driver / replica / monitor (µA)
+     -
+     - 0.17 / 0.02 / 0.02 / 0.02
+     - 0.96 / 0.12 / 0.12 / 0.12
+     - 0.10 / 0.01 / 0.01 / 0.01
+     - 15.8 / 1.4 / 1.4 / 1.4
+   * - Bias current, the bleeders (µA)
+     - ≤ 50
+     - 33.4
+     - 28.7
+     - 41.3
+     - 33.7
+   * - Load current, line / copy / coarse (mA)
+     -
+     - 0.99 / 0.98 / 0.13
+     - 1.00 / 0.99 / 0.05
+     - 0.97 / 0.96 / 0.09
+     - 0.98 / 0.98 / 0.09
+
+The drop, the saturation margin, the ripple, the copy's match and settling and the bias meet the
+plan at every corner run. Two things do not, and are listed in ``signoff/pending``:
+
+- At ss, 1.71 V, −40 °C the lines stop passing the 800 MHz clock on the rail (vdd_line about
+  1.39 to 1.42 V), so the bench has no figures there. The pulses narrow stage by stage in the
+  fine cell's chain A after the crossing from chain B, whose quarter-width pfets restore the
+  untimed edge, and the output stays high. The coarse and fine benches fail there the same way.
+- No rail settles within one period after a code change. A change garbles one wave, the line
+  draws less charge for a period, and the rail recovers with C/gm. Six periods after a switch,
+  where the loop's decision is taken, vdd_line has settled at every corner and vdd_coarse at
+  tt and ff; at ss vdd_coarse, at a few stages' current, takes 13.75 ns.
+
+The first linereg had three coarse followers, 48 pF on each fine rail, 17 pF on vdd_coarse and
+12 µA bleeders. Its bench runs of the same day gave the same drop on the fine rails, vdd_coarse
+26 to 69 mV higher, the coarse follower only 36 mV into saturation at ff, 1.71 V, 125 °C, and
+settling of 5 to 8.75 ns (fine step), 11 to 25 ns (coarse step) and 16 to 21 ns (mon_en), the
+last one period over the dropped cycles at ss. With it the loop's model agreement at tt fell to
+63% (design failures).
+
+The output capacitors were checked in a transient (a scratch deck at tt, each biased at 1.52 V
+and kicked with 90 fC over 100 ps): the 1000 by 2 µm nfet read 15.9 pF on the kick and 15.4 pF at
+its operating point, and the 600 by 20 µm gate filter 93.7 and 93.3 pF.
+
+Settling from power-up
+~~~~~~~~~~~~~~~~~~~~~~
+
+``make settling`` (``bench/settling.sp``, ``bench/settling.toml``) runs linereg with the lines
+unclocked on their rails and a kit resistor on each rail for its lines' average current at the tt
+lock code (132 µA, 0.99 mA and 8.2 µA), ramps vdd from 0 in 100 ns, and times each rail from the
+ramp's end until it stays within 2 mV of its final level. It ran on the first linereg, whose gate
+filters are those of the present one. The gate filters' capacitors are
+thin-oxide nfets, whose area capacitance the kit gives no corner term, so the fet corner moves
+R·C by only 0.15%; the slow R·C corner is high resistors with ff, whose narrower poly raises the
+resistor, and the fast one low resistors with ss.
+
+.. list-table:: Power-up settling to within 2 mV, schematic (``make settling``, 2026-12-22)
+   :header-rows: 1
+
+   * - Corner
+     - −40 °C
+     - 125 °C
+   * - Slow R·C: ff, 1.89 V, high R and C (µs)
+     - 5.82
+     - 5.76
+   * - Fast R·C: ss, 1.71 V, low R and C (µs)
+     - 4.18
+     - 4.14
+
+ngspice drops the temperature coefficient of the kit's xhigh_po resistor, whose value the kit
+writes as a function of its own voltage, so the filter resistors do not move with temperature
+in any bench. With the coefficient (about −2.6e-3 per kelvin) put back by hand in a scratch run
+at the slow R·C corner and −40 °C, the hold was 6.87 µs. The reset hold is therefore stated as
+7 µs, short enough that no power-on switch across the filter resistor is needed. At 125 °C the
+real resistor is 0.77 times the simulated one, so the filter's rejection at 10 MHz is about
+2.3 dB less than simulated.
+
+Supply ripple study
+~~~~~~~~~~~~~~~~~~~
+
+``make supply`` (``bench/supply.py``) holds the whole core at the tt lock code with static
+selects and the copy off, and puts 20 mV pp of 10 MHz on vdd and vdd_dqs together. It runs the
+core as built and a variant, made in the run folder, with the lines on vdd. A 48-period run
+without ripple finds the loaded rail levels; the ripple run starts there, runs 32 periods
+without ripple and then two ripple periods (200 ns) at a 5 ps step, saving only ref_in and
+dqs_pad. The figure is the peak-to-peak of each rising pad edge less its rising ref_in edge over
+the 200 ns, with no mean removed.
+
+.. list-table:: Pad error for 20 mV pp of 10 MHz on vdd and vdd_dqs, tt, code (6, 10), schematic (``make supply``, 2026-12-22)
+   :header-rows: 1
+
+   * - Core
+     - Pad error (ps pp)
+     - In each ripple period (ps pp)
+     - CPU (minutes)
+   * - Lines on linereg's rails
+     - 12.13
+     - 12.08, 12.12
+     - 24.1
+   * - Lines on vdd
+     - 53.97
+     - 53.94, 53.95
+     - 19.3
+
+The same study on the first linereg gave 11.74 and 53.97 ps pp. The CPU minutes were taken with
+the three loop corners sharing the machine.
+
+The first run, without the lead-in, read 36.2 ps pp: the pad was still 20 ps off its later
+course 11 ns into the ripple. By the sensitivities measured with every block on vdd, the
+receiver, rxbuf and DQS driver, which stay on vdd, would account for about 4.6 ps pp of what
+remains (an estimate; the run does not split it).
+
 Power by block
 --------------
 
 The power bench (``bench/power.sp``, ``make power``) lays the ``dll`` subcircuit out block by
 block with the same nets and wire loads and gives each block its own supply, so each supply
-carries the charge of the nets its block drives. It runs at tt and 800 MHz at the tt lock codes
-(coarse 4, fine 11), with the loop bench's source and loads, and averages over two logic cycles
-after eight periods. The figures come from the schematic with the fine cell at 4.5 times the
-coarse width. The run took 9.5 minutes.
+carries the charge of the nets its block drives. linereg has a supply of its own, which carries
+the lines' current through the followers and the bleeders'. The split among the rails comes from
+the followers' drain currents less each bleeder's. The bench runs at tt and 800 MHz at the tt
+lock code (coarse 6, fine 10), with the loop bench's source and loads, and averages over two
+logic cycles from 41 periods on, since vdd_coarse at a few stages' current takes about 30
+periods to settle from the operating point. The figures come from the schematic
+(``make power``, 2026-12-22) with the first linereg (three coarse followers, 12 µA bleeders); the
+loop bench's power figures are the present design's.
 
 .. list-table:: Power in lock at tt, 800 MHz (µW)
    :header-rows: 1
@@ -736,55 +935,56 @@ coarse width. The run took 9.5 minutes.
      - Copy on
    * - rx
      - 157
-     - 157
+     - 158
    * - rxbuf, with the ``ck`` net (entry gates, divider and detector clocks, 30 fF wire)
-     - 761
-     - 761
+     - 751
+     - 751
    * - div8, with a 50 fF logic clock tree
+     - 113
      - 114
-     - 114
-   * - coarse line, its 26 entry gates included
-     - 217
-     - 217
-   * - fine cell
-     - 1955
-     - 1955
-   * - finebuf, with the driver inputs
-     - 195
-     - 195
+   * - linereg, with the lines it feeds
+     - 2084
+     - 3834
+   * - of which the coarse line, its 26 entry gates included (vdd_coarse)
+     - 238
+     - 238
+   * - of which the fine cell and finebuf (vdd_line)
+     - 1775
+     - 1775
+   * - of which the monitor's copy and its finebuf (vdd_copy)
+     - 15
+     - 1766
+   * - of which the bleeders (µA)
+     - 30.9
+     - 30.2
    * - clk_driver, with ``clk_wr`` at 100 fF
      - 502
-     - 502
+     - 501
    * - replica
      - 729
-     - 729
+     - 727
    * - bbpd
-     - 109
-     - 109
-   * - monitor fine copy
-     - 35
-     - 1955
-   * - monitor finebuf, with its dummy driver inputs
-     - 0
-     - 184
+     - 98
+     - 98
    * - monitor replica
      - 0
-     - 729
+     - 728
    * - monitor bbpd
      - 48
-     - 109
+     - 124
    * - Core total
-     - 4822
-     - 7717
+     - 4482
+     - 7035
    * - DQS driver into 2 pF, outside the power row
      - 9628
-     - 9629
+     - 9605
 
 The monitor runs its copy at most one window in four (the smallest idle gap is three windows),
-so the average over a monitor cycle is 4.82 + (7.72 − 4.82) / 4 = 5.55 mW. With the copy off its
-first input gate still switches, as the plan intends, and its detector is still clocked. The
-fine cell at 4.5 times the coarse width is the largest block, and with the copy on it is two
-fifths of the core.
+so the average over a monitor cycle is 4.48 + (7.03 − 4.48) / 4 = 5.12 mW, against 5.55 mW with
+every block on vdd (the same bench before the rails, at the lock code of that time). The lines'
+current scales with their rail's level, about 0.28 V below vdd, and the followers draw it from
+vdd. The bleeders' 30 µA is 55 µW. With the copy off, its first input
+gate still switches, as the plan intends, and its detector is still clocked.
 
 Real-number model
 -----------------

@@ -3,9 +3,10 @@
 
 * The copy's finebuf carries the same loads as the loop's, so both outputs sit at one phase
 * for one code; without them the copy runs about four fine steps early.
-.subckt mondet in en swa0 swa1 swa2 swa3 swa4 swb1 swb2 swb3 swb4 swb5 swb6 clk capclk early vdd vss
-xfine in en swa0 swa1 swa2 swa3 swa4 swb1 swb2 swb3 swb4 swb5 swb6 fout vdd vss fine
-xbuf fout line vdd vss finebuf
+* The copy and its finebuf run from vdd_copy; replica, detector and dummy inputs from vdd.
+.subckt mondet in en swa0 swa1 swa2 swa3 swa4 swb1 swb2 swb3 swb4 swb5 swb6 clk capclk early vdd vdd_copy vss
+xfine in en swa0 swa1 swa2 swa3 swa4 swb1 swb2 swb3 swb4 swb5 swb6 fout vdd_copy vss fine
+xbuf fout line vdd_copy vss finebuf
 xrep line fb vdd vss replica
 xpd clk fb capclk early vdd vss bbpd
 

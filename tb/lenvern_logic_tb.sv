@@ -483,7 +483,8 @@ module lenvern_logic_tb;
 
     cases++;
 
-    // 300 MHz at ff (476 tenths of t_d), every minimum loop delay from 1.14 to 2.04 ns
+    // a period of 476 tenths of t_d (5.4 ns, 184 MHz, at ff's t_d of 114 ps on vdd_line), every
+    // minimum loop delay from 163 to 291 tenths (1.9 to 3.3 ns)
     period = 476; target = 0; fail_cases = 0; locked_cases = 0;
     for (int offset = 163; offset <= 291; offset++) begin
       base = offset;
@@ -491,7 +492,7 @@ module lenvern_logic_tb;
       if (fail) fail_cases++;
       if (locked) locked_cases++;
     end
-    check(fail_cases == 129 && locked_cases == 0, $sformatf("300 MHz: %0d of 129 loop delays fail, %0d lock",
+    check(fail_cases == 129 && locked_cases == 0, $sformatf("slow reference: %0d of 129 loop delays fail, %0d lock",
                                                             fail_cases, locked_cases));
 
     cases++;

@@ -22,6 +22,7 @@ module logic_bench;
   localparam real PERIOD_800     = 1250.0;
   localparam real PERIOD_533     = 1876.2;
   localparam real PERIOD_300     = 3333.3;
+  localparam real PERIOD_180     = 5555.6;
 
   // control register: window 8 (W = 256), monitor enable, enable
   localparam logic [7:0] CONTROL_RUN    = 8'h85;
@@ -355,11 +356,13 @@ module logic_bench;
                        reference_cycles, code_name(coarse_now, fine_now), pad_error, with_sign(x)));
   endtask
 
-  // 300 MHz at ff: the period exceeds the whole range, so the search must fail
-  task automatic slow_reference();
+  // A reference slower than the line's range at ff: the early-run limit must fail the search.
+  // 300 MHz is the specification's case; on vdd_coarse the ff range reaches 5.2 ns, so only the
+  // early-run limit fails it, and 180 MHz also exceeds the whole range.
+  task automatic slow_reference(input string name, input real period);
     int waited, fail_code, fail_cycles;
     logic [7:0] status;
-    begin_case("300 MHz ff fails", PERIOD_300);
+    begin_case(name, period);
     wait_settled(SETTLE_LIMIT, waited);
     fail_code   = coarse_now;
     fail_cycles = dut.ref_cycles;
@@ -847,7 +850,8 @@ module logic_bench;
     end else if (corner == "ff") begin
       cold_lock(PERIOD_800, "cold lock ff 800 MHz");
       cold_lock(PERIOD_533, "cold lock ff 533 MHz");
-      slow_reference();
+      slow_reference("300 MHz ff fails", PERIOD_300);
+      slow_reference("180 MHz ff fails", PERIOD_180);
       window_case();
       errors = '{-1.2, 1.8};
       monitor_case("monitor ff", 0.0, 0.2, errors);

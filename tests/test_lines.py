@@ -68,16 +68,26 @@ def write(path, t, columns):
         np.savetxt(handle, data, fmt="%.9e")
 
 
-def line_waves(t, switches, delay_of, entry=0.3e-9, buffer=50e-12, td_a=100e-12, lost=None, extra=None):
-    """rb, cin, fout, fb and xf.a1 of a line whose code changes at the switches.
+RAILS = {"v(vdd_coarse)": 1.58, "v(vdd_line)": 1.52, "v(vdd_copy)": 1.65}
+
+
+def line_waves(t, switches, delay_of, entry=0.3e-9, buffer=50e-12, td_a=100e-12, lost=None, extra=None,
+               drift=0.0, rails=None, bump=None):
+    """rb, cin, fout, fb, xf.a1 and the rails of a line whose code changes at the switches.
 
     delay_of(k) is the rb-to-fb delay in window k, taken by an edge that enters the fine cell
-    (entry after rb) in that window. lost drops the output pulse of one rb edge (its index);
-    extra adds a 100 ps output pulse at that time."""
+    (entry after rb) in that window. drift (s/s) moves the coarse line's delay, and so entry and
+    fb, with time. lost drops the output pulse of one rb edge (its index); extra adds a 100 ps
+    output pulse at that time. rails(t) gives the rails, held at RAILS by default. bump = (a, q)
+    adds a q**j to the delay of the j-th edge of each window, as a rail settling after a switch."""
     bounds = np.concatenate([[-1.0], switches, [1.0]])
     ref = REF + PERIOD * np.arange(int((t[-1] - REF) / PERIOD) + 1)
     window = np.searchsorted(bounds, ref + entry) - 1
-    taken = np.array([delay_of(k) for k in window])
+    taken = np.array([delay_of(k) for k in window]) + drift * ref
+    if bump is not None:
+        position = np.array([np.sum(window[:i] == window[i]) for i in range(len(window))])
+        taken = taken + bump[0] * bump[1] ** position
+    entered = entry + drift * ref
     rise, fall = ref + taken, ref + PERIOD / 2 + taken
     keep = np.ones(len(ref), bool)
     if lost is not None:
@@ -87,20 +97,24 @@ def line_waves(t, switches, delay_of, entry=0.3e-9, buffer=50e-12, td_a=100e-12,
         rise.append(extra)
         fall.append(extra + 100e-12)
     rise, fall = np.array(rise), np.array(fall)
-    return {
+    waves = {
         "v(rb)": pulses(t, ref, ref + PERIOD / 2),
-        "v(cin)": pulses(t, ref + PERIOD / 2 + entry, ref + entry, start_high=True),
+        "v(cin)": pulses(t, ref + PERIOD / 2 + entered, ref + entered, start_high=True),
         "v(fout)": pulses(t, fall - buffer, rise - buffer, start_high=True),
         "v(fb)": pulses(t, rise, fall),
         "v(xf.a1)": pulses(t, fall - buffer - 5 * td_a, rise - buffer - 5 * td_a, start_high=True),
     }
+    levels = rails(t) if rails else {name: np.full_like(t, v) for name, v in RAILS.items()}
+    waves.update(levels)
+    return waves
 
 
 # fine bench run: the schedule of bench/fine.sp
 
 def fine_switches():
-    """Mid-rail switch times: four periods of code 0, then three periods a window."""
-    return np.array([SOURCE + FINE_SWITCH + (4 + 3 * k) * PERIOD for k in range(len(lines.FINE_WINDOWS) - 1)])
+    """Mid-rail switch times: the first window's periods at code 0, then three periods a window."""
+    return np.array([SOURCE + FINE_SWITCH + (lines.FIRST_PERIODS + lines.WINDOW * k) * PERIOD
+                     for k in range(len(lines.FINE_WINDOWS) - 1)])
 
 
 def fine_delay(code, coarse, base=1.5e-9, dt1=20e-12, dt2=50e-12, coarse_step=100e-12, extra=None):
@@ -108,12 +122,20 @@ def fine_delay(code, coarse, base=1.5e-9, dt1=20e-12, dt2=50e-12, coarse_step=10
     return base + b * dt1 + c * dt2 + (coarse - 1) * coarse_step + (extra or {}).get(code, 0)
 
 
-def fine_run(folder, plan=None, lost=None, spurious=None, **delays):
+def fine_run(folder, plan=None, lost=None, spurious=None, drift=0.0, rails=None, settling=None, bump=None,
+             **delays):
+    """settling(k) adds to the delay of the k-th reference edge, as a rail settling would."""
     plan = plan or lines.FINE_WINDOWS
     switches = fine_switches()
     t = np.arange(0, switches[-1] + 5.8e-9, STEP)
     cols = line_waves(t, switches, lambda k: fine_delay(plan[k][0], plan[k][1], **delays),
-                      lost=lost, extra=spurious)
+                      lost=lost, extra=spurious, drift=drift, rails=rails, bump=bump)
+    if settling is not None:
+        ref = lines.crossings(t, cols["v(rb)"], VDD / 2, True)
+        fb = lines.crossings(t, cols["v(fb)"], VDD / 2, True)
+        moved = fb + np.array([settling(k) for k in range(len(fb))])
+        cols["v(fb)"] = pulses(t, moved, moved + PERIOD / 2)
+        assert len(ref) >= len(fb)
     for i in range(5):
         cols[f"v(swa{i})"] = steps(t, switches, [lines.FINE_PATHS[w[0]][1] == i for w in plan])
     for i in range(1, 7):
@@ -124,10 +146,9 @@ def fine_run(folder, plan=None, lost=None, spurious=None, **delays):
     return folder
 
 
-def measured_edge(plan, window):
-    """Index among all rb edges of the edge measured in a window."""
-    before = sum(w[2] for w in plan[:window])
-    return before + plan[window][3]
+def window_edge(plan, window, index=0):
+    """Index among all rb edges of an edge of a window."""
+    return sum(w[2] for w in plan[:window]) + index
 
 
 # edges
@@ -232,22 +253,115 @@ def test_fine_coarse_step_of_wrong_sign_fails(tmp_path):
         lines.fine_figures(str(fine_run(tmp_path, coarse_step=-100e-12)))
 
 
+def test_fine_steps_ignore_coarse_line_drift(tmp_path):
+    # the coarse line slows by 0.1 ps a nanosecond, as vdd_coarse settles; the steps, timed from
+    # the fine cell's input, keep 10 ps, while the table from ref drifts with it
+    f = lines.fine_figures(str(fine_run(tmp_path, drift=1e-4)))
+    assert f["step_ps"] == pytest.approx(10, abs=0.01)
+    assert f["dnl_steps"] == pytest.approx(0, abs=0.01)
+    assert (f["code15_ps"] - f["code3_ps"]) / 12 > 10.3
+
+
+def test_fine_coarse_drift_beyond_a_picosecond_an_edge_fails(tmp_path):
+    # 1.5 ps an edge in the delays from ref, as if vdd_coarse had not settled at all
+    with pytest.raises(lines.BenchError, match="do not settle"):
+        lines.fine_figures(str(fine_run(tmp_path, drift=1.2e-3)))
+
+
+def test_supply_is_the_settled_high_level_of_rb(tmp_path):
+    path = fine_run(tmp_path) / "fine.txt"
+    table = lines.read_table(str(path))
+    rb = table["v(rb)"]
+    # a 60 mV overshoot on every rising edge of rb
+    rising = np.concatenate([[False], np.diff(rb) > 0])
+    table["v(rb)"] = rb + 0.06 * np.convolve(rising, np.ones(3), "same").clip(0, 1)
+    assert lines.supply_level(table, str(path)) == pytest.approx(VDD, abs=1e-9)
+    table["v(rb)"] = rb * 0.5
+    with pytest.raises(lines.BenchError, match="logic high"):
+        lines.supply_level(table, str(path))
+
+
+def test_fine_rail_figures(tmp_path):
+    switch = fine_switches()[11]
+
+    def rails(t):
+        return {"v(vdd_coarse)": 1.58 - 0.005 * (t > switch), "v(vdd_line)": np.full_like(t, 1.52),
+                "v(vdd_copy)": np.full_like(t, 1.65)}
+    f = lines.fine_figures(str(fine_run(tmp_path, rails=rails)))
+    assert f["line_rail_v"] == pytest.approx(1.52, abs=1e-6)
+    assert f["line_drop_mv"] == pytest.approx(280, abs=0.01)
+    assert f["coarse_rail_step_mv"] == pytest.approx(-5, abs=0.01)
+    assert f["copy_rail_v"] == pytest.approx(1.65, abs=1e-6)
+
+
+def test_fine_rail_drift_is_the_spread_over_the_codes(tmp_path):
+    def rails(t):
+        return {"v(vdd_coarse)": 1.58 + 0.1 * t / 1e-6, "v(vdd_line)": 1.52 - 0.05 * t / 1e-6,
+                "v(vdd_copy)": np.full_like(t, 1.65)}
+    f = lines.fine_figures(str(fine_run(tmp_path, rails=rails)))
+    # the timed edges at coarse code 1 run from about 10 to 200 ns
+    assert 17.5 < f["coarse_rail_drift_mv"] < 20
+    assert 8.75 < f["line_rail_spread_mv"] < 10
+
+
+def test_fine_settled_first_window_passes(tmp_path):
+    f = lines.fine_figures(str(fine_run(tmp_path, settling=lambda k: 100e-12 * np.exp(-k / 1.5))))
+    assert f["step_ps"] == pytest.approx(10, abs=0.01)
+
+
+@pytest.mark.parametrize("amplitude", [-25e-12, 40e-12])
+def test_fine_settling_after_each_switch_is_extrapolated(tmp_path, amplitude):
+    # every window starts 25 ps fast (or 40 ps slow) and closes in by 0.6 an edge, as vdd_line
+    # does after a switch; the settled delays keep their 10 ps steps
+    f = lines.fine_figures(str(fine_run(tmp_path, bump=(amplitude, 0.6))))
+    assert f["step_ps"] == pytest.approx(10, abs=0.01)
+    assert f["dnl_steps"] == pytest.approx(0, abs=0.002)
+    assert f["code0_ps"] == pytest.approx(1540, abs=0.05)
+
+
+def test_fine_first_window_still_settling_fails(tmp_path):
+    with pytest.raises(lines.BenchError, match="do not settle"):
+        lines.fine_figures(str(fine_run(tmp_path, settling=lambda k: 2e-12 * k)))
+
+
+def test_fine_window_moving_steadily_fails(tmp_path):
+    # a delay that grows by 1.5 ps an edge closes in on nothing
+    with pytest.raises(lines.BenchError, match="do not settle"):
+        lines.fine_figures(str(fine_run(tmp_path, settling=lambda k: 1.5e-12 * k)))
+
+
+def test_fine_slow_drift_is_taken_as_it_is(tmp_path):
+    # 0.5 ps an edge, as the rails drift at ss; the last delays are taken and the step reported
+    f = lines.fine_figures(str(fine_run(tmp_path, settling=lambda k: 0.5e-12 * k)))
+    assert f["settle_last_step_ps"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_fine_missing_rail_fails(tmp_path):
+    path = fine_run(tmp_path) / "fine.txt"
+    table = lines.read_table(str(path))
+    del table["v(vdd_line)"]
+    write(path, table.pop("time"), table)
+    with pytest.raises(lines.BenchError, match="vdd_line"):
+        lines.fine_figures(str(tmp_path))
+
+
 def expected_margin(**delays):
-    """Smallest time from a measured edge leaving the fine cell (50 ps before fb) to the next switch."""
+    """Smallest time from the last timed edge leaving the fine cell (50 ps before fb) to the next switch."""
     plan, switches = lines.FINE_WINDOWS, fine_switches()
     margins = []
     for k in range(len(plan) - 1):
-        if plan[k][3] is not None and plan[k + 1][0] != plan[k][0]:
-            edge = REF + measured_edge(plan, k) * PERIOD
-            margins.append(switches[k] - (edge + fine_delay(*plan[k][:2], **delays) - 50e-12))
+        if plan[k][3] and plan[k + 1][0] != plan[k][0]:
+            edges = REF + np.array([window_edge(plan, k, i) for i in range(plan[k][2])]) * PERIOD
+            exits = edges + fine_delay(*plan[k][:2], **delays) - 50e-12
+            margins.append(switches[k] - exits[exits < switches[k]][-1])
     return min(margins) * 1e12
 
 
 def test_fine_switch_margin(tmp_path):
     f = lines.fine_figures(str(fine_run(tmp_path)))
     assert f["switch_margin_ps"] == pytest.approx(expected_margin(), abs=0.05)
-    # code 18 and code 8 at coarse code 2 leave last, 1.015 + 1.72 ns after their switch
-    assert f["switch_margin_ps"] == pytest.approx(3750 - 1015 - 1720 + 50, abs=0.05)
+    # code 8 at coarse code 2 leaves last, its sixth edge 1.015 + 5 x 1.25 + 1.67 ns after its switch
+    assert f["switch_margin_ps"] == pytest.approx(10000 - 1015 - 6250 - 1720 + 50, abs=0.05)
 
 
 @pytest.mark.parametrize("extra", [{17: 300e-12, 5: 200e-12}, {17: 200e-12, 5: 300e-12}])
@@ -258,19 +372,19 @@ def test_fine_switch_margin_is_the_smallest(tmp_path, extra):
 
 def test_fine_edge_caught_by_the_next_switch_fails(tmp_path):
     with pytest.raises(lines.BenchError, match="next switch"):
-        lines.fine_figures(str(fine_run(tmp_path, base=2.9e-9)))
+        lines.fine_figures(str(fine_run(tmp_path, base=6.8e-9)))
 
 
-@pytest.mark.parametrize("window", [0, 7, 19])
-def test_fine_lost_edge_fails(tmp_path, window):
-    lost = measured_edge(lines.FINE_WINDOWS, window)
+@pytest.mark.parametrize("window, index", [(0, 3), (7, 0), (19, 2)])
+def test_fine_lost_edge_fails(tmp_path, window, index):
+    lost = window_edge(lines.FINE_WINDOWS, window, index)
     with pytest.raises(lines.BenchError):
         lines.fine_figures(str(fine_run(tmp_path, lost=lost)))
 
 
 def test_fine_extra_edge_fails(tmp_path):
     window = 7
-    edge = REF + measured_edge(lines.FINE_WINDOWS, window) * PERIOD
+    edge = REF + window_edge(lines.FINE_WINDOWS, window, 1) * PERIOD
     spurious = edge + fine_delay(lines.FINE_WINDOWS[window][0], 1) - 0.4e-9
     with pytest.raises(lines.BenchError, match="edges within half a period"):
         lines.fine_figures(str(fine_run(tmp_path, spurious=spurious)))
@@ -330,59 +444,70 @@ def test_command_prints_figures(tmp_path):
     assert float(figures["step_ps"]) == pytest.approx(10, abs=0.01)
 
 
-# coarse bench run: the schedule of bench/coarse.sp
+# coarse bench runs: the runs of bench/coarse.sp
 
-def coarse_switches():
-    """Coarse switches after the third period and then as many periods apart as each window has
-    reference edges, while rb is low; the last switch, of the fine code, comes while rb is high."""
-    switches = [SOURCE + COARSE_SWITCH + 2 * PERIOD]
-    for _, _, count, _ in lines.COARSE_WINDOWS[1:-1]:
-        switches.append(switches[-1] + count * PERIOD)
-    switches[-1] -= COARSE_SWITCH - FINE_SWITCH
-    return np.array(switches)
+TSW = {25: 29.35e-9, 0: 26.85e-9}
 
 
-def coarse_delay(coarse, fine, td=100e-12, span=120e-12, extra=None):
-    return 0.5e-9 + coarse * td + (span if fine == lines.LOOP_HIGH else 0) + (extra or {}).get(coarse, 0)
+def coarse_delay(coarse, fine, td=100e-12, span=120e-12):
+    return 0.5e-9 + coarse * td + (span if fine == lines.LOOP_HIGH else 0)
 
 
-def coarse_run(folder, plan=None, lost=None, **delays):
-    plan = plan or lines.COARSE_WINDOWS
-    switches = coarse_switches()
-    t = np.arange(0, switches[-1] + 3 * PERIOD, STEP)
-    cols = line_waves(t, switches, lambda k: coarse_delay(plan[k][0], plan[k][1], **delays), lost=lost)
-    fine_paths = {lines.LOOP_LOW: (1, 2), lines.LOOP_HIGH: (3, 5)}
-    for i in range(lines.COARSE_CODES):
-        cols[f"v(sel{i})"] = steps(t, switches, [w[0] == i for w in plan])
+def selects(t, coarse, fine_switch=None):
+    """Coarse select columns, and fine code 3 switched to 15 at fine_switch (always 15 if None)."""
+    cols = {f"v(sel{i})": np.full_like(t, VDD if i == coarse else 0) for i in range(lines.COARSE_CODES)}
+    low, high = (1, 2), (3, 5)
+    if fine_switch is None:
+        level = {name: np.full_like(t, 1.0) for name in ("high",)}["high"]
+    else:
+        level = np.clip((t - fine_switch) / 150e-12 + 0.5, 0, 1)
     for i in range(5):
-        cols[f"v(swa{i})"] = steps(t, switches, [fine_paths[w[1]][0] == i for w in plan])
+        cols[f"v(swa{i})"] = VDD * ((i == high[0]) * level + (i == low[0]) * (1 - level))
     for i in range(1, 7):
-        cols[f"v(swb{i})"] = steps(t, switches, [fine_paths[w[1]][1] == i for w in plan])
-    write(os.path.join(folder, "coarse.txt"), t, cols)
-    return folder
+        cols[f"v(swb{i})"] = VDD * ((i == high[1]) * level + (i == low[1]) * (1 - level))
+    return cols
 
 
-def top_run(path, mhz, high, sel=25, delay=3.2e-9):
-    period = 1e-6 / mhz
-    t = np.arange(0, 10e-9 + 4 * period, 5e-12)
-    edges = int((t[-1] - 0.2e-9) / period)
-    cols = {"v(rb)": square(t, 0, period=period, edges=edges),
-            "v(fb)": square(t, delay, period=period, high=high, edges=edges)}
-    for i in range(lines.COARSE_CODES):
-        cols[f"v(sel{i})"] = np.full_like(t, VDD if i == sel else 0)
-    for i in range(5):
-        cols[f"v(swa{i})"] = np.full_like(t, VDD if i == 3 else 0)
-    for i in range(1, 7):
-        cols[f"v(swb{i})"] = np.full_like(t, VDD if i == 5 else 0)
+def reference_edges(coarse):
+    """Rising rb edges and their periods: the top code's run has the trains above 800 MHz."""
+    shift = REF - SOURCE
+    if coarse:
+        trains = lines.TOP_TRAINS
+    else:
+        trains = [(800, SOURCE, int((46e-9 - REF) / PERIOD) + 1)]
+    edges, periods = [], []
+    for mhz, start, count in trains:
+        period = 1e-6 / mhz
+        edges += [start + shift + n * period for n in range(count)]
+        periods += [period] * count
+    return np.array(edges), np.array(periods)
+
+
+def coarse_file(path, coarse, lost=None, settling=None, duty=None, rails=None, **delays):
+    """Run at one coarse code, fine code 3 and 15 from TSW; settling(k) adds to edge k's delay,
+    duty gives the output's high time in each train, as a share of its period."""
+    duty = duty or {}
+    t = np.arange(0, 72e-9 if coarse else 46e-9, STEP)
+    ref, periods = reference_edges(coarse)
+    taken = np.array([coarse_delay(coarse, lines.LOOP_HIGH if r > TSW[coarse] else lines.LOOP_LOW, **delays)
+                      for r in ref])
+    if settling is not None:
+        taken = taken + np.array([settling(k) for k in range(len(ref))])
+    high = np.array([duty.get(round(1e-6 / p), 0.5) for p in periods]) * periods
+    rise, fall = ref + taken, ref + taken + high
+    keep = np.ones(len(ref), bool)
+    if lost is not None:
+        keep[lost] = False
+    cols = {"v(rb)": pulses(t, ref, ref + periods / 2), "v(fb)": pulses(t, rise[keep], fall[keep])}
+    cols.update(selects(t, coarse, TSW[coarse]))
+    cols.update(rails(t) if rails else {name: np.full_like(t, v) for name, v in RAILS.items()})
     write(path, t, cols)
 
 
-def coarse_folder(tmp_path, duty=None, **delays):
-    """Codes 100 ps apart, a 120 ps fine span, and top-code runs at the given duties."""
-    duty = duty or {800: 0.5, 1000: 0.5, 1250: 0.5, 1600: 0.5}
-    coarse_run(tmp_path, **delays)
-    for mhz, high in duty.items():
-        top_run(tmp_path / f"coarse_mhz{mhz}.txt", mhz, high)
+def coarse_folder(tmp_path, duty=None, top=None, bottom=None, **delays):
+    """Codes 100 ps apart, a 120 ps fine span, and trains at the top code at the given duties."""
+    coarse_file(tmp_path / "coarse_top.txt", 25, duty=duty, **(top or {}), **delays)
+    coarse_file(tmp_path / "coarse_bottom.txt", 0, **(bottom or {}), **delays)
     return tmp_path
 
 
@@ -391,17 +516,51 @@ def test_coarse_known_answers(tmp_path):
     assert f["td_ps"] == pytest.approx(100, abs=0.01)
     assert f["range_ns"] == pytest.approx(2.5, abs=1e-4)
     assert f["span_ns"] == pytest.approx(0.12, abs=1e-4)
+    assert f["line_drop_mv"] == pytest.approx(280, abs=0.01)
+    assert f["coarse_drop_top_mv"] == pytest.approx(220, abs=0.01)
     assert f["lock_low_mhz"] == pytest.approx(1e3 / 2.62, abs=0.01)
     assert f["lock_high_mhz"] == 1000
     assert f["duty_top_pct"] == pytest.approx(50, abs=0.05)
-    assert f["dnl_max_steps"] == pytest.approx(0, abs=1e-3)
     assert f["code25_ps"] == pytest.approx(3000, abs=0.05)
+    assert f["code0_ps"] == pytest.approx(500, abs=0.05)
+    assert f["coarse_rail_top_v"] == pytest.approx(1.58, abs=1e-6)
+    assert f["settle_last_ps"] == pytest.approx(0, abs=0.01)
 
 
-@pytest.mark.parametrize("extra", [{7: 30e-12, 19: -10e-12}, {7: -10e-12, 19: 30e-12}])
-def test_coarse_dnl_finds_the_worst_step(tmp_path, extra):
-    f = lines.coarse_figures(str(coarse_folder(tmp_path, extra=extra)))
-    assert f["dnl_max_steps"] == pytest.approx(0.3, abs=0.002)
+def test_coarse_range_and_span_follow_the_delays(tmp_path):
+    f = lines.coarse_figures(str(coarse_folder(tmp_path, td=130e-12, span=150e-12)))
+    assert f["td_ps"] == pytest.approx(130, abs=0.01)
+    assert f["span_ns"] == pytest.approx(0.15, abs=1e-4)
+    assert f["lock_low_mhz"] == pytest.approx(1e3 / (3.25 + 0.15), abs=0.01)
+
+
+@pytest.mark.parametrize("run", ["top", "bottom"])
+def test_coarse_settled_rails_pass(tmp_path, run):
+    # a delay that stops moving before the switch, and again at the end after a jump at the switch
+    switch = 23 if run == "top" else 21
+    settle = {run: {"settling": lambda k: 50e-12 * np.exp(-k / 1.5) if k < switch
+                    else 30e-12 * np.exp(-(k - switch) / 0.8)}}
+    f = lines.coarse_figures(str(coarse_folder(tmp_path, **settle)))
+    assert f["settle_last_ps"] < 2.0
+    assert f["range_ns"] == pytest.approx(2.5, abs=2e-3)
+
+
+@pytest.mark.parametrize("run", ["top", "bottom"])
+def test_coarse_moving_rails_fail(tmp_path, run):
+    # a delay still growing by 0.3% of the top code's delay a period at the end of a run
+    settle = {run: {"settling": lambda k: 9e-12 * k}}
+    with pytest.raises(lines.BenchError, match="had not settled"):
+        lines.coarse_figures(str(coarse_folder(tmp_path, **settle)))
+
+
+def test_coarse_rails_are_reported(tmp_path):
+    def sagging(t):
+        return {"v(vdd_coarse)": 1.50 - 0.0 * t, "v(vdd_line)": np.full_like(t, 1.53),
+                "v(vdd_copy)": np.full_like(t, 1.65)}
+    f = lines.coarse_figures(str(coarse_folder(tmp_path, top={"rails": sagging})))
+    assert f["coarse_rail_top_v"] == pytest.approx(1.50, abs=1e-6)
+    assert f["coarse_rail_bottom_v"] == pytest.approx(1.58, abs=1e-6)
+    assert f["line_rail_v"] == pytest.approx(1.53, abs=1e-6)
 
 
 @pytest.mark.parametrize("duty, high", [({800: 0.55, 1000: 0.45, 1250: 0.62, 1600: 0.5}, 1000),
@@ -414,52 +573,71 @@ def test_coarse_lock_high_is_the_last_passing_run(tmp_path, duty, high):
     assert f["duty_top_pct"] == pytest.approx(100 * duty[800], abs=0.05)
 
 
-def test_coarse_without_800_mhz_fails(tmp_path):
+def test_coarse_train_cut_short_fails(tmp_path):
     folder = coarse_folder(tmp_path)
-    os.remove(folder / "coarse_mhz800.txt")
-    with pytest.raises(lines.BenchError):
-        lines.coarse_figures(str(folder))
-
-
-def test_coarse_top_run_at_another_code_fails(tmp_path):
-    folder = coarse_folder(tmp_path)
-    top_run(folder / "coarse_mhz1000.txt", 1000, 0.5, sel=24)
-    with pytest.raises(lines.BenchError):
-        lines.coarse_figures(str(folder))
-
-
-@pytest.mark.parametrize("window", [0, 12, 25])
-def test_coarse_lost_edge_fails(tmp_path, window):
-    folder = coarse_folder(tmp_path)
-    coarse_run(folder, lost=measured_edge(lines.COARSE_WINDOWS, window))
-    with pytest.raises(lines.BenchError):
-        lines.coarse_figures(str(folder))
-
-
-def test_coarse_windows_out_of_order_fail(tmp_path):
-    folder = coarse_folder(tmp_path)
-    plan = list(lines.COARSE_WINDOWS)
-    plan[3], plan[4] = plan[4], plan[3]
-    coarse_run(folder, plan=plan)
-    with pytest.raises(lines.BenchError, match="expected"):
-        lines.coarse_figures(str(folder))
-
-
-def test_coarse_switch_while_rb_high_fails(tmp_path):
-    folder = coarse_folder(tmp_path)
-    path = folder / "coarse.txt"
+    path = folder / "coarse_top.txt"
     table = lines.read_table(str(path))
     t = table.pop("time")
-    # move the whole run by half a period against its selects
-    for name in ("v(rb)", "v(cin)", "v(fout)", "v(fb)"):
-        table[name] = np.interp(t - PERIOD / 2, t, table[name])
-    write(path, t, table)
-    with pytest.raises(lines.BenchError, match="rb is high"):
+    keep = t < 60e-9
+    write(path, t[keep], {name: v[keep] for name, v in table.items()})
+    with pytest.raises(lines.BenchError, match="1600 MHz train"):
         lines.coarse_figures(str(folder))
 
 
-def test_coarse_missing_sweep_fails(tmp_path):
+def test_coarse_train_with_a_growing_delay_passes(tmp_path):
+    # the delay grows by 30 ps a cycle through the 1000 MHz train, as vdd_coarse sags
     folder = coarse_folder(tmp_path)
-    os.remove(folder / "coarse.txt")
+    start = 29
+    coarse_file(folder / "coarse_top.txt", 25,
+                settling=lambda k: 30e-12 * (min(k, start + 10) - start) if k >= start else 0.0)
+    f = lines.coarse_figures(str(folder))
+    assert f["lock_high_mhz"] == 1600
+
+
+def test_coarse_train_at_half_the_rate_fails(tmp_path):
+    # every other output pulse of the 1250 MHz train is lost
+    folder = coarse_folder(tmp_path)
+    coarse_file(folder / "coarse_top.txt", 25, lost=[40, 42, 44, 46, 48])
+    f = lines.coarse_figures(str(folder))
+    assert f["lock_high_mhz"] == 1000
+
+
+def test_coarse_lost_output_pulse_fails_its_train(tmp_path):
+    # the last pulse of the 1250 MHz train is lost: 1250 MHz fails and lock_high stays at 1000
+    folder = coarse_folder(tmp_path)
+    lost = 29 + 10 + 9
+    coarse_file(folder / "coarse_top.txt", 25, lost=lost)
+    f = lines.coarse_figures(str(folder))
+    assert f["lock_high_mhz"] == 1000
+
+
+def test_coarse_runs_swapped_fail(tmp_path):
+    folder = coarse_folder(tmp_path)
+    os.replace(folder / "coarse_top.txt", folder / "spare.txt")
+    os.replace(folder / "coarse_bottom.txt", folder / "coarse_top.txt")
+    os.replace(folder / "spare.txt", folder / "coarse_bottom.txt")
+    with pytest.raises(lines.BenchError, match="not coarse code"):
+        lines.coarse_figures(str(folder))
+
+
+@pytest.mark.parametrize("lost", [10, 16, 19])
+def test_coarse_lost_edge_fails(tmp_path, lost):
+    folder = coarse_folder(tmp_path)
+    coarse_file(folder / "coarse_top.txt", 25, lost=lost)
+    with pytest.raises(lines.BenchError):
+        lines.coarse_figures(str(folder))
+
+
+def test_coarse_missing_run_fails(tmp_path):
+    folder = coarse_folder(tmp_path)
+    os.remove(folder / "coarse_bottom.txt")
     with pytest.raises(lines.BenchError, match="missing"):
         lines.coarse_figures(str(folder))
+
+
+def test_coarse_command_prints_figures(tmp_path):
+    coarse_folder(tmp_path)
+    run = subprocess.run([sys.executable, SCRIPT, "coarse", str(tmp_path)], capture_output=True, text=True)
+    assert run.returncode == 0
+    figures = dict(line.split(" = ") for line in run.stdout.strip().split("\n"))
+    assert float(figures["lock_low_mhz"]) == pytest.approx(1e3 / 2.62, abs=0.01)

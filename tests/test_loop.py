@@ -14,7 +14,7 @@ VDD = 1.8
 REF_DELAY = 0.2e-9
 LOCK_TIME = 5.3e-9
 ON_TIME = LOCK_TIME + 16 * PERIOD
-END_TIME = ON_TIME + 16 * PERIOD
+END_TIME = ON_TIME + 28 * PERIOD
 # the pad changes phase while both versions are low, within the skipped periods after mon_en rises
 SWITCH_TIME = REF_DELAY + 21 * PERIOD + 0.9e-9
 STEP = PERIOD / 200
@@ -33,8 +33,18 @@ def step_up(time, at):
     return VDD * np.clip((time - at) / 100e-12 + 0.5, 0, 1)
 
 
+def rails(time, on_time, settle_tau=1.5e-9, drop=0.15, line=1.52, line_step=0.0):
+    """vdd_copy falling by drop when mon_en rises and settling with settle_tau, vdd_line beside it,
+    each with a ripple of 20 mV pp at the reference rate."""
+    ripple = 0.01 * np.sin(2 * np.pi * time / PERIOD)
+    after = time >= on_time
+    fall = np.where(after, drop * (1 - np.exp(-np.clip(time - on_time, 0, None) / settle_tau)), 0.0)
+    return line + 0.15 - fall + ripple, line + np.where(after, line_step, 0.0) + ripple
+
+
 def run(error_low=-10e-12, error_high=5e-12, skew=3e-12, current_off=-1e-3, current_on=-2e-3,
-        lock_time=LOCK_TIME, on_time=ON_TIME, end_time=END_TIME, locked=None, mon_en=None):
+        lock_time=LOCK_TIME, on_time=ON_TIME, end_time=END_TIME, locked=None, mon_en=None, settle_tau=1.5e-9,
+        line_step=0.0):
     """Saved vectors of a locked run: the pad moves from error_low to error_high after mon_en rises."""
     time = np.arange(0, end_time + STEP / 2, STEP)
     ref = clock(time, REF_DELAY)
@@ -44,7 +54,8 @@ def run(error_low=-10e-12, error_high=5e-12, skew=3e-12, current_off=-1e-3, curr
     current = np.where(time < on_time + PERIOD, current_off, current_on)
     locked = step_up(time, lock_time) if locked is None else locked(time)
     mon_en = step_up(time, on_time) if mon_en is None else mon_en(time)
-    return time, [ref, pad, wr, current, locked, mon_en]
+    copy, line = rails(time, on_time, settle_tau, line_step=line_step)
+    return time, [ref, pad, wr, current, locked, mon_en, copy, line]
 
 
 def test_known_run():
@@ -58,6 +69,37 @@ def test_known_run():
     assert figures["power_copy_off_mw"] == pytest.approx(1.8, rel=0.01)
     assert figures["power_copy_on_mw"] == pytest.approx(3.6, rel=0.01)
     assert figures["power_mw"] == pytest.approx(1.8 + 1.8 / 4, rel=0.01)
+    # a period's mean of 150 mV at a 1.5 ns time constant falls within 1 mV from the sixth period
+    assert figures["copy_settle_periods"] == 6
+    assert figures["copy_rail_step_mv"] == pytest.approx(-150, abs=0.5)
+    assert figures["copy_rail_offset_mv"] == pytest.approx(0, abs=0.5)
+    assert figures["line_rail_step_mv"] == pytest.approx(0, abs=0.1)
+
+
+def test_copy_settle_known_answers():
+    time = np.arange(0, 30 * PERIOD, STEP)
+    for tau, periods in ((1.5e-9, 6), (2.5e-9, 10)):
+        copy, _ = rails(time, 2 * PERIOD, tau)
+        settle, final = loop.copy_settle(time, copy, 2 * PERIOD)
+        assert settle == periods
+        assert final == pytest.approx(1.52, abs=1e-3)
+    # a rail that rises back is judged the same way
+    copy, _ = rails(time, 2 * PERIOD, 2.5e-9, drop=-0.15)
+    assert loop.copy_settle(time, copy, 2 * PERIOD)[0] == 10
+    with pytest.raises(MeasureError):
+        loop.copy_settle(time, copy, time[-1] - PERIOD)
+
+
+def test_copy_settling_after_the_window_starts_fails():
+    # 2.5 ns settles in 10 periods, inside the skip of 16; 5 ns needs 20, past it
+    assert loop.measure(*run(settle_tau=2.5e-9), VDD)["copy_settle_periods"] == 10
+    with pytest.raises(MeasureError, match="vdd_copy settled"):
+        loop.measure(*run(settle_tau=5e-9), VDD)
+
+
+def test_line_rail_step_sign():
+    assert loop.measure(*run(line_step=-0.002), VDD)["line_rail_step_mv"] == pytest.approx(-2.0, abs=0.1)
+    assert loop.measure(*run(line_step=0.003), VDD)["line_rail_step_mv"] == pytest.approx(3.0, abs=0.1)
 
 
 def test_worst_phase_error_in_both_orders_and_signs():
@@ -94,7 +136,7 @@ def test_halves_windows():
     assert lock_time == pytest.approx(LOCK_TIME, abs=1e-12)
     assert on_time == pytest.approx(ON_TIME, abs=1e-12)
     assert low == pytest.approx((ON_TIME - 8 * PERIOD, ON_TIME), abs=1e-12)
-    assert high == pytest.approx((ON_TIME + 4 * PERIOD, ON_TIME + 12 * PERIOD), abs=1e-12)
+    assert high == pytest.approx((ON_TIME + 16 * PERIOD, ON_TIME + 24 * PERIOD), abs=1e-12)
 
 
 def test_halves_faults():
@@ -110,7 +152,7 @@ def test_halves_faults():
     with pytest.raises(MeasureError, match="fell again"):
         loop.measure(*run(mon_en=lambda time: step_up(time, ON_TIME) - step_up(time, ON_TIME + 10 * PERIOD)), VDD)
     with pytest.raises(MeasureError, match="ended before"):
-        loop.measure(*run(end_time=ON_TIME + 10 * PERIOD), VDD)
+        loop.measure(*run(end_time=ON_TIME + 22 * PERIOD), VDD)
     with pytest.raises(MeasureError, match="less than one logic cycle"):
         loop.measure(*run(on_time=LOCK_TIME + 4 * PERIOD), VDD)
 
@@ -128,7 +170,7 @@ def test_garbled_waves_fail(tmp_path):
     short = tmp_path / "waves.txt"
     np.savetxt(short, np.column_stack([column for vector in vectors[:5] for column in (time, vector)]))
     with pytest.raises(MeasureError):
-        loop.waves.load_wrdata(short, 6)
+        loop.waves.load_wrdata(short, 8)
     time, vectors = run()
     vectors[1] = np.full_like(time, 0.1)
     with pytest.raises(MeasureError):

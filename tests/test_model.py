@@ -35,14 +35,16 @@ class FakeEdges:
 
 # core deck
 
-CORE = {"rx_rise": 143.0, "rx_fall": 182.0, "entry": 160.0, "stage": 105.0, "code0": 220.0,
+CORE = {"rx_rise": 143.0, "rx_fall": 182.0, "entry": 160.0, "stage": 105.0, "stage_mid": 98.0, "code0": 220.0,
         "stand_in": 270.0, "finebuf": 122.0, "dqs": 203.0, "clk_wr": 199.0, "replica": 342.0,
         "mon_finebuf": 124.0, "mon_replica": 339.0}
+MID = 7
 
 
-def core_edges(values=CORE, fall_extra=11.0):
+def core_edges(values=CORE, fall_extra=11.0, mid=MID):
     """Edges of the core deck's schedule with known delays: code 0 for reference edges 1 to 3,
-    the top code from edge 4. Falling reference edges take fall_extra more in the coarse line."""
+    code mid from edge 4 and the top code from edge 12. Falling reference edges take fall_extra
+    more in the coarse line. At code mid a stage takes values["stage_mid"]."""
     edges = FakeEdges()
     refs = [n * PERIOD + 78.0 for n in range(1, model.CORE_PERIODS)]
     for rising, rx in ((True, values["rx_rise"]), (False, values["rx_fall"])):
@@ -56,12 +58,16 @@ def core_edges(values=CORE, fall_extra=11.0):
         for n, t in enumerate(ck, 1):
             if n <= 3:
                 couts.append(t + values["code0"] + extra)
-            elif t > model.CORE_SWITCH_PERIODS * PERIOD + 150:
-                tap = t + values["entry"] + extra
-                for k in range(model.COARSE_CODES - 1):
-                    edges.add(f"v(xcoarse.s{k})", wave, [tap])
-                    tap += values["stage"]
-                couts.append(tap)
+                continue
+            # one wave in flight at a time; the deck's waves at code mid end before the top code
+            code, stage = (mid, values["stage_mid"]) if n < 12 else (model.COARSE_CODES - 1, values["stage"])
+            if n not in (model.CORE_MID_EDGE, model.CORE_TOP_EDGE):
+                continue
+            tap = t + values["entry"] + extra
+            for k in range(model.COARSE_CODES - 1 - code, model.COARSE_CODES - 1):
+                edges.add(f"v(xcoarse.s{k})", wave, [tap])
+                tap += stage
+            couts.append(tap)
         edges.add("v(cout)", wave, couts)
         for prefix in ("", "m"):
             fouts = [t + values["stand_in"] for t in couts]
@@ -82,13 +88,16 @@ def core_edges(values=CORE, fall_extra=11.0):
 
 
 def test_core_known_delays():
-    table = model.core_tables(core_edges())
+    table = model.core_tables(core_edges(), MID)
     assert table["rx_rise"] == pytest.approx(143.0)
     assert table["rx_fall"] == pytest.approx(182.0)
     assert table["coarse_rise"][0] == pytest.approx(220.0)
-    assert table["coarse_rise"][1] == pytest.approx(160.0 + 105.0)
-    assert table["coarse_rise"][25] == pytest.approx(160.0 + 25 * 105.0)
-    assert table["coarse_fall"][25] == pytest.approx(171.0 + 25 * 105.0)
+    # codes up to the middle one from its own run, the rest stepped on from it at the top code's stages
+    assert table["coarse_rise"][1] == pytest.approx(160.0 + 98.0)
+    assert table["coarse_rise"][MID] == pytest.approx(160.0 + MID * 98.0)
+    assert table["coarse_rise"][MID + 1] == pytest.approx(160.0 + MID * 98.0 + 105.0)
+    assert table["coarse_rise"][25] == pytest.approx(160.0 + MID * 98.0 + (25 - MID) * 105.0)
+    assert table["coarse_fall"][25] == pytest.approx(171.0 + MID * 98.0 + (25 - MID) * 105.0)
     for name in ("finebuf", "dqs", "clk_wr", "replica", "mon_finebuf", "mon_replica"):
         assert table[f"{name}_rise"] == pytest.approx(CORE[name])
     assert table["logic_rise"] == pytest.approx(97.0)
@@ -103,25 +112,66 @@ def test_core_capture_edge_follows_the_divider():
     ck_rise, ck_fall = edges("v(ck)", True), edges("v(ck)", False)
     edges.edges[("v(clk_capture)", True)] = np.array([ck_fall[1] + 158.0])
     edges.edges[("v(clk_capture)", False)] = np.array([ck_rise[2] + 130.0])
-    assert model.core_tables(edges)["capture_edge"] == 1
+    assert model.core_tables(edges, MID)["capture_edge"] == 1
 
 
 def test_core_stage_twice_as_long_doubles_the_step():
-    slow = model.core_tables(core_edges(CORE | {"stage": 210.0}))
+    slow = model.core_tables(core_edges(CORE | {"stage": 210.0, "stage_mid": 196.0}), MID)
     steps = np.diff(slow["coarse_rise"][1:])
-    assert steps == pytest.approx(210.0)
+    assert steps[:MID - 1] == pytest.approx(196.0)
+    assert steps[MID - 1:] == pytest.approx(210.0)
+
+
+@pytest.mark.parametrize("mid", [1, 24, 25])
+def test_core_middle_code_at_either_end(mid):
+    table = model.core_tables(core_edges(mid=mid), mid)
+    at_top = 160.0 + mid * 98.0 + (25 - mid) * 105.0 if mid < 25 else 160.0 + 25 * 98.0
+    assert table["coarse_rise"][25] == pytest.approx(at_top)
+    assert table["coarse_rise"][mid] == pytest.approx(160.0 + mid * 98.0)
+
+
+def test_core_wrong_middle_code_fails():
+    with pytest.raises(MeasureError):
+        model.core_tables(core_edges(), MID + 1)
+    with pytest.raises(MeasureError):
+        model.core_tables(core_edges(), 0)
+
+
+def test_core_selects_follow_the_schedule():
+    text = model.core_selects(MID, 1.8)
+    sources = {line.split()[1]: line for line in text.splitlines()}
+    assert len(sources) == model.COARSE_CODES
+    assert sources["sel3"].endswith(" 0 0")
+    for name, at in (("sel0", 0.0), (f"sel{MID}", 6.0e-9), ("sel25", 16.0e-9)):
+        values = [float(v) for v in sources[name].split("pwl(")[1].rstrip(")").split()]
+        times, levels = values[0::2], values[1::2]
+        assert np.interp(at, times, levels) == pytest.approx(1.8)
+        assert np.interp(at + 10e-9, times, levels) == pytest.approx(0.0 if name != "sel25" else 1.8)
+
+
+@pytest.mark.parametrize("moved, fails", [(3.0, False), (-3.0, False), (5.0, True), (-5.0, True)])
+def test_core_code0_must_agree_on_two_edges(moved, fails):
+    edges = core_edges()
+    couts = edges.edges[("v(cout)", False)].copy()
+    couts[2] += moved  # the rising reference edge 3 at code 0
+    edges.edges[("v(cout)", False)] = couts
+    if fails:
+        with pytest.raises(MeasureError, match="not settled"):
+            model.core_tables(edges, MID)
+    else:
+        assert model.core_tables(edges, MID)["coarse_rise"][0] == pytest.approx(220.0 + moved)
 
 
 def test_core_output_before_its_input_fails():
     with pytest.raises(MeasureError):
-        model.core_tables(core_edges(CORE | {"replica": -40.0}))
+        model.core_tables(core_edges(CORE | {"replica": -40.0}), MID)
 
 
 def test_core_missing_vector_fails():
     edges = core_edges()
-    del edges.edges[("v(xcoarse.s7)", False)]
+    del edges.edges[("v(xcoarse.s20)", False)]
     with pytest.raises(MeasureError):
-        model.core_tables(edges)
+        model.core_tables(edges, MID)
 
 
 # fine deck
@@ -129,7 +179,7 @@ def test_core_missing_vector_fails():
 def fine_edges(core, delays_rise, delays_fall, lose_code=None):
     """The fine deck's cout and fout edges for known fine delays; lose_code drops that code's output."""
     edges = FakeEdges()
-    entries = model.fine_entry_times(core, 3 * model.FINE_CODES + 2)
+    entries = model.fine_entry_times(core, model.FINE_LEAD_PERIODS + model.FINE_PERIODS * model.FINE_CODES + 2)
     ck = [t - core["coarse_rise"][0] for t in entries]
     edges.add("v(ck)", True, ck)
     edges.add("v(cout)", False, entries)
@@ -137,7 +187,8 @@ def fine_edges(core, delays_rise, delays_fall, lose_code=None):
     _, edge_of, _ = model.fine_schedule(core, 1.8)
     code_of = {}
     for code, edge in enumerate(edge_of):
-        for n in range(edge - 1, edge + 2):
+        first = edge - 1 - model.FINE_READ_AFTER
+        for n in range(first, first + model.FINE_PERIODS):
             code_of[n] = code
     for wave, delays, shift in ((False, delays_rise, 0.0), (True, delays_fall, PERIOD / 2)):
         outs = [t + shift + delays[code_of.get(n, 0)] for n, t in enumerate(entries, 1)
@@ -147,7 +198,7 @@ def fine_edges(core, delays_rise, delays_fall, lose_code=None):
 
 
 def test_fine_known_delays():
-    core = model.core_tables(core_edges())
+    core = model.core_tables(core_edges(), MID)
     rise = [1267.0 + 10.4 * code for code in range(model.FINE_CODES)]
     fall = [1271.0 + 10.2 * code for code in range(model.FINE_CODES)]
     _, edge_of, _ = model.fine_schedule(core, 1.8)
@@ -157,7 +208,7 @@ def test_fine_known_delays():
 
 
 def test_fine_steps_twice_as_large():
-    core = model.core_tables(core_edges())
+    core = model.core_tables(core_edges(), MID)
     rise = [1267.0 + 20.8 * code for code in range(model.FINE_CODES)]
     _, edge_of, _ = model.fine_schedule(core, 1.8)
     table = model.fine_tables(fine_edges(core, rise, rise), core, edge_of)
@@ -165,7 +216,7 @@ def test_fine_steps_twice_as_large():
 
 
 def test_fine_lost_edge_fails():
-    core = model.core_tables(core_edges())
+    core = model.core_tables(core_edges(), MID)
     rise = [1267.0 + 10.4 * code for code in range(model.FINE_CODES)]
     _, edge_of, _ = model.fine_schedule(core, 1.8)
     with pytest.raises(MeasureError):
@@ -173,10 +224,11 @@ def test_fine_lost_edge_fails():
 
 
 def test_fine_schedule_spells_every_code():
-    core = model.core_tables(core_edges())
+    core = model.core_tables(core_edges(), MID)
     text, edge_of, stop = model.fine_schedule(core, 1.8)
     assert len(text.splitlines()) == 11
-    assert edge_of[0] == 2 and edge_of[-1] == 3 * (model.FINE_CODES - 1) + 2
+    lead = model.FINE_LEAD_PERIODS + model.FINE_READ_AFTER + 2
+    assert edge_of[0] == lead and edge_of[-1] == lead + model.FINE_PERIODS * (model.FINE_CODES - 1)
     assert stop > model.fine_entry_times(core, edge_of[-1])[-1]
 
 
@@ -518,7 +570,7 @@ def square(time, rise_at, fall_delay=0.0, period=1250.0):
 
 def dll_columns(delays, fall_extra=0.0):
     """A synthetic assembled-core run at 1 ps: ref at 1250 ps phase, each node its delay later."""
-    time = np.arange(0.0, 21000.0, 1.0)
+    time = np.arange(0.0, (model.DLL_SETTLE_PERIODS + model.DLL_PERIODS + 5) * PERIOD, 1.0)
     ref = 1250.0
     ck = ref + delays["rx"]
     line = ck + delays["line"]
@@ -596,11 +648,13 @@ def test_code_selects_one_hot_and_copy():
 
 
 def test_lock_code(tmp_path):
-    assert model.lock_code("tt") == (4, 6)
     for corner in ("tt", "ss", "ff"):
         coarse, fine = model.lock_code(corner)
         assert 0 <= coarse < model.COARSE_CODES and 0 <= fine < model.FINE_CODES
+        assert set(model.rail_starts(corner)) == {"vcoarse0", "vline0", "vcopy0"}
     path = tmp_path / "codes.toml"
+    path.write_text("[tt]\ncoarse = 6\nfine = 10\n")
+    assert model.lock_code("tt", path) == (6, 10)
     for text in ("[tt]\ncoarse = 4\n", "[tt]\ncoarse = 4.0\nfine = 6\n", "[tt]\ncoarse = 30\nfine = 2\n",
                  "[tt]\ncoarse = 4\nfine = \"six\"\n", "[tt\ncoarse = 4\n", "[tt]\ncoarse = 4\nfine = 19\n",
                  "[tt]\ncoarse = 4\nfine = -1\n", "tt = 6\n"):
@@ -611,3 +665,54 @@ def test_lock_code(tmp_path):
         model.lock_code("nocorner")
     with pytest.raises(MeasureError):
         model.lock_code("tt", tmp_path / "absent.toml")
+
+
+def test_rail_starts(tmp_path):
+    path = tmp_path / "codes.toml"
+    path.write_text("[tt]\ncoarse = 6\nfine = 10\nvdd_coarse = 1.5463\nvdd_line = 1.5199\nvdd_copy = 1.656\n")
+    assert model.rail_starts("tt", path) == {"vcoarse0": 1.5463, "vline0": 1.5199, "vcopy0": 1.656}
+    for text in ("[tt]\nvdd_coarse = 1.5\nvdd_line = 1.5\n", "[tt]\nvdd_coarse = 1.5\nvdd_line = 1.5\nvdd_copy = 2\n",
+                 "[tt]\nvdd_coarse = 1.5\nvdd_line = 15.2\nvdd_copy = 1.6\n", "[tt]\nvdd_coarse = \"low\"\n"):
+        path.write_text(text)
+        with pytest.raises(MeasureError):
+            model.rail_starts("tt", path)
+    with pytest.raises(MeasureError):
+        model.rail_starts("nocorner")
+
+
+def rail_columns(drift_mv=None, rail="vdd_line"):
+    """A dll deck's rails at fixed levels, one of them moving drift_mv across the window."""
+    time = np.arange(0, (model.DLL_SETTLE_PERIODS + model.DLL_PERIODS + 3) * PERIOD, 1.0) * 1e-12
+    start = (1 + model.DLL_SETTLE_PERIODS) * PERIOD
+    columns = {"time": time}
+    for name, level in (("vdd_coarse", 1.55), ("vdd_line", 1.52), ("vdd_copy", 1.66)):
+        ramp = np.clip((time * 1e12 - start) / (model.DLL_PERIODS * PERIOD), 0, 1)
+        columns[f"v(xdll.{name})"] = level + (drift_mv or 0.0) * 2e-3 * ramp * (name == rail)
+    return columns
+
+
+def test_rail_levels_known_answer_and_drift():
+    levels = model.rail_levels(rail_columns())
+    assert levels["vdd_line_v"] == pytest.approx(1.52)
+    assert levels["vdd_coarse_v"] == pytest.approx(1.55)
+    assert levels["vdd_copy_drift_mv"] == pytest.approx(0.0, abs=1e-6)
+    # a ramp of 2 d across the window puts its halves d apart
+    assert model.rail_levels(rail_columns(1.0))["vdd_line_drift_mv"] == pytest.approx(1.0, rel=0.01)
+    assert model.rail_levels(rail_columns(-1.0, "vdd_coarse"))["vdd_coarse_drift_mv"] == pytest.approx(-1.0, rel=0.01)
+    # the idle copy's rail may move; the loop's may not
+    assert model.rail_levels(rail_columns(5.0, "vdd_copy"))["vdd_copy_drift_mv"] == pytest.approx(5.0, rel=0.01)
+    for rail in ("vdd_line", "vdd_coarse"):
+        for drift in (2.0, -2.0):
+            with pytest.raises(MeasureError):
+                model.rail_levels(rail_columns(drift, rail))
+
+
+def test_rail_levels_missing_or_short_fails():
+    columns = rail_columns()
+    del columns["v(xdll.vdd_coarse)"]
+    with pytest.raises(MeasureError):
+        model.rail_levels(columns)
+    columns = rail_columns()
+    short = {name: values[: values.size // 2] for name, values in columns.items()}
+    with pytest.raises(MeasureError):
+        model.rail_levels(short)

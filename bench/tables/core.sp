@@ -1,13 +1,19 @@
 lenvern delay tables: receiver, coarse line taps, output and monitor paths, divider
-* Run by bench/model.py, which writes run.spice (.param period tstep tstop tswitch).
+* Run by bench/model.py, which writes run.spice (.param period tstep tstop and the rails' start
+* levels vcoarse0 vline0 vcopy0) and codes.spice (the coarse selects).
 .include header.spice
 .include cells.spice
 .include {ROOT}/spice/replica.spice
 .include run.spice
 
-* supplies
+* supplies; the lines run from linereg's rails, as in the dll
 vcore vdd 0 {vdd}
 vdqs vdd_dqs 0 {vdd}
+xreg vdd vdd_coarse vdd_line vdd_copy 0 linereg
+* The rails start at their loaded levels at the lock code (run.spice, from the lock codes'
+* file); from the idle operating point they take 20 periods or more to settle.
+* The fine stand-ins carry less than the whole cell, and both rails rise to one level.
+.ic v(vdd_coarse)={vcoarse0} v(vdd_line)={vline0} v(vdd_copy)={vline0}
 
 * Controller clock: 50 ohm driver with 100 ps (10-90) edges, into the pin and its pad capacitance.
 vsrc src 0 pulse(0 {vdd} {period} 125p 125p {period/2-125p} {period})
@@ -25,32 +31,37 @@ cw_cap clk_capture 0 10f $ est. wire
 * The divider starts in state 0000, so the first reference edge is logic edge 0.
 .ic v(xdiv.q0)=0 v(xdiv.qb0)={vdd} v(xdiv.q1)=0 v(xdiv.qb1)={vdd} v(xdiv.q2)=0 v(xdiv.qb2)={vdd} v(xdiv.q3)=0 v(xdiv.qb3)={vdd}
 
-* Coarse line at code 0, then at the top code from tswitch. The top code passes every stage, so
-* its taps give codes 1 to 24; code 0 enters at the last stage and is run on its own first.
-vsel0 sel0 0 pwl(0 {vdd} {tswitch} {vdd} {tswitch+150p} 0)
-vsel25 sel25 0 pwl(0 0 {tswitch} 0 {tswitch+150p} {vdd})
-xcoarse ck sel0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sel25 cout vdd 0 coarse
+* Coarse line at code 0, then at a middle code one above the lock code, then at the top code.
+* The rail's level falls as more stages run, so the codes up to the middle one come from its
+* taps and the codes above from the top code's. Code 0 enters at the last stage.
+.include codes.spice
+xcoarse ck sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12
++ sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 cout vdd_coarse 0 coarse
 cw_cout cout 0 10f $ est. wire
 
 * Fine cells reduced to their input buffers and last stage: the tables of the fine cell come
 * from its own deck, and here its output stage gives finebuf its real input edge. The last
 * stage is A6 at the cell's width with its two drain loads; a k = 2 stand-in gave finebuf a
 * slower edge and put the model's pad edge 3 to 6 ps late.
-xi1 cout vdd ib vdd 0 nand2 k=1
-xi2 ib vdd c0 vdd 0 nand2 k=4.5
-xa1 c0 vdd an vdd 0 nand2 k=4.5
-xa2 an vdd fout vdd 0 nand2 k=4.5
+xi1 cout vdd ib vdd_line 0 nand2 k=1
+xi2 ib vdd c0 vdd_line 0 nand2 k=4.5
+xa1 c0 vdd an vdd_line 0 nand2 k=4.5
+xa2 an vdd fout vdd_line 0 nand2 k=4.5
 xjan an 0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drain load
 xjout fout 0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drain load
-xmi1 cout vdd mib vdd 0 nand2 k=1
-xmi2 mib vdd mc0 vdd 0 nand2 k=4.5
-xma1 mc0 vdd man vdd 0 nand2 k=4.5
-xma2 man vdd mfout vdd 0 nand2 k=4.5
+xmi1 cout vdd mib vdd_copy 0 nand2 k=1
+xmi2 mib vdd mc0 vdd_copy 0 nand2 k=4.5
+xma1 mc0 vdd man vdd_copy 0 nand2 k=4.5
+xma2 man vdd mfout vdd_copy 0 nand2 k=4.5
 xjman man 0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drain load
 xjmout mfout 0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drain load
+* Kit resistors draw the part of the fine cell's current that the stand-ins do not, about
+* 0.75 mA, so that vdd_line and vdd_copy sit near their levels in the dll.
+xrl vdd_line 0 0 sky130_fd_pr__res_xhigh_po w=2.85 l=2.8 $ 2 kohm
+xrlm vdd_copy 0 0 sky130_fd_pr__res_xhigh_po w=2.85 l=2.8 $ 2 kohm
 
 * output path and loop detector, as in the dll
-xfinebuf fout line vdd 0 finebuf
+xfinebuf fout line vdd_line 0 finebuf
 xdqs line dqs_pad vdd_dqs 0 dqs_driver
 xclk line clk_wr vdd 0 clk_driver
 xrep line fb vdd 0 replica
@@ -60,7 +71,7 @@ xcdqs dqs_pad 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xcwr clk_wr 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * monitor path after the copy's fine cell, as in mondet
-xmbuf mfout mline vdd 0 finebuf
+xmbuf mfout mline vdd_copy 0 finebuf
 xmrep mline mfb vdd 0 replica
 xmpd ck mfb clk_capture mon_early vdd 0 bbpd
 xmdqs_in mline vdd 0 gateload wn=10 wp=22 l=0.15

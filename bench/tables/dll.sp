@@ -1,5 +1,6 @@
 lenvern delay tables: the assembled core at fixed codes
-* Run by bench/model.py, which writes run.spice (.param period tstep tstop) and codes.spice
+* Run by bench/model.py, which writes run.spice (.param period tstep tstop and the rails' start
+* levels vcoarse0 vline0 vcopy0) and codes.spice
 * (static coarse, fine and copy selects at the corner's lock code).
 .include header.spice
 .include cells.spice
@@ -31,9 +32,14 @@ xdll ref_in dqs_pad clk_wr clk_logic early mon_early
 + mswa0 mswa1 mswa2 mswa3 mswa4 mswb1 mswb2 mswb3 mswb4 mswb5 mswb6 mon_en
 + vdd vdd_dqs 0 dll
 
+* The rails start at their loaded levels at the lock code (run.spice, from the lock codes'
+* file), the copy's with mon_en low; from the idle operating point they take 20 periods or
+* more to settle.
+.ic v(xdll.vdd_coarse)={vcoarse0} v(xdll.vdd_line)={vline0} v(xdll.vdd_copy)={vcopy0}
+
 * No device bypass, as in the loop deck: it moved the pad and the detector skew by up to 0.9 ps at ss.
 .option method=trap
-.save v(ref_in) v(xdll.ck) v(xdll.line) v(dqs_pad) v(clk_wr) v(xdll.fb)
+.save v(ref_in) v(xdll.ck) v(xdll.line) v(dqs_pad) v(clk_wr) v(xdll.fb) v(xdll.vdd_coarse) v(xdll.vdd_line) v(xdll.vdd_copy)
 .tran {tstep} {tstop}
 
 .control
@@ -41,6 +47,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 run
-wrdata dll.txt v(ref_in) v(xdll.ck) v(xdll.line) v(dqs_pad) v(clk_wr) v(xdll.fb)
+wrdata dll.txt v(ref_in) v(xdll.ck) v(xdll.line) v(dqs_pad) v(clk_wr) v(xdll.fb) v(xdll.vdd_coarse) v(xdll.vdd_line)
++ v(xdll.vdd_copy)
 .endc
 .end

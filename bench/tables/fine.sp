@@ -1,13 +1,18 @@
 lenvern delay tables: fine cell at stepped codes
-* Run by bench/model.py, which writes run.spice (.param period tstep tstop) and codes.spice
+* Run by bench/model.py, which writes run.spice (.param period tstep tstop and the rails' start
+* levels vcoarse0 vline0 vcopy0) and codes.spice
 * (the swa and swb sources, three reference periods a code).
 .include header.spice
 .include cells.spice
 .include {ROOT}/spice/replica.spice
 .include run.spice
 
-* supplies
+* supplies; the lines run from linereg's rails, as in the dll
 vcore vdd 0 {vdd}
+xreg vdd vdd_coarse vdd_line vdd_copy 0 linereg
+* The rails start at their loaded levels at the lock code (run.spice, from the lock codes'
+* file); from the idle operating point they take 20 periods or more to settle.
+.ic v(vdd_coarse)={vcoarse0} v(vdd_line)={vline0} v(vdd_copy)={vcopy0}
 
 * Controller clock: 50 ohm driver with 100 ps (10-90) edges, into the pin and its pad capacitance.
 vsrc src 0 pulse(0 {vdd} {period} 125p 125p {period/2-125p} {period})
@@ -23,16 +28,16 @@ cin ck 0 15f $ est. wire along the entry gates
 cw_ck ck 0 30f $ est. wire
 
 * coarse line at code 0: its entry gate and last stage
-xe25 ck vdd e25 vdd 0 nand2 k=1
-xs25 vdd e25 cout vdd 0 stage k=1
+xe25 ck vdd e25 vdd_coarse 0 nand2 k=1
+xs25 vdd e25 cout vdd_coarse 0 stage k=1
 cw_cout cout 0 10f $ est. wire
-xmi1 cout vdd mib vdd 0 nand2 k=1 $ input buffer of the monitor copy
-xmi2 mib vdd mc0 vdd 0 nand2 k=2
+xmi1 cout vdd mib vdd_copy 0 nand2 k=1 $ input buffer of the monitor copy
+xmi2 mib vdd mc0 vdd_copy 0 nand2 k=2
 
 * fine cell under test, into finebuf with the driver and replica inputs as its load
 .include codes.spice
-xfine cout vdd swa0 swa1 swa2 swa3 swa4 swb1 swb2 swb3 swb4 swb5 swb6 fout vdd 0 fine
-xfinebuf fout line vdd 0 finebuf
+xfine cout vdd swa0 swa1 swa2 swa3 swa4 swb1 swb2 swb3 swb4 swb5 swb6 fout vdd_line 0 fine
+xfinebuf fout line vdd_line 0 finebuf
 xdqs_in line vdd 0 gateload wn=10 wp=22 l=0.15
 xclk_in line vdd 0 gateload wn=0.9 wp=1.55 l=0.15
 xrep_in line vdd 0 gateload wn=0.9 wp=1.55 l=0.15

@@ -1,15 +1,16 @@
-# Preset codes of the closed-loop bench at each corner: twelve fine steps above the code where
-# the closed loop locked at that corner, so that the phase step passes a carry and the code next
-# to the balance is a small share of it. The bench prints the error it started with
-# (preset_error_steps).
+# Preset codes of the closed-loop bench at each corner: at least twelve fine steps above the code
+# where the model locks at that corner with the lines on linereg's rails (tt 5, 14; ss 1, 10;
+# ff 2, 11), taking a coarse step as its measured 8.5 to 9.6 fine steps, so that the phase step
+# passes a carry and the code next to the balance is a small share of it. The bench prints the
+# error it started with (preset_error_steps).
 [tt]
-coarse = 5
-fine = 8
+coarse = 7
+fine = 7
 
 [ss]
-coarse = 8
-fine = 9
+coarse = 2
+fine = 14
 
 [ff]
-coarse = 12
-fine = 13
+coarse = 3
+fine = 15

@@ -111,6 +111,14 @@ reasons in `signoff/pending`, which CI prints.
   decision that moves the next code judges the sixth reference edge after the switch, which
   has settled by then at every corner.
 - The DQS driver has its own supply pin (vdd_dqs) so that its power is kept apart.
+- The lines run from quiet rails made inside by linereg: RC-filtered copies of vdd (poles near
+  200 kHz) drive source followers of the kit's 3.3 V native nfet. The coarse line has a rail of
+  its own (vdd_coarse), and the loop's fine cell and the monitor's copy have identical rails
+  (vdd_line and vdd_copy) from identical followers, so the copy matches the loop at any coarse
+  code. The copy's follower has its own gate filter, which takes the copy's turn-on charge
+  without moving vdd_line. The rails sit 0.18 to 0.32 V below vdd, which makes the lines 40 to
+  50% slower than at full supply; tt and ss lock at three periods at 800 MHz, ff at two. The
+  reset hold from power-up is 7 µs.
 
 ## Set-up and use
 
@@ -138,6 +146,8 @@ make model         # real-number model bench at tt, ss and ff
 make tables        # the model's tables of each corner into tests/cases (logic bench input)
 make logic-sweep   # monitor readings with the loop's balance swept across one step
 make power         # power by block in lock at tt
+make supply        # the core with 20 mV pp of 10 MHz supply ripple, with linereg and without, tt
+make settling      # linereg's rails from power-up at the slow and fast R·C corners, cold and hot
 make switching     # one code change at fixed codes, fine step and carry each way, tt, ss, ff
 make crossings     # block benches at the four crossing corners (about 2.5 hours)
 ```
