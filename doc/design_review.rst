@@ -302,7 +302,8 @@ also gives the first version's.
      - The simulation budget used stale rates, and the settling figure had no bench that fits.
      - Medium
      - Budget rebased on recorded rates; settling measured with the lines unclocked.
-     - Each bench's minutes in ``doc/verification.rst``, from the CI run named there.
+     - Each bench's minutes in ``doc/verification.rst``. The CI run on the rails took 43.8
+       minutes on an idle 8-core machine, within the 45 planned; the loops set it at about 30.
 
 Cases of the second reading
 ---------------------------

@@ -135,14 +135,21 @@ Copy follower's charge taken from the shared gate
    vdd_line did not move.
 
 Lines stopped at ss, −40 °C on the rail
-   At ss, 1.71 V, −40 °C the fine cell on vdd_line (1.39 to 1.42 V there) stopped passing the
-   800 MHz clock: the pulses narrowed stage by stage in chain A after the crossing from chain B,
-   whose quarter-width pfets restore the untimed edge, a5 fell for only about 100 ps a period
-   and the output stayed high (a scratch rerun of the fine bench's crossing run, 2026-12-22).
-   The input buffer XI1, skewed the other way to keep the duty cycle, reached only 1.13 V on its
-   output there. The same cell passed this corner at full supply. The linereg, coarse and fine
-   benches all fail there. The cell's crossing pfets and XI1 are to be resized for the rail, with
-   the vernier ratios that also moved on it; until then the corner is listed as pending.
+   At ss, 1.71 V, −40 °C the fine cell on vdd_line (1.39 to 1.43 V there) stops passing the
+   800 MHz clock, and the linereg, coarse and fine benches all fail at that crossing. The input
+   buffer XI1 is skewed by its weak pfet (0.82 µm driving XI2's k = 4.5 input) to delay the timed
+   edge as much as the crossings into chain A delay the other, so the output keeps its duty
+   cycle. On the rail that skew grows from 148 ps at tt to about 300 ps at ss −40 °C, the pulse
+   of the other sign in chains C and B is left about 410 ps wide, and each loaded gate whose
+   leading edge is a pfet rise takes 90 to 120 ps off it while the next gives back 30 to 55; the
+   swing goes incomplete and the pulse dies before chain A (scratch decks of the cell on linereg
+   at fixed codes, 2026-12-22, schematic, outside signoff). The cell passes at 533 MHz there
+   (fout high 47 to 48%), and passed at 800 MHz at full supply. With XI1 at kn 1.225, kp 0.85
+   and the crossings' pfets at kp 2.25 (twice), the same decks gave fout high 48 to 52% at codes
+   0 to 17 at ss −40 °C and 48 to 50% at tt and ss 125 °C, but Δt1 rose by 0.011 t_d at tt, so the
+   change must come with a lighter chain B load (the XDBN gates near k = 1.37, not yet run). It
+   is not in the cell yet; the fine bench, the tables and the loops must be rerun with it, and
+   the corner is listed as pending until then.
 
 Slow rail recovery after a code change
    A code change garbles one wave, so the lines draw less charge for a period. With 48 pF on
@@ -331,6 +338,15 @@ Model agreement at ss after a carry on the rails
    the shorter line draws less, its rail is still high, and the line runs fast. The cure is a
    faster coarse rail at ss (a larger bleeder with smaller fine-rail bleeders within the 50 µA,
    or less capacitance on vdd_coarse), and the tables and loops rerun on it.
+
+Faults lost with the rails
+   In the CI run of the commit that put the lines on the rails, the detector_latch fault stopped
+   the model bench with an error (its detector deck found both sweeps starting on decision 1)
+   where it had given a lock_time figure that failed, so signoff counts it as not caught; the
+   rail changes to the detector deck made a stuck detector an error again (compare "Detector
+   fault read as a bench error"). The monitor_offset_sign fault can catch nothing while
+   logic_failures already fails without it. Both are listed until the bench reports a stuck
+   detector as a figure and the logic bench passes.
 
 Coarse table on a rail that moves with the code
    vdd_coarse falls about 120 mV from coarse code 0 to 12 with three followers, since the line's

@@ -11,6 +11,15 @@ schematic at the same corner.
 Benches and their minutes
 -------------------------
 
+The last CI run, ``bash .ci/run`` on a clean clone of the commit that put the lines on
+linereg's rails (2026-12-22, empty HOME, 8-core machine with nothing else running), took 43.8
+minutes and ended SIGNOFF FAIL (model_agreement at ss, logic_failures, and the faults
+detector_latch and monitor_offset_sign; see the design failures). Its specification part took
+30.1 minutes: the loops 29.4 to 30.1 minutes of wall time, the coarse bench 2.4 to 2.7, the fine
+bench 4.6 to 4.8 a corner with its 20 samples at a 10 ps step, and the model bench 8.9 to 10.1,
+started at about 16 minutes. The faults took 12.7 minutes. The table below is from the CI run
+before the rails.
+
 Each bench's wall-clock minutes at each corner come from the files signoff wrote in its run
 folders during one run of ``bash .ci/run`` on a clean clone of the commit that loosened the loop
 deck's Newton tolerances (2026-12-22), with an empty HOME, on an 8-core machine with nothing
@@ -91,14 +100,16 @@ the same preset in the model and prints the largest difference in phase error pe
 as a share of the phase step (``model_error_pct``), and every cycle in which the two runs' codes
 differ.
 
-The figures are from ``signoff sim signoff/lenvern.toml loop --corner C --out
-build/signoff/loop_C`` for C = tt, ss and ff, started together on 2026-12-22 (schematic, 5 ps
-deck without bypass and with the looser tolerances, the presets above). The three corners ran
-side by side on an otherwise idle 8-core machine, each with its own table decks one at a time
-beside it. The CI run above gave the same figures to the last digit printed, with the minutes
-of its own table.
+The lines run from linereg's rails, which the deck starts at their levels at the corner's lock
+code (``tests/cases/lock_codes.toml``), and the window with mon_en high starts 16 periods after
+mon_en rises, the two logic cycles whose decisions the monitor drops. The bench checks that
+vdd_copy has settled within 1 mV before that window. The figures are from ``signoff sim
+signoff/lenvern.toml loop --corner C --out build/signoff/loop2_C`` for C = tt, ss and ff,
+started together on 2026-12-22 (schematic, 5 ps deck without bypass, the presets of
+``tests/cases/loop_presets.toml``), on a machine that also ran the supply ripple study and
+scratch decks, so the minutes are high.
 
-.. list-table:: Closed loop on transistors, 800 MHz, schematic
+.. list-table:: Closed loop on transistors, 800 MHz, schematic, lines on linereg's rails
    :header-rows: 1
 
    * - Figure
@@ -106,70 +117,77 @@ of its own table.
      - ss
      - ff
    * - Preset, lock code (coarse, fine)
-     - 5, 8; 4, 6
-     - 8, 9; 7, 7
-     - 12, 13; 11, 11
+     - 7, 7; 6, 5
+     - 2, 14; 1, 13
+     - 3, 15; 2, 12
+   * - Preset above the lock (fine steps)
+     - 12
+     - 11
+     - 13
    * - Lock rule that froze the codes
      - three alternating
      - three alternating
-     - D D U U
+     - three alternating
    * - Settling from the preset (logic cycles)
      - 32
-     - 32
-     - 32
+     - 30
+     - 34
    * - Phase error, mon_en low and high (ps)
-     - +1.11, +0.94
-     - −13.30, −13.82
-     - −15.91, −15.99
+     - +0.34, −1.15
+     - +28.57, +26.66
+     - −13.67, −14.79
+   * - vdd_copy settled after mon_en rises (periods); its step (mV)
+     - 6; −134
+     - 7; −163
+     - 5; −118
    * - clk_wr to dqs_pad skew (ps)
-     - −4.1
-     - +2.1
-     - +3.9
+     - −3.3
+     - +3.4
+     - +7.8
    * - Power, copy off and on (mW)
-     - 4.72, 7.52
-     - 4.55, 7.20
-     - 5.37, 8.46
+     - 4.42, 6.87
+     - 4.17, 6.60
+     - 4.67, 7.35
    * - Power over a monitor cycle (mW; the row is at tt)
-     - 5.42
-     - 5.21
-     - 6.15
+     - 5.03
+     - 4.78
+     - 5.34
    * - Phase step (ps)
-     - 126.1
-     - 169.6
-     - 94.4
+     - 171.8
+     - 198.7
+     - 154.1
    * - Model against transistors (% of the phase step)
-     - 15.5
-     - 0.3
-     - 15.2
+     - 10.1
+     - 30.5
+     - 1.7
    * - Cycles with the two runs' codes apart, largest gap
-     - 7, 2 steps
      - 0
-     - 7, 2 steps
+     - 7, 3 steps
+     - 0
    * - ngspice CPU minutes, simulated ns
-     - 19.4, 369
-     - 18.1, 369
-     - 20.5, 369
-   * - Wall minutes of the bench, with its model tables
-     - 19.4
-     - 18.2
-     - 20.6
+     - 29.6, 384
+     - 26.8, 364
+     - 31.5, 404
+   * - CPU minutes of the bench's model tables
+     - 12.5
+     - 12.2
+     - 13.3
 
-The model takes the transistors' decision in every cycle of the slew, through the carry at each
-corner, except at the code next to the balance at tt and ff. There the transistors read code 6
-(tt) and code 11 (ff) late and step down once more, while the model reads it early and turns, so
-the two runs stand two codes apart for two cycles (cycles 30 and 31) and freeze one code apart
-(tt 4, 6 against 4, 7; ff 11, 11 against 11, 12). Those two cycles set the figure, 19.6 ps of
-126.1 at tt and 14.3 ps of 94.4 at ff. At ss the model follows every decision to the same lock.
-A first run of the same day with presets thirteen fine steps above lock (fourteen at ss, whose
-lock code had moved) gave 14.5, 0.4 and 14.2% in 389 to 409 ns and 30 to 34 CPU minutes, with
-the same disagreement.
+At tt and ff the model takes the transistors' decision in every cycle and freezes at the same
+codes; the figure comes from the first cycle after the preset, where the rails are still
+moving from the preset's code change. At ss the transistors' first decision after the carry
+from coarse 2 fine 3 to coarse 1 fine 12 reads early where the model reads late, because
+vdd_coarse, at a few stages' current, is still high six periods after the carry; the
+transistors then freeze at 1, 13 with +28.6 ps, two to three codes above the model's 1, 10 to
+11, and the row misses (design failures). The ss phase error is inside the ±40 ps row and
+outside the ±25 ps stretch figure. tt and ss lock at three periods of loop delay, ff at two. The
+copy's enable moves the phase error by −1.5, −1.9 and −1.1 ps, and vdd_line by 0.001 to
+0.004 mV. A first set of runs on the first linereg (48 pF output capacitors, three coarse
+followers) gave 63.1, 16.5 and 5.5% for the model against the transistors, +20.2, −2.8 and
+−15.6 ps of phase error, and 5.14 mW at tt.
 
-Without device bypass the ss loop froze at code 7, the late code of the pair 6, 7 that the
-breakdown bench finds, with −13.9 ps. With bypass it had frozen at code 8, 1.27 codes above
-the balance, with +0.8 ps (Why the ss loop froze at code 8, below). tt and ff froze at the same
-codes as with bypass, within 0.1 ps of the same phase error. The copy's enable moves the loop's
-phase error by −0.17, −0.52 and −0.08 ps at tt, ss and ff (review finding 15), a small part of
-a fine step. Each loop run held about 1.5 GB.
+Before the rails (with every block on vdd) the loop locked with +1.1, −13.8 and −16.0 ps, 5.42 mW at tt and 15.5, 0.3 and 15.2% of agreement (CI run of the
+commit that loosened the loop deck's tolerances).
 
 Solver tolerances of the loop deck
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1155,6 +1173,12 @@ Block benches at the crossing corners
 sign-off corners: slow and cold (ss, 1.71 V, −40 °C), fast and hot at low supply (ff, 1.71 V,
 125 °C), and passives against transistors (ss at 1.71 V and 125 °C with low resistors and
 capacitors, ff at 1.89 V and −40 °C with high ones). The figures come from the schematic.
+The table below is from before the quiet rails. On the rails (``signoff sim bench/crossings.toml
+coarse fine``, first linereg, 2026-12-22) the coarse and fine benches gave a fine step of 13.5,
+19.9 and 12.6 ps, lock_low 296, 194 and 324 MHz and lock_high 1250, 800 and 1250 MHz at ff
+1.71 V 125 °C, ss with low R and C, and ff with high R and C, and failed at ss 1.71 V −40 °C,
+where the fine cell stops passing the clock (design failures). The linereg bench there failed
+the same way, and at ff 1.71 V 125 °C gave the figures in Quiet rails, above.
 
 .. list-table:: Block benches at the crossing corners, schematic
    :header-rows: 1

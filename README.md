@@ -30,57 +30,45 @@ The transistor figures below come from the schematic: transistor netlists of the
 junction areas and estimated wire loads, no layout yet. The model figures come from the
 real-number model with tables measured on the schematic at the same corner. Every figure below
 comes from the CI run of `signoff run signoff/lenvern.toml` named in `doc/verification.rst`
-(bash .ci/run on a clean clone with an empty HOME, 2026-12-22, 8-core machine with nothing else
-running). The corners
-are tt 1.8 V 25 °C, ss 1.71 V 125 °C with high resistors and capacitors and ff 1.89 V −40 °C with
-low ones. The loop figures are from the loop bench with the presets of
-`tests/cases/loop_presets.toml`, the line figures from the coarse and fine benches, the lock
-times from the model bench, and the logic figures from the logic bench.
+(bash .ci/run on a clean clone of the commit that put the lines on linereg's rails, with an
+empty HOME, 2026-12-22, 8-core machine with nothing else running). The corners are tt 1.8 V
+25 °C, ss 1.71 V 125 °C with high resistors and capacitors and ff 1.89 V −40 °C with low ones.
+That run ended SIGNOFF FAIL: two rows met before the rails are missed on them, and two faults
+are no longer caught (below).
 
 | Figure | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
 | Loop locked from preset codes and held to the end of the run | 1 | 1 | 1 | 1 | loop | met |
-| Static phase error, ref_in to dqs_pad, 800 MHz (larger of mon_en low and high) | ±40 ps | +1.1 ps | -13.8 ps | -16.0 ps | loop | met, and inside the ±25 ps stretch figure |
-| Shift of the phase error when the monitor copy runs | | -0.17 ps | -0.52 ps | -0.08 ps | loop | reported (review finding 15) |
-| Power at 800 MHz in lock, DQS driver excluded, averaged over a monitor cycle | 6 mW | 5.42 mW | 5.21 mW | 6.15 mW | loop | met (the row is at tt) |
-| Power with the copy on, and off | | 7.52, 4.72 mW | 7.20, 4.55 mW | 8.46, 5.37 mW | loop | reported |
-| clk_wr to dqs_pad skew | | -4.1 ps | +2.1 ps | +3.9 ps | loop | reported |
-| Preset, lock code (coarse, fine) and settling | | 5, 8 to 4, 6, 32 logic cycles | 8, 9 to 7, 7, 32 logic cycles | 12, 13 to 11, 11, 32 logic cycles (D D U U) | loop | reported |
-| Model against transistors after the preset's twelve-step phase step | 20% | 15.5% | 0.3% | 15.2% | loop | met |
-| Lock time from reset at 533 and 800 MHz (model) | 512 cycles | 313, 233 | 273, 273 | 153, 217 | model | met |
-| Lowest lock frequency (coarse range plus fine span) | 533 MHz | 362 MHz | 269 MHz | 486 MHz | coarse | met |
-| Highest frequency with 40% high and low times at the top code | 800 MHz | 1250 MHz | 1000 MHz | 1600 MHz | coarse | met |
-| Duty cycle at the top coarse code, 800 MHz | | 49.0% | 47.4% | 49.6% | coarse | reported |
-| Coarse step t_d | | 105.4 ps | 141.9 ps | 78.5 ps | coarse | reported |
-| Fine step, mean over the loop codes | 25 ps | 10.48 ps | 13.92 ps | 8.06 ps | fine | met |
-| Fine span less one coarse step | 1 step | 1.97 | 1.82 | 2.30 | fine | met |
-| Fine monotonic and DNL, nominal | | 1, 0.08 | 1, 0.10 | 1, 0.06 | fine | reported |
+| Static phase error, ref_in to dqs_pad, 800 MHz (larger of mon_en low and high) | ±40 ps | -1.2 ps | +28.6 ps | -14.8 ps | loop | met; ss outside the ±25 ps stretch figure |
+| Shift of the phase error when the monitor copy runs | | -1.49 ps | -1.91 ps | -1.12 ps | loop | reported (review findings 15 and 19) |
+| Power at 800 MHz in lock, DQS driver excluded, averaged over a monitor cycle | 6 mW | 5.03 mW | 4.78 mW | 5.34 mW | loop | met (the row is at tt) |
+| Power with the copy on, and off | | 6.87, 4.42 mW | 6.60, 4.17 mW | 7.35, 4.67 mW | loop | reported |
+| Preset and lock code (coarse, fine) | | 7, 7 to 6, 5 | 2, 14 to 1, 13 | 3, 15 to 2, 12 | loop | reported |
+| Model against transistors after the preset's phase step | 20% | 10.1% | 30.5% | 1.7% | loop | missed at ss |
+| Lock time from reset at 533 and 800 MHz (model) | 512 cycles | 217, 217 | 121, 121 | 193, 145 | model | met |
+| Lowest lock frequency (coarse range plus fine span) | 533 MHz | 215 MHz | 168 MHz | 291 MHz | coarse | met |
+| Highest frequency with 40% high and low times at the top code | 800 MHz | 1000 MHz | 800 MHz | 1250 MHz | coarse | met, ss without margin |
+| Fine step, mean over the loop codes | 25 ps | 16.19 ps | 20.05 ps | 12.56 ps | fine | met |
+| Fine span less one coarse step | 1 step | 2.60 | 2.47 | 2.84 | fine | met |
 | Fine monotonic, 20 fixed-seed mismatch samples at tt | 1 | 20 of 20 | | | fine | met |
-| Fine DNL, 20 fixed-seed mismatch samples at tt | 0.8 step | 0.22 to 0.8002 | | | fine | unmet in one sample, after three attempts |
-| Δt1 / t_d and Δt2 / t_d (0.2 and 0.5 within 2%) | | 0.200, 0.504 | 0.198, 0.502 | 0.201, 0.504 | fine | |
-| One coarse step in fine steps (10 intended) | | 10.03 | 10.18 | 9.70 | fine | |
-| Fine cell power at 800 MHz | | 1.93 mW | 1.79 mW | 2.08 mW | fine | |
-| Logic bench failures and cases (model, all corners' tables) | 0, 8 | 0 failures, 24 cases | | | logic | met |
+| Fine DNL, 20 fixed-seed mismatch samples at tt | 0.8 step | 0.21 to 0.853 | | | fine | unmet in one sample, after three attempts |
+| Logic bench failed checks and cases (model, all corners' tables) | 0, 8 | 9 failed checks, 25 cases | | | logic | missed: the 300 MHz ff case and the drift past the top |
 | Output bits unknown after reset (Icarus) | 0 | 0 | | | logic | met |
 
-The loop starts from preset codes twelve fine steps above its lock code, slews through a carry,
-locks at every corner and holds lock with the monitor copy off and on. At tt and ss it locks
-after three alternating decisions; at ff the code next to the balance lies inside the detector's
-resolution window, and it locks on D D U U at that code (design decisions, below). The loop deck
-runs at a 5 ps step without device bypass, which moved the detector's decisions and had frozen
-the ss loop one code too high. The 5 ps step leaves about 1.5 ps of step error in the figures (a
-2.5 ps run with bypass gave -0.15, +0.30 and -9.8 ps at tt, ss and ff, for 3.4 times the CPU
-time). Its Newton tolerances are looser than ngspice's defaults, which removed the retried time
-points and moved the phase error by 0.15 ps at most. The static phase error is +1.1, -13.8 and
--16.0 ps at tt, ss and ff, inside the ±25 ps
-stretch figure. The power row's figure is 5.42 mW at tt, averaged over a monitor cycle in which the copy
-runs one window in four. The fine cell at 4.5 times the coarse width is monotonic in every
-mismatch sample, and its DNL misses the 0.8 step limit by a hair in one sample of 20 after three
-recorded attempts. The model takes the transistors' decision in every cycle of the twelve-step
-slew except at the code next to the balance at tt and ff, which it reads the other way, and it
-freezes one code from them there: 15.5, 0.3 and 15.2% of the phase step against the 20% row. The
-supply ripple and jitter runs, the monitor's transistor bench, the logic's flow and the fine
-line's layout are not built yet.
+The lines now run from linereg's quiet rails, 0.18 to 0.32 V below vdd, and are 40 to 50%
+slower than at full supply. With 20 mV pp of 10 MHz ripple on the supplies the pad moves
+12.1 ps pp at tt with the rails and 54.0 ps pp with the lines on vdd (`make supply`, fixed codes).
+tt and ss lock at three periods of loop delay and ff at two. Two rows met before are missed.
+At ss the loop's first decision after a carry judges vdd_coarse before it settles, the loop
+freezes two to three codes above the model, and the agreement is 30.5%. The logic bench's
+300 MHz case with the ff tables locks instead of failing, since on the rails one 300 MHz period
+lies inside the ff line's range, and the case that drifts past the top of the range freezes
+instead of restarting. With the logic rows failing, the logic fault can no longer be caught,
+and the detector_latch fault now stops the model bench with an error instead of failing a row.
+At ss 1.71 V −40 °C the fine cell stops passing the 800 MHz clock on its rail. Each is in
+`doc/failures.rst` and `signoff/pending` with its cause and the fix in view. The supply ripple
+and jitter runs in the closed loop, the monitor's transistor bench, the logic's flow and the
+fine line's layout are not built yet.
 
 Only a `signoff run` whose last line is SIGNOFF PASS signs lenvern off. The rows that are not
 met yet, and the parts of the specification that are not built yet, are listed with their
@@ -132,10 +120,10 @@ make test               # unit tests, the logic bench, then signoff run, whole
 ```
 
 `make setup` installs the Python packages of `requirements.txt`; `.ci/run` does it first. The
-transistor loop takes 18 to 21 minutes of CPU a corner at its 5 ps step without device bypass,
-for 369 ns from a twelve-step preset, with its model tables beside it at low priority. It sets
+transistor loop takes 27 to 32 minutes of CPU a corner at its 5 ps step without device bypass,
+for 364 to 404 ns from a twelve-step preset, with its model tables beside it at low priority. It sets
 the time of CI, which runs it at three corners. `make test` runs signoff with one job more than
-the machine has cores, so that all three loop corners start at once. The last CI run took 40.8
+the machine has cores, so that all three loop corners start at once. The last CI run took 43.8
 minutes on an idle 8-core machine (2026-12-22), within the 45 planned; the specification aims at
 30. `doc/verification.rst` gives each bench's minutes.
 
