@@ -552,8 +552,8 @@ def measure_tables(folder, vdd, header, netlist, corner, step_ps=TABLE_STEP_PS, 
 
 # assembled-core deck: fixed delays at the corner's lock code
 
-def lock_code(corner, path=LOCK_CODES):
-    """(coarse, fine) near the loop's lock at corner, from tests/cases/lock_codes.toml."""
+def lock_entry(corner, path=LOCK_CODES):
+    """The table of corner in tests/cases/lock_codes.toml."""
     try:
         table = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
@@ -561,6 +561,12 @@ def lock_code(corner, path=LOCK_CODES):
     entry = table.get(corner)
     if not isinstance(entry, dict):
         raise MeasureError(f"{path} has no lock code for corner {corner}")
+    return entry
+
+
+def lock_code(corner, path=LOCK_CODES):
+    """(coarse, fine) near the loop's lock at corner, from tests/cases/lock_codes.toml."""
+    entry = lock_entry(corner, path)
     coarse, fine = entry.get("coarse"), entry.get("fine")
     if type(coarse) is not int or type(fine) is not int:
         raise MeasureError(f"{path}: corner {corner} needs integer coarse and fine codes")
@@ -571,13 +577,7 @@ def lock_code(corner, path=LOCK_CODES):
 
 def rail_starts(corner, path=LOCK_CODES):
     """Start levels of the rails at corner, from tests/cases/lock_codes.toml, as deck parameters."""
-    try:
-        table = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise MeasureError(f"{path}: {error}") from None
-    entry = table.get(corner)
-    if not isinstance(entry, dict):
-        raise MeasureError(f"{path} has no lock code for corner {corner}")
+    entry = lock_entry(corner, path)
     starts = {}
     for rail in RAILS:
         level = entry.get(rail)
