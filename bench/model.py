@@ -450,7 +450,10 @@ def detector_figures(up, down):
 
     A detector whose two sweeps give one and the same decision throughout is stuck: its sense
     is 0, bbpd_stuck is that decision, and the offset and window, which it does not have, are 0.
-    bbpd_stuck is -1 for a detector that turns."""
+    So is one whose two sweeps both turn once and the same way, since a detector that follows
+    the skew turns one way going up and the other way coming down: its decisions leave the
+    latch's power-up state once and never come back, and bbpd_stuck is the decision both end
+    on. bbpd_stuck is -1 for a detector that turns."""
     whole = [decision for _, decision in up + down]
     if len(up) >= 4 and len(down) >= 4 and len(set(whole)) == 1:
         return {"bbpd_sense": 0, "bbpd_stuck": whole[0], "bbpd_offset": 0.0, "bbpd_window": 0.0}
@@ -462,7 +465,7 @@ def detector_figures(up, down):
             raise MeasureError(f"detector {name} sweep: {turns} turns in {decisions}")
         starts.append(decisions[0])
     if starts[0] == starts[1]:
-        raise MeasureError(f"detector sweeps both start on decision {starts[0]}")
+        return {"bbpd_sense": 0, "bbpd_stuck": 1 - starts[0], "bbpd_offset": 0.0, "bbpd_window": 0.0}
     sense = 1 if starts[0] == 1 else -1
     taken = [(skew, decision if sense > 0 else 1 - decision) for skew, decision in up + down]
     early = max(skew for skew, decision in taken if decision)

@@ -25,7 +25,8 @@ Findings of the plan review
      - High
      - Capture half a period after edge 6 in a fast flop inside bbpd; the logic registers
        ``early`` with no gate in front of the flop; the fine counter acts every second logic
-       cycle; the search steps on one-cycle-old decisions and backs off two steps. The same
+       cycle and drops the decision after a carry, whose rails take longer than a period to
+       recover; the search steps on one-cycle-old decisions and backs off two steps. The same
        cycle also comes from the detector's hysteresis when a code lies inside its resolution
        window (seen at ff with the loop deck at a 5 ps step), so the lock indicator also
        freezes on U U D D or D D U U, at the middle code.
@@ -65,9 +66,15 @@ Findings of the plan review
    * - 5
      - The 300 MHz failure depended on the minimum loop delay and could lock at one period at ff.
      - Medium
-     - A run of more than 14 early decisions raises ``fail``.
-     - The logic bench's 300 MHz case with the ff tables (model): fail raised, never locked. The
-       rerun with the extracted fine cell's table waits for the layout.
+     - A run of more than 14 early decisions raises ``fail``. On the rails the ff line's
+       shortest loop delay grew to 2.15 ns, and the early run from it at 300 MHz (10 codes) came
+       within a code of 533 MHz's half period, so the search now also counts the late half
+       period after its first turn and raises ``fail`` above ten codes (about 13 at 300 MHz on
+       the ff line, about 8 at 533 MHz).
+     - The logic bench's 300 MHz and 180 MHz cases with the ff tables of the rails (model,
+       2026-12-22): fail raised, never locked; the unit bench's 300 MHz sweep of the shortest
+       loop delay from 1.9 to 2.6 ns. The rerun with the extracted fine cell's table waits for
+       the layout.
    * - 6
      - The monitor copy was not loaded like the main output and its taps quantised a whole step.
      - High
@@ -297,7 +304,9 @@ also gives the first version's.
        13.75 ns, listed), and a regulator with loop gain was not built for it: its loop would be
        slower than a follower, whose output resistance 1/gm is already the fastest this current
        allows, so no regulator at a 50 µA bias settles within 1.25 ns. This is an argument, not a
-       run.
+       run. The loop therefore drops its decision after a carry, and the next one judges a code
+       in force for a whole logic cycle; with it the ss loop meets the model agreement (loop
+       bench, 2026-12-22, schematic; design failures).
    * - 23
      - The simulation budget used stale rates, and the settling figure had no bench that fits.
      - Medium

@@ -231,9 +231,29 @@ U U D D limit cycle at ff
    300 MHz period (3.33 ns) lies in range at coarse 10. From the shortest delay the search runs
    10 early decisions, under the early-run limit of 14, turns, and locks at one period (logic
    bench on the ff tables of the rails, 2026-12-22). No early-run limit separates it from
-   533 MHz, whose early half-period is 8 codes, by more than a code. The case stays in and fails;
-   the way out is a search that measures a whole half period before it accepts the first turn,
-   or a shorter minimum loop delay.
+   533 MHz, whose early half-period is 8 codes, by more than a code.
+
+   The early run that ends at the first turn starts wherever the shortest delay falls, so it
+   measures nothing. The search now keeps stepping after its first turn to count the late run
+   that follows, a whole half period, and raises fail when it passes ten codes; otherwise it
+   backs off to the last early code before the turn, as before. At 300 MHz on the ff line that
+   run is about 13 codes, and at 533 MHz at most about 8 (9 on a line 15% faster than ff), so
+   the limit sits two codes from each. A run cut short by the top code is taken as short
+   enough, which leaves a slow reference undetected only when its first turn lies within ten
+   codes of the top; at 300 MHz on the ff line the turn is at code 9. The measurement adds
+   about five logic cycles to a search at 800 MHz. The logic bench's 300 MHz and 180 MHz ff
+   cases now fail as the specification asks, and the unit bench fails every loop delay from
+   1.9 to 2.6 ns at 3.33 ns on its abstract line (logic bench and unit bench, 2026-12-22).
+   The unit bench's searches now run on a periodic target, since a reference without a period
+   has an endless late half period and fails.
+
+Drift past the top on the rails
+   The logic bench's case that ramps the drift past the top of the range placed its start six
+   steps early by taking a coarse step as ten fine steps. On the rails' tt tables a coarse step
+   near the top codes is 10.8 to 11.1 fine steps, so from coarse 6 to 25 the start was about 19
+   steps off, and the loop locked at coarse 25 fine 6 with the pad 584 ps off instead of
+   walking to the top. The case now takes both delays from the tables, and restarts from
+   coarse 25 fine 15 as it should (logic bench, 2026-12-22).
 
 Model
 -----
@@ -314,7 +334,7 @@ Detector fault read as a bench error
 A detector that never turns
    The next circuit fault takes the gate of the SR latch's pull-down on hold from outp instead
    of outm, so the latch is never set and the detector reads late at every skew of the table
-   sweeps at tt, ss and ff (decks on a patched copy). The model bench stopped on those sweeps
+   sweeps at tt, ss and ff (decks on a patched copy, lines on vdd). The model bench stopped on those sweeps
    ("0 turns"), a bench error again. A detector whose two sweeps give one decision throughout
    is now recorded as stuck (sense 0, with that decision), and the model's detector gives it at
    every skew. Under the fault the model's search then runs to the top code and raises fail,
@@ -335,9 +355,19 @@ Model agreement at ss after a carry on the rails
    above the model's 1, 10 to 11. The decision judges the sixth edge after the selects switch,
    7.5 ns on, while vdd_coarse, at a few stages' current and 79 µA with its bleeder, takes
    13.75 ns at ss to come within 0.5 mV of its new level after a coarse step (linereg bench):
-   the shorter line draws less, its rail is still high, and the line runs fast. The cure is a
-   faster coarse rail at ss (a larger bleeder with smaller fine-rail bleeders within the 50 µA,
-   or less capacitance on vdd_coarse), and the tables and loops rerun on it.
+   the shorter line draws less, its rail is still high, and the line runs fast.
+
+   The loop bench's waves of that run show the pad edge 74 ps early two periods after the carry,
+   then 40, 14, 4.5 and 0.9 ps early a period apart, and the edge that the decision judges was
+   14 ps early against a settled error of 8.6 ps late. A plain fine step left 9.6 ps at that
+   edge. Getting within 0.5 mV in one period would take about 0.5 mA of bias on vdd_coarse,
+   ten times the plan's budget, so the rail was left as it is and the logic drops the
+   decision that follows a carry: the next decision, two cycles later, judges a code that has
+   been in force for a whole cycle. A carry costs two logic cycles. The rail's settling stays
+   listed against the plan's one period. With it the ss loop judges coarse 1 fine 12 late, as
+   the model does, and both freeze at coarse 1 fine 11 with −13.1 ps; the agreement is 10.1,
+   5.9 and 1.8% at tt, ss and ff, with the runs' codes apart in no cycle (``signoff sim`` of
+   the loop bench at each corner, 2026-12-22, schematic, presets twelve steps above the lock).
 
 Faults lost with the rails
    In the CI run of the commit that put the lines on the rails, the detector_latch fault stopped
@@ -345,8 +375,17 @@ Faults lost with the rails
    where it had given a lock_time figure that failed, so signoff counts it as not caught; the
    rail changes to the detector deck made a stuck detector an error again (compare "Detector
    fault read as a bench error"). The monitor_offset_sign fault can catch nothing while
-   logic_failures already fails without it. Both are listed until the bench reports a stuck
-   detector as a figure and the logic bench passes.
+   logic_failures already fails without it.
+
+   With the lines on the rails the patched latch reads early from the start of both sweeps
+   (its power-up state), turns late once, at +3.9 ps going up and at +4.4 ps coming down, and
+   never reads early again (detector deck at tt on a patched copy, 2026-12-22). A detector that
+   follows the skew turns one way going up and the other way coming down, so two sweeps that
+   both turn once and the same way are now read as a stuck detector at the decision they end
+   on. With that table the model's search runs to the top code and raises fail at 800 MHz, and
+   the lock row reads the run's limit (model on the committed tt tables with the patched
+   detector's figures). The logic bench passes again (below), so monitor_offset_sign has a
+   row to move; on a patched copy it gives 9 failures.
 
 Coarse table on a rail that moves with the code
    vdd_coarse falls about 120 mV from coarse code 0 to 12 with three followers, since the line's

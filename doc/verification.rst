@@ -1088,19 +1088,20 @@ with the model's drift. Some errors are present before calibration as the loop's
 L or at L + 1, and the rest are applied after it. The reset test (``tb/reset_tb.sv``) holds every
 input unknown until reset and checks every output bit on each of 256 cycles after release.
 
-.. list-table:: Logic bench, model with the committed tables (``sh bench/logic.sh``, 2026-12-21)
+.. list-table:: Logic bench, model with the committed tables of the rails (``sh bench/logic.sh``, 2026-12-22)
    :header-rows: 1
 
    * - Case
      - Result
    * - Cold lock at 800 and 533 MHz, tt tables
-     - Lock after 240 and 320 reference cycles, pad error −0.2 and −1.1 ps
+     - Lock after 248 and 264 reference cycles, pad error −10.9 and −13.3 ps
    * - Cold lock at 800 and 533 MHz, ss tables
-     - Lock after 280 and 280 reference cycles, pad error −15.0 and −17.4 ps
+     - Lock after 152 and 160 reference cycles, pad error −32.1 and −34.5 ps
    * - Cold lock at 800 and 533 MHz, ff tables
-     - Lock after 224 and 160 reference cycles, pad error −17.7 and −19.4 ps
-   * - 300 MHz, ff tables
-     - fail raised after 160 reference cycles at coarse code 15, never locked
+     - Lock after 184 and 248 reference cycles, pad error −25.8 and −29.2 ps
+   * - 300 MHz and 180 MHz, ff tables
+     - fail raised when the late half period after the first turn passed ten codes (coarse
+       code 20 at 300 MHz), never locked
    * - A code at the balance, inside the detector's window, ff tables
      - From a preset three codes below, lock on U U D D at that code
    * - Top code with no turn (all late, and late then early)
@@ -1120,7 +1121,9 @@ input unknown until reset and checks every output bit on each of 256 cycles afte
    * - Reset test
      - No output bit unknown after reset
 
-All 24 cases ran with no failure. ``make logic-sweep`` sweeps the loop's balance across one step
+All 25 cases ran with no failure. The run before the search counted the late half period
+failed 9 checks: the 300 MHz case locked at one period, and the drift past the top, which took
+a coarse step as ten fine steps, froze at coarse 25 fine 6 (design failures). ``make logic-sweep`` sweeps the loop's balance across one step
 with the tt tables, outside CI. In its last run, with the 10 ps tables and the detector drawing
 a random bit inside its window, two of its five cases failed: with the balance 0.9 step above
 L, two readings were 1.10 steps off, past the specification's 1-step limit. It has not been

@@ -1,11 +1,14 @@
 // lenvern loop logic
 //
 // The sequencer starts at coarse code 0, waits two cycles and steps the coarse
-// code up once a cycle on decisions that are one cycle old, backing off two
-// steps at the first early-to-late turn. A Gray-coded fine counter then moves
-// one fine code every second cycle, carries into the coarse code by ten fine
-// codes at either end, and freezes both codes once three successive decisions
-// alternate, or once four run U U D D or D D U U. After lock the monitor calibrates a copy of the fine cell against
+// code up once a cycle on decisions that are one cycle old. At the first
+// early-to-late turn it goes on stepping to measure the late half period that
+// follows, fails if that exceeds HALF_PERIOD_LIMIT codes, and otherwise backs
+// off to the last early code before the turn. A Gray-coded fine counter then
+// moves one fine code every second cycle, carries into the coarse code by ten
+// fine codes at either end, drops the decision that follows a carry, and
+// freezes both codes once three successive decisions alternate, or once four
+// run U U D D or D D U U. After lock the monitor calibrates a copy of the fine cell against
 // the loop's last pair of codes, then reads the locked error through five taps
 // of the copy and raises lol at a reading of two steps either way.
 //
@@ -61,6 +64,7 @@
 module lenvern_logic #(
     parameter int COARSE_STAGES       = 26,
     parameter int EARLY_RUN_LIMIT     = 14,
+    parameter int HALF_PERIOD_LIMIT   = 10,
     parameter int DRAIN_CYCLES        = 4,
     parameter int PRESET_COARSE_RESET = 0,
     parameter int PRESET_FINE_RESET   = 9
@@ -255,6 +259,10 @@ module lenvern_logic #(
   logic                  wait_count, wait_count_next;
   logic                  prev_early, prev_early_next;
   logic [RUN_WIDTH-1:0]  early_run, early_run_next;
+  logic                  measuring, measuring_next;
+  logic [CW-1:0]         turn, turn_next;
+  logic [CW-1:0]         late_run, late_run_next;
+  logic                  settle, settle_next;
   logic                  act, act_next;
   logic                  last_up, last_up_next;
   logic                  before_up, before_up_next;
@@ -282,6 +290,10 @@ module lenvern_logic #(
     wait_count_next      = wait_count;
     prev_early_next      = prev_early;
     early_run_next       = early_run;
+    measuring_next       = measuring;
+    turn_next            = turn;
+    late_run_next        = late_run;
+    settle_next          = settle;
     act_next             = act;
     last_up_next         = last_up;
     before_up_next       = before_up;
@@ -310,32 +322,62 @@ module lenvern_logic #(
           coarse_next     = coarse + 1'b1;
           prev_early_next = 1'b0;
           early_run_next  = '0;
+          measuring_next  = 1'b0;
           state_next      = SEARCH;
         end
 
-      // early_q judges the code of the previous cycle (judged)
+      // early_q judges the code of the previous cycle (judged). The early run
+      // that ends at the first turn may have started inside a half period, so
+      // the late run after it is what measures the period. At 300 MHz on the
+      // ff line that late run is about 13 codes and at 533 MHz at most 9.
       SEARCH: begin
         prev_early_next = early_q;
         early_run_next  = early_q ? early_run + 1'b1 : '0;
-        if (!early_q && prev_early) begin
-          coarse_next         = judged - 1'b1;
+        if (!measuring) begin
+          if (!early_q && prev_early) begin
+            turn_next      = judged;
+            late_run_next  = CW'(1);
+            measuring_next = 1'b1;
+            if (judged == COARSE_TOP) begin
+              coarse_next         = judged - 1'b1;
+              fine_gray_next      = gray_of(INDEX_MID);
+              act_next            = 1'b0;
+              settle_next         = 1'b0;
+              decision_count_next = 2'd0;
+              state_next          = TRACK;
+            end else if (coarse != COARSE_TOP) coarse_next = coarse + 1'b1;
+          end else if (early_q && early_run == RUN_WIDTH'(EARLY_RUN_LIMIT)) begin
+            state_next = FAIL;
+          end else if (judged == COARSE_TOP) begin
+            state_next = FAIL;
+          end else if (coarse != COARSE_TOP) begin
+            coarse_next = coarse + 1'b1;
+          end
+        end else if (!early_q && late_run == CW'(HALF_PERIOD_LIMIT)) begin
+          state_next = FAIL;
+        end else if (early_q || judged == COARSE_TOP) begin
+          // a late run cut short by the top code is taken as short enough
+          coarse_next         = turn - 1'b1;
           fine_gray_next      = gray_of(INDEX_MID);
           act_next            = 1'b0;
+          settle_next         = 1'b0;
           decision_count_next = 2'd0;
           state_next          = TRACK;
-        end else if (early_q && early_run == RUN_WIDTH'(EARLY_RUN_LIMIT)) begin
-          state_next = FAIL;
-        end else if (judged == COARSE_TOP) begin
-          state_next = FAIL;
-        end else if (coarse != COARSE_TOP) begin
-          coarse_next = coarse + 1'b1;
+        end else begin
+          late_run_next = late_run + 1'b1;
+          if (coarse != COARSE_TOP) coarse_next = coarse + 1'b1;
         end
       end
 
+      // A carry changes the coarse code, and vdd_coarse and vdd_line take
+      // longer than a period to recover from it, so the next decision is
+      // dropped and the one after judges the new code.
       TRACK:
         if (hold == '0) begin
           act_next = !act;
-          if (act) begin
+          if (act && settle) begin
+            settle_next = 1'b0;
+          end else if (act) begin
             fine_eval           = 1'b1;
             last_up_next        = early_q;
             before_up_next      = last_up;
@@ -353,6 +395,7 @@ module lenvern_logic #(
               else if (coarse != COARSE_TOP) begin
                 coarse_next    = coarse + 1'b1;
                 fine_gray_next = gray_of(fine_index + 1'b1 - CARRY);
+                settle_next    = 1'b1;
               end else
                 state_next = START;
             end else begin
@@ -361,6 +404,7 @@ module lenvern_logic #(
               else if (coarse != '0) begin
                 coarse_next    = coarse - 1'b1;
                 fine_gray_next = gray_of(fine_index - 1'b1 + CARRY);
+                settle_next    = 1'b1;
               end else
                 state_next = START;
             end
@@ -372,6 +416,7 @@ module lenvern_logic #(
       LOCKED:
         if (loss) begin
           act_next            = 1'b1;
+          settle_next         = 1'b0;
           decision_count_next = 2'd0;
           state_next          = TRACK;
         end
@@ -381,6 +426,7 @@ module lenvern_logic #(
           coarse_next         = preset_coarse;
           fine_gray_next      = gray_of(preset_fine_index);
           act_next            = 1'b0;
+          settle_next         = 1'b0;
           decision_count_next = 2'd0;
           state_next          = TRACK;
         end
@@ -409,6 +455,10 @@ module lenvern_logic #(
       wait_count      <= 1'b0;
       prev_early      <= 1'b0;
       early_run       <= '0;
+      measuring       <= 1'b0;
+      turn            <= '0;
+      late_run        <= '0;
+      settle          <= 1'b0;
       act             <= 1'b0;
       last_up         <= 1'b0;
       before_up       <= 1'b0;
@@ -425,6 +475,10 @@ module lenvern_logic #(
       wait_count      <= wait_count_next;
       prev_early      <= prev_early_next;
       early_run       <= early_run_next;
+      measuring       <= measuring_next;
+      turn            <= turn_next;
+      late_run        <= late_run_next;
+      settle          <= settle_next;
       act             <= act_next;
       last_up         <= last_up_next;
       before_up       <= before_up_next;

@@ -6,6 +6,9 @@ module lenvern_logic_tb;
   localparam int STAGES     = 26;
   localparam int DRAIN      = 4;
   localparam int LOCK_LIMIT = 64;  // logic cycles, 512 reference cycles
+  // A search measures the late half period after its first turn and fails above ten codes,
+  // so a reference searched for needs a period; 180 tenths of t_d is 2.05 ns at ff's 114 ps.
+  localparam int SEARCH_PERIOD = 180;
 
   // status state field
   localparam logic [2:0] S_IDLE = 3'd0, S_START = 3'd1, S_SEARCH = 3'd3, S_TRACK = 3'd4,
@@ -305,7 +308,7 @@ module lenvern_logic_tb;
   endtask
 
   // tests
-  int period_list[3] = '{120, 180, 250};
+  int period_list[3] = '{120, 150, 180};
   logic [7:0] data;
   int cycles, worst_cycles, worst_error, unlocked_cases;
   int coarse_at_fail, fail_cases, locked_cases;
@@ -386,7 +389,7 @@ module lenvern_logic_tb;
     cases++;
 
     // search from reset to lock at a mid point
-    period = 0; target = 137; base = 0;
+    period = SEARCH_PERIOD; target = 137; base = 0;
     reset_dut();
     cycles = 0;
     while (coarse_code() == 0 && cycles < 20) begin
@@ -440,7 +443,7 @@ module lenvern_logic_tb;
     cases++;
 
     // carry up and down from preset codes
-    period = 0; base = 0;
+    period = SEARCH_PERIOD; base = 0;
     target = 100; reset_dut(); run_until_settled(100, cycles);
     target = 72;
     preset_load(5, 15);
@@ -448,6 +451,13 @@ module lenvern_logic_tb;
     check(coarse_code() == 5 && fine_code() == 15, "carry up: preset codes loaded");
     wait_for_change();
     check(coarse_code() == 6 && fine_code() == 6, "carry up: coarse 5 fine 15 steps to coarse 6 fine 6");
+    hold_cycles = 0;
+    while (!dut.fine_eval && hold_cycles < 10) begin
+      @(posedge clk);
+      #3 hold_cycles++;
+    end
+    check(hold_cycles == 3 && fine_code() == 6,
+          $sformatf("carry up: the decision after the carry is dropped, next acts %0d edges later", hold_cycles));
     run_until_settled(100, cycles);
     check(locked && (line_delay() == 71 || line_delay() == 72), "carry up: locks at delay 71 or 72");
 
@@ -462,13 +472,49 @@ module lenvern_logic_tb;
 
     cases++;
 
-    // early run limit, exactly 14 early decisions still lock
-    period = 0; base = 0; target = 150;
+    // early run limit: codes 2 to 15 early (14) and the late run after the turn cut by the top
+    // code still lock; codes 2 to 16 early (15) raise fail
+    period = 280; base = 0; target = 172;
     reset_dut(); run_until_settled(100, cycles);
     check(locked && !fail, "early run: 14 early decisions then a turn locks");
-    target = 155;
+    period = 300; target = 182;
     reset_dut(); run_until_settled(100, cycles);
-    check(fail && !locked && coarse_code() <= 16, "early run: a 15th early decision raises fail");
+    check(fail && !locked && coarse_code() <= 18, "early run: a 15th early decision raises fail");
+
+    cases++;
+
+    // half period after the first turn: nine and ten late codes lock, eleven raise fail
+    period = 0; base = 0; target = 0; fail_cases = 0; locked_cases = 0;
+    foreach (period_list[k]) begin
+      period = period_list[k];
+      for (int phase = 0; phase < period; phase += 7) begin
+        target = phase;
+        reset_dut(); run_until_settled(100, cycles);
+        if (fail) fail_cases++;
+      end
+    end
+    check(fail_cases == 0, $sformatf("half period: %0d searches at periods of 120 to 180 fail", fail_cases));
+    period = 200; target = 137;
+    reset_dut(); run_until_settled(100, cycles);
+    check(locked && !fail, "half period: ten late codes after the turn lock");
+    period = 220; target = 137;
+    reset_dut(); run_until_settled(100, cycles);
+    check(fail && !locked && coarse_code() == 24, "half period: an eleventh late code raises fail");
+
+    cases++;
+
+    // 300 MHz at ff: a period of 292 tenths of t_d (3.33 ns at 114 ps), every minimum loop delay
+    // from 163 to 230 tenths (1.9 to 2.6 ns), fails on the late half period after the first turn
+    period = 292; target = 0; fail_cases = 0; locked_cases = 0;
+    for (int offset = 163; offset <= 230; offset++) begin
+      base = offset;
+      reset_dut(); run_until_settled(100, cycles);
+      if (fail) fail_cases++;
+      if (locked) locked_cases++;
+    end
+    check(fail_cases == 68 && locked_cases == 0, $sformatf("300 MHz at ff: %0d of 68 loop delays fail, %0d lock",
+                                                          fail_cases, locked_cases));
+    base = 0;
 
     cases++;
 
@@ -558,7 +604,7 @@ module lenvern_logic_tb;
     cases++;
 
     // preset load from lock, with clamping
-    period = 0; base = 0; target = 137;
+    period = SEARCH_PERIOD; base = 0; target = 137;
     reset_dut(); run_until_settled(100, cycles);
     target = 92;
     write_reg(3'd5, 8'd8);

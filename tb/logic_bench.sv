@@ -356,9 +356,10 @@ module logic_bench;
                        reference_cycles, code_name(coarse_now, fine_now), pad_error, with_sign(x)));
   endtask
 
-  // A reference slower than the line's range at ff: the early-run limit must fail the search.
-  // 300 MHz is the specification's case; on vdd_coarse the ff range reaches 5.2 ns, so only the
-  // early-run limit fails it, and 180 MHz also exceeds the whole range.
+  // A reference slower than the line's range at ff: the search must fail. 300 MHz is the
+  // specification's case; on the rails one 300 MHz period lies inside the ff line's range, so the
+  // late half period after the first turn (about 13 codes) fails it, and 180 MHz also exceeds
+  // the whole range.
   task automatic slow_reference(input string name, input real period);
     int waited, fail_code, fail_cycles;
     logic [7:0] status;
@@ -505,6 +506,12 @@ module logic_bench;
     end_case({summary, "; presets 40 20 and 3 1 load 25 15 and 3 3"});
   endtask
 
+  // line delay at a code from the tables, rising and falling edges averaged
+  function automatic real table_delay(input int coarse, input int fine);
+    return (dut.coarse.rise_ps[coarse] + dut.coarse.fall_ps[coarse] + dut.fine.rise_ps[fine]
+            + dut.fine.fall_ps[fine]) / 2.0;
+  endfunction
+
   // drift ramped while tracking, past the top or the bottom of the range
   // The ramp runs at 1.2 fine steps a fine action, so the loop falls behind, never sees its
   // decisions alternate and walks to the end of the range whatever the error it starts with.
@@ -517,13 +524,14 @@ module logic_bench;
     wait_settled(SETTLE_LIMIT, waited);
     check(locked, "no first lock");
 
-    // Start six steps late (bottom) or early (top), taking a coarse step as ten fine steps. The
-    // error repeats every period, so the drift is raised by less than a period and the ramp
-    // down at the top stays short; a line delay made negative would stop the model.
+    // Start six steps late (bottom) or early (top), with the line's delay at both codes from the
+    // tables: at the top codes a coarse step is up to 11 fine steps on the rails. The error
+    // repeats every period, so the drift is raised by less than a period and the ramp down at
+    // the top stays short; a line delay made negative would stop the model.
     start_coarse = past_top ? TOP_CODE : 1;
     end_code     = past_top ? 10 * TOP_CODE + 15 : 3;
-    change = ((past_top ? -6.0 : 6.0) - applied_error() - (10 * start_coarse + MID_FINE - code_now))
-             * dut.fine_step_ps;
+    change = ((past_top ? -6.0 : 6.0) - applied_error()) * dut.fine_step_ps
+             - (table_delay(start_coarse, MID_FINE) - table_delay(coarse_now, fine_now));
     change = change - dut.period_ps * $floor(change / dut.period_ps);
     dut.drift_ps = dut.drift_ps + change;
     preset_load(start_coarse, MID_FINE);

@@ -32,8 +32,9 @@ module reset_tb;
   end
 
   // loop model
-  // Delay in tenths of t_d against a balance of 137.3, the copy matched to
-  // the loop, so the loop locks and the monitor reads within the check.
+  // Delay in tenths of t_d against a balance of 137.3 with a period of 180,
+  // the copy matched to the loop, so the loop locks and the monitor reads
+  // within the check. The search fails a reference without a period.
   function automatic int position(input logic [31:0] onehot);
     for (int i = 0; i < 32; i++) if (onehot[i] === 1'b1) return i;
     return -1;
@@ -42,9 +43,12 @@ module reset_tb;
   function automatic logic decision(input logic [STAGES-1:0] coarse, input logic [4:0] swa,
                                     input logic [5:0] swb);
     int b, c;
+    real error;
     c = position(32'(swa));
     b = position(32'(swb)) + 1 - c;
-    return 10.0 * position(32'(coarse)) + 2 * b + 5 * c - 137.3 < 0.0;
+    error = 10.0 * position(32'(coarse)) + 2 * b + 5 * c - 137.3;
+    error = error - 180.0 * $floor(error / 180.0 + 0.5);
+    return error < 0.0;
   endfunction
 
   always @(posedge clk) begin

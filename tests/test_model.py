@@ -275,10 +275,15 @@ def test_detector_sweep_without_one_turn_fails():
         model.detector_figures(noisy, sweep(-0.9, 9.5, 1.0, 21, upward=False))
 
 
-def test_detector_swapped_sense_fails():
+def test_detector_turning_once_the_same_way_is_stuck():
+    # both sweeps leave the power-up decision once: late to early here, early to late below
     up = [(skew, 1 - decision) for skew, decision in sweep(-0.9, -10.0, 1.0, 21)]
-    with pytest.raises(MeasureError):
-        model.detector_figures(up, sweep(-0.9, 9.5, 1.0, 21, upward=False))
+    figures = model.detector_figures(up, sweep(-0.9, 9.5, 1.0, 21, upward=False))
+    assert figures["bbpd_sense"] == 0 and figures["bbpd_stuck"] == 1
+    down = [(skew, 1 - decision) for skew, decision in sweep(3.9, 9.5, 1.0, 21, upward=False)]
+    figures = model.detector_figures(sweep(3.9, -10.0, 1.0, 21), down)
+    assert figures["bbpd_sense"] == 0 and figures["bbpd_stuck"] == 0
+    assert figures["bbpd_offset"] == 0.0 and figures["bbpd_window"] == 0.0
 
 
 def test_detector_sense():
@@ -313,8 +318,9 @@ def test_detector_stuck_on_opposite_decisions_fails():
         model.detector_figures(late[:3], [(skew, 0) for skew, _ in early[:3]])
 
 
-def test_detector_sweeps_on_the_same_decision_fail():
+def test_detector_turning_the_same_way_twice_fails():
     down = [(skew, 1 - decision) for skew, decision in sweep(-0.9, 9.5, 1.0, 21, upward=False)]
+    down[2] = (down[2][0], 0)
     with pytest.raises(MeasureError):
         model.detector_figures(sweep(-0.9, -10.0, 1.0, 21), down)
 

@@ -20,9 +20,11 @@ ref_in ─► rx ─► rxbuf ─┬─► coarse ──┬─► fine ─► fi
 
 A bang-bang detector compares the line output, fed back through a replica of the output and
 input paths, with the received reference. The logic runs on the reference divided by eight. It
-searches the coarse code, tracks the fine code with a Gray-coded up/down counter and freezes
-both once the decisions alternate (three in turn, or U U D D around a code inside the detector's
-resolution window).
+searches the coarse code, counts the late half period after its first turn to reject a
+reference slower than the line's range, tracks the fine code with a Gray-coded up/down counter
+(dropping the decision after a carry, while the rails recover) and freezes both once the
+decisions alternate (three in turn, or U U D D around a code inside the detector's resolution
+window).
 
 ## Results
 
