@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/lenvern.toml
 PYTHON ?= python3
 
-.PHONY: setup loop crossings power settling supply switching model tables logic-sweep test unit rtl-test signoff clean
+.PHONY: setup loop crossings power settling supply switching model tables tables-check logic-sweep test unit rtl-test signoff clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -62,7 +62,12 @@ JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
 signoff:
 	signoff run -j $(JOBS) $(CONFIG)
 
+# The loop bench's model runs on the committed tables; they must equal the model bench's.
+tables-check:
+	$(PYTHON) bench/tables_check.py build/signoff/lenvern/spec/model
+
 test: unit rtl-test signoff
+	$(MAKE) tables-check
 
 clean:
 	rm -rf build

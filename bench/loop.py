@@ -11,7 +11,6 @@ import shutil
 import subprocess
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -264,16 +263,15 @@ def presets(corner):
 def model_agreement(folder, preset, records, preset_code, time, vectors, vdd, minutes):
     """model_error_pct from the model bench's agreement().
 
-    The model replays the preset with the tables that model.agreement_tables() measured in
-    folder, a folder of its own so that its logs do not overwrite the transistor run's; minutes
-    are its decks' CPU minutes."""
+    The model replays the preset with the corner's committed tables, copied into folder, a
+    folder of its own so that its logs do not overwrite the transistor run's; minutes are the
+    table decks' CPU minutes, none here."""
     from model import agreement
 
     figures = agreement(folder, preset, records, preset_code, time, vectors[0], vectors[1], vdd, PERIOD, minutes)
     print("model against transistors: step {:.1f} ps from cycle {} to {}, worst at cycle {}, model codes {} {}, "
-          "tables {:.1f} minutes of CPU".format(figures["step_ps"], figures["first_cycle"], figures["last_cycle"],
-                                                figures["worst_cycle"], *figures["model_codes"],
-                                                figures["table_cpu_minutes"]))
+          "committed tables".format(figures["step_ps"], figures["first_cycle"], figures["last_cycle"],
+                                    figures["worst_cycle"], *figures["model_codes"]))
     apart = figures["apart"]
     if apart:
         widest = max(apart, key=lambda entry: abs(entry[3]))
@@ -293,12 +291,14 @@ def main():
     compile_logic(folder, coarse, fine)
     write_deck(folder, vdd, corner)
 
-    # The model's tables do not depend on the loop run, so their decks run beside it.
-    from model import agreement_tables
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        tables_job = pool.submit(agreement_tables, folder / "model", vdd)
-        cpu_minutes, memory_mb = run_ngspice(folder)
-        table_minutes = tables_job.result()
+    # The model's tables are the committed ones, which make test checks against the model
+    # bench's own measurement at each corner (bench/tables_check.py).
+    tables = ROOT / "tests" / "cases" / f"tables_{corner}.txt"
+    if not tables.is_file():
+        raise MeasureError(f"{tables}: no such file")
+    (folder / "model").mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(tables, folder / "model" / "tables.txt")
+    cpu_minutes, memory_mb = run_ngspice(folder)
     preset, records = read_decisions(folder / "decisions.txt")
     summary = lock_summary(preset, records, (coarse, fine))
     time, vectors = waves.load_wrdata(folder / "waves.txt", 8)
@@ -319,7 +319,7 @@ def main():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     sys.stdout.flush()
 
-    error = model_agreement(folder / "model", preset, records, (coarse, fine), time, vectors, vdd, table_minutes)
+    error = model_agreement(folder / "model", preset, records, (coarse, fine), time, vectors, vdd, {})
     print(f"model_error_pct = {error:.4g}")
     return 0
 

@@ -745,6 +745,19 @@ def read_tables(path):
     return table
 
 
+def table_differences(fresh, committed):
+    """Largest difference between two table files, as (entry, fresh value, committed value), in
+    the table's units; every entry of both must read (read_tables)."""
+    ours, theirs = read_tables(fresh), read_tables(committed)
+    worst = (None, 0.0, 0.0)
+    for name in list(TABLE_SCALARS) + list(TABLE_ARRAYS):
+        pairs = [(ours[name], theirs[name])] if name in TABLE_SCALARS else list(zip(ours[name], theirs[name]))
+        for index, (a, b) in enumerate(pairs):
+            if worst[0] is None or abs(a - b) > abs(worst[1] - worst[2]):
+                worst = (name if name in TABLE_SCALARS else f"{name} {index}", a, b)
+    return worst
+
+
 # model runs
 
 def compile_model(folder, preset_code=None):

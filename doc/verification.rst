@@ -95,10 +95,15 @@ over a monitor cycle at the smallest idle gap, where the copy runs one window in
 P_off + (P_on − P_off) / 4. The deck runs at a 5 ps step without device bypass, which moved the
 detector's decisions (Design failures, Benches); at 25 ps the pad's phase came out 4 ps late at
 ff. Its Newton tolerances are looser than ngspice's defaults (reltol 2e-3, vntol 0.1 mV, abstol
-0.1 nA, chgtol 1 pC), as described under Solver tolerances of the loop deck, below. Beside the transistor run the bench measures the model's tables at its corner, then replays
-the same preset in the model and prints the largest difference in phase error per logic cycle
-as a share of the phase step (``model_error_pct``), and every cycle in which the two runs' codes
-differ.
+0.1 nA, chgtol 1 pC), as described under Solver tolerances of the loop deck, below. After the transistor run the bench replays the same preset in the model with the corner's
+committed tables (``tests/cases/tables_C.txt``) and prints the largest difference in phase
+error per logic cycle as a share of the phase step (``model_error_pct``), and every cycle in
+which the two runs' codes differ. It measured its own tables beside the transistor run until
+that cost CI about five minutes; ``make test`` now checks after signoff that the model bench's
+tables at each corner equal the committed ones within 0.05 ps (``bench/tables_check.py``), so
+a circuit change without ``make tables`` fails CI. In the CI run of the commit before the
+check, the tables of the model bench and of the loop bench matched the committed ones to the
+last printed digit at every corner.
 
 The lines run from linereg's rails, which the deck starts at their levels at the corner's lock
 code (``tests/cases/lock_codes.toml``), and the window with mon_en high starts 16 periods after
