@@ -11,7 +11,16 @@ schematic at the same corner.
 Benches and their minutes
 -------------------------
 
-The last CI run, ``bash .ci/run`` on a clean clone of the commit that put the lines on
+The CI run of the commit that dropped the decision after a carry (``bash .ci/run`` on a clean
+clone, 2026-12-22, empty HOME, 8-core machine with nothing else running) ended SIGNOFF OPEN,
+with every missed item on the pending list, but took 49.9 minutes: 35.6 for the specification
+(the loops 34.0 to 35.6 minutes of wall time at 404 ns each, the fine bench's 20 samples from
+2.0 to 22 minutes, the model bench 13.8 to 14.3 from 16.5) and 13.5 for the faults. Its loops
+each measured the model's tables beside the transient, 12.0 to 12.9 CPU minutes more at each
+corner, the same tables the model bench measures; the loop bench now takes the committed
+tables instead, and ``make test`` checks them against the model bench's.
+
+The CI run before it, on a clean clone of the commit that put the lines on
 linereg's rails (2026-12-22, empty HOME, 8-core machine with nothing else running), took 43.8
 minutes and ended SIGNOFF FAIL (model_agreement at ss, logic_failures, and the faults
 detector_latch and monitor_offset_sign; see the design failures). Its specification part took
@@ -108,11 +117,11 @@ last printed digit at every corner.
 The lines run from linereg's rails, which the deck starts at their levels at the corner's lock
 code (``tests/cases/lock_codes.toml``), and the window with mon_en high starts 16 periods after
 mon_en rises, the two logic cycles whose decisions the monitor drops. The bench checks that
-vdd_copy has settled within 1 mV before that window. The figures are from ``signoff sim
-signoff/lenvern.toml loop --corner C --out build/signoff/loop2_C`` for C = tt, ss and ff,
-started together on 2026-12-22 (schematic, 5 ps deck without bypass, the presets of
-``tests/cases/loop_presets.toml``), on a machine that also ran the supply ripple study and
-scratch decks, so the minutes are high.
+vdd_copy has settled within 1 mV before that window. The figures are from the loop bench in the
+CI run of the commit that dropped the decision after a carry (``bash .ci/run`` on a clean
+clone, 2026-12-22, schematic, 5 ps deck without bypass, the presets of
+``tests/cases/loop_presets.toml``); ``signoff sim`` runs of the same logic on an otherwise
+quiet machine gave the same figures in 25.3, 27.3 and 28.2 minutes of CPU.
 
 .. list-table:: Closed loop on transistors, 800 MHz, schematic, lines on linereg's rails
    :header-rows: 1
@@ -123,27 +132,27 @@ scratch decks, so the minutes are high.
      - ff
    * - Preset, lock code (coarse, fine)
      - 7, 7; 6, 5
-     - 2, 14; 1, 13
-     - 3, 15; 2, 12
+     - 2, 13; 1, 11
+     - 3, 14; 2, 12
    * - Preset above the lock (fine steps)
      - 12
-     - 11
-     - 13
+     - 12
+     - 12
    * - Lock rule that froze the codes
      - three alternating
      - three alternating
      - three alternating
    * - Settling from the preset (logic cycles)
-     - 32
-     - 30
+     - 34
+     - 34
      - 34
    * - Phase error, mon_en low and high (ps)
-     - +0.34, −1.15
-     - +28.57, +26.66
-     - −13.67, −14.79
+     - +0.34, −1.16
+     - −11.24, −13.10
+     - −13.68, −14.80
    * - vdd_copy settled after mon_en rises (periods); its step (mV)
      - 6; −134
-     - 7; −163
+     - 7; −162
      - 5; −118
    * - clk_wr to dqs_pad skew (ps)
      - −3.3
@@ -151,45 +160,41 @@ scratch decks, so the minutes are high.
      - +7.8
    * - Power, copy off and on (mW)
      - 4.42, 6.87
-     - 4.17, 6.60
+     - 4.15, 6.55
      - 4.67, 7.35
    * - Power over a monitor cycle (mW; the row is at tt)
      - 5.03
-     - 4.78
+     - 4.75
      - 5.34
    * - Phase step (ps)
      - 171.8
-     - 198.7
-     - 154.1
+     - 220.5
+     - 141.7
    * - Model against transistors (% of the phase step)
      - 10.1
-     - 30.5
-     - 1.7
-   * - Cycles with the two runs' codes apart, largest gap
+     - 5.9
+     - 1.8
+   * - Cycles with the two runs' codes apart
      - 0
-     - 7, 3 steps
+     - 0
      - 0
    * - ngspice CPU minutes, simulated ns
-     - 29.6, 384
-     - 26.8, 364
-     - 31.5, 404
-   * - CPU minutes of the bench's model tables
-     - 12.5
-     - 12.2
-     - 13.3
+     - 30.8, 404
+     - 28.7, 404
+     - 30.4, 404
 
-At tt and ff the model takes the transistors' decision in every cycle and freezes at the same
-codes; the figure comes from the first cycle after the preset, where the rails are still
-moving from the preset's code change. At ss the transistors' first decision after the carry
-from coarse 2 fine 3 to coarse 1 fine 12 reads early where the model reads late, because
-vdd_coarse, at a few stages' current, is still high six periods after the carry; the
-transistors then freeze at 1, 13 with +28.6 ps, two to three codes above the model's 1, 10 to
-11, and the row misses (design failures). The ss phase error is inside the ±40 ps row and
-outside the ±25 ps stretch figure. tt and ss lock at three periods of loop delay, ff at two. The
-copy's enable moves the phase error by −1.5, −1.9 and −1.1 ps, and vdd_line by 0.001 to
-0.004 mV. A first set of runs on the first linereg (48 pF output capacitors, three coarse
-followers) gave 63.1, 16.5 and 5.5% for the model against the transistors, +20.2, −2.8 and
-−15.6 ps of phase error, and 5.14 mW at tt.
+At every corner the model takes the transistors' decision in every cycle and freezes at the
+same codes; at tt the figure comes from the first cycle after the preset, where the rails are
+still moving from the preset's code change. Each loop passes one carry on its way down, and
+the logic drops the decision after it (design failures: the ss loop's first decision after
+the carry had judged an edge 14 ps early, before the rails recovered, and the row missed with
+30.5%). tt and ss lock at three periods of loop delay, ff at two. The copy's enable moves the
+phase error by −1.5, −1.9 and −1.1 ps. The run before the decision was dropped (presets 2, 14
+at ss and 3, 15 at ff, CI run of the commit that put the lines on the rails) gave −1.2, +28.6
+and −14.8 ps and 10.1, 30.5 and 1.7% of agreement, with the ss loop frozen at 1, 13. A first
+set of runs on the first linereg (48 pF output capacitors, three coarse followers) gave 63.1,
+16.5 and 5.5% for the model against the transistors, +20.2, −2.8 and −15.6 ps of phase error,
+and 5.14 mW at tt.
 
 Before the rails (with every block on vdd) the loop locked with +1.1, −13.8 and −16.0 ps, 5.42 mW at tt and 15.5, 0.3 and 15.2% of agreement (CI run of the
 commit that loosened the loop deck's tolerances).
@@ -1156,22 +1161,23 @@ logic bench on the patched logic.
    * - detector_latch
      - bbpd: the SR latch's pull-down on hold gated by outp instead of outm
      - lock_time_800
-     - Caught. The model bench measures the detector as stuck late at tt, ss and ff, the model's
-       search raises fail at the top code, and both lock rows read the run's limit of 2048
-       cycles at every corner (CI run)
+     - Caught. On the rails the latch leaves its power-up state once in each sweep and never
+       returns, which the model bench reads as stuck late at tt, ss and ff; the model's search
+       raises fail at the top code, and both lock rows read the run's limit of 2048 cycles at
+       every corner (CI run)
    * - monitor_offset_sign
      - logic: the monitor's taps centred on F + (L − G)
      - logic_failures
-     - Caught (CI run)
+     - Caught: 9 failed checks (CI run)
    * - capture_decode
      - div8: clk_capture decoded from qb1 instead of qb3
      - lock_time_800
-     - Listed miss: lock in 193, 201 and 321 cycles at 800 MHz at tt, ss and ff (CI run)
+     - Listed miss: lock in 281, 297 and 329 cycles at 800 MHz at tt, ss and ff (CI run)
    * - detector_arms
      - bbpd: the StrongARM's input arms crossed
      - lock_time_800
-     - Listed miss: the model locks half a period off at 800 MHz, the pad 567, 584 and 545 ps
-       late at tt, ss and ff, in 185, 145 and 177 cycles (CI run); only the loop's phase_error
+     - Listed miss: the model locks half a period off at 800 MHz, the pad 561, 598 and 515 ps
+       late at tt, ss and ff, in 169, 161 and 305 cycles (CI run); only the loop's phase_error
        row would see it
 
 Block benches at the crossing corners
