@@ -99,6 +99,8 @@ XC3 k2 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 .control
 set num_threads=1
+* Runs at nice 10, as the model's table decks do, so that in CI the closed loops keep their cores.
+shell python3 -c "import os; c = lambda p: open('/proc/%d/comm' % p).read().strip(); u = lambda p: int(open('/proc/%d/stat' % p).read().rsplit(')', 1)[1].split()[1]); p = os.getppid(); p = p if c(p) == 'ngspice' else u(p); os.setpriority(os.PRIO_PROCESS, p, 10) if c(p) == 'ngspice' else print('renice: no ngspice parent')"
 set wr_vecnames
 set wr_singlescale
 save v(vdd_coarse) v(vdd_line) v(vdd_copy) v(rb) v(fb) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7) v(sel8) v(sel9) v(sel10) v(sel11) v(sel12) v(sel13) v(sel14) v(sel15) v(sel16) v(sel17) v(sel18) v(sel19) v(sel20) v(sel21) v(sel22) v(sel23) v(sel24) v(sel25) v(swa0) v(swa1) v(swa2) v(swa3) v(swa4) v(swb1) v(swb2) v(swb3) v(swb4) v(swb5) v(swb6) i(vreg)

@@ -160,6 +160,8 @@ XC3 k2 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 .control
 set num_threads=1
+* Runs at nice 10, as the model's table decks do, so that in CI the closed loops keep their cores.
+shell python3 -c "import os; c = lambda p: open('/proc/%d/comm' % p).read().strip(); u = lambda p: int(open('/proc/%d/stat' % p).read().rsplit(')', 1)[1].split()[1]); p = os.getppid(); p = p if c(p) == 'ngspice' else u(p); os.setpriority(os.PRIO_PROCESS, p, 10) if c(p) == 'ngspice' else print('renice: no ngspice parent')"
 set wr_vecnames
 set wr_singlescale
 save v(rb) v(cin) v(fout) v(fb) v(xf.a1) v(swa0) v(swa1) v(swa2) v(swa3) v(swa4) v(swb1) v(swb2) v(swb3) v(swb4) v(swb5) v(swb6) v(sel1) v(sel2) v(vdd_coarse) v(vdd_line) v(vdd_copy) i(vreg)

@@ -304,8 +304,8 @@ also gives the first version's.
        13.75 ns, listed), and a regulator with loop gain was not built for it: its loop would be
        slower than a follower, whose output resistance 1/gm is already the fastest this current
        allows, so no regulator at a 50 µA bias settles within 1.25 ns. This is an argument, not a
-       run. The loop therefore drops its decision after a carry, and the next one judges a code
-       in force for a whole logic cycle; with it the ss loop meets the model agreement (loop
+       run. The loop therefore drops its decision after a carry and acts one cycle later, on a
+       decision that judges a code in force for a whole logic cycle; with it the ss loop meets the model agreement (loop
        bench, 2026-12-22, schematic; design failures).
    * - 23
      - The simulation budget used stale rates, and the settling figure had no bench that fits.

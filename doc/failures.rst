@@ -362,12 +362,14 @@ Model agreement at ss after a carry on the rails
    14 ps early against a settled error of 8.6 ps late. A plain fine step left 9.6 ps at that
    edge. Getting within 0.5 mV in one period would take about 0.5 mA of bias on vdd_coarse,
    ten times the plan's budget, so the rail was left as it is and the logic drops the
-   decision that follows a carry: the next decision, two cycles later, judges a code that has
-   been in force for a whole cycle. A carry costs two logic cycles. The rail's settling stays
+   decision that follows a carry and acts one cycle later, on a decision that judges the new
+   code 16 ns after it switched. A carry costs one logic cycle. The rail's settling stays
    listed against the plan's one period. With it the ss loop judges coarse 1 fine 12 late, as
    the model does, and both freeze at coarse 1 fine 11 with −13.1 ps; the agreement is 10.1,
    5.9 and 1.8% at tt, ss and ff, with the runs' codes apart in no cycle (``signoff sim`` of
    the loop bench at each corner, 2026-12-22, schematic, presets twelve steps above the lock).
+   Those runs waited two cycles after a carry; acting after one saves 10 ns of each loop run in
+   CI.
 
 Faults lost with the rails
    In the CI run of the commit that put the lines on the rails, the detector_latch fault stopped

@@ -18,7 +18,13 @@ with every missed item on the pending list, but took 49.9 minutes: 35.6 for the 
 2.0 to 22 minutes, the model bench 13.8 to 14.3 from 16.5) and 13.5 for the faults. Its loops
 each measured the model's tables beside the transient, 12.0 to 12.9 CPU minutes more at each
 corner, the same tables the model bench measures; the loop bench now takes the committed
-tables instead, and ``make test`` checks them against the model bench's.
+tables instead, and ``make test`` checks them against the model bench's. The CI run with that
+change took 47.0 minutes: 31.9 for the specification, with the loops at 27.3 to 28.6 minutes of
+CPU, and 14.1 for the faults, whose model runs signoff starts seven at a time (tt and ss first,
+ff from 8.7 minutes). The loops still lost about three minutes to the coarse and fine benches,
+which ran beside them at the same priority; those decks now lower their own priority to
+nice 10, as the model's table decks do, and the logic acts one cycle after a carry instead of
+two, which shortens each loop run by 10 ns.
 
 The CI run before it, on a clean clone of the commit that put the lines on
 linereg's rails (2026-12-22, empty HOME, 8-core machine with nothing else running), took 43.8

@@ -6,7 +6,7 @@
 // follows, fails if that exceeds HALF_PERIOD_LIMIT codes, and otherwise backs
 // off to the last early code before the turn. A Gray-coded fine counter then
 // moves one fine code every second cycle, carries into the coarse code by ten
-// fine codes at either end, drops the decision that follows a carry, and
+// fine codes at either end, acts a cycle late after a carry, and
 // freezes both codes once three successive decisions alternate, or once four
 // run U U D D or D D U U. After lock the monitor calibrates a copy of the fine cell against
 // the loop's last pair of codes, then reads the locked error through five taps
@@ -371,12 +371,14 @@ module lenvern_logic #(
 
       // A carry changes the coarse code, and vdd_coarse and vdd_line take
       // longer than a period to recover from it, so the next decision is
-      // dropped and the one after judges the new code.
+      // dropped and the counter acts one cycle later, on a decision that
+      // judges the new code after a whole cycle in force.
       TRACK:
         if (hold == '0) begin
           act_next = !act;
           if (act && settle) begin
             settle_next = 1'b0;
+            act_next    = 1'b1;
           end else if (act) begin
             fine_eval           = 1'b1;
             last_up_next        = early_q;

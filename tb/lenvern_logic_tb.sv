@@ -456,7 +456,7 @@ module lenvern_logic_tb;
       @(posedge clk);
       #3 hold_cycles++;
     end
-    check(hold_cycles == 3 && fine_code() == 6,
+    check(hold_cycles == 2 && fine_code() == 6,
           $sformatf("carry up: the decision after the carry is dropped, next acts %0d edges later", hold_cycles));
     run_until_settled(100, cycles);
     check(locked && (line_delay() == 71 || line_delay() == 72), "carry up: locks at delay 71 or 72");
