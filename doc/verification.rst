@@ -26,6 +26,13 @@ which ran beside them at the same priority; those decks now lower their own prio
 nice 10, as the model's table decks do, and the logic acts one cycle after a carry instead of
 two, which shortens each loop run by 10 ns.
 
+The last CI run, of the commit that made those two changes (``bash .ci/run`` on a clean clone,
+2026-12-22, empty HOME, 8-core machine with nothing else running), ended SIGNOFF OPEN with the
+tables check passing, and took 46.0 minutes, one over the 45 planned: 29.9 for the
+specification, with the loops at 28.0 to 28.9 minutes of CPU for 394 ns each, and 15.3 for the
+faults, against 14.1 and 13.5 in the two runs before on the same work. The time is listed as
+open.
+
 The CI run before it, on a clean clone of the commit that put the lines on
 linereg's rails (2026-12-22, empty HOME, 8-core machine with nothing else running), took 43.8
 minutes and ended SIGNOFF FAIL (model_agreement at ss, logic_failures, and the faults
@@ -124,10 +131,11 @@ The lines run from linereg's rails, which the deck starts at their levels at the
 code (``tests/cases/lock_codes.toml``), and the window with mon_en high starts 16 periods after
 mon_en rises, the two logic cycles whose decisions the monitor drops. The bench checks that
 vdd_copy has settled within 1 mV before that window. The figures are from the loop bench in the
-CI run of the commit that dropped the decision after a carry (``bash .ci/run`` on a clean
-clone, 2026-12-22, schematic, 5 ps deck without bypass, the presets of
-``tests/cases/loop_presets.toml``); ``signoff sim`` runs of the same logic on an otherwise
-quiet machine gave the same figures in 25.3, 27.3 and 28.2 minutes of CPU.
+last CI run (``bash .ci/run`` on a clean clone of the commit that acts one cycle after a carry,
+2026-12-22, schematic, 5 ps deck without bypass, the presets of
+``tests/cases/loop_presets.toml``). The CI run before it, which waited two cycles after a
+carry, and ``signoff sim`` runs of that logic gave the same figures with one settling cycle
+more and 404 ns simulated.
 
 .. list-table:: Closed loop on transistors, 800 MHz, schematic, lines on linereg's rails
    :header-rows: 1
@@ -149,9 +157,9 @@ quiet machine gave the same figures in 25.3, 27.3 and 28.2 minutes of CPU.
      - three alternating
      - three alternating
    * - Settling from the preset (logic cycles)
-     - 34
-     - 34
-     - 34
+     - 33
+     - 33
+     - 33
    * - Phase error, mon_en low and high (ps)
      - +0.34, −1.16
      - −11.24, −13.10
@@ -185,9 +193,9 @@ quiet machine gave the same figures in 25.3, 27.3 and 28.2 minutes of CPU.
      - 0
      - 0
    * - ngspice CPU minutes, simulated ns
-     - 30.8, 404
-     - 28.7, 404
-     - 30.4, 404
+     - 28.3, 394
+     - 28.0, 394
+     - 28.9, 394
 
 At every corner the model takes the transistors' decision in every cycle and freezes at the
 same codes; at tt the figure comes from the first cycle after the preset, where the rails are

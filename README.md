@@ -32,8 +32,8 @@ The transistor figures below come from the schematic: transistor netlists of the
 junction areas and estimated wire loads, no layout yet. The model figures come from the
 real-number model with tables measured on the schematic at the same corner. Every figure below
 comes from the CI run of `signoff run signoff/lenvern.toml` named in `doc/verification.rst`
-(bash .ci/run on a clean clone of the commit that dropped the loop's decision after a carry,
-with an empty HOME, 2026-12-22, 8-core machine with nothing else running). The corners are tt
+(bash .ci/run on a clean clone of the commit that acts one cycle after a carry, with an empty
+HOME, 2026-12-22, 8-core machine with nothing else running). The corners are tt
 1.8 V 25 °C, ss 1.71 V 125 °C with high resistors and capacitors and ff 1.89 V −40 °C with low
 ones. That run ended SIGNOFF OPEN: every missed item is on the pending list.
 
@@ -124,7 +124,8 @@ tables. It sets the time of CI, which runs it at three corners. `make test` runs
 one job more than the machine has cores, so that all three loop corners start at once, and then
 checks that the model bench's tables equal the committed ones (`make tables` rewrites them).
 `doc/verification.rst` gives each bench's minutes and the time of the CI runs against the 45
-minutes planned; the specification aims at 30.
+minutes planned; the specification aims at 30. The last CI run took 46.0 minutes, and the time
+is listed in `signoff/pending`.
 
 Other targets run outside CI, and their results are recorded in `doc/verification.rst`:
 
