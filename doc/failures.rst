@@ -457,6 +457,18 @@ CI over its time with the twelve-step loop
    next clean-clone CI run took 40.8 minutes, 29.9 of them for the specification's benches and
    10.5 for the faults (CI run of 2026-12-22, ``doc/verification.rst``).
 
+CI over its time after the carry fix
+   Dropping the decision after a carry and the new presets put every loop run at 404 ns, and
+   the clean-clone CI run took 49.9 minutes (35.6 for the specification, 13.5 for the faults).
+   Each loop bench measured the model's tables beside its transient, 12 CPU minutes a corner
+   that duplicated the model bench's tables to the last printed digit, and the coarse and fine
+   benches, with the fine bench's 20 samples, ran beside the loops at their priority. The loop
+   bench now replays the model on the committed tables, which ``make test`` checks against the
+   model bench's; the line benches' decks run at nice 10; and the logic acts one cycle after a
+   carry rather than two (394 ns a loop). The runs after each step took 47.0 and 46.0 minutes,
+   the last with 29.9 for the specification and 15.3 for the faults, so the time is still one
+   minute over and listed (CI runs of 2026-12-22).
+
 Last logic cycle cut by the earlier stop
    With the loop run stopping 13 periods after mon_en rises, the last logged cycle had no
    reference edge 7 in the run, and the model's agreement stopped on "no phase error for cycle
