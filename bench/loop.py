@@ -25,9 +25,14 @@ PERIOD = 1.25e-9
 # locked one fine code higher, for 3.4 times the CPU time, which CI's time does not allow.
 STEPS_PER_PERIOD = 250
 # longest run in reference cycles; a run that locks stops STOP_PERIODS after mon_en rises
-CYCLES = 480
+CYCLES = 520
 LOGIC_DIVIDE = 8
 FINE_PER_COARSE = 10
+# the loop's code range, which the preset registers clamp to
+COARSE_TOP = 25
+FINE_LOW, FINE_HIGH = 3, 15
+# an unlocked run reports the actions and the pad's phase over its last logic cycle
+LAST_ACTIONS = 8
 
 # Lock is held for one logic cycle with the monitor copy off (mon_en rises one cycle after
 # locked) and then for the skip and the window with it on. When mon_en rises, vdd_copy falls
@@ -86,7 +91,8 @@ def copy_netlists(folder):
 def run_ngspice(folder, deck="loop.sp"):
     """Run the deck; return the CPU minutes it took and its largest memory, in MB."""
     with open(folder / "ngspice.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdin=subprocess.DEVNULL, stdout=log,
+                                   stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     returncode = os.waitstatus_to_exitcode(status)
     text = (folder / "ngspice.log").read_text(errors="replace")
@@ -146,6 +152,51 @@ def lock_summary(preset, records, preset_code, hold_cycles=HOLD_CYCLES):
         "lock_code": (end["coarse"], end["fine"]),
         "preset_error_steps": abs((end["coarse"] - preset_code[0]) * FINE_PER_COARSE + end["fine"] - preset_code[1]),
     }
+
+
+def unlocked_summary(preset, records, preset_code):
+    """What a run that did not hold lock shows: its fine actions after the preset and where they left the codes."""
+    after = [record for record in records if record["cycle"] > preset]
+    if not after:
+        raise MeasureError("no logged cycle after the preset")
+    actions = "".join(record["action"] for record in after if record["action"] != "-")
+    end = after[-1]
+    return {
+        "logged_cycles": len(after),
+        "fine_actions": len(actions),
+        "up_actions": actions.count("U"),
+        "down_actions": actions.count("D"),
+        "last_actions": actions[-LAST_ACTIONS:],
+        "last_code": (end["coarse"], end["fine"]),
+        "moved_steps": (end["coarse"] - preset_code[0]) * FINE_PER_COARSE + end["fine"] - preset_code[1],
+        "locked_cycles": sum(record["locked"] for record in after),
+    }
+
+
+def end_phase_error(time, ref, pad, vdd, period=PERIOD):
+    """Mean pad error over the last logic cycle of the run, in s."""
+    start = time[-1] - LOGIC_DIVIDE * period
+    if start < time[0]:
+        raise MeasureError("the run is shorter than one logic cycle")
+    errors = waves.edge_errors(waves.crossings(time, ref, vdd / 2), waves.crossings(time, pad, vdd / 2),
+                               period, start, time[-1] - period / 2)
+    return float(np.mean(errors))
+
+
+def report_unlocked(preset, records, preset_code, time, vectors, vdd):
+    """Print the figures of a run that did not hold lock. The pad's error is printed when it can
+    be measured; a pad with no edges near the reference's is said to be so."""
+    summary = unlocked_summary(preset, records, preset_code)
+    print("last code {} {}, moved {:+d} fine steps from the preset".format(*summary["last_code"],
+                                                                          summary["moved_steps"]))
+    print(f"last fine actions {summary['last_actions'] or 'none'}")
+    for name in ("logged_cycles", "fine_actions", "up_actions", "down_actions", "locked_cycles"):
+        print(f"{name} = {summary[name]}")
+    try:
+        print(f"end_phase_error_ps = {end_phase_error(time, vectors[0], vectors[1], vdd) * 1e12:.4g}")
+    except MeasureError as error:
+        print(f"no pad error over the last logic cycle: {error}")
+    return summary
 
 
 def lock_held(time, locked, vdd):
@@ -253,11 +304,24 @@ def measure(time, vectors, vdd):
     }
 
 
-def presets(corner):
-    table = tomllib.loads((ROOT / "tests" / "cases" / "loop_presets.toml").read_text())
-    if corner not in table:
-        raise MeasureError(f"tests/cases/loop_presets.toml has no preset for corner {corner}")
-    return table[corner]["coarse"], table[corner]["fine"]
+def presets(corner, path=ROOT / "tests" / "cases" / "loop_presets.toml"):
+    """The corner's preset codes. The registers would clamp a code outside the loop's range, and the
+    run would then start from another code than the one it names, so such a code is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    try:
+        table = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    entry = table.get(corner)
+    if not isinstance(entry, dict):
+        raise MeasureError(f"{path.name} has no preset for corner {corner}")
+    coarse, fine = entry.get("coarse"), entry.get("fine")
+    for name, value, low, high in (("coarse", coarse, 0, COARSE_TOP), ("fine", fine, FINE_LOW, FINE_HIGH)):
+        if type(value) is not int or not low <= value <= high:
+            raise MeasureError(f"{path.name}: {corner} {name} preset {value!r} is not a code from {low} to {high}")
+    return coarse, fine
 
 
 def model_agreement(folder, preset, records, preset_code, time, vectors, vdd, minutes):
@@ -308,6 +372,8 @@ def main():
     locked = summary["locked"] and lock_held(time, vectors[4], vdd)
     print(f"locked = {int(locked)}")
     if not locked:
+        # The lock row fails on this figure; the run itself did not.
+        report_unlocked(preset, records, (coarse, fine), time, vectors, vdd)
         return 0
     print("lock code {} {}".format(*summary["lock_code"]))
     figures = measure(time, vectors, vdd) | summary

@@ -62,6 +62,7 @@ aout [d_sel25 d_sel24 d_sel23 d_sel22 d_sel21 d_sel20 d_sel19 d_sel18 d_sel17 d_
 * No device bypass. It saved 15% of CPU but moved the detector's hold band, and at ss it kept
 * the detector reading early for periods 4 to 9 after a fine step instead of 2 and 3.
 .tran {tstep} {tstop}
+.csparam tstop={tstop}
 .csparam thold={thold}
 
 * Only the measured vectors are kept. The kit's models take about 1.5 GB before the first time
@@ -69,17 +70,40 @@ aout [d_sel25 d_sel24 d_sel23 d_sel22 d_sel21 d_sel20 d_sel19 d_sel18 d_sel17 d_
 .save v(ref_in) v(dqs_pad) v(clk_wr) i(vcore) v(locked) v(mon_en) v(xdll.vdd_copy) v(xdll.vdd_line)
 
 * Lock, then mon_en, then stop thold later; tstop bounds a loop that never gets there.
+* A resume after a run that reached tstop or aborted starts the transient again from time zero,
+* where d_cosim finds its simulation already run and ngspice waits for ever, so each resume
+* follows only a stop that its own condition made.
 .control
 set num_threads=1
 stop when v(locked) > 0.9
 run
-delete all
-stop when v(mon_en) > 0.9
-resume
-let tend = time[length(time)-1] + thold
-delete all
-stop when time > $&tend
-resume
+let last = length(time) - 1
+let stopped = 0
+if time[last] lt tstop
+  let level = v(locked)
+  if level[last] gt 0.9
+    let stopped = 1
+  end
+end
+if stopped
+  delete all
+  stop when v(mon_en) > 0.9
+  resume
+  let last = length(time) - 1
+  let stopped = 0
+  if time[last] lt tstop
+    let level = v(mon_en)
+    if level[last] gt 0.9
+      let stopped = 1
+    end
+  end
+end
+if stopped
+  let tend = time[last] + thold
+  delete all
+  stop when time > $&tend
+  resume
+end
 wrdata waves.txt v(ref_in) v(dqs_pad) v(clk_wr) i(vcore) v(locked) v(mon_en) v(xdll.vdd_copy) v(xdll.vdd_line)
 .endc
 .end

@@ -1,16 +1,18 @@
 // lenvern loop logic
 //
-// The sequencer starts at coarse code 0, waits two cycles and steps the coarse
-// code up once a cycle on decisions that are one cycle old. At the first
-// early-to-late turn it goes on stepping to measure the late half period that
-// follows, fails if that exceeds HALF_PERIOD_LIMIT codes, and otherwise backs
-// off to the last early code before the turn. A Gray-coded fine counter then
-// moves one fine code every second cycle, carries into the coarse code by ten
-// fine codes at either end, acts a cycle late after a carry, and
-// freezes both codes once three successive decisions alternate, or once four
-// run U U D D or D D U U. After lock the monitor calibrates a copy of the fine cell against
-// the loop's last pair of codes, then reads the locked error through five taps
-// of the copy and raises lol at a reading of two steps either way.
+// The sequencer starts at the shortest loop delay, coarse code 0 and fine code
+// 3, waits two cycles and steps the coarse code up once a cycle on decisions
+// that are one cycle old. At the first early-to-late turn it goes on stepping
+// to measure the late half period that follows, fails if that exceeds
+// HALF_PERIOD_LIMIT codes, and otherwise backs off to the last early code
+// before the turn with the fine code in the middle of its range. A Gray-coded
+// fine counter then moves one fine code every third cycle, on the second
+// decision after each change, carries into the coarse code by ten fine codes
+// at either end, and freezes both codes once three successive decisions
+// alternate, or once four run U U D D or D D U U. After lock the monitor
+// calibrates a copy of the fine cell against the loop's last pair of codes,
+// then reads the locked error through five taps of the copy and raises lol at
+// a reading of two steps either way.
 //
 // | Addr | Register        | Bits                                                              |
 // |------|-----------------|-------------------------------------------------------------------|
@@ -96,6 +98,7 @@ module lenvern_logic #(
   localparam logic [4:0] FINE_HIGH  = 5'd15;
   localparam logic [3:0] INDEX_TOP  = 4'(FINE_HIGH - FINE_LOW);
   localparam logic [3:0] INDEX_MID  = 4'd6;
+  localparam logic [3:0] INDEX_LOW  = 4'd0;
   localparam logic [3:0] CARRY      = 4'd10;
 
   // copy codes
@@ -262,8 +265,7 @@ module lenvern_logic #(
   logic                  measuring, measuring_next;
   logic [CW-1:0]         turn, turn_next;
   logic [CW-1:0]         late_run, late_run_next;
-  logic                  settle, settle_next;
-  logic                  act, act_next;
+  logic [1:0]            pause, pause_next;
   logic                  last_up, last_up_next;
   logic                  before_up, before_up_next;
   logic                  third_up, third_up_next;
@@ -293,8 +295,7 @@ module lenvern_logic #(
     measuring_next       = measuring;
     turn_next            = turn;
     late_run_next        = late_run;
-    settle_next          = settle;
-    act_next             = act;
+    pause_next           = pause;
     last_up_next         = last_up;
     before_up_next       = before_up;
     third_up_next        = third_up;
@@ -307,10 +308,12 @@ module lenvern_logic #(
       IDLE:
         if (enable) state_next = START;
 
+      // The search runs at fine code 3, the loop's shortest delay, so that at
+      // ss it starts as far below three periods as the line allows.
       START:
         if (hold == '0) begin
           coarse_next     = '0;
-          fine_gray_next  = gray_of(INDEX_MID);
+          fine_gray_next  = gray_of(INDEX_LOW);
           wait_count_next = 1'b1;
           state_next      = WAIT;
         end
@@ -341,8 +344,7 @@ module lenvern_logic #(
             if (judged == COARSE_TOP) begin
               coarse_next         = judged - 1'b1;
               fine_gray_next      = gray_of(INDEX_MID);
-              act_next            = 1'b0;
-              settle_next         = 1'b0;
+              pause_next          = 2'd2;
               decision_count_next = 2'd0;
               state_next          = TRACK;
             end else if (coarse != COARSE_TOP) coarse_next = coarse + 1'b1;
@@ -359,8 +361,7 @@ module lenvern_logic #(
           // a late run cut short by the top code is taken as short enough
           coarse_next         = turn - 1'b1;
           fine_gray_next      = gray_of(INDEX_MID);
-          act_next            = 1'b0;
-          settle_next         = 1'b0;
+          pause_next          = 2'd2;
           decision_count_next = 2'd0;
           state_next          = TRACK;
         end else begin
@@ -369,17 +370,16 @@ module lenvern_logic #(
         end
       end
 
-      // A carry changes the coarse code, and vdd_coarse and vdd_line take
-      // longer than a period to recover from it, so the next decision is
-      // dropped and the counter acts one cycle later, on a decision that
-      // judges the new code after a whole cycle in force.
+      // The first decision after a change is dropped: its edge may have
+      // entered the line before the selects switched when the loop holds four
+      // periods, and the rails take longer than a period to recover from a
+      // step. The counter acts on the second, which judges the new code after
+      // a whole cycle in force.
       TRACK:
         if (hold == '0) begin
-          act_next = !act;
-          if (act && settle) begin
-            settle_next = 1'b0;
-            act_next    = 1'b1;
-          end else if (act) begin
+          if (pause != 2'd0) pause_next = pause - 1'b1;
+          else begin
+            pause_next          = 2'd2;
             fine_eval           = 1'b1;
             last_up_next        = early_q;
             before_up_next      = last_up;
@@ -397,7 +397,6 @@ module lenvern_logic #(
               else if (coarse != COARSE_TOP) begin
                 coarse_next    = coarse + 1'b1;
                 fine_gray_next = gray_of(fine_index + 1'b1 - CARRY);
-                settle_next    = 1'b1;
               end else
                 state_next = START;
             end else begin
@@ -406,19 +405,17 @@ module lenvern_logic #(
               else if (coarse != '0) begin
                 coarse_next    = coarse - 1'b1;
                 fine_gray_next = gray_of(fine_index - 1'b1 + CARRY);
-                settle_next    = 1'b1;
               end else
                 state_next = START;
             end
           end
         end
 
-      // The first decision after the hold judges the frozen code, so act
-      // starts high and the codes move right after the hold.
+      // The first decision after the hold judges the frozen code, so the
+      // counter acts on it and the codes move right after the hold.
       LOCKED:
         if (loss) begin
-          act_next            = 1'b1;
-          settle_next         = 1'b0;
+          pause_next          = 2'd0;
           decision_count_next = 2'd0;
           state_next          = TRACK;
         end
@@ -427,8 +424,7 @@ module lenvern_logic #(
         if (hold == '0) begin
           coarse_next         = preset_coarse;
           fine_gray_next      = gray_of(preset_fine_index);
-          act_next            = 1'b0;
-          settle_next         = 1'b0;
+          pause_next          = 2'd2;
           decision_count_next = 2'd0;
           state_next          = TRACK;
         end
@@ -453,15 +449,14 @@ module lenvern_logic #(
       state           <= START;
       coarse          <= '0;
       judged          <= '0;
-      fine_gray       <= gray_of(INDEX_MID);
+      fine_gray       <= gray_of(INDEX_LOW);
       wait_count      <= 1'b0;
       prev_early      <= 1'b0;
       early_run       <= '0;
       measuring       <= 1'b0;
       turn            <= '0;
       late_run        <= '0;
-      settle          <= 1'b0;
-      act             <= 1'b0;
+      pause           <= 2'd0;
       last_up         <= 1'b0;
       before_up       <= 1'b0;
       third_up        <= 1'b0;
@@ -480,8 +475,7 @@ module lenvern_logic #(
       measuring       <= measuring_next;
       turn            <= turn_next;
       late_run        <= late_run_next;
-      settle          <= settle_next;
-      act             <= act_next;
+      pause           <= pause_next;
       last_up         <= last_up_next;
       before_up       <= before_up_next;
       third_up        <= third_up_next;
@@ -692,7 +686,7 @@ module lenvern_logic #(
     if (!rst_n_int) begin
       monitor       <= MONITOR_OFF;
       copy_on       <= 1'b0;
-      copy_code     <= FINE_LOW + 5'(INDEX_MID);
+      copy_code     <= FINE_LOW + 5'(INDEX_LOW);
       tap_low       <= '0;
       taps_fit      <= 1'b0;
       tap           <= '0;
@@ -731,7 +725,7 @@ module lenvern_logic #(
   // The copy keeps its last code while it is off.
   logic [10:0] switches_reset, switches_next, copy_switches_next;
 
-  assign switches_reset     = switches_of(FINE_LOW + 5'(INDEX_MID));
+  assign switches_reset     = switches_of(FINE_LOW + 5'(INDEX_LOW));
   assign switches_next      = switches_of(fine_code_next);
   assign copy_switches_next = switches_of(copy_code_next);
 

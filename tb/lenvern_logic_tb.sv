@@ -161,7 +161,7 @@ module lenvern_logic_tb;
     copy_on_cycles = mon_en ? copy_on_cycles + 1 : 0;
     if (driven) begin
       if (!scripted) early <= wrapped(line_delay() - target - fraction) < 0.0;
-      else if (dut.state == S_TRACK && !dut.act && dut.hold == 0) early <= script_up;
+      else if (dut.state == S_TRACK && dut.pause == 2'd1 && dut.hold == 0) early <= script_up;
       else early <= !script_up;
       if (!mon_en)                  mon_early <= 1'bx;
       else if (copy_on_cycles <= 2) mon_early <= !copy_early_at(copy_code(), model_cycle);
@@ -179,7 +179,7 @@ module lenvern_logic_tb;
   int  spacing_errors = 0, gray_errors = 0;
   int  unknown_errors = 0;
   int  enable_errors = 0, copy_code_errors = 0;
-  int  previous_coarse = 0, previous_fine = 9, previous_delay = 0;
+  int  previous_coarse = 0, previous_fine = 3, previous_delay = 0;
   bit  previous_locked = 1'b0;
   logic [2:0] previous_state = S_START;
   logic [3:0] previous_gray = 4'd0;
@@ -217,7 +217,7 @@ module lenvern_logic_tb;
         if (previous_state == S_TRACK) begin
           steps++;
           if (line_delay() - previous_delay != 1 && line_delay() - previous_delay != -1) step_errors++;
-          if (cycle - last_fine_change < 2) spacing_errors++;
+          if (cycle - last_fine_change < 3) spacing_errors++;
           gray_change = dut.fine_gray ^ previous_gray;
           if (coarse_code() == previous_coarse && $countones(gray_change) != 1) gray_errors++;
           last_fine_change = cycle;
@@ -326,8 +326,8 @@ module lenvern_logic_tb;
     #1 outputs = all_outputs();
     unknown_bits += unknown_count(outputs);
     check(!$isunknown(outputs), "reset: every output known while reset is held");
-    check(coarse_sel == STAGES'(1) && fine_code() == 9 && !locked && !fail && !lol && reg_rdata == 8'd0,
-          "reset: coarse 0, fine 9, status low");
+    check(coarse_sel == STAGES'(1) && fine_code() == 3 && !locked && !fail && !lol && reg_rdata == 8'd0,
+          "reset: coarse 0, fine 3, status low");
     early     = 1'b0;
     mon_early = 1'b0;
     driven    = 1'b1;
@@ -654,7 +654,7 @@ module lenvern_logic_tb;
       #3 hold_cycles++;
     end
     check(hold_cycles == DRAIN, $sformatf("relock: codes held %0d cycles after locked fell", hold_cycles));
-    check(coarse_code() == 0 && fine_code() == 9, "relock: search restarts from coarse 0");
+    check(coarse_code() == 0 && fine_code() == 3, "relock: search restarts from coarse 0 fine 3");
     run_until_settled(100, cycles);
     check(locked && coarse_code() == 12 && fine_code() == 12, "relock: locks again at the same codes");
 
@@ -988,7 +988,7 @@ module lenvern_logic_tb;
     check(drain_errors == 0 && drain_events > 0,
           $sformatf("all runs: codes move only %0d cycles after locked falls (%0d cases)", DRAIN, drain_events));
     check(step_errors == 0 && steps > 0, $sformatf("all runs: every fine action moves one step (%0d)", steps));
-    check(spacing_errors == 0, "all runs: fine counter acts every second cycle");
+    check(spacing_errors == 0, "all runs: fine counter acts every third cycle");
     check(gray_errors == 0, "all runs: Gray code changes one bit a step");
 
     if (failed != 0) $fatal(0);

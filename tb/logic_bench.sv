@@ -14,6 +14,7 @@
 module logic_bench;
 
   localparam int  TOP_CODE       = 25;
+  localparam int  SEARCH_FINE    = 3;
   localparam int  MID_FINE       = 9;
   localparam int  DRAIN_CYCLES   = 4;
   localparam int  LOCK_LIMIT     = 512;   // reference cycles
@@ -29,6 +30,7 @@ module logic_bench;
   localparam logic [7:0] CONTROL_RELOCK = 8'h87;
   localparam logic [7:0] CONTROL_PRESET = 8'h8D;
 
+  localparam logic [2:0] STATE_START  = 3'd1;
   localparam logic [2:0] STATE_LOCKED = 3'd5;
   localparam logic [2:0] STATE_FAIL   = 3'd6;
 
@@ -113,7 +115,7 @@ module logic_bench;
   // running checks, cleared by each case
   // A code is also kept as one index, 10 coarse + fine, in which a carry is a step of one.
   int  logic_cycle = 0;
-  int  coarse_now = 0, fine_now = MID_FINE, code_now = MID_FINE;
+  int  coarse_now = 0, fine_now = SEARCH_FINE, code_now = SEARCH_FINE;
   int  cycles_since_locked = 1000;
   bit  locked_before = 1'b0, lol_before = 1'b0;
   int  select_errors, copy_errors, unknown_errors, drain_errors, enable_errors;
@@ -132,8 +134,8 @@ module logic_bench;
       locked_before       = 1'b0;
       lol_before          = 1'b0;
       coarse_now          = 0;
-      fine_now            = MID_FINE;
-      code_now            = MID_FINE;
+      fine_now            = SEARCH_FINE;
+      code_now            = SEARCH_FINE;
     end else if (output_bits !== outputs_before) begin
       if (^output_bits === 1'bx) unknown_errors++;
       coarse = coarse_code();
@@ -394,17 +396,17 @@ module logic_bench;
     #(3.0 * dut.period_ps);
     rst_n = 1'b0;
     #(dut.period_ps);
-    check(coarse_code() == 0 && fine_code() == MID_FINE && !locked && !fail && !lol && !dut.logic_core.mon_en,
+    check(coarse_code() == 0 && fine_code() == SEARCH_FINE && !locked && !fail && !lol && !dut.logic_core.mon_en,
           "outputs not at their reset values while reset is held");
     wait_cycles(3);
     rst_n = 1'b1;
     release_cycle = logic_cycle;
     wait_cycles(1);
-    check(coarse_code() == 0 && fine_code() == MID_FINE, "codes after release not coarse 0 fine 9");
+    check(coarse_code() == 0 && fine_code() == SEARCH_FINE, "codes after release not coarse 0 fine 3");
     wait_settled(2 * LOCK_LIMIT / 8, waited);
     reference_cycles = dut.ref_cycles;
     first = first_move_after(release_cycle);
-    check(first >= 0 && move_coarse[first] == 1 && move_fine[first] == MID_FINE,
+    check(first >= 0 && move_coarse[first] == 1 && move_fine[first] == SEARCH_FINE,
           "search after release did not step from coarse 0 to coarse 1");
     check(reference_cycles <= LOCK_LIMIT, $sformatf("lock after %0d reference cycles from release",
                                                     reference_cycles));
@@ -430,7 +432,7 @@ module logic_bench;
       held++;
     end
     check(held == DRAIN_CYCLES, $sformatf("codes held %0d cycles after locked fell", held));
-    check(coarse_now == 0 && fine_now == MID_FINE, "search did not restart from coarse 0 fine 9");
+    check(coarse_now == 0 && fine_now == SEARCH_FINE, "search did not restart from coarse 0 fine 3");
     wait_settled(SETTLE_LIMIT, waited);
     check_lock("relock", pad_error, x);
     check(code_now - (10 * first_coarse + first_fine) <= 1 && code_now - (10 * first_coarse + first_fine) >= -1,
@@ -545,17 +547,17 @@ module logic_bench;
       wait_cycles(1);
       waited++;
       dut.drift_ps = dut.drift_ps + rate;
-      for (int i = start_moves; i < move_to.size(); i++)
-        if (!restarted && i > 0 && move_to[i] == MID_FINE && move_from[i] != MID_FINE - 1 &&
-            move_from[i] != MID_FINE + 1) begin
-          restarted    = 1'b1;
-          restart_from = move_from[i];
-          from_name    = code_name(move_coarse[i-1], move_fine[i-1]);
-        end
+      // The restart's codes are coarse 0 fine 3, which is also the end of the range at the
+      // bottom, so the restart is seen in the state rather than in a move.
+      if (dut.logic_core.state == STATE_START && move_to.size() > start_moves) begin
+        restarted    = 1'b1;
+        restart_from = code_now;
+        from_name    = code_name(coarse_now, fine_now);
+      end
     end
     restart_cycles = dut.ref_cycles;
     ramp_cycles    = waited;
-    check(restarted, $sformatf("no restart at coarse 0 fine 9 within %0d logic cycles of ramp", waited));
+    check(restarted, $sformatf("no restart of the search within %0d logic cycles of ramp", waited));
     check(restart_from == end_code, {"restart from ", from_name, ", not from the end of the range"});
     check(!fail && !locked, "fail or locked raised during the ramp");
 

@@ -1,3 +1,5 @@
+import re
+import subprocess
 import sys
 import types
 from pathlib import Path
@@ -209,3 +211,200 @@ def test_model_agreement_hook(tmp_path, monkeypatch, capsys):
     empty.agreement = broken
     with pytest.raises(MeasureError):
         loop.model_agreement(tmp_path / "model", 2, [], (4, 7), time, vectors, VDD, MINUTES)
+
+
+def records_of(actions, coarse, fine, first=3, locked_at=None):
+    """Logged cycles from `first` on, one a character of actions; each U or D moves the fine code after its cycle."""
+    records = []
+    for index, action in enumerate(actions):
+        cycle = first + index
+        records.append({"cycle": cycle, "time": cycle * 8 * PERIOD, "early": int(action == "U"), "action": action,
+                        "coarse": coarse, "fine": fine,
+                        "locked": int(locked_at is not None and cycle >= locked_at)})
+        fine += {"U": 1, "D": -1}.get(action, 0)
+    return records
+
+
+def test_unlocked_summary_known_answers():
+    summary = loop.unlocked_summary(2, records_of("--U--U--U--D--U", 4, 7), (4, 7))
+    assert summary["logged_cycles"] == 15
+    assert (summary["fine_actions"], summary["up_actions"], summary["down_actions"]) == (5, 4, 1)
+    assert summary["last_actions"] == "UUUDU"
+    # the last record holds the code in force during its cycle, before its own action
+    assert summary["last_code"] == (4, 9)
+    assert summary["moved_steps"] == 2
+    assert summary["locked_cycles"] == 0
+    down = loop.unlocked_summary(2, records_of("--D--D--D", 6, 5), (6, 5))
+    assert down["moved_steps"] == -2 and down["last_code"] == (6, 3)
+    assert loop.unlocked_summary(2, records_of("--D--D--D", 6, 5), (5, 5))["moved_steps"] == 8
+    long = loop.unlocked_summary(2, records_of("--U" * 5, 2, 4), (2, 4))
+    assert long["last_actions"] == "UUUUU" and long["fine_actions"] == 5
+    lost = loop.unlocked_summary(2, records_of("--U--D---", 3, 8, locked_at=9), (3, 8))
+    assert lost["locked_cycles"] == 3
+
+
+def test_unlocked_summary_without_cycles_after_the_preset_fails():
+    with pytest.raises(MeasureError):
+        loop.unlocked_summary(20, records_of("--U", 4, 7), (4, 7))
+
+
+def test_end_phase_error_sign_and_size():
+    for error in (-30e-12, 45e-12):
+        time, vectors = run(error_low=error, error_high=error)
+        assert loop.end_phase_error(time, vectors[0], vectors[1], VDD) == pytest.approx(error, abs=0.3e-12)
+    time, vectors = run(error_low=-30e-12, error_high=20e-12)
+    assert loop.end_phase_error(time, vectors[0], vectors[1], VDD) == pytest.approx(20e-12, abs=0.3e-12)
+    with pytest.raises(MeasureError):
+        loop.end_phase_error(time, vectors[0], np.full_like(time, 0.1), VDD)
+    with pytest.raises(MeasureError):
+        loop.end_phase_error(time[:100], vectors[0][:100], vectors[1][:100], VDD)
+
+
+def test_report_unlocked_prints_its_figures(capsys):
+    time, vectors = run()
+    loop.report_unlocked(2, records_of("--U--U--D", 5, 9), (5, 9), time, vectors, VDD)
+    printed = capsys.readouterr().out
+    assert "last code 5 11, moved +2 fine steps from the preset" in printed
+    assert "fine_actions = 3" in printed and "down_actions = 1" in printed
+    assert "end_phase_error_ps = 5" in printed
+    vectors[1] = np.full_like(time, 0.1)
+    loop.report_unlocked(2, records_of("--U--U--D", 5, 9), (5, 9), time, vectors, VDD)
+    printed = capsys.readouterr().out
+    assert "no pad error over the last logic cycle" in printed and "end_phase_error_ps" not in printed
+
+
+def test_presets_read_and_checked(tmp_path):
+    path = tmp_path / "presets.toml"
+    path.write_text("[tt]\ncoarse = 7\nfine = 7\n[ss]\ncoarse = 25\nfine = 3\n[ff]\ncoarse = 0\nfine = 15\n")
+    assert loop.presets("tt", path) == (7, 7)
+    assert loop.presets("ss", path) == (25, 3)
+    assert loop.presets("ff", path) == (0, 15)
+    with pytest.raises(MeasureError, match="no preset for corner"):
+        loop.presets("nokit", path)
+    for text in ("[tt]\ncoarse = 26\nfine = 7\n", "[tt]\ncoarse = -1\nfine = 7\n", "[tt]\ncoarse = 7\nfine = 2\n",
+                 "[tt]\ncoarse = 7\nfine = 16\n", "[tt]\ncoarse = 7\nfine = 7.0\n", "[tt]\ncoarse = 7\n",
+                 "[tt]\ncoarse = true\nfine = 7\n", "tt = 7\n"):
+        path.write_text(text)
+        with pytest.raises(MeasureError):
+            loop.presets("tt", path)
+    path.write_text("[tt\ncoarse = 7\n")
+    with pytest.raises(MeasureError):
+        loop.presets("tt", path)
+    with pytest.raises(MeasureError, match="no such file"):
+        loop.presets("tt", tmp_path / "missing.toml")
+
+
+def test_committed_presets_are_loop_codes():
+    for corner in ("tt", "ss", "ff"):
+        coarse, fine = loop.presets(corner)
+        assert 0 <= coarse <= loop.COARSE_TOP and loop.FINE_LOW <= fine <= loop.FINE_HIGH
+
+
+# The loop deck's own control block, around a stand-in circuit: the real logic and transistors
+# are replaced by an Icarus module that raises locked, and mon_en two cycles later, after a set
+# number of clk_logic edges, or never, and the saved nodes are resistors. It shows that the block
+# ends once and writes its waves whether the run stops at lock or reaches tstop, on the d_cosim
+# and Icarus set-up that the loop deck uses; it says nothing of the loop itself.
+STAND_IN = """`timescale 1ps/1ps
+module stand_in #(parameter int LOCK_CYCLES = 0, parameter int MON_CYCLES = 2) (
+    input  logic clk,
+    input  logic early,
+    input  logic mon_early,
+    output logic locked,
+    output logic mon_en
+);
+  int cycle = 0;
+  initial begin
+    locked = 1'b0;
+    mon_en = 1'b0;
+  end
+  always @(posedge clk) begin
+    cycle  <= cycle + 1;
+    locked <= LOCK_CYCLES > 0 && cycle >= LOCK_CYCLES;
+    mon_en <= LOCK_CYCLES > 0 && MON_CYCLES > 0 && cycle >= LOCK_CYCLES + MON_CYCLES;
+  end
+endmodule
+"""
+
+STAND_IN_CIRCUIT = """loop deck control block around a stand-in circuit
+.param period=1.25n tstep=5p tstop={tstop} thold={thold} vdd=1.8
+vsrc ref_in 0 pulse(0 {{vdd}} {{period}} 125p 125p {{period/2-125p}} {{period}})
+vclk clk_logic 0 pulse(0 {{vdd}} {{period}} 125p 125p {{4*period-125p}} {{8*period}})
+vcore vdd 0 {{vdd}}
+rpad vdd dqs_pad 1k
+rwr dqs_pad clk_wr 1k
+rend clk_wr 0 1k
+.subckt rails vdd
+rline vdd vdd_line 1k
+rcopy vdd_line vdd_copy 1k
+rend vdd_copy 0 1k
+.ends
+xdll vdd rails
+vearly early 0 0
+vmon mon_early 0 0
+.model tologic adc_bridge(in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=1e-12 fall_delay=1e-12)
+.model fromlogic dac_bridge(out_low=0 out_high={{vdd}} t_rise=150p t_fall=150p)
+.model logic d_cosim simulation="ivlng" sim_args=["logic.vvp"] delay=1n
+ain [clk_logic early mon_early] [d_clk d_early d_mon] tologic
+alogic [d_clk d_early d_mon] [d_locked d_mon_en] logic
+aout [d_locked d_mon_en] [locked mon_en] fromlogic
+.tran {{tstep}} {{tstop}}
+"""
+
+
+def deck_lines(pattern):
+    """Lines of bench/loop.sp that match a pattern, and its control block."""
+    text = (loop.ROOT / "bench" / "loop.sp").read_text()
+    lines = [line for line in text.splitlines() if re.match(pattern, line)]
+    block = re.search(r"^\.control\n.*?^\.endc\n", text, re.M | re.S)
+    assert lines and block, "bench/loop.sp has no such lines or no control block"
+    return "\n".join(lines) + "\n", block.group(0)
+
+
+def run_stand_in(folder, lock_cycles, mon_cycles=2, tstop=100e-9, thold=10e-9):
+    """End time of the waves that the deck wrote, in s; a hang fails at the timeout."""
+    folder.mkdir()
+    (folder / "stand_in.sv").write_text(STAND_IN)
+    build = subprocess.run(["iverilog", "-g2012", f"-Pstand_in.LOCK_CYCLES={lock_cycles}",
+                            f"-Pstand_in.MON_CYCLES={mon_cycles}", "-o", "logic.vvp", "stand_in.sv"],
+                           cwd=folder, capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    saved, control = deck_lines(r"\.(csparam|save) ")
+    deck = STAND_IN_CIRCUIT.format(tstop=tstop, thold=thold) + saved + control + ".end\n"
+    (folder / "deck.sp").write_text(deck)
+    # stdin stays open, as a terminal's would: a second start of the finished transient leaves
+    # ngspice waiting on it, and only an end of input would let it quit
+    with open(folder / "ngspice.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdin=subprocess.PIPE, stdout=log,
+                                   stderr=subprocess.STDOUT)
+        try:
+            status = process.wait(timeout=60)
+        except subprocess.TimeoutExpired:
+            process.kill()
+            process.wait()
+            pytest.fail("ngspice did not end within 60 s: " + (folder / "ngspice.log").read_text()[-1500:])
+        finally:
+            process.stdin.close()
+    assert status == 0, (folder / "ngspice.log").read_text()[-2000:]
+    time, vectors = loop.waves.load_wrdata(folder / "waves.txt", 8)
+    return time[-1], vectors
+
+
+def test_control_block_ends_when_the_loop_never_locks(tmp_path):
+    end, vectors = run_stand_in(tmp_path / "never", 0)
+    assert end == pytest.approx(100e-9, abs=10e-12)
+    assert np.max(vectors[4]) < 0.1
+
+
+def test_control_block_stops_thold_after_mon_en(tmp_path):
+    # locked after edge 4 of clk_logic (30 ns plus the 1 ns output delay), mon_en two cycles later
+    end, vectors = run_stand_in(tmp_path / "locks", 3)
+    time_on = 3 * 10e-9 + 1.25e-9 + 20e-9 + 1e-9
+    assert end == pytest.approx(time_on + 10e-9, abs=0.3e-9)
+    assert vectors[5][-1] > 1.7
+
+
+def test_control_block_ends_when_mon_en_never_rises(tmp_path):
+    end, vectors = run_stand_in(tmp_path / "no_monitor", 3, mon_cycles=0)
+    assert end == pytest.approx(100e-9, abs=10e-12)
+    assert vectors[4][-1] > 1.7 and np.max(vectors[5]) < 0.1
