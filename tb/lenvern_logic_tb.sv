@@ -178,6 +178,7 @@ module lenvern_logic_tb;
   int  step_errors = 0, steps = 0;
   int  spacing_errors = 0, gray_errors = 0;
   int  unknown_errors = 0;
+  int  search_fine_errors = 0, search_cycles = 0;
   int  enable_errors = 0, copy_code_errors = 0;
   int  previous_coarse = 0, previous_fine = 3, previous_delay = 0;
   bit  previous_locked = 1'b0;
@@ -210,6 +211,10 @@ module lenvern_logic_tb;
       if (!mon_en && (mon_swa !== previous_mon_swa || mon_swb !== previous_mon_swb)) mirror_errors++;
       if (mon_en && !locked) enable_errors++;
       if (copy_code() < 0) copy_code_errors++;
+      if (dut.state == S_SEARCH) begin
+        search_cycles++;
+        if (fine_code() != 3) search_fine_errors++;
+      end
 
       if (coarse_code() != previous_coarse || fine_code() != previous_fine) begin
         if (previous_locked || low_count < DRAIN) drain_errors++;
@@ -990,6 +995,9 @@ module lenvern_logic_tb;
     check(step_errors == 0 && steps > 0, $sformatf("all runs: every fine action moves one step (%0d)", steps));
     check(spacing_errors == 0, "all runs: fine counter acts every third cycle");
     check(gray_errors == 0, "all runs: Gray code changes one bit a step");
+    check(search_fine_errors == 0 && search_cycles > 0,
+          $sformatf("all runs: the search steps at fine code 3 (%0d of %0d cycles off)", search_fine_errors,
+                    search_cycles));
 
     if (failed != 0) $fatal(0);
     $finish;

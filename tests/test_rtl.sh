@@ -8,7 +8,7 @@ trap 'rm -rf "$work"' EXIT
 
 # lint
 verilator --lint-only -Wall "$root/rtl/lenvern_logic.sv"
-verilator --lint-only -Wall -DPRESET_COARSE=12 -DPRESET_FINE=9 --top-module loop_harness \
+verilator --lint-only -Wall -GPRESET_COARSE=12 -GPRESET_FINE=9 --top-module loop_harness \
     "$root/rtl/loop_harness.sv" "$root/rtl/lenvern_logic.sv"
 
 # testbench
@@ -32,7 +32,7 @@ if [ "$status" -ne 0 ] || ! tail -n 1 "$work/reset.log" | grep -q '^unknown_outp
 fi
 
 # harness for the transistor loop bench
-iverilog -g2012 -DPRESET_COARSE=12 -DPRESET_FINE=9 -o "$work/harness" \
+iverilog -g2012 -Ploop_harness.PRESET_COARSE=12 -Ploop_harness.PRESET_FINE=9 -o "$work/harness" \
     "$root/rtl/loop_harness.sv" "$root/rtl/lenvern_logic.sv"
 
 # synthesis
