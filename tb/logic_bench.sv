@@ -220,6 +220,8 @@ module logic_bench;
   string cases_folder = "tests/cases";
   real   detector_offset_ps = 0.0;
   real   detector_window_ps = 0.0;
+  real   finebuf_rise_ps = 0.0;
+  real   replica_rise_ps = 0.0;
 
   // a number from a table file, by name; a file without it stops the bench
   task automatic read_table_entry(input string path, input string wanted, output real found_value);
@@ -250,6 +252,29 @@ module logic_bench;
     dut.load_tables(path);
     read_table_entry(path, "bbpd_offset", detector_offset_ps);
     read_table_entry(path, "bbpd_window", detector_window_ps);
+    read_table_entry(path, "finebuf_rise", finebuf_rise_ps);
+    read_table_entry(path, "replica_rise", replica_rise_ps);
+  endtask
+
+  // ck to the detector's data input at a code, for a rising reference edge
+  function automatic real loop_delay(input int coarse, input int fine);
+    return dut.coarse.rise_ps[coarse] + dut.fine.rise_ps[fine] + finebuf_rise_ps + replica_rise_ps;
+  endfunction
+
+  // Both fine cells and the coarse line slower by a factor, as an extracted line may be; the
+  // blocks around them keep their delays.
+  task automatic slow_lines(input real factor);
+    for (int i = 0; i <= TOP_CODE; i++) begin
+      dut.coarse.rise_ps[i] = factor * dut.coarse.rise_ps[i];
+      dut.coarse.fall_ps[i] = factor * dut.coarse.fall_ps[i];
+    end
+    for (int i = 0; i < 19; i++) begin
+      dut.fine.rise_ps[i]         = factor * dut.fine.rise_ps[i];
+      dut.fine.fall_ps[i]         = factor * dut.fine.fall_ps[i];
+      dut.monitor.fine.rise_ps[i] = factor * dut.monitor.fine.rise_ps[i];
+      dut.monitor.fine.fall_ps[i] = factor * dut.monitor.fine.fall_ps[i];
+    end
+    dut.fine_step_ps = (dut.fine.rise_ps[15] - dut.fine.rise_ps[3]) / 12.0;
   endtask
 
   // applied error in mean fine steps
@@ -356,6 +381,24 @@ module logic_bench;
     check_registers_locked();
     end_case($sformatf("lock after %0d reference cycles at %s, pad error %.1f ps, %s steps from the balance",
                        reference_cycles, code_name(coarse_now, fine_now), pad_error, with_sign(x)));
+  endtask
+
+  // The plan allows the extracted line 20% slower than the schematic. On the ss tables that puts
+  // the search's start, coarse 0 fine 3, past three 800 MHz periods, so the search turns at four
+  // and the loop locks there. Run last at its corner, since the tables stay scaled.
+  task automatic slow_line_lock(input real factor);
+    int  waited, reference_cycles;
+    real start_ps, pad_error, x;
+    slow_lines(factor);
+    start_ps = loop_delay(0, 3);
+    begin_case($sformatf("ss lines %0.0f%% slower", 100.0 * (factor - 1.0)), PERIOD_800);
+    wait_settled(2 * LOCK_LIMIT / 8, waited);
+    reference_cycles = dut.ref_cycles;
+    check(reference_cycles <= LOCK_LIMIT, $sformatf("lock after %0d reference cycles", reference_cycles));
+    check_lock("lock", pad_error, x);
+    end_case($sformatf("start %.0f ps, %.3f periods; lock after %0d reference cycles at %s, %.3f periods, pad error %.1f ps",
+                       start_ps, start_ps / PERIOD_800, reference_cycles, code_name(coarse_now, fine_now),
+                       loop_delay(coarse_now, fine_now) / PERIOD_800, pad_error));
   endtask
 
   // A reference slower than the line's range at ff: the search must fail. 300 MHz is the
@@ -857,6 +900,7 @@ module logic_bench;
       cold_lock(PERIOD_533, "cold lock ss 533 MHz");
       errors = '{1.2, -1.8};
       monitor_case("monitor ss", 0.0, -0.2, errors);
+      slow_line_lock(1.2);
     end else if (corner == "ff") begin
       cold_lock(PERIOD_800, "cold lock ff 800 MHz");
       cold_lock(PERIOD_533, "cold lock ff 533 MHz");
