@@ -62,6 +62,11 @@ FINE_PERIODS = 11
 FINE_READ_AFTER = 7
 FINE_SETTLE_PS = 380.0
 FINE_TAIL_PS = 3000.0
+FINE_ALL = tuple(range(FINE_CODES))
+# The fine table comes from two decks side by side, each about half the sweep. The second
+# starts at code 9, the first's last code, so that code 9 precedes code 10 as in one sweep; its
+# reading of code 9 less the first's is reported as the overlap.
+FINE_PARTS = (tuple(range(10)), tuple(range(9, FINE_CODES)))
 
 # detector deck
 BBPD_STEP_PS = 1.0
@@ -69,9 +74,10 @@ BBPD_RANGE_PS = 10.0
 BBPD_LEAD = 4
 BBPD_PROBE_PERIODS = 4
 
-# assembled-core deck: a 2.5 ps step, within 0.2 ps of a 1 ps one; a settling time; one window of
+# assembled-core deck: a 5 ps step, as the other table decks and the loop deck (a 2.5 ps step took
+# twice the time and put the fixed delays up to 0.5 ps earlier); a settling time; one window of
 # the divider's eight states
-DLL_STEP_PS = 2.5
+DLL_STEP_PS = 5.0
 DLL_SETTLE_PERIODS = 12
 DLL_PERIODS = 8
 # bound on the fine cell's delay (2.7 ns at its top code at ss on vdd_line)
@@ -330,41 +336,46 @@ def fine_entry_times(core, count, period=PERIOD_PS):
     return [first + n * period for n in range(count)]
 
 
-def fine_schedule(core, vdd, period=PERIOD_PS):
-    """Select sources of the fine deck and the reference edge (from 1) at which each code is measured.
+def fine_schedule(core, vdd, codes=FINE_ALL, period=PERIOD_PS):
+    """Select sources of one fine deck and the reference edge (from 1) at which each of its codes
+    is measured.
 
-    Code 0 holds for the lead-in of L periods and eleven more, and code k from edge L + 11k + 1
-    to L + 11k + 11; its selects switch FINE_SETTLE_PS before edge L + 11k + 1 reaches the cell.
-    A change garbles the waves then in the cell (a newly selected crossing can see a gated
-    stage at its active level) and, while the enables settle, the wave that follows, and
-    vdd_line takes several periods to recover from the garbled waves' current. The waves
-    measured are the falling half of edge L + 11k + 8, which enters 9.8 ns after the change,
-    and the rising edge L + 11k + 9, 10.4 ns after; both leave the cell 0.6 ns or more before
-    the next change with the longest fine delay at ss on vdd_line (2.7 ns). The returned edge
-    is L + 11k + 9."""
-    first = [FINE_LEAD_PERIODS + FINE_PERIODS * code + 1 for code in range(FINE_CODES)]
+    The deck steps through codes, a run of consecutive codes. Its first code holds for the
+    lead-in of L periods and eleven more, and its code i from edge L + 11i + 1 to L + 11i + 11;
+    the selects switch FINE_SETTLE_PS before edge L + 11i + 1 reaches the cell. A change garbles
+    the waves then in the cell (a newly selected crossing can see a gated stage at its active
+    level) and, while the enables settle, the wave that follows, and vdd_line takes several
+    periods to recover from the garbled waves' current. The waves measured are the falling half
+    of edge L + 11i + 8, which enters 9.8 ns after the change, and the rising edge L + 11i + 9,
+    10.4 ns after; both leave the cell 0.6 ns or more before the next change with the longest
+    fine delay at ss on vdd_line (2.7 ns). The returned edges are L + 11i + 9."""
+    codes = list(codes)
+    if not codes or any(b != a + 1 for a, b in zip(codes, codes[1:])) or not 0 <= codes[0] <= codes[-1] < FINE_CODES:
+        raise MeasureError(f"fine deck: codes {codes} are not a run of consecutive fine codes")
+    first = [FINE_LEAD_PERIODS + FINE_PERIODS * index + 1 for index in range(len(codes))]
     edge_of = [edge + FINE_READ_AFTER + 1 for edge in first]
     entries = fine_entry_times(core, edge_of[-1] + 1, period)
-    switch = [0.0] + [entries[first[code] - 1] - FINE_SETTLE_PS for code in range(1, FINE_CODES)]
+    switch = [0.0] + [entries[first[index] - 1] - FINE_SETTLE_PS for index in range(1, len(codes))]
     lines = []
     for name, position_of in [(f"swa{k}", lambda code, k=k: FINE_PATHS[code][1] == k) for k in range(5)] + \
                              [(f"swb{k}", lambda code, k=k: sum(FINE_PATHS[code]) == k) for k in range(1, 7)]:
-        points, level = [(0.0, position_of(0))], position_of(0)
-        for code in range(1, FINE_CODES):
-            if position_of(code) != level:
-                points += [(switch[code], level), (switch[code] + 150.0, position_of(code))]
-                level = position_of(code)
+        points, level = [(0.0, position_of(codes[0]))], position_of(codes[0])
+        for index in range(1, len(codes)):
+            if position_of(codes[index]) != level:
+                points += [(switch[index], level), (switch[index] + 150.0, position_of(codes[index]))]
+                level = position_of(codes[index])
         text = " ".join(f"{t * 1e-12:.6g} {vdd if high else 0}" for t, high in points)
         lines.append(f"v{name} {name} 0 pwl({text})")
     stop = entries[edge_of[-1] - 1] + period / 2 + FINE_TAIL_PS
     return "\n".join(lines) + "\n", edge_of, stop
 
 
-def fine_tables(edges, core, edge_of, period=PERIOD_PS):
-    """Fine delays, cout to fout, for every code, each paired with the previous code's delay as guide.
+def fine_tables(edges, core, edge_of, codes=FINE_ALL, period=PERIOD_PS):
+    """Fine delays, cout to fout, for each of the deck's codes (a list in the table's order), each
+    found with the previous code's delay as guide.
 
-    The rising reference edge is measured on edge_of[code], the falling one half a period
-    after the edge before it."""
+    The rising reference edge is measured on edge_of[i] for codes[i], the falling one half a
+    period after the edge before it."""
     half = period / 2
     ck_rise = edges("v(ck)", True)
     table = {}
@@ -374,18 +385,18 @@ def fine_tables(edges, core, edge_of, period=PERIOD_PS):
         cout = edges("v(cout)", wave)
         fout = edges("v(fout)", wave)
         delays = []
-        for code in range(FINE_CODES):
-            edge = edge_of[code] if rising else edge_of[code] - 1
+        for index, code in enumerate(codes):
+            edge = edge_of[index] if rising else edge_of[index] - 1
             if len(ck_rise) < edge:
                 raise MeasureError(f"fine deck: no reference edge {edge}")
             start = ck_rise[edge - 1] + (0.0 if rising else half)
             entered = next_edge(cout, start - 1.0, half, "cout")
-            if code == 0:
+            if index == 0:
                 # no code has changed yet, so count edges from the start
-                index = int(np.searchsorted(cout, entered))
-                if index >= fout.size:
-                    raise MeasureError("fine deck: fewer fout edges than cout edges at code 0")
-                out = fout[index]
+                count = int(np.searchsorted(cout, entered))
+                if count >= fout.size:
+                    raise MeasureError(f"fine deck: fewer fout edges than cout edges at code {code}")
+                out = fout[count]
             else:
                 guess = entered + delays[-1] + 0.1 * td
                 out = fout[np.argmin(np.abs(fout - guess))]
@@ -396,12 +407,12 @@ def fine_tables(edges, core, edge_of, period=PERIOD_PS):
     return table
 
 
-def check_fine_codes(columns, vdd, edges, edge_of):
+def check_fine_codes(columns, vdd, edges, edge_of, codes=FINE_ALL):
     """The selects in force at each measured edge must spell the code the schedule meant."""
     ck_rise = edges("v(ck)", True)
     time = columns["time"] * 1e12
-    for code in range(FINE_CODES):
-        at = ck_rise[edge_of[code] - 1]
+    for index, code in enumerate(codes):
+        at = ck_rise[edge_of[index] - 1]
         swa = [np.interp(at, time, columns[f"v(swa{k})"]) > vdd / 2 for k in range(5)]
         swb = [np.interp(at, time, columns[f"v(swb{k})"]) > vdd / 2 for k in range(1, 7)]
         if sum(swa) != 1 or sum(swb) != 1:
@@ -411,14 +422,36 @@ def check_fine_codes(columns, vdd, edges, edge_of):
             raise MeasureError(f"fine deck: selects spell crossings {c}, {p} at code {code}")
 
 
-def measure_fine(folder, vdd, step_ps, core, rails):
-    codes, edge_of, stop = fine_schedule(core, vdd)
+def measure_fine(folder, vdd, step_ps, core, rails, codes=FINE_ALL):
+    codes = list(codes)
+    text, edge_of, stop = fine_schedule(core, vdd, codes)
     minutes = run_deck(folder, "fine", {"period": PERIOD_PS * 1e-12, "tstep": step_ps * 1e-12, "tstop": stop * 1e-12} | rails,
-                       {"codes.spice": codes})
+                       {"codes.spice": text})
     columns = read_columns(Path(folder) / "fine.txt")
     edges = Edges(columns, vdd)
-    check_fine_codes(columns, vdd, edges, edge_of)
-    return fine_tables(edges, core, edge_of), minutes
+    check_fine_codes(columns, vdd, edges, edge_of, codes)
+    return fine_tables(edges, core, edge_of, codes), minutes
+
+
+def join_fine(parts):
+    """The fine table from the decks' parts, each a (codes, table) pair; the parts must cover every
+    code in order. A code measured in two decks is taken from the first, and the second deck's
+    reading less the first's is returned as that code's overlap, rise and fall."""
+    table = {"fine_rise": [], "fine_fall": []}
+    overlap = {}
+    for codes, part in parts:
+        for index, code in enumerate(codes):
+            if code < len(table["fine_rise"]):
+                for suffix in ("rise", "fall"):
+                    overlap[f"fine_overlap_{suffix}"] = part[f"fine_{suffix}"][index] - table[f"fine_{suffix}"][code]
+                continue
+            if code != len(table["fine_rise"]):
+                raise MeasureError(f"fine decks: code {code} follows code {len(table['fine_rise']) - 1}")
+            for suffix in ("rise", "fall"):
+                table[f"fine_{suffix}"].append(part[f"fine_{suffix}"][index])
+    if len(table["fine_rise"]) != FINE_CODES:
+        raise MeasureError(f"fine decks: {len(table['fine_rise'])} codes measured, expected {FINE_CODES}")
+    return table, overlap
 
 
 # detector deck: offset, resolution window, decision and capture delays
@@ -524,24 +557,28 @@ def measure_tables(folder, vdd, header, netlist, corner, step_ps=TABLE_STEP_PS, 
     """Measure every table at one corner; return the table, spreads and shifts, and each deck's CPU minutes.
 
     The fixed delays are anchored on the assembled core at the corner's lock code (anchor()).
-    workers is how many of the fine, detector and assembled-core decks run at once."""
+    workers is how many of the assembled-core, fine and detector decks run at once."""
     folder = Path(folder)
-    paths = {name: prepare_folder(folder / name, header, netlist) for name in ("core", "fine", "bbpd", "dll")}
+    names = ["core", "dll"] + [f"fine{codes[0]}" for codes in FINE_PARTS] + ["bbpd"]
+    paths = {name: prepare_folder(folder / name, header, netlist) for name in names}
     coarse, fine_code = lock_code(corner)
     rails = rail_starts(corner)
-    core, core_minutes = measure_core(paths["core"], vdd, step_ps, min(coarse + 1, COARSE_CODES - 1), rails)
-    stop = dll_stop(core, coarse)
-
-    # the assembled-core, fine and detector decks, side by side unless workers says otherwise;
-    # the assembled core is the longest and starts first
+    # The detector deck needs nothing of the core deck's and runs beside it. The fine parts, the
+    # longest decks, and the assembled core follow the core deck, which times their selects and
+    # the assembled core's stop.
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        dll_job = pool.submit(run_dll, paths["dll"], vdd, coarse, fine_code, stop, rails)
-        fine_job = pool.submit(measure_fine, paths["fine"], vdd, step_ps, core, rails)
         bbpd_job = pool.submit(measure_bbpd, paths["bbpd"], vdd, step_ps, rails)
-        (fine, fine_minutes), (bbpd, bbpd_minutes) = fine_job.result(), bbpd_job.result()
+        core_job = pool.submit(measure_core, paths["core"], vdd, step_ps, min(coarse + 1, COARSE_CODES - 1), rails)
+        core, core_minutes = core_job.result()
+        fine_jobs = [(codes, pool.submit(measure_fine, paths[f"fine{codes[0]}"], vdd, step_ps, core, rails, codes))
+                     for codes in FINE_PARTS]
+        dll_job = pool.submit(run_dll, paths["dll"], vdd, coarse, fine_code, dll_stop(core, coarse), rails)
+        fine_parts = [(codes, job.result()) for codes, job in fine_jobs]
+        bbpd, bbpd_minutes = bbpd_job.result()
         dll_columns, dll_minutes = dll_job.result()
 
     table = {key: value for key, value in core.items() if key in TABLE_SCALARS or key in TABLE_ARRAYS}
+    fine, overlap = join_fine([(codes, part) for codes, (part, _) in fine_parts])
     table.update(fine)
     table.update(bbpd)
     levels = rail_levels(dll_columns)
@@ -550,7 +587,10 @@ def measure_tables(folder, vdd, header, netlist, corner, step_ps=TABLE_STEP_PS, 
     spreads = {key: value for key, value in core.items() if key.endswith("_spread")}
     spreads.update({f"{key}_shift": value for key, value in shifts.items()})
     spreads.update(levels)
-    return table, spreads, {"core": core_minutes, "fine": fine_minutes, "bbpd": bbpd_minutes, "dll": dll_minutes}
+    spreads.update(overlap)
+    minutes = {"core": core_minutes, "dll": dll_minutes, "bbpd": bbpd_minutes}
+    minutes.update({f"fine{codes[0]}": part_minutes for codes, (_, part_minutes) in fine_parts})
+    return table, spreads, minutes
 
 
 # assembled-core deck: fixed delays at the corner's lock code
@@ -1022,12 +1062,14 @@ def main():
         "bbpd_capture_ps": table["bbpd_capture"],
         "rx_spread_ps": spreads["rx_rise_spread"],
         "core_deck_cpu_minutes": minutes["core"],
-        "fine_deck_cpu_minutes": minutes["fine"],
+        "fine0_deck_cpu_minutes": minutes["fine0"],
+        "fine9_deck_cpu_minutes": minutes["fine9"],
         "bbpd_deck_cpu_minutes": minutes["bbpd"],
         "dll_deck_cpu_minutes": minutes["dll"],
     }
     summary.update({f"{name}_shift_ps": spreads[f"{name}_rise_shift"] for name in ("rx", "finebuf", "dqs", "clk_wr", "replica")})
     summary.update({key: spreads[key] for rail in RAILS for key in (f"{rail}_v", f"{rail}_drift_mv")})
+    summary.update({f"{key}_ps": spreads[key] for key in ("fine_overlap_rise", "fine_overlap_fall")})
     for name, value in summary.items():
         print(f"{name} = {value:.4g}")
     return 0

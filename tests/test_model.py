@@ -176,23 +176,24 @@ def test_core_missing_vector_fails():
 
 # fine deck
 
-def fine_edges(core, delays_rise, delays_fall, lose_code=None):
-    """The fine deck's cout and fout edges for known fine delays; lose_code drops that code's output."""
+def fine_edges(core, delays_rise, delays_fall, lose_code=None, codes=model.FINE_ALL):
+    """One fine deck's cout and fout edges for known fine delays (indexed by code) over the deck's
+    codes; lose_code drops that code's output."""
     edges = FakeEdges()
-    entries = model.fine_entry_times(core, model.FINE_LEAD_PERIODS + model.FINE_PERIODS * model.FINE_CODES + 2)
+    entries = model.fine_entry_times(core, model.FINE_LEAD_PERIODS + model.FINE_PERIODS * len(codes) + 2)
     ck = [t - core["coarse_rise"][0] for t in entries]
     edges.add("v(ck)", True, ck)
     edges.add("v(cout)", False, entries)
     edges.add("v(cout)", True, [t + PERIOD / 2 for t in entries])
-    _, edge_of, _ = model.fine_schedule(core, 1.8)
+    _, edge_of, _ = model.fine_schedule(core, 1.8, codes)
     code_of = {}
-    for code, edge in enumerate(edge_of):
+    for index, edge in enumerate(edge_of):
         first = edge - 1 - model.FINE_READ_AFTER
         for n in range(first, first + model.FINE_PERIODS):
-            code_of[n] = code
+            code_of[n] = codes[index]
     for wave, delays, shift in ((False, delays_rise, 0.0), (True, delays_fall, PERIOD / 2)):
-        outs = [t + shift + delays[code_of.get(n, 0)] for n, t in enumerate(entries, 1)
-                if code_of.get(n, 0) != lose_code]
+        outs = [t + shift + delays[code_of.get(n, codes[0])] for n, t in enumerate(entries, 1)
+                if code_of.get(n, codes[0]) != lose_code]
         edges.add("v(fout)", wave, outs)
     return edges
 
@@ -230,6 +231,58 @@ def test_fine_schedule_spells_every_code():
     lead = model.FINE_LEAD_PERIODS + model.FINE_READ_AFTER + 2
     assert edge_of[0] == lead and edge_of[-1] == lead + model.FINE_PERIODS * (model.FINE_CODES - 1)
     assert stop > model.fine_entry_times(core, edge_of[-1])[-1]
+
+
+def test_fine_part_known_delays():
+    core = model.core_tables(core_edges(), MID)
+    rise = [1267.0 + 10.4 * code for code in range(model.FINE_CODES)]
+    fall = [1271.0 + 10.2 * code for code in range(model.FINE_CODES)]
+    codes = range(9, model.FINE_CODES)
+    _, edge_of, _ = model.fine_schedule(core, 1.8, codes)
+    table = model.fine_tables(fine_edges(core, rise, fall, codes=codes), core, edge_of, codes)
+    assert table["fine_rise"] == pytest.approx(rise[9:])
+    assert table["fine_fall"] == pytest.approx(fall[9:])
+
+
+def test_fine_part_starts_at_its_first_code():
+    core = model.core_tables(core_edges(), MID)
+    text, edge_of, _ = model.fine_schedule(core, 1.8, range(9, model.FINE_CODES))
+    assert len(edge_of) == model.FINE_CODES - 9
+    # code 9 is b = 4, c = 1: swa1 and swb5 start high, every other select low
+    starts = {line.split()[0][1:]: float(line.split("pwl(")[1].split()[1].rstrip(")")) for line in text.splitlines()}
+    assert {name for name, level in starts.items() if level > 0.9} == {"swa1", "swb5"}
+
+
+def test_fine_schedule_rejects_codes():
+    core = model.core_tables(core_edges(), MID)
+    for codes in ([], [3, 5], [18, 19], [10, 9]):
+        with pytest.raises(MeasureError):
+            model.fine_schedule(core, 1.8, codes)
+
+
+def fine_part(codes, rise_shift=0.0, fall_shift=0.0):
+    return list(codes), {"fine_rise": [100.0 + 20.0 * code + rise_shift for code in codes],
+                         "fine_fall": [90.0 + 18.0 * code + fall_shift for code in codes]}
+
+
+def test_join_fine_takes_the_first_reading_and_reports_the_overlap():
+    table, overlap = model.join_fine([fine_part(range(10)), fine_part(range(9, 19), 0.3, -0.2)])
+    assert table["fine_rise"] == pytest.approx([100.0 + 20.0 * code for code in range(10)]
+                                               + [100.0 + 20.0 * code + 0.3 for code in range(10, 19)])
+    assert table["fine_fall"] == pytest.approx([90.0 + 18.0 * code for code in range(10)]
+                                               + [90.0 + 18.0 * code - 0.2 for code in range(10, 19)])
+    assert overlap["fine_overlap_rise"] == pytest.approx(0.3)
+    assert overlap["fine_overlap_fall"] == pytest.approx(-0.2)
+    _, overlap = model.join_fine([fine_part(range(10), 0.3, -0.2), fine_part(range(9, 19))])
+    assert overlap["fine_overlap_rise"] == pytest.approx(-0.3)
+
+
+def test_join_fine_missing_or_swapped_parts_fail():
+    for parts in ([fine_part(range(9)), fine_part(range(10, 19))],
+                  [fine_part(range(9, 19)), fine_part(range(10))],
+                  [fine_part(range(10))]):
+        with pytest.raises(MeasureError):
+            model.join_fine(parts)
 
 
 # detector deck
