@@ -310,18 +310,20 @@ def first(folder="."):
                for name in ("line", "coarse")})
 
 
-def load_currents(table, path, counts, start=LEVEL_START, periods=LEVEL_PERIODS):
-    """Mean follower current of each rail, less its bleeder: what the lines draw."""
+def load_current(table, path, counts, name, start=LEVEL_START, periods=LEVEL_PERIODS):
+    """Mean follower current of one rail, less its bleeder: what its lines draw."""
     t = table["time"]
     stop = start + periods * PERIOD
-    result = {}
-    for name in RAILS:
-        total = counts[name] * window_mean(t, column(table, follower(name, "id"), path), start, stop)
-        bleed = abs(window_mean(t, column(table, bleeder(name), path), start, stop))
-        if total <= bleed:
-            raise BenchError(f"{path}: vdd_{name} carries no load current")
-        result[name] = total - bleed
-    return result
+    total = counts[name] * window_mean(t, column(table, follower(name, "id"), path), start, stop)
+    bleed = abs(window_mean(t, column(table, bleeder(name), path), start, stop))
+    if total <= bleed:
+        raise BenchError(f"{path}: vdd_{name} carries no load current")
+    return total - bleed
+
+
+def load_currents(table, path, counts, start=LEVEL_START, periods=LEVEL_PERIODS):
+    """Load current of each rail over the window."""
+    return {name: load_current(table, path, counts, name, start, periods) for name in RAILS}
 
 
 def loaded(folder="."):
@@ -414,6 +416,7 @@ def main_figures(folder, expected_codes, counts):
         figures[f"sat_{name}_mv"] = window_mean(t, margin, LEVEL_START, stop) * 1e3
         figures[f"sat_{name}_min_mv"] = float(np.min(margin[inside])) * 1e3
     figures["copy_minus_line_mv"] = (levels["copy"] - levels["line"]) * 1e3
+    figures["coarse_minus_line_mv"] = (levels["coarse"] - levels["line"]) * 1e3
     for node, name in (("v(xdll.xreg.gl)", "line"), ("v(xdll.xreg.gc)", "copy")):
         figures[f"gate_{name}_sag_mv"] = (mean("v(vdd)") - mean(node)) * 1e3
     for name, current in load_currents(table, path, counts).items():
@@ -443,6 +446,13 @@ def main_figures(folder, expected_codes, counts):
                 raise BenchError(f"{path}: vdd_{name} after the {event} step: {error}") from None
             figures[f"step_{name}_{event}_mv"] = (final - before) * 1e3
             figures[f"peak_{name}_{event}_mv"] = float(np.max(np.abs(means - final))) * 1e3
+    coarse_next = steps(*expected_codes)[0]
+    figures["coarse_per_code_mv"] = figures["step_coarse_coarse_mv"] / (coarse_next - expected_codes[0])
+    # the coarse line's current a code, from the follower's over the last periods of each code
+    tail = T_END - FINAL_PERIODS * PERIOD
+    before = load_current(table, path, counts, "coarse", T_COARSE - FINAL_PERIODS * PERIOD, FINAL_PERIODS)
+    after = load_current(table, path, counts, "coarse", tail, FINAL_PERIODS)
+    figures["load_coarse_per_code_ua"] = (after - before) / (coarse_next - expected_codes[0]) * 1e6
     return figures, levels
 
 

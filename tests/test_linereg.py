@@ -23,6 +23,7 @@ BLEED = 12e-6
 FINE_KICK = -8e-3
 COARSE_STEP = -3e-3
 GATES = {"dqs": 2e-6, "clk": 0.2e-6, "replica": 0.21e-6, "monitor": 0.19e-6}
+COARSE_LOAD_STEP = 15e-6
 
 
 # run folder
@@ -56,10 +57,10 @@ def square(t):
     return VDD * (np.mod(t, PERIOD) < PERIOD / 2)
 
 
-def rails(t, copy_offset=0.2e-3):
+def rails(t, copy_offset=0.2e-3, coarse_level=COARSE):
     after = lambda at: np.clip(t - at, 0, None)
     line = LINE + np.where(t >= linereg.T_FINE, FINE_KICK * np.exp(-after(linereg.T_FINE) / TAU), 0.0)
-    coarse = COARSE + np.where(t >= linereg.T_COARSE, COARSE_STEP * (1 - np.exp(-after(linereg.T_COARSE) / TAU)), 0)
+    coarse = coarse_level + np.where(t >= linereg.T_COARSE, COARSE_STEP * (1 - np.exp(-after(linereg.T_COARSE) / TAU)), 0)
     on = LINE + copy_offset + (COPY_REST - LINE - copy_offset) * np.exp(-after(linereg.T_ON) / TAU)
     copy = np.where(t < linereg.T_ON, COPY_REST, on)
     off = copy[np.searchsorted(t, linereg.T_OFF)] + 2e-3 * after(linereg.T_OFF) / PERIOD
@@ -80,7 +81,7 @@ def codes_at(t, coarse, fine):
 
 
 def make_run(folder, process="tt", vdd=1.8, temp=25, code=(4, 6), copy_offset=0.2e-3, ripple_mv=2.0,
-             counts=COUNTS, sat_dip=0.0, line_dip=0.0, skip=(), garble=None):
+             counts=COUNTS, sat_dip=0.0, line_dip=0.0, skip=(), garble=None, coarse_level=COARSE):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(f"* run at {process}, {vdd} V, {temp} C\n")
@@ -89,7 +90,7 @@ def make_run(folder, process="tt", vdd=1.8, temp=25, code=(4, 6), copy_offset=0.
     linereg.write_raw(folder / "codes.raw", linereg.schedule(*code, typical))
 
     t = np.arange(0, linereg.T_END + STEP / 2, STEP)
-    line, coarse, copy = rails(t, copy_offset)
+    line, coarse, copy = rails(t, copy_offset, coarse_level)
     # a dip of the margin and a bump on vdd_line after mon_en falls, for the worst-of checks
     dip = np.where(np.abs(t - (linereg.LEVEL_START + 2 * PERIOD)) < 20e-12, sat_dip, 0.0)
     bump = np.where((t > linereg.T_OFF + PERIOD) & (t < linereg.T_OFF + 2 * PERIOD), line_dip, 0.0)
@@ -104,12 +105,16 @@ def make_run(folder, process="tt", vdd=1.8, temp=25, code=(4, 6), copy_offset=0.
         columns[linereg.follower(rail, "vdsat")] = np.full_like(t, VDSAT) + dip
         columns[linereg.bleeder(rail)] = np.full_like(t, -BLEED)
     columns.update(codes_at(t, *code))
+    # the coarse line draws COARSE_LOAD_STEP more a code after the coarse step
+    moved = linereg.steps(*code)[0] - code[0]
+    rise = np.clip((t - linereg.T_COARSE) / (2 * PERIOD), 0, 1) * COARSE_LOAD_STEP * moved
+    columns[linereg.follower("coarse", "id")] = columns[linereg.follower("coarse", "id")] + rise / counts["coarse"]
     if garble:
         garble(columns)
     if "main" not in skip:
         write_table(folder / "main.txt", columns)
 
-    levels = {"line": LINE, "coarse": COARSE, "copy": LINE + copy_offset}
+    levels = {"line": LINE, "coarse": coarse_level, "copy": LINE + copy_offset}
     row = {"time": np.array([0.0, 1e-12]), "v(vdd)": np.full(2, VDD), "v(xdll.line)": np.full(2, LINE),
            "v(xdll.xmon.line)": np.full(2, LINE)}
     row.update({linereg.rail(rail): np.full(2, levels[rail]) for rail in linereg.RAILS})
@@ -402,3 +407,29 @@ def test_follower_widths(tmp_path):
         linereg.follower_widths(tmp_path / "cells.spice")
     counts = linereg.follower_widths(ROOT / "spice" / "linereg.spice")
     assert counts["line"] == counts["copy"] > counts["coarse"] > 0
+
+
+# coarse rail against the line rail
+
+@pytest.mark.parametrize("offset", [-0.02, 0.03])
+def test_coarse_minus_line_either_sign(tmp_path, offset):
+    result = linereg.figures(make_run(tmp_path, coarse_level=LINE + offset))
+    assert result["coarse_minus_line_mv"] == pytest.approx(offset * 1e3, abs=1e-6)
+
+
+def test_coarse_move_and_current_per_code(tmp_path):
+    result = linereg.figures(make_run(tmp_path))
+    step = (COARSE_STEP - decay_means(0, COARSE_STEP, 30))[-2:].mean()
+    assert result["coarse_per_code_mv"] == pytest.approx(step * 1e3, rel=1e-6)
+    assert result["coarse_per_code_mv"] < 0
+    assert result["load_coarse_per_code_ua"] == pytest.approx(COARSE_LOAD_STEP * 1e6, rel=1e-6)
+
+
+def test_per_code_figures_at_the_top_code_step_down(tmp_path):
+    # at the top code the step goes one code down, so the figures a code keep their sign
+    codes = tmp_path / "codes.toml"
+    codes.write_text("[tt]\ncoarse = 25\nfine = 6\n")
+    result = linereg.figures(make_run(tmp_path / "run", code=(25, 6)), codes)
+    step = (COARSE_STEP - decay_means(0, COARSE_STEP, 30))[-2:].mean()
+    assert result["coarse_per_code_mv"] == pytest.approx(-step * 1e3, rel=1e-6)
+    assert result["load_coarse_per_code_ua"] == pytest.approx(COARSE_LOAD_STEP * 1e6, rel=1e-6)

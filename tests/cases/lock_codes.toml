@@ -1,6 +1,8 @@
 # Codes near the lock at each corner at 800 MHz, with the lines on linereg's rails (schematic),
-# and the rails' levels at those codes with the monitor copy idle, from the linereg bench's first
-# run at each code (2026-12-22). The breakdown bench looks for the lock pair within two fine codes
+# and the rails' levels at those codes. vdd_coarse and vdd_line are the levels over the linereg
+# bench's level window at each code (2026-12-22, and the same to 0.1 mV in the runs of
+# 2026-12-23), and vdd_copy is from the bench runs of 2026-12-22.
+# The breakdown bench looks for the lock pair within two fine codes
 # of them. The model bench holds the assembled core at them, and its decks and the loop deck start
 # the rails at these levels (volts), since from the idle operating point vdd_coarse takes 30
 # periods or more to settle at a few stages' current. tt and ss lock at three periods, ff at two;
