@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/lenvern.toml
 PYTHON ?= python3
 
-.PHONY: setup loop crossings power settling supply switching model tables tables-check logic-sweep test unit rtl-test signoff clean
+.PHONY: setup loop crossings fine-bench power settling supply switching model tables tables-check logic-sweep test unit rtl-test signoff clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -12,9 +12,20 @@ setup:
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-# block benches at the crossings of the corners, outside CI
+# line benches at the crossings of the corners, outside CI; three runs at once
 crossings:
-	signoff sim bench/crossings.toml rx div8 bbpd drivers coarse fine linereg -j 2
+	signoff sim bench/crossings.toml coarse fine linereg -j 3
+
+# fine bench at tt; MC=1 runs the specification's fixed-seed mismatch samples, three at once,
+# and sums them up: monotonic samples, DNL range and step spread
+MC ?= 0
+fine-bench:
+ifeq ($(MC),1)
+	signoff sim $(CONFIG) fine --corner tt -j 3 --out build/fine-mc
+	$(PYTHON) bench/lines.py mc build/fine-mc/spec/fine
+else
+	signoff sim $(CONFIG) fine --corner tt --samples 0
+endif
 
 # power by block in lock at tt, outside CI
 power:

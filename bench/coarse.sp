@@ -4,6 +4,10 @@ lenvern coarse line bench
 .include ../spice/fine.spice
 .include ../spice/finebuf.spice
 .include ../spice/linereg.spice
+.include ../spice/clk_driver.spice
+.include ../spice/rx.spice
+.include ../spice/rxbuf.spice
+.include $ROOT/spice/replica.spice
 .param vdd=1.8
 .option method=trap
 * Device bypass: 29% less time at full supply, every code's delay within 0.1 ps there. On the
@@ -74,6 +78,9 @@ Vswb6 swb6 0 0
 * quiet rails, with their own supply for their current, started near their loaded levels
 .param rl0={vdd-0.27} rc0={vdd-0.3} rk0={vdd-0.15}
 .ic v(vdd_line)={rl0} v(vdd_coarse)={rc0} v(vdd_copy)={rk0}
+* With the replica on fb, gmin stepping failed at ff and settled on a mid-rail solution (fb at
+* 0.79 V) that sent false edges out of the line, so the input buffer's and fb's states are given.
+.ic v(r1)={vdd} v(rb)=0 v(fb)=0
 Vreg vreg 0 {vdd}
 Xreg vreg vdd_coarse vdd_line vdd_copy 0 linereg
 
@@ -86,16 +93,17 @@ Xb fout fb vdd_line 0 finebuf
 Xm1 cin vdd mib vdd_copy 0 crossing kn=1.5 kp=0.65
 Xm2 mib 0 mc0 vdd_copy 0 nand2 k=4.5
 
-* first stages of dqs_driver and of the two clk_drivers
+* first stages of dqs_driver and of the output clk_driver
 XL1 d1 fb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XL2 d1 fb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XL3 k1 fb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XL4 k1 fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XL5 k2 fb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XL6 k2 fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XC1 d1 0 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 XC2 k1 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XC3 k2 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+* the replica path to the detector, the loop's fixed part after the line: fbd is the feedback
+* at the detector, and rb stands in for the detector's clock
+Xrep fb fbd vdd 0 replica
 
 .control
 set num_threads=1
@@ -103,7 +111,7 @@ set num_threads=1
 shell python3 -c "import os; c = lambda p: open('/proc/%d/comm' % p).read().strip(); u = lambda p: int(open('/proc/%d/stat' % p).read().rsplit(')', 1)[1].split()[1]); p = os.getppid(); p = p if c(p) == 'ngspice' else u(p); os.setpriority(os.PRIO_PROCESS, p, 10) if c(p) == 'ngspice' else print('renice: no ngspice parent')"
 set wr_vecnames
 set wr_singlescale
-save v(vdd_coarse) v(vdd_line) v(vdd_copy) v(rb) v(fb) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7) v(sel8) v(sel9) v(sel10) v(sel11) v(sel12) v(sel13) v(sel14) v(sel15) v(sel16) v(sel17) v(sel18) v(sel19) v(sel20) v(sel21) v(sel22) v(sel23) v(sel24) v(sel25) v(swa0) v(swa1) v(swa2) v(swa3) v(swa4) v(swb1) v(swb2) v(swb3) v(swb4) v(swb5) v(swb6) i(vreg)
+save v(vdd_coarse) v(vdd_line) v(vdd_copy) v(rb) v(fb) v(fbd) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7) v(sel8) v(sel9) v(sel10) v(sel11) v(sel12) v(sel13) v(sel14) v(sel15) v(sel16) v(sel17) v(sel18) v(sel19) v(sel20) v(sel21) v(sel22) v(sel23) v(sel24) v(sel25) v(swa0) v(swa1) v(swa2) v(swa3) v(swa4) v(swb1) v(swb2) v(swb3) v(swb4) v(swb5) v(swb6) i(vreg)
 
 * vdd_coarse carries 0.05 to 0.5 mA as the code goes from 0 to 25, its level moves by about
 * 0.1 V with the code, and its follower settles in 6 to 20 ns. The lines draw nothing at the
@@ -127,7 +135,7 @@ let power_rails_top_uw = ptop*1e6
 echo "power_rails_top_uw = $&power_rails_top_uw"
 destroy all
 
-* code 0: fine code 3, then 15 from 26.85 ns for the fine span, at 800 MHz only
+* code 0: fine code 3, the search's start, then 15 from 26.85 ns for the fine span, at 800 MHz only
 alterparam code = 0
 alterparam tsw = 26.775n
 alterparam n800 = 100
@@ -136,7 +144,7 @@ let guess = @vdd[dc] - 0.2
 alterparam rc0 = $&guess
 reset
 tran 10p 46n
-wrdata coarse_bottom.txt v(vdd_coarse) v(vdd_line) v(vdd_copy) v(rb) v(fb) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7) v(sel8) v(sel9) v(sel10) v(sel11) v(sel12) v(sel13) v(sel14) v(sel15) v(sel16) v(sel17) v(sel18) v(sel19) v(sel20) v(sel21) v(sel22) v(sel23) v(sel24) v(sel25) v(swa0) v(swa1) v(swa2) v(swa3) v(swa4) v(swb1) v(swb2) v(swb3) v(swb4) v(swb5) v(swb6)
+wrdata coarse_bottom.txt v(vdd_coarse) v(vdd_line) v(vdd_copy) v(rb) v(fb) v(fbd) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7) v(sel8) v(sel9) v(sel10) v(sel11) v(sel12) v(sel13) v(sel14) v(sel15) v(sel16) v(sel17) v(sel18) v(sel19) v(sel20) v(sel21) v(sel22) v(sel23) v(sel24) v(sel25) v(swa0) v(swa1) v(swa2) v(swa3) v(swa4) v(swb1) v(swb2) v(swb3) v(swb4) v(swb5) v(swb6)
 let preg = -i(vreg)*v(vreg)
 meas tran pbot avg preg from=23.8n to=26.3n
 let power_rails_bottom_uw = pbot*1e6

@@ -33,42 +33,67 @@ XM4 rb r1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps
 * 0.25 ps of a run of the code from its operating point, against up to 0.4 ps in code order.
 * window  0  1  2  3  4  5  6  7  8  9 10 11 12 13 14 15 16 17 18 19 20
 * fine    0  4  2  9  7  5  3  1 14 12 10  8  8  6 17 15 13 11 18 16  9
-* coarse  1  1  1  1  1  1  1  1  1  1  1  1  2  1  1  1  1  1  1  1  1
+* coarse  kc kc kc kc kc kc kc kc kc kc kc kc kn kc kc kc kc kc kc kc kc
 * window k starts at sw(k)
 .param period=1.25n ramp=150p
+.csparam vsup={vdd}
 .func sw(k) {0.6n+(10+8*(k-1))*period}
 
-* coarse code 1, and 2 for the coarse step
-Vsel0 sel0 0 0
-Vsel1 sel1 0 pwl(0 {vdd}
-+ {sw(12)} {vdd} {sw(12)+ramp} 0
-+ {sw(13)} 0 {sw(13)+ramp} {vdd})
-Vsel2 sel2 0 pwl(0 0
-+ {sw(12)} 0 {sw(12)+ramp} {vdd}
-+ {sw(13)} {vdd} {sw(13)+ramp} 0)
-Vsel3 sel3 0 0
-Vsel4 sel4 0 0
-Vsel5 sel5 0 0
-Vsel6 sel6 0 0
-Vsel7 sel7 0 0
-Vsel8 sel8 0 0
-Vsel9 sel9 0 0
-Vsel10 sel10 0 0
-Vsel11 sel11 0 0
-Vsel12 sel12 0 0
-Vsel13 sel13 0 0
-Vsel14 sel14 0 0
-Vsel15 sel15 0 0
-Vsel16 sel16 0 0
-Vsel17 sel17 0 0
-Vsel18 sel18 0 0
-Vsel19 sel19 0 0
-Vsel20 sel20 0 0
-Vsel21 sel21 0 0
-Vsel22 sel22 0 0
-Vsel23 sel23 0 0
-Vsel24 sel24 0 0
-Vsel25 sel25 0 0
+* coarse codes: the corner's lock code kc, and kn (one above it, or one below at the top code)
+* for the coarse step; written by bench/lines.py at run time from the lock codes
+.param kc=1 kn=2
+Vsel0 sel0 0 pwl(0 {kc==0?vdd:0} {sw(12)} {kc==0?vdd:0} {sw(12)+ramp} {kn==0?vdd:0}
++ {sw(13)} {kn==0?vdd:0} {sw(13)+ramp} {kc==0?vdd:0})
+Vsel1 sel1 0 pwl(0 {kc==1?vdd:0} {sw(12)} {kc==1?vdd:0} {sw(12)+ramp} {kn==1?vdd:0}
++ {sw(13)} {kn==1?vdd:0} {sw(13)+ramp} {kc==1?vdd:0})
+Vsel2 sel2 0 pwl(0 {kc==2?vdd:0} {sw(12)} {kc==2?vdd:0} {sw(12)+ramp} {kn==2?vdd:0}
++ {sw(13)} {kn==2?vdd:0} {sw(13)+ramp} {kc==2?vdd:0})
+Vsel3 sel3 0 pwl(0 {kc==3?vdd:0} {sw(12)} {kc==3?vdd:0} {sw(12)+ramp} {kn==3?vdd:0}
++ {sw(13)} {kn==3?vdd:0} {sw(13)+ramp} {kc==3?vdd:0})
+Vsel4 sel4 0 pwl(0 {kc==4?vdd:0} {sw(12)} {kc==4?vdd:0} {sw(12)+ramp} {kn==4?vdd:0}
++ {sw(13)} {kn==4?vdd:0} {sw(13)+ramp} {kc==4?vdd:0})
+Vsel5 sel5 0 pwl(0 {kc==5?vdd:0} {sw(12)} {kc==5?vdd:0} {sw(12)+ramp} {kn==5?vdd:0}
++ {sw(13)} {kn==5?vdd:0} {sw(13)+ramp} {kc==5?vdd:0})
+Vsel6 sel6 0 pwl(0 {kc==6?vdd:0} {sw(12)} {kc==6?vdd:0} {sw(12)+ramp} {kn==6?vdd:0}
++ {sw(13)} {kn==6?vdd:0} {sw(13)+ramp} {kc==6?vdd:0})
+Vsel7 sel7 0 pwl(0 {kc==7?vdd:0} {sw(12)} {kc==7?vdd:0} {sw(12)+ramp} {kn==7?vdd:0}
++ {sw(13)} {kn==7?vdd:0} {sw(13)+ramp} {kc==7?vdd:0})
+Vsel8 sel8 0 pwl(0 {kc==8?vdd:0} {sw(12)} {kc==8?vdd:0} {sw(12)+ramp} {kn==8?vdd:0}
++ {sw(13)} {kn==8?vdd:0} {sw(13)+ramp} {kc==8?vdd:0})
+Vsel9 sel9 0 pwl(0 {kc==9?vdd:0} {sw(12)} {kc==9?vdd:0} {sw(12)+ramp} {kn==9?vdd:0}
++ {sw(13)} {kn==9?vdd:0} {sw(13)+ramp} {kc==9?vdd:0})
+Vsel10 sel10 0 pwl(0 {kc==10?vdd:0} {sw(12)} {kc==10?vdd:0} {sw(12)+ramp} {kn==10?vdd:0}
++ {sw(13)} {kn==10?vdd:0} {sw(13)+ramp} {kc==10?vdd:0})
+Vsel11 sel11 0 pwl(0 {kc==11?vdd:0} {sw(12)} {kc==11?vdd:0} {sw(12)+ramp} {kn==11?vdd:0}
++ {sw(13)} {kn==11?vdd:0} {sw(13)+ramp} {kc==11?vdd:0})
+Vsel12 sel12 0 pwl(0 {kc==12?vdd:0} {sw(12)} {kc==12?vdd:0} {sw(12)+ramp} {kn==12?vdd:0}
++ {sw(13)} {kn==12?vdd:0} {sw(13)+ramp} {kc==12?vdd:0})
+Vsel13 sel13 0 pwl(0 {kc==13?vdd:0} {sw(12)} {kc==13?vdd:0} {sw(12)+ramp} {kn==13?vdd:0}
++ {sw(13)} {kn==13?vdd:0} {sw(13)+ramp} {kc==13?vdd:0})
+Vsel14 sel14 0 pwl(0 {kc==14?vdd:0} {sw(12)} {kc==14?vdd:0} {sw(12)+ramp} {kn==14?vdd:0}
++ {sw(13)} {kn==14?vdd:0} {sw(13)+ramp} {kc==14?vdd:0})
+Vsel15 sel15 0 pwl(0 {kc==15?vdd:0} {sw(12)} {kc==15?vdd:0} {sw(12)+ramp} {kn==15?vdd:0}
++ {sw(13)} {kn==15?vdd:0} {sw(13)+ramp} {kc==15?vdd:0})
+Vsel16 sel16 0 pwl(0 {kc==16?vdd:0} {sw(12)} {kc==16?vdd:0} {sw(12)+ramp} {kn==16?vdd:0}
++ {sw(13)} {kn==16?vdd:0} {sw(13)+ramp} {kc==16?vdd:0})
+Vsel17 sel17 0 pwl(0 {kc==17?vdd:0} {sw(12)} {kc==17?vdd:0} {sw(12)+ramp} {kn==17?vdd:0}
++ {sw(13)} {kn==17?vdd:0} {sw(13)+ramp} {kc==17?vdd:0})
+Vsel18 sel18 0 pwl(0 {kc==18?vdd:0} {sw(12)} {kc==18?vdd:0} {sw(12)+ramp} {kn==18?vdd:0}
++ {sw(13)} {kn==18?vdd:0} {sw(13)+ramp} {kc==18?vdd:0})
+Vsel19 sel19 0 pwl(0 {kc==19?vdd:0} {sw(12)} {kc==19?vdd:0} {sw(12)+ramp} {kn==19?vdd:0}
++ {sw(13)} {kn==19?vdd:0} {sw(13)+ramp} {kc==19?vdd:0})
+Vsel20 sel20 0 pwl(0 {kc==20?vdd:0} {sw(12)} {kc==20?vdd:0} {sw(12)+ramp} {kn==20?vdd:0}
++ {sw(13)} {kn==20?vdd:0} {sw(13)+ramp} {kc==20?vdd:0})
+Vsel21 sel21 0 pwl(0 {kc==21?vdd:0} {sw(12)} {kc==21?vdd:0} {sw(12)+ramp} {kn==21?vdd:0}
++ {sw(13)} {kn==21?vdd:0} {sw(13)+ramp} {kc==21?vdd:0})
+Vsel22 sel22 0 pwl(0 {kc==22?vdd:0} {sw(12)} {kc==22?vdd:0} {sw(12)+ramp} {kn==22?vdd:0}
++ {sw(13)} {kn==22?vdd:0} {sw(13)+ramp} {kc==22?vdd:0})
+Vsel23 sel23 0 pwl(0 {kc==23?vdd:0} {sw(12)} {kc==23?vdd:0} {sw(12)+ramp} {kn==23?vdd:0}
++ {sw(13)} {kn==23?vdd:0} {sw(13)+ramp} {kc==23?vdd:0})
+Vsel24 sel24 0 pwl(0 {kc==24?vdd:0} {sw(12)} {kc==24?vdd:0} {sw(12)+ramp} {kn==24?vdd:0}
++ {sw(13)} {kn==24?vdd:0} {sw(13)+ramp} {kc==24?vdd:0})
+Vsel25 sel25 0 pwl(0 {kc==25?vdd:0} {sw(12)} {kc==25?vdd:0} {sw(12)+ramp} {kn==25?vdd:0}
++ {sw(13)} {kn==25?vdd:0} {sw(13)+ramp} {kc==25?vdd:0})
 
 * fine code
 Vswa0 swa0 0 pwl(0 {vdd}
@@ -164,7 +189,17 @@ set num_threads=1
 shell python3 -c "import os; c = lambda p: open('/proc/%d/comm' % p).read().strip(); u = lambda p: int(open('/proc/%d/stat' % p).read().rsplit(')', 1)[1].split()[1]); p = os.getppid(); p = p if c(p) == 'ngspice' else u(p); os.setpriority(os.PRIO_PROCESS, p, 10) if c(p) == 'ngspice' else print('renice: no ngspice parent')"
 set wr_vecnames
 set wr_singlescale
-save v(rb) v(cin) v(fout) v(fb) v(xf.a1) v(swa0) v(swa1) v(swa2) v(swa3) v(swa4) v(swb1) v(swb2) v(swb3) v(swb4) v(swb5) v(swb6) v(sel1) v(sel2) v(vdd_coarse) v(vdd_line) v(vdd_copy) i(vreg)
+
+* the corner's lock coarse code and its neighbour
+shell python3 $ROOT/bench/lines.py codes
+load codes.raw
+set v = $&kc
+alterparam kc = $v
+set v = $&kn
+alterparam kn = $v
+reset
+
+save v(rb) v(cin) v(fout) v(fb) v(xf.a1) v(swa0) v(swa1) v(swa2) v(swa3) v(swa4) v(swb1) v(swb2) v(swb3) v(swb4) v(swb5) v(swb6) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7) v(sel8) v(sel9) v(sel10) v(sel11) v(sel12) v(sel13) v(sel14) v(sel15) v(sel16) v(sel17) v(sel18) v(sel19) v(sel20) v(sel21) v(sel22) v(sel23) v(sel24) v(sel25) v(vdd_coarse) v(vdd_line) v(vdd_copy) i(vreg)
 
 * Rail levels. The followers settle in 5 to 20 ns, longer than a code window, and the lines
 * draw nothing at the operating point, so a first run of window 0 at a longer step finds each
@@ -191,7 +226,10 @@ option bypass=0
 * A 10 ps step moves the delays from ref by about 1.3 ps against a 5 ps step, nearly alike at
 * every code, and the steps, ratios and coarse step by 0.2 ps or less, for 0.6 of the CPU time.
 tran 10p 208.1n
-wrdata fine.txt v(rb) v(cin) v(fout) v(fb) v(xf.a1) v(swa0) v(swa1) v(swa2) v(swa3) v(swa4) v(swb1) v(swb2) v(swb3) v(swb4) v(swb5) v(swb6) v(sel1) v(sel2) v(vdd_coarse) v(vdd_line) v(vdd_copy)
+* the coarse code as the one-hot selects' weighted sum, and their count, in units of vdd
+let coarse_code = (1*v(sel1) + 2*v(sel2) + 3*v(sel3) + 4*v(sel4) + 5*v(sel5) + 6*v(sel6) + 7*v(sel7) + 8*v(sel8) + 9*v(sel9) + 10*v(sel10) + 11*v(sel11) + 12*v(sel12) + 13*v(sel13) + 14*v(sel14) + 15*v(sel15) + 16*v(sel16) + 17*v(sel17) + 18*v(sel18) + 19*v(sel19) + 20*v(sel20) + 21*v(sel21) + 22*v(sel22) + 23*v(sel23) + 24*v(sel24) + 25*v(sel25))/vsup
+let coarse_hot = (v(sel0) + v(sel1) + v(sel2) + v(sel3) + v(sel4) + v(sel5) + v(sel6) + v(sel7) + v(sel8) + v(sel9) + v(sel10) + v(sel11) + v(sel12) + v(sel13) + v(sel14) + v(sel15) + v(sel16) + v(sel17) + v(sel18) + v(sel19) + v(sel20) + v(sel21) + v(sel22) + v(sel23) + v(sel24) + v(sel25))/vsup
+wrdata fine.txt v(rb) v(cin) v(fout) v(fb) v(xf.a1) v(swa0) v(swa1) v(swa2) v(swa3) v(swa4) v(swb1) v(swb2) v(swb3) v(swb4) v(swb5) v(swb6) coarse_code coarse_hot v(vdd_coarse) v(vdd_line) v(vdd_copy)
 
 * power drawn from vdd by linereg and its three rails at fine code 9, over two periods once the
 * waves garbled by its switch have left

@@ -3,11 +3,17 @@
 
 The lines run on linereg's rails. The fine figures come from the delay from the coarse line's
 output (cin) to fb, so that vdd_coarse, which settles over tens of nanoseconds, does not enter
-the fine steps; the coarse step comes from ref to fb. Each bench reports its rails' levels and
-how far they moved while they were measured."""
+the fine steps; the coarse step comes from ref to fb, at the corner's lock coarse code. Each
+bench reports its rails' levels and how far they moved while they were measured.
+
+The fine deck calls `lines.py codes [FOLDER]` before its runs, which writes the corner's lock
+coarse code and its neighbour as a one-point rawfile (codes.raw) that the deck loads."""
 
 import os
+import re
 import sys
+import tomllib
+from pathlib import Path
 
 import numpy as np
 
@@ -24,25 +30,39 @@ FINE_PATHS = [(2, 0), (0, 1), (3, 0), (1, 1), (4, 0), (2, 1), (0, 2), (3, 1), (1
 
 FINE_SELECTS = [f"v(swa{i})" for i in range(5)] + [f"v(swb{i})" for i in range(1, 7)]
 COARSE_SELECTS = [f"v(sel{i})" for i in range(COARSE_CODES)]
+# the fine deck writes its coarse code as the selects' weighted sum and their count, in vdd
+COARSE_SUMS = ["coarse_code", "coarse_hot"]
+
+LOCK_CODES = Path(__file__).resolve().parents[1] / "tests" / "cases" / "lock_codes.toml"
+HEADER = re.compile(r"^\* run at (\w+), ")
 
 # Code windows of bench/fine.sp in its order: (fine code, coarse code, reference edges that
-# the window holds, measured). The edge that enters the fine cell just after a switch falls
-# before the window. Code 8 comes again at coarse code 2 for the coarse step, and the last
-# window only holds the power.
-FINE_SEQUENCE = [(0, 1), (4, 1), (2, 1), (9, 1), (7, 1), (5, 1), (3, 1), (1, 1), (14, 1), (12, 1),
-                 (10, 1), (8, 1), (8, 2), (6, 1), (17, 1), (15, 1), (13, 1), (11, 1), (18, 1), (16, 1)]
+# the window holds, measured), the coarse code 0 for the lock code and 1 for its neighbour. The
+# edge that enters the fine cell just after a switch falls before the window. Code 8 comes again
+# at the neighbour for the coarse step, and the last window only holds the power.
+LOCK, NEXT = 0, 1
+FINE_SEQUENCE = [(0, LOCK), (4, LOCK), (2, LOCK), (9, LOCK), (7, LOCK), (5, LOCK), (3, LOCK), (1, LOCK),
+                 (14, LOCK), (12, LOCK), (10, LOCK), (8, LOCK), (8, NEXT), (6, LOCK), (17, LOCK), (15, LOCK),
+                 (13, LOCK), (11, LOCK), (18, LOCK), (16, LOCK)]
 # The first window lasts FIRST_PERIODS periods from the operating point, the others WINDOW
 # periods, so that the last three edges timed in each cross the fine cell while the rails close
 # in on their settled levels.
 FIRST_PERIODS = 10
 WINDOW = 8
 FINE_WINDOWS = ([FINE_SEQUENCE[0] + (FIRST_PERIODS + 1, True)]
-                + [codes + (WINDOW, True) for codes in FINE_SEQUENCE[1:]] + [(9, 1, 4, None)])
+                + [codes + (WINDOW, True) for codes in FINE_SEQUENCE[1:]] + [(9, LOCK, 4, None)])
 # Three delays closing in by at most this ratio an edge are extrapolated. Others whose last
 # step is within STILL_PS are taken as they are: at ss the rails also drift by a fraction of a
 # millivolt a period for tens of nanoseconds, which no window here outlasts.
 SETTLING_RATIO = 0.85
 STILL_PS = 1.0
+
+# Start of the search: coarse code 0 and the loop's lowest fine code, which the loop must hold
+# within START_PERIODS periods at 800 MHz. The plan keeps two fine steps and a fifth of the
+# lines' part of the delay in hand, since the extracted t_d may be 20% slower.
+START_PERIODS = 3
+START_STEPS = 2
+START_EXTRACTED = 0.2
 
 # Runs of bench/coarse.sp at 800 MHz: the top code and code 0, each at fine code 3 and then 15.
 # The top code's run goes on with trains of reference edges above 800 MHz: (MHz, first rising
@@ -67,6 +87,50 @@ CAUGHT = "measured edge still in the fine cell at the next switch"
 
 class BenchError(Exception):
     pass
+
+
+# the corner's lock code
+
+def run_process(folder):
+    """Process corner of a run, from signoff's environment, else from the first line of run.sp."""
+    process = os.environ.get("SIGNOFF_PROCESS")
+    if process:
+        return process
+    deck = os.path.join(folder, "run.sp")
+    try:
+        with open(deck) as handle:
+            first = handle.readline()
+    except OSError as error:
+        raise BenchError(f"{deck}: {error}") from None
+    match = HEADER.match(first)
+    if not match:
+        raise BenchError(f"{deck}: no corner in its first line")
+    return match.group(1)
+
+
+def lock_coarse(process, path=None):
+    """The lock coarse code at a process corner, and the code the fine bench takes its step to:
+    one above, or one below at the top code."""
+    path = LOCK_CODES if path is None else path
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"{path}: {error}") from None
+    entry = table.get(process)
+    coarse = entry.get("coarse") if isinstance(entry, dict) else None
+    if type(coarse) is not int or not 0 <= coarse < COARSE_CODES:
+        raise BenchError(f"{path}: no coarse lock code for {process}")
+    return coarse, coarse + 1 if coarse < COARSE_CODES - 1 else coarse - 1
+
+
+def write_codes(folder, path=None):
+    """codes.raw for the fine deck: the lock coarse code kc and its neighbour kn."""
+    kc, kn = lock_coarse(run_process(folder), path)
+    text = ["Title: lines", "Date: none", "Plotname: codes", "Flags: real", "No. Variables: 2",
+            "No. Points: 1", "Variables:", "\t0\tkc\tnotype", "\t1\tkn\tnotype", "Values:",
+            f" 0\t{kc}", f"\t{kn}"]
+    Path(folder, "codes.raw").write_text("\n".join(text) + "\n")
+    return kc, kn
 
 
 # wrdata files
@@ -170,6 +234,19 @@ def one_hot(table, names, path, vdd, where=None):
     return high[0]
 
 
+def coarse_sum(table, path, where):
+    """Coarse code of a window of the fine deck, from the selects' sums; one select high."""
+    code, hot = (column(table, name, path)[where] for name in COARSE_SUMS)
+    if np.ptp(code) > 0.05 or np.ptp(hot) > 0.05:
+        raise BenchError(f"{path}: the coarse selects move within a code window")
+    if abs(hot[0] - 1) > 0.05:
+        raise BenchError(f"{path}: {hot[0]:.2f} coarse selects high")
+    found = int(round(code[0]))
+    if abs(code[0] - found) > 0.05 or not 0 <= found < COARSE_CODES:
+        raise BenchError(f"{path}: coarse code sum {code[0]:.2f} is no code")
+    return found
+
+
 def fine_code(table, path, vdd, where=None):
     c = one_hot(table, [f"v(swa{i})" for i in range(5)], path, vdd, where)
     p = one_hot(table, [None] + [f"v(swb{i})" for i in range(1, 7)], path, vdd, where)
@@ -247,6 +324,11 @@ def measure_windows(table, path, vdd, spans, plan, decode, fine_of):
     result = []
     margin = None
     previous = None
+    # The coarse line may take more than a period at the lock code. From the operating point the
+    # k-th edge into the fine cell belongs to the k-th reference edge; later each reference edge
+    # takes the entry edge within half a period of the coarse delay found in the window before,
+    # which a coarse step moves by a fraction of a period.
+    coarse_delay = None
     for k, ((start, end, _), want) in enumerate(zip(spans, plan)):
         codes, count, measured = decoded[k], want[-2], want[-1]
         if codes != tuple(want[:-2]):
@@ -290,7 +372,11 @@ def measure_windows(table, path, vdd, spans, plan, decode, fine_of):
                 raise BenchError(f"{path}: window {k}: edge at {f * 1e9:.3f} ns not seen leaving the cell")
             if came_out > end and k + 1 < len(spans):
                 continue
-            went_in = entry[(entry > r) & (entry < r + PERIOD)]
+            if coarse_delay is None:
+                i = int(np.searchsorted(ref, r))
+                went_in = entry[i:i + 1]
+            else:
+                went_in = entry[np.abs(entry - (r + coarse_delay)) < PERIOD / 2]
             if len(went_in) != 1:
                 raise BenchError(f"{path}: window {k}: edge at {r * 1e9:.3f} ns not seen entering the cell")
             if k > 0 and fine_of(decoded[k - 1]) != fine_of(codes) and went_in[0] < start:
@@ -301,6 +387,7 @@ def measure_windows(table, path, vdd, spans, plan, decode, fine_of):
         if len(kept) < 3:
             raise BenchError(f"{path}: window {k}: {CAUGHT}; {len(kept)} edges crossed it in time, 3 needed")
         kept = kept[-3:]
+        coarse_delay = kept[-1][3] - kept[-1][0]
         if any(b[0] - a[0] > PERIOD * 1.5 for a, b in zip(kept[:-1], kept[1:])):
             raise BenchError(f"{path}: window {k}: timed edges are not successive")
         d, _ = settled([f - r for r, f, _, _ in kept], path, f"window {k}")
@@ -320,16 +407,24 @@ def measure_windows(table, path, vdd, spans, plan, decode, fine_of):
 
 # fine bench
 
-def fine_figures(folder):
+def fine_figures(folder, lock=None):
+    """lock: (lock coarse code, neighbour), by default from the corner of the run."""
     path = os.path.join(folder, "fine.txt")
+    kc, kn = lock if lock is not None else lock_coarse(run_process(folder))
     table = read_table(path)
     vdd = supply_level(table, path)
     a1 = crossings(table["time"], column(table, "v(xf.a1)", path), vdd / 2, False)
-    spans = windows(table, FINE_SELECTS + ["v(sel1)", "v(sel2)"], path, vdd)
+    # the neighbour's select, as a wave between the rails, for the switch times
+    table["next_select"] = vdd * np.abs(column(table, "coarse_code", path) - kc)
+    spans = windows(table, FINE_SELECTS + ["next_select"], path, vdd)
+    roles = {kc: LOCK, kn: NEXT}
 
     def decode(inside):
         code = fine_code(table, path, vdd, inside)[0]
-        return code, one_hot(table, [None, "v(sel1)", "v(sel2)"], path, vdd, inside)
+        coarse = coarse_sum(table, path, inside)
+        if coarse not in roles:
+            raise BenchError(f"{path}: coarse code {coarse}, neither the lock code {kc} nor {kn}")
+        return code, roles[coarse]
 
     measured, margin = measure_windows(table, path, vdd, spans, FINE_WINDOWS, decode, lambda codes: codes[0])
     delay = {}
@@ -340,7 +435,7 @@ def fine_figures(folder):
     for (code, coarse), d, left, through, levels in measured:
         if d is None:
             continue
-        if coarse == 2:
+        if coarse == NEXT:
             coarse2 = (code, d, levels)
             continue
         delay[code] = d
@@ -360,7 +455,7 @@ def fine_figures(folder):
     steps = np.diff(d)
     step = (d[LOOP_HIGH] - d[LOOP_LOW]) / (LOOP_HIGH - LOOP_LOW)
     mean_all = (d[-1] - d[0]) / (FINE_CODES - 1)
-    coarse_step = coarse2[1] - delay[coarse2[0]]
+    coarse_step = (coarse2[1] - delay[coarse2[0]]) * (1 if kn > kc else -1)
     if step <= 0 or coarse_step <= 0:
         raise BenchError(f"{path}: fine step {step:.3g} s or coarse step {coarse_step:.3g} s not positive")
 
@@ -374,15 +469,27 @@ def fine_figures(folder):
     coarse_rail = np.array([rail[i]["v(vdd_coarse)"] for i in range(FINE_CODES)])
     loop = line[LOOP_LOW:LOOP_HIGH + 1]
 
+    # Inner steps that enter one C stage more (dt2 - 2 dt1) and one fewer (3 dt1 - dt2) over the
+    # loop's codes; they alternate about the mean unless dt2 / dt1 is 2.5.
+    up = [steps[i] for i in range(LOOP_LOW, LOOP_HIGH) if FINE_PATHS[i + 1][1] > FINE_PATHS[i][1]]
+    down = [steps[i] for i in range(LOOP_LOW, LOOP_HIGH) if FINE_PATHS[i + 1][1] < FINE_PATHS[i][1]]
+
     figures = {
         "step_ps": step * 1e12,
         "cover_steps": (d[LOOP_HIGH] - d[LOOP_LOW] - coarse_step) / step,
         "monotonic": int(np.all(steps > 0)),
         "dnl_steps": float(np.max(np.abs(steps / mean_all - 1))),
+        "step_spread_steps": float(np.std(steps / mean_all - 1)),
         "dt1_ratio": dt1 / td_a,
         "dt2_ratio": dt2 / td_a,
-        "coarse_in_fine_steps": coarse_step / step,
+        "dt1_coarse_ratio": dt1 / coarse_step,
+        "dt2_coarse_ratio": dt2 / coarse_step,
+        "dt2_dt1": dt2 / dt1,
+        "step_c_up_steps": float(np.mean(up)) / step - 1,
+        "step_c_down_steps": float(np.mean(down)) / step - 1,
+        "coarse_step_fine_steps": coarse_step / step,
         "coarse_step_ps": coarse_step * 1e12,
+        "lock_coarse_code": kc,
         "td_ps": td_a * 1e12,
         "span_loop_ps": (d[LOOP_HIGH] - d[LOOP_LOW]) * 1e12,
         "switch_margin_ps": margin * 1e12,
@@ -395,7 +502,7 @@ def fine_figures(folder):
         "copy_rail_v": float(np.mean([rail[i]["v(vdd_copy)"] for i in range(FINE_CODES)])),
         "settle_last_step_ps": max(abs(rail[i]["last_step"]) for i in range(FINE_CODES)) * 1e12,
     }
-    # delay table for the model, reference to finebuf output at coarse code 1
+    # delay table, reference to finebuf output at the lock coarse code
     figures.update({f"code{i}_ps": delay[i] * 1e12 for i in range(FINE_CODES)})
     return figures
 
@@ -429,12 +536,14 @@ def settled_pairs(delays, path, part):
     return tail[-1], tail[-1] - tail[-2]
 
 
-def coarse_run(folder, coarse):
+def coarse_run(folder, coarse, replica=False):
     """One coarse code's run: settled delays at fine codes 3 and 15, rails and settling.
 
     Edges pair from the start at fine code 3 up to the fine switch. After it, each reference
     edge of the 800 MHz train that entered at fine code 15 pairs with the output edge within
-    half a period after its fine code 3 delay. Returns the table too, for the trains."""
+    half a period after its fine code 3 delay. Returns the table too, for the trains. With
+    replica, it returns last the settled delay of the replica path at fine code 3, from each
+    timed output edge to the one rising edge at the detector (fbd) within a period after it."""
     path = os.path.join(folder, COARSE_RUNS[coarse])
     table = read_table(path)
     vdd = supply_level(table, path)
@@ -474,7 +583,19 @@ def coarse_run(folder, coarse):
 
     crossing = (t >= r_low) & (t <= r_low + d_low)
     levels = {name: float(np.mean(column(table, name, path)[crossing])) for name in RAILS}
-    return d_low, d_high, levels, max(abs(settle_low), abs(settle_high)), table, vdd
+    result = (d_low, d_high, levels, max(abs(settle_low), abs(settle_high)), table, vdd)
+    if not replica:
+        return result
+    fbd = crossings(t, column(table, "v(fbd)", path), vdd / 2, True)
+    through = []
+    for f in early:
+        after = fbd[(fbd > f) & (fbd < f + PERIOD)]
+        if len(after) != 1:
+            raise BenchError(f"{path}: {len(after)} edges at the detector within a period of the output "
+                             f"edge at {f * 1e9:.3f} ns")
+        through.append(after[0] - f)
+    d_replica, _ = settled_pairs(through, path, "replica path")
+    return result + (d_replica,)
 
 
 def train_cycles(table, vdd, delay, path):
@@ -511,7 +632,7 @@ def train_cycles(table, vdd, delay, path):
 def coarse_figures(folder):
     top_code = COARSE_CODES - 1
     top_low, top_high, top_rails, top_settle, table, vdd = coarse_run(folder, top_code)
-    bottom_low, bottom_high, bottom_rails, bottom_settle, bottom_table, _ = coarse_run(folder, 0)
+    bottom_low, bottom_high, bottom_rails, bottom_settle, bottom_table, _, replica = coarse_run(folder, 0, True)
     top = top_low - bottom_low
     span = bottom_high - bottom_low
     if top <= 0 or span <= 0:
@@ -533,6 +654,11 @@ def coarse_figures(folder):
         raise BenchError(f"{folder}: no whole cycle at the output at 800 MHz")
     supply = supply_level(bottom_table, folder)
 
+    # the search's start, coarse code 0 at the loop's lowest fine code, against START_PERIODS
+    start = bottom_low + replica
+    margin = START_PERIODS * PERIOD - start
+    needed = START_STEPS * span / (LOOP_HIGH - LOOP_LOW) + START_EXTRACTED * bottom_low
+
     return {
         "td_ps": top / top_code * 1e12,
         "range_ns": top * 1e9,
@@ -550,17 +676,65 @@ def coarse_figures(folder):
         "coarse_drop_top_mv": (supply - top_rails["v(vdd_coarse)"]) * 1e3,
         "coarse_drop_bottom_mv": (supply - bottom_rails["v(vdd_coarse)"]) * 1e3,
         "settle_last_ps": max(top_settle, bottom_settle) * 1e12,
+        "replica_ps": replica * 1e12,
+        "start_delay_ns": start * 1e9,
+        "start_margin_ps": margin * 1e12,
+        "start_margin_needed_ps": needed * 1e12,
+        "start_margin_spare_ps": (margin - needed) * 1e12,
+    }
+
+
+# mismatch samples of the fine bench
+
+def sample_number(name):
+    match = re.fullmatch(r"\w+_sample_(\d+)", name)
+    return int(match.group(1)) if match else None
+
+
+def mc_figures(folder):
+    """Monotonic count, DNL range and pooled step spread over the mismatch samples of a fine run.
+
+    folder holds signoff's run folders, one CORNER_sample_N for each sample; each is measured as
+    the fine bench measures it. The spread is the rms over the samples of each sample's spread of
+    its steps about their mean, as a share of that mean."""
+    runs = sorted((n, name) for name in os.listdir(folder) if (n := sample_number(name)) is not None) \
+        if os.path.isdir(folder) else []
+    if not runs:
+        raise BenchError(f"{folder}: no mismatch samples")
+    dnl, monotonic, spreads = {}, 0, []
+    for n, name in runs:
+        f = fine_figures(os.path.join(folder, name))
+        dnl[n] = f["dnl_steps"]
+        monotonic += f["monotonic"]
+        spreads.append(f["step_spread_steps"])
+    worst = max(dnl, key=dnl.get)
+    return {
+        "samples": len(runs),
+        "monotonic_samples": monotonic,
+        "dnl_min_steps": min(dnl.values()),
+        "dnl_max_steps": dnl[worst],
+        "dnl_worst_sample": worst,
+        "step_spread_steps": float(np.sqrt(np.mean(np.square(spreads)))),
     }
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in ("coarse", "fine"):
-        print("usage: lines.py coarse|fine [FOLDER]", file=sys.stderr)
+    if len(argv) not in (2, 3) or argv[1] not in ("coarse", "fine", "codes", "mc"):
+        print("usage: lines.py coarse|fine|codes|mc [FOLDER]", file=sys.stderr)
         return 2
     # a missing, garbled or incomplete input exits non-zero with no figure printed
     folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ".")
+    if argv[1] == "codes":
+        # called by the fine deck from its run folder
+        folder = argv[2] if len(argv) == 3 else "."
+        try:
+            write_codes(folder)
+        except BenchError as error:
+            print(f"lines.py codes: {error}", file=sys.stderr)
+            return 1
+        return 0
     try:
-        figures = (coarse_figures if argv[1] == "coarse" else fine_figures)(folder)
+        figures = {"coarse": coarse_figures, "fine": fine_figures, "mc": mc_figures}[argv[1]](folder)
     except BenchError as error:
         print(f"lines.py: {error}", file=sys.stderr)
         return 1

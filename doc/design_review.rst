@@ -314,6 +314,104 @@ also gives the first version's.
      - Each bench's minutes in ``doc/verification.rst``. The CI run on the rails took 43.8
        minutes on an idle 8-core machine, within the 45 planned; the loops set it at about 30.
 
+Findings of the review of the quiet rails
+-----------------------------------------
+
+The built rails, the loop re-centred on them and the plan for the work still to come were read
+with the netlists, the pending list and the committed tables. Findings 24 to 28 changed the plan.
+The review also asked for five repairs of the built design, listed after them as R1 to R5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - The search started at coarse 0, fine 9, about 3.52 ns of loop delay at ss, 0.23 ns under
+       three periods. An extracted t_d 9% above the schematic's puts the start past three
+       periods, so the search turns at four and the loop locks outside the four-period limit.
+     - High
+     - The search starts and steps at fine code 3, the loop's shortest delay. The fine counter
+       acts on the second decision after every change (every third logic cycle), so a decision
+       judges a code that has been in force for a whole logic cycle even when the loop holds four
+       periods, and the four-period limit no longer bounds the loop.
+     - Coarse bench's ``start_delay_ns`` and its margin at ss (``signoff sim``, 2026-12-23,
+       schematic): see ``doc/verification.rst``; the margin the plan asks for extraction is
+       listed in ``signoff/pending`` (``search_start_margin``). Logic bench case at ss with the
+       lines 20% slower, which starts past three periods and locks at 4.00 periods in 248
+       reference cycles with −12.6 ps (model, 2026-12-23). The extracted line: pending with the
+       drawn cell.
+   * - 25
+     - At ss the decision after a fine step judged an edge still 9.6 ps early, while calibration
+       counts mostly settled decisions, so G − L could read one code low.
+     - High
+     - The fine counter acts on the second decision after every change (built, with finding 24).
+       Dropping the first decision after each copy code change is not built.
+     - Loop bench at tt, ss and ff with the every-third-cycle counter (lock codes and phase
+       errors unchanged, ``doc/verification.rst``). The monitor's part: pending with the monitor
+       bench (W = 2 against W = 8).
+   * - 26
+     - A halted monitor never raised loss of lock, and calibration could absorb a drift.
+     - High
+     - A calibration ending with G − L beyond ±1, or a halt, raises lol and resumes tracking.
+     - Not built yet; pending with the monitor (``signoff/pending``).
+   * - 27
+     - The ripple run lasted 200 ns and could not fail its lock row.
+     - Medium
+     - The ripple run holds the monitor at W = 2, gap 3, for one whole reading and its
+       evaluation, about 30 logic cycles after lock.
+     - Pending with the ripple run.
+   * - 28
+     - The extracted loop may pass the specification's 30 minutes a corner.
+     - Medium
+     - Time the extracted loop on a short run as soon as the extraction exists; above 30 minutes
+       CI uses the specification's two runs in its place.
+     - Pending with the drawn cell. The schematic loop's minutes and CI's time are in
+       ``doc/verification.rst``.
+   * - R1
+     - At ss, 1.71 V, −40 °C the fine cell on vdd_line stops passing 800 MHz, because the input
+       gate's skew, which offsets the slow untimed edge of the narrow crossing pfets into chain
+       A, grows to about 300 ps there.
+     - High
+     - Not fixed. A cell with two-thirds pfets in the crossings into A and a milder input skew
+       passed at fixed codes there, but tilted Δt1 across corners and still failed the crossing
+       benches (design failures, "Fine cell mend at slow and cold, first attempt").
+     - ``make crossings``; listed in ``signoff/pending`` (``line_ss_cold``).
+   * - R2
+     - One coarse step was 10.20, 9.67 and 9.36 fine steps at the lock codes at tt, ss and ff,
+       because vdd_coarse and vdd_line sit at different levels and vdd_coarse falls with the code.
+     - High
+     - The fine bench takes the coarse step at the corner's lock code and prints it in fine
+       steps, with Δt1 and Δt2 as ratios to it. Levelling the rails is not done yet: a wider
+       coarse follower was tried and withdrawn, and a coarse line whose current does not move
+       with the code is the fix in view.
+     - Fine bench ``coarse_step_fine_steps``, ``dt1_coarse_ratio`` and ``dt2_coarse_ratio`` at tt,
+       ss and ff (figures in ``doc/verification.rst``); listed as ``coarse_step_centring``.
+   * - R3
+     - The ss loop's start delay left no room for the extraction (finding 24).
+     - High
+     - As finding 24.
+     - As finding 24.
+   * - R4
+     - CI took 64 minutes on one 8-core machine, against 46 on another.
+     - Medium
+     - The model bench's fine sweep runs as two decks side by side, its assembled core at a
+       5 ps step and its detector deck beside the core deck, which takes a model run from 4.2 to
+       4.8 minutes to 2.7 to 2.9 alone.
+     - CI's time and each bench's minutes in ``doc/verification.rst``.
+   * - R5
+     - A ``resume`` after a loop run that reached its stop time started the transient again;
+       d_cosim then found its simulation already run and ngspice waited for ever.
+     - High
+     - Each ``resume`` follows only a stop that its own condition made, and a run without lock
+       prints ``locked = 0`` with its figures.
+     - ``tests/test_loop.py`` runs the deck's own control block around a co-simulated stand-in
+       that never locks, locks, and locks without mon_en.
+
 Cases of the second reading
 ---------------------------
 

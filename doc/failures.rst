@@ -168,6 +168,38 @@ Coarse follower at the edge of saturation
    36 mV into saturation at ff, 1.71 V, 125 °C, against 50 (linereg bench, 2026-12-22). One
    follower at the line's density sits 60 mV in.
 
+Coarse rail level follows the lock code (attempt 1 on the coarse step)
+   vdd_coarse is set by its follower's current density. The coarse line draws 54, 127 and
+   87 µA at the ss, tt and ff lock codes (coarse 1, 6 and 3), plus 14 to 15 µA for each code
+   above, against the fine rail's 1 mA on 1200 µm of follower, so vdd_coarse sits +9.2, −29.9
+   and −13.4 mV from vdd_line and moves 10.6, 5.3 and 5.6 mV a code (linereg bench,
+   ``signoff sim``, 2026-12-23, schematic). A coarse stage is then 1.044, 1.014 and 0.978 to
+   0.996 of the fine cell's chain-A stage, and a coarse step, which also slows every stage in use
+   through the rail's drop, is 1.152, 1.035 and 1.042 of it at tt, ss and ff (scratch decks of
+   the core on linereg at fixed codes). A wider coarse follower (two of 60 µm) brought the stage
+   ratio to 1.027, 1.000 and 0.966 to 0.980 but cut the move a code by only 3 to 5%, since the
+   lock codes ask for different widths, and the linereg bench's operating point then failed at
+   ff and ff_rc_high, so it was withdrawn. No width, bleeder or gate level holds both within
+   the 50 µA bias. The fix in view is a coarse line whose current does not move with the code.
+
+Fine cell mend at slow and cold, first attempt
+   To mend the cell at ss, 1.71 V, −40 °C (above) the crossings into chain A got pfets at two
+   thirds of the stage width, chain B lost its gate loads on the bn nodes and kept drain loads,
+   chain C's loads were rescaled, c0's drain loads went, and the input gate's skew was eased
+   (kn 1.1, kp 0.933). At fixed codes the cell then passed 800 MHz at ss −40 °C (fout high
+   46.7% at code 12) and tt was centred (Δt1 0.2000 and Δt2 0.5004 of its own stage, steps
+   alternating by 0.003 step). It was not adopted. A gate load on the b nodes weighs about 11%
+   less at ss than at tt, so the wide pfets tilt Δt1 across corners, 0.185 at ss and 0.208 at
+   ff, and the nominal DNL rose to 0.52 and 0.38 step there; the fixed-seed 20-sample run at tt
+   gave 0.195 to 0.845 (attempt 4 on fine_dnl, 20 of 20 monotonic). The crossing benches still
+   failed at ss −40 °C for three other causes: the fine cell's enable decoder glitched on a code
+   change (enb1 low for 0.73 ns from code 2 to 9, with three output edges lost; doubled gates
+   only shortened it to 0.58 ns), the linereg bench's line stopped while the monitor copy ran,
+   and the coarse line alone left only 26% high time at its top code on a 1.30 V vdd_coarse
+   (``make crossings`` and scratch decks, 2026-12-23, schematic). The enable decode must be
+   glitch-free, the untimed edge restored without a gate load on chain B that tilts with the
+   corner, and the coarse top code passed on its rail at ss −40 °C.
+
 Logic
 -----
 
@@ -254,6 +286,23 @@ Drift past the top on the rails
    steps off, and the loop locked at coarse 25 fine 6 with the pad 584 ps off instead of
    walking to the top. The case now takes both delays from the tables, and restarts from
    coarse 25 fine 15 as it should (logic bench, 2026-12-22).
+
+Search start past three periods at ss
+   The search started at coarse 0, fine 9, 3525 ps of loop delay at ss in the committed tables,
+   225 ps under three periods. A line about 9% slower once extracted would start past three
+   periods, turn at four and judge edges that entered the line as the selects switched. The
+   search now runs at fine 3 (3407 ps in the tables). That still leaves less than the plan's
+   margin for extraction, so the fine counter acts on the second decision after every change,
+   every third logic cycle, and a decision judges a code in force for a whole cycle even at four
+   periods. With the ss tables scaled by 1.2 the loop locks at 4.00 periods in 248 reference
+   cycles (logic bench, 2026-12-23). The dropped decision after a carry is now the rule for
+   every change. A loop run is 534 ns against 394.
+
+Fine counter started at the lowest code
+   Starting the fine counter at the search's own fine code (3) after the turn needs up to eleven
+   steps up at three cycles each, and the unit bench's worst locks came to 60, 65 and 67 logic
+   cycles at periods of 12, 15 and 18 t_d, against its 64. The counter starts at the middle of
+   its range, as before: 48, 52 and 55 cycles (unit bench, 2026-12-23).
 
 Model
 -----
@@ -577,3 +626,28 @@ Ripple run without a lead-in
    The first supply ripple run started its ripple at the rails' operating point and read
    36.2 ps pp at tt, with the pad still 20 ps off its later course 11 ns in. The run now finds the
    loaded rail levels first and runs 32 periods without ripple: 11.74 ps pp.
+
+Loop deck waited for ever after a run without lock
+   A ``resume`` after a run that reached tstop starts the transient again from time zero, where
+   d_cosim finds its VVP simulation already run and ngspice waits on its input, so a loop that
+   never locked hung until the bench's time limit. Each ``resume`` now follows only a stop that
+   its own condition made, ngspice runs with no input, and a run without lock prints
+   ``locked = 0`` with its last codes and figures. A stand-in test of the deck's own control block
+   ran past 60 s with the old block and ends within a second with the new one.
+
+CI's fault part bound by the model's table decks
+   Each circuit fault reruns the model bench at tt, ss and ff. A model run was the core deck
+   followed by the 233-period fine sweep, 4.2 to 4.8 minutes alone, with the assembled core at
+   a 2.5 ps step costing as much CPU beside it, and the ff runs wait for the tt and ss ones,
+   so the faults took 13.5 to 15.3 minutes of CI. The fine sweep now runs as two decks side by
+   side (codes 0 to 9 and 9 to 18, the second holding code 9 in its lead-in), the assembled core
+   at the 5 ps step of the other decks, and the detector deck beside the core deck: 2.7 to 2.9
+   minutes alone. The fixed delays moved by up to +0.51 ps and fine codes 10 to 18 by up to
+   0.26 ps, and the loop's agreement on the same waves went from 10.08, 5.93 and 1.77% to 10.53,
+   6.08 and 2.14% (``signoff sim``, 2026-12-23, schematic).
+
+Replica on the coarse bench's output
+   The coarse bench gained the replica behind finebuf so that the search's start delay is
+   measured to the detector. At ff gmin stepping then failed and settled on a mid-rail solution,
+   fb at 0.79 V, and the top code's run started with false output edges. The input buffer's and
+   fb's states are now given to the operating point (coarse bench, 2026-12-23).

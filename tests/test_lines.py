@@ -117,19 +117,29 @@ def fine_switches():
                      for k in range(len(lines.FINE_WINDOWS) - 1)])
 
 
-def fine_delay(code, coarse, base=1.5e-9, dt1=20e-12, dt2=50e-12, coarse_step=100e-12, extra=None):
+# lock coarse code and its neighbour of the synthetic runs
+LOCK = (1, 2)
+
+
+def fine_delay(code, role, base=1.5e-9, dt1=20e-12, dt2=50e-12, coarse_step=100e-12, extra=None, lock=LOCK):
+    """Delay at a fine code, at the lock coarse code (role 0) or its neighbour (role 1)."""
     b, c = lines.FINE_PATHS[code]
-    return base + b * dt1 + c * dt2 + (coarse - 1) * coarse_step + (extra or {}).get(code, 0)
+    sign = 1 if lock[1] > lock[0] else -1
+    return base + b * dt1 + c * dt2 + role * sign * coarse_step + (extra or {}).get(code, 0)
+
+
+def figures(folder, lock=LOCK):
+    return lines.fine_figures(str(folder), lock)
 
 
 def fine_run(folder, plan=None, lost=None, spurious=None, drift=0.0, rails=None, settling=None, bump=None,
-             **delays):
+             lock=LOCK, entry=0.3e-9, **delays):
     """settling(k) adds to the delay of the k-th reference edge, as a rail settling would."""
     plan = plan or lines.FINE_WINDOWS
     switches = fine_switches()
     t = np.arange(0, switches[-1] + 5.8e-9, STEP)
-    cols = line_waves(t, switches, lambda k: fine_delay(plan[k][0], plan[k][1], **delays),
-                      lost=lost, extra=spurious, drift=drift, rails=rails, bump=bump)
+    cols = line_waves(t, switches, lambda k: fine_delay(plan[k][0], plan[k][1], lock=lock, **delays),
+                      entry=entry, lost=lost, extra=spurious, drift=drift, rails=rails, bump=bump)
     if settling is not None:
         ref = lines.crossings(t, cols["v(rb)"], VDD / 2, True)
         fb = lines.crossings(t, cols["v(fb)"], VDD / 2, True)
@@ -140,8 +150,8 @@ def fine_run(folder, plan=None, lost=None, spurious=None, drift=0.0, rails=None,
         cols[f"v(swa{i})"] = steps(t, switches, [lines.FINE_PATHS[w[0]][1] == i for w in plan])
     for i in range(1, 7):
         cols[f"v(swb{i})"] = steps(t, switches, [sum(lines.FINE_PATHS[w[0]]) == i for w in plan])
-    for i in (1, 2):
-        cols[f"v(sel{i})"] = steps(t, switches, [w[1] == i for w in plan])
+    cols["coarse_code"] = steps(t, switches, [lock[w[1]] for w in plan]) / VDD
+    cols["coarse_hot"] = np.ones_like(t)
     write(os.path.join(folder, "fine.txt"), t, cols)
     return folder
 
@@ -199,9 +209,9 @@ def test_exit_time_is_the_last_fine_edge_within_half_a_period(out, found):
 # fine bench
 
 def test_fine_known_answers(tmp_path):
-    f = lines.fine_figures(str(fine_run(tmp_path)))
+    f = figures(fine_run(tmp_path))
     assert f["step_ps"] == pytest.approx(10, abs=0.01)
-    assert f["coarse_in_fine_steps"] == pytest.approx(10, abs=0.01)
+    assert f["coarse_step_fine_steps"] == pytest.approx(10, abs=0.01)
     assert f["cover_steps"] == pytest.approx(2, abs=0.01)
     assert f["monotonic"] == 1
     assert f["dnl_steps"] == pytest.approx(0, abs=0.01)
@@ -213,7 +223,7 @@ def test_fine_known_answers(tmp_path):
 
 
 def test_fine_ratios_follow_the_chains(tmp_path):
-    f = lines.fine_figures(str(fine_run(tmp_path, dt1=22e-12, dt2=51e-12)))
+    f = figures(fine_run(tmp_path, dt1=22e-12, dt2=51e-12))
     assert f["dt1_ratio"] == pytest.approx(0.22, abs=0.001)
     assert f["dt2_ratio"] == pytest.approx(0.51, abs=0.001)
     # steps alternate 51-44 = 7 and 66-51 = 15 ps around a mean of 182/18 ps
@@ -224,39 +234,39 @@ def test_fine_ratios_follow_the_chains(tmp_path):
                                           ({5: -4e-12, 12: 2e-12}, 0.4),
                                           ({3: 1e-12}, 0.1)])
 def test_fine_dnl_finds_the_worst_step(tmp_path, extra, worst):
-    f = lines.fine_figures(str(fine_run(tmp_path, extra=extra)))
+    f = figures(fine_run(tmp_path, extra=extra))
     assert f["dnl_steps"] == pytest.approx(worst, abs=0.005)
     assert f["monotonic"] == 1
 
 
 @pytest.mark.parametrize("code", [1, 10, 17])
 def test_fine_non_monotonic(tmp_path, code):
-    f = lines.fine_figures(str(fine_run(tmp_path, extra={code: -12e-12})))
+    f = figures(fine_run(tmp_path, extra={code: -12e-12}))
     assert f["monotonic"] == 0
 
 
 def test_fine_swapped_codes_are_caught(tmp_path):
     # codes 6 and 7 trade delays, 1.60 and 1.61 ns: steps of 20, -10 and 20 ps
-    f = lines.fine_figures(str(fine_run(tmp_path, extra={6: 10e-12, 7: -10e-12})))
+    f = figures(fine_run(tmp_path, extra={6: 10e-12, 7: -10e-12}))
     assert f["monotonic"] == 0
     assert f["dnl_steps"] == pytest.approx(2.0, abs=0.005)
 
 
 def test_fine_short_coarse_step_lowers_cover(tmp_path):
-    f = lines.fine_figures(str(fine_run(tmp_path, coarse_step=115e-12)))
+    f = figures(fine_run(tmp_path, coarse_step=115e-12))
     assert f["cover_steps"] == pytest.approx(0.5, abs=0.01)
-    assert f["coarse_in_fine_steps"] == pytest.approx(11.5, abs=0.01)
+    assert f["coarse_step_fine_steps"] == pytest.approx(11.5, abs=0.01)
 
 
 def test_fine_coarse_step_of_wrong_sign_fails(tmp_path):
     with pytest.raises(lines.BenchError):
-        lines.fine_figures(str(fine_run(tmp_path, coarse_step=-100e-12)))
+        figures(fine_run(tmp_path, coarse_step=-100e-12))
 
 
 def test_fine_steps_ignore_coarse_line_drift(tmp_path):
     # the coarse line slows by 0.1 ps a nanosecond, as vdd_coarse settles; the steps, timed from
     # the fine cell's input, keep 10 ps, while the table from ref drifts with it
-    f = lines.fine_figures(str(fine_run(tmp_path, drift=1e-4)))
+    f = figures(fine_run(tmp_path, drift=1e-4))
     assert f["step_ps"] == pytest.approx(10, abs=0.01)
     assert f["dnl_steps"] == pytest.approx(0, abs=0.01)
     assert (f["code15_ps"] - f["code3_ps"]) / 12 > 10.3
@@ -265,7 +275,7 @@ def test_fine_steps_ignore_coarse_line_drift(tmp_path):
 def test_fine_coarse_drift_beyond_a_picosecond_an_edge_fails(tmp_path):
     # 1.5 ps an edge in the delays from ref, as if vdd_coarse had not settled at all
     with pytest.raises(lines.BenchError, match="do not settle"):
-        lines.fine_figures(str(fine_run(tmp_path, drift=1.2e-3)))
+        figures(fine_run(tmp_path, drift=1.2e-3))
 
 
 def test_supply_is_the_settled_high_level_of_rb(tmp_path):
@@ -287,7 +297,7 @@ def test_fine_rail_figures(tmp_path):
     def rails(t):
         return {"v(vdd_coarse)": 1.58 - 0.005 * (t > switch), "v(vdd_line)": np.full_like(t, 1.52),
                 "v(vdd_copy)": np.full_like(t, 1.65)}
-    f = lines.fine_figures(str(fine_run(tmp_path, rails=rails)))
+    f = figures(fine_run(tmp_path, rails=rails))
     assert f["line_rail_v"] == pytest.approx(1.52, abs=1e-6)
     assert f["line_drop_mv"] == pytest.approx(280, abs=0.01)
     assert f["coarse_rail_step_mv"] == pytest.approx(-5, abs=0.01)
@@ -298,14 +308,14 @@ def test_fine_rail_drift_is_the_spread_over_the_codes(tmp_path):
     def rails(t):
         return {"v(vdd_coarse)": 1.58 + 0.1 * t / 1e-6, "v(vdd_line)": 1.52 - 0.05 * t / 1e-6,
                 "v(vdd_copy)": np.full_like(t, 1.65)}
-    f = lines.fine_figures(str(fine_run(tmp_path, rails=rails)))
+    f = figures(fine_run(tmp_path, rails=rails))
     # the timed edges at coarse code 1 run from about 10 to 200 ns
     assert 17.5 < f["coarse_rail_drift_mv"] < 20
     assert 8.75 < f["line_rail_spread_mv"] < 10
 
 
 def test_fine_settled_first_window_passes(tmp_path):
-    f = lines.fine_figures(str(fine_run(tmp_path, settling=lambda k: 100e-12 * np.exp(-k / 1.5))))
+    f = figures(fine_run(tmp_path, settling=lambda k: 100e-12 * np.exp(-k / 1.5)))
     assert f["step_ps"] == pytest.approx(10, abs=0.01)
 
 
@@ -313,7 +323,7 @@ def test_fine_settled_first_window_passes(tmp_path):
 def test_fine_settling_after_each_switch_is_extrapolated(tmp_path, amplitude):
     # every window starts 25 ps fast (or 40 ps slow) and closes in by 0.6 an edge, as vdd_line
     # does after a switch; the settled delays keep their 10 ps steps
-    f = lines.fine_figures(str(fine_run(tmp_path, bump=(amplitude, 0.6))))
+    f = figures(fine_run(tmp_path, bump=(amplitude, 0.6)))
     assert f["step_ps"] == pytest.approx(10, abs=0.01)
     assert f["dnl_steps"] == pytest.approx(0, abs=0.002)
     assert f["code0_ps"] == pytest.approx(1540, abs=0.05)
@@ -321,18 +331,18 @@ def test_fine_settling_after_each_switch_is_extrapolated(tmp_path, amplitude):
 
 def test_fine_first_window_still_settling_fails(tmp_path):
     with pytest.raises(lines.BenchError, match="do not settle"):
-        lines.fine_figures(str(fine_run(tmp_path, settling=lambda k: 2e-12 * k)))
+        figures(fine_run(tmp_path, settling=lambda k: 2e-12 * k))
 
 
 def test_fine_window_moving_steadily_fails(tmp_path):
     # a delay that grows by 1.5 ps an edge closes in on nothing
     with pytest.raises(lines.BenchError, match="do not settle"):
-        lines.fine_figures(str(fine_run(tmp_path, settling=lambda k: 1.5e-12 * k)))
+        figures(fine_run(tmp_path, settling=lambda k: 1.5e-12 * k))
 
 
 def test_fine_slow_drift_is_taken_as_it_is(tmp_path):
     # 0.5 ps an edge, as the rails drift at ss; the last delays are taken and the step reported
-    f = lines.fine_figures(str(fine_run(tmp_path, settling=lambda k: 0.5e-12 * k)))
+    f = figures(fine_run(tmp_path, settling=lambda k: 0.5e-12 * k))
     assert f["settle_last_step_ps"] == pytest.approx(0.5, abs=0.01)
 
 
@@ -342,7 +352,7 @@ def test_fine_missing_rail_fails(tmp_path):
     del table["v(vdd_line)"]
     write(path, table.pop("time"), table)
     with pytest.raises(lines.BenchError, match="vdd_line"):
-        lines.fine_figures(str(tmp_path))
+        figures(tmp_path)
 
 
 def expected_margin(**delays):
@@ -358,43 +368,43 @@ def expected_margin(**delays):
 
 
 def test_fine_switch_margin(tmp_path):
-    f = lines.fine_figures(str(fine_run(tmp_path)))
+    f = figures(fine_run(tmp_path))
     assert f["switch_margin_ps"] == pytest.approx(expected_margin(), abs=0.05)
-    # code 8 at coarse code 2 leaves last, its sixth edge 1.015 + 5 x 1.25 + 1.67 ns after its switch
+    # code 8 at the neighbour coarse code leaves last, its sixth edge 1.015 + 5 x 1.25 + 1.67 ns after its switch
     assert f["switch_margin_ps"] == pytest.approx(10000 - 1015 - 6250 - 1720 + 50, abs=0.05)
 
 
 @pytest.mark.parametrize("extra", [{17: 300e-12, 5: 200e-12}, {17: 200e-12, 5: 300e-12}])
 def test_fine_switch_margin_is_the_smallest(tmp_path, extra):
-    f = lines.fine_figures(str(fine_run(tmp_path, extra=extra)))
+    f = figures(fine_run(tmp_path, extra=extra))
     assert f["switch_margin_ps"] == pytest.approx(expected_margin(extra=extra), abs=0.05)
 
 
 def test_fine_edge_caught_by_the_next_switch_fails(tmp_path):
     with pytest.raises(lines.BenchError, match="next switch"):
-        lines.fine_figures(str(fine_run(tmp_path, base=6.8e-9)))
+        figures(fine_run(tmp_path, base=6.8e-9))
 
 
 @pytest.mark.parametrize("window, index", [(0, 3), (7, 0), (19, 2)])
 def test_fine_lost_edge_fails(tmp_path, window, index):
     lost = window_edge(lines.FINE_WINDOWS, window, index)
     with pytest.raises(lines.BenchError):
-        lines.fine_figures(str(fine_run(tmp_path, lost=lost)))
+        figures(fine_run(tmp_path, lost=lost))
 
 
 def test_fine_extra_edge_fails(tmp_path):
     window = 7
     edge = REF + window_edge(lines.FINE_WINDOWS, window, 1) * PERIOD
-    spurious = edge + fine_delay(lines.FINE_WINDOWS[window][0], 1) - 0.4e-9
+    spurious = edge + fine_delay(lines.FINE_WINDOWS[window][0], 0) - 0.4e-9
     with pytest.raises(lines.BenchError, match="edges within half a period"):
-        lines.fine_figures(str(fine_run(tmp_path, spurious=spurious)))
+        figures(fine_run(tmp_path, spurious=spurious))
 
 
 def test_fine_windows_out_of_order_fail(tmp_path):
     plan = list(lines.FINE_WINDOWS)
     plan[5], plan[6] = plan[6], plan[5]
     with pytest.raises(lines.BenchError, match="expected"):
-        lines.fine_figures(str(fine_run(tmp_path, plan=plan)))
+        figures(fine_run(tmp_path, plan=plan))
 
 
 def test_fine_two_selects_high_fails(tmp_path):
@@ -403,7 +413,7 @@ def test_fine_two_selects_high_fails(tmp_path):
     table["v(swa3)"][:2000] = VDD
     write(path, table.pop("time"), table)
     with pytest.raises(lines.BenchError):
-        lines.fine_figures(str(tmp_path))
+        figures(tmp_path)
 
 
 def test_garbled_file_fails(tmp_path):
@@ -412,14 +422,14 @@ def test_garbled_file_fails(tmp_path):
     text[40] = text[40].replace("e", "x", 1)
     path.write_text("\n".join(text))
     with pytest.raises(lines.BenchError):
-        lines.fine_figures(str(tmp_path))
+        figures(tmp_path)
 
 
 def test_file_without_names_fails(tmp_path):
     path = fine_run(tmp_path) / "fine.txt"
     path.write_text("\n".join(path.read_text().split("\n")[1:]))
     with pytest.raises(lines.BenchError):
-        lines.fine_figures(str(tmp_path))
+        figures(tmp_path)
 
 
 def test_cut_short_run_fails(tmp_path):
@@ -427,7 +437,7 @@ def test_cut_short_run_fails(tmp_path):
     text = path.read_text().split("\n")
     path.write_text("\n".join(text[:len(text) // 2]))
     with pytest.raises(lines.BenchError):
-        lines.fine_figures(str(tmp_path))
+        figures(tmp_path)
 
 
 def test_command_fails_on_missing_input(tmp_path):
@@ -436,12 +446,137 @@ def test_command_fails_on_missing_input(tmp_path):
     assert run.stdout == ""
 
 
+def without_signoff():
+    return {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+
+
 def test_command_prints_figures(tmp_path):
+    # the corner comes from the deck's first line and the lock code from the project's table
+    lock = lines.lock_coarse("ss")
+    fine_run(tmp_path, lock=lock, coarse_step=120e-12)
+    (tmp_path / "run.sp").write_text("* run at ss, 1.71 V, 125 C\n")
+    run = subprocess.run([sys.executable, SCRIPT, "fine", str(tmp_path)], capture_output=True, text=True,
+                         env=without_signoff())
+    assert run.returncode == 0, run.stderr
+    printed = dict(line.split(" = ") for line in run.stdout.strip().split("\n"))
+    assert float(printed["step_ps"]) == pytest.approx(10, abs=0.01)
+    assert float(printed["coarse_step_fine_steps"]) == pytest.approx(12, abs=0.01)
+    assert float(printed["lock_coarse_code"]) == lock[0]
+
+
+def test_command_without_a_corner_fails(tmp_path):
     fine_run(tmp_path)
-    run = subprocess.run([sys.executable, SCRIPT, "fine", str(tmp_path)], capture_output=True, text=True)
-    assert run.returncode == 0
-    figures = dict(line.split(" = ") for line in run.stdout.strip().split("\n"))
-    assert float(figures["step_ps"]) == pytest.approx(10, abs=0.01)
+    run = subprocess.run([sys.executable, SCRIPT, "fine", str(tmp_path)], capture_output=True, text=True,
+                         env=without_signoff())
+    assert run.returncode != 0
+    assert run.stdout == ""
+
+
+# the lock coarse code
+
+def lock_table(tmp_path, text):
+    path = tmp_path / "lock.toml"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("process, pair", [("tt", (6, 7)), ("ff", (3, 4)), ("ss", (25, 24))])
+def test_lock_coarse_reads_the_corner(tmp_path, process, pair):
+    path = lock_table(tmp_path, "[tt]\ncoarse = 6\nfine = 10\n[ff]\ncoarse = 3\nfine = 4\n"
+                                "[ss]\ncoarse = 25\nfine = 12\n")
+    assert lines.lock_coarse(process, path) == pair
+
+
+@pytest.mark.parametrize("text", ["[tt]\nfine = 10\n", "[tt]\ncoarse = 26\n", "[tt]\ncoarse = 6.0\n",
+                                  "[ff]\ncoarse = 3\n", "[tt\ncoarse = 6\n"])
+def test_lock_coarse_missing_or_garbled_fails(tmp_path, text):
+    with pytest.raises(lines.BenchError):
+        lines.lock_coarse("tt", lock_table(tmp_path, text))
+
+
+def test_codes_are_written_for_the_deck(tmp_path):
+    path = lock_table(tmp_path, "[ff]\ncoarse = 3\nfine = 4\n[tt]\ncoarse = 6\nfine = 10\n")
+    (tmp_path / "run.sp").write_text("* run at ff, 1.89 V, -40 C, res low, cap low\n.param x=1\n")
+    old = os.environ.pop("SIGNOFF_PROCESS", None)
+    try:
+        assert lines.write_codes(str(tmp_path), path) == (3, 4)
+    finally:
+        if old is not None:
+            os.environ["SIGNOFF_PROCESS"] = old
+    text = (tmp_path / "codes.raw").read_text().split("\n")
+    values = text[text.index("Values:") + 1:]
+    assert [float(v.split()[-1]) for v in values if v.strip()] == [3, 4]
+
+
+def test_codes_without_a_corner_fail(tmp_path):
+    (tmp_path / "run.sp").write_text(".param x=1\n")
+    old = os.environ.pop("SIGNOFF_PROCESS", None)
+    try:
+        with pytest.raises(lines.BenchError, match="no corner"):
+            lines.write_codes(str(tmp_path))
+    finally:
+        if old is not None:
+            os.environ["SIGNOFF_PROCESS"] = old
+
+
+# the coarse step at the lock code and the ratios to it
+
+def test_fine_coarse_step_at_the_lock_code(tmp_path):
+    f = figures(fine_run(tmp_path, lock=(6, 7), coarse_step=150e-12), lock=(6, 7))
+    assert f["coarse_step_ps"] == pytest.approx(150, abs=0.01)
+    assert f["coarse_step_fine_steps"] == pytest.approx(15, abs=0.01)
+    assert f["dt1_coarse_ratio"] == pytest.approx(20 / 150, abs=1e-4)
+    assert f["dt2_coarse_ratio"] == pytest.approx(50 / 150, abs=1e-4)
+    assert f["dt1_ratio"] == pytest.approx(0.2, abs=0.001)
+    assert f["lock_coarse_code"] == 6
+
+
+@pytest.mark.parametrize("entry", [1.6e-9, 2.9e-9])
+def test_fine_coarse_line_longer_than_a_period(tmp_path, entry):
+    # at tt's lock code the coarse line takes more than a period; the fine steps keep 10 ps
+    f = figures(fine_run(tmp_path, lock=(6, 7), entry=entry, base=entry + 1.2e-9), lock=(6, 7))
+    assert f["step_ps"] == pytest.approx(10, abs=0.01)
+    assert f["coarse_step_fine_steps"] == pytest.approx(10, abs=0.01)
+    assert f["code0_ps"] == pytest.approx((entry + 1.2e-9 + 40e-12) * 1e12, abs=0.05)
+
+
+def test_fine_coarse_step_below_the_top_code(tmp_path):
+    # at the top code the step is taken to the code below, whose delay is shorter
+    f = figures(fine_run(tmp_path, lock=(25, 24), coarse_step=80e-12), lock=(25, 24))
+    assert f["coarse_step_ps"] == pytest.approx(80, abs=0.01)
+    assert f["coarse_step_fine_steps"] == pytest.approx(8, abs=0.01)
+
+
+@pytest.mark.parametrize("run, lock", [((6, 7), (1, 2)), ((6, 7), (6, 5)), ((7, 6), (6, 7))])
+def test_fine_run_at_other_coarse_codes_fails(tmp_path, run, lock):
+    with pytest.raises(lines.BenchError):
+        figures(fine_run(tmp_path, lock=run), lock=lock)
+
+
+def test_fine_two_coarse_selects_high_fails(tmp_path):
+    path = fine_run(tmp_path) / "fine.txt"
+    table = lines.read_table(str(path))
+    table["coarse_hot"] = table["coarse_hot"] * 2
+    write(path, table.pop("time"), table)
+    with pytest.raises(lines.BenchError, match="coarse selects high"):
+        figures(tmp_path)
+
+
+@pytest.mark.parametrize("dt2, up, down", [(51e-12, 11 / (122 / 12) - 1, 9 / (122 / 12) - 1),
+                                           (49e-12, 9 / (118 / 12) - 1, 11 / (118 / 12) - 1)])
+def test_fine_alternation_of_the_inner_steps(tmp_path, dt2, up, down):
+    # a step into one C stage more is dt2 - 2 dt1, one fewer 3 dt1 - dt2, against the mean step
+    # (d15 - d3) / 12 of the loop's codes
+    f = figures(fine_run(tmp_path, dt2=dt2))
+    assert f["step_c_up_steps"] == pytest.approx(up, abs=0.002)
+    assert f["step_c_down_steps"] == pytest.approx(down, abs=0.002)
+    assert f["dt2_dt1"] == pytest.approx(dt2 / 20e-12, abs=0.001)
+
+
+def test_fine_no_alternation_at_two_and_a_half(tmp_path):
+    f = figures(fine_run(tmp_path))
+    assert f["step_c_up_steps"] == pytest.approx(0, abs=0.002)
+    assert f["step_c_down_steps"] == pytest.approx(0, abs=0.002)
 
 
 # coarse bench runs: the runs of bench/coarse.sp
@@ -483,9 +618,11 @@ def reference_edges(coarse):
     return np.array(edges), np.array(periods)
 
 
-def coarse_file(path, coarse, lost=None, settling=None, duty=None, rails=None, **delays):
+def coarse_file(path, coarse, lost=None, settling=None, duty=None, rails=None, replica=300e-12, fbd=True,
+                **delays):
     """Run at one coarse code, fine code 3 and 15 from TSW; settling(k) adds to edge k's delay,
-    duty gives the output's high time in each train, as a share of its period."""
+    duty gives the output's high time in each train, as a share of its period, and fbd at the
+    detector follows fb by replica."""
     duty = duty or {}
     t = np.arange(0, 72e-9 if coarse else 46e-9, STEP)
     ref, periods = reference_edges(coarse)
@@ -499,6 +636,8 @@ def coarse_file(path, coarse, lost=None, settling=None, duty=None, rails=None, *
     if lost is not None:
         keep[lost] = False
     cols = {"v(rb)": pulses(t, ref, ref + periods / 2), "v(fb)": pulses(t, rise[keep], fall[keep])}
+    if fbd:
+        cols["v(fbd)"] = pulses(t, rise[keep] + replica, fall[keep] + replica)
     cols.update(selects(t, coarse, TSW[coarse]))
     cols.update(rails(t) if rails else {name: np.full_like(t, v) for name, v in RAILS.items()})
     write(path, t, cols)
@@ -525,6 +664,29 @@ def test_coarse_known_answers(tmp_path):
     assert f["code0_ps"] == pytest.approx(500, abs=0.05)
     assert f["coarse_rail_top_v"] == pytest.approx(1.58, abs=1e-6)
     assert f["settle_last_ps"] == pytest.approx(0, abs=0.01)
+
+
+def test_coarse_start_delay(tmp_path):
+    # code 0 at fine code 3 is 0.5 ns, the replica 0.3 ns, and the fine step 10 ps
+    f = lines.coarse_figures(str(coarse_folder(tmp_path)))
+    assert f["replica_ps"] == pytest.approx(300, abs=0.05)
+    assert f["start_delay_ns"] == pytest.approx(0.8, abs=1e-4)
+    assert f["start_margin_ps"] == pytest.approx(3750 - 800, abs=0.05)
+    assert f["start_margin_needed_ps"] == pytest.approx(2 * 10 + 0.2 * 500, abs=0.05)
+    assert f["start_margin_spare_ps"] == pytest.approx(2950 - 120, abs=0.05)
+
+
+def test_coarse_start_delay_follows_the_line_and_the_replica(tmp_path):
+    f = lines.coarse_figures(str(coarse_folder(tmp_path, bottom={"replica": 700e-12}, span=240e-12)))
+    assert f["replica_ps"] == pytest.approx(700, abs=0.05)
+    assert f["start_margin_ps"] == pytest.approx(3750 - 1200, abs=0.05)
+    assert f["start_margin_needed_ps"] == pytest.approx(2 * 20 + 0.2 * 500, abs=0.05)
+
+
+@pytest.mark.parametrize("bottom", [{"fbd": False}, {"replica": 1.3e-9}])
+def test_coarse_start_without_the_detector_edge_fails(tmp_path, bottom):
+    with pytest.raises(lines.BenchError):
+        lines.coarse_figures(str(coarse_folder(tmp_path, bottom=bottom)))
 
 
 def test_coarse_range_and_span_follow_the_delays(tmp_path):
@@ -641,3 +803,61 @@ def test_coarse_command_prints_figures(tmp_path):
     assert run.returncode == 0
     figures = dict(line.split(" = ") for line in run.stdout.strip().split("\n"))
     assert float(figures["lock_low_mhz"]) == pytest.approx(1e3 / 2.62, abs=0.01)
+
+
+# mismatch samples
+
+def sample_folders(tmp_path, extras):
+    lock = lines.lock_coarse("tt")
+    for n, extra in extras.items():
+        folder = tmp_path / f"tt_sample_{n}"
+        folder.mkdir()
+        fine_run(folder, lock=lock, extra=extra)
+        (folder / "run.sp").write_text("* run at tt, 1.8 V, 25 C\n")
+    (tmp_path / "tt").mkdir()
+    return tmp_path
+
+
+def test_mc_sums_up_the_samples(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
+    # sample 2 moves code 12 by 4 ps (DNL 0.4), sample 10 makes code 6 slower than code 7
+    folder = sample_folders(tmp_path, {1: {}, 2: {12: 4e-12}, 10: {6: 10e-12, 7: -10e-12}})
+    f = lines.mc_figures(str(folder))
+    assert f["samples"] == 3
+    assert f["monotonic_samples"] == 2
+    assert f["dnl_min_steps"] == pytest.approx(0, abs=0.01)
+    assert f["dnl_max_steps"] == pytest.approx(2.0, abs=0.01)
+    assert f["dnl_worst_sample"] == 10
+    spreads = [lines.fine_figures(str(folder / f"tt_sample_{n}"))["step_spread_steps"] for n in (1, 2, 10)]
+    assert spreads[0] == pytest.approx(0, abs=0.002)
+    # +0.4 and -0.4 of a step in 18: a spread of 0.4 sqrt(2 / 18)
+    assert spreads[1] == pytest.approx(0.4 * np.sqrt(2 / 18), abs=0.005)
+    assert f["step_spread_steps"] == pytest.approx(np.sqrt(np.mean(np.square(spreads))), abs=1e-9)
+
+
+def test_mc_worst_sample_in_either_order(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
+    folder = sample_folders(tmp_path, {3: {5: -3e-12}, 4: {12: 2e-12}})
+    f = lines.mc_figures(str(folder))
+    assert f["dnl_worst_sample"] == 3
+    assert f["dnl_max_steps"] == pytest.approx(0.3, abs=0.005)
+    assert f["dnl_min_steps"] == pytest.approx(0.2, abs=0.005)
+
+
+def test_mc_without_samples_fails(tmp_path):
+    (tmp_path / "tt").mkdir()
+    with pytest.raises(lines.BenchError, match="no mismatch samples"):
+        lines.mc_figures(str(tmp_path))
+    with pytest.raises(lines.BenchError, match="no mismatch samples"):
+        lines.mc_figures(str(tmp_path / "missing"))
+
+
+def test_mc_garbled_sample_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
+    folder = sample_folders(tmp_path, {1: {}, 2: {}})
+    path = folder / "tt_sample_2" / "fine.txt"
+    text = path.read_text().split("\n")
+    text[50] = "garbled"
+    path.write_text("\n".join(text))
+    with pytest.raises(lines.BenchError):
+        lines.mc_figures(str(folder))

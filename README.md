@@ -20,11 +20,12 @@ ref_in ─► rx ─► rxbuf ─┬─► coarse ──┬─► fine ─► fi
 
 A bang-bang detector compares the line output, fed back through a replica of the output and
 input paths, with the received reference. The logic runs on the reference divided by eight. It
-searches the coarse code, counts the late half period after its first turn to reject a
-reference slower than the line's range, tracks the fine code with a Gray-coded up/down counter
-(dropping the decision after a carry, while the rails recover) and freezes both once the
-decisions alternate (three in turn, or U U D D around a code inside the detector's resolution
-window).
+searches the coarse code at the loop's shortest fine code, counts the late half period after
+its first turn to reject a reference slower than the line's range, tracks the fine code with a
+Gray-coded up/down counter and freezes both once the decisions alternate (three in turn, or
+U U D D around a code inside the detector's resolution window). The counter acts on the second
+decision after every change, every third logic cycle, so each decision judges a code that has
+been in force for a whole logic cycle, on settled rails, even when the loop holds four periods.
 
 ## Results
 
@@ -94,8 +95,8 @@ reasons in `signoff/pending`, which CI prints.
   lose one or two rising edges, see one to three edges moved by up to about 500 ps, or get a
   low runt of up to 310 ps (in one ff carry also high runts of up to 290 ps), so a DQS pulse can be stretched,
   split or swallowed (switching bench at tt, ss and ff, schematic, `doc/verification.rst`). The
-  decision that moves the next code judges the sixth reference edge after the switch, which
-  has settled by then at every corner.
+  decision that moves the next code is the second after the switch, a logic cycle after the
+  first one, which the switching bench found settled already at the sixth reference edge.
 - The DQS driver has its own supply pin (vdd_dqs) so that its power is kept apart.
 - The lines run from quiet rails made inside by linereg: RC-filtered copies of vdd (poles near
   200 kHz) drive source followers of the kit's 3.3 V native nfet. The coarse line has a rail of
@@ -137,7 +138,8 @@ make power         # power by block in lock at tt
 make supply        # the core with 20 mV pp of 10 MHz supply ripple, with linereg and without, tt
 make settling      # linereg's rails from power-up at the slow and fast R·C corners, cold and hot
 make switching     # one code change at fixed codes, fine step and carry each way, tt, ss, ff
-make crossings     # block benches at the four crossing corners (about 2.5 hours)
+make crossings     # coarse, fine and linereg benches at the four crossing corners
+make fine-bench MC=1  # the fine bench's fixed-seed 20-sample mismatch run at tt, with its summary
 ```
 
 | Path | Contents |
