@@ -17,12 +17,13 @@ crossings:
 	signoff sim bench/crossings.toml coarse fine linereg -j 3
 
 # fine bench at tt; MC=1 runs the specification's fixed-seed mismatch samples, three at once,
-# and sums them up: monotonic samples, DNL range and step spread
+# and sums them up: monotonic samples, DNL range and step spread. A missed row makes signoff
+# exit non-zero; the summary is printed all the same and the target keeps that status.
 MC ?= 0
 fine-bench:
 ifeq ($(MC),1)
-	signoff sim $(CONFIG) fine --corner tt -j 3 --out build/fine-mc
-	$(PYTHON) bench/lines.py mc build/fine-mc/spec/fine
+	signoff sim $(CONFIG) fine --corner tt -j 3 --out build/fine-mc; status=$$?; \
+	$(PYTHON) bench/lines.py mc build/fine-mc/spec/fine || exit 1; exit $$status
 else
 	signoff sim $(CONFIG) fine --corner tt --samples 0
 endif

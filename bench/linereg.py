@@ -9,12 +9,12 @@ main run, each as a one-point rawfile in the run folder that the deck loads.
 import os
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import lines  # noqa: E402
 from lines import FINE_PATHS, BenchError, column, read_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -77,20 +77,7 @@ def gate(group):
 
 def lock_code(process, path=None):
     """(coarse, fine) of the loop's lock at the process corner."""
-    path = LOCK_CODES if path is None else path
-    try:
-        table = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise BenchError(f"{path}: {error}") from None
-    entry = table.get(process)
-    if not isinstance(entry, dict):
-        raise BenchError(f"{path} has no lock code for {process}")
-    coarse, fine = entry.get("coarse"), entry.get("fine")
-    if type(coarse) is not int or type(fine) is not int:
-        raise BenchError(f"{path}: {process} needs integer coarse and fine codes")
-    if not (0 <= coarse < COARSE_CODES and LOOP_LOW <= fine <= LOOP_HIGH):
-        raise BenchError(f"{path}: lock code {coarse}, {fine} at {process} is outside the loop's codes")
-    return coarse, fine
+    return lines.lock_code(process, LOCK_CODES if path is None else path)
 
 
 def run_corner(deck):

@@ -108,18 +108,28 @@ def run_process(folder):
     return match.group(1)
 
 
-def lock_coarse(process, path=None):
-    """The lock coarse code at a process corner, and the code the fine bench takes its step to:
-    one above, or one below at the top code."""
+def lock_code(process, path=None):
+    """(coarse, fine) of the loop's lock at the process corner."""
     path = LOCK_CODES if path is None else path
     try:
         table = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise BenchError(f"{path}: {error}") from None
     entry = table.get(process)
-    coarse = entry.get("coarse") if isinstance(entry, dict) else None
-    if type(coarse) is not int or not 0 <= coarse < COARSE_CODES:
-        raise BenchError(f"{path}: no coarse lock code for {process}")
+    if not isinstance(entry, dict):
+        raise BenchError(f"{path} has no lock code for {process}")
+    coarse, fine = entry.get("coarse"), entry.get("fine")
+    if type(coarse) is not int or type(fine) is not int:
+        raise BenchError(f"{path}: {process} needs integer coarse and fine codes")
+    if not (0 <= coarse < COARSE_CODES and LOOP_LOW <= fine <= LOOP_HIGH):
+        raise BenchError(f"{path}: lock code {coarse}, {fine} at {process} is outside the loop's codes")
+    return coarse, fine
+
+
+def lock_coarse(process, path=None):
+    """The lock coarse code at a process corner, and the code the fine bench takes its step to:
+    one above, or one below at the top code."""
+    coarse, _ = lock_code(process, path)
     return coarse, coarse + 1 if coarse < COARSE_CODES - 1 else coarse - 1
 
 

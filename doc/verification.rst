@@ -760,6 +760,83 @@ the lighter load, the ff code above the balance (12) sits 1.5 ps above the detec
 the post-switch memory seen at ss, so the closed loop may freeze at code 13 (−0.1 ps) rather than
 12 (−8.1 ps). The closed loop with the lighter load was not run.
 
+Line benches
+------------
+
+The fine bench (``bench/fine.sp`` with ``bench/lines.py fine``) steps every fine code in one
+transient at the corner's lock coarse code from ``tests/cases/lock_codes.toml``, and takes the
+coarse step there, from that code to the next one at fine code 8. Δt1 and Δt2 are given both
+against the fine cell's own chain-A stage and against that coarse step, which is the
+specification's t_d. The coarse bench (``bench/coarse.sp`` with ``bench/lines.py coarse``)
+carries the replica behind finebuf, so that the search's start delay, coarse 0 and fine 3, is
+measured from the bench's rxbuf stand-in to the feedback at the detector. The figures are from
+``signoff sim`` of both benches at tt, ss and ff (2026-12-23, schematic, lines on linereg's
+rails).
+
+.. list-table:: Line benches, 800 MHz, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Lock coarse code of the fine bench
+     - 6
+     - 1
+     - 3
+   * - Fine step, mean over codes 3 to 15 (ps)
+     - 16.18
+     - 20.05
+     - 12.54
+   * - Fine cell's own stage t_d (ps)
+     - 148.2
+     - 183.8
+     - 116.0
+   * - Coarse step at the lock code (ps; fine steps)
+     - 166.3; 10.28
+     - 191.1; 9.53
+     - 119.4; 9.53
+   * - Fine span less one coarse step (fine steps)
+     - 1.72
+     - 2.47
+     - 2.47
+   * - Δt1, Δt2 against the coarse step
+     - 0.193, 0.487
+     - 0.208, 0.526
+     - 0.211, 0.524
+   * - Δt1, Δt2 against the cell's own stage
+     - 0.217, 0.546
+     - 0.216, 0.547
+     - 0.218, 0.540
+   * - Nominal DNL (steps)
+     - 0.094
+     - 0.101
+     - 0.109
+   * - Lowest lock frequency (MHz)
+     - 214.8
+     - 168.6
+     - 291.4
+   * - Highest frequency with 40% high and low at the top code (MHz)
+     - 1000
+     - 800
+     - 1250
+   * - Start delay at coarse 0, fine 3, to the detector (ns)
+     - 2.545
+     - 3.135
+     - 1.989
+   * - Margin under three periods; needed for extraction (ps)
+     - 1205; 474
+     - 615; 580
+     - 1761; 371
+
+The needed margin is two fine steps and a fifth of the line's part of the start delay, for a
+line 20% slower once extracted. The coarse bench's start delay at ss is 272 ps below the 3407 ps
+that the committed model tables give for the same codes, and the tables agree with the ss
+loop's lock at three periods, so the bench's figure is not relied on until the difference is
+found (``signoff/pending``). The fine bench's fixed-seed run of 20 mismatch samples at tt
+(``make fine-bench MC=1``, 2026-12-23) gave 20 of 20 monotonic, DNL of 0.187 to 0.844 steps
+(sample 13 over the 0.8 limit) and a step spread of 0.277 step.
+
 Quiet rails
 -----------
 
@@ -1040,20 +1117,22 @@ apart. The divider raises clk_logic on edge 0 and clk_capture in the low half
 after edge 6, and the selects reach the lines 1.075 ns after the logic edge, as in the
 transistor bench's co-simulation.
 
-``bench/model.py`` measures every table at each corner with three short transistor decks at a
-5 ps step, the loop deck's: the receiver, the 26 coarse codes from a top-code run with stage taps, the 19 fine
-codes stepped three periods a code, the fixed output, replica and monitor paths, the divider's
-timing, and the detector's sense, offset and resolution window from two skew sweeps. A fourth
+``bench/model.py`` measures every table at each corner with short transistor decks at a 5 ps
+step, the loop deck's: the receiver, the 26 coarse codes from a top-code run with stage taps, the
+19 fine codes in two decks side by side (codes 0 to 9, and 9 to 18 after a lead-in at code 9,
+which is read twice and compared), the fixed output, replica and monitor paths, the divider's
+timing, and the detector's sense, offset and resolution window from two skew sweeps. A further
 deck runs the assembled core (``bench/tables/dll.sp``) at the corner's lock code from
-``tests/cases/lock_codes.toml`` with static selects, the loop bench's source and loads and a
-2.5 ps step, and the fixed delays are taken from it: receiver, DQS driver, clk_driver and
-replica as measured there, and finebuf as the assembled core's ck-to-line delay less the coarse
-and fine tables at that code, so that the line tables' error at the lock code sits in the fixed
-delay after the fine cell. The copy's finebuf and replica move with the loop's. The same decks
-run inside the loop bench for the model's agreement, beside its transistor run. ``make tables`` writes the three table
-files that the logic bench reads (``tests/cases/tables_*.txt``).
+``tests/cases/lock_codes.toml`` with static selects and the loop bench's source and loads, and
+the fixed delays are taken from it: receiver, DQS driver, clk_driver and replica as measured
+there, and finebuf as the assembled core's ck-to-line delay less the coarse and fine tables at
+that code, so that the line tables' error at the lock code sits in the fixed delay after the fine
+cell. The copy's finebuf and replica move with the loop's. The detector deck runs beside the core
+deck, and the fine decks and the assembled core start when the core deck ends, three at a time.
+``make tables`` writes the three table files that the logic bench and the loop bench's model
+replay read (``tests/cases/tables_*.txt``).
 
-.. list-table:: Model bench (``make model``), model with schematic tables
+.. list-table:: Model bench (``make tables``), model with schematic tables, lines on the rails
    :header-rows: 1
 
    * - Corner
@@ -1065,38 +1144,38 @@ files that the logic bench reads (``tests/cases/tables_*.txt``).
      - Copy path against loop path
      - Decks, CPU minutes
    * - tt
-     - 313 cycles
-     - 233 cycles
-     - 105.2 ps
-     - 10.49 ps
-     - 10.03
-     - −2.7 ps (−0.25 step)
-     - 12.2
+     - 305 cycles
+     - 289 cycles
+     - 170.8 ps
+     - 16.10 ps
+     - 10.61
+     - −5.7 ps
+     - 7.0
    * - ss
-     - 273 cycles
-     - 273 cycles
-     - 141.8 ps
-     - 13.92 ps
-     - 10.19
-     - −3.2 ps (−0.23 step)
-     - 12.6
+     - 193 cycles
+     - 177 cycles
+     - 218.5 ps
+     - 19.93 ps
+     - 10.97
+     - −6.0 ps
+     - 7.2
    * - ff
-     - 153 cycles
-     - 217 cycles
-     - 78.2 ps
-     - 8.07 ps
-     - 9.69
-     - −2.6 ps (−0.32 step)
-     - 13.1
+     - 273 cycles
+     - 225 cycles
+     - 128.0 ps
+     - 12.49 ps
+     - 10.25
+     - −5.2 ps
+     - 8.1
 
 The lock time is counted in reference cycles from reset release to ``locked``; the
-specification's limit is 512. These figures are from the model bench at each corner under
-``signoff sim`` (2026-12-21, with the loop runs beside it on a loaded machine, so the CPU minutes
-are high), with the core deck's output stage at the fine cell's width, the detector's measured
-sense and the fixed delays from the assembled core. The output stage at the cell's width moved
-finebuf's delay by −5.0, −6.6 and −3.2 ps at tt, ss and ff against the earlier k = 2 stand-in.
-The assembled core then moved finebuf by +0.6, +2.2 and 0.0 ps and the other fixed delays by
-less than 0.4 ps. The assembled-core deck takes about 7 of the CPU minutes.
+specification's limit is 512. The figures are from ``make tables`` (``signoff sim`` of the model
+bench at each corner in turn, 2026-12-23, schematic, with other runs on the machine). The model's
+t_d and coarse step come from the top-code run with stage taps, where vdd_coarse is lowest, so
+they are slower than the fine bench's coarse step at the lock code. The fine counter acts every
+third logic cycle, which added 32 to 48 reference cycles at every corner against the logic
+that acted every second cycle (257, 241; 153, 145; 241, 177). Alone, one model run took 2.7 to 2.9 minutes of wall time,
+against 4.2 to 4.8 before the fine sweep was split (``signoff sim``, 2026-12-23).
 
 Logic bench
 -----------
