@@ -387,8 +387,9 @@ The review also asked for five repairs of the built design, listed after them as
      - High
      - The fine bench takes the coarse step at the corner's lock code and prints it in fine
        steps, with Δt1 and Δt2 as ratios to it. Levelling the rails is not done yet: a wider
-       coarse follower was tried and withdrawn, and a coarse line whose current does not move
-       with the code is the fix in view.
+       coarse follower was withdrawn, and a dummy line that holds the coarse line's current at
+       every code levelled them but, with the present chains, would make a coarse step about
+       8.9 fine steps, so it waits for chains centred over corners (design failures).
      - Fine bench ``coarse_step_fine_steps``, ``dt1_coarse_ratio`` and ``dt2_coarse_ratio`` at tt,
        ss and ff (figures in ``doc/verification.rst``); listed as ``coarse_step_centring``.
    * - R3

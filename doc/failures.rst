@@ -182,6 +182,20 @@ Coarse rail level follows the lock code (attempt 1 on the coarse step)
    ff and ff_rc_high, so it was withdrawn. No width, bleeder or gate level holds both within
    the 50 µA bias. The fix in view is a coarse line whose current does not move with the code.
 
+Coarse line at a constant current (attempt 2 on the coarse step)
+   A dummy line of 16 stages on vdd_coarse, whose stage j enters from sel_j, keeps 17 stages
+   toggling at codes 0 to 16, and five native followers of 88 µm (the model has no bin above
+   100 µm) carry it at the line rail's density with an 8 µA bleeder. vdd_coarse then sat −1.9
+   and −3.6 mV from vdd_line at tt and ff and moved 0.01 mV a code (linereg bench,
+   ``signoff sim``, 2026-12-23, schematic), and a coarse step came to 1.001, 0.999 and 0.960 of
+   the fine cell's A stage at tt, ss and ff (scratch decks of the core at fixed codes). It was not
+   adopted. With the present chains a fine step is 0.113 of the A stage (Δt1 and Δt2 at 0.217 and
+   0.546 of it), so a coarse step of one A stage would be about 8.9 fine steps, further from ten
+   than the 10.28, 9.53 and 9.53 of today; the dummy must come with chains centred on 0.2 and 0.5
+   that hold over corners. It also costs about 0.45 mW at tt, the linereg bench's operating point
+   failed at ss with the wider follower (singular matrix at a follower gate; the cause was not
+   found), and the coarse stage is still 2.5% faster than the A stage at ff at equal rails.
+
 Fine cell mend at slow and cold, first attempt
    To mend the cell at ss, 1.71 V, −40 °C (above) the crossings into chain A got pfets at two
    thirds of the stage width, chain B lost its gate loads on the bn nodes and kept drain loads,
@@ -368,6 +382,13 @@ Capture slip caught no longer
    the dither into that cycle, and the loop locks at its middle code in 193, 201 and 321 cycles
    at tt, ss and ff (model, CI run of the commit that added detector_latch), inside the lock
    rows. The fault stays in as a listed miss.
+
+Capture slip caught again
+   With the fine counter acting every third logic cycle, the divider's capture slip (each
+   decision one cycle old) no longer settles into a dither that the U U D D rule freezes: the
+   model's lock at 800 MHz takes 537, 353 and 353 reference cycles at tt, ss and ff (553, 369
+   and 497 at 533 MHz), and tt misses the 512-cycle row, so the fault is caught (fault pass of
+   the CI run of 2026-12-23). Its pending row is removed.
 
 Detector fault read as a bench error
    The next circuit fault crossed the StrongARM's input arms. Its table sweeps turned once the

@@ -1265,13 +1265,15 @@ logic bench on the patched logic.
    * - capture_decode
      - div8: clk_capture decoded from qb1 instead of qb3
      - lock_time_800
-     - Listed miss: lock in 281, 297 and 329 cycles at 800 MHz at tt, ss and ff (CI run)
+     - Caught: lock in 537, 353 and 353 cycles at 800 MHz at tt, ss and ff, 537 over the
+       512-cycle row (CI run of 2026-12-23; a listed miss while the counter acted every second
+       cycle)
    * - detector_arms
      - bbpd: the StrongARM's input arms crossed
      - lock_time_800
-     - Listed miss: the model locks half a period off at 800 MHz, the pad 561, 598 and 515 ps
-       late at tt, ss and ff, in 169, 161 and 305 cycles (CI run); only the loop's phase_error
-       row would see it
+     - Listed miss: the model locks half a period off at 800 MHz, the pad 562, 599 and 528 ps
+       late at tt, ss and ff, in 217, 201 and 289 cycles (CI run of 2026-12-23); only the loop's
+       phase_error row would see it
 
 Block benches at the crossing corners
 -------------------------------------

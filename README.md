@@ -33,41 +33,49 @@ The transistor figures below come from the schematic: transistor netlists of the
 junction areas and estimated wire loads, no layout yet. The model figures come from the
 real-number model with tables measured on the schematic at the same corner. Every figure below
 comes from the CI run of `signoff run signoff/lenvern.toml` named in `doc/verification.rst`
-(bash .ci/run on a clean clone of the commit that acts one cycle after a carry, with an empty
-HOME, 2026-12-22, 8-core machine with nothing else running). The corners are tt
+(bash .ci/run on a clean clone of the commit that read the lock codes in one place, with an
+empty HOME, 2026-12-23, 8-core machine with nothing else running). The corners are tt
 1.8 V 25 °C, ss 1.71 V 125 °C with high resistors and capacitors and ff 1.89 V −40 °C with low
-ones. That run ended SIGNOFF OPEN: every missed item is on the pending list.
+ones. Every specification row in that run was met or on the pending list; its fault pass
+caught the capture slip, which was still listed as a miss, so the run ended SIGNOFF FAIL on
+that stale row alone, which has since been removed.
 
 | Figure | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
 | Loop locked from preset codes and held to the end of the run | 1 | 1 | 1 | 1 | loop | met |
-| Static phase error, ref_in to dqs_pad, 800 MHz (larger of mon_en low and high) | ±40 ps | -1.2 ps | -13.1 ps | -14.8 ps | loop | met, and the ±25 ps stretch figure |
-| Shift of the phase error when the monitor copy runs | | -1.49 ps | -1.86 ps | -1.12 ps | loop | reported (review findings 15 and 19) |
+| Static phase error, ref_in to dqs_pad, 800 MHz (larger of mon_en low and high) | ±40 ps | -1.2 ps | -13.2 ps | -14.8 ps | loop | met, and the ±25 ps stretch figure |
+| Shift of the phase error when the monitor copy runs | | -1.48 ps | -1.85 ps | -1.12 ps | loop | reported (review findings 15 and 19) |
 | Power at 800 MHz in lock, DQS driver excluded, averaged over a monitor cycle | 6 mW | 5.03 mW | 4.75 mW | 5.34 mW | loop | met (the row is at tt) |
 | Power with the copy on, and off | | 6.87, 4.42 mW | 6.55, 4.15 mW | 7.35, 4.67 mW | loop | reported |
 | Preset and lock code (coarse, fine) | | 7, 7 to 6, 5 | 2, 13 to 1, 11 | 3, 14 to 2, 12 | loop | reported |
-| Model against transistors after the preset's phase step | 20% | 10.1% | 5.9% | 1.8% | loop | met |
-| Lock time from reset at 533 and 800 MHz (model) | 512 cycles | 257, 241 | 153, 145 | 241, 177 | model | met |
-| Lowest lock frequency (coarse range plus fine span) | 533 MHz | 215 MHz | 168 MHz | 291 MHz | coarse | met |
+| Model against transistors after the preset's phase step | 20% | 10.7% | 6.1% | 2.2% | loop | met |
+| Lock time from reset at 533 and 800 MHz (model) | 512 cycles | 305, 289 | 193, 177 | 273, 225 | model | met |
+| Lowest lock frequency (coarse range plus fine span) | 533 MHz | 215 MHz | 169 MHz | 291 MHz | coarse | met |
 | Highest frequency with 40% high and low times at the top code | 800 MHz | 1000 MHz | 800 MHz | 1250 MHz | coarse | met, ss without margin |
-| Fine step, mean over the loop codes | 25 ps | 16.19 ps | 20.05 ps | 12.56 ps | fine | met |
-| Fine span less one coarse step | 1 step | 2.60 | 2.47 | 2.84 | fine | met |
+| Fine step, mean over the loop codes | 25 ps | 16.18 ps | 20.05 ps | 12.54 ps | fine | met |
+| Fine span less one coarse step, at the lock code | 1 step | 1.72 | 2.47 | 2.47 | fine | met |
+| One coarse step at the lock code, in fine steps | 10 ± 2% (plan) | 10.28 | 9.53 | 9.53 | fine | ss and ff outside, listed |
+| Search's start delay at coarse 0, fine 3, to the detector | 3.75 ns (plan) | 2.54 ns | 3.13 ns | 1.99 ns | coarse | reported; see `search_start_margin` |
 | Fine monotonic, 20 fixed-seed mismatch samples at tt | 1 | 20 of 20 | | | fine | met |
-| Fine DNL, 20 fixed-seed mismatch samples at tt | 0.8 step | 0.21 to 0.853 | | | fine | unmet in one sample, after three attempts |
-| Logic bench failed checks and cases (model, all corners' tables) | 0, 8 | 0 failed checks, 25 cases | | | logic | met |
+| Fine DNL, 20 fixed-seed mismatch samples at tt | 0.8 step | 0.187 to 0.844 | | | fine | unmet in one sample, after four attempts |
+| Logic bench failed checks and cases (model, all corners' tables) | 0, 8 | 0 failed checks, 26 cases | | | logic | met |
 | Output bits unknown after reset (Icarus) | 0 | 0 | | | logic | met |
 
-The lines now run from linereg's quiet rails, 0.18 to 0.32 V below vdd, and are 40 to 50%
+The lines run from linereg's quiet rails, 0.18 to 0.32 V below vdd, and are 40 to 50%
 slower than at full supply. With 20 mV pp of 10 MHz ripple on the supplies the pad moves
 12.1 ps pp at tt with the rails and 54.0 ps pp with the lines on vdd (`make supply`, fixed codes).
-tt and ss lock at three periods of loop delay and ff at two. The rails take longer than a period
-to recover from a carry, so the logic drops the decision after one, and the model agrees with
-the transistors at every corner. One 300 MHz period lies inside the ff line's range on the
-rails, so the search now counts the late half period after its first turn and fails the
-300 MHz case on it. At ss 1.71 V −40 °C the fine cell stops passing the 800 MHz clock on its
-rail. Each change is in `doc/failures.rst`, and what is open is in `signoff/pending` with its
-cause and the fix in view. The supply ripple and jitter runs in the closed loop, the monitor's
-transistor bench, the logic's flow and the fine line's layout are not built yet.
+tt and ss lock at three periods of loop delay and ff at two. The search now steps at the loop's
+shortest fine code, and the fine counter acts on the second decision after every change, so a
+loop that holds four periods, as an extracted line 20% slower would at ss, still judges settled
+codes; the loop runs 534 ns from its preset against 394. The fine bench now takes the coarse
+step at the corner's lock code: it is 10.28, 9.53 and 9.53 fine steps there, because vdd_coarse
+sits apart from vdd_line and moves with the code, and a dummy line that holds the coarse line's
+current levelled the rails but waits for chains that hold Δt1 and Δt2 over corners. At ss
+1.71 V −40 °C the lines still stop passing the 800 MHz clock on their rails; a first mend of the
+fine cell passed there at fixed codes but tilted Δt1 across corners and was not adopted. Each
+change is in `doc/failures.rst`, and what is open is in `signoff/pending` with its cause and the
+fix in view. The supply ripple and jitter runs in the closed loop, the monitor's transistor
+bench, the logic's flow and the fine line's layout are not built yet.
 
 Only a `signoff run` whose last line is SIGNOFF PASS signs lenvern off. The rows that are not
 met yet, and the parts of the specification that are not built yet, are listed with their
@@ -119,14 +127,14 @@ make test               # unit tests, the logic bench, signoff run, then the tab
 ```
 
 `make setup` installs the Python packages of `requirements.txt`; `.ci/run` does it first. The
-transistor loop takes 25 to 31 minutes of CPU a corner at its 5 ps step without device bypass,
-for 404 ns from a twelve-step preset, and replays its preset in the model on the committed
+transistor loop takes 29 to 31 minutes of CPU a corner at its 5 ps step without device bypass,
+for 534 ns from a twelve-step preset, and replays its preset in the model on the committed
 tables. It sets the time of CI, which runs it at three corners. `make test` runs signoff with
 one job more than the machine has cores, so that all three loop corners start at once, and then
 checks that the model bench's tables equal the committed ones (`make tables` rewrites them).
-`doc/verification.rst` gives each bench's minutes and the time of the CI runs against the 45
-minutes planned; the specification aims at 30. The last CI run took 46.0 minutes, and the time
-is listed in `signoff/pending`.
+`doc/verification.rst` gives each bench's minutes and the time of the CI runs against the 60
+minutes allowed on an idle 8-core machine; the specification aims at 30. The last CI run took
+46.1 minutes, and the time against the aim is listed in `signoff/pending`.
 
 Other targets run outside CI, and their results are recorded in `doc/verification.rst`:
 
