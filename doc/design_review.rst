@@ -24,9 +24,10 @@ Findings of the plan review
        U U D D limit cycle that never locked.
      - High
      - Capture half a period after edge 6 in a fast flop inside bbpd; the logic registers
-       ``early`` with no gate in front of the flop; the fine counter acts every second logic
-       cycle and drops the decision after a carry, whose rails take longer than a period to
-       recover; the search steps on one-cycle-old decisions and backs off two steps. The same
+       ``early`` with no gate in front of the flop; the fine counter acts on the second decision
+       after every change, every third logic cycle, since the rails take longer than a period
+       to recover and an extracted line may hold four periods (finding 24); the search steps on
+       one-cycle-old decisions and backs off two steps. The same
        cycle also comes from the detector's hysteresis when a code lies inside its resolution
        window (seen at ff with the loop deck at a 5 ps step), so the lock indicator also
        freezes on U U D D or D D U U, at the middle code.
@@ -40,10 +41,12 @@ Findings of the plan review
      - Fine cell at eight times the coarse width; stage spread under 0.5% of t_d; Δt1 and Δt2
        within 2% of their ratios. The cell is built at 4.5 times the coarse width, as wide as
        the power row allows (finding 12).
-     - Rows ``fine_dnl`` and ``fine_monotonic`` at 20 samples (CI run, cell at 4.5 times the
-       coarse width): 20 of 20 monotonic, DNL 0.22 to 0.8002, one sample over. The fine bench's
-       ``dt1_ratio`` and ``dt2_ratio``: 0.200 and 0.504 at tt, 0.198 and 0.502 at ss, 0.201 and
-       0.504 at ff (CI run, schematic).
+     - Rows ``fine_dnl`` and ``fine_monotonic`` at 20 samples (CI run of 2026-12-23, cell at 4.5
+       times the coarse width, on linereg's rails, at the tt lock code): 20 of 20 monotonic, DNL
+       0.187 to 0.844, one sample over. The fine bench's Δt1 and Δt2 against the coarse step
+       at the lock code: 0.193 and 0.487 at tt, 0.208 and 0.526 at ss, 0.211 and 0.524 at ff,
+       outside the 2% (listed as ``dt_ratios``); before the rails they were 0.200 and 0.504,
+       0.198 and 0.502, and 0.201 and 0.504 (schematic).
    * - 3
      - The static phase error budget missed the local step, the receiver copy's load and the
        replica's MIM corner spread, adding to 50 to 85 ps.
@@ -88,8 +91,9 @@ Findings of the plan review
        no longer made one coarse step.
      - High
      - One stage design for both lines at the same length and ratios, scaled in width only.
-     - The fine bench's ``coarse_in_fine_steps`` at tt, ss and ff: 10.03, 10.18 and 9.70 (CI run,
-       schematic).
+     - The fine bench's ``coarse_step_fine_steps`` at the lock code at tt, ss and ff: 10.28, 9.53
+       and 9.53 on linereg's rails (CI run of 2026-12-23, schematic), against 10.03, 10.18 and
+       9.70 with every block on vdd; the rails' difference is listed (``coarse_step_centring``).
    * - 8
      - The write clock was not aligned: clk_wr led the pad by 140 to 200 ps.
      - High
@@ -304,15 +308,15 @@ also gives the first version's.
        13.75 ns, listed), and a regulator with loop gain was not built for it: its loop would be
        slower than a follower, whose output resistance 1/gm is already the fastest this current
        allows, so no regulator at a 50 µA bias settles within 1.25 ns. This is an argument, not a
-       run. The loop therefore drops its decision after a carry and acts one cycle later, on a
-       decision that judges a code in force for a whole logic cycle; with it the ss loop meets the model agreement (loop
-       bench, 2026-12-22, schematic; design failures).
+       run. The loop therefore drops the first decision after every change and acts on the
+       second, which judges a code in force for a whole logic cycle; with it the ss loop meets
+       the model agreement (loop bench, CI run of 2026-12-23, schematic; design failures).
    * - 23
      - The simulation budget used stale rates, and the settling figure had no bench that fits.
      - Medium
      - Budget rebased on recorded rates; settling measured with the lines unclocked.
-     - Each bench's minutes in ``doc/verification.rst``. The CI run on the rails took 43.8
-       minutes on an idle 8-core machine, within the 45 planned; the loops set it at about 30.
+     - Each bench's minutes in ``doc/verification.rst``. The last CI run took 46.1 minutes on
+       an idle 8-core machine, within the 60 now allowed; the loops set it at about 33.
 
 Findings of the review of the quiet rails
 -----------------------------------------

@@ -11,57 +11,33 @@ schematic at the same corner.
 Benches and their minutes
 -------------------------
 
-The CI run of the commit that dropped the decision after a carry (``bash .ci/run`` on a clean
-clone, 2026-12-22, empty HOME, 8-core machine with nothing else running) ended SIGNOFF OPEN,
-with every missed item on the pending list, but took 49.9 minutes: 35.6 for the specification
-(the loops 34.0 to 35.6 minutes of wall time at 404 ns each, the fine bench's 20 samples from
-2.0 to 22 minutes, the model bench 13.8 to 14.3 from 16.5) and 13.5 for the faults. Its loops
-each measured the model's tables beside the transient, 12.0 to 12.9 CPU minutes more at each
-corner, the same tables the model bench measures; the loop bench now takes the committed
-tables instead, and ``make test`` checks them against the model bench's. The CI run with that
-change took 47.0 minutes: 31.9 for the specification, with the loops at 27.3 to 28.6 minutes of
-CPU, and 14.1 for the faults, whose model runs signoff starts seven at a time (tt and ss first,
-ff from 8.7 minutes). The loops still lost about three minutes to the coarse and fine benches,
-which ran beside them at the same priority; those decks now lower their own priority to
-nice 10, as the model's table decks do, and the logic acts one cycle after a carry instead of
-two, which shortens each loop run by 10 ns.
+The last CI run (``bash .ci/run`` on a clean clone of the commit that read the lock codes in one
+place, 2026-12-23, empty HOME, 8-core machine with nothing else running) took 46.1 minutes:
+about 1.2 for the unit tests and the logic's tests, 33.4 for the specification's benches and
+11.5 for the four faults, which rerun the model bench at every corner three times and the logic
+bench once. The bound is 60 minutes on an idle 8-core machine, so that a machine a third slower
+still lands well inside CI's 120; the specification aims at 30, which is listed as unmet. Every
+specification row in that run was met or listed. Its fault pass caught the capture slip,
+which was still listed as a miss, so that run ended SIGNOFF FAIL on the stale pending row; the
+row was removed for the next run.
 
-The last CI run, of the commit that made those two changes (``bash .ci/run`` on a clean clone,
-2026-12-22, empty HOME, 8-core machine with nothing else running), ended SIGNOFF OPEN with the
-tables check passing, and took 46.0 minutes, one over the 45 planned: 29.9 for the
-specification, with the loops at 28.0 to 28.9 minutes of CPU for 394 ns each, and 15.3 for the
-faults, against 14.1 and 13.5 in the two runs before on the same work. The time is listed as
-open.
+The three loops set the specification's part. Each now runs 534 ns from its preset, against
+394 ns before, because the fine counter acts every third logic cycle. Their ngspice took 29.0,
+29.1 and 31.1 minutes of CPU at tt, ss and ff in the CI run, against 24.5, 24.0 and 27.9 minutes
+in ``signoff sim`` runs of the same logic earlier that day on a machine shared with other
+simulations. The faults took 11.5 minutes against 13.5 to 15.3 in the runs before, since the
+model bench now splits its fine sweep into two decks side by side and runs its assembled core
+at 5 ps (Design failures, Benches). Signoff starts the faults' tt and ss runs first and their
+ff runs when the first of them end. The rx, div8, bbpd and drivers benches feed no row, so
+signoff does not run them in CI. The previous clean-clone runs took 46.0 minutes on one 8-core
+machine and 64 on another, with the loops at 28 and 38 to 41 minutes of CPU for 394 ns.
 
-The CI run before it, on a clean clone of the commit that put the lines on
-linereg's rails (2026-12-22, empty HOME, 8-core machine with nothing else running), took 43.8
-minutes and ended SIGNOFF FAIL (model_agreement at ss, logic_failures, and the faults
-detector_latch and monitor_offset_sign; see the design failures). Its specification part took
-30.1 minutes: the loops 29.4 to 30.1 minutes of wall time, the coarse bench 2.4 to 2.7, the fine
-bench 4.6 to 4.8 a corner with its 20 samples at a 10 ps step, and the model bench 8.9 to 10.1,
-started at about 16 minutes. The faults took 12.7 minutes. The table below is from the CI run
-before the rails.
-
-Each bench's wall-clock minutes at each corner come from the files signoff wrote in its run
-folders during one run of ``bash .ci/run`` on a clean clone of the commit that loosened the loop
-deck's Newton tolerances (2026-12-22), with an empty HOME, on an 8-core machine with nothing
-else running. A bench runs one ngspice thread, except that the model bench runs three table
-decks side by side and the loop bench runs the same decks one at a time beside its transient.
-The table decks run at nice 10, so that they take the cores the loops leave. ``make test`` runs
-signoff with nine jobs on eight cores, so that the ff loop, the ninth job in the order of the
-specification's rows, starts at once. The whole run took 40.8 minutes, within the 45 planned
-(the specification aims at 30): about 0.4 for the unit tests and the logic's tests, 29.9 for
-the specification's benches and 10.5 for the four faults, which rerun the model bench at every
-corner three times and the logic bench once. The ff loop sets the specification's part.
-
-The loops' ngspice took 22.6, 22.1 and 26.9 minutes of CPU at tt, ss and ff in this run,
-against 19.4, 18.1 and 20.5 in the ``signoff sim`` runs of the same commit with only the three
-loops running, since for the first ten minutes they shared the cores with the coarse and fine
-benches and the fine bench's 20 samples. Signoff ran the faults' tt and ss runs first and their
-ff runs from 5.6 to 6.0 minutes, when the first model runs ended. The previous CI run (the
-commit that added the switching bench, default tolerances, eight jobs) took 54.1 minutes, with
-loop runs of 37.1 to 40.0 minutes, the ff loop starting at 3.8, and faults of 9.8 minutes. The
-rx, div8, bbpd and drivers benches feed no row, so signoff does not run them in CI.
+Each bench's wall-clock minutes at each corner below come from the files signoff wrote in its
+run folders during the CI run above. A bench runs one ngspice thread, except that the model
+bench runs up to three table decks side by side. The table and line decks run at nice 10, so
+that they take the cores the loops leave. ``make test`` runs signoff with nine jobs on eight
+cores, so that the ff loop, the ninth job in the order of the specification's rows, starts at
+once.
 
 .. list-table:: Wall-clock minutes of each bench in the CI run, nine jobs on eight cores
    :header-rows: 1
@@ -72,35 +48,35 @@ rx, div8, bbpd and drivers benches feed no row, so signoff does not run them in 
      - ff
      - Samples at tt
    * - coarse
-     - 1.9
-     - 1.9
+     - 2.2
      - 2.1
-     - 
+     - 2.2
+     -
    * - fine
-     - 2.7
-     - 2.3
-     - 2.8
-     - 20 samples, 2.2 to 2.8 each, started from 1.9 to 9.7
+     - 4.0
+     - 3.7
+     - 3.9
+     - 20 samples, 3.7 to 6.5 each, started from 2.1 to 14.0
    * - logic
-     - 1.1 (no corner, started at 10.5)
-     - 
-     - 
-     - 
+     - 1.2 (no corner, started at 17.0)
+     -
+     -
+     -
    * - loop
-     - 25.6
-     - 25.2
-     - 29.9
-     - 
-   * - model, started at 10.0 to 10.5
-     - 6.6
+     - 31.4
+     - 31.5
+     - 33.4
+     -
+   * - model, started at 14.0 to 16.3
      - 6.2
-     - 6.9
+     - 5.7
+     - 6.0
      -
    * - faults: model at every corner under each circuit fault, logic bench under
-       monitor_offset_sign
-     - 5.6 to 6.1 (model), 1.0 (logic)
-     - 5.7 to 6.0
-     - 4.1 to 4.5, started at 5.6 to 6.0
+       monitor_offset_sign, started at 33.4
+     - 7.6 (model), 1.0 (logic)
+     - 7.1 to 7.5
+     - 3.6 to 4.0, started at 40.5 to 40.9
      -
 
 Closed loop on transistors
@@ -130,12 +106,20 @@ last printed digit at every corner.
 The lines run from linereg's rails, which the deck starts at their levels at the corner's lock
 code (``tests/cases/lock_codes.toml``), and the window with mon_en high starts 16 periods after
 mon_en rises, the two logic cycles whose decisions the monitor drops. The bench checks that
-vdd_copy has settled within 1 mV before that window. The figures are from the loop bench in the
-last CI run (``bash .ci/run`` on a clean clone of the commit that acts one cycle after a carry,
-2026-12-22, schematic, 5 ps deck without bypass, the presets of
-``tests/cases/loop_presets.toml``). The CI run before it, which waited two cycles after a
-carry, and ``signoff sim`` runs of that logic gave the same figures with one settling cycle
-more and 404 ns simulated.
+vdd_copy has settled within 1 mV before that window. The fine counter acts on the second
+decision after every change, every third logic cycle. The figures are from the loop bench in
+the last CI run (``bash .ci/run`` on a clean clone of the commit that read the lock codes in one
+place, 2026-12-23, schematic, 5 ps deck without bypass, the presets of
+``tests/cases/loop_presets.toml``). The logic that acted every second cycle and one cycle late
+after a carry gave the same lock codes and phase errors within 0.1 ps in 394 ns (CI run of
+2026-12-22).
+
+The deck ends once whatever ends its run: each ``resume`` follows only a stop that its own
+condition made (lock, then mon_en), and a run that reaches its stop time without lock writes
+its waves, prints ``locked = 0`` with its last codes and figures, and fails the lock rows.
+``tests/test_loop.py`` runs the deck's own control block around a co-simulated stand-in that
+never locks, locks, and locks without mon_en; with the earlier block the first and last cases
+ran past the test's 60 s limit.
 
 .. list-table:: Closed loop on transistors, 800 MHz, schematic, lines on linereg's rails
    :header-rows: 1
@@ -157,17 +141,17 @@ more and 404 ns simulated.
      - three alternating
      - three alternating
    * - Settling from the preset (logic cycles)
-     - 33
-     - 33
-     - 33
+     - 47
+     - 47
+     - 47
    * - Phase error, mon_en low and high (ps)
-     - +0.34, −1.16
-     - −11.24, −13.10
-     - −13.68, −14.80
+     - +0.31, −1.17
+     - −11.30, −13.15
+     - −13.70, −14.82
    * - vdd_copy settled after mon_en rises (periods); its step (mV)
      - 6; −134
      - 7; −162
-     - 5; −118
+     - 4; −118
    * - clk_wr to dqs_pad skew (ps)
      - −3.3
      - +3.4
@@ -181,26 +165,26 @@ more and 404 ns simulated.
      - 4.75
      - 5.34
    * - Phase step (ps)
-     - 171.8
-     - 220.5
-     - 141.7
+     - 171.5
+     - 222.0
+     - 141.9
    * - Model against transistors (% of the phase step)
-     - 10.1
-     - 5.9
-     - 1.8
+     - 10.7
+     - 6.1
+     - 2.2
    * - Cycles with the two runs' codes apart
      - 0
      - 0
      - 0
    * - ngspice CPU minutes, simulated ns
-     - 28.3, 394
-     - 28.0, 394
-     - 28.9, 394
+     - 29.0, 534
+     - 29.1, 534
+     - 31.1, 534
 
 At every corner the model takes the transistors' decision in every cycle and freezes at the
 same codes; at tt the figure comes from the first cycle after the preset, where the rails are
-still moving from the preset's code change. Each loop passes one carry on its way down, and
-the logic drops the decision after it (design failures: the ss loop's first decision after
+still moving from the preset's code change. Each loop passes one carry on its way down; the
+decision after every change is dropped (design failures: the ss loop's first decision after
 the carry had judged an edge 14 ps early, before the rails recovered, and the row missed with
 30.5%). tt and ss lock at three periods of loop delay, ff at two. The copy's enable moves the
 phase error by −1.5, −1.9 and −1.1 ps. The run before the decision was dropped (presets 2, 14
