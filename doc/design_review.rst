@@ -315,8 +315,8 @@ also gives the first version's.
      - The simulation budget used stale rates, and the settling figure had no bench that fits.
      - Medium
      - Budget rebased on recorded rates; settling measured with the lines unclocked.
-     - Each bench's minutes in ``doc/verification.rst``. The last CI run took 46.1 minutes on
-       an idle 8-core machine, within the 60 now allowed; the loops set it at about 33.
+     - Each bench's minutes in ``doc/verification.rst``. The last CI run took 40.9 minutes on
+       an idle 8-core machine, within the 60 now allowed; the loops set it at about 30.
 
 Findings of the review of the quiet rails
 -----------------------------------------

@@ -11,21 +11,23 @@ schematic at the same corner.
 Benches and their minutes
 -------------------------
 
-The last CI run (``bash .ci/run`` on a clean clone of the commit that read the lock codes in one
-place, 2026-12-23, empty HOME, 8-core machine with nothing else running) took 46.1 minutes:
-about 1.2 for the unit tests and the logic's tests, 33.4 for the specification's benches and
-11.5 for the four faults, which rerun the model bench at every corner three times and the logic
-bench once. The bound is 60 minutes on an idle 8-core machine, so that a machine a third slower
-still lands well inside CI's 120; the specification aims at 30, which is listed as unmet. Every
-specification row in that run was met or listed. Its fault pass caught the capture slip,
-which was still listed as a miss, so that run ended SIGNOFF FAIL on the stale pending row; the
-row was removed for the next run.
+The last CI run (``bash .ci/run`` on a clean clone of the commit that removed the capture slip
+from the listed misses, 2026-12-23, empty HOME, 8-core machine with nothing else running) ended
+SIGNOFF OPEN with the tables check passing, and took 40.9 minutes: about 1.2 for the unit tests
+and the logic's tests, 30.1 for the specification's benches and 9.7 for the four faults, which
+rerun the model bench at every corner three times and the logic bench once. The bound is 60
+minutes on an idle 8-core machine, so that a machine a third slower still lands well inside
+CI's 120; the specification aims at 30, which is listed as unmet. The run before it, of the
+commit that read the lock codes in one place, gave the same figures in 46.1 minutes (33.4 for
+the specification and 11.5 for the faults) and ended SIGNOFF FAIL only because its fault pass
+caught the capture slip, which was still listed as a miss. The bench minutes below are from
+that run.
 
 The three loops set the specification's part. Each now runs 534 ns from its preset, against
-394 ns before, because the fine counter acts every third logic cycle. Their ngspice took 29.0,
-29.1 and 31.1 minutes of CPU at tt, ss and ff in the CI run, against 24.5, 24.0 and 27.9 minutes
-in ``signoff sim`` runs of the same logic earlier that day on a machine shared with other
-simulations. The faults took 11.5 minutes against 13.5 to 15.3 in the runs before, since the
+394 ns before, because the fine counter acts every third logic cycle. Their ngspice took 27.2,
+26.9 and 28.1 minutes of CPU at tt, ss and ff in the last CI run and 29.0, 29.1 and 31.1 in the
+run before it, against 24.5, 24.0 and 27.9 minutes in ``signoff sim`` runs of the same logic
+earlier that day on a machine shared with other simulations. The faults took 11.5 minutes against 13.5 to 15.3 in the runs before, since the
 model bench now splits its fine sweep into two decks side by side and runs its assembled core
 at 5 ps (Design failures, Benches). Signoff starts the faults' tt and ss runs first and their
 ff runs when the first of them end. The rx, div8, bbpd and drivers benches feed no row, so
@@ -33,7 +35,7 @@ signoff does not run them in CI. The previous clean-clone runs took 46.0 minutes
 machine and 64 on another, with the loops at 28 and 38 to 41 minutes of CPU for 394 ns.
 
 Each bench's wall-clock minutes at each corner below come from the files signoff wrote in its
-run folders during the CI run above. A bench runs one ngspice thread, except that the model
+run folders during the CI run of the commit that read the lock codes in one place. A bench runs one ngspice thread, except that the model
 bench runs up to three table decks side by side. The table and line decks run at nice 10, so
 that they take the cores the loops leave. ``make test`` runs signoff with nine jobs on eight
 cores, so that the ff loop, the ninth job in the order of the specification's rows, starts at

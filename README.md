@@ -33,12 +33,10 @@ The transistor figures below come from the schematic: transistor netlists of the
 junction areas and estimated wire loads, no layout yet. The model figures come from the
 real-number model with tables measured on the schematic at the same corner. Every figure below
 comes from the CI run of `signoff run signoff/lenvern.toml` named in `doc/verification.rst`
-(bash .ci/run on a clean clone of the commit that read the lock codes in one place, with an
-empty HOME, 2026-12-23, 8-core machine with nothing else running). The corners are tt
-1.8 V 25 °C, ss 1.71 V 125 °C with high resistors and capacitors and ff 1.89 V −40 °C with low
-ones. Every specification row in that run was met or on the pending list; its fault pass
-caught the capture slip, which was still listed as a miss, so the run ended SIGNOFF FAIL on
-that stale row alone, which has since been removed.
+(bash .ci/run on a clean clone of the commit that removed the capture slip from the listed
+misses, with an empty HOME, 2026-12-23, 8-core machine with nothing else running). The corners
+are tt 1.8 V 25 °C, ss 1.71 V 125 °C with high resistors and capacitors and ff 1.89 V −40 °C with
+low ones. That run ended SIGNOFF OPEN: every missed item is on the pending list.
 
 | Figure | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -127,14 +125,14 @@ make test               # unit tests, the logic bench, signoff run, then the tab
 ```
 
 `make setup` installs the Python packages of `requirements.txt`; `.ci/run` does it first. The
-transistor loop takes 29 to 31 minutes of CPU a corner at its 5 ps step without device bypass,
+transistor loop takes 27 to 31 minutes of CPU a corner at its 5 ps step without device bypass,
 for 534 ns from a twelve-step preset, and replays its preset in the model on the committed
 tables. It sets the time of CI, which runs it at three corners. `make test` runs signoff with
 one job more than the machine has cores, so that all three loop corners start at once, and then
 checks that the model bench's tables equal the committed ones (`make tables` rewrites them).
 `doc/verification.rst` gives each bench's minutes and the time of the CI runs against the 60
 minutes allowed on an idle 8-core machine; the specification aims at 30. The last CI run took
-46.1 minutes, and the time against the aim is listed in `signoff/pending`.
+40.9 minutes, and the time against the aim is listed in `signoff/pending`.
 
 Other targets run outside CI, and their results are recorded in `doc/verification.rst`:
 
