@@ -26,8 +26,9 @@ that run.
 The three loops set the specification's part. Each now runs 534 ns from its preset, against
 394 ns before, because the fine counter acts every third logic cycle. Their ngspice took 27.2,
 26.9 and 28.1 minutes of CPU at tt, ss and ff in the last CI run and 29.0, 29.1 and 31.1 in the
-run before it, against 24.5, 24.0 and 27.9 minutes in ``signoff sim`` runs of the same logic
-earlier that day on a machine shared with other simulations. The faults took 11.5 minutes against 13.5 to 15.3 in the runs before, since the
+run before it. Alone, the three loops at once under ``signoff sim`` on the same idle machine
+after that CI run (2026-12-23), they took 22.8, 22.4 and 24.1 minutes of CPU, so the rest of CI
+costs the loops about a fifth of their time. The faults took 11.5 minutes against 13.5 to 15.3 in the runs before, since the
 model bench now splits its fine sweep into two decks side by side and runs its assembled core
 at 5 ps (Design failures, Benches). Signoff starts the faults' tt and ss runs first and their
 ff runs when the first of them end. The rx, div8, bbpd and drivers benches feed no row, so
