@@ -443,38 +443,19 @@ the detector offset, which is why the loop locked there on U U D D. At ss the lo
 The 12 ps that the ss error moved against the 25 ps loop deck fits this extra code (code 7 gives
 −13.2 ps here), not a smaller replica term. The ss balance is still −16.5 ps.
 
-Why the ss loop froze at code 8
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Decision timing after a code change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The loop bench at ss above (preset 7, 11, 5 ps deck with device bypass) froze at code 8 with
-+0.76 ps. In it, code 7 read early once and late once. Here it reads late at every edge, at a
-skew of +0.7 ps against an offset of −2.5 ps. A private deck shows where the early reading
-comes from. It is the bench's circuit, source and loads at ss through signoff's ngspice settings,
-but not run by signoff. It steps the fine code from 8 to 7 at 15.4 ns with 150 ps select edges,
-and back to 8 at 40.4 ns. The step from 8 to 7 swallows one ``fb`` edge, and the detector
-reads early for the next 5 clock edges (7 with device bypass, as in the loop deck). Over
-those edges the skew is +0.1 to +0.5 ps without bypass and −0.4 to +0.3 ps with it. After that it
-reads late at the same skews. The decision that moved the code up came sooner after the change
-than this section first said (about 9 reference periods after code 7 reached the pad). In the
-logic's TRACK state the fine counter acts in every second cycle on the decision registered at
-the clk_logic edge that starts the cycle, which clk_capture took from the detector in the low
-half after ck edge 6 of the cycle before, and the codes move at the clk_logic edge that ends
-it. The divider raises clk_logic 74 ps after ck edge 0 at ss, and the selects cross mid-rail
-1.08 ns after clk_logic (d_cosim's 1 ns and half the 150 ps edge), 99 ps before ck edge 1
-(Code changes at fixed codes, below). The decision that moves the codes after a change is
-therefore the one latched at ck edge 6 of the cycle in which the new code reached the lines:
-the sixth ck edge after the selects switch, 5.1 periods after them and two periods after the
-pad settles at the new code. Stepped from 8 to 7 at that instant without bypass, the switching
-bench reads early at ck edges 2 and 3 and late from edge 4, and edge 6 reads late. An early run
-of 7 clock edges, as the private deck gave with bypass, would cover edge 6 wherever the
-swallowed edge falls among the first three, which fits the early reading in the loop run; the
-switching bench was not run with bypass. The settled decision at code 7 is late, and the loop's
-pair should be 6 and 7. A decision this close to a code change, together with the detector's
-memory of the swallowed edge, let the loop freeze more than a step from the balance. The bound
-of balance plus one fine step does not hold while that can happen. In this deck, device bypass
-moved the pad edge and the skew at ss 0.6 to 0.9 ps earlier at codes 7 and 8, more than the
-0.1 ps the loop deck recorded for it. Without bypass the closed loop at ss froze at code 7
-(Closed loop on transistors, above).
+A fine step swallows one ``fb`` edge, and the detector can read the old side for a few clock
+edges after it (5 at ss in a private deck of the bench's core, 2026-12-22, schematic). The
+decision that moves a code must therefore judge a settled edge. In the logic's TRACK state the
+fine counter acts on the second decision after every change, that is in every third logic cycle,
+and the codes move at the clk_logic edge that ends that cycle. The divider raises clk_logic 74 ps
+after ck edge 0 at ss and the selects cross mid-rail 1.08 ns after it, so the first decision
+after a change judges ck edge 6 after the selects switch and the one that acts judges an edge a
+whole logic cycle later. The switching bench below measures how soon the edges settle. How a
+loop froze more than a step from its balance before this timing is told in the design failures
+("Loop frozen more than a step from the balance").
 
 Code changes at fixed codes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
