@@ -131,6 +131,10 @@ xrlp rcopy 0 0 sky130_fd_pr__res_xhigh_po w=10 l={lcopy}
 * charge would pull the filtered gate down by several millivolts and the rail would creep back
 * over microseconds.
 .ic v(xdll.vdd_line)={icline} v(xdll.vdd_coarse)={iccoarse} v(xdll.vdd_copy)={iccopy}
+* The followers' gates start at their DC level, vdd. With the rails held below their rest levels
+* and the lines stopped, the static point's gmin and source stepping can fail from a cold start,
+* and the operating point then falls back to one that drops the held levels.
+.nodeset v(xdll.xreg.gl)={vdd} v(xdll.xreg.gc)={vdd} v(xregr.gl)={vdd} v(xregr.gc)={vdd}
 
 * No device bypass: the rail's level is the figure.
 .option method=trap

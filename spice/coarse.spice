@@ -1,4 +1,6 @@
 * Coarse line, 26 NAND2-pair stages with a one-hot entry; out is the inverse of in
+* A dummy line of 16 stages on the same rail toggles 16 - k stages at code k, so that the rail
+* carries 17 toggling stages at every code up to 16 and holds one level across the codes.
 .include stage.spice
 
 .subckt coarse in sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 out vdd vss
@@ -63,5 +65,44 @@ XS22 s21 e22 s22 vdd vss stage k=1
 XS23 s22 e23 s23 vdd vss stage k=1
 XS24 s23 e24 s24 vdd vss stage k=1
 XS25 s24 e25 out vdd vss stage k=1
+
+* Dummy line. Code k enters dummy stage k, so k stages fewer toggle as the main line toggles
+* k more. Its entries hang on a buffer so that in sees one gate more, not sixteen.
+XDB1 in vdd dn vdd vss nand2 k=1 $ one gate on in
+XDB2 dn vdd din vdd vss nand2 k=4 $ fanout 4 into the entries
+Cdin din vss 9f $ est. wire, 16 of the 26 entries
+XDE0 din sel0 de0 vdd vss nand2 k=1
+XDE1 din sel1 de1 vdd vss nand2 k=1
+XDE2 din sel2 de2 vdd vss nand2 k=1
+XDE3 din sel3 de3 vdd vss nand2 k=1
+XDE4 din sel4 de4 vdd vss nand2 k=1
+XDE5 din sel5 de5 vdd vss nand2 k=1
+XDE6 din sel6 de6 vdd vss nand2 k=1
+XDE7 din sel7 de7 vdd vss nand2 k=1
+XDE8 din sel8 de8 vdd vss nand2 k=1
+XDE9 din sel9 de9 vdd vss nand2 k=1
+XDE10 din sel10 de10 vdd vss nand2 k=1
+XDE11 din sel11 de11 vdd vss nand2 k=1
+XDE12 din sel12 de12 vdd vss nand2 k=1
+XDE13 din sel13 de13 vdd vss nand2 k=1
+XDE14 din sel14 de14 vdd vss nand2 k=1
+XDE15 din sel15 de15 vdd vss nand2 k=1
+XDS0 h de0 d0 vdd vss stage k=1 $ idle input from XH
+XDS1 d0 de1 d1 vdd vss stage k=1
+XDS2 d1 de2 d2 vdd vss stage k=1
+XDS3 d2 de3 d3 vdd vss stage k=1
+XDS4 d3 de4 d4 vdd vss stage k=1
+XDS5 d4 de5 d5 vdd vss stage k=1
+XDS6 d5 de6 d6 vdd vss stage k=1
+XDS7 d6 de7 d7 vdd vss stage k=1
+XDS8 d7 de8 d8 vdd vss stage k=1
+XDS9 d8 de9 d9 vdd vss stage k=1
+XDS10 d9 de10 d10 vdd vss stage k=1
+XDS11 d10 de11 d11 vdd vss stage k=1
+XDS12 d11 de12 d12 vdd vss stage k=1
+XDS13 d12 de13 d13 vdd vss stage k=1
+XDS14 d13 de14 d14 vdd vss stage k=1
+XDS15 d14 de15 d15 vdd vss stage k=1
+XDL d15 vss dl vdd vss nand2 k=1 $ next stage's input, output held high
 
 .ends coarse

@@ -2,6 +2,8 @@
 * vdd_coarse feeds the coarse line; vdd_line the loop's fine cell and its finebuf; vdd_copy the
 * monitor's fine copy and its finebuf. The fine rails carry the same blocks and have the same
 * followers, so they sit at one level for one fine code at any coarse code, corner or rate.
+* The coarse line's dummy keeps vdd_coarse's current the same at every code up to 16, so its
+* follower is sized to vdd_line's current density and the two rails sit at one level.
 *
 * The copy's follower has a gate filter of its own. When mon_en rises its channel charge, about
 * 0.2 pC, comes from its gate node; on the line's gate node that kick would reach the loop's rail.
@@ -46,14 +48,16 @@ XFC10 vdd gc vdd_copy vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 ad=29 as=29 pd
 XFC11 vdd gc vdd_copy vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 ad=29 as=29 pd=200.58 ps=200.58
 XFC12 vdd gc vdd_copy vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 ad=29 as=29 pd=200.58 ps=200.58
 
-XFK1 vdd gl vdd_coarse vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 ad=29 as=29 pd=200.58 ps=200.58 $ the line's density near the lock codes
+XFK1 vdd gl vdd_coarse vss sky130_fd_pr__nfet_03v3_nvt w=93.5 l=0.9 ad=27.115 as=27.115 pd=187.58 ps=187.58 $ five of 93.5 um: the line's density at 17 stages, centred over the corners; the model bins end at 100 um
+XFK2 vdd gl vdd_coarse vss sky130_fd_pr__nfet_03v3_nvt w=93.5 l=0.9 ad=27.115 as=27.115 pd=187.58 ps=187.58
+XFK3 vdd gl vdd_coarse vss sky130_fd_pr__nfet_03v3_nvt w=93.5 l=0.9 ad=27.115 as=27.115 pd=187.58 ps=187.58
+XFK4 vdd gl vdd_coarse vss sky130_fd_pr__nfet_03v3_nvt w=93.5 l=0.9 ad=27.115 as=27.115 pd=187.58 ps=187.58
+XFK5 vdd gl vdd_coarse vss sky130_fd_pr__nfet_03v3_nvt w=93.5 l=0.9 ad=27.115 as=27.115 pd=187.58 ps=187.58
 
 * bleeders: hold each follower in conduction with its lines stopped
-* vdd_coarse carries only a few stages at low codes, so its bleeder is the largest: it sets
-* the follower's gm, and with it the rail's recovery after a code change.
 XBL vdd_line vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=31.5 $ 8 uA
 XBC vdd_copy vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=31.5 $ as vdd_line's, for equal levels
-XBK vdd_coarse vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=10 $ 25 uA
+XBK vdd_coarse vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=31.5 $ as vdd_line's
 
 * output capacitors, short channel for a low series resistance
 * Small on purpose: a code change garbles one wave, and the rail recovers with C/gm. With
