@@ -90,7 +90,7 @@ Xf cin vdd swa0 swa1 swa2 swa3 swa4 swb1 swb2 swb3 swb4 swb5 swb6 fout vdd_line 
 Xb fout fb vdd_line 0 finebuf
 
 * input buffer of the monitor copy on its rail, the second load on the coarse line; mon_en low
-Xm1 cin vdd mib vdd_copy 0 crossing kn=1.5 kp=0.65
+Xm1 cin vdd mib vdd_copy 0 nand2 k=1
 Xm2 mib 0 mc0 vdd_copy 0 nand2 k=4.5
 
 * first stages of dqs_driver and of the output clk_driver

@@ -228,6 +228,9 @@ reset
 
 * Static point: the clock stopped with the lines' outputs high, the copy on, and the rails held
 * at their loaded levels; the first point of a short run is that operating point.
+* With the clock stopped the divider's dynamic nodes float, and the static point's stepping can
+* fail at ss; 1 Gohm from every node to ground, about 1.5 nA a node, gives them a level.
+option rshunt=1e9
 alter @vsrc[pulse] = [ $&vsup $&vsup 0 125p 125p 500p 1.25n ]
 alter @vmon[pwl] = [ 0 $&vsup 1 $&vsup ]
 save v(vdd) v(xdll.line) v(xdll.xmon.line) v(xdll.vdd_line) v(xdll.vdd_coarse) v(xdll.vdd_copy)
@@ -238,6 +241,7 @@ wrdata static.txt v(vdd) v(xdll.line) v(xdll.xmon.line) v(xdll.vdd_line) v(xdll.
 + @m.xdll.xdqs.xm2.msky130_fd_pr__pfet_01v8[id] @m.xdll.xclk.xm2.msky130_fd_pr__pfet_01v8[id]
 + @m.xdll.xrep.xdrv.xm2.msky130_fd_pr__pfet_01v8[id] @m.xdll.xmon.xrep.xdrv.xm2.msky130_fd_pr__pfet_01v8[id]
 destroy all
+option rshunt=1e30
 
 if $ripple_run = 1
   * Ripple: the stand-in's resistors are trimmed to the rails' measured load currents, then

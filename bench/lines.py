@@ -472,7 +472,7 @@ def fine_figures(folder, lock=None):
     # delay = K + b dt1 + c dt2 over the whole table
     bc = np.array(FINE_PATHS, dtype=float)
     fit = np.column_stack([np.ones(FINE_CODES), bc])
-    (_, dt1, dt2), *_ = np.linalg.lstsq(fit, d, rcond=None)
+    (base, dt1, dt2), *_ = np.linalg.lstsq(fit, d, rcond=None)
 
     # rails while the edges crossed the lines; the coarse step's window is the first at code 2
     line = np.array([rail[i]["v(vdd_line)"] for i in range(FINE_CODES)])
@@ -501,6 +501,9 @@ def fine_figures(folder, lock=None):
         "coarse_step_ps": coarse_step * 1e12,
         "lock_coarse_code": kc,
         "td_ps": td_a * 1e12,
+        # the fit's delay at b = c = 0 less the eight stages every path passes: the input gates,
+        # the two crossings and finebuf
+        "fixed_ps": (base - 8 * td_a) * 1e12,
         "span_loop_ps": (d[LOOP_HIGH] - d[LOOP_LOW]) * 1e12,
         "switch_margin_ps": margin * 1e12,
         "line_rail_v": float(np.mean(loop)),

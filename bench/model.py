@@ -43,11 +43,14 @@ FINE_PATHS = [(2, 0), (0, 1), (3, 0), (1, 1), (4, 0), (2, 1), (0, 2), (3, 1), (1
 # run, so each code is read from taps at a code near it: codes up to the middle one at the
 # middle code, the codes above from the top code's stages. Each code holds four periods
 # before its taps are read, for the rail to follow the new load.
-CORE_MID_SWITCH_PERIODS = 3.9
-CORE_TOP_SWITCH_PERIODS = 11.9
-CORE_MID_EDGE = 8
-CORE_TOP_EDGE = 16
-CORE_PERIODS = 23
+# Code 0 holds for five reference edges and is read on the last two: the coarse line's dummy
+# starts from rest and fills over the first two periods, while vdd_coarse recovers.
+CORE_CODE0_EDGES = 5
+CORE_MID_SWITCH_PERIODS = 5.9
+CORE_TOP_SWITCH_PERIODS = 13.9
+CORE_MID_EDGE = 10
+CORE_TOP_EDGE = 18
+CORE_PERIODS = 25
 # code 0's delay on edges 2 and 3 must agree within this
 CODE0_AGREE_PS = 4.0
 
@@ -205,10 +208,10 @@ def last_edge(edges, before, within, what):
 def core_tables(edges, mid, period=PERIOD_PS):
     """Receiver, coarse, output path, monitor path and divider delays from the core deck's edges.
 
-    Reference edge n (from 1) comes at n periods; code 0 holds for edges 1 to 3, code mid from
-    edge 4 and the top code from edge 12. Code 0 is read on edges 2 and 3, which must agree,
-    codes 1 to mid from the taps of the stages that edge 8 runs through at code mid, and the
-    codes above mid from edge 16's taps at the top code, added to code mid's delay. The fixed
+    Reference edge n (from 1) comes at n periods; code 0 holds for edges 1 to 5, code mid from
+    edge 6 and the top code from edge 14. Code 0 is read on edges 4 and 5, which must agree,
+    codes 1 to mid from the taps of the stages that edge 10 runs through at code mid, and the
+    codes above mid from edge 18's taps at the top code, added to code mid's delay. The fixed
     paths are averaged over those four edges."""
     half = period / 2
     table = {}
@@ -225,9 +228,9 @@ def core_tables(edges, mid, period=PERIOD_PS):
         table[name] = float(np.mean(delays))
         table[name + "_spread"] = float(np.ptp(delays))
 
-    # coarse line: code 0 at edges 2 and 3, code mid at edge 8, top code at edge 16
+    # coarse line: code 0 at edges 4 and 5, code mid at edge 10, top code at edge 18
     mid_switch, top_switch = CORE_MID_SWITCH_PERIODS * period, CORE_TOP_SWITCH_PERIODS * period
-    code0 = [t for t in ck[True][1:3] if t < mid_switch]
+    code0 = [t for t in ck[True][CORE_CODE0_EDGES - 2:CORE_CODE0_EDGES] if t < mid_switch]
     reads = [t for t in ck[True][[CORE_MID_EDGE - 1, CORE_TOP_EDGE - 1]]] if ck[True].size >= CORE_TOP_EDGE else []
     if len(code0) != 2 or len(reads) != 2 or not (mid_switch + period < reads[0] < top_switch - period < reads[1]):
         raise MeasureError("core deck: ck edges do not match the code schedule")

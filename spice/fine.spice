@@ -1,14 +1,15 @@
 * Fine line, three vernier chains of NAND2-pair stages: C has 4 stages, B 7, A 6, and every path passes 8 stages and 2 crossings
 .include stage.spice
 
-* NAND2 with its own nfet and pfet widths, for the crossings into A and the input gate
-.subckt crossing a b y vdd vss kn=1 kp=1
+* Crossing into chain A: a NAND2 whose data pfet takes its gate from a shadow of the data input
+* (r), so that the data node carries only the nfet's gate. s is the select.
+.subckt crossing_a a r s y vdd vss kn=1 kp=1
 XMN1 y a m vss sky130_fd_pr__nfet_01v8 w={0.84*kn} l=0.18 ad={0.2436*kn} as={0.0882*kn} pd={1.68*kn+0.58} ps={0.84*kn+0.21}
-XMN2 m b vss vss sky130_fd_pr__nfet_01v8 w={0.84*kn} l=0.18 ad={0.0882*kn} as={0.2436*kn} pd={0.84*kn+0.21} ps={1.68*kn+0.58}
-XMP1 y a vdd vdd sky130_fd_pr__pfet_01v8 w={1.26*kp} l=0.18 ad={0.1827*kp} as={0.3654*kp} pd={1.26*kp+0.29} ps={2.52*kp+0.58}
-XMP2 y b vdd vdd sky130_fd_pr__pfet_01v8 w={1.26*kp} l=0.18 ad={0.1827*kp} as={0.3654*kp} pd={1.26*kp+0.29} ps={2.52*kp+0.58}
+XMN2 m s vss vss sky130_fd_pr__nfet_01v8 w={0.84*kn} l=0.18 ad={0.0882*kn} as={0.2436*kn} pd={0.84*kn+0.21} ps={1.68*kn+0.58}
+XMP1 y r vdd vdd sky130_fd_pr__pfet_01v8 w={1.26*kp} l=0.18 ad={0.1827*kp} as={0.3654*kp} pd={1.26*kp+0.29} ps={2.52*kp+0.58}
+XMP2 y s vdd vdd sky130_fd_pr__pfet_01v8 w={1.26*kp} l=0.18 ad={0.1827*kp} as={0.3654*kp} pd={1.26*kp+0.29} ps={2.52*kp+0.58}
 Cw y vss {1f*kn} $ est. wire
-.ends crossing
+.ends crossing_a
 
 .subckt fine in en swa0 swa1 swa2 swa3 swa4 swb1 swb2 swb3 swb4 swb5 swb6 out vdd vss
 
@@ -18,9 +19,7 @@ Cw y vss {1f*kn} $ est. wire
 * gated through their spare input, so only the selected path toggles.
 
 * input buffer
-* The crossings into A delay the other edge by 110 ps at tt and 150 ps at ss through their
-* narrow pfets. XI1 is skewed to delay the timed edge as much, so the output keeps its duty cycle.
-XI1 in vdd ib vdd vss crossing kn=1.5 kp=0.65 $ same input load as a k=1 NAND2
+XI1 in vdd ib vdd vss nand2 k=1 $ unskewed: both crossings restore their edges at stage speed
 XI2 ib en c0 vdd vss nand2 k=4.5 $ drives c0 like a C stage; en low holds c0 high and stops the cell
 
 * chain C
@@ -75,65 +74,69 @@ XXB5 vdd vss eb5 vdd vss nand2 k=4.5 $ idle crossing, holds eb5 high
 XXB6 vdd vss eb6 vdd vss nand2 k=4.5 $ idle crossing, holds eb6 high
 
 * crossings from B into A
-* The timed edge (fb rising) falls through their nfet stack, so the nfets are at stage width for
-* matching. The pfets only restore the other edge and are a quarter of that, because their gates
-* would load chain B past its 0.2 t_d.
-XXA1 b1 swb1 ea1 vdd vss crossing kn=4.5 kp=1.125
-XXA2 b2 swb2 ea2 vdd vss crossing kn=4.5 kp=1.125
-XXA3 b3 swb3 ea3 vdd vss crossing kn=4.5 kp=1.125
-XXA4 b4 swb4 ea4 vdd vss crossing kn=4.5 kp=1.125
-XXA5 b5 swb5 ea5 vdd vss crossing kn=4.5 kp=1.125
-XXA6 b6 swb6 ea6 vdd vss crossing kn=4.5 kp=1.125
+* The timed edge (fb rising) falls through their nfet stack, at stage width for matching. The
+* other edge rises through a stage-width pfet driven from dbn, the live gate on bn, which has
+* b's timing and leads it. A pfet gate on b itself would load chain B with a gate load whose
+* weight tilts with the corner.
+XXA1 b1 dbn1 swb1 ea1 vdd vss crossing_a kn=4.5 kp=4.5
+XXA2 b2 dbn2 swb2 ea2 vdd vss crossing_a kn=4.5 kp=4.5
+XXA3 b3 dbn3 swb3 ea3 vdd vss crossing_a kn=4.5 kp=4.5
+XXA4 b4 dbn4 swb4 ea4 vdd vss crossing_a kn=4.5 kp=4.5
+XXA5 b5 dbn5 swb5 ea5 vdd vss crossing_a kn=4.5 kp=4.5
+XXA6 b6 dbn6 swb6 ea6 vdd vss crossing_a kn=4.5 kp=4.5
 
 * B0 sees a held-high stage output on its idle input, as B1 to B6 do.
 * Tied straight to vdd it made the c = 0 codes 1.3 ps fast.
 XBH vss vdd bh vdd vss nand2 k=4.5
 XDBH bh vss dbh vdd vss nand2 k=4.5 $ crossing load
 
-* Extra loads are idle NAND2 inputs and drain junctions. A gate load adds relatively more
-* delay at ff and a junction load more at ss. The crossing into A already puts a gate load on
-* every b node, so chain B's other gate load sits on the bn nodes, which the timed edge pulls
-* down through the stack. That mix holds dt1 at 0.2 t_d across corners.
+* Extra loads are NAND2 inputs and drain junctions. A gate load adds relatively more delay at
+* ff and a junction load more at ss, and the mix of the two sets how dt1 and dt2 follow the
+* coarse stage over corners. The b nodes carry the crossing's nfet gate and a junction, and the
+* bn nodes the shadow gate XDBN and a junction. The loads are centred on the coarse step at the
+* lock codes with both rails at one level, so they include the few millivolts that vdd_line
+* drops for each toggling load: on an ideal rail the same chains give dt1 and dt2 about 14% and
+* 7% smaller at tt.
 
 * loads of chain C
-XJC0 c0 vss vss vss sky130_fd_pr__nfet_01v8 w=5.346 l=0.18 ad=1.55 as=1.55 pd=11.27 ps=11.27 $ drain load
-XJC1 c1 vss vss vss sky130_fd_pr__nfet_01v8 w=5.346 l=0.18 ad=1.55 as=1.55 pd=11.27 ps=11.27 $ drain load
-XJC2 c2 vss vss vss sky130_fd_pr__nfet_01v8 w=5.346 l=0.18 ad=1.55 as=1.55 pd=11.27 ps=11.27 $ drain load
-XJC3 c3 vss vss vss sky130_fd_pr__nfet_01v8 w=5.346 l=0.18 ad=1.55 as=1.55 pd=11.27 ps=11.27 $ drain load
-XJC4 c4 vss vss vss sky130_fd_pr__nfet_01v8 w=5.346 l=0.18 ad=1.55 as=1.55 pd=11.27 ps=11.27 $ drain load
-XDCN1 cn1 vss dcn1 vdd vss nand2 k=5.079
-XJCN1 cn1 vss vss vss sky130_fd_pr__nfet_01v8 w=5.346 l=0.18 ad=1.55 as=1.55 pd=11.27 ps=11.27 $ drain load
-XDCN2 cn2 vss dcn2 vdd vss nand2 k=5.079
-XJCN2 cn2 vss vss vss sky130_fd_pr__nfet_01v8 w=5.346 l=0.18 ad=1.55 as=1.55 pd=11.27 ps=11.27 $ drain load
-XDCN3 cn3 vss dcn3 vdd vss nand2 k=5.079
-XJCN3 cn3 vss vss vss sky130_fd_pr__nfet_01v8 w=5.346 l=0.18 ad=1.55 as=1.55 pd=11.27 ps=11.27 $ drain load
-XDCN4 cn4 vss dcn4 vdd vss nand2 k=5.079
-XJCN4 cn4 vss vss vss sky130_fd_pr__nfet_01v8 w=5.346 l=0.18 ad=1.55 as=1.55 pd=11.27 ps=11.27 $ drain load
+XJC0 c0 vss vss vss sky130_fd_pr__nfet_01v8 w=6.36 l=0.18 ad=1.844 as=1.844 pd=13.3 ps=13.3 $ junction against XDCN holds dt2 over corners
+XJC1 c1 vss vss vss sky130_fd_pr__nfet_01v8 w=6.36 l=0.18 ad=1.844 as=1.844 pd=13.3 ps=13.3 $ drain load
+XJC2 c2 vss vss vss sky130_fd_pr__nfet_01v8 w=6.36 l=0.18 ad=1.844 as=1.844 pd=13.3 ps=13.3 $ drain load
+XJC3 c3 vss vss vss sky130_fd_pr__nfet_01v8 w=6.36 l=0.18 ad=1.844 as=1.844 pd=13.3 ps=13.3 $ drain load
+XJC4 c4 vss vss vss sky130_fd_pr__nfet_01v8 w=6.36 l=0.18 ad=1.844 as=1.844 pd=13.3 ps=13.3 $ drain load
+XDCN1 cn1 vss dcn1 vdd vss nand2 k=3.54 $ with XJC, dt2 = 0.5 of the coarse step
+XJCN1 cn1 vss vss vss sky130_fd_pr__nfet_01v8 w=6.36 l=0.18 ad=1.844 as=1.844 pd=13.3 ps=13.3 $ drain load
+XDCN2 cn2 vss dcn2 vdd vss nand2 k=3.54
+XJCN2 cn2 vss vss vss sky130_fd_pr__nfet_01v8 w=6.36 l=0.18 ad=1.844 as=1.844 pd=13.3 ps=13.3 $ drain load
+XDCN3 cn3 vss dcn3 vdd vss nand2 k=3.54
+XJCN3 cn3 vss vss vss sky130_fd_pr__nfet_01v8 w=6.36 l=0.18 ad=1.844 as=1.844 pd=13.3 ps=13.3 $ drain load
+XDCN4 cn4 vss dcn4 vdd vss nand2 k=3.54
+XJCN4 cn4 vss vss vss sky130_fd_pr__nfet_01v8 w=6.36 l=0.18 ad=1.844 as=1.844 pd=13.3 ps=13.3 $ drain load
 
 * loads of chain B
-XDB0 b0 vss db0 vdd vss crossing kn=4.5 kp=1.125 $ stands in for the missing crossing to A
-XJB0 b0 vss vss vss sky130_fd_pr__nfet_01v8 w=1.142 l=0.18 ad=0.3312 as=0.3312 pd=2.864 ps=2.864 $ drain load
-XDBN0 bn0 vss dbn0 vdd vss nand2 k=2.308
-XJBN0 bn0 vss vss vss sky130_fd_pr__nfet_01v8 w=1.142 l=0.18 ad=0.3312 as=0.3312 pd=2.864 ps=2.864 $ drain load
-XJB1 b1 vss vss vss sky130_fd_pr__nfet_01v8 w=1.142 l=0.18 ad=0.3312 as=0.3312 pd=2.864 ps=2.864 $ drain load
-XDBN1 bn1 vss dbn1 vdd vss nand2 k=2.308
-XJBN1 bn1 vss vss vss sky130_fd_pr__nfet_01v8 w=1.142 l=0.18 ad=0.3312 as=0.3312 pd=2.864 ps=2.864 $ drain load
-XJB2 b2 vss vss vss sky130_fd_pr__nfet_01v8 w=1.142 l=0.18 ad=0.3312 as=0.3312 pd=2.864 ps=2.864 $ drain load
-XDBN2 bn2 vss dbn2 vdd vss nand2 k=2.308
-XJBN2 bn2 vss vss vss sky130_fd_pr__nfet_01v8 w=1.142 l=0.18 ad=0.3312 as=0.3312 pd=2.864 ps=2.864 $ drain load
-XJB3 b3 vss vss vss sky130_fd_pr__nfet_01v8 w=1.142 l=0.18 ad=0.3312 as=0.3312 pd=2.864 ps=2.864 $ drain load
-XDBN3 bn3 vss dbn3 vdd vss nand2 k=2.308
-XJBN3 bn3 vss vss vss sky130_fd_pr__nfet_01v8 w=1.142 l=0.18 ad=0.3312 as=0.3312 pd=2.864 ps=2.864 $ drain load
-XJB4 b4 vss vss vss sky130_fd_pr__nfet_01v8 w=1.142 l=0.18 ad=0.3312 as=0.3312 pd=2.864 ps=2.864 $ drain load
-XDBN4 bn4 vss dbn4 vdd vss nand2 k=2.308
-XJBN4 bn4 vss vss vss sky130_fd_pr__nfet_01v8 w=1.142 l=0.18 ad=0.3312 as=0.3312 pd=2.864 ps=2.864 $ drain load
-XJB5 b5 vss vss vss sky130_fd_pr__nfet_01v8 w=1.142 l=0.18 ad=0.3312 as=0.3312 pd=2.864 ps=2.864 $ drain load
-XDBN5 bn5 vss dbn5 vdd vss nand2 k=2.308
-XJBN5 bn5 vss vss vss sky130_fd_pr__nfet_01v8 w=1.142 l=0.18 ad=0.3312 as=0.3312 pd=2.864 ps=2.864 $ drain load
-XJB6 b6 vss vss vss sky130_fd_pr__nfet_01v8 w=1.142 l=0.18 ad=0.3312 as=0.3312 pd=2.864 ps=2.864 $ drain load
-XDBN6 bn6 vss dbn6 vdd vss nand2 k=2.308
-XJBN6 bn6 vss vss vss sky130_fd_pr__nfet_01v8 w=1.142 l=0.18 ad=0.3312 as=0.3312 pd=2.864 ps=2.864 $ drain load
-XJBH bh vss vss vss sky130_fd_pr__nfet_01v8 w=1.142 l=0.18 ad=0.3312 as=0.3312 pd=2.864 ps=2.864 $ drain load
+XDB0 b0 dbn0 vss db0 vdd vss crossing_a kn=4.5 kp=4.5 $ stands in for the missing crossing to A
+XJB0 b0 vss vss vss sky130_fd_pr__nfet_01v8 w=1.071 l=0.18 ad=0.3106 as=0.3106 pd=2.722 ps=2.722 $ drain load, trims dt1
+XDBN0 bn0 vdd dbn0 vdd vss nand2 k=1.98 $ shadow of b0; sets dt1 = 0.2 of the coarse step and leads b by 4 to 8 ps
+XJBN0 bn0 vss vss vss sky130_fd_pr__nfet_01v8 w=1.071 l=0.18 ad=0.3106 as=0.3106 pd=2.722 ps=2.722 $ drain load
+XJB1 b1 vss vss vss sky130_fd_pr__nfet_01v8 w=1.071 l=0.18 ad=0.3106 as=0.3106 pd=2.722 ps=2.722 $ drain load
+XDBN1 bn1 vdd dbn1 vdd vss nand2 k=1.98
+XJBN1 bn1 vss vss vss sky130_fd_pr__nfet_01v8 w=1.071 l=0.18 ad=0.3106 as=0.3106 pd=2.722 ps=2.722 $ drain load
+XJB2 b2 vss vss vss sky130_fd_pr__nfet_01v8 w=1.071 l=0.18 ad=0.3106 as=0.3106 pd=2.722 ps=2.722 $ drain load
+XDBN2 bn2 vdd dbn2 vdd vss nand2 k=1.98
+XJBN2 bn2 vss vss vss sky130_fd_pr__nfet_01v8 w=1.071 l=0.18 ad=0.3106 as=0.3106 pd=2.722 ps=2.722 $ drain load
+XJB3 b3 vss vss vss sky130_fd_pr__nfet_01v8 w=1.071 l=0.18 ad=0.3106 as=0.3106 pd=2.722 ps=2.722 $ drain load
+XDBN3 bn3 vdd dbn3 vdd vss nand2 k=1.98
+XJBN3 bn3 vss vss vss sky130_fd_pr__nfet_01v8 w=1.071 l=0.18 ad=0.3106 as=0.3106 pd=2.722 ps=2.722 $ drain load
+XJB4 b4 vss vss vss sky130_fd_pr__nfet_01v8 w=1.071 l=0.18 ad=0.3106 as=0.3106 pd=2.722 ps=2.722 $ drain load
+XDBN4 bn4 vdd dbn4 vdd vss nand2 k=1.98
+XJBN4 bn4 vss vss vss sky130_fd_pr__nfet_01v8 w=1.071 l=0.18 ad=0.3106 as=0.3106 pd=2.722 ps=2.722 $ drain load
+XJB5 b5 vss vss vss sky130_fd_pr__nfet_01v8 w=1.071 l=0.18 ad=0.3106 as=0.3106 pd=2.722 ps=2.722 $ drain load
+XDBN5 bn5 vdd dbn5 vdd vss nand2 k=1.98
+XJBN5 bn5 vss vss vss sky130_fd_pr__nfet_01v8 w=1.071 l=0.18 ad=0.3106 as=0.3106 pd=2.722 ps=2.722 $ drain load
+XJB6 b6 vss vss vss sky130_fd_pr__nfet_01v8 w=1.071 l=0.18 ad=0.3106 as=0.3106 pd=2.722 ps=2.722 $ drain load
+XDBN6 bn6 vdd dbn6 vdd vss nand2 k=1.98
+XJBN6 bn6 vss vss vss sky130_fd_pr__nfet_01v8 w=1.071 l=0.18 ad=0.3106 as=0.3106 pd=2.722 ps=2.722 $ drain load
+XJBH bh vss vss vss sky130_fd_pr__nfet_01v8 w=1.071 l=0.18 ad=0.3106 as=0.3106 pd=2.722 ps=2.722 $ drain load
 
 * Every stage node carries a drain load, so that the stage at this width keeps the coarse
 * stage's t_d. The coarse stage's fixed drain perimeter does not scale with width. Without these
@@ -180,52 +183,28 @@ XJSan6 an6 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.5
 * copies of the missing next stage after C4 and B6
 XC5a c4 vdd cn5 vdd vss nand2 k=4.5
 XC5b cn5 vss c5 vdd vss nand2 k=4.5
-XDCN5 cn5 vss dcn5 vdd vss nand2 k=5.079
-XJCN5 cn5 vss vss vss sky130_fd_pr__nfet_01v8 w=5.346 l=0.18 ad=1.55 as=1.55 pd=11.27 ps=11.27 $ drain load
+XDCN5 cn5 vss dcn5 vdd vss nand2 k=3.54
+XJCN5 cn5 vss vss vss sky130_fd_pr__nfet_01v8 w=6.36 l=0.18 ad=1.844 as=1.844 pd=13.3 ps=13.3 $ drain load
 XB7a b6 vdd bn7 vdd vss nand2 k=4.5
 XB7b bn7 vss b7 vdd vss nand2 k=4.5
-XDBN7 bn7 vss dbn7 vdd vss nand2 k=2.308
-XJBN7 bn7 vss vss vss sky130_fd_pr__nfet_01v8 w=1.142 l=0.18 ad=0.3312 as=0.3312 pd=2.864 ps=2.864 $ drain load
+XDBN7 bn7 vdd dbn7 vdd vss nand2 k=1.98
+XJBN7 bn7 vss vss vss sky130_fd_pr__nfet_01v8 w=1.071 l=0.18 ad=0.3106 as=0.3106 pd=2.722 ps=2.722 $ drain load
 
-* enables, enc(k) = swa(k) | ... | swa4 and enb(k) = swb(k) | ... | swb6
-* Every enable comes from the same final gate, so each gated stage sees the same spare input.
-* The enables are static while a code holds, so their gates add no mismatch to a step.
-XNswa1 swa1 vdd nswa1 vdd vss nand2 k=0.5
-XNswa2 swa2 vdd nswa2 vdd vss nand2 k=0.5
-XNswa3 swa3 vdd nswa3 vdd vss nand2 k=0.5
-XNswa4 swa4 vdd nswa4 vdd vss nand2 k=0.5
-XOenc3 nswa3 nswa4 oenc3 vdd vss nand2 k=0.5
-XNenc3 oenc3 vdd nenc3 vdd vss nand2 k=0.5
-XOenc2 nswa2 nenc3 oenc2 vdd vss nand2 k=0.5
-XNenc2 oenc2 vdd nenc2 vdd vss nand2 k=0.5
-XOenc1 nswa1 nenc2 oenc1 vdd vss nand2 k=0.5
-XNenc1 oenc1 vdd nenc1 vdd vss nand2 k=0.5
-XEenc1 nenc1 vdd enc1 vdd vss nand2 k=1
-XEenc2 nenc2 vdd enc2 vdd vss nand2 k=1
-XEenc3 nenc3 vdd enc3 vdd vss nand2 k=1
-XEenc4 nswa4 vdd enc4 vdd vss nand2 k=1
-XNswb1 swb1 vdd nswb1 vdd vss nand2 k=0.5
-XNswb2 swb2 vdd nswb2 vdd vss nand2 k=0.5
-XNswb3 swb3 vdd nswb3 vdd vss nand2 k=0.5
-XNswb4 swb4 vdd nswb4 vdd vss nand2 k=0.5
-XNswb5 swb5 vdd nswb5 vdd vss nand2 k=0.5
-XNswb6 swb6 vdd nswb6 vdd vss nand2 k=0.5
-XOenb5 nswb5 nswb6 oenb5 vdd vss nand2 k=0.5
-XNenb5 oenb5 vdd nenb5 vdd vss nand2 k=0.5
-XOenb4 nswb4 nenb5 oenb4 vdd vss nand2 k=0.5
-XNenb4 oenb4 vdd nenb4 vdd vss nand2 k=0.5
-XOenb3 nswb3 nenb4 oenb3 vdd vss nand2 k=0.5
-XNenb3 oenb3 vdd nenb3 vdd vss nand2 k=0.5
-XOenb2 nswb2 nenb3 oenb2 vdd vss nand2 k=0.5
-XNenb2 oenb2 vdd nenb2 vdd vss nand2 k=0.5
-XOenb1 nswb1 nenb2 oenb1 vdd vss nand2 k=0.5
-XNenb1 oenb1 vdd nenb1 vdd vss nand2 k=0.5
-XEenb1 nenb1 vdd enb1 vdd vss nand2 k=1
-XEenb2 nenb2 vdd enb2 vdd vss nand2 k=1
-XEenb3 nenb3 vdd enb3 vdd vss nand2 k=1
-XEenb4 nenb4 vdd enb4 vdd vss nand2 k=1
-XEenb5 nenb5 vdd enb5 vdd vss nand2 k=1
-XEenb6 nswb6 vdd enb6 vdd vss nand2 k=1
-XEenb0 vss vdd enb0 vdd vss nand2 k=1
+* enables, enc(k) = !swa(k-1) and enb(k) = !swb(k-1)
+* Only the stage just past each exit is gated, and the stages beyond it then see a static input.
+* A code change thus moves two enables, each from one select, and no enable of the new path
+* falls on the way; an OR chain of the selects dropped enb1 for 0.73 ns on a change at ss, -40 C.
+* Every enable comes from the same gate, so each gated stage sees the same spare input.
+XEenc1 swa0 vdd enc1 vdd vss nand2 k=1
+XEenc2 swa1 vdd enc2 vdd vss nand2 k=1
+XEenc3 swa2 vdd enc3 vdd vss nand2 k=1
+XEenc4 swa3 vdd enc4 vdd vss nand2 k=1
+XEenb0 vss vdd enb0 vdd vss nand2 k=1 $ B0 and B1 are never past an exit
+XEenb1 vss vdd enb1 vdd vss nand2 k=1
+XEenb2 swb1 vdd enb2 vdd vss nand2 k=1
+XEenb3 swb2 vdd enb3 vdd vss nand2 k=1
+XEenb4 swb3 vdd enb4 vdd vss nand2 k=1
+XEenb5 swb4 vdd enb5 vdd vss nand2 k=1
+XEenb6 swb5 vdd enb6 vdd vss nand2 k=1
 
 .ends fine

@@ -216,10 +216,17 @@ def test_fine_known_answers(tmp_path):
     assert f["monotonic"] == 1
     assert f["dnl_steps"] == pytest.approx(0, abs=0.01)
     assert f["td_ps"] == pytest.approx(100, abs=0.05)
+    # 1.5 ns from rb at b = c = 0, entered 0.3 ns after rb, less eight stages of 100 ps
+    assert f["fixed_ps"] == pytest.approx(400, abs=0.05)
     assert f["dt1_ratio"] == pytest.approx(0.2, abs=0.001)
     assert f["dt2_ratio"] == pytest.approx(0.5, abs=0.001)
     assert f["code0_ps"] == pytest.approx(1540, abs=0.05)
     assert f["code18_ps"] - f["code0_ps"] == pytest.approx(180, abs=0.05)
+
+
+def test_fine_fixed_delay_follows_the_base_not_the_steps(tmp_path):
+    f = figures(fine_run(tmp_path, base=1.65e-9, dt1=22e-12, dt2=51e-12))
+    assert f["fixed_ps"] == pytest.approx(550, abs=0.05)
 
 
 def test_fine_ratios_follow_the_chains(tmp_path):

@@ -42,8 +42,8 @@ MID = 7
 
 
 def core_edges(values=CORE, fall_extra=11.0, mid=MID):
-    """Edges of the core deck's schedule with known delays: code 0 for reference edges 1 to 3,
-    code mid from edge 4 and the top code from edge 12. Falling reference edges take fall_extra
+    """Edges of the core deck's schedule with known delays: code 0 for reference edges 1 to 5,
+    code mid from edge 6 and the top code from edge 14. Falling reference edges take fall_extra
     more in the coarse line. At code mid a stage takes values["stage_mid"]."""
     edges = FakeEdges()
     refs = [n * PERIOD + 78.0 for n in range(1, model.CORE_PERIODS)]
@@ -56,11 +56,11 @@ def core_edges(values=CORE, fall_extra=11.0, mid=MID):
         edges.add("v(ck)", rising, ck)
         couts = []
         for n, t in enumerate(ck, 1):
-            if n <= 3:
+            if n <= model.CORE_CODE0_EDGES:
                 couts.append(t + values["code0"] + extra)
                 continue
             # one wave in flight at a time; the deck's waves at code mid end before the top code
-            code, stage = (mid, values["stage_mid"]) if n < 12 else (model.COARSE_CODES - 1, values["stage"])
+            code, stage = (mid, values["stage_mid"]) if n <= int(model.CORE_TOP_SWITCH_PERIODS) else (model.COARSE_CODES - 1, values["stage"])
             if n not in (model.CORE_MID_EDGE, model.CORE_TOP_EDGE):
                 continue
             tap = t + values["entry"] + extra
@@ -142,7 +142,7 @@ def test_core_selects_follow_the_schedule():
     sources = {line.split()[1]: line for line in text.splitlines()}
     assert len(sources) == model.COARSE_CODES
     assert sources["sel3"].endswith(" 0 0")
-    for name, at in (("sel0", 0.0), (f"sel{MID}", 6.0e-9), ("sel25", 16.0e-9)):
+    for name, at in (("sel0", 0.0), (f"sel{MID}", 8.5e-9), ("sel25", 18.5e-9)):
         values = [float(v) for v in sources[name].split("pwl(")[1].rstrip(")").split()]
         times, levels = values[0::2], values[1::2]
         assert np.interp(at, times, levels) == pytest.approx(1.8)
@@ -153,7 +153,7 @@ def test_core_selects_follow_the_schedule():
 def test_core_code0_must_agree_on_two_edges(moved, fails):
     edges = core_edges()
     couts = edges.edges[("v(cout)", False)].copy()
-    couts[2] += moved  # the rising reference edge 3 at code 0
+    couts[model.CORE_CODE0_EDGES - 1] += moved  # the last rising reference edge at code 0
     edges.edges[("v(cout)", False)] = couts
     if fails:
         with pytest.raises(MeasureError, match="not settled"):

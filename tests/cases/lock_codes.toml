@@ -11,20 +11,20 @@
 [tt]
 coarse = 6
 fine = 10
-vdd_coarse = 1.4928
+vdd_coarse = 1.5237
 vdd_line = 1.5227
 vdd_copy = 1.6560
 
 [ss]
 coarse = 1
 fine = 12
-vdd_coarse = 1.4880
+vdd_coarse = 1.4808
 vdd_line = 1.4788
 vdd_copy = 1.6400
 
 [ff]
 coarse = 3
 fine = 4
-vdd_coarse = 1.5733
+vdd_coarse = 1.5856
 vdd_line = 1.5868
 vdd_copy = 1.7000
