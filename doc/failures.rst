@@ -214,6 +214,50 @@ Fine cell mend at slow and cold, first attempt
    glitch-free, the untimed edge restored without a gate load on chain B that tilts with the
    corner, and the coarse top code passed on its rail at ss −40 °C.
 
+Fine cell mend at slow and cold, second attempt
+   The crossings into chain A keep their stage-width nfet stack for the timed edge, and their
+   restoring pfet is now as wide as a stage's but takes its gate from a shadow of b: the gate on
+   each bn node, formerly a pure load, became a live NAND2 whose output has b's timing and leads
+   it by 4 to 8 ps, so chain B carries only the nfet's gate. The input gate lost its skew, and
+   each enable now comes from the one select before its stage, so no enable of the path falls on
+   a code change (a scratch deck at ss, −40 °C on an ideal 1.40 V rail lost at most one fb edge
+   a change, against three before). At fixed codes the cell passes 800 MHz at ss, 1.71 V, −40 °C
+   (fine step 23.37 ps on the rails of the time; fine bench, ``signoff sim``, 2026-12-23,
+   schematic), and its fixed part at ss fell from 802 to 694 ps. The crossing benches at
+   ss, −40 °C still fail, now outside the cell. The coarse bench loses the fb edges around the
+   fine code change at the top code, where fb is low for only 0.40 ns of 1.25 ns: the entry gates
+   take ``in`` at vdd's swing onto a 1.37 V rail, so the nfet side switches early and the weak
+   pfet side late, and the coarse output is left 38.9% high at the top code (scratch deck). The
+   fine bench's coarse-step window does not settle there (3221.68, 3222.30 and 3220.26 ps) while
+   vdd_coarse recovers from the carry, and in the linereg bench the coarse output at lock code 1
+   is a runt, 24% high with a 1.0 V peak, so both fine cells stop. The next step is the entry
+   gates' switching point on the low rail and the coarse output's load at that corner.
+
+Coarse step centred with the dummy line (attempt 3 on the coarse step)
+   The dummy line of attempt 2 is in the coarse block, entered through one buffer from the
+   coarse input so that rxbuf sees one gate more (the replica's rxbuf copy carries it too), on
+   five native followers of 93.5 µm with an 8 µA bleeder. vdd_coarse sits +1.2, +3.2 and
+   +2.8 mV from vdd_line at the tt, ss and ff lock codes and moves 0.002 to 0.007 mV a code, and
+   settles within 0.5 mV in 1.25 to 3.75 ns after a coarse step (linereg bench, ``signoff
+   sim``, 2026-12-23, schematic). With the mended cell's chains centred on it, one coarse step is
+   9.85, 9.97 and 9.88 fine steps at the lock codes (fine bench, same day), against 11.07, 10.10
+   and 10.45 for the same cell on the previous coarse rail. The dummy costs about 0.44 mW at tt.
+
+Linereg bench's static point at ss
+   With the clock stopped for the static point, the divider's dynamic nodes float. At ss gmin
+   and source stepping failed with a singular matrix, and ngspice's fallback from rest dropped
+   the held rails, so the bench stopped (``signoff sim`` at ss, 2026-12-23). It had passed by a
+   small margin before the dummy line. The static point now puts 1 GΩ from every node to ground,
+   about 1.5 nA a node, and removes it afterwards.
+
+Fine DNL with the shadow-driven crossings (attempt 5 on fine_dnl)
+   The mended cell's fixed-seed 20-sample run at tt gives 20 of 20 monotonic, DNL of 0.232 to
+   0.873 steps (two samples over 0.8) and a step spread of 0.298 step (``make fine-bench MC=1``,
+   2026-12-23, schematic, on the previous coarse rail, which moves the coarse step only). At
+   nominal the inner steps alternate by less than 0.01 step at tt, so the worst step is mismatch.
+   Which of the new devices (the live shadow gates and the wider restore pfets) raised the spread
+   from 0.277 to 0.298 step was not measured.
+
 Logic
 -----
 
@@ -474,6 +518,12 @@ Detector deck's rail creeping
    The detector deck's finebufs alone loaded vdd_line, so the rail crept up by about 1 ps of
    delay a period and the period sweep never turned. Kit resistors now draw the fine cell's
    current in the core and detector decks.
+
+Code 0 read while the dummy line filled
+   The model's core deck starts from its operating point at code 0. With the coarse line's
+   dummy, 16 idle stages fill over the first two periods while vdd_coarse recovers, and code 0's
+   falling delay read 341.6 and 352.0 ps on reference edges 2 and 3 at tt (``make tables``,
+   2026-12-23). Code 0 now holds for five edges and is read on edges 4 and 5.
 
 Benches
 -------

@@ -1,17 +1,17 @@
 # Preset codes of the closed-loop bench at each corner: twelve fine steps above the code where
-# the model locks at that corner with the lines on linereg's rails (tt 5, 14; ss 1, 10; ff 2, 11),
-# taking a coarse step as its measured 9.2 to 9.7 fine steps, so that the phase step passes a
+# the model locks at that corner at 800 MHz (tt 7, 7; ss 2, 8; ff 3, 10, tables of 2026-12-23),
+# taking a coarse step as its measured 9.85 to 9.97 fine steps, so that the phase step passes a
 # carry and the code next to the balance is a small share of it. Each step further costs three
 # logic cycles of the loop's transient. The bench prints the error it started with
 # (preset_error_steps).
 [tt]
-coarse = 7
-fine = 7
+coarse = 8
+fine = 9
 
 [ss]
-coarse = 2
-fine = 13
+coarse = 3
+fine = 10
 
 [ff]
-coarse = 3
-fine = 14
+coarse = 4
+fine = 12
