@@ -381,21 +381,28 @@ The review also asked for five repairs of the built design, listed after them as
        gate's skew, which offsets the slow untimed edge of the narrow crossing pfets into chain
        A, grows to about 300 ps there.
      - High
-     - Not fixed. A cell with two-thirds pfets in the crossings into A and a milder input skew
-       passed at fixed codes there, but tilted Δt1 across corners and still failed the crossing
-       benches (design failures, "Fine cell mend at slow and cold, first attempt").
-     - ``make crossings``; listed in ``signoff/pending`` (``line_ss_cold``).
+     - The cell is mended: the crossings into A restore the untimed edge through stage-width
+       pfets driven from a shadow of chain B, the input gate has no skew, and the enables come
+       each from one select, so none of the path falls on a code change. The cell passes 800 MHz
+       at ss, 1.71 V, −40 °C at fixed codes. The crossing benches there still fail outside the
+       cell: the coarse line's entry gates on the low rail leave its output 38.9% high at the top
+       code, and its output at lock code 1 in the linereg bench is a runt (design failures, "Fine
+       cell mend at slow and cold, second attempt").
+     - ``make crossings``; listed in ``signoff/pending`` (``line_ss_cold``). The fine bench met
+       its rows at ff 1.71 V 125 °C, ss 125 °C with low R·C and ff 1.89 V −40 °C with high R·C
+       (``signoff sim bench/crossings.toml fine``, 2026-12-23, schematic).
    * - R2
      - One coarse step was 10.20, 9.67 and 9.36 fine steps at the lock codes at tt, ss and ff,
        because vdd_coarse and vdd_line sit at different levels and vdd_coarse falls with the code.
      - High
-     - The fine bench takes the coarse step at the corner's lock code and prints it in fine
-       steps, with Δt1 and Δt2 as ratios to it. Levelling the rails is not done yet: a wider
-       coarse follower was withdrawn, and a dummy line that holds the coarse line's current at
-       every code levelled them but, with the present chains, would make a coarse step about
-       8.9 fine steps, so it waits for chains centred over corners (design failures).
+     - The coarse line carries a 16-stage dummy on its rail, so its current holds at every code
+       up to 16, and vdd_coarse sits within 1.2 to 3.2 mV of vdd_line and moves 0.002 to
+       0.007 mV a code. The mended cell's chains are centred on the coarse step: one coarse step
+       is 9.85, 9.97 and 9.88 fine steps at the lock codes at tt, ss and ff, Δt1 0.203, 0.199
+       and 0.203 and Δt2 0.507, 0.502 and 0.504 of it, and the inner steps alternate by 0.006
+       step at tt (fine bench, ``signoff sim``, 2026-12-23, schematic).
      - Fine bench ``coarse_step_fine_steps``, ``dt1_coarse_ratio`` and ``dt2_coarse_ratio`` at tt,
-       ss and ff (figures in ``doc/verification.rst``); listed as ``coarse_step_centring``.
+       ss and ff, and the linereg bench's ``coarse_minus_line_mv``, in CI.
    * - R3
      - The ss loop's start delay left no room for the extraction (finding 24).
      - High

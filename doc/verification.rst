@@ -738,8 +738,8 @@ against the fine cell's own chain-A stage and against that coarse step, which is
 specification's t_d. The coarse bench (``bench/coarse.sp`` with ``bench/lines.py coarse``)
 carries the replica behind finebuf, so that the search's start delay, coarse 0 and fine 3, is
 measured from the bench's rxbuf stand-in to the feedback at the detector. The figures are from
-``signoff sim`` of both benches at tt, ss and ff (2026-12-23, schematic, lines on linereg's
-rails).
+``signoff sim`` of both benches at tt, ss and ff (2026-12-23, schematic, mended fine cell,
+coarse line with its dummy, lines on linereg's rails).
 
 .. list-table:: Line benches, 800 MHz, schematic
    :header-rows: 1
@@ -749,61 +749,73 @@ rails).
      - ss
      - ff
    * - Lock coarse code of the fine bench
-     - 6
-     - 1
+     - 7
+     - 2
      - 3
    * - Fine step, mean over codes 3 to 15 (ps)
-     - 16.18
-     - 20.05
-     - 12.54
+     - 15.00
+     - 18.85
+     - 11.41
    * - Fine cell's own stage t_d (ps)
-     - 148.2
-     - 183.8
+     - 148.5
+     - 184.5
      - 116.0
    * - Coarse step at the lock code (ps; fine steps)
-     - 166.3; 10.28
-     - 191.1; 9.53
-     - 119.4; 9.53
+     - 147.7; 9.85
+     - 188.0; 9.97
+     - 112.8; 9.88
    * - Fine span less one coarse step (fine steps)
-     - 1.72
-     - 2.47
-     - 2.47
+     - 2.15
+     - 2.03
+     - 2.12
    * - Δt1, Δt2 against the coarse step
-     - 0.193, 0.487
-     - 0.208, 0.526
-     - 0.211, 0.524
+     - 0.203, 0.507
+     - 0.199, 0.502
+     - 0.203, 0.504
    * - Δt1, Δt2 against the cell's own stage
-     - 0.217, 0.546
-     - 0.216, 0.547
-     - 0.218, 0.540
+     - 0.201, 0.504
+     - 0.203, 0.512
+     - 0.197, 0.490
+   * - Inner steps' alternation, up and down (steps)
+     - −0.005, +0.006
+     - +0.022, −0.030
+     - −0.047, +0.066
    * - Nominal DNL (steps)
-     - 0.094
-     - 0.101
-     - 0.109
+     - 0.091
+     - 0.110
+     - 0.119
+   * - Cell's fixed part with finebuf (ps)
+     - 586
+     - 696
+     - 469
    * - Lowest lock frequency (MHz)
-     - 214.8
-     - 168.6
-     - 291.4
+     - 250.3
+     - 199.4
+     - 332.0
    * - Highest frequency with 40% high and low at the top code (MHz)
-     - 1000
-     - 800
      - 1250
+     - 1000
+     - 1250
+   * - Duty at the top code, 800 MHz (% high)
+     - 50.9
+     - 51.1
+     - 50.1
    * - Start delay at coarse 0, fine 3, to the detector (ns)
-     - 2.545
-     - 3.135
-     - 1.989
+     - 2.435
+     - 3.026
+     - 1.906
    * - Margin under three periods; needed for extraction (ps)
-     - 1205; 474
-     - 615; 580
-     - 1761; 371
+     - 1315; 449
+     - 724; 555
+     - 1844; 353
 
 The needed margin is two fine steps and a fifth of the line's part of the start delay, for a
-line 20% slower once extracted. The coarse bench's start delay at ss is 272 ps below the 3407 ps
-that the committed model tables give for the same codes, and the tables agree with the ss
-loop's lock at three periods, so the bench's figure is not relied on until the difference is
-found (``signoff/pending``). The fine bench's fixed-seed run of 20 mismatch samples at tt
-(``make fine-bench MC=1``, 2026-12-23) gave 20 of 20 monotonic, DNL of 0.187 to 0.844 steps
-(sample 13 over the 0.8 limit) and a step spread of 0.277 step.
+line 20% slower once extracted. Before the mend the coarse bench's start delay at ss was 272 ps
+below the committed model tables' figure for the same codes, so the bench's figure is not relied
+on until the difference is found (``signoff/pending``). The fine bench's fixed-seed run of 20
+mismatch samples at tt (``make fine-bench MC=1``, 2026-12-23, mended cell on the coarse rail
+before the dummy, which moves the coarse step only) gave 20 of 20 monotonic, DNL of 0.232 to
+0.873 steps (two samples over the 0.8 limit, sample 13 the worst) and a step spread of 0.298 step.
 
 Quiet rails
 -----------
