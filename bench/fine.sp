@@ -171,6 +171,7 @@ Xb fout fb vdd_line 0 finebuf
 * input buffer of the monitor copy on its rail, the second load on the coarse line; mon_en low
 Xm1 cin vdd mib vdd_copy 0 nand2 k=1
 Xm2 mib 0 mc0 vdd_copy 0 nand2 k=4.5
+Cwc cin 0 10f $ est. wire, as cw_cout in the core
 
 * first stages of dqs_driver and of the two clk_drivers
 XL1 d1 fb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

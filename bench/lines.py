@@ -368,6 +368,12 @@ def measure_windows(table, path, vdd, spans, plan, decode, fine_of):
             timed = []
             for r in mine:
                 near = out[np.abs(out - (r + previous)) < PERIOD / 2]
+                if len(near) > 1 and fine_next:
+                    # A coarse step back moves the edge ahead of the expected time, so a garbled
+                    # edge of the next fine switch can fall within half a period of it too.
+                    before = [f for f in near if (exit_time(leave, f) or np.inf) <= end]
+                    if len(before) == 1:
+                        near = np.array(before)
                 if len(near) != 1 and r + previous > end:
                     # still in the lines at the next switch, which may garble or lose it
                     continue

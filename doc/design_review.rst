@@ -383,26 +383,29 @@ The review also asked for five repairs of the built design, listed after them as
      - High
      - The cell is mended: the crossings into A restore the untimed edge through stage-width
        pfets driven from a shadow of chain B, the input gate has no skew, and the enables come
-       each from one select, so none of the path falls on a code change. The cell passes 800 MHz
-       at ss, 1.71 V, −40 °C at fixed codes. The crossing benches there still fail outside the
-       cell: the coarse line's entry gates on the low rail leave its output 38.9% high at the top
-       code, and its output at lock code 1 in the linereg bench is a runt (design failures, "Fine
-       cell mend at slow and cold, second attempt").
-     - ``make crossings``; listed in ``signoff/pending`` (``line_ss_cold``). The fine bench met
-       its rows at ff 1.71 V 125 °C, ss 125 °C with low R·C and ff 1.89 V −40 °C with high R·C
-       (``signoff sim bench/crossings.toml fine``, 2026-12-23, schematic).
+       each from one select, so none of the path falls on a code change. The coarse line's entry
+       gates have twice the pfet width and its last stage drives cout at three times the width,
+       so the line's output keeps 43.5 to 48.3% high at the top code at every corner run. At
+       ss, 1.71 V, −40 °C the coarse, fine and linereg benches run through and meet lock_low,
+       lock_high and fine_cover, but the fine step is 25.79 ps against 25, because vdd_line sits
+       331 mV under vdd there (design failures, "Coarse output at slow and cold").
+     - ``make crossings`` at the four crossings (``signoff sim bench/crossings.toml``,
+       2026-12-23, schematic); every row met at the other three. The fine step at ss −40 °C is
+       listed in ``signoff/pending`` (``line_ss_cold``) after three attempts.
    * - R2
      - One coarse step was 10.20, 9.67 and 9.36 fine steps at the lock codes at tt, ss and ff,
        because vdd_coarse and vdd_line sit at different levels and vdd_coarse falls with the code.
      - High
      - The coarse line carries a 16-stage dummy on its rail, so its current holds at every code
-       up to 16, and vdd_coarse sits within 1.2 to 3.2 mV of vdd_line and moves 0.002 to
-       0.007 mV a code. The mended cell's chains are centred on the coarse step: one coarse step
-       is 9.85, 9.97 and 9.88 fine steps at the lock codes at tt, ss and ff, Δt1 0.203, 0.199
-       and 0.203 and Δt2 0.507, 0.502 and 0.504 of it, and the inner steps alternate by 0.006
-       step at tt (fine bench, ``signoff sim``, 2026-12-23, schematic).
+       up to 16, and vdd_coarse sits 0.6 to 2.7 mV above vdd_line at the lock codes (linereg
+       bench). The mended cell's chains are centred on the coarse step: one coarse step is 9.84,
+       10.04 and 10.04 fine steps at the lock codes at tt, ss and ff, Δt1 0.202, 0.198 and 0.200
+       and Δt2 0.507, 0.498 and 0.497 of it, and the inner steps alternate by less than 0.001
+       step at tt (fine bench, ``signoff sim``, 2026-12-23, schematic, with the coarse line's
+       output mend of R1).
      - Fine bench ``coarse_step_fine_steps``, ``dt1_coarse_ratio`` and ``dt2_coarse_ratio`` at tt,
-       ss and ff, and the linereg bench's ``coarse_minus_line_mv``, in CI.
+       ss and ff, in CI, and the linereg bench's ``coarse_minus_line_mv`` (``signoff sim``,
+       outside CI).
    * - R3
      - The ss loop's start delay left no room for the extraction (finding 24).
      - High

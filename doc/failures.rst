@@ -250,6 +250,30 @@ Linereg bench's static point at ss
    small margin before the dummy line. The static point now puts 1 GΩ from every node to ground,
    about 1.5 nA a node, and removes it afterwards.
 
+Coarse output at slow and cold (third attempt on the crossing)
+   At ss, 1.71 V, −40 °C the coarse line's own pfets are the weak side. Each stage still holds
+   the duty cycle, since every edge crosses one stack and one pull-up, but two gates outside
+   the pairs did not. The entry gates take the reference at vdd's swing onto a 1.37 V rail, so
+   their stack switches 62 ps after rb and their single pfet 156 ps after it, which stretched
+   the line's low phase by 94 ps. The last stage drove cout's 10 fF wire and two cell inputs
+   with one 1.26 µm pfet, whose rise took 550 ps there. On a scratch deck of the line at that
+   corner (ideal 1.37 V rail, the core's cout load, 2026-12-23, outside signoff) cout was high
+   for 309 ps of 1250. The coarse and fine benches had also left out cout's wire. The entry
+   gates now have twice the pfet width and the last stage's second gate is at k = 3; the same
+   deck gives cout high for 629 ps at ss −40 °C, 634 at tt, 647 at ss 125 °C and 641 at ff
+   −40 °C, and the timed edge is 2 to 20 ps slower at the sign-off corners. The benches carry
+   the wire, and the replica's rxbuf copy and the model's table decks carry the wider entries,
+   which load rxbuf with about 70 fF more, about 0.2 mW at tt by C·V²·f.
+   At the crossing the coarse bench then passes 800 MHz at the top code with 43.5% high,
+   lock_low is 141 MHz, the fine cover 1.81 steps and the linereg bench runs through
+   (``signoff sim bench/crossings.toml`` at ss −40 °C, 2026-12-23, schematic). The fine step
+   there is 25.79 ps, over the 25 ps row: vdd_line sits at 1.384 V, 320 mV under vdd, because
+   the native follower's Vgs grows at cold, and t_d is 247.9 ps. Twenty followers instead of
+   twelve would lift the rail by about 20 mV there (a follower alone at 0.88 mA, same day),
+   which is not enough for the extracted line; the rail's drop over temperature is the open
+   cause. The search's start delay there is 4.09 ns, past three periods, so that corner locks
+   at four.
+
 Fine DNL with the shadow-driven crossings (attempt 5 on fine_dnl)
    The mended cell's fixed-seed 20-sample run at tt gives 20 of 20 monotonic, DNL of 0.232 to
    0.873 steps (two samples over 0.8) and a step spread of 0.298 step (``make fine-bench MC=1``,
@@ -527,6 +551,15 @@ Code 0 read while the dummy line filled
 
 Benches
 -------
+
+Fine bench's edge pairing after a coarse step back
+   At ff, 1.71 V, 125 °C the fine bench stopped in its window after the coarse step back
+   (``make crossings``, 2026-12-23): the step moved that window's edges 157 ps ahead of the
+   delay of the window before, and an edge garbled by the next fine switch, which left the cell
+   after that switch, came 569 ps after the expected time, so two edges lay within half a
+   period of it. The script now sets aside such an edge when one other edge near the expected
+   time left the cell before the switch, as it already did for edges timed after the switch;
+   two edges that left before the switch still stop the bench.
 
 Loop deck at a 25 ps step
    The loop deck ran at 50 steps a period. Three 60 ns runs of the ff deck from the same preset,

@@ -737,9 +737,11 @@ coarse step there, from that code to the next one at fine code 8. Δt1 and Δt2 
 against the fine cell's own chain-A stage and against that coarse step, which is the
 specification's t_d. The coarse bench (``bench/coarse.sp`` with ``bench/lines.py coarse``)
 carries the replica behind finebuf, so that the search's start delay, coarse 0 and fine 3, is
-measured from the bench's rxbuf stand-in to the feedback at the detector. The figures are from
-``signoff sim`` of both benches at tt, ss and ff (2026-12-23, schematic, mended fine cell,
-coarse line with its dummy, lines on linereg's rails).
+measured from the bench's rxbuf stand-in to the feedback at the detector. Both benches load the
+coarse output with cout's 10 fF wire, as in the core. The figures are from ``signoff sim`` of
+both benches at tt, ss and ff (2026-12-23, schematic, mended fine cell, coarse line with its
+dummy, wider entry pfets and output stage, lines on linereg's rails, lock codes 7, 8, 2, 10 and
+3, 11).
 
 .. list-table:: Line benches, 800 MHz, schematic
    :header-rows: 1
@@ -754,60 +756,60 @@ coarse line with its dummy, lines on linereg's rails).
      - 3
    * - Fine step, mean over codes 3 to 15 (ps)
      - 15.00
-     - 18.85
-     - 11.41
+     - 18.89
+     - 11.39
    * - Fine cell's own stage t_d (ps)
-     - 148.5
+     - 148.6
      - 184.5
      - 116.0
    * - Coarse step at the lock code (ps; fine steps)
-     - 147.7; 9.85
-     - 188.0; 9.97
-     - 112.8; 9.88
+     - 147.6; 9.84
+     - 189.7; 10.04
+     - 114.3; 10.04
    * - Fine span less one coarse step (fine steps)
-     - 2.15
-     - 2.03
-     - 2.12
+     - 2.16
+     - 1.96
+     - 1.96
    * - Δt1, Δt2 against the coarse step
-     - 0.203, 0.507
-     - 0.199, 0.502
-     - 0.203, 0.504
+     - 0.202, 0.507
+     - 0.198, 0.498
+     - 0.200, 0.497
    * - Δt1, Δt2 against the cell's own stage
      - 0.201, 0.504
      - 0.203, 0.512
-     - 0.197, 0.490
+     - 0.197, 0.489
    * - Inner steps' alternation, up and down (steps)
-     - −0.005, +0.006
-     - +0.022, −0.030
-     - −0.047, +0.066
+     - +0.000, −0.001
+     - +0.027, −0.037
+     - −0.046, +0.065
    * - Nominal DNL (steps)
-     - 0.091
-     - 0.110
-     - 0.119
+     - 0.073
+     - 0.107
+     - 0.154
    * - Cell's fixed part with finebuf (ps)
-     - 586
-     - 696
-     - 469
+     - 584
+     - 692
+     - 471
    * - Lowest lock frequency (MHz)
-     - 250.3
-     - 199.4
-     - 332.0
+     - 249.3
+     - 198.3
+     - 330.6
    * - Highest frequency with 40% high and low at the top code (MHz)
      - 1250
      - 1000
      - 1250
    * - Duty at the top code, 800 MHz (% high)
-     - 50.9
-     - 51.1
-     - 50.1
+     - 47.2
+     - 48.3
+     - 46.4
    * - Start delay at coarse 0, fine 3, to the detector (ns)
-     - 2.435
-     - 3.026
-     - 1.906
+     - 2.521
+     - 3.114
+     - 1.975
    * - Margin under three periods; needed for extraction (ps)
-     - 1315; 449
-     - 724; 555
-     - 1844; 353
+     - 1229; 465
+     - 636; 570
+     - 1775; 365
 
 The needed margin is two fine steps and a fifth of the line's part of the start delay, for a
 line 20% slower once extracted. Before the mend the coarse bench's start delay at ss was 272 ps
@@ -822,11 +824,11 @@ Quiet rails
 
 linereg (``spice/linereg.spice``) makes three rails from vdd with source followers of the kit's
 3.3 V native nfet at 0.9 µm on RC-filtered copies of vdd (poles at 200 and 206 kHz, gate
-filters of 100 and 250 pF of thin-oxide nfet). vdd_coarse feeds the coarse line (one follower of
-100 µm), vdd_line the loop's fine cell and finebuf (twelve), and vdd_copy the monitor's copy and
-its finebuf (twelve, with a gate filter of its own). Bleeders of 8, 8 and 25 µA hold the
-followers in conduction, and the rails have output capacitors of 16, 16 and 5.6 pF. Every other
-block stays on vdd or vdd_dqs.
+filters of 100 and 250 pF of thin-oxide nfet). vdd_coarse feeds the coarse line and its
+16-stage dummy (five followers of 93.5 µm), vdd_line the loop's fine cell and finebuf (twelve of
+100 µm), and vdd_copy the monitor's copy and its finebuf (twelve, with a gate filter of its
+own). Bleeders of 8 µA hold each follower in conduction, and the rails have output capacitors
+of 5.6, 16 and 16 pF. Every other block stays on vdd or vdd_dqs.
 
 The linereg bench (``bench/linereg.sp`` with ``bench/linereg.py``) loads the rails with the
 whole core at 800 MHz at the corner's lock code. A 12 ns run finds the loaded rail levels, and
@@ -836,8 +838,9 @@ both line outputs high gives the current of the vdd gates that the lines drive, 
 second linereg, whose rails carry kit resistors drawing each rail's measured current, takes
 20 mV pp of 10 MHz on vdd. "Settled" is every one-period average within 0.5 mV of the final
 value, about 1.4 ps at the pad at tt. The bench feeds no row, so CI does not run it. The figures
-below come from ``signoff sim`` runs of 2026-12-22 on the schematic, at lock codes (6, 10),
-(1, 12) and (3, 4) at tt, ss and ff, 4.2 to 7.4 minutes a corner.
+below come from ``signoff sim`` runs of 2026-12-23 on the schematic at tt, ss and ff and from
+``make crossings`` the same day at the four crossing corners, each at its process corner's lock
+code.
 
 .. list-table:: linereg bench, schematic, 800 MHz, at the lock code
    :header-rows: 1
@@ -847,91 +850,134 @@ below come from ``signoff sim`` runs of 2026-12-22 on the schematic, at lock cod
      - tt
      - ss
      - ff
+     - ss, 1.71 V, −40 °C
      - ff, 1.71 V, 125 °C
+     - ss, low R·C
+     - ff, high R·C
+   * - Lock code (coarse, fine)
+     -
+     - 7, 8
+     - 2, 10
+     - 3, 11
+     - 2, 10
+     - 3, 11
+     - 2, 10
+     - 3, 11
    * - Drop below vdd, line / copy / coarse (mV)
      - ≤ 400
-     - 277 / 278 / 307
-     - 231 / 232 / 222
-     - 303 / 304 / 317
-     - 182 / 183 / 198
+     - 279 / 279 / 278
+     - 234 / 234 / 231
+     - 306 / 307 / 306
+     - 331 / 332 / 328
+     - 187 / 187 / 186
+     - 234 / 235 / 232
+     - 306 / 307 / 305
    * - Vds − Vdsat of the followers, line / copy / coarse (mV)
      - ≥ 50 at ff, 1.71 V, 125 °C
-     - 183 / 184 / 192
-     - 103 / 104 / 100
-     - 232 / 232 / 237
-     - 55.8 / 56.3 / 60.5
+     - 183 / 184 / 178
+     - 103 / 104 / 99
+     - 231 / 232 / 227
+     - 260 / 261 / 255
+     - 56 / 57 / 53
+     - 104 / 104 / 100
+     - 231 / 232 / 227
    * - vdd_line ripple for 20 mV pp of 10 MHz on vdd (mV pp)
      - ≤ 4, tt
-     - 1.33 (23.5 dB)
+     - 1.36 (23.4 dB)
      -
      -
      -
+     -
+     -
+     -
+   * - vdd_coarse − vdd_line (mV)
+     -
+     - 1.0
+     - 2.7
+     - 0.6
+     - 3.1
+     - 0.5
+     - 2.5
+     - 0.8
    * - vdd_copy − vdd_line, copy running (mV)
      - within 1
+     - −0.49
+     - −0.48
      - −0.47
-     - −0.47
-     - −0.43
-     - −0.33
+     - −0.55
+     - −0.35
+     - −0.46
+     - −0.50
    * - vdd_copy settled after mon_en rises (ns); its step (mV)
      - within the two dropped logic cycles (20 ns)
-     - 8.75; −166
-     - 10.0; −194
-     - 6.25; −138
-     - 8.75; −162
+     - 8.75; −168
+     - 10.00; −197
+     - 6.25; −141
+     - 10.00; −144
+     - 7.50; −167
+     - 10.00; −190
+     - 6.25; −148
    * - vdd_line after a fine step: settled (ns), peak (mV), static shift (mV)
      - one period (1.25 ns)
-     - 3.75, 2.7, −0.32
-     - 6.25, 14.1, −0.38
-     - 3.75, 3.3, −0.30
-     - 3.75, 6.5, −0.38
+     - 3.75, 3.7, −2.41
+     - 6.25, 12.3, 1.29
+     - 3.75, 6.6, −2.09
+     - 1.25, 4.0, 0.90
+     - 3.75, 4.2, −2.92
+     - 6.25, 12.5, 1.29
+     - 3.75, 6.4, −2.08
    * - vdd_coarse after a coarse step: settled (ns), static shift (mV)
      - one period
-     - 6.25, −5.3
-     - 13.75, −10.6
-     - 6.25, −5.6
-     - 10.0, −8.1
+     - 1.25, −0.07
+     - 3.75, 0.10
+     - 2.50, 0.03
+     - 5.00, 0.33
+     - 2.50, 0.03
+     - 3.75, 0.10
+     - 2.50, 0.01
    * - vdd_line settled after a coarse step (ns)
      - one period
-     - 6.25
+     - 5.00
      - 6.25
      - 3.75
-     - 5.0
+     - 6.25
+     - 5.00
+     - 6.25
+     - 3.75
    * - vdd_line's move when mon_en falls (mV)
      -
+     - 0.021
+     - 0.025
+     - 0.019
+     - 0.014
      - 0.020
+     - 0.036
      - 0.027
-     - 0.037
-     - 0.038
-   * - Static current of the gates the lines drive, DQS driver / clk_driver / replica / monitor (µA)
-     -
-     - 0.17 / 0.02 / 0.02 / 0.02
-     - 0.96 / 0.12 / 0.12 / 0.12
-     - 0.10 / 0.01 / 0.01 / 0.01
-     - 15.8 / 1.4 / 1.4 / 1.4
    * - Bias current, the bleeders (µA)
      - ≤ 50
-     - 33.4
-     - 28.7
-     - 41.3
-     - 33.7
+     - 19.7
+     - 16.6
+     - 24.1
+     - 17.8
+     - 19.7
+     - 22.5
+     - 17.8
    * - Load current, line / copy / coarse (mA)
      -
-     - 0.99 / 0.98 / 0.13
-     - 1.00 / 0.99 / 0.05
-     - 0.97 / 0.96 / 0.09
-     - 0.98 / 0.98 / 0.09
+     - 1.02 / 1.01 / 0.39
+     - 1.05 / 1.04 / 0.39
+     - 1.04 / 1.03 / 0.40
+     - 0.90 / 0.89 / 0.32
+     - 1.06 / 1.05 / 0.41
+     - 1.05 / 1.04 / 0.39
+     - 1.04 / 1.03 / 0.40
+
 
 The drop, the saturation margin, the ripple, the copy's match and settling and the bias meet the
-plan at every corner run. Two things do not, and are listed in ``signoff/pending``:
-
-- At ss, 1.71 V, −40 °C the lines stop passing the 800 MHz clock on the rail (vdd_line about
-  1.39 to 1.42 V), so the bench has no figures there. The pulses narrow stage by stage in the
-  fine cell's chain A after the crossing from chain B, whose quarter-width pfets restore the
-  untimed edge, and the output stays high. The coarse and fine benches fail there the same way.
-- No rail settles within one period after a code change. A change garbles one wave, the line
-  draws less charge for a period, and the rail recovers with C/gm. Six periods after a switch,
-  where the loop's decision is taken, vdd_line has settled at every corner and vdd_coarse at
-  tt and ff; at ss vdd_coarse, at a few stages' current, takes 13.75 ns.
+plan at every corner run, the crossings included. No rail settles within one period after a
+code change, which the plan aims at, and this is listed in ``signoff/pending``. A change garbles
+one wave, the line draws less charge for a period, and the rail recovers with C/gm. Six periods
+after a switch, where the loop's decision is taken, every rail has settled at every corner.
 
 The first linereg had three coarse followers, 48 pF on each fine rail, 17 pF on vdd_coarse and
 12 µA bleeders. Its bench runs of the same day gave the same drop on the fine rails, vdd_coarse
@@ -1261,13 +1307,13 @@ Block benches at the crossing corners
 ``make crossings`` runs each block's bench once, outside CI, at four corners that cross the
 sign-off corners: slow and cold (ss, 1.71 V, −40 °C), fast and hot at low supply (ff, 1.71 V,
 125 °C), and passives against transistors (ss at 1.71 V and 125 °C with low resistors and
-capacitors, ff at 1.89 V and −40 °C with high ones). The figures come from the schematic.
-The table below is from before the quiet rails. On the rails (``signoff sim bench/crossings.toml
-coarse fine``, first linereg, 2026-12-22) the coarse and fine benches gave a fine step of 13.5,
-19.9 and 12.6 ps, lock_low 296, 194 and 324 MHz and lock_high 1250, 800 and 1250 MHz at ff
-1.71 V 125 °C, ss with low R and C, and ff with high R and C, and failed at ss 1.71 V −40 °C,
-where the fine cell stops passing the clock (design failures). The linereg bench there failed
-the same way, and at ff 1.71 V 125 °C gave the figures in Quiet rails, above.
+capacitors, ff at 1.89 V and −40 °C with high ones). The figures come from the schematic. The
+coarse, fine and linereg benches ran on the lines' rails (``signoff sim bench/crossings.toml``,
+2026-12-23, each at its process corner's lock code); the linereg figures are in Quiet rails,
+above. The fine figures at ff, 1.71 V, 125 °C come from the bench's script rerun on that run's
+waves after it learned to set aside an edge garbled by the next switch. The rx, div8, bbpd and
+drivers rows are from the runs of 2026-12-21; those blocks run from vdd, and nothing in them has
+changed since.
 
 .. list-table:: Block benches at the crossing corners, schematic
    :header-rows: 1
@@ -1280,46 +1326,64 @@ the same way, and at ff 1.71 V 125 °C gave the figures in Quiet rails, above.
      - ff, 1.89 V, −40 °C, high R and C
    * - coarse
      - lock_low, at most 533 MHz
-     - 287
-     - 373
-     - 269
-     - 486
+     - 141
+     - 303
+     - 199
+     - 329
    * - coarse
      - lock_high, at least 800 MHz
-     - 1000
+     - 800
      - 1250
      - 1000
-     - 1600
+     - 1250
    * - coarse
-     - Duty cycle at the top code, 800 MHz (%)
-     - 47.4
-     - 49.2
-     - 47.4
-     - 49.6
+     - Duty cycle at the top code, 800 MHz (% high)
+     - 43.5
+     - 47.9
+     - 48.2
+     - 46.4
    * - coarse
-     - Coarse step t_d (ps)
-     - 133
-     - 102
-     - 142
-     - 78
+     - Coarse stage t_d (ps)
+     - 270.1
+     - 126.2
+     - 192.3
+     - 115.9
+   * - coarse
+     - Start delay at coarse 0, fine 3 (ns); margin under three periods (ps)
+     - 4.086; −336
+     - 2.177; 1573
+     - 3.102; 648
+     - 1.981; 1769
    * - fine
      - fine_step, at most 25 ps
-     - 12.6
-     - 10.4
-     - 13.9
-     - 8.1
+     - 25.79 (missed)
+     - 12.47
+     - 18.89
+     - 11.39
    * - fine
      - fine_cover, at least 1 step
-     - 1.48
-     - 2.20
-     - 1.82
-     - 2.30
+     - 1.81
+     - 1.91
+     - 1.96
+     - 1.97
    * - fine
      - Monotonic, nominal DNL (steps)
-     - 1, 0.13
-     - 1, 0.04
-     - 1, 0.10
-     - 1, 0.06
+     - 1, 0.25
+     - 1, 0.15
+     - 1, 0.11
+     - 1, 0.15
+   * - fine
+     - One coarse step at the lock code (fine steps)
+     - 10.19
+     - 10.09
+     - 10.04
+     - 10.03
+   * - fine
+     - vdd_line (V)
+     - 1.384
+     - 1.530
+     - 1.482
+     - 1.585
    * - rx
      - Valid; rising delay at a 100 ps edge (ps)
      - 1; 68.9
@@ -1375,23 +1439,23 @@ the same way, and at ff 1.71 V 125 °C gave the figures in Quiet rails, above.
      - +0.9, −4.2
      - −2.9, −6.0
 
-Every block works at the four corners, and every specification row that a block bench's figure
-is holds there. The coarse figures are from the present fine cell (4.5 times the coarse width);
-the fine figures are from the present cell too, from the one-transient fine bench run at the
-four corners with ``signoff sim bench/crossings.toml fine`` (2026-12-21, 5 to 6 minutes a
-corner). The corners with the passives
-swapped give the same line figures as the sign-off ss and ff corners to three digits, since the
-lines' benches have no kit resistor or capacitor in their delay path.
+Every block works at the four corners. At ss, 1.71 V, −40 °C the fine step misses its row by
+0.79 ps: vdd_line sits 331 mV under vdd there, the most of any corner, because the native
+follower's Vgs grows at cold, and the line's t_d is 247.9 ps (design failures, "Coarse output at
+slow and cold"). The search's start delay there is past three periods, so at that corner the loop
+locks at four. Both are listed in ``signoff/pending`` (``line_ss_cold``). The corners with the
+passives swapped give the same line figures as the sign-off ss and ff corners to within a few
+tenths of a picosecond, since the lines' benches have no kit resistor or capacitor in their delay
+path.
 
-Four figures move at the crossings enough to note. The DQS driver runs 13.9 ps behind
-clk_driver on the rising edge at ff, 1.71 V and 125 °C, against +3.8 ps at tt and −2.9 ps at ff,
-1.89 V and −40 °C, so at that corner the pad lands 10 to 17 ps later against the replica; the
-static phase error at the crossing corners was not run. The receiver moves 0.20 ps per ps of input
-edge at ss and −40 °C, twice the plan's 0.1. The detector's hysteresis grows to 8 ps at ss and
-−40 °C, which widens the band in which the loop can freeze but does not move the offset. With
-the present fine cell the top code passes 1000 MHz at ss instead of 1250 MHz, still above
-800 MHz.
+Four figures of the blocks on vdd move at the crossings enough to note. The DQS driver runs
+13.9 ps behind clk_driver on the rising edge at ff, 1.71 V and 125 °C, against +3.8 ps at tt and
+−2.9 ps at ff, 1.89 V and −40 °C, so at that corner the pad lands 10 to 17 ps later against the
+replica; the static phase error at the crossing corners was not run. The receiver moves 0.20 ps
+per ps of input edge at ss and −40 °C, twice the plan's 0.1. The detector's hysteresis grows to
+8 ps at ss and −40 °C, which widens the band in which the loop can freeze but does not move the
+offset.
 
-The first run (rx, div8, bbpd, drivers, coarse and fine at the four corners, with the earlier
-fine cell) took 137 minutes, about 13 minutes for each coarse run, 10 for each fine run and 1 to
-8 for the others. The coarse rerun with the present cell took 23 to 26 minutes a corner.
+The coarse, fine and linereg benches at ss, 1.71 V, −40 °C took 11 minutes together, three at
+once (2026-12-23). The first run of rx, div8, bbpd and drivers at the four corners took 1 to 8
+minutes a bench and corner.

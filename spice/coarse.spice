@@ -9,32 +9,32 @@
 * before the entry sit high and pass nothing.
 
 * entry gates
-XE0 in sel25 e0 vdd vss nand2 k=1
-XE1 in sel24 e1 vdd vss nand2 k=1
-XE2 in sel23 e2 vdd vss nand2 k=1
-XE3 in sel22 e3 vdd vss nand2 k=1
-XE4 in sel21 e4 vdd vss nand2 k=1
-XE5 in sel20 e5 vdd vss nand2 k=1
-XE6 in sel19 e6 vdd vss nand2 k=1
-XE7 in sel18 e7 vdd vss nand2 k=1
-XE8 in sel17 e8 vdd vss nand2 k=1
-XE9 in sel16 e9 vdd vss nand2 k=1
-XE10 in sel15 e10 vdd vss nand2 k=1
-XE11 in sel14 e11 vdd vss nand2 k=1
-XE12 in sel13 e12 vdd vss nand2 k=1
-XE13 in sel12 e13 vdd vss nand2 k=1
-XE14 in sel11 e14 vdd vss nand2 k=1
-XE15 in sel10 e15 vdd vss nand2 k=1
-XE16 in sel9 e16 vdd vss nand2 k=1
-XE17 in sel8 e17 vdd vss nand2 k=1
-XE18 in sel7 e18 vdd vss nand2 k=1
-XE19 in sel6 e19 vdd vss nand2 k=1
-XE20 in sel5 e20 vdd vss nand2 k=1
-XE21 in sel4 e21 vdd vss nand2 k=1
-XE22 in sel3 e22 vdd vss nand2 k=1
-XE23 in sel2 e23 vdd vss nand2 k=1
-XE24 in sel1 e24 vdd vss nand2 k=1
-XE25 in sel0 e25 vdd vss nand2 k=1
+XE0 in sel25 e0 vdd vss nand2 k=1 kp=2 $ pfets doubled: in swings to vdd, above the rail, and overdrives the stack
+XE1 in sel24 e1 vdd vss nand2 k=1 kp=2
+XE2 in sel23 e2 vdd vss nand2 k=1 kp=2
+XE3 in sel22 e3 vdd vss nand2 k=1 kp=2
+XE4 in sel21 e4 vdd vss nand2 k=1 kp=2
+XE5 in sel20 e5 vdd vss nand2 k=1 kp=2
+XE6 in sel19 e6 vdd vss nand2 k=1 kp=2
+XE7 in sel18 e7 vdd vss nand2 k=1 kp=2
+XE8 in sel17 e8 vdd vss nand2 k=1 kp=2
+XE9 in sel16 e9 vdd vss nand2 k=1 kp=2
+XE10 in sel15 e10 vdd vss nand2 k=1 kp=2
+XE11 in sel14 e11 vdd vss nand2 k=1 kp=2
+XE12 in sel13 e12 vdd vss nand2 k=1 kp=2
+XE13 in sel12 e13 vdd vss nand2 k=1 kp=2
+XE14 in sel11 e14 vdd vss nand2 k=1 kp=2
+XE15 in sel10 e15 vdd vss nand2 k=1 kp=2
+XE16 in sel9 e16 vdd vss nand2 k=1 kp=2
+XE17 in sel8 e17 vdd vss nand2 k=1 kp=2
+XE18 in sel7 e18 vdd vss nand2 k=1 kp=2
+XE19 in sel6 e19 vdd vss nand2 k=1 kp=2
+XE20 in sel5 e20 vdd vss nand2 k=1 kp=2
+XE21 in sel4 e21 vdd vss nand2 k=1 kp=2
+XE22 in sel3 e22 vdd vss nand2 k=1 kp=2
+XE23 in sel2 e23 vdd vss nand2 k=1 kp=2
+XE24 in sel1 e24 vdd vss nand2 k=1 kp=2
+XE25 in sel0 e25 vdd vss nand2 k=1 kp=2
 Cin in vss 15f $ est. wire along the entry gates
 
 * stages, the first one's idle input held high like the others
@@ -64,7 +64,8 @@ XS21 s20 e21 s21 vdd vss stage k=1
 XS22 s21 e22 s22 vdd vss stage k=1
 XS23 s22 e23 s23 vdd vss stage k=1
 XS24 s23 e24 s24 vdd vss stage k=1
-XS25 s24 e25 out vdd vss stage k=1
+XS25a s24 e25 s25n vdd vss nand2 k=1 $ last stage, first half as the others
+XS25b s25n vdd out vdd vss nand2 k=3 $ drives the cout wire and two cells' inputs, 16 fF
 
 * Dummy line. Code k enters dummy stage k, so k stages fewer toggle as the main line toggles
 * k more. Its entries hang on a buffer so that in sees one gate more, not sixteen.

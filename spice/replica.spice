@@ -18,7 +18,7 @@ xrx pad rxo vdd vss rx k=0.25
 xbuf rxo out vdd vss rxbuf k=0.25
 
 * quarter of rxbuf's loads; the detector input on out stands in for the two detector clocks
-xcoarse_in out vdd vss gateload wn={0.25*27*0.84} wp={0.25*27*1.26} l=0.18 $ 26 entries and the dummy's buffer
+xcoarse_in out vdd vss gateload wn={0.25*27*0.84} wp={0.25*(26*2.52+1.26)} l=0.18 $ 26 entries and the dummy's buffer
 xdiv_in out vdd vss gateload wn=0.42 wp=0.42 l=0.15
 cwire out vss 7.5f $ est. wire, a quarter of the clock spine
 .ends replica

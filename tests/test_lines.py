@@ -407,6 +407,40 @@ def test_fine_extra_edge_fails(tmp_path):
         figures(fine_run(tmp_path, spurious=spurious))
 
 
+def test_fine_garbled_edge_of_the_next_switch_after_a_coarse_step_back(tmp_path):
+    # after the step back an edge comes 250 ps ahead of the window before's delay, and an edge
+    # that leaves the cell after the next fine switch lands within half a period of it
+    plan = lines.FINE_WINDOWS
+    window = next(k for k in range(1, len(plan)) if plan[k - 1][1] == 1 and plan[k][1] == 0)
+    end = fine_switches()[window]
+    first = window_edge(plan, window)
+    for base in np.arange(1.5e-9, 2.75e-9, 10e-12):
+        before = fine_delay(plan[window - 1][0], 1, base=base, coarse_step=250e-12)
+        now = fine_delay(plan[window][0], 0, base=base, coarse_step=250e-12)
+        refs = REF + PERIOD * np.arange(first, first + plan[window][2])
+        hits = [r for r in refs if r + 0.3e-9 < end and end - 0.45e-9 < r + before < end]
+        if hits and before - now > 0.2e-9:
+            break
+    else:
+        pytest.fail("no edge of the window lands before the switch")
+    spurious = hits[0] + before + 0.55e-9
+    assert spurious - 50e-12 > end
+    (tmp_path / "clean").mkdir()
+    (tmp_path / "garbled").mkdir()
+    clean = figures(fine_run(tmp_path / "clean", base=base, coarse_step=250e-12))
+    garbled = figures(fine_run(tmp_path / "garbled", base=base, coarse_step=250e-12, spurious=spurious))
+    assert garbled == clean
+
+
+def test_fine_extra_edge_before_the_next_switch_still_fails(tmp_path):
+    plan = lines.FINE_WINDOWS
+    window = next(k for k in range(1, len(plan)) if plan[k - 1][1] == 1 and plan[k][1] == 0)
+    edge = REF + window_edge(plan, window, 2) * PERIOD
+    spurious = edge + fine_delay(plan[window][0], 0, coarse_step=250e-12) - 0.4e-9
+    with pytest.raises(lines.BenchError, match="edges within half a period"):
+        figures(fine_run(tmp_path, coarse_step=250e-12, spurious=spurious))
+
+
 def test_fine_windows_out_of_order_fail(tmp_path):
     plan = list(lines.FINE_WINDOWS)
     plan[5], plan[6] = plan[6], plan[5]

@@ -25,33 +25,35 @@ xrxbuf rxo ck vdd 0 rxbuf
 
 * ck loads: the coarse entry gates, one of them entering its stage, the divider and the two
 * detectors under test, which stand for the loop's and the monitor's
-xe0 ck 0 e0 vdd_coarse 0 nand2 k=1
-xe1 ck 0 e1 vdd_coarse 0 nand2 k=1
-xe2 ck 0 e2 vdd_coarse 0 nand2 k=1
-xe3 ck 0 e3 vdd_coarse 0 nand2 k=1
-xe4 ck 0 e4 vdd_coarse 0 nand2 k=1
-xe5 ck 0 e5 vdd_coarse 0 nand2 k=1
-xe6 ck 0 e6 vdd_coarse 0 nand2 k=1
-xe7 ck 0 e7 vdd_coarse 0 nand2 k=1
-xe8 ck 0 e8 vdd_coarse 0 nand2 k=1
-xe9 ck 0 e9 vdd_coarse 0 nand2 k=1
-xe10 ck 0 e10 vdd_coarse 0 nand2 k=1
-xe11 ck 0 e11 vdd_coarse 0 nand2 k=1
-xe12 ck 0 e12 vdd_coarse 0 nand2 k=1
-xe13 ck 0 e13 vdd_coarse 0 nand2 k=1
-xe14 ck 0 e14 vdd_coarse 0 nand2 k=1
-xe15 ck 0 e15 vdd_coarse 0 nand2 k=1
-xe16 ck 0 e16 vdd_coarse 0 nand2 k=1
-xe17 ck 0 e17 vdd_coarse 0 nand2 k=1
-xe18 ck 0 e18 vdd_coarse 0 nand2 k=1
-xe19 ck 0 e19 vdd_coarse 0 nand2 k=1
-xe20 ck 0 e20 vdd_coarse 0 nand2 k=1
-xe21 ck 0 e21 vdd_coarse 0 nand2 k=1
-xe22 ck 0 e22 vdd_coarse 0 nand2 k=1
-xe23 ck 0 e23 vdd_coarse 0 nand2 k=1
-xe24 ck 0 e24 vdd_coarse 0 nand2 k=1
-xe25 ck vdd e25 vdd_coarse 0 nand2 k=1
-xs25 vdd e25 cout vdd_coarse 0 stage k=1
+xe0 ck 0 e0 vdd_coarse 0 nand2 k=1 kp=2
+xe1 ck 0 e1 vdd_coarse 0 nand2 k=1 kp=2
+xe2 ck 0 e2 vdd_coarse 0 nand2 k=1 kp=2
+xe3 ck 0 e3 vdd_coarse 0 nand2 k=1 kp=2
+xe4 ck 0 e4 vdd_coarse 0 nand2 k=1 kp=2
+xe5 ck 0 e5 vdd_coarse 0 nand2 k=1 kp=2
+xe6 ck 0 e6 vdd_coarse 0 nand2 k=1 kp=2
+xe7 ck 0 e7 vdd_coarse 0 nand2 k=1 kp=2
+xe8 ck 0 e8 vdd_coarse 0 nand2 k=1 kp=2
+xe9 ck 0 e9 vdd_coarse 0 nand2 k=1 kp=2
+xe10 ck 0 e10 vdd_coarse 0 nand2 k=1 kp=2
+xe11 ck 0 e11 vdd_coarse 0 nand2 k=1 kp=2
+xe12 ck 0 e12 vdd_coarse 0 nand2 k=1 kp=2
+xe13 ck 0 e13 vdd_coarse 0 nand2 k=1 kp=2
+xe14 ck 0 e14 vdd_coarse 0 nand2 k=1 kp=2
+xe15 ck 0 e15 vdd_coarse 0 nand2 k=1 kp=2
+xe16 ck 0 e16 vdd_coarse 0 nand2 k=1 kp=2
+xe17 ck 0 e17 vdd_coarse 0 nand2 k=1 kp=2
+xe18 ck 0 e18 vdd_coarse 0 nand2 k=1 kp=2
+xe19 ck 0 e19 vdd_coarse 0 nand2 k=1 kp=2
+xe20 ck 0 e20 vdd_coarse 0 nand2 k=1 kp=2
+xe21 ck 0 e21 vdd_coarse 0 nand2 k=1 kp=2
+xe22 ck 0 e22 vdd_coarse 0 nand2 k=1 kp=2
+xe23 ck 0 e23 vdd_coarse 0 nand2 k=1 kp=2
+xe24 ck 0 e24 vdd_coarse 0 nand2 k=1 kp=2
+xe25 ck vdd e25 vdd_coarse 0 nand2 k=1 kp=2
+xs25a vdd e25 s25n vdd_coarse 0 nand2 k=1
+xs25b s25n vdd cout vdd_coarse 0 nand2 k=3
+xdb1 ck vdd dbn vdd_coarse 0 nand2 k=1 $ the dummy line's buffer
 cw_cout cout 0 10f $ est. wire
 cin ck 0 15f $ est. wire along the entry gates
 cw_ck ck 0 30f $ est. wire

@@ -22,14 +22,15 @@ xrx ref_in rxo vdd 0 rx
 xrxbuf rxo ck vdd 0 rxbuf
 
 * ck loads: gates of the other 25 coarse entries, the divider and the two detector clocks
-xentries ck vdd 0 gateload wn=21 wp=31.5 l=0.18 $ input a of 25 entry NAND2
+xentries ck vdd 0 gateload wn=21.84 wp=64.26 l=0.18 $ input a of 25 entry NAND2 (pfets doubled) and the dummy's buffer
 xclocks ck vdd 0 gateload wn=23.5 wp=16.4 l=0.15 $ clk gates of div8 and of both bbpd
 cin ck 0 15f $ est. wire along the entry gates
 cw_ck ck 0 30f $ est. wire
 
 * coarse line at code 0: its entry gate and last stage
-xe25 ck vdd e25 vdd_coarse 0 nand2 k=1
-xs25 vdd e25 cout vdd_coarse 0 stage k=1
+xe25 ck vdd e25 vdd_coarse 0 nand2 k=1 kp=2
+xs25a vdd e25 s25n vdd_coarse 0 nand2 k=1
+xs25b s25n vdd cout vdd_coarse 0 nand2 k=3
 cw_cout cout 0 10f $ est. wire
 xmi1 cout vdd mib vdd_copy 0 nand2 k=1 $ input buffer of the monitor copy
 xmi2 mib vdd mc0 vdd_copy 0 nand2 k=2

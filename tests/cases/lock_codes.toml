@@ -5,25 +5,25 @@
 # from the bench runs of 2026-12-22. With the coarse line's dummy, vdd_coarse no longer moves
 # with the coarse code. The breakdown bench looks for the lock pair within two fine codes of
 # them. The model bench holds the assembled core at them, and its decks and the loop deck start
-# the rails at these levels (volts). tt and ss lock at three periods, ff at two. On the tables
-# made at these codes the model locks at tt one fine code higher, at 7, 7.
+# the rails at these levels (volts). tt and ss lock at three periods, ff at two. The tables
+# made at these codes lock the model at the same codes.
 [tt]
 coarse = 7
-fine = 6
-vdd_coarse = 1.5237
-vdd_line = 1.5225
+fine = 8
+vdd_coarse = 1.5222
+vdd_line = 1.5212
 vdd_copy = 1.6560
 
 [ss]
 coarse = 2
-fine = 8
-vdd_coarse = 1.4809
-vdd_line = 1.4777
+fine = 10
+vdd_coarse = 1.4787
+vdd_line = 1.4760
 vdd_copy = 1.6400
 
 [ff]
 coarse = 3
-fine = 10
-vdd_coarse = 1.5856
-vdd_line = 1.5829
+fine = 11
+vdd_coarse = 1.5845
+vdd_line = 1.5838
 vdd_copy = 1.7000

@@ -59,21 +59,18 @@ low ones. That run ended SIGNOFF OPEN: every missed item is on the pending list.
 | Logic bench failed checks and cases (model, all corners' tables) | 0, 8 | 0 failed checks, 26 cases | | | logic | met |
 | Output bits unknown after reset (Icarus) | 0 | 0 | | | logic | met |
 
-The lines run from linereg's quiet rails, 0.18 to 0.32 V below vdd, and are 40 to 50%
-slower than at full supply. With 20 mV pp of 10 MHz ripple on the supplies the pad moves
-12.1 ps pp at tt with the rails and 54.0 ps pp with the lines on vdd (`make supply`, fixed codes).
-tt and ss lock at three periods of loop delay and ff at two. The search now steps at the loop's
-shortest fine code, and the fine counter acts on the second decision after every change, so a
-loop that holds four periods, as an extracted line 20% slower would at ss, still judges settled
-codes; the loop runs 534 ns from its preset against 394. The fine bench now takes the coarse
-step at the corner's lock code: it is 10.28, 9.53 and 9.53 fine steps there, because vdd_coarse
-sits apart from vdd_line and moves with the code, and a dummy line that holds the coarse line's
-current levelled the rails but waits for chains that hold Δt1 and Δt2 over corners. At ss
-1.71 V −40 °C the lines still stop passing the 800 MHz clock on their rails; a first mend of the
-fine cell passed there at fixed codes but tilted Δt1 across corners and was not adopted. Each
-change is in `doc/failures.rst`, and what is open is in `signoff/pending` with its cause and the
-fix in view. The supply ripple and jitter runs in the closed loop, the monitor's transistor
-bench, the logic's flow and the fine line's layout are not built yet.
+The lines run from linereg's quiet rails, 0.23 to 0.31 V below vdd at the sign-off corners, and
+are 40 to 50% slower than at full supply. With 20 mV pp of 10 MHz ripple on the supplies the pad
+moved 12.1 ps pp at tt with the rails and 54.0 ps pp with the lines on vdd (`make supply`, fixed
+codes, 2026-12-22, before the coarse line's dummy). tt and ss lock at three periods of loop delay
+and ff at two. One coarse step is 9.84, 10.04 and 10.04 fine steps at the lock codes at tt, ss
+and ff, with Δt1 and Δt2 within 1.5% of 0.2 and 0.5 of it (fine bench, `signoff sim`,
+2026-12-23). At ss, 1.71 V, −40 °C the lines pass 800 MHz and meet every line row but the fine
+step, 25.79 ps against 25, because vdd_line sits 331 mV under vdd there (`make crossings`,
+2026-12-23); the other three crossings meet every line row. What is open is in `signoff/pending`
+with its cause and the fix in view, and each design failure is in `doc/failures.rst`. The supply
+ripple and jitter runs in the closed loop, the monitor's transistor bench, the logic's flow and
+the fine line's layout are not built yet.
 
 Only a `signoff run` whose last line is SIGNOFF PASS signs lenvern off. The rows that are not
 met yet, and the parts of the specification that are not built yet, are listed with their
@@ -86,8 +83,13 @@ reasons in `signoff/pending`, which CI prints.
   eight stages and two crossing gates.
 - The fine cell is 4.5 times the coarse width, with crossing gates as wide as its stages, as wide
   as the power row allows once the monitor copy runs only a quarter of the time. The crossings
-  into chain A keep stage-width nfets with quarter pfets, and the cell's input gate is skewed to
-  keep the output's duty cycle.
+  into chain A restore the untimed edge through stage-width pfets driven from a shadow of chain
+  B, so the input gate needs no skew, and each enable comes from the one select before its stage,
+  so no enable of the path falls on a code change.
+- The coarse line's entry gates have twice the pfet width, because the reference swings to vdd
+  above their rail, and its last stage drives cout's wire at three times the width, so the line
+  keeps its duty cycle at ss, 1.71 V, −40 °C. A 16-stage dummy line on the same rail keeps its
+  current, and so vdd_coarse, the same at codes 0 to 16.
 - The monitor copy has its own enable (mon_en) on the second gate of its input buffer, so it runs
   only for calibration and readings, while the coarse line sees the same load either way.
 - The lock indicator freezes both codes on three alternating decisions and also on four that
