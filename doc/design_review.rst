@@ -91,9 +91,9 @@ Findings of the plan review
        no longer made one coarse step.
      - High
      - One stage design for both lines at the same length and ratios, scaled in width only.
-     - The fine bench's ``coarse_step_fine_steps`` at the lock code at tt, ss and ff: 10.28, 9.53
-       and 9.53 on linereg's rails (CI run of 2026-12-23, schematic), against 10.03, 10.18 and
-       9.70 with every block on vdd; the rails' difference is listed (``coarse_step_centring``).
+     - The fine bench's ``coarse_step_fine_steps`` at the lock code at tt, ss and ff: 9.84, 10.04
+       and 10.04 on linereg's rails with the coarse dummy (``signoff sim``, 2026-12-23,
+       schematic), against 10.03, 10.18 and 9.70 with every block on vdd.
    * - 8
      - The write clock was not aligned: clk_wr led the pad by 140 to 200 ps.
      - High
@@ -315,8 +315,9 @@ also gives the first version's.
      - The simulation budget used stale rates, and the settling figure had no bench that fits.
      - Medium
      - Budget rebased on recorded rates; settling measured with the lines unclocked.
-     - Each bench's minutes in ``doc/verification.rst``. The last CI run took 40.9 minutes on
-       an idle 8-core machine, within the 60 now allowed; the loops set it at about 30.
+     - Each bench's minutes in ``doc/verification.rst``. The last CI run took 75.8 minutes on
+       an idle 8-core machine on which the model's decks ran no faster for the commit before;
+       the loops set it, and the time is listed (``ci_time``).
 
 Findings of the review of the quiet rails
 -----------------------------------------
@@ -346,8 +347,10 @@ The review also asked for five repairs of the built design, listed after them as
      - Coarse bench's ``start_delay_ns`` and its margin at ss (``signoff sim``, 2026-12-23,
        schematic): see ``doc/verification.rst``; the margin the plan asks for extraction is
        listed in ``signoff/pending`` (``search_start_margin``). Logic bench case at ss with the
-       lines 20% slower, which starts past three periods and locks at 4.00 periods in 248
-       reference cycles with −12.6 ps (model, 2026-12-23). The extracted line: pending with the
+       lines 20% slower: on the tables before the coarse line's output mend it started past three
+       periods and locked at 4.00 periods in 248 reference cycles with −12.6 ps; on the present
+       tables it starts at 2.989 periods and locks at three (model, 2026-12-23), so no case now
+       locks at four, which is listed. The extracted line: pending with the
        drawn cell.
    * - 25
      - At ss the decision after a fine step judged an edge still 9.6 ps early, while calibration

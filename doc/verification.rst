@@ -11,32 +11,28 @@ schematic at the same corner.
 Benches and their minutes
 -------------------------
 
-The last CI run (``bash .ci/run`` on a clean clone of the commit that removed the capture slip
-from the listed misses, 2026-12-23, empty HOME, 8-core machine with nothing else running) ended
-SIGNOFF OPEN with the tables check passing, and took 40.9 minutes: about 1.2 for the unit tests
-and the logic's tests, 30.1 for the specification's benches and 9.7 for the four faults, which
-rerun the model bench at every corner three times and the logic bench once. The bound is 60
-minutes on an idle 8-core machine, so that a machine a third slower still lands well inside
-CI's 120; the specification aims at 30, which is listed as unmet. The run before it, of the
-commit that read the lock codes in one place, gave the same figures in 46.1 minutes (33.4 for
-the specification and 11.5 for the faults) and ended SIGNOFF FAIL only because its fault pass
-caught the capture slip, which was still listed as a miss. The bench minutes below are from
-that run.
+The last CI run (``bash .ci/run`` on a clean clone of the commit that mended the coarse line's
+output, 2026-12-23, empty HOME, 8-core machine with nothing else running) ended SIGNOFF OPEN with
+the tables check passing, and took 75.8 minutes: about 1.2 for the unit tests and the logic's
+tests, 58.4 for the specification's benches and 16.0 for the four faults, which rerun the model
+bench at every corner three times and the logic bench once. The bound is 60 minutes on an idle
+8-core machine, so that a machine a third slower still lands well inside CI's 120, and the
+specification aims at 30; both are listed as unmet (``ci_time``). The two runs before it, on
+another machine, took 40.9 and 35 minutes.
 
-The three loops set the specification's part. Each now runs 534 ns from its preset, against
-394 ns before, because the fine counter acts every third logic cycle. Their ngspice took 27.2,
-26.9 and 28.1 minutes of CPU at tt, ss and ff in the last CI run and 29.0, 29.1 and 31.1 in the
-run before it. Alone, the three loops at once under ``signoff sim`` on the same idle machine
-after that CI run (2026-12-23), they took 22.8, 22.4 and 24.1 minutes of CPU, so the rest of CI
-costs the loops about a fifth of their time. The faults took 11.5 minutes against 13.5 to 15.3 in the runs before, since the
-model bench now splits its fine sweep into two decks side by side and runs its assembled core
-at 5 ps (Design failures, Benches). Signoff starts the faults' tt and ss runs first and their
-ff runs when the first of them end. The rx, div8, bbpd and drivers benches feed no row, so
-signoff does not run them in CI. The previous clean-clone runs took 46.0 minutes on one 8-core
-machine and 64 on another, with the loops at 28 and 38 to 41 minutes of CPU for 394 ns.
+The three loops set the specification's part. Their ngspice took 55.6, 50.4 and 55.1 minutes of
+CPU at tt, ss and ff for 534, 504 and 564 ns, against 27.2, 26.9 and 28.1 for 534 ns on the
+other machine. The machine accounts for it: run side by side on the machine of the last run, the
+model bench at tt took the same CPU minutes for the commit before the coarse line's mend and for
+the mend (core deck 1.19 and 1.48, fine decks 2.38 and 2.43, assembled core 3.54 and 3.59,
+``signoff sim``, 2026-12-23), and the three loops of the mend under ``signoff sim`` with five
+other runs on the machine took about 37 minutes of CPU each. Signoff starts the faults' tt and
+ss runs first and their ff runs when the first of them end. The rx, div8, bbpd, drivers and
+linereg benches feed no row, so signoff does not run them in CI.
 
 Each bench's wall-clock minutes at each corner below come from the files signoff wrote in its
-run folders during the CI run of the commit that read the lock codes in one place. A bench runs one ngspice thread, except that the model
+run folders during the CI run of the commit that read the lock codes in one place, on the faster
+machine. A bench runs one ngspice thread, except that the model
 bench runs up to three table decks side by side. The table and line decks run at nice 10, so
 that they take the cores the loops leave. ``make test`` runs signoff with nine jobs on eight
 cores, so that the ff loop, the ninth job in the order of the specification's rows, starts at
@@ -111,11 +107,9 @@ code (``tests/cases/lock_codes.toml``), and the window with mon_en high starts 1
 mon_en rises, the two logic cycles whose decisions the monitor drops. The bench checks that
 vdd_copy has settled within 1 mV before that window. The fine counter acts on the second
 decision after every change, every third logic cycle. The figures are from the loop bench in
-the last CI run (``bash .ci/run`` on a clean clone of the commit that read the lock codes in one
-place, 2026-12-23, schematic, 5 ps deck without bypass, the presets of
-``tests/cases/loop_presets.toml``). The logic that acted every second cycle and one cycle late
-after a carry gave the same lock codes and phase errors within 0.1 ps in 394 ns (CI run of
-2026-12-22).
+the last CI run (``bash .ci/run`` on a clean clone of the commit that mended the coarse line's
+output, 2026-12-23, schematic, 5 ps deck without bypass, the presets of
+``tests/cases/loop_presets.toml``).
 
 The deck ends once whatever ends its run: each ``resume`` follows only a stop that its own
 condition made (lock, then mon_en), and a run that reaches its stop time without lock writes
@@ -132,65 +126,57 @@ ran past the test's 60 s limit.
      - ss
      - ff
    * - Preset, lock code (coarse, fine)
-     - 7, 7; 6, 5
-     - 2, 13; 1, 11
-     - 3, 14; 2, 12
+     - 8, 11; 7, 8
+     - 3, 12; 2, 11
+     - 4, 14; 3, 12
    * - Preset above the lock (fine steps)
-     - 12
-     - 12
+     - 13
+     - 11
      - 12
    * - Lock rule that froze the codes
      - three alternating
      - three alternating
      - three alternating
    * - Settling from the preset (logic cycles)
-     - 47
-     - 47
+     - 50
+     - 44
      - 47
    * - Phase error, mon_en low and high (ps)
-     - +0.31, −1.17
-     - −11.30, −13.15
-     - −13.70, −14.82
+     - +2.33, +1.55
+     - −7.67, −8.83
+     - −16.04, −16.49
    * - vdd_copy settled after mon_en rises (periods); its step (mV)
-     - 6; −134
-     - 7; −162
-     - 4; −118
+     - 5; −140
+     - 6; −166
+     - 4; −120
    * - clk_wr to dqs_pad skew (ps)
      - −3.3
-     - +3.4
+     - +3.5
      - +7.8
    * - Power, copy off and on (mW)
-     - 4.42, 6.87
-     - 4.15, 6.55
-     - 4.67, 7.35
+     - 5.10, 7.75
+     - 4.87, 7.41
+     - 5.54, 8.30
    * - Power over a monitor cycle (mW; the row is at tt)
-     - 5.03
-     - 4.75
-     - 5.34
-   * - Phase step (ps)
-     - 171.5
-     - 222.0
-     - 141.9
+     - 5.77
+     - 5.50
+     - 6.23
    * - Model against transistors (% of the phase step)
-     - 10.7
-     - 6.1
-     - 2.2
-   * - Cycles with the two runs' codes apart
-     - 0
-     - 0
-     - 0
+     - 2.5
+     - 3.6
+     - 1.8
    * - ngspice CPU minutes, simulated ns
-     - 29.0, 534
-     - 29.1, 534
-     - 31.1, 534
+     - 55.6, 534
+     - 50.4, 504
+     - 55.1, 564
 
 At every corner the model takes the transistors' decision in every cycle and freezes at the
-same codes; at tt the figure comes from the first cycle after the preset, where the rails are
-still moving from the preset's code change. Each loop passes one carry on its way down; the
+same codes. Each loop passes one carry on its way down; the
 decision after every change is dropped (design failures: the ss loop's first decision after
 the carry had judged an edge 14 ps early, before the rails recovered, and the row missed with
 30.5%). tt and ss lock at three periods of loop delay, ff at two. The copy's enable moves the
-phase error by −1.5, −1.9 and −1.1 ps. The run before the decision was dropped (presets 2, 14
+phase error by −0.78, −1.16 and −0.46 ps. The loop's power at tt, 5.77 mW, carries the coarse
+dummy's 0.44 mW and the wider entry gates' 0.2 mW. The run before the decision was dropped (presets 2, 14
 at ss and 3, 15 at ff, CI run of the commit that put the lines on the rails) gave −1.2, +28.6
 and −14.8 ps and 10.1, 30.5 and 1.7% of agreement, with the ss loop frozen at 1, 13. A first
 set of runs on the first linereg (48 pF output capacitors, three coarse followers) gave 63.1,
@@ -815,9 +801,9 @@ The needed margin is two fine steps and a fifth of the line's part of the start 
 line 20% slower once extracted. Before the mend the coarse bench's start delay at ss was 272 ps
 below the committed model tables' figure for the same codes, so the bench's figure is not relied
 on until the difference is found (``signoff/pending``). The fine bench's fixed-seed run of 20
-mismatch samples at tt (``make fine-bench MC=1``, 2026-12-23, mended cell on the coarse rail
-before the dummy, which moves the coarse step only) gave 20 of 20 monotonic, DNL of 0.232 to
-0.873 steps (two samples over the 0.8 limit, sample 13 the worst) and a step spread of 0.298 step.
+mismatch samples at tt (the last CI run, summed with ``bench/lines.py mc`` on its run folders)
+gave 20 of 20 monotonic, DNL of 0.334 to 0.927 steps (two samples over the 0.8 limit, sample 17
+the worst) and a step spread of 0.307 step.
 
 Quiet rails
 -----------
@@ -1170,38 +1156,36 @@ replay read (``tests/cases/tables_*.txt``).
      - Copy path against loop path
      - Decks, CPU minutes
    * - tt
-     - 305 cycles
-     - 289 cycles
-     - 170.8 ps
-     - 16.10 ps
-     - 10.61
+     - 249 cycles
+     - 233 cycles
+     - 152.0 ps
+     - 14.95 ps
+     - 10.17
      - −5.7 ps
-     - 7.0
+     - 14.0
    * - ss
-     - 193 cycles
-     - 177 cycles
-     - 218.5 ps
-     - 19.93 ps
-     - 10.97
-     - −6.0 ps
-     - 7.2
+     - 201 cycles
+     - 185 cycles
+     - 190.6 ps
+     - 18.83 ps
+     - 10.12
+     - −6.1 ps
+     - 11.8
    * - ff
-     - 273 cycles
-     - 225 cycles
-     - 128.0 ps
-     - 12.49 ps
-     - 10.25
+     - 329 cycles
+     - 241 cycles
+     - 114.9 ps
+     - 11.34 ps
+     - 10.13
      - −5.2 ps
-     - 8.1
+     - 13.3
 
 The lock time is counted in reference cycles from reset release to ``locked``; the
-specification's limit is 512. The figures are from ``make tables`` (``signoff sim`` of the model
-bench at each corner in turn, 2026-12-23, schematic, with other runs on the machine). The model's
-t_d and coarse step come from the top-code run with stage taps, where vdd_coarse is lowest, so
-they are slower than the fine bench's coarse step at the lock code. The fine counter acts every
-third logic cycle, which added 32 to 48 reference cycles at every corner against the logic
-that acted every second cycle (257, 241; 153, 145; 241, 177). Alone, one model run took 2.7 to 2.9 minutes of wall time,
-against 4.2 to 4.8 before the fine sweep was split (``signoff sim``, 2026-12-23).
+specification's limit is 512. The figures are from the model bench in the last CI run, whose
+tables equal the committed ones from ``make tables`` (2026-12-23, schematic); the deck minutes
+are that run's, on its machine and under its load. The model's t_d and coarse step come from
+the top-code run with stage taps, so they differ slightly from the fine bench's coarse step at
+the lock code.
 
 Logic bench
 -----------

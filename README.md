@@ -33,29 +33,30 @@ The transistor figures below come from the schematic: transistor netlists of the
 junction areas and estimated wire loads, no layout yet. The model figures come from the
 real-number model with tables measured on the schematic at the same corner. Every figure below
 comes from the CI run of `signoff run signoff/lenvern.toml` named in `doc/verification.rst`
-(bash .ci/run on a clean clone of the commit that removed the capture slip from the listed
-misses, with an empty HOME, 2026-12-23, 8-core machine with nothing else running). The corners
-are tt 1.8 V 25 °C, ss 1.71 V 125 °C with high resistors and capacitors and ff 1.89 V −40 °C with
-low ones. That run ended SIGNOFF OPEN: every missed item is on the pending list.
+(bash .ci/run on a clean clone of the commit that mended the coarse line's output, with an empty
+HOME, 2026-12-23, 8-core machine with nothing else running), except the coarse step in fine
+steps, which the fine bench printed in `signoff sim` runs of the same commit. The corners are tt
+1.8 V 25 °C, ss 1.71 V 125 °C with high resistors and capacitors and ff 1.89 V −40 °C with low
+ones. That run ended SIGNOFF OPEN: every missed item is on the pending list.
 
 | Figure | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
 | Loop locked from preset codes and held to the end of the run | 1 | 1 | 1 | 1 | loop | met |
-| Static phase error, ref_in to dqs_pad, 800 MHz (larger of mon_en low and high) | ±40 ps | -1.2 ps | -13.2 ps | -14.8 ps | loop | met, and the ±25 ps stretch figure |
-| Shift of the phase error when the monitor copy runs | | -1.48 ps | -1.85 ps | -1.12 ps | loop | reported (review findings 15 and 19) |
-| Power at 800 MHz in lock, DQS driver excluded, averaged over a monitor cycle | 6 mW | 5.03 mW | 4.75 mW | 5.34 mW | loop | met (the row is at tt) |
-| Power with the copy on, and off | | 6.87, 4.42 mW | 6.55, 4.15 mW | 7.35, 4.67 mW | loop | reported |
-| Preset and lock code (coarse, fine) | | 7, 7 to 6, 5 | 2, 13 to 1, 11 | 3, 14 to 2, 12 | loop | reported |
-| Model against transistors after the preset's phase step | 20% | 10.7% | 6.1% | 2.2% | loop | met |
-| Lock time from reset at 533 and 800 MHz (model) | 512 cycles | 305, 289 | 193, 177 | 273, 225 | model | met |
-| Lowest lock frequency (coarse range plus fine span) | 533 MHz | 215 MHz | 169 MHz | 291 MHz | coarse | met |
-| Highest frequency with 40% high and low times at the top code | 800 MHz | 1000 MHz | 800 MHz | 1250 MHz | coarse | met, ss without margin |
-| Fine step, mean over the loop codes | 25 ps | 16.18 ps | 20.05 ps | 12.54 ps | fine | met |
-| Fine span less one coarse step, at the lock code | 1 step | 1.72 | 2.47 | 2.47 | fine | met |
-| One coarse step at the lock code, in fine steps | 10 ± 2% (plan) | 10.28 | 9.53 | 9.53 | fine | ss and ff outside, listed |
-| Search's start delay at coarse 0, fine 3, to the detector | 3.75 ns (plan) | 2.54 ns | 3.13 ns | 1.99 ns | coarse | reported; see `search_start_margin` |
+| Static phase error, ref_in to dqs_pad, 800 MHz (larger of mon_en low and high) | ±40 ps | +2.3 ps | −8.8 ps | −16.5 ps | loop | met, and the ±25 ps stretch figure |
+| Shift of the phase error when the monitor copy runs | | −0.78 ps | −1.16 ps | −0.46 ps | loop | reported (review findings 15 and 19) |
+| Power at 800 MHz in lock, DQS driver excluded, averaged over a monitor cycle | 6 mW | 5.77 mW | 5.50 mW | 6.23 mW | loop | met (the row is at tt) |
+| Power with the copy on, and off | | 7.75, 5.10 mW | 7.41, 4.87 mW | 8.30, 5.54 mW | loop | reported |
+| Preset and lock code (coarse, fine) | | 8, 11 to 7, 8 | 3, 12 to 2, 11 | 4, 14 to 3, 12 | loop | reported |
+| Model against transistors after the preset's phase step | 20% | 2.5% | 3.6% | 1.8% | loop | met |
+| Lock time from reset at 533 and 800 MHz (model) | 512 cycles | 249, 233 | 201, 185 | 329, 241 | model | met |
+| Lowest lock frequency (coarse range plus fine span) | 533 MHz | 249 MHz | 198 MHz | 331 MHz | coarse | met |
+| Highest frequency with 40% high and low times at the top code | 800 MHz | 1250 MHz | 1000 MHz | 1250 MHz | coarse | met |
+| Fine step, mean over the loop codes | 25 ps | 15.00 ps | 18.89 ps | 11.39 ps | fine | met |
+| Fine span less one coarse step, at the lock code | 1 step | 2.16 | 1.96 | 1.96 | fine | met |
+| One coarse step at the lock code, in fine steps | 10 ± 2% (plan) | 9.84 | 10.04 | 10.04 | fine | met |
+| Search's start delay at coarse 0, fine 3, to the detector | 3.75 ns (plan) | 2.52 ns | 3.11 ns | 1.97 ns | coarse | reported; see `search_start_margin` |
 | Fine monotonic, 20 fixed-seed mismatch samples at tt | 1 | 20 of 20 | | | fine | met |
-| Fine DNL, 20 fixed-seed mismatch samples at tt | 0.8 step | 0.187 to 0.844 | | | fine | unmet in one sample, after four attempts |
+| Fine DNL, 20 fixed-seed mismatch samples at tt | 0.8 step | 0.334 to 0.927 | | | fine | unmet in two samples, after five attempts |
 | Logic bench failed checks and cases (model, all corners' tables) | 0, 8 | 0 failed checks, 26 cases | | | logic | met |
 | Output bits unknown after reset (Icarus) | 0 | 0 | | | logic | met |
 
@@ -127,14 +128,16 @@ make test               # unit tests, the logic bench, signoff run, then the tab
 ```
 
 `make setup` installs the Python packages of `requirements.txt`; `.ci/run` does it first. The
-transistor loop takes 27 to 31 minutes of CPU a corner at its 5 ps step without device bypass,
-for 534 ns from a twelve-step preset, and replays its preset in the model on the committed
-tables. It sets the time of CI, which runs it at three corners. `make test` runs signoff with
-one job more than the machine has cores, so that all three loop corners start at once, and then
-checks that the model bench's tables equal the committed ones (`make tables` rewrites them).
-`doc/verification.rst` gives each bench's minutes and the time of the CI runs against the 60
-minutes allowed on an idle 8-core machine; the specification aims at 30. The last CI run took
-40.9 minutes, and the time against the aim is listed in `signoff/pending`.
+transistor loop takes 50 to 56 minutes of CPU a corner in CI on the machine of the last run, for
+504 to 564 ns from a twelve-step preset, at its 5 ps step without device bypass, and replays its
+preset in the model on the committed tables. It sets the time of CI, which runs it at three
+corners. `make test` runs signoff with one job more than the machine has cores, so that all
+three loop corners start at once, and then checks that the model bench's tables equal the
+committed ones (`make tables` rewrites them). `doc/verification.rst` gives each bench's minutes
+and the time of the CI runs against the 60 minutes allowed on an idle 8-core machine; the
+specification aims at 30. The last CI run took 75.8 minutes, against 35 for the commit before on
+a faster machine. On the slower machine the model's decks took the same CPU time for both
+commits, so the growth is the machine's, and the time is listed in `signoff/pending`.
 
 Other targets run outside CI, and their results are recorded in `doc/verification.rst`:
 
