@@ -714,6 +714,11 @@ the lighter load, the ff code above the balance (12) sits 1.5 ps above the detec
 the post-switch memory seen at ss, so the closed loop may freeze at code 13 (−0.1 ps) rather than
 12 (−8.1 ps). The closed loop with the lighter load was not run.
 
+The breakdown bench and this study ran with the lines on vdd, before the quiet rails and the
+mended fine cell, and neither was repeated on the rails. On the rails the closed loop gives a
+phase error of +2.3, −8.8 and −16.5 ps at tt, ss and ff (Closed loop on transistors, above),
+within the ±25 ps stretch figure, so the lighter load is not in the replica.
+
 Line benches
 ------------
 
@@ -800,7 +805,7 @@ dummy, wider entry pfets and output stage, lines on linereg's rails, lock codes 
 The needed margin is two fine steps and a fifth of the line's part of the start delay, for a
 line 20% slower once extracted. Before the mend the coarse bench's start delay at ss was 272 ps
 below the committed model tables' figure for the same codes, so the bench's figure is not relied
-on until the difference is found (``signoff/pending``). The fine bench's fixed-seed run of 20
+on until the difference is found (Known bench limitations, below). The fine bench's fixed-seed run of 20
 mismatch samples at tt (the last CI run, summed with ``bench/lines.py mc`` on its run folders)
 gave 20 of 20 monotonic, DNL of 0.334 to 0.927 steps (two samples over the 0.8 limit, sample 17
 the worst) and a step spread of 0.307 step.
@@ -1043,6 +1048,9 @@ The first run, without the lead-in, read 36.2 ps pp: the pad was still 20 ps off
 course 11 ns into the ripple. By the sensitivities measured with every block on vdd, the
 receiver, rxbuf and DQS driver, which stay on vdd, would account for about 4.6 ps pp of what
 remains (an estimate; the run does not split it).
+
+finebuf (Wn 2 µm, Wp 4 µm) drives about 60 fF of driver inputs with slow edges. The ripple and
+jitter runs in the closed loop will feel those edges, so finebuf is to be sized again with them.
 
 Power by block
 --------------
@@ -1443,3 +1451,26 @@ offset.
 The coarse, fine and linereg benches at ss, 1.71 V, −40 °C took 11 minutes together, three at
 once (2026-12-23). The first run of rx, div8, bbpd and drivers at the four corners took 1 to 8
 minutes a bench and corner.
+
+Known bench limitations
+-----------------------
+
+The benches above have these known limitations, which are not removed yet.
+
+- The breakdown bench reads the detector's latch 0.45 of a period after the ck edge. In the
+  switching bench at ss the latch was still turning there after a step into the lock code
+  (1.16 V), so the bench's period sweep could stop on an unresolved latch. It should read where
+  clk_capture takes the edge, 0.63 to 0.69 of a period. Its figures were taken with the lines on
+  vdd and have not been rerun on the rails.
+- The model's select delay is 1.075 ns, while the loop's bridges put the selects at mid-rail
+  1.076 to 1.080 ns after clk_logic (switching bench), because the ``adc_bridge`` acts up to one
+  5 ps time step late.
+- The cells netlist that signoff assembles defines ``nand2`` twice, since ``spice/coarse.spice``
+  and ``spice/fine.spice`` both include ``spice/stage.spice``. The two definitions are the same,
+  and ngspice keeps the first without a message.
+- Before the coarse line's entry and output mend, the coarse bench's start delay at ss (3.135 ns,
+  through the replica with its rxbuf stand-in as the detector's clock, ``signoff sim``,
+  2026-12-23, schematic) was 272 ps below the 3407 ps of that day's tables, which agreed with
+  the ss loop's lock at three periods at coarse 1, fine 11. The comparison was not redone on the
+  present tables (coarse bench 3.114 ns) and the cause was not found, so the coarse bench's start
+  delay is not relied on.
