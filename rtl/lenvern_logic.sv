@@ -25,7 +25,7 @@
 // | 4    | monitor reading | R in 1/32 fine step, two's complement, positive late, read only   |
 // | 5    | preset coarse   | stored clamped to the top code (PRESET_COARSE_RESET)              |
 // | 6    | preset fine     | stored clamped to 3 to 15 (PRESET_FINE_RESET)                     |
-// | 7    | monitor gap     | idle windows between readings, stored as 3 or more (3)            |
+// | 7    | monitor gap     | idle windows between readings, stored as 7 or more (7)            |
 //
 // Reset values are in parentheses and other fields reset to 0. Relock and
 // preset load are actions and read back as 0. Reading valid means a reading
@@ -106,7 +106,7 @@ module lenvern_logic #(
 
   localparam logic [3:0] WINDOW_LOW  = 4'd1;
   localparam logic [3:0] WINDOW_HIGH = 4'd8;
-  localparam logic [7:0] GAP_LOW     = 8'd3;
+  localparam logic [7:0] GAP_LOW     = 8'd7;
 
   localparam int RUN_WIDTH  = $clog2(EARLY_RUN_LIMIT + 1);
   localparam int HOLD_WIDTH = $clog2(DRAIN_CYCLES + 2);

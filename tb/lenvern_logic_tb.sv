@@ -350,7 +350,7 @@ module lenvern_logic_tb;
     read_reg(3'd4, data); check(data == 8'd0, "registers: monitor reading resets to 0");
     read_reg(3'd5, data); check(data == 8'd0, "registers: preset coarse resets to 0");
     read_reg(3'd6, data); check(data == 8'd9, "registers: preset fine resets to 9");
-    read_reg(3'd7, data); check(data == 8'd3, "registers: monitor gap resets to 3");
+    read_reg(3'd7, data); check(data == 8'd7, "registers: monitor gap resets to 7");
     @(negedge clk) reg_addr = 3'd5;
     @(posedge clk) #1 check(preset_rdata == 8'(STAGES - 1), "registers: preset coarse reset 40 clamps to the top");
     @(negedge clk) reg_addr = 3'd6;
@@ -373,11 +373,11 @@ module lenvern_logic_tb;
     write_reg(3'd6, 8'd15);  read_reg(3'd6, data); check(data == 8'd15, "registers: preset fine 15");
     write_reg(3'd6, 8'd16);  read_reg(3'd6, data); check(data == 8'd15, "registers: preset fine 16 clamps to 15");
     write_reg(3'd6, 8'd200); read_reg(3'd6, data); check(data == 8'd15, "registers: preset fine 200 clamps to 15");
-    write_reg(3'd7, 8'd0);   read_reg(3'd7, data); check(data == 8'd3, "registers: gap 0 stored as 3");
-    write_reg(3'd7, 8'd2);   read_reg(3'd7, data); check(data == 8'd3, "registers: gap 2 stored as 3");
-    write_reg(3'd7, 8'd4);   read_reg(3'd7, data); check(data == 8'd4, "registers: gap 4");
+    write_reg(3'd7, 8'd0);   read_reg(3'd7, data); check(data == 8'd7, "registers: gap 0 stored as 7");
+    write_reg(3'd7, 8'd6);   read_reg(3'd7, data); check(data == 8'd7, "registers: gap 6 stored as 7");
+    write_reg(3'd7, 8'd8);   read_reg(3'd7, data); check(data == 8'd8, "registers: gap 8");
     write_reg(3'd7, 8'd255); read_reg(3'd7, data); check(data == 8'd255, "registers: gap 255");
-    write_reg(3'd7, 8'd3);
+    write_reg(3'd7, 8'd7);
     write_reg(3'd0, 8'h37);  read_reg(3'd0, data); check(data == 8'h35, "registers: control reads back, relock clears");
     write_reg(3'd0, 8'h0d);  read_reg(3'd0, data); check(data == 8'h15, "registers: window 0 clamps to 1, preset clears");
     write_reg(3'd0, 8'h95);  read_reg(3'd0, data); check(data == 8'h85, "registers: window 9 clamps to 8");
@@ -692,34 +692,34 @@ module lenvern_logic_tb;
     cases++;
 
     // monitor: G - L = 0 with the loop frozen at L, W = 2
-    monitor_setup(4'd1, 8'd3);
+    monitor_setup(4'd1, 8'd7);
     target = 137; fraction = 0.3; copy_skew = 0.0; dither = 1'b0;
     monitor_lock(12, 11, 4'd1);
     check(locked && coarse_code() == 12 && fine_code() == 13 && loop_early_code() == 13,
           "calibration: loop frozen at L = 13 (U D U)");
-    wait_evaluation(100, seen, expected, applied);
+    wait_evaluation(200, seen, expected, applied);
     check(seen && reading_value() == expected && expected == -16 && applied_within(applied, 0.5),
           $sformatf("calibration: F = L reads %0d/32 for -0.3 applied", reading_value()));
     read_reg(3'd4, data); check(data == 8'hf0, "calibration: reading register -16");
     read_reg(3'd1, data); check(data == {1'b0, S_LOCKED, 4'b1001}, "calibration: status locked, reading valid");
-    wait_evaluation(100, seen, expected, applied);
+    wait_evaluation(200, seen, expected, applied);
     check(seen && reading_value() == expected, "calibration: second reading");
     check(enable_rise_cycle - lock_rise_cycle == 1,
           $sformatf("monitor: mon_en rises %0d cycles after locked", enable_rise_cycle - lock_rise_cycle));
-    check(segments(1, 13) == "13:6 14:4 11:2 12:2 13:2 14:2 15:2 off:38 11:4 12:2 13:2 14:2 15:2",
+    check(segments(1, 13) == "13:6 14:4 11:2 12:2 13:2 14:2 15:2 off:86 11:4 12:2 13:2 14:2 15:2",
           {"calibration: G - L = 0 walks 13, 14 and reads 11 to 15: ", segments(1, 13)});
-    check(bursts_match(12, 38), "duty: W = 2, on 12 and off 38 cycles at the smallest gap");
+    check(bursts_match(12, 86), "duty: W = 2, on 12 and off 86 cycles at the smallest gap");
     $display("      monitor at W = 2: calibration %0d cycles, reading %0d cycles (%0d after calibration), idle %0d cycles",
              segment_length[1] + segment_length[2], burst_high, 5 * 2, burst_low);
 
     cases++;
 
     // monitor: G - L = 0 with the loop frozen at L + 1
-    monitor_setup(4'd1, 8'd3);
+    monitor_setup(4'd1, 8'd7);
     target = 137; fraction = 0.3; copy_skew = 0.0; dither = 1'b0;
     monitor_lock(12, 15, 4'd1);
     check(locked && fine_code() == 14 && loop_early_code() == 13, "calibration: loop frozen at L + 1 = 14 (D U D)");
-    wait_evaluation(100, seen, expected, applied);
+    wait_evaluation(200, seen, expected, applied);
     check(seen && reading_value() == expected && expected == 16 && applied_within(applied, 0.5),
           $sformatf("calibration: F = L + 1 reads %0d/32 for 0.7 applied", reading_value()));
     check(segments(1, 7) == "13:6 14:4 12:2 13:2 14:2 15:2 16:2",
@@ -728,10 +728,10 @@ module lenvern_logic_tb;
     cases++;
 
     // monitor: copy one step early, G - L = 1
-    monitor_setup(4'd1, 8'd3);
+    monitor_setup(4'd1, 8'd7);
     target = 137; fraction = 0.3; copy_skew = -1.0; dither = 1'b0;
     monitor_lock(12, 11, 4'd1);
-    wait_evaluation(100, seen, expected, applied);
+    wait_evaluation(200, seen, expected, applied);
     check(seen && reading_value() == expected && expected == -16,
           $sformatf("calibration: G - L = 1 reads %0d/32 for -0.3 applied", reading_value()));
     check(segments(1, 8) == "13:6 14:4 15:4 12:2 13:2 14:2 15:2 16:2",
@@ -740,10 +740,10 @@ module lenvern_logic_tb;
     cases++;
 
     // monitor: copy one step late, G - L = -1
-    monitor_setup(4'd1, 8'd3);
+    monitor_setup(4'd1, 8'd7);
     target = 137; fraction = 0.3; copy_skew = 1.0; dither = 1'b0;
     monitor_lock(12, 11, 4'd1);
-    wait_evaluation(100, seen, expected, applied);
+    wait_evaluation(200, seen, expected, applied);
     check(seen && reading_value() == expected && expected == -16,
           $sformatf("calibration: G - L = -1 reads %0d/32 for -0.3 applied", reading_value()));
     check(segments(1, 7) == "13:6 12:4 10:2 11:2 12:2 13:2 14:2",
@@ -752,10 +752,10 @@ module lenvern_logic_tb;
     cases++;
 
     // monitor: a tie at L counts as early, W = 2 with dither
-    monitor_setup(4'd1, 8'd3);
+    monitor_setup(4'd1, 8'd7);
     target = 137; fraction = 0.1; copy_skew = 0.0; dither = 1'b1;
     monitor_lock(12, 11, 4'd1);
-    wait_evaluation(100, seen, expected, applied);
+    wait_evaluation(200, seen, expected, applied);
     check(seen && reading_value() == expected && expected == 0 && applied_within(applied, 0.5),
           $sformatf("calibration: tie at L reads %0d/32 for -0.1 applied", reading_value()));
     check(segments(1, 3) == "13:6 14:4 11:2", {"calibration: one early decision of two at L walks up: ", segments(1, 3)});
@@ -764,57 +764,57 @@ module lenvern_logic_tb;
     cases++;
 
     // monitor: pair across a carry up, frozen at L
-    monitor_setup(4'd1, 8'd3);
+    monitor_setup(4'd1, 8'd7);
     target = 69; fraction = 0.3; copy_skew = 0.0; dither = 1'b0;
     monitor_lock(5, 13, 4'd1);
     check(locked && coarse_code() == 6 && fine_code() == 5 && loop_early_code() == 5,
           "carry: U at coarse 5 fine 15, D at 6/6, U at 6/5 freezes at L = 5");
-    wait_evaluation(100, seen, expected, applied);
+    wait_evaluation(200, seen, expected, applied);
     check(seen && reading_value() == expected && expected == -16, "carry: frozen at L reads -16/32 for -0.3");
     check(segments(1, 7) == "5:6 6:4 3:2 4:2 5:2 6:2 7:2", {"carry: L = 5 at coarse 6: ", segments(1, 7)});
 
     cases++;
 
     // monitor: pair across a carry down, frozen at L + 1
-    monitor_setup(4'd1, 8'd3);
+    monitor_setup(4'd1, 8'd7);
     target = 46; fraction = 0.3; copy_skew = 0.0; dither = 1'b0;
     monitor_lock(4, 4, 4'd1);
     check(locked && coarse_code() == 3 && fine_code() == 13 && loop_early_code() == 12,
           "carry: D at coarse 4 fine 3, U at 3/12, D at 3/13 freezes at L + 1 = 13");
-    wait_evaluation(100, seen, expected, applied);
+    wait_evaluation(200, seen, expected, applied);
     check(seen && reading_value() == expected && expected == 16, "carry: frozen at L + 1 reads 16/32 for 0.7");
     check(segments(1, 7) == "12:6 13:4 11:2 12:2 13:2 14:2 15:2", {"carry: L = 12 at coarse 3: ", segments(1, 7)});
 
     cases++;
 
     // monitor: W = 256 with a uniform dither, errors before and after calibration
-    monitor_setup(4'd8, 8'd3);
+    monitor_setup(4'd8, 8'd7);
     target = 137; fraction = 0.3; copy_skew = 0.0; dither = 1'b1;
     monitor_lock(12, 11, 4'd8);
     worst_reading = 0.0;
-    wait_evaluation(2000, seen, expected, applied);
+    wait_evaluation(4000, seen, expected, applied);
     check_dithered(seen, expected, applied, "W = 256: residual -0.3 before calibration");
     check(segments(1, 2) == "13:260 14:258", {"W = 256: calibration 13, 14: ", segments(1, 2)});
     $display("      monitor at W = 256: calibration %0d cycles", segment_length[1] + segment_length[2]);
     foreach (drifts[i]) begin
       set_applied(drifts[i]);
-      wait_evaluation(6000, seen, expected, applied);
+      wait_evaluation(12000, seen, expected, applied);
       check_dithered(seen, expected, applied, $sformatf("W = 256: %0.1f applied after calibration", drifts[i]));
       check(locked && !lol, $sformatf("W = 256: no lol at %0.1f", drifts[i]));
     end
-    check(bursts_match(1282, 3848), "duty: W = 256, on 1282 and off 3848 cycles at the smallest gap");
+    check(bursts_match(1282, 8976), "duty: W = 256, on 1282 and off 8976 cycles at the smallest gap");
     $display("      monitor at W = 256: reading %0d cycles, idle %0d cycles", burst_high, burst_low);
 
     set_applied(2.1);
-    wait_evaluation(6000, seen, expected, applied);
+    wait_evaluation(12000, seen, expected, applied);
     check_dithered(seen, expected, applied, "W = 256: 2.1 applied");
     check(lol && !locked, "W = 256: lol at 2.1");
     run_until_settled(100, cycles);
     check(locked && !lol, "W = 256: relocked after 2.1, lol cleared");
-    wait_evaluation(6000, seen, expected, applied);
+    wait_evaluation(12000, seen, expected, applied);
     check_dithered(seen, expected, applied, "W = 256: residual after relock");
     set_applied(-2.1);
-    wait_evaluation(6000, seen, expected, applied);
+    wait_evaluation(12000, seen, expected, applied);
     check_dithered(seen, expected, applied, "W = 256: -2.1 applied");
     check(lol && !locked, "W = 256: lol at -2.1");
     $display("      W = 256: largest |R - applied| %0.4f step", worst_reading);
@@ -822,29 +822,29 @@ module lenvern_logic_tb;
     cases++;
 
     // monitor: W = 256 with the copy one step early and the loop at L + 1
-    monitor_setup(4'd8, 8'd3);
+    monitor_setup(4'd8, 8'd7);
     target = 137; fraction = 0.2; copy_skew = -1.0; dither = 1'b1;
     monitor_lock(12, 15, 4'd8);
     check(locked && fine_code() == 14 && loop_early_code() == 13, "W = 256: frozen at L + 1 with G - L = 1");
-    wait_evaluation(3000, seen, expected, applied);
+    wait_evaluation(6000, seen, expected, applied);
     check_dithered(seen, expected, applied, "W = 256: G - L = 1, residual 0.8 at L + 1");
     set_applied(-1.2);
-    wait_evaluation(6000, seen, expected, applied);
+    wait_evaluation(12000, seen, expected, applied);
     check_dithered(seen, expected, applied, "W = 256: G - L = 1, -1.2 applied");
 
     cases++;
 
     // lol at +2 and -2, W = 2
-    monitor_setup(4'd1, 8'd3);
+    monitor_setup(4'd1, 8'd7);
     target = 137; fraction = 0.3; copy_skew = 0.0; dither = 1'b0;
     monitor_lock(12, 11, 4'd1);
-    wait_evaluation(100, seen, expected, applied);
+    wait_evaluation(200, seen, expected, applied);
     target = 135;  // 1.7 applied, reads 1.5
-    wait_evaluation(100, seen, expected, applied);
+    wait_evaluation(200, seen, expected, applied);
     check(seen && reading_value() == 48 && expected == 48 && locked && !lol, "lol: 1.7 applied reads 1.5, no lol");
     target = 134;  // 2.7 applied, reads 2.5
     code_before = coarse_code(); fine_before = fine_code();
-    wait_evaluation(100, seen, expected, applied);
+    wait_evaluation(200, seen, expected, applied);
     check(seen && reading_value() == 80 && expected == 80, "lol: 2.7 applied reads 2.5");
     check(lol && !locked, "lol: raised with locked cleared at +2.5");
     hold_cycles = 0;
@@ -858,19 +858,19 @@ module lenvern_logic_tb;
     run_until_settled(100, cycles);
     check(locked && !lol && (line_delay() == 134 || line_delay() == 135), "lol: relocked, lol cleared");
     read_reg(3'd1, data); check(data == {1'b0, S_LOCKED, 4'b0001}, "lol: status after relock, reading not valid");
-    wait_evaluation(100, seen, expected, applied);
+    wait_evaluation(200, seen, expected, applied);
     check(seen && reading_value() == expected && !lol, "lol: reading after relock");
     target = 137;  // -2.3 or less applied
-    wait_evaluation(100, seen, expected, applied);
+    wait_evaluation(200, seen, expected, applied);
     check(seen && reading_value() == -80 && lol && !locked, "lol: raised at -2.5");
     run_until_settled(100, cycles);
     check(locked && !lol, "lol: relocked after -2.5");
 
     // lol at exactly R = 2 (one early decision of ten)
     dither = 1'b1;
-    wait_evaluation(100, seen, expected, applied);
+    wait_evaluation(200, seen, expected, applied);
     set_applied(1.9);
-    wait_evaluation(100, seen, expected, applied);
+    wait_evaluation(200, seen, expected, applied);
     check(seen && reading_value() == 64 && expected == 64 && lol && !locked,
           $sformatf("lol: raised at exactly 2.0 (reads %0d/32, expected %0d/32, applied %0.2f)",
                     reading_value(), expected, applied));
@@ -884,39 +884,39 @@ module lenvern_logic_tb;
 
     cases++;
 
-    // duty at W = 8 with a gap written as 0, and gap 5 at W = 2
+    // duty at W = 8 with a gap written as 0, and gap 9 at W = 2
     monitor_setup(4'd3, 8'd0);
     target = 137; fraction = 0.3; copy_skew = 0.0; dither = 1'b0;
     monitor_lock(12, 11, 4'd3);
-    wait_evaluation(200, seen, expected, applied);
     wait_evaluation(400, seen, expected, applied);
+    wait_evaluation(800, seen, expected, applied);
     check(seen && reading_value() == expected, "duty: W = 8 readings");
-    check(bursts_match(42, 128), "duty: W = 8, on 42 and off 128 cycles with gap 0 stored as 3");
+    check(bursts_match(42, 296), "duty: W = 8, on 42 and off 296 cycles with gap 0 stored as 7");
     $display("      monitor at W = 8: calibration %0d cycles, reading %0d cycles, idle %0d cycles",
              segment_length[1] + segment_length[2], burst_high, burst_low);
-    monitor_setup(4'd1, 8'd5);
+    monitor_setup(4'd1, 8'd9);
     monitor_lock(12, 11, 4'd1);
-    wait_evaluation(100, seen, expected, applied);
     wait_evaluation(200, seen, expected, applied);
-    check(bursts_match(12, 62), "duty: W = 2, off 62 cycles at gap 5");
+    wait_evaluation(400, seen, expected, applied);
+    check(bursts_match(12, 110), "duty: W = 2, off 110 cycles at gap 9");
 
     cases++;
 
     // window code taken at each evaluation
-    monitor_setup(4'd1, 8'd3);
+    monitor_setup(4'd1, 8'd7);
     monitor_lock(12, 11, 4'd1);
     write_reg(3'd0, 8'h35);
-    wait_evaluation(100, seen, expected, applied);
+    wait_evaluation(200, seen, expected, applied);
     window = 8;
-    wait_evaluation(400, seen, expected, applied);
+    wait_evaluation(800, seen, expected, applied);
     check(seen && reading_value() == expected, "window: reading at the new window");
-    check(segments(1, 14) == "13:6 14:4 11:2 12:2 13:2 14:2 15:2 off:128 11:10 12:8 13:8 14:8 15:8",
+    check(segments(1, 14) == "13:6 14:4 11:2 12:2 13:2 14:2 15:2 off:296 11:10 12:8 13:8 14:8 15:8",
           {"window: change during calibration takes effect at the evaluation: ", segments(1, 14)});
 
     cases++;
 
     // monitor enable cleared in a reading, then set again
-    monitor_setup(4'd3, 8'd3);
+    monitor_setup(4'd3, 8'd7);
     monitor_lock(12, 11, 4'd3);
     repeat (30) @(posedge clk);
     write_reg(3'd0, 8'h31);
@@ -926,14 +926,14 @@ module lenvern_logic_tb;
     #3 check(!mon_en && !dut.reading_valid, "monitor enable: copy stays off");
     start_recording();
     write_reg(3'd0, 8'h35);
-    wait_evaluation(200, seen, expected, applied);
+    wait_evaluation(400, seen, expected, applied);
     check(seen && reading_value() == expected, "monitor enable: set again calibrates and reads");
     check(segments(1, 2) == "13:12 14:10", {"monitor enable: calibration starts again at L: ", segments(1, 2)});
 
     cases++;
 
     // calibration with no turn inside codes 0 to 18
-    monitor_setup(4'd1, 8'd3);
+    monitor_setup(4'd1, 8'd7);
     target = 137; fraction = 0.3; copy_skew = 25.0; dither = 1'b0;
     monitor_lock(12, 11, 4'd1);
     wait_halted(200, seen);
@@ -942,18 +942,18 @@ module lenvern_logic_tb;
     repeat (50) @(posedge clk);
     #3 check(!mon_en && locked && !lol && !dut.reading_valid, "range: copy stays off, no reading, no lol");
     copy_skew = -25.0;
-    monitor_setup(4'd1, 8'd3);
+    monitor_setup(4'd1, 8'd7);
     monitor_lock(12, 11, 4'd1);
     wait_halted(200, seen);
     check(seen && segment_code[segment_code.size() - 1] == 18, "range: copy early everywhere walks up to 18 and halts");
     copy_skew = 0.0;
     write_reg(3'd0, 8'h11);
     write_reg(3'd0, 8'h15);
-    wait_evaluation(100, seen, expected, applied);
+    wait_evaluation(200, seen, expected, applied);
     check(seen && reading_value() == expected && dut.reading_valid, "range: monitor enable written again recovers");
 
     // taps past code 0 and 18
-    monitor_setup(4'd1, 8'd3);
+    monitor_setup(4'd1, 8'd7);
     target = 57; fraction = 0.5; copy_skew = 2.0;
     monitor_lock(5, 3, 4'd1);
     check(locked && fine_code() == 3 && loop_early_code() == 3, "range: loop frozen at L = 3");
@@ -962,9 +962,9 @@ module lenvern_logic_tb;
     copy_skew = 1.0;
     write_reg(3'd0, 8'h11);
     write_reg(3'd0, 8'h15);
-    wait_evaluation(100, seen, expected, applied);
+    wait_evaluation(200, seen, expected, applied);
     check(seen && reading_value() == expected && expected == -16, "range: G = 2 reads taps 0 to 4");
-    monitor_setup(4'd1, 8'd3);
+    monitor_setup(4'd1, 8'd7);
     target = 68; fraction = 0.5; copy_skew = -2.0;
     monitor_lock(5, 15, 4'd1);
     check(locked && fine_code() == 15 && loop_early_code() == 14, "range: loop frozen at L + 1 = 15");
@@ -973,7 +973,7 @@ module lenvern_logic_tb;
     copy_skew = -1.0;
     write_reg(3'd0, 8'h11);
     write_reg(3'd0, 8'h15);
-    wait_evaluation(100, seen, expected, applied);
+    wait_evaluation(200, seen, expected, applied);
     check(seen && reading_value() == expected && expected == 16, "range: G = 15 reads taps 14 to 18");
     copy_skew = 0.0;
 

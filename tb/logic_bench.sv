@@ -360,7 +360,7 @@ module logic_bench;
     read_register(3'd0, data);
     check(data == CONTROL_RUN, $sformatf("control %h after reset, not window 8 with the monitor on", data));
     read_register(3'd7, data);
-    check(data == 8'd3, $sformatf("monitor gap %0d after reset", data));
+    check(data == 8'd7, $sformatf("monitor gap %0d after reset", data));
     read_register(3'd1, data);
     check(data[0] && !data[1] && !data[2] && data[6:4] == STATE_LOCKED, $sformatf("status %b while locked", data));
     read_register(3'd2, data);
