@@ -49,9 +49,11 @@ clogic clk_logic 0 50f $ logic clock tree
 * quiet rails
 xreg vdd_reg vdd_coarse vdd_line vdd_copy 0 linereg
 
-* lines at the tt lock code of the lock code table: coarse 6, fine 10 (swa2, swb4)
-xcoarse ck 0 0 0 0 0 0 vdd_ctl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cout vdd_coarse 0 coarse
-xfine cout vdd_ctl 0 0 vdd_ctl 0 0 0 0 0 vdd_ctl 0 0 fout vdd_line 0 fine
+* lines at the tt lock code of the lock code table: coarse 7, fine 8 (swa2, swb3)
+* The rails start at their loaded levels at that code, from the same table, as in the loop deck.
+.ic v(vdd_coarse)=1.5222 v(vdd_line)=1.5212 v(vdd_copy)=1.6560
+xcoarse ck 0 0 0 0 0 0 0 vdd_ctl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cout vdd_coarse 0 coarse
+xfine cout vdd_ctl 0 0 vdd_ctl 0 0 0 0 vdd_ctl 0 0 0 fout vdd_line 0 fine
 xfinebuf fout line vdd_line 0 finebuf
 
 * outputs
@@ -64,7 +66,7 @@ xpd ck fb clk_capture early vdd_pd 0 bbpd
 cearly early 0 5f $ logic flop input
 
 * monitor copy at the loop's code, enabled by mon_en
-xmfine cout mon_en 0 0 vdd_ctl 0 0 0 0 0 vdd_ctl 0 0 mfout vdd_copy 0 fine
+xmfine cout mon_en 0 0 vdd_ctl 0 0 0 0 vdd_ctl 0 0 0 mfout vdd_copy 0 fine
 xmfinebuf mfout mline vdd_copy 0 finebuf
 xmrep mline mfb vdd_mrep 0 replica
 xmpd ck mfb clk_capture mon_early vdd_mpd 0 bbpd
@@ -84,7 +86,9 @@ cw_cap clk_capture 0 10f
 .save i(vrx) i(vrxbuf) i(vdiv) i(vreg) i(vclk) i(vrep) i(vpd) i(vmrep) i(vmpd) i(vdqs)
 + v(ck) v(line) v(mline) v(dqs_pad) v(vdd_coarse) v(vdd_line) v(vdd_copy)
 * followers' drain currents and the bleeders', for the split by rail (schematic device names)
-.save @m.xreg.xfk1.msky130_fd_pr__nfet_03v3_nvt[id] @m.xreg.xfl1.msky130_fd_pr__nfet_03v3_nvt[id]
+.save @m.xreg.xfk1.msky130_fd_pr__nfet_03v3_nvt[id] @m.xreg.xfk2.msky130_fd_pr__nfet_03v3_nvt[id]
++ @m.xreg.xfk3.msky130_fd_pr__nfet_03v3_nvt[id] @m.xreg.xfk4.msky130_fd_pr__nfet_03v3_nvt[id]
++ @m.xreg.xfk5.msky130_fd_pr__nfet_03v3_nvt[id] @m.xreg.xfl1.msky130_fd_pr__nfet_03v3_nvt[id]
 + @m.xreg.xfl2.msky130_fd_pr__nfet_03v3_nvt[id] @m.xreg.xfl3.msky130_fd_pr__nfet_03v3_nvt[id]
 + @m.xreg.xfl4.msky130_fd_pr__nfet_03v3_nvt[id] @m.xreg.xfl5.msky130_fd_pr__nfet_03v3_nvt[id]
 + @m.xreg.xfl6.msky130_fd_pr__nfet_03v3_nvt[id] @m.xreg.xfl7.msky130_fd_pr__nfet_03v3_nvt[id]
@@ -102,8 +106,8 @@ cw_cap clk_capture 0 10f
 .control
 set num_threads=1
 * Settle for 40 periods, then average over two logic cycles, a whole number of divider cycles.
-* The rails start from the operating point, where the followers carry only their bleeders, and
-* the coarse rail, on the lightest load, takes about 30 periods to come within 1 mV of its level.
+* The rails start at their loaded levels; with the copy on, vdd_copy falls from its rest level
+* to the line's, and the drift figures show whether each rail has come to rest.
 * Vectors made after a run belong to its plot and go with it, so every one is made here first.
 let t0 = 41*period
 let t1 = 57*period
@@ -156,6 +160,10 @@ foreach copy 0 1
 
   * each rail: followers' current less its bleeder's is the lines' current, drawn from vdd
   let id_coarse = @m.xreg.xfk1.msky130_fd_pr__nfet_03v3_nvt[id]
+  let id_coarse = id_coarse + @m.xreg.xfk2.msky130_fd_pr__nfet_03v3_nvt[id]
+  let id_coarse = id_coarse + @m.xreg.xfk3.msky130_fd_pr__nfet_03v3_nvt[id]
+  let id_coarse = id_coarse + @m.xreg.xfk4.msky130_fd_pr__nfet_03v3_nvt[id]
+  let id_coarse = id_coarse + @m.xreg.xfk5.msky130_fd_pr__nfet_03v3_nvt[id]
   let id_line = @m.xreg.xfl1.msky130_fd_pr__nfet_03v3_nvt[id]
   let id_line = id_line + @m.xreg.xfl2.msky130_fd_pr__nfet_03v3_nvt[id]
   let id_line = id_line + @m.xreg.xfl3.msky130_fd_pr__nfet_03v3_nvt[id]
@@ -238,8 +246,8 @@ foreach copy 0 1
   destroy all
 end
 
-* The monitor runs its copy at most one window in four, at the smallest idle gap.
-let average = core_off + (core_on - core_off)/4
+* The monitor runs its copy at most one window in eight, at the smallest idle gap.
+let average = core_off + (core_on - core_off)/8
 echo "power_core_monitor_average_mw = $&average"
 echo "power_valid = $&valid"
 quit 0
