@@ -70,24 +70,24 @@ XS25b s25n vdd out vdd vss nand2 k=3 $ drives the cout wire and two cells' input
 * Dummy line. Code k enters dummy stage k, so k stages fewer toggle as the main line toggles
 * k more. Its entries hang on a buffer so that in sees one gate more, not sixteen.
 XDB1 in vdd dn vdd vss nand2 k=1 $ one gate on in
-XDB2 dn vdd din vdd vss nand2 k=4 $ fanout 4 into the entries
+XDB2 dn vdd din vdd vss nand2 k=2 $ fanout 4 into the half-size entries
 Cdin din vss 9f $ est. wire, 16 of the 26 entries
-XDE0 din sel0 de0 vdd vss nand2 k=1
-XDE1 din sel1 de1 vdd vss nand2 k=1
-XDE2 din sel2 de2 vdd vss nand2 k=1
-XDE3 din sel3 de3 vdd vss nand2 k=1
-XDE4 din sel4 de4 vdd vss nand2 k=1
-XDE5 din sel5 de5 vdd vss nand2 k=1
-XDE6 din sel6 de6 vdd vss nand2 k=1
-XDE7 din sel7 de7 vdd vss nand2 k=1
-XDE8 din sel8 de8 vdd vss nand2 k=1
-XDE9 din sel9 de9 vdd vss nand2 k=1
-XDE10 din sel10 de10 vdd vss nand2 k=1
-XDE11 din sel11 de11 vdd vss nand2 k=1
-XDE12 din sel12 de12 vdd vss nand2 k=1
-XDE13 din sel13 de13 vdd vss nand2 k=1
-XDE14 din sel14 de14 vdd vss nand2 k=1
-XDE15 din sel15 de15 vdd vss nand2 k=1
+XDE0 din sel0 de0 vdd vss nand2 k=0.5 $ smallest gate: only the selected one toggles, and din's load is the dummy's overhead
+XDE1 din sel1 de1 vdd vss nand2 k=0.5
+XDE2 din sel2 de2 vdd vss nand2 k=0.5
+XDE3 din sel3 de3 vdd vss nand2 k=0.5
+XDE4 din sel4 de4 vdd vss nand2 k=0.5
+XDE5 din sel5 de5 vdd vss nand2 k=0.5
+XDE6 din sel6 de6 vdd vss nand2 k=0.5
+XDE7 din sel7 de7 vdd vss nand2 k=0.5
+XDE8 din sel8 de8 vdd vss nand2 k=0.5
+XDE9 din sel9 de9 vdd vss nand2 k=0.5
+XDE10 din sel10 de10 vdd vss nand2 k=0.5
+XDE11 din sel11 de11 vdd vss nand2 k=0.5
+XDE12 din sel12 de12 vdd vss nand2 k=0.5
+XDE13 din sel13 de13 vdd vss nand2 k=0.5
+XDE14 din sel14 de14 vdd vss nand2 k=0.5
+XDE15 din sel15 de15 vdd vss nand2 k=0.5
 XDS0 h de0 d0 vdd vss stage k=1 $ idle input from XH
 XDS1 d0 de1 d1 vdd vss stage k=1
 XDS2 d1 de2 d2 vdd vss stage k=1

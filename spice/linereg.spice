@@ -48,11 +48,11 @@ XFC10 vdd gc vdd_copy vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 ad=29 as=29 pd
 XFC11 vdd gc vdd_copy vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 ad=29 as=29 pd=200.58 ps=200.58
 XFC12 vdd gc vdd_copy vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.9 ad=29 as=29 pd=200.58 ps=200.58
 
-XFK1 vdd gl vdd_coarse vss sky130_fd_pr__nfet_03v3_nvt w=93.5 l=0.9 ad=27.115 as=27.115 pd=187.58 ps=187.58 $ five of 93.5 um: the line's density at 17 stages, centred over the corners; the model bins end at 100 um
-XFK2 vdd gl vdd_coarse vss sky130_fd_pr__nfet_03v3_nvt w=93.5 l=0.9 ad=27.115 as=27.115 pd=187.58 ps=187.58
-XFK3 vdd gl vdd_coarse vss sky130_fd_pr__nfet_03v3_nvt w=93.5 l=0.9 ad=27.115 as=27.115 pd=187.58 ps=187.58
-XFK4 vdd gl vdd_coarse vss sky130_fd_pr__nfet_03v3_nvt w=93.5 l=0.9 ad=27.115 as=27.115 pd=187.58 ps=187.58
-XFK5 vdd gl vdd_coarse vss sky130_fd_pr__nfet_03v3_nvt w=93.5 l=0.9 ad=27.115 as=27.115 pd=187.58 ps=187.58
+XFK1 vdd gl vdd_coarse vss sky130_fd_pr__nfet_03v3_nvt w=85 l=0.9 ad=24.65 as=24.65 pd=170.58 ps=170.58 $ five of 85 um: the line's density at 17 stages, centred over the corners; the model bins end at 100 um
+XFK2 vdd gl vdd_coarse vss sky130_fd_pr__nfet_03v3_nvt w=85 l=0.9 ad=24.65 as=24.65 pd=170.58 ps=170.58
+XFK3 vdd gl vdd_coarse vss sky130_fd_pr__nfet_03v3_nvt w=85 l=0.9 ad=24.65 as=24.65 pd=170.58 ps=170.58
+XFK4 vdd gl vdd_coarse vss sky130_fd_pr__nfet_03v3_nvt w=85 l=0.9 ad=24.65 as=24.65 pd=170.58 ps=170.58
+XFK5 vdd gl vdd_coarse vss sky130_fd_pr__nfet_03v3_nvt w=85 l=0.9 ad=24.65 as=24.65 pd=170.58 ps=170.58
 
 * bleeders: hold each follower in conduction with its lines stopped
 XBL vdd_line vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=31.5 $ 8 uA
