@@ -282,6 +282,29 @@ Fine DNL with the shadow-driven crossings (attempt 5 on fine_dnl)
    Which of the new devices (the live shadow gates and the wider restore pfets) raised the spread
    from 0.277 to 0.298 step was not measured.
 
+Replica's clk_driver copy halved device for device
+   To halve the replica's 100 fF copy of clk_driver, every device was halved and the load
+   made 51 fF. On a scratch deck with the old and new replica side by side on one finebuf-driven
+   line (``signoff sim`` at tt, 2026-12-24, schematic, outside the project), the new one's pad
+   followed the line 8.8 ps later on the rising edge and 7.2 ps on the falling edge. The 0.45 µm
+   input nfet and the 2.25 µm output fingers are weaker per micron than the driver's, and the
+   receiver copy's input, which does not scale, hangs on half the load. The copy now keeps its
+   first two stages whole, with stage 3's other half as a gate load on s2, keeps the output's
+   finger widths (one nfet finger of two, two pfet fingers of four) and has a 48 fF load. With
+   stage 3 at exactly half (1.6/3.5 µm) the ss rising delay was 2.2 ps long, so it is 1.7/3.7 µm.
+   A quarter-size output stage was also tried, and left out: its delay was 3.6 ps long at ss and
+   its falling delay 4.1 ps long at ff.
+
+Loop power at tt over the plan's 5.0 mW
+   With the monitor's smallest gap at seven windows, the replica's copies scaled down and the
+   coarse dummy's entries halved, the power bench gives 5.06 mW averaged over a monitor cycle
+   at tt (``make power``, 2026-12-24, schematic), 0.06 mW over the plan. The dummy's stages
+   cannot shrink: each code must move as much current onto the dummy as it takes off the main
+   line, over codes 0 to 16, or vdd_coarse moves 5 to 10 mV a code again. A quarter-size
+   output stage in the replica's driver copy missed the delay by up to 4.1 ps (above). The
+   monitor's detector, still clocked while the copy is off, draws 48 µW, and the copy's idle
+   input gate 31 µW; these are the next places to look.
+
 Logic
 -----
 
