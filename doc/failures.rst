@@ -299,8 +299,8 @@ Loop power at tt over the plan's 5.0 mW
    With the monitor's smallest gap at seven windows, the replica's copies scaled down and the
    coarse dummy's entries halved, the power bench gives 5.06 mW averaged over a monitor cycle
    at tt (``make power``, 2026-12-24, schematic), 0.06 mW over the plan. The dummy's stages
-   cannot shrink: each code must move as much current onto the dummy as it takes off the main
-   line, over codes 0 to 16, or vdd_coarse moves 5 to 10 mV a code again. A quarter-size
+   cannot shrink: over codes 0 to 16 each code must take as much current off the dummy as it
+   adds to the main line, or vdd_coarse moves 5 to 11 mV a code again. A quarter-size
    output stage in the replica's driver copy missed the delay by up to 4.1 ps (above). The
    monitor's detector, still clocked while the copy is off, draws 48 µW, and the copy's idle
    input gate 31 µW; these are the next places to look.
