@@ -7,6 +7,7 @@ after its transistor run, with the same decks at its own corner.
 
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -54,15 +55,19 @@ CORE_PERIODS = 25
 # code 0's delay on edges 2 and 3 must agree within this
 CODE0_AGREE_PS = 4.0
 
-# fine deck: code 0 for a lead-in while vdd_line settles from the lines' start (it overshoots
-# by about 40 mV while the first waves fill the cell and comes back with a time constant of
-# about 2.3 periods), then eleven periods a code, read seven periods after the change. A
-# change that swallows a wave lifts vdd_line by about 10 mV for want of that wave's current,
-# which put the cell 10 to 20 ps early two periods later; by the eighth period the rail is
-# back within about 0.7 mV. Selects switch this long before the code's first edge.
-FINE_LEAD_PERIODS = 12
-FINE_PERIODS = 11
-FINE_READ_AFTER = 7
+# fine deck: the first code for a lead-in while vdd_line settles from the lines' start (it
+# overshoots by about 40 mV while the first waves fill the cell and comes back with a time
+# constant of about 2.3 periods), then FINE_READ_AFTER + 4 periods a code, read FINE_READ_AFTER
+# periods after the change. A change that swallows a wave lifts vdd_line by about 10 mV for want
+# of that wave's current, which put the cell 10 to 20 ps early two periods later. At tt, read
+# four periods after the change and after a lead-in of six, each code came within 0.16 ps of its
+# reading seven periods after the change and after a lead-in of twelve (the same waves); at ss
+# four periods left codes 6, 8 and 10 up to 0.85 ps early, so ss reads six periods after.
+# Selects switch this long before the code's first edge.
+FINE_LEAD_PERIODS = 6
+FINE_READ_AFTER = 4
+FINE_READ_AFTER_CORNER = {"ss": 6}
+FINE_PERIODS = FINE_READ_AFTER + 4
 FINE_SETTLE_PS = 380.0
 FINE_TAIL_PS = 3000.0
 FINE_ALL = tuple(range(FINE_CODES))
@@ -78,19 +83,21 @@ BBPD_LEAD = 4
 BBPD_PROBE_PERIODS = 4
 
 # assembled-core deck: a 5 ps step, as the other table decks and the loop deck (a 2.5 ps step took
-# twice the time and put the fixed delays up to 0.5 ps earlier); a settling time; one window of
-# the divider's eight states
+# twice the time and put the fixed delays up to 0.5 ps earlier); a settling time; a window of
+# half the divider's eight states. Eight periods to settle and a window of four, in place of
+# twelve and eight, moved the fixed delays by 0.05 ps or less at tt (the same waves); after six,
+# vdd_line still moved 0.57 mV across the window at ss.
 DLL_STEP_PS = 5.0
-DLL_SETTLE_PERIODS = 12
-DLL_PERIODS = 8
+DLL_SETTLE_PERIODS = 8
+DLL_PERIODS = 4
 # bound on the fine cell's delay (2.7 ns at its top code at ss on vdd_line)
 FINE_LONGEST_PS = 3200.0
 # The rails start at their loaded levels at the lock code (lock_codes.toml) rather than at the
 # idle operating point, from which vdd_line takes about 20 periods to settle and vdd_coarse, at
 # a few stages' current, longer. From the start level vdd_line still overshoots by about 40 mV
 # while the first waves fill the lines, hence the settling time. Over the assembled core's
-# window each may move this much.
-RAIL_DRIFT_LIMIT_MV = 1.5
+# window each may move this much: 1.5 mV over eight periods, as a rate.
+RAIL_DRIFT_LIMIT_MV = 1.5 * DLL_PERIODS / 8
 RAILS = ("vdd_coarse", "vdd_line", "vdd_copy")
 LOCK_CODES = ROOT / "tests" / "cases" / "lock_codes.toml"
 
@@ -339,24 +346,25 @@ def fine_entry_times(core, count, period=PERIOD_PS):
     return [first + n * period for n in range(count)]
 
 
-def fine_schedule(core, vdd, codes=FINE_ALL, period=PERIOD_PS):
+def fine_schedule(core, vdd, codes=FINE_ALL, period=PERIOD_PS, read_after=FINE_READ_AFTER):
     """Select sources of one fine deck and the reference edge (from 1) at which each of its codes
     is measured.
 
     The deck steps through codes, a run of consecutive codes. Its first code holds for the
-    lead-in of L periods and eleven more, and its code i from edge L + 11i + 1 to L + 11i + 11;
-    the selects switch FINE_SETTLE_PS before edge L + 11i + 1 reaches the cell. A change garbles
-    the waves then in the cell (a newly selected crossing can see a gated stage at its active
-    level) and, while the enables settle, the wave that follows, and vdd_line takes several
-    periods to recover from the garbled waves' current. The waves measured are the falling half
-    of edge L + 11i + 8, which enters 9.8 ns after the change, and the rising edge L + 11i + 9,
-    10.4 ns after; both leave the cell 0.6 ns or more before the next change with the longest
-    fine delay at ss on vdd_line (2.7 ns). The returned edges are L + 11i + 9."""
+    lead-in of L periods and N = read_after + 4 more, and its code i from edge L + Ni + 1 to
+    L + Ni + N; the selects switch FINE_SETTLE_PS before edge L + Ni + 1 reaches the cell. A
+    change garbles the waves then in the cell (a newly selected crossing can see a gated stage at
+    its active level) and, while the enables settle, the wave that follows, and vdd_line takes
+    several periods to recover from the garbled waves' current. With R = read_after, the
+    waves measured are the falling half of edge L + Ni + R + 1 and the rising edge L + Ni + R + 2,
+    which enters (R + 1) periods and FINE_SETTLE_PS after the change; N = R + 4 lets both leave
+    the cell 0.6 ns or more before the next change with the longest fine delay at ss on vdd_line
+    (2.7 ns). The returned edges are L + Ni + R + 2."""
     codes = list(codes)
     if not codes or any(b != a + 1 for a, b in zip(codes, codes[1:])) or not 0 <= codes[0] <= codes[-1] < FINE_CODES:
         raise MeasureError(f"fine deck: codes {codes} are not a run of consecutive fine codes")
-    first = [FINE_LEAD_PERIODS + FINE_PERIODS * index + 1 for index in range(len(codes))]
-    edge_of = [edge + FINE_READ_AFTER + 1 for edge in first]
+    first = [FINE_LEAD_PERIODS + (read_after + 4) * index + 1 for index in range(len(codes))]
+    edge_of = [edge + read_after + 1 for edge in first]
     entries = fine_entry_times(core, edge_of[-1] + 1, period)
     switch = [0.0] + [entries[first[index] - 1] - FINE_SETTLE_PS for index in range(1, len(codes))]
     lines = []
@@ -425,9 +433,9 @@ def check_fine_codes(columns, vdd, edges, edge_of, codes=FINE_ALL):
             raise MeasureError(f"fine deck: selects spell crossings {c}, {p} at code {code}")
 
 
-def measure_fine(folder, vdd, step_ps, core, rails, codes=FINE_ALL):
+def measure_fine(folder, vdd, step_ps, core, rails, codes=FINE_ALL, read_after=FINE_READ_AFTER):
     codes = list(codes)
-    text, edge_of, stop = fine_schedule(core, vdd, codes)
+    text, edge_of, stop = fine_schedule(core, vdd, codes, read_after=read_after)
     minutes = run_deck(folder, "fine", {"period": PERIOD_PS * 1e-12, "tstep": step_ps * 1e-12, "tstop": stop * 1e-12} | rails,
                        {"codes.spice": text})
     columns = read_columns(Path(folder) / "fine.txt")
@@ -573,7 +581,9 @@ def measure_tables(folder, vdd, header, netlist, corner, step_ps=TABLE_STEP_PS, 
         bbpd_job = pool.submit(measure_bbpd, paths["bbpd"], vdd, step_ps, rails)
         core_job = pool.submit(measure_core, paths["core"], vdd, step_ps, min(coarse + 1, COARSE_CODES - 1), rails)
         core, core_minutes = core_job.result()
-        fine_jobs = [(codes, pool.submit(measure_fine, paths[f"fine{codes[0]}"], vdd, step_ps, core, rails, codes))
+        read_after = FINE_READ_AFTER_CORNER.get(corner, FINE_READ_AFTER)
+        fine_jobs = [(codes, pool.submit(measure_fine, paths[f"fine{codes[0]}"], vdd, step_ps, core, rails, codes,
+                                         read_after))
                      for codes in FINE_PARTS]
         dll_job = pool.submit(run_dll, paths["dll"], vdd, coarse, fine_code, dll_stop(core, coarse), rails)
         fine_parts = [(codes, job.result()) for codes, job in fine_jobs]
@@ -815,8 +825,8 @@ def compile_model(folder, preset_code=None):
         raise MeasureError("iverilog failed: " + (done.stderr or done.stdout).strip()[:600])
 
 
-def run_model(folder, tables_path, period_ps, cycles, preset_cycle=None, log=False):
-    """Run the compiled model; return its printed figures. Any assertion failure or error fails the run."""
+def model_command(folder, tables_path, period_ps, cycles, preset_cycle=None, log=False):
+    """Run the compiled model; return its exit status and its output."""
     command = ["vvp", "-n", str(Path(folder).resolve() / "model.vvp"), f"+tables={Path(tables_path).resolve()}",
                f"+period_ps={period_ps:.4f}", f"+cycles={cycles}"]
     if preset_cycle is not None:
@@ -824,15 +834,30 @@ def run_model(folder, tables_path, period_ps, cycles, preset_cycle=None, log=Fal
     if log:
         command.append("+log")
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    if done.returncode or re.search(r"^(ERROR|FATAL|VVP ERROR)|Error:", output, re.M):
-        raise MeasureError(f"model run failed (exit {done.returncode}): {output.strip()[-600:]}")
+    return done.returncode, done.stdout + done.stderr
+
+
+def model_figures(output):
+    """The "name = value" lines of a model run's output."""
     figures = {}
     for line in output.splitlines():
         match = re.fullmatch(r"(\w+) = (.+)", line.strip())
         if match:
             figures[match.group(1)] = match.group(2)
-    for name in ("ref_cycles", "locked", "assertion_failures", "codes", "pad_error_ps"):
+    return figures
+
+
+MODEL_REPORT = ("ref_cycles", "locked", "assertion_failures", "codes", "pad_error_ps")
+MODEL_ERROR = re.compile(r"^(ERROR|FATAL|VVP ERROR)|Error:", re.M)
+
+
+def run_model(folder, tables_path, period_ps, cycles, preset_cycle=None, log=False):
+    """Run the compiled model; return its printed figures. Any assertion failure or error fails the run."""
+    status, output = model_command(folder, tables_path, period_ps, cycles, preset_cycle, log)
+    if status or MODEL_ERROR.search(output):
+        raise MeasureError(f"model run failed (exit {status}): {output.strip()[-600:]}")
+    figures = model_figures(output)
+    for name in MODEL_REPORT:
         if name not in figures:
             raise MeasureError(f"model run printed no {name}: {output.strip()[-400:]}")
     if int(figures["assertion_failures"]) != 0:
@@ -840,11 +865,56 @@ def run_model(folder, tables_path, period_ps, cycles, preset_cycle=None, log=Fal
     return figures
 
 
+def lock_verdict(status, output, limit=LOCK_LIMIT_CYCLES):
+    """Reference cycles to lock from a lock-from-reset run of the model, its figures, and why it
+    did not lock ("" when it did).
+
+    A run that reached its end-of-run report without a clean lock gives limit, the cycles at
+    which the run gives up, so that a failing design prints a failing figure, whatever the
+    reason: no lock within the run, fail raised, a failed assertion of the model's rules, or an
+    error line or exit status beside the report. A run that printed no whole report (a table
+    entry missing, no simulator) measured nothing and raises MeasureError."""
+    figures = model_figures(output)
+    missing = [name for name in MODEL_REPORT + ("fail",) if name not in figures]
+    if missing:
+        raise MeasureError(f"model run (exit {status}) printed no {', '.join(missing)}: {output.strip()[-400:]}")
+    failures = figures["assertion_failures"]
+    if not failures.isdigit():
+        raise MeasureError(f"model run printed assertion_failures = {failures}")
+    why = []
+    if int(failures):
+        why.append(f"{failures} failed assertions of the model's rules")
+    errors = [line.strip() for line in output.splitlines() if MODEL_ERROR.search(line)]
+    if errors:
+        why.append("the model reported " + " | ".join(errors[:2]))
+    if status:
+        why.append(f"the model exited with status {status}")
+    if figures["fail"] != "0":
+        why.append(f"fail = {figures['fail']}")
+    lock = re.fullmatch(r"\d+", figures.get("lock_cycles", ""))
+    if not lock:
+        why.append(f"no lock within {figures['ref_cycles']} reference cycles (locked = {figures['locked']})")
+    if why:
+        return limit, figures, "; ".join(why)
+    return int(lock.group(0)), figures, ""
+
+
 def lock_from_reset(folder, tables_path, mhz):
-    """Reference cycles from reset release to locked at mhz, or LOCK_LIMIT_CYCLES if it never locks."""
-    figures = run_model(folder, tables_path, 1e6 / mhz, LOCK_LIMIT_CYCLES // LOGIC_DIVIDE)
-    match = re.fullmatch(r"\d+", figures.get("lock_cycles", ""))
-    return (int(match.group(0)) if match else None), figures
+    """Reference cycles from reset release to locked at mhz, the run's figures and why it did not
+    lock; LOCK_LIMIT_CYCLES, the cycles at which the run gives up, whenever it did not lock."""
+    status, output = model_command(folder, tables_path, 1e6 / mhz, LOCK_LIMIT_CYCLES // LOGIC_DIVIDE)
+    return lock_verdict(status, output)
+
+
+def lock_lines(mhz, cycles, figures, why):
+    """The model bench's lines for one lock-from-reset run: what happened, then the figure."""
+    if why:
+        said = (f"no lock at {mhz} MHz: {why}; the figure is the run's limit of {cycles} reference cycles "
+                f"(codes {figures['codes']} at the end)")
+    else:
+        coarse, fine = figures["codes"].split()
+        said = f"locked at {mhz} MHz at coarse {coarse}, fine {fine}, pad error {float(figures['pad_error_ps']):.1f} ps"
+    return [said, f"lock_cycles_{mhz} = {cycles}"]
 
 
 # agreement with the transistor loop
@@ -1031,15 +1101,7 @@ def main():
           f"delays from the assembled core at code {coarse}, {fine} at a {DLL_STEP_PS:g} ps step), loop in the "
           f"real-number model with the real logic; figures from the model")
     for mhz in (533, 800):
-        cycles, figures = lock_from_reset(folder, tables_path, mhz)
-        if cycles is None:
-            print(f"no lock at {mhz} MHz within {LOCK_LIMIT_CYCLES} reference cycles (fail = {figures.get('fail')}); "
-                  f"the figure is the run's limit")
-            cycles = LOCK_LIMIT_CYCLES
-        else:
-            coarse, fine = figures["codes"].split()
-            print(f"locked at {mhz} MHz at coarse {coarse}, fine {fine}, pad error {float(figures['pad_error_ps']):.1f} ps")
-        print(f"lock_cycles_{mhz} = {cycles}")
+        print("\n".join(lock_lines(mhz, *lock_from_reset(folder, tables_path, mhz))))
 
     td = (table["coarse_rise"][-1] - table["coarse_rise"][1]) / (COARSE_CODES - 2)
     step = (table["fine_rise"][LOOP_HIGH] - table["fine_rise"][LOOP_LOW]) / (LOOP_HIGH - LOOP_LOW)
@@ -1075,7 +1137,14 @@ def main():
     summary.update({f"{key}_ps": spreads[key] for key in ("fine_overlap_rise", "fine_overlap_fall")})
     for name, value in summary.items():
         print(f"{name} = {value:.4g}")
+    print(f"cpu_minutes = {own_cpu_minutes():.4g}")
     return 0
+
+
+def own_cpu_minutes():
+    """CPU minutes of this process and of every child it has waited for: the decks, Icarus and the model."""
+    return sum(usage.ru_utime + usage.ru_stime
+               for usage in (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN))) / 60
 
 
 if __name__ == "__main__":

@@ -756,12 +756,13 @@ def test_rail_levels_known_answer_and_drift():
     assert levels["vdd_coarse_v"] == pytest.approx(1.55)
     assert levels["vdd_copy_drift_mv"] == pytest.approx(0.0, abs=1e-6)
     # a ramp of 2 d across the window puts its halves d apart
-    assert model.rail_levels(rail_columns(1.0))["vdd_line_drift_mv"] == pytest.approx(1.0, rel=0.01)
-    assert model.rail_levels(rail_columns(-1.0, "vdd_coarse"))["vdd_coarse_drift_mv"] == pytest.approx(-1.0, rel=0.01)
+    low = 0.9 * model.RAIL_DRIFT_LIMIT_MV
+    assert model.rail_levels(rail_columns(low))["vdd_line_drift_mv"] == pytest.approx(low, rel=0.01)
+    assert model.rail_levels(rail_columns(-low, "vdd_coarse"))["vdd_coarse_drift_mv"] == pytest.approx(-low, rel=0.01)
     # the idle copy's rail may move; the loop's may not
     assert model.rail_levels(rail_columns(5.0, "vdd_copy"))["vdd_copy_drift_mv"] == pytest.approx(5.0, rel=0.01)
     for rail in ("vdd_line", "vdd_coarse"):
-        for drift in (2.0, -2.0):
+        for drift in (1.1 * model.RAIL_DRIFT_LIMIT_MV, -1.1 * model.RAIL_DRIFT_LIMIT_MV):
             with pytest.raises(MeasureError):
                 model.rail_levels(rail_columns(drift, rail))
 
@@ -775,3 +776,79 @@ def test_rail_levels_missing_or_short_fails():
     short = {name: values[: values.size // 2] for name, values in columns.items()}
     with pytest.raises(MeasureError):
         model.rail_levels(short)
+
+
+# lock from reset: a run that does not lock prints the run's limit
+
+def model_output(lock="233", fail="0", failures="0", locked="1", errors=()):
+    lines = list(errors)
+    lines.append(f"lock_cycles = {lock}" if lock else "lock_cycles = none within 2048 reference cycles")
+    lines += [f"ref_cycles = {lock or 2048}", f"locked = {locked}", f"fail = {fail}", "codes = 7 8",
+              "pad_error_ps = 2.500", f"assertion_failures = {failures}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_lock_verdict_clean_lock():
+    cycles, figures, why = model.lock_verdict(0, model_output())
+    assert (cycles, why) == (233, "")
+    assert model.lock_lines(800, cycles, figures, why) == [
+        "locked at 800 MHz at coarse 7, fine 8, pad error 2.5 ps", "lock_cycles_800 = 233"]
+
+
+def test_lock_verdict_no_lock_gives_the_limit():
+    cycles, figures, why = model.lock_verdict(0, model_output(lock=None, locked="0"))
+    assert cycles == model.LOCK_LIMIT_CYCLES == 2048
+    assert "no lock within 2048 reference cycles" in why
+    said, figure = model.lock_lines(533, cycles, figures, why)
+    assert figure == "lock_cycles_533 = 2048"
+    assert said.startswith("no lock at 533 MHz: ") and "limit of 2048" in said
+
+
+def test_lock_verdict_failed_assertion_gives_the_limit():
+    # the capture_decode fault at ff: the search judged the top code with no turn, fail stayed low
+    error = "ERROR: model/lenvern_model.sv:271: the search judged the top code with no turn and fail stayed low"
+    cycles, _, why = model.lock_verdict(0, model_output(lock=None, locked="0", failures="1", errors=[error]))
+    assert cycles == 2048
+    assert "1 failed assertions" in why and "fail stayed low" in why
+
+
+@pytest.mark.parametrize("change, said", [({"fail": "1"}, "fail = 1"), ({"failures": "2"}, "2 failed assertions")])
+def test_lock_verdict_lock_beside_a_failure_gives_the_limit(change, said):
+    cycles, _, why = model.lock_verdict(0, model_output(**change))
+    assert cycles == 2048 and said in why
+
+
+def test_lock_verdict_exit_status_or_error_line_gives_the_limit():
+    assert model.lock_verdict(1, model_output())[0] == 2048
+    assert "status 1" in model.lock_verdict(1, model_output())[2]
+    cycles, _, why = model.lock_verdict(0, model_output(errors=["ERROR: codes changed 1 logic cycles after locked fell"]))
+    assert cycles == 2048 and "codes changed" in why
+
+
+def test_lock_verdict_follows_the_limit():
+    assert model.lock_verdict(0, model_output(lock=None, locked="0"), limit=512)[0] == 512
+    assert model.lock_verdict(0, model_output(lock="511"), limit=512)[0] == 511
+
+
+@pytest.mark.parametrize("output", [
+    "",
+    "FATAL: lenvern_model: tables.txt leaves some table entries unset\n",
+    model_output().replace("fail = 0\n", ""),
+    model_output().replace("assertion_failures = 0", "assertion_failures = x"),
+])
+def test_lock_verdict_without_a_whole_report_fails(output):
+    with pytest.raises(MeasureError):
+        model.lock_verdict(1, output)
+
+
+@needs_icarus
+def test_lock_from_reset_below_the_range_gives_the_limit(tmp_path):
+    # at 300 MHz the late half period after the first turn passes ten codes and fail rises
+    if not TABLES_TT.is_file():
+        pytest.fail("tests/cases/tables_tt.txt is missing: run make tables")
+    model.compile_model(tmp_path)
+    cycles, figures, why = model.lock_from_reset(tmp_path, TABLES_TT, 300)
+    assert cycles == model.LOCK_LIMIT_CYCLES
+    assert "fail = 1" in why and figures["locked"] == "0"
+    cycles, _, why = model.lock_from_reset(tmp_path, TABLES_TT, 800)
+    assert why == "" and 0 < cycles < 512

@@ -1,7 +1,7 @@
 lenvern delay tables: fine cell at stepped codes
 * Run by bench/model.py, which writes run.spice (.param period tstep tstop and the rails' start
 * levels vcoarse0 vline0 vcopy0) and codes.spice
-* (the swa and swb sources for one run of consecutive codes, eleven periods a code).
+* (the swa and swb sources for one run of consecutive codes, eight periods a code).
 .include header.spice
 .include cells.spice
 .include {ROOT}/spice/replica.spice
