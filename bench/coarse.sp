@@ -150,5 +150,8 @@ let preg = -i(vreg)*v(vreg)
 meas tran pbot avg preg from=23.8n to=26.3n
 let power_rails_bottom_uw = pbot*1e6
 echo "power_rails_bottom_uw = $&power_rails_bottom_uw"
+
+* this run's CPU time
+shell python3 $ROOT/bench/lines.py cpu
 .endc
 .end

@@ -19,142 +19,128 @@ XM3 rb r1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM4 rb r1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * code windows
-* All codes run in one transient. Window 0 starts from the operating point and lasts ten
-* periods, the others eight, and the last one, code 9, runs on for the power. The selects
-* switch with 150 ps edges 400 ps after a reference edge leaves the source, while rb is high.
-* The edge that enters the fine cell just after a switch can be lost or garbled, and the lost
-* wave moves vdd_line by about 9 mV. The delays then close in by a third to two fifths a period.
-* The script times the last three edges that leave the fine cell before the next switch and
-* extrapolates them to the settled delay. At ss a window of eight periods holds five such edges;
-* at seven the first of the last three does not yet close in at the ratio of the rest.
+* All codes run in one transient: the loop's fine codes 3 to 15, on which the fine step, the
+* span, monotonicity and DNL are judged, and code 8 at the neighbouring coarse code for the
+* coarse step. Window 0 starts from the operating point and lasts ten periods, the others win
+* periods, and the two that follow a coarse switch wcs periods. The selects switch with 150 ps
+* edges 400 ps after a reference edge leaves the source, while rb is high. The edge that enters
+* the fine cell just after a switch can be lost or garbled, and the lost wave moves vdd_line by
+* about 9 mV. The delays then close in by a third to two fifths a period. The script times the
+* last three edges that leave the fine cell before the next switch and extrapolates them to the
+* settled delay. At ss a window of eight periods holds five such edges; at seven the first of
+* the last three does not yet close in at the ratio of the rest. At tt, six periods kept every
+* code within 0.07 ps of its eight-period figure except in the two windows after a coarse
+* switch, which moved by 0.5 ps and so keep eight. bench/lines.py sets win and wcs by corner.
 * The codes go by crossing into B, most B stages first, so that the B nodes of a code toggled
 * under the code before. The idle crossings on those nodes have floating stack nodes that
 * remember the toggling for tens of nanoseconds; in this order each delay stays within
 * 0.25 ps of a run of the code from its operating point, against up to 0.4 ps in code order.
-* window  0  1  2  3  4  5  6  7  8  9 10 11 12 13 14 15 16 17 18 19 20
-* fine    0  4  2  9  7  5  3  1 14 12 10  8  8  6 17 15 13 11 18 16  9
-* coarse  kc kc kc kc kc kc kc kc kc kc kc kc kn kc kc kc kc kc kc kc kc
-* window k starts at sw(k)
-.param period=1.25n ramp=150p
+* window  0  1  2  3  4  5  6  7  8  9 10 11 12 13
+* fine    4  9  7  5  3 14 12 10  8  8  6 15 13 11
+* coarse  kc kc kc kc kc kc kc kc kc kn kc kc kc kc
+* window k starts at sw(k), and the run ends at sw(14)
+.param period=1.25n ramp=150p win=8 wcs=8
 .csparam vsup={vdd}
-.func sw(k) {0.6n+(10+8*(k-1))*period}
+.func sw(k) {0.6n+(10+win*(k-1)+(wcs-win)*((k>=10?1:0)+(k>=11?1:0)))*period}
 
 * coarse codes: the corner's lock code kc, and kn (one above it, or one below at the top code)
 * for the coarse step; written by bench/lines.py at run time from the lock codes
 .param kc=1 kn=2
-Vsel0 sel0 0 pwl(0 {kc==0?vdd:0} {sw(12)} {kc==0?vdd:0} {sw(12)+ramp} {kn==0?vdd:0}
-+ {sw(13)} {kn==0?vdd:0} {sw(13)+ramp} {kc==0?vdd:0})
-Vsel1 sel1 0 pwl(0 {kc==1?vdd:0} {sw(12)} {kc==1?vdd:0} {sw(12)+ramp} {kn==1?vdd:0}
-+ {sw(13)} {kn==1?vdd:0} {sw(13)+ramp} {kc==1?vdd:0})
-Vsel2 sel2 0 pwl(0 {kc==2?vdd:0} {sw(12)} {kc==2?vdd:0} {sw(12)+ramp} {kn==2?vdd:0}
-+ {sw(13)} {kn==2?vdd:0} {sw(13)+ramp} {kc==2?vdd:0})
-Vsel3 sel3 0 pwl(0 {kc==3?vdd:0} {sw(12)} {kc==3?vdd:0} {sw(12)+ramp} {kn==3?vdd:0}
-+ {sw(13)} {kn==3?vdd:0} {sw(13)+ramp} {kc==3?vdd:0})
-Vsel4 sel4 0 pwl(0 {kc==4?vdd:0} {sw(12)} {kc==4?vdd:0} {sw(12)+ramp} {kn==4?vdd:0}
-+ {sw(13)} {kn==4?vdd:0} {sw(13)+ramp} {kc==4?vdd:0})
-Vsel5 sel5 0 pwl(0 {kc==5?vdd:0} {sw(12)} {kc==5?vdd:0} {sw(12)+ramp} {kn==5?vdd:0}
-+ {sw(13)} {kn==5?vdd:0} {sw(13)+ramp} {kc==5?vdd:0})
-Vsel6 sel6 0 pwl(0 {kc==6?vdd:0} {sw(12)} {kc==6?vdd:0} {sw(12)+ramp} {kn==6?vdd:0}
-+ {sw(13)} {kn==6?vdd:0} {sw(13)+ramp} {kc==6?vdd:0})
-Vsel7 sel7 0 pwl(0 {kc==7?vdd:0} {sw(12)} {kc==7?vdd:0} {sw(12)+ramp} {kn==7?vdd:0}
-+ {sw(13)} {kn==7?vdd:0} {sw(13)+ramp} {kc==7?vdd:0})
-Vsel8 sel8 0 pwl(0 {kc==8?vdd:0} {sw(12)} {kc==8?vdd:0} {sw(12)+ramp} {kn==8?vdd:0}
-+ {sw(13)} {kn==8?vdd:0} {sw(13)+ramp} {kc==8?vdd:0})
-Vsel9 sel9 0 pwl(0 {kc==9?vdd:0} {sw(12)} {kc==9?vdd:0} {sw(12)+ramp} {kn==9?vdd:0}
-+ {sw(13)} {kn==9?vdd:0} {sw(13)+ramp} {kc==9?vdd:0})
-Vsel10 sel10 0 pwl(0 {kc==10?vdd:0} {sw(12)} {kc==10?vdd:0} {sw(12)+ramp} {kn==10?vdd:0}
-+ {sw(13)} {kn==10?vdd:0} {sw(13)+ramp} {kc==10?vdd:0})
-Vsel11 sel11 0 pwl(0 {kc==11?vdd:0} {sw(12)} {kc==11?vdd:0} {sw(12)+ramp} {kn==11?vdd:0}
-+ {sw(13)} {kn==11?vdd:0} {sw(13)+ramp} {kc==11?vdd:0})
-Vsel12 sel12 0 pwl(0 {kc==12?vdd:0} {sw(12)} {kc==12?vdd:0} {sw(12)+ramp} {kn==12?vdd:0}
-+ {sw(13)} {kn==12?vdd:0} {sw(13)+ramp} {kc==12?vdd:0})
-Vsel13 sel13 0 pwl(0 {kc==13?vdd:0} {sw(12)} {kc==13?vdd:0} {sw(12)+ramp} {kn==13?vdd:0}
-+ {sw(13)} {kn==13?vdd:0} {sw(13)+ramp} {kc==13?vdd:0})
-Vsel14 sel14 0 pwl(0 {kc==14?vdd:0} {sw(12)} {kc==14?vdd:0} {sw(12)+ramp} {kn==14?vdd:0}
-+ {sw(13)} {kn==14?vdd:0} {sw(13)+ramp} {kc==14?vdd:0})
-Vsel15 sel15 0 pwl(0 {kc==15?vdd:0} {sw(12)} {kc==15?vdd:0} {sw(12)+ramp} {kn==15?vdd:0}
-+ {sw(13)} {kn==15?vdd:0} {sw(13)+ramp} {kc==15?vdd:0})
-Vsel16 sel16 0 pwl(0 {kc==16?vdd:0} {sw(12)} {kc==16?vdd:0} {sw(12)+ramp} {kn==16?vdd:0}
-+ {sw(13)} {kn==16?vdd:0} {sw(13)+ramp} {kc==16?vdd:0})
-Vsel17 sel17 0 pwl(0 {kc==17?vdd:0} {sw(12)} {kc==17?vdd:0} {sw(12)+ramp} {kn==17?vdd:0}
-+ {sw(13)} {kn==17?vdd:0} {sw(13)+ramp} {kc==17?vdd:0})
-Vsel18 sel18 0 pwl(0 {kc==18?vdd:0} {sw(12)} {kc==18?vdd:0} {sw(12)+ramp} {kn==18?vdd:0}
-+ {sw(13)} {kn==18?vdd:0} {sw(13)+ramp} {kc==18?vdd:0})
-Vsel19 sel19 0 pwl(0 {kc==19?vdd:0} {sw(12)} {kc==19?vdd:0} {sw(12)+ramp} {kn==19?vdd:0}
-+ {sw(13)} {kn==19?vdd:0} {sw(13)+ramp} {kc==19?vdd:0})
-Vsel20 sel20 0 pwl(0 {kc==20?vdd:0} {sw(12)} {kc==20?vdd:0} {sw(12)+ramp} {kn==20?vdd:0}
-+ {sw(13)} {kn==20?vdd:0} {sw(13)+ramp} {kc==20?vdd:0})
-Vsel21 sel21 0 pwl(0 {kc==21?vdd:0} {sw(12)} {kc==21?vdd:0} {sw(12)+ramp} {kn==21?vdd:0}
-+ {sw(13)} {kn==21?vdd:0} {sw(13)+ramp} {kc==21?vdd:0})
-Vsel22 sel22 0 pwl(0 {kc==22?vdd:0} {sw(12)} {kc==22?vdd:0} {sw(12)+ramp} {kn==22?vdd:0}
-+ {sw(13)} {kn==22?vdd:0} {sw(13)+ramp} {kc==22?vdd:0})
-Vsel23 sel23 0 pwl(0 {kc==23?vdd:0} {sw(12)} {kc==23?vdd:0} {sw(12)+ramp} {kn==23?vdd:0}
-+ {sw(13)} {kn==23?vdd:0} {sw(13)+ramp} {kc==23?vdd:0})
-Vsel24 sel24 0 pwl(0 {kc==24?vdd:0} {sw(12)} {kc==24?vdd:0} {sw(12)+ramp} {kn==24?vdd:0}
-+ {sw(13)} {kn==24?vdd:0} {sw(13)+ramp} {kc==24?vdd:0})
-Vsel25 sel25 0 pwl(0 {kc==25?vdd:0} {sw(12)} {kc==25?vdd:0} {sw(12)+ramp} {kn==25?vdd:0}
-+ {sw(13)} {kn==25?vdd:0} {sw(13)+ramp} {kc==25?vdd:0})
+Vsel0 sel0 0 pwl(0 {kc==0?vdd:0} {sw(9)} {kc==0?vdd:0} {sw(9)+ramp} {kn==0?vdd:0}
++ {sw(10)} {kn==0?vdd:0} {sw(10)+ramp} {kc==0?vdd:0})
+Vsel1 sel1 0 pwl(0 {kc==1?vdd:0} {sw(9)} {kc==1?vdd:0} {sw(9)+ramp} {kn==1?vdd:0}
++ {sw(10)} {kn==1?vdd:0} {sw(10)+ramp} {kc==1?vdd:0})
+Vsel2 sel2 0 pwl(0 {kc==2?vdd:0} {sw(9)} {kc==2?vdd:0} {sw(9)+ramp} {kn==2?vdd:0}
++ {sw(10)} {kn==2?vdd:0} {sw(10)+ramp} {kc==2?vdd:0})
+Vsel3 sel3 0 pwl(0 {kc==3?vdd:0} {sw(9)} {kc==3?vdd:0} {sw(9)+ramp} {kn==3?vdd:0}
++ {sw(10)} {kn==3?vdd:0} {sw(10)+ramp} {kc==3?vdd:0})
+Vsel4 sel4 0 pwl(0 {kc==4?vdd:0} {sw(9)} {kc==4?vdd:0} {sw(9)+ramp} {kn==4?vdd:0}
++ {sw(10)} {kn==4?vdd:0} {sw(10)+ramp} {kc==4?vdd:0})
+Vsel5 sel5 0 pwl(0 {kc==5?vdd:0} {sw(9)} {kc==5?vdd:0} {sw(9)+ramp} {kn==5?vdd:0}
++ {sw(10)} {kn==5?vdd:0} {sw(10)+ramp} {kc==5?vdd:0})
+Vsel6 sel6 0 pwl(0 {kc==6?vdd:0} {sw(9)} {kc==6?vdd:0} {sw(9)+ramp} {kn==6?vdd:0}
++ {sw(10)} {kn==6?vdd:0} {sw(10)+ramp} {kc==6?vdd:0})
+Vsel7 sel7 0 pwl(0 {kc==7?vdd:0} {sw(9)} {kc==7?vdd:0} {sw(9)+ramp} {kn==7?vdd:0}
++ {sw(10)} {kn==7?vdd:0} {sw(10)+ramp} {kc==7?vdd:0})
+Vsel8 sel8 0 pwl(0 {kc==8?vdd:0} {sw(9)} {kc==8?vdd:0} {sw(9)+ramp} {kn==8?vdd:0}
++ {sw(10)} {kn==8?vdd:0} {sw(10)+ramp} {kc==8?vdd:0})
+Vsel9 sel9 0 pwl(0 {kc==9?vdd:0} {sw(9)} {kc==9?vdd:0} {sw(9)+ramp} {kn==9?vdd:0}
++ {sw(10)} {kn==9?vdd:0} {sw(10)+ramp} {kc==9?vdd:0})
+Vsel10 sel10 0 pwl(0 {kc==10?vdd:0} {sw(9)} {kc==10?vdd:0} {sw(9)+ramp} {kn==10?vdd:0}
++ {sw(10)} {kn==10?vdd:0} {sw(10)+ramp} {kc==10?vdd:0})
+Vsel11 sel11 0 pwl(0 {kc==11?vdd:0} {sw(9)} {kc==11?vdd:0} {sw(9)+ramp} {kn==11?vdd:0}
++ {sw(10)} {kn==11?vdd:0} {sw(10)+ramp} {kc==11?vdd:0})
+Vsel12 sel12 0 pwl(0 {kc==12?vdd:0} {sw(9)} {kc==12?vdd:0} {sw(9)+ramp} {kn==12?vdd:0}
++ {sw(10)} {kn==12?vdd:0} {sw(10)+ramp} {kc==12?vdd:0})
+Vsel13 sel13 0 pwl(0 {kc==13?vdd:0} {sw(9)} {kc==13?vdd:0} {sw(9)+ramp} {kn==13?vdd:0}
++ {sw(10)} {kn==13?vdd:0} {sw(10)+ramp} {kc==13?vdd:0})
+Vsel14 sel14 0 pwl(0 {kc==14?vdd:0} {sw(9)} {kc==14?vdd:0} {sw(9)+ramp} {kn==14?vdd:0}
++ {sw(10)} {kn==14?vdd:0} {sw(10)+ramp} {kc==14?vdd:0})
+Vsel15 sel15 0 pwl(0 {kc==15?vdd:0} {sw(9)} {kc==15?vdd:0} {sw(9)+ramp} {kn==15?vdd:0}
++ {sw(10)} {kn==15?vdd:0} {sw(10)+ramp} {kc==15?vdd:0})
+Vsel16 sel16 0 pwl(0 {kc==16?vdd:0} {sw(9)} {kc==16?vdd:0} {sw(9)+ramp} {kn==16?vdd:0}
++ {sw(10)} {kn==16?vdd:0} {sw(10)+ramp} {kc==16?vdd:0})
+Vsel17 sel17 0 pwl(0 {kc==17?vdd:0} {sw(9)} {kc==17?vdd:0} {sw(9)+ramp} {kn==17?vdd:0}
++ {sw(10)} {kn==17?vdd:0} {sw(10)+ramp} {kc==17?vdd:0})
+Vsel18 sel18 0 pwl(0 {kc==18?vdd:0} {sw(9)} {kc==18?vdd:0} {sw(9)+ramp} {kn==18?vdd:0}
++ {sw(10)} {kn==18?vdd:0} {sw(10)+ramp} {kc==18?vdd:0})
+Vsel19 sel19 0 pwl(0 {kc==19?vdd:0} {sw(9)} {kc==19?vdd:0} {sw(9)+ramp} {kn==19?vdd:0}
++ {sw(10)} {kn==19?vdd:0} {sw(10)+ramp} {kc==19?vdd:0})
+Vsel20 sel20 0 pwl(0 {kc==20?vdd:0} {sw(9)} {kc==20?vdd:0} {sw(9)+ramp} {kn==20?vdd:0}
++ {sw(10)} {kn==20?vdd:0} {sw(10)+ramp} {kc==20?vdd:0})
+Vsel21 sel21 0 pwl(0 {kc==21?vdd:0} {sw(9)} {kc==21?vdd:0} {sw(9)+ramp} {kn==21?vdd:0}
++ {sw(10)} {kn==21?vdd:0} {sw(10)+ramp} {kc==21?vdd:0})
+Vsel22 sel22 0 pwl(0 {kc==22?vdd:0} {sw(9)} {kc==22?vdd:0} {sw(9)+ramp} {kn==22?vdd:0}
++ {sw(10)} {kn==22?vdd:0} {sw(10)+ramp} {kc==22?vdd:0})
+Vsel23 sel23 0 pwl(0 {kc==23?vdd:0} {sw(9)} {kc==23?vdd:0} {sw(9)+ramp} {kn==23?vdd:0}
++ {sw(10)} {kn==23?vdd:0} {sw(10)+ramp} {kc==23?vdd:0})
+Vsel24 sel24 0 pwl(0 {kc==24?vdd:0} {sw(9)} {kc==24?vdd:0} {sw(9)+ramp} {kn==24?vdd:0}
++ {sw(10)} {kn==24?vdd:0} {sw(10)+ramp} {kc==24?vdd:0})
+Vsel25 sel25 0 pwl(0 {kc==25?vdd:0} {sw(9)} {kc==25?vdd:0} {sw(9)+ramp} {kn==25?vdd:0}
++ {sw(10)} {kn==25?vdd:0} {sw(10)+ramp} {kc==25?vdd:0})
 
 * fine code
 Vswa0 swa0 0 pwl(0 {vdd}
-+ {sw(3)} {vdd} {sw(3)+ramp} 0)
++ {sw(1)} {vdd} {sw(1)+ramp} 0)
 Vswa1 swa1 0 pwl(0 0
-+ {sw(3)} 0 {sw(3)+ramp} {vdd}
-+ {sw(8)} {vdd} {sw(8)+ramp} 0
-+ {sw(20)} 0 {sw(20)+ramp} {vdd})
-Vswa2 swa2 0 pwl(0 0
-+ {sw(8)} 0 {sw(8)+ramp} {vdd}
-+ {sw(14)} {vdd} {sw(14)+ramp} 0)
-Vswa3 swa3 0 pwl(0 0
-+ {sw(14)} 0 {sw(14)+ramp} {vdd}
-+ {sw(18)} {vdd} {sw(18)+ramp} 0)
-Vswa4 swa4 0 pwl(0 0
-+ {sw(18)} 0 {sw(18)+ramp} {vdd}
-+ {sw(20)} {vdd} {sw(20)+ramp} 0)
-Vswb1 swb1 0 pwl(0 0
-+ {sw(7)} 0 {sw(7)+ramp} {vdd}
-+ {sw(8)} {vdd} {sw(8)+ramp} 0)
-Vswb2 swb2 0 pwl(0 {vdd}
-+ {sw(1)} {vdd} {sw(1)+ramp} 0
-+ {sw(6)} 0 {sw(6)+ramp} {vdd}
-+ {sw(7)} {vdd} {sw(7)+ramp} 0
-+ {sw(13)} 0 {sw(13)+ramp} {vdd}
-+ {sw(14)} {vdd} {sw(14)+ramp} 0)
-Vswb3 swb3 0 pwl(0 0
-+ {sw(2)} 0 {sw(2)+ramp} {vdd}
-+ {sw(3)} {vdd} {sw(3)+ramp} 0
-+ {sw(5)} 0 {sw(5)+ramp} {vdd}
-+ {sw(6)} {vdd} {sw(6)+ramp} 0
-+ {sw(11)} 0 {sw(11)+ramp} {vdd}
-+ {sw(13)} {vdd} {sw(13)+ramp} 0
-+ {sw(17)} 0 {sw(17)+ramp} {vdd}
-+ {sw(18)} {vdd} {sw(18)+ramp} 0)
-Vswb4 swb4 0 pwl(0 0
 + {sw(1)} 0 {sw(1)+ramp} {vdd}
-+ {sw(2)} {vdd} {sw(2)+ramp} 0
++ {sw(5)} {vdd} {sw(5)+ramp} 0)
+Vswa2 swa2 0 pwl(0 0
++ {sw(5)} 0 {sw(5)+ramp} {vdd}
++ {sw(11)} {vdd} {sw(11)+ramp} 0)
+Vswa3 swa3 0 pwl(0 0
++ {sw(11)} 0 {sw(11)+ramp} {vdd})
+Vswa4 swa4 0 0
+Vswb1 swb1 0 0
+Vswb2 swb2 0 pwl(0 0
 + {sw(4)} 0 {sw(4)+ramp} {vdd}
 + {sw(5)} {vdd} {sw(5)+ramp} 0
 + {sw(10)} 0 {sw(10)+ramp} {vdd}
-+ {sw(11)} {vdd} {sw(11)+ramp} 0
-+ {sw(16)} 0 {sw(16)+ramp} {vdd}
-+ {sw(17)} {vdd} {sw(17)+ramp} 0
-+ {sw(19)} 0 {sw(19)+ramp} {vdd}
-+ {sw(20)} {vdd} {sw(20)+ramp} 0)
-Vswb5 swb5 0 pwl(0 0
++ {sw(11)} {vdd} {sw(11)+ramp} 0)
+Vswb3 swb3 0 pwl(0 0
 + {sw(3)} 0 {sw(3)+ramp} {vdd}
 + {sw(4)} {vdd} {sw(4)+ramp} 0
-+ {sw(9)} 0 {sw(9)+ramp} {vdd}
-+ {sw(10)} {vdd} {sw(10)+ramp} 0
-+ {sw(15)} 0 {sw(15)+ramp} {vdd}
-+ {sw(16)} {vdd} {sw(16)+ramp} 0
-+ {sw(18)} 0 {sw(18)+ramp} {vdd}
-+ {sw(19)} {vdd} {sw(19)+ramp} 0
-+ {sw(20)} 0 {sw(20)+ramp} {vdd})
-Vswb6 swb6 0 pwl(0 0
 + {sw(8)} 0 {sw(8)+ramp} {vdd}
-+ {sw(9)} {vdd} {sw(9)+ramp} 0
-+ {sw(14)} 0 {sw(14)+ramp} {vdd}
-+ {sw(15)} {vdd} {sw(15)+ramp} 0)
++ {sw(10)} {vdd} {sw(10)+ramp} 0
++ {sw(13)} 0 {sw(13)+ramp} {vdd})
+Vswb4 swb4 0 pwl(0 {vdd}
++ {sw(1)} {vdd} {sw(1)+ramp} 0
++ {sw(2)} 0 {sw(2)+ramp} {vdd}
++ {sw(3)} {vdd} {sw(3)+ramp} 0
++ {sw(7)} 0 {sw(7)+ramp} {vdd}
++ {sw(8)} {vdd} {sw(8)+ramp} 0
++ {sw(12)} 0 {sw(12)+ramp} {vdd}
++ {sw(13)} {vdd} {sw(13)+ramp} 0)
+Vswb5 swb5 0 pwl(0 0
++ {sw(1)} 0 {sw(1)+ramp} {vdd}
++ {sw(2)} {vdd} {sw(2)+ramp} 0
++ {sw(6)} 0 {sw(6)+ramp} {vdd}
++ {sw(7)} {vdd} {sw(7)+ramp} 0
++ {sw(11)} 0 {sw(11)+ramp} {vdd}
++ {sw(12)} {vdd} {sw(12)+ramp} 0)
+Vswb6 swb6 0 pwl(0 0
++ {sw(5)} 0 {sw(5)+ramp} {vdd}
++ {sw(6)} {vdd} {sw(6)+ramp} 0)
 
 
 * quiet rails, with their own supply for their current, started at the levels the first run finds
@@ -191,16 +177,21 @@ shell python3 -c "import os; c = lambda p: open('/proc/%d/comm' % p).read().stri
 set wr_vecnames
 set wr_singlescale
 
-* the corner's lock coarse code and its neighbour
+* the corner's lock coarse code and its neighbour, the windows' periods and the run's end
 shell python3 $ROOT/bench/lines.py codes
 load codes.raw
 set v = $&kc
 alterparam kc = $v
 set v = $&kn
 alterparam kn = $v
+set v = $&win
+alterparam win = $v
+set v = $&wcs
+alterparam wcs = $v
+set stop = $&tstop
 reset
 
-save v(rb) v(cin) v(fout) v(fb) v(xf.a1) v(swa0) v(swa1) v(swa2) v(swa3) v(swa4) v(swb1) v(swb2) v(swb3) v(swb4) v(swb5) v(swb6) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7) v(sel8) v(sel9) v(sel10) v(sel11) v(sel12) v(sel13) v(sel14) v(sel15) v(sel16) v(sel17) v(sel18) v(sel19) v(sel20) v(sel21) v(sel22) v(sel23) v(sel24) v(sel25) v(vdd_coarse) v(vdd_line) v(vdd_copy) i(vreg)
+save v(rb) v(cin) v(fout) v(fb) v(xf.a2) v(swa0) v(swa1) v(swa2) v(swa3) v(swa4) v(swb1) v(swb2) v(swb3) v(swb4) v(swb5) v(swb6) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7) v(sel8) v(sel9) v(sel10) v(sel11) v(sel12) v(sel13) v(sel14) v(sel15) v(sel16) v(sel17) v(sel18) v(sel19) v(sel20) v(sel21) v(sel22) v(sel23) v(sel24) v(sel25) v(vdd_coarse) v(vdd_line) v(vdd_copy) i(vreg)
 
 * Rail levels. The followers settle in 5 to 20 ns, longer than a code window, and the lines
 * draw nothing at the operating point, so a first run of window 0 at a longer step finds each
@@ -226,17 +217,20 @@ option bypass=0
 
 * A 10 ps step moves the delays from ref by about 1.3 ps against a 5 ps step, nearly alike at
 * every code, and the steps, ratios and coarse step by 0.2 ps or less, for 0.6 of the CPU time.
-tran 10p 208.1n
+tran 10p $stop
 * the coarse code as the one-hot selects' weighted sum, and their count, in units of vdd
 let coarse_code = (1*v(sel1) + 2*v(sel2) + 3*v(sel3) + 4*v(sel4) + 5*v(sel5) + 6*v(sel6) + 7*v(sel7) + 8*v(sel8) + 9*v(sel9) + 10*v(sel10) + 11*v(sel11) + 12*v(sel12) + 13*v(sel13) + 14*v(sel14) + 15*v(sel15) + 16*v(sel16) + 17*v(sel17) + 18*v(sel18) + 19*v(sel19) + 20*v(sel20) + 21*v(sel21) + 22*v(sel22) + 23*v(sel23) + 24*v(sel24) + 25*v(sel25))/vsup
 let coarse_hot = (v(sel0) + v(sel1) + v(sel2) + v(sel3) + v(sel4) + v(sel5) + v(sel6) + v(sel7) + v(sel8) + v(sel9) + v(sel10) + v(sel11) + v(sel12) + v(sel13) + v(sel14) + v(sel15) + v(sel16) + v(sel17) + v(sel18) + v(sel19) + v(sel20) + v(sel21) + v(sel22) + v(sel23) + v(sel24) + v(sel25))/vsup
-wrdata fine.txt v(rb) v(cin) v(fout) v(fb) v(xf.a1) v(swa0) v(swa1) v(swa2) v(swa3) v(swa4) v(swb1) v(swb2) v(swb3) v(swb4) v(swb5) v(swb6) coarse_code coarse_hot v(vdd_coarse) v(vdd_line) v(vdd_copy)
+wrdata fine.txt v(rb) v(cin) v(fout) v(fb) v(xf.a2) v(swa0) v(swa1) v(swa2) v(swa3) v(swa4) v(swb1) v(swb2) v(swb3) v(swb4) v(swb5) v(swb6) coarse_code coarse_hot v(vdd_coarse) v(vdd_line) v(vdd_copy)
 
-* power drawn from vdd by linereg and its three rails at fine code 9, over two periods once the
-* waves garbled by its switch have left
+* power drawn from vdd by linereg and its three rails at fine code 4, over the last two periods
+* of window 0
 let preg = -i(vreg)*v(vreg)
-meas tran power_rails avg preg from=205.6n to=208.1n
+meas tran power_rails avg preg from=10.6n to=13.1n
 let power_rails_uw = power_rails*1e6
 echo "power_rails_uw = $&power_rails_uw"
+
+* this run's CPU time
+shell python3 $ROOT/bench/lines.py cpu
 .endc
 .end

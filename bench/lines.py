@@ -7,7 +7,9 @@ the fine steps; the coarse step comes from ref to fb, at the corner's lock coars
 bench reports its rails' levels and how far they moved while they were measured.
 
 The fine deck calls `lines.py codes [FOLDER]` before its runs, which writes the corner's lock
-coarse code and its neighbour as a one-point rawfile (codes.raw) that the deck loads."""
+coarse code and its neighbour, the periods of its code windows and the run's end as a one-point
+rawfile (codes.raw) that the deck loads, and `lines.py cpu` at its end, which prints the CPU
+minutes of the ngspice run that called it."""
 
 import os
 import re
@@ -38,19 +40,43 @@ HEADER = re.compile(r"^\* run at (\w+), ")
 
 # Code windows of bench/fine.sp in its order: (fine code, coarse code, reference edges that
 # the window holds, measured), the coarse code 0 for the lock code and 1 for its neighbour. The
-# edge that enters the fine cell just after a switch falls before the window. Code 8 comes again
-# at the neighbour for the coarse step, and the last window only holds the power.
+# edge that enters the fine cell just after a switch falls before the window. The run holds the
+# loop's fine codes, on which every fine figure is judged, and code 8 again at the neighbour
+# for the coarse step.
 LOCK, NEXT = 0, 1
-FINE_SEQUENCE = [(0, LOCK), (4, LOCK), (2, LOCK), (9, LOCK), (7, LOCK), (5, LOCK), (3, LOCK), (1, LOCK),
-                 (14, LOCK), (12, LOCK), (10, LOCK), (8, LOCK), (8, NEXT), (6, LOCK), (17, LOCK), (15, LOCK),
-                 (13, LOCK), (11, LOCK), (18, LOCK), (16, LOCK)]
+FINE_JUDGED = tuple(range(LOOP_LOW, LOOP_HIGH + 1))
+FINE_SEQUENCE = [(4, LOCK), (9, LOCK), (7, LOCK), (5, LOCK), (3, LOCK), (14, LOCK), (12, LOCK), (10, LOCK), (8, LOCK),
+                 (8, NEXT), (6, LOCK), (15, LOCK), (13, LOCK), (11, LOCK)]
+# windows at and just after the coarse switches
+AROUND_COARSE = (9, 10)
 # The first window lasts FIRST_PERIODS periods from the operating point, the others WINDOW
 # periods, so that the last three edges timed in each cross the fine cell while the rails close
-# in on their settled levels.
+# in on their settled levels. At tt six periods do, except around the coarse switches, where
+# vdd_coarse's kick on vdd_line's followers moved the delays by 0.5 ps at six.
 FIRST_PERIODS = 10
 WINDOW = 8
-FINE_WINDOWS = ([FINE_SEQUENCE[0] + (FIRST_PERIODS + 1, True)]
-                + [codes + (WINDOW, True) for codes in FINE_SEQUENCE[1:]] + [(9, LOCK, 4, None)])
+SHORT_WINDOWS = {"tt": 6}
+# the deck's first switch, after the source's first edge and FIRST_PERIODS periods
+FIRST_SWITCH = 0.6e-9 + FIRST_PERIODS * PERIOD
+
+
+def window_periods(process):
+    """(periods of a window, periods of the two windows around the coarse switches) at a corner."""
+    return SHORT_WINDOWS.get(process, WINDOW), WINDOW
+
+
+def fine_windows(process):
+    """The fine deck's windows at a process corner, as (fine, coarse, edges, measured)."""
+    short, around = window_periods(process)
+    return ([FINE_SEQUENCE[0] + (FIRST_PERIODS + 1, True)]
+            + [codes + (around if k in AROUND_COARSE else short, True) for k, codes in enumerate(FINE_SEQUENCE) if k])
+
+
+def fine_stop(process):
+    """End of the fine deck's run: the last window's end."""
+    return FIRST_SWITCH + sum(window[2] for window in fine_windows(process)[1:]) * PERIOD
+
+
 # Three delays closing in by at most this ratio an edge are extrapolated. Others whose last
 # step is within STILL_PS are taken as they are: at ss the rails also drift by a fraction of a
 # millivolt a period for tens of nanoseconds, which no window here outlasts.
@@ -134,13 +160,38 @@ def lock_coarse(process, path=None):
 
 
 def write_codes(folder, path=None):
-    """codes.raw for the fine deck: the lock coarse code kc and its neighbour kn."""
-    kc, kn = lock_coarse(run_process(folder), path)
-    text = ["Title: lines", "Date: none", "Plotname: codes", "Flags: real", "No. Variables: 2",
-            "No. Points: 1", "Variables:", "\t0\tkc\tnotype", "\t1\tkn\tnotype", "Values:",
-            f" 0\t{kc}", f"\t{kn}"]
+    """codes.raw for the fine deck: the lock coarse code kc and its neighbour kn, the periods of
+    a window (win) and of the two around the coarse switches (wcs), and the run's end (tstop)."""
+    process = run_process(folder)
+    kc, kn = lock_coarse(process, path)
+    win, wcs = window_periods(process)
+    values = {"kc": kc, "kn": kn, "win": win, "wcs": wcs, "tstop": f"{fine_stop(process):.6g}"}
+    text = ["Title: lines", "Date: none", "Plotname: codes", "Flags: real", f"No. Variables: {len(values)}",
+            "No. Points: 1", "Variables:"]
+    text += [f"\t{index}\t{name}\tnotype" for index, name in enumerate(values)]
+    text += ["Values:"] + [(" 0" if index == 0 else "") + f"\t{value}" for index, value in enumerate(values.values())]
     Path(folder, "codes.raw").write_text("\n".join(text) + "\n")
     return kc, kn
+
+
+def cpu_minutes(pid=None, proc="/proc"):
+    """CPU minutes (user and system) so far of the nearest ngspice among the parents of this
+    process (or of pid), within three generations: the deck's shell command runs in a shell."""
+    pid = os.getppid() if pid is None else pid
+    for _ in range(3):
+        try:
+            with open(f"{proc}/{pid}/comm") as handle:
+                name = handle.read().strip()
+            with open(f"{proc}/{pid}/stat") as handle:
+                # after the command name: state, ppid, ..., utime and stime 12th and 13th
+                fields = handle.read().rsplit(")", 1)[1].split()
+            parent, ticks = int(fields[1]), int(fields[11]) + int(fields[12])
+        except (OSError, IndexError, ValueError) as error:
+            raise BenchError(f"process {pid}: unreadable ({error})") from None
+        if name == "ngspice":
+            return ticks / os.sysconf("SC_CLK_TCK") / 60
+        pid = parent
+    raise BenchError("no ngspice among the parents of this process")
 
 
 # wrdata files
@@ -423,13 +474,15 @@ def measure_windows(table, path, vdd, spans, plan, decode, fine_of):
 
 # fine bench
 
-def fine_figures(folder, lock=None):
-    """lock: (lock coarse code, neighbour), by default from the corner of the run."""
+def fine_figures(folder, lock=None, process=None):
+    """Fine figures over the loop's codes. lock: (lock coarse code, neighbour), and process, the
+    corner that sets the windows' periods, by default from the corner of the run."""
     path = os.path.join(folder, "fine.txt")
-    kc, kn = lock if lock is not None else lock_coarse(run_process(folder))
+    process = process if process is not None else run_process(folder)
+    kc, kn = lock if lock is not None else lock_coarse(process)
     table = read_table(path)
     vdd = supply_level(table, path)
-    a1 = crossings(table["time"], column(table, "v(xf.a1)", path), vdd / 2, False)
+    a2 = crossings(table["time"], column(table, "v(xf.a2)", path), vdd / 2, False)
     # the neighbour's select, as a wave between the rails, for the switch times
     table["next_select"] = vdd * np.abs(column(table, "coarse_code", path) - kc)
     spans = windows(table, FINE_SELECTS + ["next_select"], path, vdd)
@@ -442,7 +495,7 @@ def fine_figures(folder, lock=None):
             raise BenchError(f"{path}: coarse code {coarse}, neither the lock code {kc} nor {kn}")
         return code, roles[coarse]
 
-    measured, margin = measure_windows(table, path, vdd, spans, FINE_WINDOWS, decode, lambda codes: codes[0])
+    measured, margin = measure_windows(table, path, vdd, spans, fine_windows(process), decode, lambda codes: codes[0])
     delay = {}
     path_delay = {}
     rail = {}
@@ -457,45 +510,45 @@ def fine_figures(folder, lock=None):
         delay[code] = d
         path_delay[code] = through
         rail[code] = levels
-        if FINE_PATHS[code] == (0, 1):
-            # A stages 1 to 6 are all in this path; their nodes fall as fb rises
-            start = a1[(a1 < left) & (a1 > left - PERIOD)]
+        if FINE_PATHS[code] == (1, 1):
+            # A stages 2 to 6 are in this path; their nodes fall as fb rises
+            start = a2[(a2 < left) & (a2 > left - PERIOD)]
             if len(start) != 1:
                 raise BenchError(f"{path}: no A-chain edge before the output at code {code}")
-            td_a = (left - start[0]) / 5
-    if coarse2 is None or td_a is None or len(delay) != FINE_CODES:
-        raise BenchError(f"{path}: windows do not cover every fine code, the coarse step and the A chain")
+            td_a = (left - start[0]) / 4
+    if coarse2 is None or td_a is None or sorted(delay) != list(FINE_JUDGED):
+        raise BenchError(f"{path}: windows do not cover the loop's fine codes, the coarse step and the A chain")
 
-    # steps from the fine cell's entry; the table from ref, as the loop sees it
-    d = np.array([path_delay[i] for i in range(FINE_CODES)])
+    # steps from the fine cell's entry; the table from ref, as the loop sees it. d is indexed by
+    # the code less LOOP_LOW.
+    d = np.array([path_delay[i] for i in FINE_JUDGED])
     steps = np.diff(d)
-    step = (d[LOOP_HIGH] - d[LOOP_LOW]) / (LOOP_HIGH - LOOP_LOW)
-    mean_all = (d[-1] - d[0]) / (FINE_CODES - 1)
+    step = (d[-1] - d[0]) / (LOOP_HIGH - LOOP_LOW)
     coarse_step = (coarse2[1] - delay[coarse2[0]]) * (1 if kn > kc else -1)
     if step <= 0 or coarse_step <= 0:
         raise BenchError(f"{path}: fine step {step:.3g} s or coarse step {coarse_step:.3g} s not positive")
 
-    # delay = K + b dt1 + c dt2 over the whole table
-    bc = np.array(FINE_PATHS, dtype=float)
-    fit = np.column_stack([np.ones(FINE_CODES), bc])
+    # delay = K + b dt1 + c dt2 over the loop's codes
+    bc = np.array([FINE_PATHS[i] for i in FINE_JUDGED], dtype=float)
+    fit = np.column_stack([np.ones(len(FINE_JUDGED)), bc])
     (base, dt1, dt2), *_ = np.linalg.lstsq(fit, d, rcond=None)
 
-    # rails while the edges crossed the lines; the coarse step's window is the first at code 2
-    line = np.array([rail[i]["v(vdd_line)"] for i in range(FINE_CODES)])
-    coarse_rail = np.array([rail[i]["v(vdd_coarse)"] for i in range(FINE_CODES)])
-    loop = line[LOOP_LOW:LOOP_HIGH + 1]
+    # rails while the edges crossed the lines
+    line = np.array([rail[i]["v(vdd_line)"] for i in FINE_JUDGED])
+    coarse_rail = np.array([rail[i]["v(vdd_coarse)"] for i in FINE_JUDGED])
 
     # Inner steps that enter one C stage more (dt2 - 2 dt1) and one fewer (3 dt1 - dt2) over the
     # loop's codes; they alternate about the mean unless dt2 / dt1 is 2.5.
-    up = [steps[i] for i in range(LOOP_LOW, LOOP_HIGH) if FINE_PATHS[i + 1][1] > FINE_PATHS[i][1]]
-    down = [steps[i] for i in range(LOOP_LOW, LOOP_HIGH) if FINE_PATHS[i + 1][1] < FINE_PATHS[i][1]]
+    codes = FINE_JUDGED
+    up = [steps[i] for i in range(len(steps)) if FINE_PATHS[codes[i + 1]][1] > FINE_PATHS[codes[i]][1]]
+    down = [steps[i] for i in range(len(steps)) if FINE_PATHS[codes[i + 1]][1] < FINE_PATHS[codes[i]][1]]
 
     figures = {
         "step_ps": step * 1e12,
-        "cover_steps": (d[LOOP_HIGH] - d[LOOP_LOW] - coarse_step) / step,
+        "cover_steps": (d[-1] - d[0] - coarse_step) / step,
         "monotonic": int(np.all(steps > 0)),
-        "dnl_steps": float(np.max(np.abs(steps / mean_all - 1))),
-        "step_spread_steps": float(np.std(steps / mean_all - 1)),
+        "dnl_steps": float(np.max(np.abs(steps / step - 1))),
+        "step_spread_steps": float(np.std(steps / step - 1)),
         "dt1_ratio": dt1 / td_a,
         "dt2_ratio": dt2 / td_a,
         "dt1_coarse_ratio": dt1 / coarse_step,
@@ -510,19 +563,19 @@ def fine_figures(folder, lock=None):
         # the fit's delay at b = c = 0 less the eight stages every path passes: the input gates,
         # the two crossings and finebuf
         "fixed_ps": (base - 8 * td_a) * 1e12,
-        "span_loop_ps": (d[LOOP_HIGH] - d[LOOP_LOW]) * 1e12,
+        "span_loop_ps": (d[-1] - d[0]) * 1e12,
         "switch_margin_ps": margin * 1e12,
-        "line_rail_v": float(np.mean(loop)),
-        "line_drop_mv": (vdd - float(np.mean(loop))) * 1e3,
+        "line_rail_v": float(np.mean(line)),
+        "line_drop_mv": (vdd - float(np.mean(line))) * 1e3,
         "line_rail_spread_mv": float(np.ptp(line)) * 1e3,
         "coarse_rail_v": float(np.mean(coarse_rail)),
         "coarse_rail_drift_mv": float(np.ptp(coarse_rail)) * 1e3,
         "coarse_rail_step_mv": (coarse2[2]["v(vdd_coarse)"] - rail[coarse2[0]]["v(vdd_coarse)"]) * 1e3,
-        "copy_rail_v": float(np.mean([rail[i]["v(vdd_copy)"] for i in range(FINE_CODES)])),
-        "settle_last_step_ps": max(abs(rail[i]["last_step"]) for i in range(FINE_CODES)) * 1e12,
+        "copy_rail_v": float(np.mean([rail[i]["v(vdd_copy)"] for i in FINE_JUDGED])),
+        "settle_last_step_ps": max(abs(rail[i]["last_step"]) for i in FINE_JUDGED) * 1e12,
     }
     # delay table, reference to finebuf output at the lock coarse code
-    figures.update({f"code{i}_ps": delay[i] * 1e12 for i in range(FINE_CODES)})
+    figures.update({f"code{i}_ps": delay[i] * 1e12 for i in FINE_JUDGED})
     return figures
 
 
@@ -738,9 +791,17 @@ def mc_figures(folder):
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in ("coarse", "fine", "codes", "mc"):
-        print("usage: lines.py coarse|fine|codes|mc [FOLDER]", file=sys.stderr)
+    if len(argv) not in (2, 3) or argv[1] not in ("coarse", "fine", "codes", "mc", "cpu"):
+        print("usage: lines.py coarse|fine|codes|mc|cpu [FOLDER]", file=sys.stderr)
         return 2
+    if argv[1] == "cpu":
+        # called by a deck's .control; an unread CPU time fails the deck's run
+        try:
+            print(f"cpu_minutes = {cpu_minutes():.4g}")
+        except BenchError as error:
+            print(f"lines.py cpu: {error}", file=sys.stderr)
+            return 1
+        return 0
     # a missing, garbled or incomplete input exits non-zero with no figure printed
     folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ".")
     if argv[1] == "codes":
@@ -757,6 +818,9 @@ def main(argv):
     except BenchError as error:
         print(f"lines.py: {error}", file=sys.stderr)
         return 1
+    if argv[1] in ("fine", "mc"):
+        print(f"fine codes judged: {FINE_JUDGED[0]} to {FINE_JUDGED[-1]}, the loop's codes, for the step, the span, "
+              f"monotonicity and DNL; code 8 at the neighbouring coarse code for the coarse step")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

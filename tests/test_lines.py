@@ -73,7 +73,7 @@ RAILS = {"v(vdd_coarse)": 1.58, "v(vdd_line)": 1.52, "v(vdd_copy)": 1.65}
 
 def line_waves(t, switches, delay_of, entry=0.3e-9, buffer=50e-12, td_a=100e-12, lost=None, extra=None,
                drift=0.0, rails=None, bump=None):
-    """rb, cin, fout, fb, xf.a1 and the rails of a line whose code changes at the switches.
+    """rb, cin, fout, fb, xf.a2 and the rails of a line whose code changes at the switches.
 
     delay_of(k) is the rb-to-fb delay in window k, taken by an edge that enters the fine cell
     (entry after rb) in that window. drift (s/s) moves the coarse line's delay, and so entry and
@@ -102,7 +102,7 @@ def line_waves(t, switches, delay_of, entry=0.3e-9, buffer=50e-12, td_a=100e-12,
         "v(cin)": pulses(t, ref + PERIOD / 2 + entered, ref + entered, start_high=True),
         "v(fout)": pulses(t, fall - buffer, rise - buffer, start_high=True),
         "v(fb)": pulses(t, rise, fall),
-        "v(xf.a1)": pulses(t, fall - buffer - 5 * td_a, rise - buffer - 5 * td_a, start_high=True),
+        "v(xf.a2)": pulses(t, fall - buffer - 4 * td_a, rise - buffer - 4 * td_a, start_high=True),
     }
     levels = rails(t) if rails else {name: np.full_like(t, v) for name, v in RAILS.items()}
     waves.update(levels)
@@ -111,10 +111,15 @@ def line_waves(t, switches, delay_of, entry=0.3e-9, buffer=50e-12, td_a=100e-12,
 
 # fine bench run: the schedule of bench/fine.sp
 
-def fine_switches():
-    """Mid-rail switch times: the first window's periods at code 0, then three periods a window."""
-    return np.array([SOURCE + FINE_SWITCH + (lines.FIRST_PERIODS + lines.WINDOW * k) * PERIOD
-                     for k in range(len(lines.FINE_WINDOWS) - 1)])
+# corner of the synthetic runs, with eight periods in every window but the first
+PROCESS = "ss"
+PLAN = lines.fine_windows(PROCESS)
+
+
+def fine_switches(plan=PLAN):
+    """Mid-rail switch times: the first window's periods, then each window's."""
+    periods = lines.FIRST_PERIODS + np.concatenate([[0], np.cumsum([w[2] for w in plan[1:-1]])])
+    return SOURCE + FINE_SWITCH + periods * PERIOD
 
 
 # lock coarse code and its neighbour of the synthetic runs
@@ -128,16 +133,17 @@ def fine_delay(code, role, base=1.5e-9, dt1=20e-12, dt2=50e-12, coarse_step=100e
     return base + b * dt1 + c * dt2 + role * sign * coarse_step + (extra or {}).get(code, 0)
 
 
-def figures(folder, lock=LOCK):
-    return lines.fine_figures(str(folder), lock)
+def figures(folder, lock=LOCK, process=PROCESS):
+    return lines.fine_figures(str(folder), lock, process)
 
 
 def fine_run(folder, plan=None, lost=None, spurious=None, drift=0.0, rails=None, settling=None, bump=None,
              lock=LOCK, entry=0.3e-9, **delays):
     """settling(k) adds to the delay of the k-th reference edge, as a rail settling would."""
-    plan = plan or lines.FINE_WINDOWS
-    switches = fine_switches()
-    t = np.arange(0, switches[-1] + 5.8e-9, STEP)
+    plan = plan or PLAN
+    switches = fine_switches(plan)
+    # the deck's run ends at the last window's end, 0.6 ns after a source edge
+    t = np.arange(0, SOURCE + 0.4e-9 + (lines.FIRST_PERIODS + sum(w[2] for w in plan[1:])) * PERIOD, STEP)
     cols = line_waves(t, switches, lambda k: fine_delay(plan[k][0], plan[k][1], lock=lock, **delays),
                       entry=entry, lost=lost, extra=spurious, drift=drift, rails=rails, bump=bump)
     if settling is not None:
@@ -220,8 +226,10 @@ def test_fine_known_answers(tmp_path):
     assert f["fixed_ps"] == pytest.approx(400, abs=0.05)
     assert f["dt1_ratio"] == pytest.approx(0.2, abs=0.001)
     assert f["dt2_ratio"] == pytest.approx(0.5, abs=0.001)
-    assert f["code0_ps"] == pytest.approx(1540, abs=0.05)
-    assert f["code18_ps"] - f["code0_ps"] == pytest.approx(180, abs=0.05)
+    # only the loop's codes are in the run
+    assert f["code3_ps"] == pytest.approx(1570, abs=0.05)
+    assert f["code15_ps"] - f["code3_ps"] == pytest.approx(120, abs=0.05)
+    assert "code2_ps" not in f and "code16_ps" not in f
 
 
 def test_fine_fixed_delay_follows_the_base_not_the_steps(tmp_path):
@@ -233,20 +241,20 @@ def test_fine_ratios_follow_the_chains(tmp_path):
     f = figures(fine_run(tmp_path, dt1=22e-12, dt2=51e-12))
     assert f["dt1_ratio"] == pytest.approx(0.22, abs=0.001)
     assert f["dt2_ratio"] == pytest.approx(0.51, abs=0.001)
-    # steps alternate 51-44 = 7 and 66-51 = 15 ps around a mean of 182/18 ps
-    assert f["dnl_steps"] == pytest.approx(15 / (182 / 18) - 1, abs=0.002)
+    # steps alternate 51-44 = 7 and 66-51 = 15 ps around a mean of 124/12 ps over codes 3 to 15
+    assert f["dnl_steps"] == pytest.approx(15 / (124 / 12) - 1, abs=0.002)
 
 
 @pytest.mark.parametrize("extra, worst", [({5: 2e-12, 12: -4e-12}, 0.4),
                                           ({5: -4e-12, 12: 2e-12}, 0.4),
-                                          ({3: 1e-12}, 0.1)])
+                                          ({4: 1e-12}, 0.1)])
 def test_fine_dnl_finds_the_worst_step(tmp_path, extra, worst):
     f = figures(fine_run(tmp_path, extra=extra))
     assert f["dnl_steps"] == pytest.approx(worst, abs=0.005)
     assert f["monotonic"] == 1
 
 
-@pytest.mark.parametrize("code", [1, 10, 17])
+@pytest.mark.parametrize("code", [4, 10, 15])
 def test_fine_non_monotonic(tmp_path, code):
     f = figures(fine_run(tmp_path, extra={code: -12e-12}))
     assert f["monotonic"] == 0
@@ -299,7 +307,8 @@ def test_supply_is_the_settled_high_level_of_rb(tmp_path):
 
 
 def test_fine_rail_figures(tmp_path):
-    switch = fine_switches()[11]
+    # vdd_coarse drops 5 mV at the switch to the neighbouring coarse code
+    switch = fine_switches()[lines.AROUND_COARSE[0] - 1]
 
     def rails(t):
         return {"v(vdd_coarse)": 1.58 - 0.005 * (t > switch), "v(vdd_line)": np.full_like(t, 1.52),
@@ -316,9 +325,9 @@ def test_fine_rail_drift_is_the_spread_over_the_codes(tmp_path):
         return {"v(vdd_coarse)": 1.58 + 0.1 * t / 1e-6, "v(vdd_line)": 1.52 - 0.05 * t / 1e-6,
                 "v(vdd_copy)": np.full_like(t, 1.65)}
     f = figures(fine_run(tmp_path, rails=rails))
-    # the timed edges at coarse code 1 run from about 10 to 200 ns
-    assert 17.5 < f["coarse_rail_drift_mv"] < 20
-    assert 8.75 < f["line_rail_spread_mv"] < 10
+    # the timed edges at coarse code 1 run from about 10 to 140 ns
+    assert 12 < f["coarse_rail_drift_mv"] < 14
+    assert 6 < f["line_rail_spread_mv"] < 7
 
 
 def test_fine_settled_first_window_passes(tmp_path):
@@ -333,7 +342,7 @@ def test_fine_settling_after_each_switch_is_extrapolated(tmp_path, amplitude):
     f = figures(fine_run(tmp_path, bump=(amplitude, 0.6)))
     assert f["step_ps"] == pytest.approx(10, abs=0.01)
     assert f["dnl_steps"] == pytest.approx(0, abs=0.002)
-    assert f["code0_ps"] == pytest.approx(1540, abs=0.05)
+    assert f["code3_ps"] == pytest.approx(1570, abs=0.05)
 
 
 def test_fine_first_window_still_settling_fails(tmp_path):
@@ -364,7 +373,7 @@ def test_fine_missing_rail_fails(tmp_path):
 
 def expected_margin(**delays):
     """Smallest time from the last timed edge leaving the fine cell (50 ps before fb) to the next switch."""
-    plan, switches = lines.FINE_WINDOWS, fine_switches()
+    plan, switches = PLAN, fine_switches()
     margins = []
     for k in range(len(plan) - 1):
         if plan[k][3] and plan[k + 1][0] != plan[k][0]:
@@ -392,17 +401,17 @@ def test_fine_edge_caught_by_the_next_switch_fails(tmp_path):
         figures(fine_run(tmp_path, base=6.8e-9))
 
 
-@pytest.mark.parametrize("window, index", [(0, 3), (7, 0), (19, 2)])
+@pytest.mark.parametrize("window, index", [(0, 3), (7, 0), (13, 2)])
 def test_fine_lost_edge_fails(tmp_path, window, index):
-    lost = window_edge(lines.FINE_WINDOWS, window, index)
+    lost = window_edge(PLAN, window, index)
     with pytest.raises(lines.BenchError):
         figures(fine_run(tmp_path, lost=lost))
 
 
 def test_fine_extra_edge_fails(tmp_path):
     window = 7
-    edge = REF + window_edge(lines.FINE_WINDOWS, window, 1) * PERIOD
-    spurious = edge + fine_delay(lines.FINE_WINDOWS[window][0], 0) - 0.4e-9
+    edge = REF + window_edge(PLAN, window, 1) * PERIOD
+    spurious = edge + fine_delay(PLAN[window][0], 0) - 0.4e-9
     with pytest.raises(lines.BenchError, match="edges within half a period"):
         figures(fine_run(tmp_path, spurious=spurious))
 
@@ -410,7 +419,7 @@ def test_fine_extra_edge_fails(tmp_path):
 def test_fine_garbled_edge_of_the_next_switch_after_a_coarse_step_back(tmp_path):
     # after the step back an edge comes 250 ps ahead of the window before's delay, and an edge
     # that leaves the cell after the next fine switch lands within half a period of it
-    plan = lines.FINE_WINDOWS
+    plan = PLAN
     window = next(k for k in range(1, len(plan)) if plan[k - 1][1] == 1 and plan[k][1] == 0)
     end = fine_switches()[window]
     first = window_edge(plan, window)
@@ -433,7 +442,7 @@ def test_fine_garbled_edge_of_the_next_switch_after_a_coarse_step_back(tmp_path)
 
 
 def test_fine_extra_edge_before_the_next_switch_still_fails(tmp_path):
-    plan = lines.FINE_WINDOWS
+    plan = PLAN
     window = next(k for k in range(1, len(plan)) if plan[k - 1][1] == 1 and plan[k][1] == 0)
     edge = REF + window_edge(plan, window, 2) * PERIOD
     spurious = edge + fine_delay(plan[window][0], 0, coarse_step=250e-12) - 0.4e-9
@@ -442,7 +451,7 @@ def test_fine_extra_edge_before_the_next_switch_still_fails(tmp_path):
 
 
 def test_fine_windows_out_of_order_fail(tmp_path):
-    plan = list(lines.FINE_WINDOWS)
+    plan = list(PLAN)
     plan[5], plan[6] = plan[6], plan[5]
     with pytest.raises(lines.BenchError, match="expected"):
         figures(fine_run(tmp_path, plan=plan))
@@ -499,7 +508,10 @@ def test_command_prints_figures(tmp_path):
     run = subprocess.run([sys.executable, SCRIPT, "fine", str(tmp_path)], capture_output=True, text=True,
                          env=without_signoff())
     assert run.returncode == 0, run.stderr
-    printed = dict(line.split(" = ") for line in run.stdout.strip().split("\n"))
+    said = [line for line in run.stdout.strip().split("\n") if " = " not in line]
+    assert said == ["fine codes judged: 3 to 15, the loop's codes, for the step, the span, monotonicity and DNL; "
+                    "code 8 at the neighbouring coarse code for the coarse step"]
+    printed = dict(line.split(" = ") for line in run.stdout.strip().split("\n") if " = " in line)
     assert float(printed["step_ps"]) == pytest.approx(10, abs=0.01)
     assert float(printed["coarse_step_fine_steps"]) == pytest.approx(12, abs=0.01)
     assert float(printed["lock_coarse_code"]) == lock[0]
@@ -545,8 +557,11 @@ def test_codes_are_written_for_the_deck(tmp_path):
         if old is not None:
             os.environ["SIGNOFF_PROCESS"] = old
     text = (tmp_path / "codes.raw").read_text().split("\n")
-    values = text[text.index("Values:") + 1:]
-    assert [float(v.split()[-1]) for v in values if v.strip()] == [3, 4]
+    names = [line.split()[1] for line in text[text.index("Variables:") + 1:text.index("Values:")]]
+    values = [float(v.split()[-1]) for v in text[text.index("Values:") + 1:] if v.strip()]
+    # ff: eight periods a window; the run ends 0.6 ns after a source edge, 10 + 13 x 8 periods on
+    assert dict(zip(names, values)) == {"kc": 3, "kn": 4, "win": 8, "wcs": 8,
+                                        "tstop": pytest.approx(0.6e-9 + 114 * PERIOD, rel=1e-6)}
 
 
 def test_codes_without_a_corner_fail(tmp_path):
@@ -558,6 +573,71 @@ def test_codes_without_a_corner_fail(tmp_path):
     finally:
         if old is not None:
             os.environ["SIGNOFF_PROCESS"] = old
+
+
+# windows of the fine deck by corner
+
+def test_fine_windows_by_corner():
+    periods = {process: [w[2] for w in lines.fine_windows(process)] for process in ("tt", "ss", "ff")}
+    assert periods["ss"] == periods["ff"] == [11] + [8] * 13
+    # at tt six periods, but eight in the window at the neighbouring coarse code and the one after it
+    assert periods["tt"] == [11, 6, 6, 6, 6, 6, 6, 6, 6, 8, 8, 6, 6, 6]
+    assert [w[:2] for w in lines.fine_windows("tt")][9:11] == [(8, lines.NEXT), (6, lines.LOCK)]
+    assert sorted(w[0] for w in lines.fine_windows("tt") if w[1] == lines.LOCK) == list(range(3, 16))
+    assert lines.fine_stop("tt") == pytest.approx(0.6e-9 + (10 + 11 * 6 + 2 * 8) * PERIOD)
+    assert lines.fine_stop("ss") == pytest.approx(0.6e-9 + (10 + 13 * 8) * PERIOD)
+
+
+def test_fine_tt_windows_known_answers(tmp_path):
+    f = figures(fine_run(tmp_path, plan=lines.fine_windows("tt"), extra={9: 3e-12}), process="tt")
+    assert f["step_ps"] == pytest.approx(10, abs=0.01)
+    assert f["coarse_step_fine_steps"] == pytest.approx(10, abs=0.01)
+    assert f["dnl_steps"] == pytest.approx(0.3, abs=0.005)
+
+
+def test_fine_windows_of_another_corner_fail(tmp_path):
+    # a run with tt's six-period windows read with ss's eight-period plan
+    with pytest.raises(lines.BenchError):
+        figures(fine_run(tmp_path, plan=lines.fine_windows("tt")), process="ss")
+
+
+# CPU time of the deck's ngspice
+
+def fake_process(proc, pid, name, parent, utime, stime):
+    folder = proc / str(pid)
+    folder.mkdir(parents=True)
+    (folder / "comm").write_text(name + "\n")
+    (folder / "stat").write_text(f"{pid} ({name}) S {parent} {pid} {pid} 0 -1 4194304 100 0 0 0 {utime} {stime} 0 0 20 0 1 0\n")
+
+
+def test_cpu_minutes_of_the_ngspice_parent(tmp_path):
+    tick = os.sysconf("SC_CLK_TCK")
+    fake_process(tmp_path, 300, "python3", 200, 5, 1)
+    fake_process(tmp_path, 200, "sh", 100, 0, 0)
+    # 90 s of user and 30 s of system time: two minutes
+    fake_process(tmp_path, 100, "ngspice", 1, 90 * tick, 30 * tick)
+    assert lines.cpu_minutes(300, str(tmp_path)) == pytest.approx(2.0)
+    assert lines.cpu_minutes(100, str(tmp_path)) == pytest.approx(2.0)
+
+
+def test_cpu_minutes_without_ngspice_or_garbled_fails(tmp_path):
+    fake_process(tmp_path, 300, "python3", 200, 5, 1)
+    fake_process(tmp_path, 200, "sh", 100, 0, 0)
+    fake_process(tmp_path, 100, "make", 1, 0, 0)
+    with pytest.raises(lines.BenchError, match="no ngspice"):
+        lines.cpu_minutes(300, str(tmp_path))
+    with pytest.raises(lines.BenchError, match="unreadable"):
+        lines.cpu_minutes(400, str(tmp_path))
+    (tmp_path / "100" / "comm").write_text("ngspice\n")
+    (tmp_path / "100" / "stat").write_text("100 (ngspice) S 1 100\n")
+    with pytest.raises(lines.BenchError, match="unreadable"):
+        lines.cpu_minutes(300, str(tmp_path))
+
+
+def test_cpu_command_outside_ngspice_fails():
+    run = subprocess.run([sys.executable, SCRIPT, "cpu"], capture_output=True, text=True)
+    assert run.returncode != 0
+    assert run.stdout == ""
 
 
 # the coarse step at the lock code and the ratios to it
@@ -578,7 +658,7 @@ def test_fine_coarse_line_longer_than_a_period(tmp_path, entry):
     f = figures(fine_run(tmp_path, lock=(6, 7), entry=entry, base=entry + 1.2e-9), lock=(6, 7))
     assert f["step_ps"] == pytest.approx(10, abs=0.01)
     assert f["coarse_step_fine_steps"] == pytest.approx(10, abs=0.01)
-    assert f["code0_ps"] == pytest.approx((entry + 1.2e-9 + 40e-12) * 1e12, abs=0.05)
+    assert f["code3_ps"] == pytest.approx((entry + 1.2e-9 + 70e-12) * 1e12, abs=0.05)
 
 
 def test_fine_coarse_step_below_the_top_code(tmp_path):
@@ -853,7 +933,7 @@ def sample_folders(tmp_path, extras):
     for n, extra in extras.items():
         folder = tmp_path / f"tt_sample_{n}"
         folder.mkdir()
-        fine_run(folder, lock=lock, extra=extra)
+        fine_run(folder, plan=lines.fine_windows("tt"), lock=lock, extra=extra)
         (folder / "run.sp").write_text("* run at tt, 1.8 V, 25 C\n")
     (tmp_path / "tt").mkdir()
     return tmp_path
@@ -871,8 +951,8 @@ def test_mc_sums_up_the_samples(tmp_path, monkeypatch):
     assert f["dnl_worst_sample"] == 10
     spreads = [lines.fine_figures(str(folder / f"tt_sample_{n}"))["step_spread_steps"] for n in (1, 2, 10)]
     assert spreads[0] == pytest.approx(0, abs=0.002)
-    # +0.4 and -0.4 of a step in 18: a spread of 0.4 sqrt(2 / 18)
-    assert spreads[1] == pytest.approx(0.4 * np.sqrt(2 / 18), abs=0.005)
+    # +0.4 and -0.4 of a step in the loop's 12: a spread of 0.4 sqrt(2 / 12)
+    assert spreads[1] == pytest.approx(0.4 * np.sqrt(2 / 12), abs=0.005)
     assert f["step_spread_steps"] == pytest.approx(np.sqrt(np.mean(np.square(spreads))), abs=1e-9)
 
 
