@@ -883,7 +883,7 @@ def lock_verdict(status, output, limit=LOCK_LIMIT_CYCLES):
         raise MeasureError(f"model run printed assertion_failures = {failures}")
     why = []
     if int(failures):
-        why.append(f"{failures} failed assertions of the model's rules")
+        why.append(f"{failures} of the model's assertions failed")
     errors = [line.strip() for line in output.splitlines() if MODEL_ERROR.search(line)]
     if errors:
         why.append("the model reported " + " | ".join(errors[:2]))

@@ -809,10 +809,11 @@ def test_lock_verdict_failed_assertion_gives_the_limit():
     error = "ERROR: model/lenvern_model.sv:271: the search judged the top code with no turn and fail stayed low"
     cycles, _, why = model.lock_verdict(0, model_output(lock=None, locked="0", failures="1", errors=[error]))
     assert cycles == 2048
-    assert "1 failed assertions" in why and "fail stayed low" in why
+    assert "1 of the model's assertions failed" in why and "fail stayed low" in why
 
 
-@pytest.mark.parametrize("change, said", [({"fail": "1"}, "fail = 1"), ({"failures": "2"}, "2 failed assertions")])
+@pytest.mark.parametrize("change, said", [({"fail": "1"}, "fail = 1"),
+                                          ({"failures": "2"}, "2 of the model's assertions failed")])
 def test_lock_verdict_lock_beside_a_failure_gives_the_limit(change, said):
     cycles, _, why = model.lock_verdict(0, model_output(**change))
     assert cycles == 2048 and said in why
