@@ -105,6 +105,7 @@ XC2 k1 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * the replica path to the detector, the loop's fixed part after the line: fbd is the feedback
 * at the detector, and rb stands in for the detector's clock
 Xrep fb fbd vdd 0 replica
+Xdet fbd vdd 0 gateload wn=1.68 wp=3.36 l=0.15 $ detector's data input, which the replica's rxbuf copy is sized to drive
 
 .control
 set num_threads=1
