@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/lenvern.toml
 PYTHON ?= python3
 
-.PHONY: setup loop crossings fine-bench power settling supply switching model tables tables-check logic-sweep test unit rtl-test signoff clean
+.PHONY: setup loop crossings duty fine-bench power settling supply switching model tables tables-check logic-sweep test unit rtl-test signoff clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -15,6 +15,12 @@ loop:
 # line benches at the crossings of the corners, outside CI; three runs at once
 crossings:
 	signoff sim bench/crossings.toml coarse fine linereg -j 3
+
+# high time of DQS, clk_wr and the nodes before them at fixed lock codes, at tt, ss and ff and
+# at ss, 1.71 V, -40 C and ff, 1.71 V, 125 C, outside CI; three runs at once
+duty:
+	signoff sim bench/studies.toml duty --corner tt,ss,ff -j 3 --out build/duty
+	signoff sim bench/crossings.toml duty --corner ss_cold,ff_hot_low -j 2 --out build/duty-crossings
 
 # fine bench at tt; MC=1 runs the specification's fixed-seed mismatch samples, three at once,
 # and sums them up: monotonic samples, DNL range and step spread. A missed row makes signoff
