@@ -87,7 +87,7 @@ Xreg vreg vdd_coarse vdd_line vdd_copy 0 linereg
 * lines on their rails
 Xc rb sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 cin vdd_coarse 0 coarse
 Xf cin vdd swa0 swa1 swa2 swa3 swa4 swb1 swb2 swb3 swb4 swb5 swb6 fout vdd_line 0 fine
-Xb fout fb vdd_line 0 finebuf
+Xb fout fb vdd_line vdd 0 finebuf
 
 * input buffer of the monitor copy on its rail, the second load on the coarse line; mon_en low
 Xm1 cin vdd mib vdd_copy 0 nand2 k=1

@@ -40,7 +40,7 @@ xdll ref_in dqs_pad clk_wr clk_logic early mon_early
 * The nodes from the reference clock through the fine cell's last two stages and finebuf to the
 * pads and the replica's output, in path order; each driver's first stage is the first gate on vdd.
 .save v(ref_in) v(xdll.ck) v(xdll.cout) v(xdll.xfine.a5) v(xdll.xfine.an6) v(xdll.fout)
-+ v(xdll.line)
++ v(xdll.xfinebuf.inb) v(xdll.xfinebuf.q) v(xdll.xfinebuf.qb) v(xdll.xfinebuf.o1) v(xdll.xfinebuf.o2) v(xdll.line)
 + v(xdll.xdqs.s1) v(xdll.xclk.s1)
 + v(xdll.xrep.xdrv.s1) v(dqs_pad) v(clk_wr) v(xdll.fb) v(xdll.vdd_line) v(xdll.vdd_coarse) i(vcore)
 .tran {tstep} {tstop}
@@ -51,7 +51,7 @@ set wr_vecnames
 set wr_singlescale
 run
 wrdata duty.txt v(ref_in) v(xdll.ck) v(xdll.cout) v(xdll.xfine.a5) v(xdll.xfine.an6) v(xdll.fout)
-+ v(xdll.line)
++ v(xdll.xfinebuf.inb) v(xdll.xfinebuf.q) v(xdll.xfinebuf.qb) v(xdll.xfinebuf.o1) v(xdll.xfinebuf.o2) v(xdll.line)
 + v(xdll.xdqs.s1) v(xdll.xclk.s1)
 + v(xdll.xrep.xdrv.s1) v(dqs_pad) v(clk_wr) v(xdll.fb) v(xdll.vdd_line) v(xdll.vdd_coarse) i(vcore)
 .endc

@@ -24,7 +24,8 @@ lenvern power by block in lock at 800 MHz, tt lock codes, monitor copy off and o
 vrx vdd_rx 0 {vdd}
 vrxbuf vdd_rxbuf 0 {vdd}
 vdiv vdd_div 0 {vdd}
-vreg vdd_reg 0 {vdd} $ linereg, and through it the coarse line, both fine cells and finebufs
+vreg vdd_reg 0 {vdd} $ linereg, and through it the coarse line, both fine cells and finebufs' rail inverters
+vbuf vdd_buf 0 {vdd} $ finebufs' shifters and output stages
 vclk vdd_clk 0 {vdd}
 vrep vdd_rep 0 {vdd}
 vpd vdd_pd 0 {vdd}
@@ -52,7 +53,7 @@ xreg vdd_reg vdd_coarse vdd_line vdd_copy 0 linereg
 * lines at the tt lock code of the lock code table: coarse 6, fine 10 (swa2, swb4)
 xcoarse ck 0 0 0 0 0 0 vdd_ctl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cout vdd_coarse 0 coarse
 xfine cout vdd_ctl 0 0 vdd_ctl 0 0 0 0 0 vdd_ctl 0 0 fout vdd_line 0 fine
-xfinebuf fout line vdd_line 0 finebuf
+xfinebuf fout line vdd_line vdd_buf 0 finebuf
 
 * outputs
 xdqs line dqs_pad vdd_dqs 0 dqs_driver
@@ -65,7 +66,7 @@ cearly early 0 5f $ logic flop input
 
 * monitor copy at the loop's code, enabled by mon_en
 xmfine cout mon_en 0 0 vdd_ctl 0 0 0 0 0 vdd_ctl 0 0 mfout vdd_copy 0 fine
-xmfinebuf mfout mline vdd_copy 0 finebuf
+xmfinebuf mfout mline vdd_copy vdd_buf 0 finebuf
 xmrep mline mfb vdd_mrep 0 replica
 xmpd ck mfb clk_capture mon_early vdd_mpd 0 bbpd
 cmon_early mon_early 0 5f $ logic flop input
@@ -81,7 +82,7 @@ cw_line line 0 15f
 cw_cap clk_capture 0 10f
 
 .options method=trap
-.save i(vrx) i(vrxbuf) i(vdiv) i(vreg) i(vclk) i(vrep) i(vpd) i(vmrep) i(vmpd) i(vdqs)
+.save i(vrx) i(vrxbuf) i(vdiv) i(vreg) i(vbuf) i(vclk) i(vrep) i(vpd) i(vmrep) i(vmpd) i(vdqs)
 + v(ck) v(line) v(mline) v(dqs_pad) v(vdd_coarse) v(vdd_line) v(vdd_copy)
 * followers' drain currents and the bleeders', for the split by rail (schematic device names)
 .save @m.xreg.xfk1.msky130_fd_pr__nfet_03v3_nvt[id] @m.xreg.xfl1.msky130_fd_pr__nfet_03v3_nvt[id]
@@ -122,7 +123,7 @@ let drift = 0
 let edges = -1
 let pad_edges = -1
 let copy_edges = -1
-foreach block rx rxbuf div reg clk rep pd mrep mpd dqs
+foreach block rx rxbuf div reg buf clk rep pd mrep mpd dqs
   let i_$block = 1
 end
 let bleed = 0
@@ -141,7 +142,7 @@ foreach copy 0 1
   end
   tran $&tstep $&t1
   * A .meas that finds nothing keeps its old value, so each result starts at an impossible sign.
-  foreach block rx rxbuf div reg clk rep pd mrep mpd dqs
+  foreach block rx rxbuf div reg buf clk rep pd mrep mpd dqs
     let i_$block = 1
     meas tran i_$block avg i(v$block) from=$&t0 to=$&t1
     if i_$block gt 0
@@ -150,7 +151,7 @@ foreach copy 0 1
     let p = -1e6*vsup*i_$block
     echo "power_{$block}_copy_{$state}_uw = $&p"
   end
-  let core = -1e3*vsup*(i_rx + i_rxbuf + i_div + i_reg + i_clk + i_rep + i_pd + i_mrep + i_mpd)
+  let core = -1e3*vsup*(i_rx + i_rxbuf + i_div + i_reg + i_buf + i_clk + i_rep + i_pd + i_mrep + i_mpd)
   echo "power_core_copy_{$state}_mw = $&core"
   let core_{$state} = core
 

@@ -26,9 +26,9 @@ xrc vdd_copy 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=27.5 $ 8.2 uA at 1.666 V, t
 * lines on their rails, input low, code 0 as after reset
 xcoarse 0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cout vdd_coarse 0 coarse
 xfine cout vdd vdd 0 0 0 0 0 vdd 0 0 0 0 fout vdd_line 0 fine
-xfinebuf fout line vdd_line 0 finebuf
+xfinebuf fout line vdd_line vdd 0 finebuf
 xmfine cout 0 vdd 0 0 0 0 0 vdd 0 0 0 0 mfout vdd_copy 0 fine
-xmfinebuf mfout mline vdd_copy 0 finebuf
+xmfinebuf mfout mline vdd_copy vdd 0 finebuf
 
 .options method=trap
 .save v(vdd) v(vdd_coarse) v(vdd_line) v(vdd_copy) v(xreg.gl) v(xreg.gc)

@@ -1,7 +1,7 @@
 * lenvern analog core: receiver, lines, drivers, replica, detectors and divider
 * The leaf cells come from the deck, which includes them first. The DQS driver has its own
 * supply pin, vdd_dqs, so that its power can be told apart from the core's. The lines run from
-* linereg's quiet rails, every other block from vdd.
+* linereg's quiet rails, every other block from vdd; finebuf takes the line from its rail to vdd.
 .subckt dll ref_in dqs_pad clk_wr clk_logic early mon_early
 + coarse_sel0 coarse_sel1 coarse_sel2 coarse_sel3 coarse_sel4 coarse_sel5 coarse_sel6 coarse_sel7
 + coarse_sel8 coarse_sel9 coarse_sel10 coarse_sel11 coarse_sel12 coarse_sel13 coarse_sel14 coarse_sel15
@@ -28,7 +28,7 @@ xcoarse ck
 + cout vdd_coarse vss coarse
 xfine cout vdd fine_swa0 fine_swa1 fine_swa2 fine_swa3 fine_swa4
 + fine_swb1 fine_swb2 fine_swb3 fine_swb4 fine_swb5 fine_swb6 fout vdd_line vss fine
-xfinebuf fout line vdd_line vss finebuf
+xfinebuf fout line vdd_line vdd vss finebuf
 
 * outputs
 xdqs line dqs_pad vdd_dqs vss dqs_driver

@@ -68,7 +68,7 @@ cw_cap clk_capture 0 10f $ est. wire
 * crept up through the sweep and moved the data edge 1 ps a period.
 vd1 sd1 0 pulse({vdd} 0 {period} 125p 125p {period/2-125p} {period})
 rd1 sd1 fd1 50
-xbuf1 fd1 line1 vdd_line 0 finebuf
+xbuf1 fd1 line1 vdd_line vdd 0 finebuf
 xrl1 vdd_line 0 0 sky130_fd_pr__res_xhigh_po w=2.85 l=2 $ 1.4 kohm: the fine cell's 1 mA on its rail
 xdqs_in1 line1 vdd 0 gateload wn=10 wp=22 l=0.15
 xclk_in1 line1 vdd 0 gateload wn=0.9 wp=1.55 l=0.15
@@ -76,7 +76,7 @@ cw_line1 line1 0 15f $ est. wire
 xrep1 line1 d1 vdd 0 replica
 vd2 sd2 0 pulse({vdd} 0 {period} 125p 125p {period/2-125p} {period})
 rd2 sd2 fd2 50
-xbuf2 fd2 line2 vdd_copy 0 finebuf
+xbuf2 fd2 line2 vdd_copy vdd 0 finebuf
 xrl2 vdd_copy 0 0 sky130_fd_pr__res_xhigh_po w=2.85 l=2 $ 1.4 kohm: the running copy's 1 mA
 xdqs_in2 line2 vdd 0 gateload wn=10 wp=22 l=0.15
 xclk_in2 line2 vdd 0 gateload wn=0.9 wp=1.55 l=0.15

@@ -61,7 +61,7 @@ xrl vdd_line 0 0 sky130_fd_pr__res_xhigh_po w=2.85 l=2.8 $ 2 kohm
 xrlm vdd_copy 0 0 sky130_fd_pr__res_xhigh_po w=2.85 l=2.8 $ 2 kohm
 
 * output path and loop detector, as in the dll
-xfinebuf fout line vdd_line 0 finebuf
+xfinebuf fout line vdd_line vdd 0 finebuf
 xdqs line dqs_pad vdd_dqs 0 dqs_driver
 xclk line clk_wr vdd 0 clk_driver
 xrep line fb vdd 0 replica
@@ -71,7 +71,7 @@ xcdqs dqs_pad 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xcwr clk_wr 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * monitor path after the copy's fine cell, as in mondet
-xmbuf mfout mline vdd_copy 0 finebuf
+xmbuf mfout mline vdd_copy vdd 0 finebuf
 xmrep mline mfb vdd 0 replica
 xmpd ck mfb clk_capture mon_early vdd 0 bbpd
 xmdqs_in mline vdd 0 gateload wn=10 wp=22 l=0.15

@@ -38,7 +38,7 @@ xmi2 mib vdd mc0 vdd_copy 0 nand2 k=2
 * fine cell under test, into finebuf with the driver and replica inputs as its load
 .include codes.spice
 xfine cout vdd swa0 swa1 swa2 swa3 swa4 swb1 swb2 swb3 swb4 swb5 swb6 fout vdd_line 0 fine
-xfinebuf fout line vdd_line 0 finebuf
+xfinebuf fout line vdd_line vdd 0 finebuf
 xdqs_in line vdd 0 gateload wn=10 wp=22 l=0.15
 xclk_in line vdd 0 gateload wn=0.9 wp=1.55 l=0.15
 xrep_in line vdd 0 gateload wn=0.9 wp=1.55 l=0.15
