@@ -282,6 +282,25 @@ Fine DNL with the shadow-driven crossings (attempt 5 on fine_dnl)
    Which of the new devices (the live shadow gates and the wider restore pfets) raised the spread
    from 0.277 to 0.298 step was not measured.
 
+Lost high time at the line's rail edge
+   finebuf, 2/4 µm on vdd_line, drove the inputs of the DQS driver, clk_driver and the replica,
+   which run from vdd. Its pull-up, weak at the rail's level, rose slowly into about 60 fF, and
+   the drivers' first gates switch near vdd/2 while the line reached only its rail, so the high
+   time was lost twice. The closed loops in CI had DQS high for 45.3, 47.9 and 46.3% of the
+   period at tt, ss and ff, and a loop at ss, 1.71 V, −40 °C for 32.9%, with vdd_line 335 mV
+   under vdd. The duty bench (``make duty`` as of commit d5be6ba, on the former finebuf, fixed
+   lock codes, schematic, 2026-12-23 and 24) put the loss at that corner at 10.3 points of the
+   period in finebuf and 10.3 in the DQS driver's first gate, and at tt at 3.8 and 3.1 points.
+   finebuf now ends in a DCVS shifter from the rail to vdd, driven by its input and a rail
+   inverter's output, and two output inverters on vdd, so the drivers get full-swing edges. On
+   this branch (2026-12-24) the same bench gives DQS high for 53.4, 57.1 and 52.8% at tt, ss and
+   ff, 54.2% at ss, 1.71 V, −40 °C and 54.1% at ff, 1.71 V, 125 °C, with clk_wr within 1.2
+   points of DQS, for 0.13 mW more core power at tt. finebuf itself moves the high time by −3.0
+   to +1.6 points over the five corners (−0.2 at tt). What remains above 50% comes before
+   finebuf: the receiver's trip point, below mid-rail on purpose, makes ck high for 51.9 to
+   54.1%, and the lines add up to 2.4 points more at ss, −40 °C, so the fine cell's output,
+   inverted, is high for 52.5 to 56.5%. The duty row is still missed at every corner but ff.
+
 Logic
 -----
 

@@ -1,11 +1,11 @@
 * Fine line output buffer, inverting: a rail inverter, a DCVS shifter from the rail to vdd and
 * two output inverters on vdd.
-* The line swings only to its rail, 0.19 to 0.34 V under vdd, and gates on vdd switch near vdd/2,
-* so the driver and replica inputs get their full swing here. The shifter's nfets take the rail
-* signal's two phases, finebuf's input and the rail inverter's output. The line's rising edge
-* is qb pulled down after the rail inverter; its falling edge is q pulled down at once, and qb
-* then pulled up by its pfet; the rail inverter's delay and the pfet's rise cancel, so the two
-* edges run at one speed (high time through finebuf within 0.3 of a point at tt).
+* The fine cell swings only to its rail, 0.19 to 0.34 V under vdd, and gates on vdd switch near
+* vdd/2, so the driver and replica inputs get their full swing here. The shifter's nfets take
+* the rail signal's two phases, finebuf's input and the rail inverter's output. The line's
+* rising edge is qb pulled down after the rail inverter; its falling edge is q pulled down at
+* once, and qb then pulled up by its pfet. The rail inverter's delay and the pfet's rise
+* cancel, so the two edges run at about one speed.
 
 .subckt finebuf in out rail vdd vss
 * rail inverter
