@@ -103,7 +103,8 @@ def high_share(time, value, level, start, stop, period=PERIOD):
     for first, second in zip(rises[:-1], rises[1:]):
         between = falls[(falls > first) & (falls < second)]
         if between.size != 1:
-            raise MeasureError(f"{between.size} falling edges between the rising edges at {first:.4g} and {second:.4g} s")
+            raise MeasureError(f"{between.size} falling edges between the rising edges at {first:.4g} "
+                               f"and {second:.4g} s")
         high.append(between[0] - first)
     return 100 * float(np.sum(high)) / float(rises[-1] - rises[0])
 
@@ -124,7 +125,8 @@ def edge_delay(time, source, target, levels, start, stop, rising, period=PERIOD)
         raise MeasureError("a source edge has no target edge after it")
     delay = second[index] - first
     if np.any(delay > period):
-        raise MeasureError(f"a target edge follows its source edge by {1e12 * float(np.max(delay)):.1f} ps, more than a period")
+        raise MeasureError(f"a target edge follows its source edge by {1e12 * float(np.max(delay)):.1f} ps, "
+                           "more than a period")
     return float(np.mean(delay))
 
 
@@ -239,7 +241,8 @@ def run(folder, vdd, coarse, fine, rails):
     (folder / "duty.sp").write_text(deck)
     (folder / "codes.spice").write_text(ramped_selects(code_selects(coarse, fine, vdd)))
     parameters = {"vdd": vdd, "period": PERIOD, "tstep": STEP, "tstop": RUN_PERIODS * PERIOD} | rails
-    (folder / "run.spice").write_text(".param " + " ".join(f"{key}={value:.6g}" for key, value in parameters.items()) + "\n")
+    line = ".param " + " ".join(f"{key}={value:.6g}" for key, value in parameters.items())
+    (folder / "run.spice").write_text(line + "\n")
     with open(folder / "ngspice.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", "duty.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)

@@ -91,7 +91,8 @@ def test_edge_delay_rise_and_fall():
 
 def test_edge_delay_sign_and_order():
     early, late = clock(100 * PS), clock(130 * PS)
-    assert duty.edge_delay(TIME, early, late, (VDD / 2, VDD / 2), START, STOP, True, PERIOD) == pytest.approx(30 * PS, abs=0.2 * PS)
+    assert duty.edge_delay(TIME, early, late, (VDD / 2, VDD / 2), START, STOP, True, PERIOD) == pytest.approx(
+        30 * PS, abs=0.2 * PS)
     # the other way round the next edge is a period less 30 ps on
     assert duty.edge_delay(TIME, late, early, (VDD / 2, VDD / 2), START, STOP, True, PERIOD) == pytest.approx(
         PERIOD - 30 * PS, abs=0.2 * PS)
@@ -203,3 +204,13 @@ def test_node_name():
     assert duty.node_name("v(dqs_pad)") == "dqs_pad"
     with pytest.raises(MeasureError):
         duty.node_name("i(vcore)")
+
+
+def test_corner_setup():
+    assert duty.corner_setup("ss_cold")[:2] == (2, 9)
+    assert duty.corner_setup("ff_hot_low")[:2] == (1, 13)
+    coarse, fine, rails = duty.corner_setup("tt")
+    assert (coarse, fine) == (7, 8)
+    assert set(rails) == {"vcoarse0", "vline0", "vcopy0"}
+    with pytest.raises(MeasureError):
+        duty.corner_setup("no_such_corner")
