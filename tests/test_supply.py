@@ -218,7 +218,7 @@ def test_variant_moves_every_line_block_to_vdd():
     assert not any(line.split()[-1:] == ["linereg"] for line in body)
     assert "+ cout vdd vss coarse" in variant
     assert "fout vdd vss fine" in variant
-    assert "xfinebuf fout line vdd vss finebuf" in variant
+    assert "xfinebuf fout line vdd vdd vss finebuf" in variant
     assert "mon_early vdd vdd vss mondet" in variant
     # the rest is untouched
     assert len(variant.splitlines()) == len(text.splitlines()) - 1
@@ -233,7 +233,7 @@ def test_variant_needs_the_regulator():
 
 def test_variant_needs_blocks_on_the_rails():
     text = (ROOT / "spice" / "dll.spice").read_text().replace("fout vdd_line vss fine", "fout vdd vss fine")
-    text = text.replace("xfinebuf fout line vdd_line vss finebuf", "xfinebuf fout line vdd vss finebuf")
+    text = text.replace("xfinebuf fout line vdd_line vdd vss finebuf", "xfinebuf fout line vdd vdd vss finebuf")
     with pytest.raises(MeasureError):
         supply.lines_on_vdd(text)
 
