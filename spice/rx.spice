@@ -3,11 +3,9 @@
 .subckt rx in out vdd vss k=1
 
 * threshold stage
-* The trip point is set below mid-rail on purpose. A slow rising edge then trips it earlier, which
-* offsets part of the stage's own lag on the rising edge that the loop aligns. The falling delay
-* moves about twice as much with the input edge.
+* The trip point sits at mid-rail, so that the received clock keeps the reference's high time.
 XM1 mid in vss vss sky130_fd_pr__nfet_01v8 w={6*k} l=0.15 ad={1.74*k} as={1.74*k} pd={12.58*k} ps={12.58*k} $ fanout near 1 keeps the lag short
-XM2 mid in vdd vdd sky130_fd_pr__pfet_01v8 w={6*k} l=0.15 ad={1.74*k} as={1.74*k} pd={12.58*k} ps={12.58*k} $ Wp = Wn puts the trip point below mid-rail
+XM2 mid in vdd vdd sky130_fd_pr__pfet_01v8 w={15*k} l=0.15 ad={4.35*k} as={4.35*k} pd={30.58*k} ps={30.58*k} $ 2.5 times the nfet: trip at mid-rail
 C1 mid vss {0.5f*k} $ est. wire
 
 * output stage
