@@ -282,24 +282,32 @@ Fine DNL with the shadow-driven crossings (attempt 5 on fine_dnl)
    Which of the new devices (the live shadow gates and the wider restore pfets) raised the spread
    from 0.277 to 0.298 step was not measured.
 
-Lost high time at the line's rail edge
-   finebuf, 2/4 µm on vdd_line, drove the inputs of the DQS driver, clk_driver and the replica,
-   which run from vdd. Its pull-up, weak at the rail's level, rose slowly into about 60 fF, and
-   the drivers' first gates switch near vdd/2 while the line reached only its rail, so the high
-   time was lost twice. The closed loops in CI had DQS high for 45.3, 47.9 and 46.3% of the
-   period at tt, ss and ff, and a loop at ss, 1.71 V, −40 °C for 32.9%, with vdd_line 335 mV
-   under vdd. The duty bench (``make duty`` as of commit d5be6ba, on the former finebuf, fixed
-   lock codes, schematic, 2026-12-23 and 24) put the loss at that corner at 10.3 points of the
-   period in finebuf and 10.3 in the DQS driver's first gate, and at tt at 3.8 and 3.1 points.
-   finebuf now ends in a DCVS shifter from the rail to vdd, driven by its input and a rail
-   inverter's output, and two output inverters on vdd, so the drivers get full-swing edges. On
-   this branch (2026-12-24) the same bench gives DQS high for 53.4, 57.1 and 52.8% at tt, ss and
-   ff, 54.2% at ss, 1.71 V, −40 °C and 54.1% at ff, 1.71 V, 125 °C, with clk_wr within 1.2
-   points of DQS, for 0.13 mW more core power at tt. finebuf itself moves the high time by −3.0
-   to +1.6 points over the five corners (−0.2 at tt). What remains above 50% comes before
-   finebuf: the receiver's trip point, below mid-rail on purpose, makes ck high for 51.9 to
-   54.1%, and the lines add up to 2.4 points more at ss, −40 °C, so the fine cell's output,
-   inverted, is high for 52.5 to 56.5%. The duty row is still missed at every corner but ff.
+Lost high time at the line's rail edge, and the duty mend
+   finebuf, 2/4 µm on vdd_line, drove the DQS driver, clk_driver and replica inputs, which run
+   from vdd and switch near vdd/2, while the line reached only its rail; the high time was lost
+   in finebuf and again in the drivers' first gates. The closed loops in CI had DQS high for
+   45.3, 47.9 and 46.3% at tt, ss and ff, and 32.9% at ss, 1.71 V, −40 °C. finebuf now ends in a
+   DCVS shifter from the rail to vdd and three inverters on vdd (commit 3e8394e), which gave
+   53.4, 57.1 and 52.8% at tt, ss and ff, 54.2% at ss, 1.71 V, −40 °C and 54.1% at ff, 1.71 V,
+   125 °C. Three causes were left. The receiver's trip point sat below mid-rail on purpose, so ck
+   was high for 51.9 to 54.1%. finebuf's last inverter, at fanout 7, lost up to 3.1 points at
+   −40 °C, where the pfets weaken against the nfets, and the inverter before it, at fanout 2.5,
+   returned little. The shifter's qb rose slower than it fell. The receiver's threshold pfet is
+   now 2.5 times its nfet, which puts the trip at mid-rail; the shifter's pfets are 1.2 µm, and
+   the last two inverters have about one fanout and one pfet ratio. The duty bench (``make
+   duty``, this branch, 2026-12-24, fixed lock codes, schematic) gives DQS high for 50.7, 51.2
+   and 51.5% at tt, ss and ff, 48.4% at ss, 1.71 V, −40 °C and 51.3% at ff, 1.71 V, 125 °C, and
+   clk_wr 51.1, 51.3, 51.7, 48.9 and 52.5%. The core's power at tt is 5.292 mW, against 5.125
+   before the shifter and 5.253 with it; the receiver takes 0.016 mW of the rise. The receiver's
+   rising delay at a 100 ps edge grew from 54.6 to 58.4 ps at tt and from 65.9 to 72.5 ps at ss,
+   and its sensitivity to the input edge went from 0.121 to 0.141 ps/ps on the rising edge at tt
+   and from 0.161 to 0.184 at ss, against 0.1 in the plan, and from 0.28 to 0.20 on the falling
+   edge (rx bench, ``signoff sim`` at tt and ss, same day). At the fixed codes ref_in to dqs_pad
+   moved by +27, +60 and +14 ps at tt, ss and ff, +59 ps at ss, −40 °C and +25 ps at ff, 125 °C,
+   mostly finebuf's longer delay, which lies inside the loop; the loop takes it up in its code,
+   up to three fine steps at ss. The replica tracks: ck's rising delay from ref_in plus line to
+   dqs_pad less line to fb moved by −1.5 to +0.2 ps over the five corners. The lock codes,
+   presets and model tables were not re-centred for it.
 
 Logic
 -----
