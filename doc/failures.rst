@@ -305,6 +305,33 @@ Loop power at tt over the plan's 5.0 mW
    monitor's detector, still clocked while the copy is off, draws 48 µW, and the copy's idle
    input gate 31 µW; these are the next places to look.
 
+Lost high time at the line's rail edge, and the duty mend
+   finebuf, 2/4 µm on vdd_line, drove the DQS driver, clk_driver and replica inputs, which run
+   from vdd and switch near vdd/2, while the line reached only its rail; the high time was lost
+   in finebuf and again in the drivers' first gates. The closed loops in CI had DQS high for
+   45.3, 47.9 and 46.3% at tt, ss and ff, and 32.9% at ss, 1.71 V, −40 °C. finebuf now ends in a
+   DCVS shifter from the rail to vdd and three inverters on vdd (commit 3e8394e), which gave
+   53.4, 57.1 and 52.8% at tt, ss and ff, 54.2% at ss, 1.71 V, −40 °C and 54.1% at ff, 1.71 V,
+   125 °C. Three causes were left. The receiver's trip point sat below mid-rail on purpose, so ck
+   was high for 51.9 to 54.1%. finebuf's last inverter, at fanout 7, lost up to 3.1 points at
+   −40 °C, where the pfets weaken against the nfets, and the inverter before it, at fanout 2.5,
+   returned little. The shifter's qb rose slower than it fell. The receiver's threshold pfet is
+   now 2.5 times its nfet, which puts the trip at mid-rail; the shifter's pfets are 1.2 µm, and
+   the last two inverters have about one fanout and one pfet ratio. The duty bench (``make
+   duty``, 2026-12-24, fixed lock codes, schematic) gives DQS high for 50.7, 51.2
+   and 51.5% at tt, ss and ff, 48.4% at ss, 1.71 V, −40 °C and 51.3% at ff, 1.71 V, 125 °C, and
+   clk_wr 51.1, 51.3, 51.7, 48.9 and 52.5%. The core's power at tt is 5.292 mW, against 5.125
+   before the shifter and 5.253 with it; the receiver takes 0.016 mW of the rise. The receiver's
+   rising delay at a 100 ps edge grew from 54.6 to 58.4 ps at tt and from 65.9 to 72.5 ps at ss,
+   and its sensitivity to the input edge went from 0.121 to 0.141 ps/ps on the rising edge at tt
+   and from 0.161 to 0.184 at ss, against 0.1 in the plan, and from 0.28 to 0.20 on the falling
+   edge (rx bench, ``signoff sim`` at tt and ss, same day). At the fixed codes ref_in to dqs_pad
+   moved by +27, +60 and +14 ps at tt, ss and ff, +59 ps at ss, −40 °C and +25 ps at ff, 125 °C,
+   mostly finebuf's longer delay, which lies inside the loop; the loop takes it up in its code,
+   up to three fine steps at ss. The replica tracks: ck's rising delay from ref_in plus line to
+   dqs_pad less line to fb moved by −1.5 to +0.2 ps over the five corners. The lock codes,
+   presets and model tables were not re-centred for it.
+
 Logic
 -----
 
