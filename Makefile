@@ -3,14 +3,18 @@ CORNER ?= tt
 CONFIG := signoff/lenvern.toml
 PYTHON ?= python3
 
-.PHONY: setup loop crossings fine-bench power settling supply switching model tables tables-check logic-sweep test unit rtl-test signoff clean
+.PHONY: setup loop loop-crossings crossings fine-bench power settling supply switching model tables tables-check logic-sweep test unit rtl-test signoff clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-# closed loop on transistors at one corner
+# closed loop on transistors at one corner, from the preset twelve fine steps above the lock
 loop:
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	signoff sim bench/studies.toml loop --corner $(CORNER)
+
+# closed loop from reset at ss, 1.71 V, -40 C and ff, 1.71 V, 125 C, outside CI; two runs at once
+loop-crossings:
+	signoff sim bench/crossings.toml loop --corner ss_cold,ff_hot_low -j 2
 
 # line benches at the crossings of the corners, outside CI; three runs at once
 crossings:

@@ -1,8 +1,14 @@
 """Closed loop on transistors: run bench/loop.sp at one corner and print the loop figures.
 
-It runs as the command of signoff's loop bench, which sets SIGNOFF_DIR, SIGNOFF_HEADER,
-SIGNOFF_NETLIST, SIGNOFF_CORNER and SIGNOFF_VDD. After the transistor run the model replays
-the same preset (bench/model.py, agreement) for model_error_pct.
+It runs as the command of signoff's loop benches, which set SIGNOFF_DIR, SIGNOFF_HEADER,
+SIGNOFF_NETLIST, SIGNOFF_CORNER and SIGNOFF_VDD, with its mode as its argument:
+
+    carry   from a preset two or three fine moves before a carry that lands near the lock (CI)
+    whole   from a preset twelve fine steps or more above the lock (make loop)
+    reset   from reset, the search starting at coarse 0, fine 3 (make loop-crossings)
+
+After a preset run the model replays the same preset (bench/model.py, agreement) for
+model_error_pct. Every mode measures the locked loop with the same code.
 """
 
 import os
@@ -24,13 +30,22 @@ PERIOD = 1.25e-9
 # A 5 ps step. At 2.5 ps the phase error came out 1.2 ps (tt) and 0.5 ps (ss) lower, and ff
 # locked one fine code higher, for 3.4 times the CPU time, which CI's time does not allow.
 STEPS_PER_PERIOD = 250
-# longest run in reference cycles; a run that locks stops STOP_PERIODS after mon_en rises
-CYCLES = 520
+# Longest run of each mode in reference cycles; a run that locks stops STOP_PERIODS after
+# mon_en rises. The carry runs lock in 24 to 30 logic cycles, the whole ones in 44 to 50 and
+# the model from reset in 23 to 41.
+MODES = {"carry": 400, "whole": 520, "reset": 640}
+PRESETS = ROOT / "tests" / "cases" / "loop_presets.toml"
 LOGIC_DIVIDE = 8
 FINE_PER_COARSE = 10
-# the loop's code range, which the preset registers clamp to
+# the loop's code range, which the preset registers clamp to; reset leaves the codes at the
+# search's start
 COARSE_TOP = 25
 FINE_LOW, FINE_HIGH = 3, 15
+RESET_CODE = (0, FINE_LOW)
+# A carry preset lies this many fine moves before its carry's landing code, counting the
+# carry, and the landing code within CARRY_NEAR codes of the lock code.
+CARRY_MOVES = (2, 3)
+CARRY_NEAR = 2
 # an unlocked run reports the actions and the pad's phase over its last logic cycle
 LAST_ACTIONS = 8
 
@@ -47,8 +62,14 @@ COPY_SETTLE_MV = 1.0
 # the run stops one period after the window with mon_en high
 STOP_PERIODS = SKIP_PERIODS + WINDOW_PERIODS + 1
 
-# the copy runs one window in four at the smallest idle gap
-COPY_SHARE = 0.25
+# the copy runs one window in eight at the monitor's smallest idle gap of seven windows
+COPY_SHARE = 1 / 8
+# In a cycle whose codes changed, the pad is taken from reference edge 6 of the cycle's
+# eight (0 to 7), as the switching bench found it settled from the sixth edge after the
+# selects switch; in a later cycle at the same codes, from every edge.
+SETTLED_EDGE = 6
+# the phase error printed when a code of the lock pair has no settled pad edge: half a period
+UNMEASURED_PHASE_PS = PERIOD / 2 * 1e12
 
 
 def need(name):
@@ -58,24 +79,50 @@ def need(name):
     return value
 
 
-def compile_logic(folder, coarse, fine):
+def compile_logic(folder, preset_code):
+    """The harness and logic in Icarus; preset_code None leaves the preset unloaded."""
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-    command = ["iverilog", "-g2012", f"-Ploop_harness.PRESET_COARSE={coarse}", f"-Ploop_harness.PRESET_FINE={fine}",
-               "-s", "loop_harness", "-o", str(folder / "logic.vvp"), *sources]
+    if preset_code is None:
+        parameters = ["-Ploop_harness.PRESET_LOAD=0"]
+    else:
+        parameters = [f"-Ploop_harness.PRESET_COARSE={preset_code[0]}",
+                      f"-Ploop_harness.PRESET_FINE={preset_code[1]}"]
+    command = ["iverilog", "-g2012", *parameters, "-s", "loop_harness", "-o", str(folder / "logic.vvp"), *sources]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode:
         raise MeasureError("iverilog failed: " + done.stderr.strip()[:400])
 
 
-def write_deck(folder, vdd, corner):
-    """The deck and its run.spice; the rails start at their levels at the corner's lock code."""
-    from model import rail_starts
+def rail_starts(corner, path=PRESETS):
+    """Start levels of the rails as deck parameters: at the corner's lock code (lock_codes.toml),
+    or for a corner that file does not hold, from the presets file's [rails.CORNER] table."""
+    import model
 
+    try:
+        codes = tomllib.loads(model.LOCK_CODES.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"{model.LOCK_CODES}: {error}") from None
+    if isinstance(codes.get(corner), dict):
+        return model.rail_starts(corner)
+    entry = read_presets(path).get("rails", {}).get(corner)
+    if not isinstance(entry, dict):
+        raise MeasureError(f"neither lock_codes.toml nor {Path(path).name} [rails] holds corner {corner}")
+    starts = {}
+    for rail in model.RAILS:
+        level = entry.get(rail)
+        if type(level) is not float or not 1.0 <= level <= 2.0:
+            raise MeasureError(f"{Path(path).name}: rails.{corner} needs {rail}, the rail's level in volts (1.0 to 2.0)")
+        starts[rail.replace("vdd_", "v") + "0"] = level
+    return starts
+
+
+def write_deck(folder, corner, cycles):
+    """The deck and its run.spice, with the rails at their start levels."""
     deck = (ROOT / "bench" / "loop.sp").read_text().replace("{ROOT}", str(ROOT))
     (folder / "loop.sp").write_text(deck)
     rails = " ".join(f"{name}={level:.6g}" for name, level in rail_starts(corner).items())
     (folder / "run.spice").write_text(
-        f".param period={PERIOD:.6g} tstep={PERIOD / STEPS_PER_PERIOD:.6g} tstop={CYCLES * PERIOD:.6g}"
+        f".param period={PERIOD:.6g} tstep={PERIOD / STEPS_PER_PERIOD:.6g} tstop={cycles * PERIOD:.6g}"
         f" thold={STOP_PERIODS * PERIOD:.6g} {rails}\n")
     copy_netlists(folder)
 
@@ -103,8 +150,9 @@ def run_ngspice(folder, deck="loop.sp"):
     return (usage.ru_utime + usage.ru_stime) / 60, usage.ru_maxrss / 1024
 
 
-def read_decisions(path):
-    """The logic's log: the preset cycle and one record a logic cycle."""
+def read_decisions(path, preset_line=True):
+    """The logic's log: the preset cycle and one record a logic cycle. A log of a run from reset
+    has no preset line (preset_line False), and its preset cycle is given as -1."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -121,9 +169,9 @@ def read_decisions(path):
         cycle, time_ps, early, action, coarse, fine, locked = words
         records.append({"cycle": int(cycle), "time": int(time_ps) * 1e-12, "early": int(early), "action": action,
                         "coarse": int(coarse), "fine": int(fine), "locked": int(locked)})
-    if preset is None or not records:
-        raise MeasureError(f"{path}: no preset line or no records")
-    return preset, records
+    if preset_line != (preset is not None) or not records:
+        raise MeasureError(f"{path}: {'no' if preset_line else 'a'} preset line, or no records")
+    return (preset if preset_line else -1), records
 
 
 def lock_summary(preset, records, preset_code, hold_cycles=HOLD_CYCLES):
@@ -187,7 +235,7 @@ def report_unlocked(preset, records, preset_code, time, vectors, vdd):
     """Print the figures of a run that did not hold lock. The pad's error is printed when it can
     be measured; a pad with no edges near the reference's is said to be so."""
     summary = unlocked_summary(preset, records, preset_code)
-    print("last code {} {}, moved {:+d} fine steps from the preset".format(*summary["last_code"],
+    print("last code {} {}, moved {:+d} fine steps from the start".format(*summary["last_code"],
                                                                           summary["moved_steps"]))
     print(f"last fine actions {summary['last_actions'] or 'none'}")
     for name in ("logged_cycles", "fine_actions", "up_actions", "down_actions", "locked_cycles"):
@@ -267,10 +315,18 @@ def cycle_power(copy_off, copy_on, share=COPY_SHARE):
     return copy_off + (copy_on - copy_off) * share
 
 
-def measure(time, vectors, vdd):
-    """The locked figures from the saved vectors: ref_in, dqs_pad, clk_wr, i(vcore), locked, mon_en,
-    vdd_copy and vdd_line. The window with mon_en high must start after vdd_copy has settled."""
+def further(first, second, centre=50.0):
+    """Whichever of two figures lies further from centre."""
+    return first if abs(first - centre) >= abs(second - centre) else second
+
+
+def measure(time, vectors, vdd, supply_dqs=None):
+    """The locked tail's figures from the saved vectors: ref_in, dqs_pad, clk_wr, i(vcore), locked,
+    mon_en, vdd_copy and vdd_line. The window with mon_en high must start after vdd_copy has
+    settled. Duty cycles are taken at half of each output's supply: vdd_dqs for dqs_pad
+    (supply_dqs, vdd when not given) and vdd for clk_wr."""
     ref, pad, wr, current, locked, mon_en, copy, line = vectors
+    supply_dqs = vdd if supply_dqs is None else supply_dqs
     _, on_time, low, high = halves(time, locked, mon_en, vdd)
     settle, _ = copy_settle(time, copy, on_time)
     if on_time + settle * PERIOD > high[0]:
@@ -281,19 +337,23 @@ def measure(time, vectors, vdd):
         inside = (time >= window[0]) & (time < window[1])
         return float(np.mean(rail[inside]))
     ref_edges = waves.crossings(time, ref, vdd / 2)
-    pad_edges = waves.crossings(time, pad, vdd / 2)
+    pad_edges = waves.crossings(time, pad, supply_dqs / 2)
     wr_edges = waves.crossings(time, wr, vdd / 2)
     errors = [waves.edge_errors(ref_edges, pad_edges, PERIOD, *window) for window in (low, high)]
     skews = np.concatenate([waves.edge_errors(pad_edges, wr_edges, PERIOD, *window) for window in (low, high)])
     power_off, power_on = (waves.mean_power(time, current, vdd, *window) for window in (low, high))
     error_low, error_high = (float(np.mean(each)) for each in errors)
+    duty_dqs = waves.duty_cycle(time, pad, supply_dqs / 2, (low, high))
+    duty_wr = waves.duty_cycle(time, wr, vdd / 2, (low, high))
     return {
-        "phase_error_ps": larger(error_low, error_high) * 1e12,
         "phase_error_mon_low_ps": error_low * 1e12,
         "phase_error_mon_high_ps": error_high * 1e12,
         "phase_error_mon_shift_ps": (error_high - error_low) * 1e12,
         "phase_spread_ps": max(float(np.ptp(each)) for each in errors) * 1e12,
         "wr_skew_ps": float(np.mean(skews)) * 1e12,
+        "duty_dqs_pct": duty_dqs,
+        "duty_wr_pct": duty_wr,
+        "duty_pct": further(duty_dqs, duty_wr),
         "power_mw": cycle_power(power_off, power_on) * 1e3,
         "power_copy_on_mw": power_on * 1e3,
         "power_copy_off_mw": power_off * 1e3,
@@ -301,27 +361,122 @@ def measure(time, vectors, vdd):
         "copy_rail_step_mv": (level(copy, high) - level(copy, low)) * 1e3,
         "copy_rail_offset_mv": (level(copy, high) - level(line, high)) * 1e3,
         "line_rail_step_mv": (level(line, high) - level(line, low)) * 1e3,
+        "tail_windows": (low, high),
     }
 
 
-def presets(corner, path=ROOT / "tests" / "cases" / "loop_presets.toml"):
-    """The corner's preset codes. The registers would clamp a code outside the loop's range, and the
-    run would then start from another code than the one it names, so such a code is an error."""
+def cycle_edges(record, ref_edges):
+    """Reference edges 0 to 7 of a logged cycle, or None where the run does not hold them all.
+
+    The record is logged at the falling clk_logic edge, between the cycle's edges 4 and 5."""
+    after = int(np.searchsorted(ref_edges, record["time"], side="right"))
+    if after < 5 or after + 3 > ref_edges.size:
+        return None
+    return ref_edges[after - 5:after + 3]
+
+
+def settled_edges(records, code, ref_edges, after=-1):
+    """The reference edges at which the pad shows `code` settled, over the unlocked records after
+    cycle `after`: from edge SETTLED_EDGE of a cycle in which the codes changed, every edge of a
+    later cycle at the same codes."""
+    chosen, previous = [], None
+    for record in records:
+        here = (record["coarse"], record["fine"])
+        if record["cycle"] > after and not record["locked"] and here == tuple(code):
+            edges = cycle_edges(record, ref_edges)
+            if edges is not None:
+                chosen.extend(edges if previous == here else edges[SETTLED_EDGE:])
+        previous = here
+    return np.array(chosen)
+
+
+def pair_phase(records, pair, frozen, ref_edges, pad_edges, tail, after=-1, period=PERIOD):
+    """Mean pad error at each code of the lock pair, in s, and the edges it rests on.
+
+    The dither before lock gives each code its settled edges (settled_edges()); the frozen code
+    adds every edge of the locked tail's windows. Returns one (code, mean or None, dither
+    edges, tail edges) a code; a code with no edge has None."""
+    result = []
+    for code in pair:
+        errors = []
+        for edge in settled_edges(records, code, ref_edges, after):
+            errors.extend(waves.edge_errors(ref_edges, pad_edges, period, edge, edge))
+        dither = len(errors)
+        if tuple(code) == tuple(frozen):
+            for window in tail:
+                errors.extend(waves.edge_errors(ref_edges, pad_edges, period, *window))
+        result.append((tuple(code), float(np.mean(errors)) if errors else None, dither, len(errors) - dither))
+    return result
+
+
+def pair_error(codes):
+    """phase_error_ps: the larger in magnitude of the two codes' means, in ps, and a reason when a
+    code has no settled edge, in which case the figure is UNMEASURED_PHASE_PS."""
+    missing = [code for code, mean, _, _ in codes if mean is None]
+    if missing:
+        return UNMEASURED_PHASE_PS, "no settled pad edge at code {} {}".format(*missing[0])
+    return larger(codes[0][1], codes[1][1]) * 1e12, None
+
+
+def read_presets(path=PRESETS):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
     try:
-        table = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise MeasureError(f"{path}: {error}") from None
-    entry = table.get(corner)
+
+
+def presets(corner, kind, path=PRESETS):
+    """The corner's preset codes of one kind (carry or whole). The registers would clamp a code
+    outside the loop's range, and the run would then start from another code than the one it
+    names, so such a code is an error."""
+    table = read_presets(path).get(kind)
+    entry = table.get(corner) if isinstance(table, dict) else None
     if not isinstance(entry, dict):
-        raise MeasureError(f"{path.name} has no preset for corner {corner}")
+        raise MeasureError(f"{Path(path).name} has no {kind} preset for corner {corner}")
     coarse, fine = entry.get("coarse"), entry.get("fine")
     for name, value, low, high in (("coarse", coarse, 0, COARSE_TOP), ("fine", fine, FINE_LOW, FINE_HIGH)):
         if type(value) is not int or not low <= value <= high:
-            raise MeasureError(f"{path.name}: {corner} {name} preset {value!r} is not a code from {low} to {high}")
+            raise MeasureError(f"{Path(path).name}: {kind} {corner} {name} preset {value!r} is not a code from {low} to {high}")
     return coarse, fine
+
+
+def position(code):
+    """A code's place in fine codes, where a carry is one code: coarse times ten plus fine."""
+    return code[0] * FINE_PER_COARSE + code[1]
+
+
+def carry_path(preset, lock):
+    """The codes that the fine counter passes from preset to lock's place (position()), carries
+    included, and the number of the move that carried first (None if none)."""
+    from model import fine_move
+
+    up = position(preset) < position(lock)
+    path, carried = [tuple(preset)], None
+    while position(path[-1]) != position(lock):
+        code = fine_move(path[-1], up)
+        if not 0 <= code[0] <= COARSE_TOP:
+            raise MeasureError(f"the way from {preset} to {lock} leaves the coarse codes")
+        if code[0] != path[-1][0] and carried is None:
+            carried = len(path)
+        path.append(code)
+    return path, carried
+
+
+def carry_presets(lock):
+    """Every preset whose CARRY_MOVES-th move towards lock is a carry landing within CARRY_NEAR
+    codes of it, fewer moves first."""
+    chosen = []
+    for coarse in range(COARSE_TOP + 1):
+        for fine in range(FINE_LOW, FINE_HIGH + 1):
+            if position((coarse, fine)) == position(lock):
+                continue
+            path, carried = carry_path((coarse, fine), lock)
+            if carried in CARRY_MOVES and abs(position(path[carried]) - position(lock)) <= CARRY_NEAR:
+                chosen.append((carried, (coarse, fine)))
+    return [code for _, code in sorted(chosen)]
 
 
 def model_agreement(folder, preset, records, preset_code, time, vectors, vdd, minutes):
@@ -333,9 +488,15 @@ def model_agreement(folder, preset, records, preset_code, time, vectors, vdd, mi
     from model import agreement
 
     figures = agreement(folder, preset, records, preset_code, time, vectors[0], vectors[1], vdd, PERIOD, minutes)
-    print("model against transistors: step {:.1f} ps from cycle {} to {}, worst at cycle {}, model codes {} {}, "
-          "committed tables".format(figures["step_ps"], figures["first_cycle"], figures["last_cycle"],
-                                    figures["worst_cycle"], *figures["model_codes"]))
+    print("model against transistors: corrected {:.1f} ps from cycle {} to the lock pair in cycle {}, worst at "
+          "cycle {}, committed tables".format(figures["step_ps"], figures["first_cycle"], figures["last_cycle"],
+                                             figures["worst_cycle"]))
+    pair, model_pair = figures["pair"], figures["model_pair"]
+    print("lock pair: transistors {} {} and {} {}, model {}".format(
+        *pair[0], *pair[1], "none" if model_pair is None else "{} {} and {} {}".format(*model_pair[0], *model_pair[1])))
+    if figures["mismatch"]:
+        print(f"the runs froze at different pairs ({figures['mismatch']}), so model_error_pct is given as at least "
+              f"{figures['model_error_pct']:.4g}")
     apart = figures["apart"]
     if apart:
         widest = max(apart, key=lambda entry: abs(entry[3]))
@@ -348,51 +509,85 @@ def model_agreement(folder, preset, records, preset_code, time, vectors, vdd, mi
     return figures["model_error_pct"]
 
 
-def main():
+def start_of(mode, corner):
+    """The preset codes of a mode at corner, or None for a run from reset."""
+    if mode == "reset":
+        return None
+    return presets(corner, mode)
+
+
+LOCKED_FIGURES = ("phase_error_ps", "phase_error_mon_low_ps", "phase_error_mon_high_ps", "phase_error_mon_shift_ps",
+                  "phase_spread_ps", "wr_skew_ps", "duty_dqs_pct", "duty_wr_pct", "duty_pct", "power_mw",
+                  "power_copy_on_mw", "power_copy_off_mw", "copy_settle_periods", "copy_rail_step_mv",
+                  "copy_rail_offset_mv", "line_rail_step_mv", "settle_cycles", "held_cycles", "alternated", "paired")
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in MODES:
+        raise MeasureError(f"give the mode, one of {', '.join(MODES)}")
+    mode = arguments[0]
     folder = Path(need("SIGNOFF_DIR"))
     corner, vdd = need("SIGNOFF_CORNER"), float(need("SIGNOFF_VDD"))
-    coarse, fine = presets(corner)
-    compile_logic(folder, coarse, fine)
-    write_deck(folder, vdd, corner)
+    preset_code = start_of(mode, corner)
+    start_code = RESET_CODE if preset_code is None else preset_code
+    compile_logic(folder, preset_code)
+    write_deck(folder, corner, MODES[mode])
 
     # The model's tables are the committed ones, which make test checks against the model
     # bench's own measurement at each corner (bench/tables_check.py).
     tables = ROOT / "tests" / "cases" / f"tables_{corner}.txt"
-    if not tables.is_file():
-        raise MeasureError(f"{tables}: no such file")
-    (folder / "model").mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(tables, folder / "model" / "tables.txt")
+    if preset_code is not None:
+        if not tables.is_file():
+            raise MeasureError(f"{tables}: no such file")
+        (folder / "model").mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(tables, folder / "model" / "tables.txt")
     cpu_minutes, memory_mb = run_ngspice(folder)
-    preset, records = read_decisions(folder / "decisions.txt")
-    summary = lock_summary(preset, records, (coarse, fine))
+    preset, records = read_decisions(folder / "decisions.txt", preset_code is not None)
+    summary = lock_summary(preset, records, start_code)
     time, vectors = waves.load_wrdata(folder / "waves.txt", 8)
-    print(f"loop at {corner}: transistor schematics with estimated wire loads, logic in Icarus; figures from the schematic")
+    print(f"loop at {corner}, {mode} mode: transistor schematics with estimated wire loads, logic in Icarus; "
+          f"figures from the schematic")
     print(f"ngspice took {cpu_minutes:.1f} minutes of CPU and {memory_mb:.0f} MB at most, {time[-1] * 1e9:.0f} ns simulated")
-    print(f"preset {coarse} {fine}")
+    print("start from reset at {} {}".format(*start_code) if preset_code is None else "preset {} {}".format(*start_code))
     locked = summary["locked"] and lock_held(time, vectors[4], vdd)
     print(f"locked = {int(locked)}")
     if not locked:
         # The lock row fails on this figure; the run itself did not.
-        report_unlocked(preset, records, (coarse, fine), time, vectors, vdd)
+        report_unlocked(preset, records, start_code, time, vectors, vdd)
         return 0
     print("lock code {} {}".format(*summary["lock_code"]))
     figures = measure(time, vectors, vdd) | summary
-    for name in ("phase_error_ps", "phase_error_mon_low_ps", "phase_error_mon_high_ps", "phase_error_mon_shift_ps",
-                 "phase_spread_ps", "wr_skew_ps", "power_mw", "power_copy_on_mw", "power_copy_off_mw",
-                 "copy_settle_periods", "copy_rail_step_mv", "copy_rail_offset_mv", "line_rail_step_mv",
-                 "settle_cycles", "held_cycles", "alternated", "paired", "preset_error_steps"):
+    from model import lock_pair
+
+    pair = lock_pair(records, preset)
+    ref_edges = waves.crossings(time, vectors[0], vdd / 2)
+    pad_edges = waves.crossings(time, vectors[1], vdd / 2)
+    codes = pair_phase(records, pair, summary["lock_code"], ref_edges, pad_edges, figures["tail_windows"], preset)
+    for code, mean, dither, tail in codes:
+        shown = "no settled edge" if mean is None else f"{mean * 1e12:+.2f} ps"
+        print(f"phase error at code {code[0]} {code[1]}: {shown}, over {dither} settled edges of the dither "
+              f"and {tail} of the locked tail")
+    figures["phase_error_ps"], reason = pair_error(codes)
+    if reason:
+        print(f"{reason}: phase_error_ps is given as half a period")
+    for name in LOCKED_FIGURES:
         value = figures[name]
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    if preset_code is not None:
+        print(f"preset_error_steps = {summary['preset_error_steps']}")
     sys.stdout.flush()
 
-    error = model_agreement(folder / "model", preset, records, (coarse, fine), time, vectors, vdd, {})
+    if preset_code is None:
+        print("from reset the model comparison is not made: the model replays preset starts only")
+        return 0
+    error = model_agreement(folder / "model", preset, records, preset_code, time, vectors, vdd, {})
     print(f"model_error_pct = {error:.4g}")
     return 0
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except MeasureError as error:
         print(f"loop bench error: {error}", file=sys.stderr)
         sys.exit(1)

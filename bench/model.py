@@ -101,6 +101,10 @@ DECK_NICE = 10
 # model runs
 LOCK_LIMIT_CYCLES = 2048
 AGREEMENT_LIMIT_PCT = 20.0
+# The agreement's figure when the model freezes at another lock pair than the transistors, or
+# at none; the model runs this many logic cycles past the transistor run to find its pair.
+PAIR_MISMATCH_PCT = 100.0
+MODEL_EXTRA_CYCLES = 24
 
 # table file: delays in ps, "_rise" for the edge that a rising ref_in edge makes
 TABLE_SCALARS = ["rx_rise", "rx_fall", "finebuf_rise", "finebuf_fall", "dqs_rise", "dqs_fall",
@@ -850,7 +854,7 @@ def lock_from_reset(folder, tables_path, mhz):
 # agreement with the transistor loop
 
 def read_log(path):
-    """The preset cycle and the records of a decisions.txt: cycle, time in ps, coarse, fine, locked."""
+    """The preset cycle and the records of a decisions.txt: cycle, time in s, action, coarse, fine, locked."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -860,8 +864,8 @@ def read_log(path):
         if len(words) == 2 and words[0] == "preset" and words[1].isdigit():
             preset = int(words[1])
         elif len(words) == 7 and words[3] in ("U", "D", "-") and all(w.lstrip("-").isdigit() for w in words[:3] + words[4:]):
-            records.append({"cycle": int(words[0]), "time": int(words[1]) * 1e-12, "coarse": int(words[4]),
-                            "fine": int(words[5]), "locked": int(words[6])})
+            records.append({"cycle": int(words[0]), "time": int(words[1]) * 1e-12, "action": words[3],
+                            "coarse": int(words[4]), "fine": int(words[5]), "locked": int(words[6])})
         else:
             raise MeasureError(f"{path}:{number}: unreadable record {line!r}")
     if preset is None or not records:
@@ -911,21 +915,52 @@ def cycle_errors(records, ref_edges, pad_edges, period_ps):
     return errors
 
 
-def model_error(preset, records, preset_code, transistor, model):
-    """Largest difference in phase error after the phase step, as a share of the step, in percent.
+def fine_move(code, up):
+    """The (coarse, fine) code after one action of the fine counter, carry included."""
+    coarse, fine = code
+    if up:
+        return (coarse, fine + 1) if fine < LOOP_HIGH else (coarse + 1, fine + 1 - FINE_PER_COARSE)
+    return (coarse, fine - 1) if fine > LOOP_LOW else (coarse - 1, fine - 1 + FINE_PER_COARSE)
+
+
+def lock_pair(records, after=-1):
+    """The lock pair (L, L + 1) of a log's first lock after cycle `after`, or None without one.
+
+    The decision that froze the codes is the last U or D before the first locked record: an
+    early one (U) at F gives L = F, a late one (D) gives L + 1 = F, as the logic's lock rule."""
+    records = [record for record in records if record["cycle"] > after]
+    first = next((index for index, record in enumerate(records) if record["locked"]), None)
+    if first is None:
+        return None
+    decided = [record for record in records[:first] if record["action"] != "-"]
+    if not decided:
+        raise MeasureError(f"cycle {records[first]['cycle']} is locked with no fine decision before it")
+    frozen = (decided[-1]["coarse"], decided[-1]["fine"])
+    if decided[-1]["action"] == "U":
+        return frozen, fine_move(frozen, True)
+    return fine_move(frozen, False), frozen
+
+
+def model_error(preset, records, preset_code, transistor, model, pair):
+    """Largest difference in phase error from the preset to the lock pair, as a share of the
+    phase corrected, in percent.
 
     The phase step is the preset load. Both runs are aligned at it: their logic cycles count from
     the same reset, and the preset is loaded in the same cycle. The first cycle compared is the
-    first transistor record after the preset whose codes are the preset codes; the step is the
-    transistor's phase error in that cycle less its phase error in its last record, and every
-    transistor cycle from the first to the last must have a model figure. The result is
+    first transistor record after the preset whose codes are the preset codes, and the last the
+    first one after it whose codes are either code of the transistors' lock pair. The step is
+    the transistors' phase error in the first cycle less that in the last, and every cycle from
+    the first to the last must have a figure in both runs. The result is
     100 * max |e_model - e_transistor| / |step| over those cycles."""
     first = next((record["cycle"] for record in records
                   if record["cycle"] > preset and (record["coarse"], record["fine"]) == tuple(preset_code)), None)
     if first is None:
         raise MeasureError(f"no record after the preset at cycle {preset} holds the preset codes {preset_code}")
-    last = records[-1]["cycle"]
-    compared = [cycle for cycle in range(first, last + 1)]
+    last = next((record["cycle"] for record in records
+                 if record["cycle"] > first and (record["coarse"], record["fine"]) in pair), None)
+    if last is None:
+        raise MeasureError(f"the transistor log never reaches the lock pair {pair} after cycle {first}")
+    compared = list(range(first, last + 1))
     missing = [cycle for cycle in compared if cycle not in transistor]
     if missing:
         raise MeasureError(f"transistor run has no phase error for cycles {missing[:5]}")
@@ -939,6 +974,25 @@ def model_error(preset, records, preset_code, transistor, model):
     worst = max(compared, key=lambda cycle: abs(differences[cycle]))
     return {"model_error_pct": 100 * abs(differences[worst]) / abs(step), "step_ps": step,
             "worst_cycle": worst, "first_cycle": first, "last_cycle": last}
+
+
+def compare_runs(preset, records, preset_code, transistor, model_records, model):
+    """model_error() over the transistors' approach to their lock pair, and the two runs' pairs.
+
+    Both runs must freeze at the same pair. If the model froze at another, or at none, the
+    figure is PAIR_MISMATCH_PCT or the measured one if larger, and `mismatch` says why."""
+    pair = lock_pair(records, preset)
+    if pair is None:
+        raise MeasureError("the transistor log has no lock after the preset")
+    figures = model_error(preset, records, preset_code, transistor, model, pair)
+    figures["apart"] = code_gaps(records, model_records, figures["first_cycle"], figures["last_cycle"])
+    model_pair = lock_pair(model_records, preset)
+    figures.update({"pair": pair, "model_pair": model_pair, "mismatch": None})
+    if model_pair != pair:
+        figures["mismatch"] = ("the model did not lock" if model_pair is None else
+                               "the model froze at {} {} and {} {}".format(*model_pair[0], *model_pair[1]))
+        figures["model_error_pct"] = max(figures["model_error_pct"], PAIR_MISMATCH_PCT)
+    return figures
 
 
 def code_gaps(records, model_records, first, last):
@@ -992,24 +1046,25 @@ def agreement(folder, preset, records, preset_code, time, ref, pad, vdd, period,
     waveforms (s, V) of ref_in and dqs_pad, and period its reference period (s). The tables
     are those of agreement_tables() in folder: measured here unless minutes, the decks' CPU
     minutes, says that they were measured already. The model then replays the preset in the
-    same logic cycle at the same period, and model_error() compares the two runs. Returns
-    model_error()'s figures, the tables' CPU minutes and both runs' last codes."""
+    same logic cycle at the same period, MODEL_EXTRA_CYCLES longer, and compare_runs() compares
+    the two runs. The records must carry the fine counter's actions (U, D or -). Returns
+    compare_runs()'s figures, the tables' CPU minutes and both runs' last codes."""
     folder = Path(folder)
     period_ps = period * 1e12
     if minutes is None:
         minutes = agreement_tables(folder, vdd)
-    records = covered_records(records, time[-1] * 1e12, period_ps)
+    covered = covered_records(records, time[-1] * 1e12, period_ps)
     compile_model(folder, preset_code)
-    run_model(folder, folder / "tables.txt", period_ps, records[-1]["cycle"] + 1, preset, log=True)
+    run_model(folder, folder / "tables.txt", period_ps, records[-1]["cycle"] + 1 + MODEL_EXTRA_CYCLES, preset,
+              log=True)
     model_preset, model_records = read_log(folder / "decisions.txt")
     if model_preset != preset:
         raise MeasureError(f"the model loaded its preset in cycle {model_preset}, the transistors in {preset}")
     ref_model, pad_model = read_model_edges(folder / "edges.txt")
-    transistor = cycle_errors(records, waves.crossings(time, ref, vdd / 2) * 1e12,
+    transistor = cycle_errors(covered, waves.crossings(time, ref, vdd / 2) * 1e12,
                               waves.crossings(time, pad, vdd / 2) * 1e12, period_ps)
     model = cycle_errors(model_records, ref_model, pad_model, period_ps)
-    figures = model_error(preset, records, preset_code, transistor, model)
-    figures["apart"] = code_gaps(records, model_records, figures["first_cycle"], figures["last_cycle"])
+    figures = compare_runs(preset, records, preset_code, transistor, model_records, model)
     figures.update({"table_cpu_minutes": sum(minutes.values()),
                     "model_codes": (model_records[-1]["coarse"], model_records[-1]["fine"]),
                     "transistor_codes": (records[-1]["coarse"], records[-1]["fine"])})

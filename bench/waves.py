@@ -90,3 +90,22 @@ def whole_periods(start, stop, period):
     if count < 1:
         raise MeasureError("the window holds less than one period")
     return stop - count * period, stop
+
+
+def duty_cycle(time, value, level, windows):
+    """High time as a share of the period, in percent, over the whole periods inside the windows.
+
+    A period runs from one rising crossing of level to the next, both inside one window, so a
+    runt counts as high or low time lost from its period."""
+    rises = crossings(time, value, level, rising=True)
+    falls = crossings(time, value, level, rising=False)
+    high = total = 0.0
+    for start, stop in windows:
+        inside = rises[(rises >= start) & (rises <= stop)]
+        for first, second in zip(inside[:-1], inside[1:]):
+            # crossings alternate, so one falling edge lies between
+            high += falls[(falls > first) & (falls < second)][0] - first
+            total += second - first
+    if total <= 0:
+        raise MeasureError("no whole period inside the duty cycle's windows")
+    return 100 * high / total

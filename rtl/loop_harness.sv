@@ -2,11 +2,12 @@
 //
 // Reset is pulsed before the first clk edge, and the preset registers come out of reset
 // holding PRESET_COARSE and PRESET_FINE, so one control write loads them (monitor
-// enable off, window code 1). A second write in the first locked cycle turns the monitor
-// on, and the logic raises mon_en at the edge after it, two cycles after locked rose.
-// Cycles count clk rising edges after reset; the log decisions.txt has a
-// line "preset N" for the cycle N in which the preset load is on the register port,
-// then one line a cycle: cycle, time in ps, early as registered at the start of the
+// enable off, window code 1). With PRESET_LOAD at 0 there is no such write, and the
+// logic searches from reset at coarse 0, fine 3. A second write in the first locked
+// cycle turns the monitor on, and the logic raises mon_en at the edge after it, two
+// cycles after locked rose. Cycles count clk rising edges after reset; the log
+// decisions.txt has a line "preset N" for the cycle N in which the preset load is on
+// the register port (none without it), then one line a cycle: cycle, time in ps, early as registered at the start of the
 // cycle, the fine counter's action on it at the end of the cycle (U, D or -), coarse
 // code, fine code and locked, the last three as in force during the cycle.
 `timescale 1ps/1ps
@@ -14,7 +15,8 @@
 module loop_harness #(
     parameter int COARSE_STAGES = 26,
     parameter int PRESET_COARSE = 0,
-    parameter int PRESET_FINE   = 9
+    parameter int PRESET_FINE   = 9,
+    parameter bit PRESET_LOAD   = 1'b1
 ) (
     input  logic                     clk,
     input  logic                     early,
@@ -76,7 +78,7 @@ module loop_harness #(
     reg_we    = 1'b0;
     reg_addr  = 3'd0;
     reg_wdata = 8'd0;
-    if (cycle == PRESET_CYCLE) begin
+    if (PRESET_LOAD && cycle == PRESET_CYCLE) begin
       reg_we    = 1'b1;
       reg_wdata = CONTROL_PRESET;
     end else if (locked && lock_age == 0) begin
@@ -91,7 +93,7 @@ module loop_harness #(
   initial log_file = $fopen("decisions.txt", "w");
 
   always @(negedge clk) begin
-    if (cycle == PRESET_CYCLE) $fdisplay(log_file, "preset %0d", cycle);
+    if (PRESET_LOAD && cycle == PRESET_CYCLE) $fdisplay(log_file, "preset %0d", cycle);
     $fdisplay(log_file, "%0d %0d %0d %s %0d %0d %0d", cycle, $time, u_logic.early_q,
               !u_logic.fine_eval ? "-" : u_logic.early_q ? "U" : "D",
               u_logic.coarse, u_logic.fine_code, locked);

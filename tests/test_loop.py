@@ -22,11 +22,12 @@ SWITCH_TIME = REF_DELAY + 21 * PERIOD + 0.9e-9
 STEP = PERIOD / 200
 
 
-def clock(time, delay):
-    """A 50% clock with 50 ps edges whose rising mid-level crossings sit at delay + k * PERIOD."""
+def clock(time, delay, duty=0.5):
+    """A clock with 50 ps edges whose rising mid-level crossings sit at delay + k * PERIOD, high
+    for `duty` of the period at mid-level."""
     phase = np.mod(time - delay, PERIOD) / PERIOD
     edge = 0.04
-    value = np.clip(np.minimum((phase + edge / 2) / edge, (0.5 + edge / 2 - phase) / edge), 0, 1)
+    value = np.clip(np.minimum((phase + edge / 2) / edge, (duty + edge / 2 - phase) / edge), 0, 1)
     value = np.where(phase > 1 - edge / 2, (phase - 1 + edge / 2) / edge, value)
     return VDD * value
 
@@ -46,13 +47,14 @@ def rails(time, on_time, settle_tau=1.5e-9, drop=0.15, line=1.52, line_step=0.0)
 
 def run(error_low=-10e-12, error_high=5e-12, skew=3e-12, current_off=-1e-3, current_on=-2e-3,
         lock_time=LOCK_TIME, on_time=ON_TIME, end_time=END_TIME, locked=None, mon_en=None, settle_tau=1.5e-9,
-        line_step=0.0):
+        line_step=0.0, duty_pad=0.5, duty_wr=0.5):
     """Saved vectors of a locked run: the pad moves from error_low to error_high after mon_en rises."""
     time = np.arange(0, end_time + STEP / 2, STEP)
     ref = clock(time, REF_DELAY)
-    pad = np.where(time < SWITCH_TIME, clock(time, REF_DELAY + error_low), clock(time, REF_DELAY + error_high))
-    wr = np.where(time < SWITCH_TIME, clock(time, REF_DELAY + error_low + skew),
-                  clock(time, REF_DELAY + error_high + skew))
+    pad = np.where(time < SWITCH_TIME, clock(time, REF_DELAY + error_low, duty_pad),
+                   clock(time, REF_DELAY + error_high, duty_pad))
+    wr = np.where(time < SWITCH_TIME, clock(time, REF_DELAY + error_low + skew, duty_wr),
+                  clock(time, REF_DELAY + error_high + skew, duty_wr))
     current = np.where(time < on_time + PERIOD, current_off, current_on)
     locked = step_up(time, lock_time) if locked is None else locked(time)
     mon_en = step_up(time, on_time) if mon_en is None else mon_en(time)
@@ -65,12 +67,14 @@ def test_known_run():
     assert figures["phase_error_mon_low_ps"] == pytest.approx(-10, abs=0.3)
     assert figures["phase_error_mon_high_ps"] == pytest.approx(5, abs=0.3)
     assert figures["phase_error_mon_shift_ps"] == pytest.approx(15, abs=0.5)
-    assert figures["phase_error_ps"] == pytest.approx(-10, abs=0.3)
     assert figures["wr_skew_ps"] == pytest.approx(3, abs=0.3)
     assert figures["phase_spread_ps"] == pytest.approx(0, abs=0.3)
+    assert figures["duty_dqs_pct"] == pytest.approx(50, abs=0.05)
+    assert figures["duty_wr_pct"] == pytest.approx(50, abs=0.05)
     assert figures["power_copy_off_mw"] == pytest.approx(1.8, rel=0.01)
     assert figures["power_copy_on_mw"] == pytest.approx(3.6, rel=0.01)
-    assert figures["power_mw"] == pytest.approx(1.8 + 1.8 / 4, rel=0.01)
+    # the copy runs one window in eight
+    assert figures["power_mw"] == pytest.approx(1.8 + 1.8 / 8, rel=0.01)
     # a period's mean of 150 mV at a 1.5 ns time constant falls within 1 mV from the sixth period
     assert figures["copy_settle_periods"] == 6
     assert figures["copy_rail_step_mv"] == pytest.approx(-150, abs=0.5)
@@ -104,13 +108,35 @@ def test_line_rail_step_sign():
     assert loop.measure(*run(line_step=0.003), VDD)["line_rail_step_mv"] == pytest.approx(3.0, abs=0.1)
 
 
-def test_worst_phase_error_in_both_orders_and_signs():
-    assert loop.measure(*run(-10e-12, 5e-12), VDD)["phase_error_ps"] == pytest.approx(-10, abs=0.3)
-    assert loop.measure(*run(5e-12, -10e-12), VDD)["phase_error_ps"] == pytest.approx(-10, abs=0.3)
-    assert loop.measure(*run(20e-12, -6e-12), VDD)["phase_error_ps"] == pytest.approx(20, abs=0.3)
-    assert loop.measure(*run(-6e-12, 20e-12), VDD)["phase_error_ps"] == pytest.approx(20, abs=0.3)
+def test_larger_in_both_orders_and_signs():
     assert loop.larger(-3.0, 2.0) == -3.0 and loop.larger(2.0, -3.0) == -3.0
     assert loop.larger(1.0, 4.0) == 4.0 and loop.larger(4.0, 1.0) == 4.0
+
+
+def test_duty_known_answers_and_worst_pick():
+    figures = loop.measure(*run(duty_pad=0.45, duty_wr=0.52), VDD)
+    assert figures["duty_dqs_pct"] == pytest.approx(45, abs=0.05)
+    assert figures["duty_wr_pct"] == pytest.approx(52, abs=0.05)
+    assert figures["duty_pct"] == pytest.approx(45, abs=0.05)
+    # the worst pick in the other order, and above 50
+    figures = loop.measure(*run(duty_pad=0.52, duty_wr=0.45), VDD)
+    assert figures["duty_pct"] == pytest.approx(45, abs=0.05)
+    figures = loop.measure(*run(duty_pad=0.49, duty_wr=0.56), VDD)
+    assert figures["duty_pct"] == pytest.approx(56, abs=0.05)
+    figures = loop.measure(*run(duty_pad=0.56, duty_wr=0.49), VDD)
+    assert figures["duty_pct"] == pytest.approx(56, abs=0.05)
+    # a quarter is not taken for a half
+    assert loop.measure(*run(duty_pad=0.25), VDD)["duty_dqs_pct"] == pytest.approx(25, abs=0.05)
+    assert loop.further(47.0, 54.0) == 54.0 and loop.further(54.0, 47.0) == 54.0
+    assert loop.further(46.0, 52.0) == 46.0 and loop.further(52.0, 46.0) == 46.0
+
+
+def test_duty_of_the_pad_at_its_own_supply():
+    # dqs_pad swings to vdd_dqs; at half of vdd on a pad that swings to 1.2 V the high time grows
+    time, vectors = run(duty_pad=0.45)
+    vectors[1] = vectors[1] * 1.2 / VDD
+    assert loop.measure(time, vectors, VDD, supply_dqs=1.2)["duty_dqs_pct"] == pytest.approx(45, abs=0.05)
+    assert loop.measure(time, vectors, VDD)["duty_dqs_pct"] < 44
 
 
 def test_shift_sign_follows_the_copy():
@@ -122,11 +148,12 @@ def test_power_halves_are_not_swapped():
     figures = loop.measure(*run(current_off=-3e-3, current_on=-1e-3), VDD)
     assert figures["power_copy_off_mw"] == pytest.approx(5.4, rel=0.01)
     assert figures["power_copy_on_mw"] == pytest.approx(1.8, rel=0.01)
-    assert figures["power_mw"] == pytest.approx(5.4 - 3.6 / 4, rel=0.01)
+    assert figures["power_mw"] == pytest.approx(5.4 - 3.6 / 8, rel=0.01)
 
 
 def test_cycle_power():
-    assert loop.cycle_power(4.0, 6.0) == pytest.approx(4.5)
+    assert loop.COPY_SHARE == 1 / 8
+    assert loop.cycle_power(4.0, 6.0) == pytest.approx(4.25)
     assert loop.cycle_power(4.0, 6.0, share=0.5) == pytest.approx(5.0)
     with pytest.raises(MeasureError):
         loop.cycle_power(4.0, 6.0, share=1.5)
@@ -194,16 +221,30 @@ def test_model_agreement_hook(tmp_path, monkeypatch, capsys):
 
     def agreement(folder, preset, records, preset_code, time, ref, pad, vdd, period, minutes):
         calls.append((preset, preset_code, ref is vectors[0], pad is vectors[1], period, minutes is MINUTES))
-        return {"model_error_pct": 12.5, "step_ps": -40.0, "first_cycle": 4, "last_cycle": 21, "worst_cycle": 7,
-                "model_codes": (4, 10), "table_cpu_minutes": 2.0,
-                "apart": [(9, (4, 9), (4, 11), 2), (10, (4, 8), (4, 9), 1)]}
+        return dict(answer)
 
+    answer = {"model_error_pct": 12.5, "step_ps": -40.0, "first_cycle": 4, "last_cycle": 21, "worst_cycle": 7,
+              "model_codes": (4, 10), "table_cpu_minutes": 2.0, "pair": ((4, 9), (4, 10)),
+              "model_pair": ((4, 9), (4, 10)), "mismatch": None,
+              "apart": [(9, (4, 9), (4, 11), 2), (10, (4, 8), (4, 9), 1)]}
     empty.agreement = agreement
     assert loop.model_agreement(tmp_path / "model", 2, [], (4, 7), time, vectors, VDD, MINUTES) == 12.5
     assert calls == [(2, (4, 7), True, True, PERIOD, True)]
     printed = capsys.readouterr().out
+    assert "lock pair: transistors 4 9 and 4 10, model 4 9 and 4 10" in printed
     assert "codes apart in 2 cycles, at most 2 fine steps (model longer when positive) in cycle 9" in printed
     assert "cycle 10: transistors 4 8, model 4 9, +1" in printed
+    assert "different pairs" not in printed
+
+    # another pair, or none, is said and returns the failing figure that agreement() set
+    answer.update({"model_error_pct": 100.0, "model_pair": ((4, 10), (4, 11)),
+                   "mismatch": "the model froze at 4 10 and 4 11"})
+    assert loop.model_agreement(tmp_path / "model", 2, [], (4, 7), time, vectors, VDD, MINUTES) == 100.0
+    printed = capsys.readouterr().out
+    assert "model 4 10 and 4 11" in printed and "different pairs (the model froze at 4 10 and 4 11)" in printed
+    answer.update({"model_pair": None, "mismatch": "the model did not lock"})
+    loop.model_agreement(tmp_path / "model", 2, [], (4, 7), time, vectors, VDD, MINUTES)
+    assert "model none" in capsys.readouterr().out
 
     def broken(*arguments):
         raise MeasureError("table deck failed")
@@ -264,7 +305,7 @@ def test_report_unlocked_prints_its_figures(capsys):
     time, vectors = run()
     loop.report_unlocked(2, records_of("--U--U--D", 5, 9), (5, 9), time, vectors, VDD)
     printed = capsys.readouterr().out
-    assert "last code 5 11, moved +2 fine steps from the preset" in printed
+    assert "last code 5 11, moved +2 fine steps from the start" in printed
     assert "fine_actions = 3" in printed and "down_actions = 1" in printed
     assert "end_phase_error_ps = 5" in printed
     vectors[1] = np.full_like(time, 0.1)
@@ -275,29 +316,96 @@ def test_report_unlocked_prints_its_figures(capsys):
 
 def test_presets_read_and_checked(tmp_path):
     path = tmp_path / "presets.toml"
-    path.write_text("[tt]\ncoarse = 7\nfine = 7\n[ss]\ncoarse = 25\nfine = 3\n[ff]\ncoarse = 0\nfine = 15\n")
-    assert loop.presets("tt", path) == (7, 7)
-    assert loop.presets("ss", path) == (25, 3)
-    assert loop.presets("ff", path) == (0, 15)
-    with pytest.raises(MeasureError, match="no preset for corner"):
-        loop.presets("nokit", path)
-    for text in ("[tt]\ncoarse = 26\nfine = 7\n", "[tt]\ncoarse = -1\nfine = 7\n", "[tt]\ncoarse = 7\nfine = 2\n",
-                 "[tt]\ncoarse = 7\nfine = 16\n", "[tt]\ncoarse = 7\nfine = 7.0\n", "[tt]\ncoarse = 7\n",
-                 "[tt]\ncoarse = true\nfine = 7\n", "tt = 7\n"):
+    path.write_text("[carry.tt]\ncoarse = 7\nfine = 7\n[carry.ss]\ncoarse = 25\nfine = 3\n"
+                    "[whole.tt]\ncoarse = 0\nfine = 15\n")
+    assert loop.presets("tt", "carry", path) == (7, 7)
+    assert loop.presets("ss", "carry", path) == (25, 3)
+    assert loop.presets("tt", "whole", path) == (0, 15)
+    with pytest.raises(MeasureError, match="no carry preset for corner"):
+        loop.presets("nokit", "carry", path)
+    with pytest.raises(MeasureError, match="no whole preset for corner ss"):
+        loop.presets("ss", "whole", path)
+    for text in ("[carry.tt]\ncoarse = 26\nfine = 7\n", "[carry.tt]\ncoarse = -1\nfine = 7\n",
+                 "[carry.tt]\ncoarse = 7\nfine = 2\n", "[carry.tt]\ncoarse = 7\nfine = 16\n",
+                 "[carry.tt]\ncoarse = 7\nfine = 7.0\n", "[carry.tt]\ncoarse = 7\n",
+                 "[carry.tt]\ncoarse = true\nfine = 7\n", "[tt]\ncoarse = 7\nfine = 7\n", "carry = 7\n"):
         path.write_text(text)
         with pytest.raises(MeasureError):
-            loop.presets("tt", path)
-    path.write_text("[tt\ncoarse = 7\n")
+            loop.presets("tt", "carry", path)
+    path.write_text("[carry.tt\ncoarse = 7\n")
     with pytest.raises(MeasureError):
-        loop.presets("tt", path)
+        loop.presets("tt", "carry", path)
     with pytest.raises(MeasureError, match="no such file"):
-        loop.presets("tt", tmp_path / "missing.toml")
+        loop.presets("tt", "carry", tmp_path / "missing.toml")
 
 
 def test_committed_presets_are_loop_codes():
+    for kind in ("carry", "whole"):
+        for corner in ("tt", "ss", "ff"):
+            coarse, fine = loop.presets(corner, kind)
+            assert 0 <= coarse <= loop.COARSE_TOP and loop.FINE_LOW <= fine <= loop.FINE_HIGH
+
+
+def test_carry_path_known_answers():
+    # up through 6, 15 to 7, 6, the third move
+    assert loop.carry_path((6, 13), (7, 8)) == ([(6, 13), (6, 14), (6, 15), (7, 6), (7, 7), (7, 8)], 3)
+    # down through 3, 3 to 2, 12, the second move
+    assert loop.carry_path((3, 4), (2, 10)) == ([(3, 4), (3, 3), (2, 12), (2, 11), (2, 10)], 2)
+    assert loop.carry_path((7, 4), (7, 8)) == ([(7, 4), (7, 5), (7, 6), (7, 7), (7, 8)], None)
+    with pytest.raises(MeasureError):
+        loop.carry_path((24, 5), (26, 6))
+
+
+def test_carry_presets_rule():
+    # a carry up lands at fine 6 and a carry down at fine 12, so locks at 6 to 8 and 10 to 12 have them
+    assert loop.carry_presets((7, 8)) == [(6, 14), (6, 13)]
+    assert loop.carry_presets((7, 6)) == [(6, 14), (6, 13)]
+    assert loop.carry_presets((2, 10)) == [(3, 4), (3, 5)]
+    assert loop.carry_presets((3, 12)) == [(4, 4), (4, 5)]
+    # fine 9 lies three codes from either landing
+    assert loop.carry_presets((7, 9)) == []
+
+
+def test_committed_carry_presets_follow_the_rule():
+    import model
+
     for corner in ("tt", "ss", "ff"):
-        coarse, fine = loop.presets(corner)
-        assert 0 <= coarse <= loop.COARSE_TOP and loop.FINE_LOW <= fine <= loop.FINE_HIGH
+        lock = model.lock_code(corner)
+        candidates = loop.carry_presets(lock)
+        assert loop.presets(corner, "carry") in candidates, (
+            f"the carry preset at {corner} does not suit the lock code {lock}: choose one of {candidates}")
+
+
+def test_rail_starts(tmp_path):
+    import model
+
+    assert loop.rail_starts("tt") == model.rail_starts("tt")
+    committed = loop.rail_starts("ss_cold")
+    assert set(committed) == {"vcoarse0", "vline0", "vcopy0"} and 1.3 < committed["vline0"] < 1.5
+    path = tmp_path / "presets.toml"
+    path.write_text("[rails.hot]\nvdd_coarse = 1.52\nvdd_line = 1.51\nvdd_copy = 1.69\n")
+    assert loop.rail_starts("hot", path) == {"vcoarse0": 1.52, "vline0": 1.51, "vcopy0": 1.69}
+    with pytest.raises(MeasureError, match="holds corner nokit"):
+        loop.rail_starts("nokit", path)
+    for text in ("[rails.hot]\nvdd_coarse = 1.52\nvdd_line = 1.51\n",
+                 "[rails.hot]\nvdd_coarse = 1.52\nvdd_line = 15.1\nvdd_copy = 1.69\n",
+                 "[rails.hot]\nvdd_coarse = 1.52\nvdd_line = 1\nvdd_copy = 1.69\n"):
+        path.write_text(text)
+        with pytest.raises(MeasureError):
+            loop.rail_starts("hot", path)
+
+
+def test_modes_and_their_start(monkeypatch, tmp_path):
+    with pytest.raises(MeasureError, match="give the mode"):
+        loop.main([])
+    with pytest.raises(MeasureError, match="give the mode"):
+        loop.main(["preset"])
+    with pytest.raises(MeasureError, match="give the mode"):
+        loop.main(["carry", "whole"])
+    assert loop.start_of("reset", "tt") is None
+    assert loop.start_of("carry", "tt") == loop.presets("tt", "carry")
+    assert loop.start_of("whole", "ss") == loop.presets("ss", "whole")
+    assert set(loop.MODES) == {"carry", "whole", "reset"}
 
 
 # The loop deck's own control block, around a stand-in circuit: the real logic and transistors
@@ -408,3 +516,100 @@ def test_control_block_ends_when_mon_en_never_rises(tmp_path):
     end, vectors = run_stand_in(tmp_path / "no_monitor", 3, mon_cycles=0)
     assert end == pytest.approx(100e-9, abs=10e-12)
     assert vectors[4][-1] > 1.7 and np.max(vectors[5]) < 0.1
+
+
+# phase error at both codes of the lock pair
+
+LOW_CODE, HIGH_CODE = (7, 7), (7, 8)
+
+
+def dither(errors, codes=None, garbage=200e-12, cycles=12):
+    """Reference and pad edges, and records, of a loop dithering between two codes: each logic
+    cycle's code from `codes`, locked from cycle 9 on. A settled edge carries its code's error
+    from `errors`; the edges before SETTLED_EDGE of a cycle whose code changed carry `garbage`."""
+    codes = codes or [LOW_CODE] * 3 + [HIGH_CODE] * 3 + [LOW_CODE] * 6
+    ref = REF_DELAY + PERIOD * np.arange(8 * cycles)
+    pad, records, previous = [], [], None
+    for cycle in range(cycles):
+        code = codes[cycle]
+        for edge in range(8):
+            settled = code == previous or edge >= loop.SETTLED_EDGE
+            pad.append(ref[8 * cycle + edge] + (errors[code] if settled else garbage))
+        records.append({"cycle": cycle, "time": ref[8 * cycle + 4] + 0.3 * PERIOD, "early": 0, "action": "-",
+                        "coarse": code[0], "fine": code[1], "locked": int(cycle >= 9)})
+        previous = code
+    # the locked tail: cycle 10's edges
+    tail = [(ref[80], ref[87])]
+    return records, ref, np.array(pad), tail
+
+
+def test_pair_phase_known_answers():
+    records, ref, pad, tail = dither({LOW_CODE: -6e-12, HIGH_CODE: 9e-12})
+    codes = loop.pair_phase(records, (LOW_CODE, HIGH_CODE), LOW_CODE, ref, pad, tail)
+    # LOW: cycles 0 and 6 from edge 6 (2 + 2), cycles 1, 2, 7, 8 whole (32); HIGH: cycle 3 from edge 6, 4 and 5 whole
+    assert [(code, dither_edges, tail_edges) for code, _, dither_edges, tail_edges in codes] == [
+        (LOW_CODE, 36, 8), (HIGH_CODE, 18, 0)]
+    assert codes[0][1] == pytest.approx(-6e-12, abs=1e-15)
+    assert codes[1][1] == pytest.approx(9e-12, abs=1e-15)
+    assert loop.pair_error(codes) == (pytest.approx(9.0), None)
+
+
+def test_pair_phase_twice_the_error_and_either_sign():
+    records, ref, pad, tail = dither({LOW_CODE: -12e-12, HIGH_CODE: 18e-12})
+    assert loop.pair_error(loop.pair_phase(records, (LOW_CODE, HIGH_CODE), LOW_CODE, ref, pad, tail))[0] == \
+        pytest.approx(18.0)
+    records, ref, pad, tail = dither({LOW_CODE: 6e-12, HIGH_CODE: -9e-12})
+    assert loop.pair_error(loop.pair_phase(records, (LOW_CODE, HIGH_CODE), LOW_CODE, ref, pad, tail))[0] == \
+        pytest.approx(-9.0)
+
+
+def test_pair_error_worst_in_both_orders():
+    for first, second, worst in ((-12e-12, 9e-12, -12.0), (9e-12, -12e-12, -12.0), (4e-12, 15e-12, 15.0),
+                                 (15e-12, 4e-12, 15.0)):
+        codes = [(LOW_CODE, first, 10, 0), (HIGH_CODE, second, 10, 8)]
+        assert loop.pair_error(codes)[0] == pytest.approx(worst)
+
+
+def test_pair_phase_tail_goes_to_the_frozen_code():
+    # frozen at the high code, the tail's edges count there; here the tail has the low code's
+    # error, so the high code's mean moves to (18 * 9 + 8 * -6) / 26
+    records, ref, pad, tail = dither({LOW_CODE: -6e-12, HIGH_CODE: 9e-12})
+    codes = loop.pair_phase(records, (LOW_CODE, HIGH_CODE), HIGH_CODE, ref, pad, tail)
+    assert (codes[0][3], codes[1][3]) == (0, 8)
+    assert codes[1][1] == pytest.approx((18 * 9e-12 - 8 * 6e-12) / 26, abs=1e-15)
+
+
+def test_pair_phase_skips_the_unsettled_edges_and_earlier_cycles():
+    records, ref, pad, tail = dither({LOW_CODE: -6e-12, HIGH_CODE: 9e-12}, garbage=-500e-12)
+    assert loop.pair_error(loop.pair_phase(records, (LOW_CODE, HIGH_CODE), LOW_CODE, ref, pad, tail))[0] == \
+        pytest.approx(9.0)
+    # records up to cycle 5 left out: only cycles 6 to 8 of the low code remain, and the high code has none
+    codes = loop.pair_phase(records, (LOW_CODE, HIGH_CODE), LOW_CODE, ref, pad, tail, after=5)
+    assert codes[0][2] == 18 and codes[1][1] is None and codes[1][2] == 0
+
+
+def test_pair_code_without_a_settled_edge_gives_a_failing_figure():
+    records, ref, pad, tail = dither({LOW_CODE: -6e-12, HIGH_CODE: 9e-12})
+    codes = loop.pair_phase(records, ((7, 6), LOW_CODE), LOW_CODE, ref, pad, tail)
+    assert codes[0][1] is None
+    value, reason = loop.pair_error(codes)
+    assert value == loop.UNMEASURED_PHASE_PS and value > 40 and "code 7 6" in reason
+
+
+def test_cycle_edges_need_the_whole_cycle():
+    records, ref, _, _ = dither({LOW_CODE: 0.0, HIGH_CODE: 0.0})
+    assert loop.cycle_edges(records[2], ref) == pytest.approx(ref[16:24])
+    assert loop.cycle_edges(records[11], ref[:94]) is None
+    assert loop.cycle_edges({"time": ref[3]}, ref) is None
+
+
+def test_read_decisions_from_reset(tmp_path):
+    path = tmp_path / "decisions.txt"
+    path.write_text("3 100 0 - 0 3 0\n4 200 0 - 1 3 0\n")
+    preset, records = loop.read_decisions(path, preset_line=False)
+    assert preset == -1 and [record["coarse"] for record in records] == [0, 1]
+    with pytest.raises(MeasureError):
+        loop.read_decisions(path)
+    path.write_text("preset 2\n3 100 0 - 0 3 0\n")
+    with pytest.raises(MeasureError):
+        loop.read_decisions(path, preset_line=False)

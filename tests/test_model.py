@@ -450,31 +450,37 @@ def test_cycle_errors_skip_cycles_without_edges():
     assert 0 in errors and 1 not in errors
 
 
+PAIR = ((4, 3), (4, 4))
+
+
 def trace(step=40.0, fine=10.0, first=4):
-    """Records and per-cycle errors of a loop preset at cycle 2: its codes are in force from
-    cycle `first`, `step` late, and it moves one fine step every second cycle until balanced."""
-    records, errors, error = [], {}, step
+    """Records and per-cycle errors of a loop preset at cycle 2: its codes (4, 8) are in force from
+    cycle `first`, `step` late, and it moves one fine code down every second cycle until balanced,
+    reaching code 4, one of PAIR, in cycle 12 with the defaults."""
+    records, errors, error, code = [], {}, step, 8
     for cycle in range(30):
         preset = cycle >= first
-        records.append({"cycle": cycle, "time": 0.0, "coarse": 4 if preset else 0, "fine": 8 if preset else 9,
-                        "locked": 0})
+        records.append({"cycle": cycle, "time": 0.0, "action": "-", "coarse": 4 if preset else 0,
+                        "fine": code if preset else 9, "locked": 0})
         errors[cycle] = error if preset else 400.0
         if preset and (cycle - first) % 2 == 1 and error > 0:
             error -= fine
+            code -= 1
     return records, errors
 
 
 def test_model_error_identical_is_zero():
     records, errors = trace()
-    figures = model.model_error(2, records, (4, 8), errors, dict(errors))
+    figures = model.model_error(2, records, (4, 8), errors, dict(errors), PAIR)
     assert figures["model_error_pct"] == 0.0
     assert figures["step_ps"] == pytest.approx(40.0)
+    assert (figures["first_cycle"], figures["last_cycle"]) == (4, 12)
 
 
 def test_model_error_one_cycle_shift_is_caught():
     records, errors = trace()
     shifted = {cycle: errors[cycle - 1] if cycle > 4 else errors[cycle] for cycle in errors}
-    figures = model.model_error(2, records, (4, 8), errors, shifted)
+    figures = model.model_error(2, records, (4, 8), errors, shifted, PAIR)
     assert figures["model_error_pct"] == pytest.approx(25.0)
     assert figures["model_error_pct"] > model.AGREEMENT_LIMIT_PCT
 
@@ -487,23 +493,140 @@ def test_model_error_worst_in_either_direction():
     early = dict(errors)
     early[8] -= 2.0
     early[12] += 6.0
-    assert model.model_error(2, records, (4, 8), errors, late)["worst_cycle"] == 8
-    assert model.model_error(2, records, (4, 8), errors, early)["worst_cycle"] == 12
-    assert model.model_error(2, records, (4, 8), errors, late)["model_error_pct"] == pytest.approx(15.0)
+    assert model.model_error(2, records, (4, 8), errors, late, PAIR)["worst_cycle"] == 8
+    assert model.model_error(2, records, (4, 8), errors, early, PAIR)["worst_cycle"] == 12
+    assert model.model_error(2, records, (4, 8), errors, late, PAIR)["model_error_pct"] == pytest.approx(15.0)
+
+
+def test_model_error_stops_at_the_pair():
+    # a difference after the cycle that first reaches the pair is not compared
+    records, errors = trace()
+    after = dict(errors)
+    after[13] += 30.0
+    assert model.model_error(2, records, (4, 8), errors, after, PAIR)["model_error_pct"] == 0.0
+    # a pair one code higher is reached in cycle 10, where 10 ps remain: the step is 30 ps
+    figures = model.model_error(2, records, (4, 8), errors, dict(errors), ((4, 4), (4, 5)))
+    assert (figures["last_cycle"], figures["step_ps"]) == (10, pytest.approx(30.0))
 
 
 def test_model_error_missing_cycle_or_step_fails():
     records, errors = trace()
     partial = {cycle: value for cycle, value in errors.items() if cycle != 9}
     with pytest.raises(MeasureError):
-        model.model_error(2, records, (4, 8), errors, partial)
+        model.model_error(2, records, (4, 8), errors, partial, PAIR)
     with pytest.raises(MeasureError):
-        model.model_error(2, records, (4, 8), partial, errors)
+        model.model_error(2, records, (4, 8), partial, errors, PAIR)
     with pytest.raises(MeasureError):
-        model.model_error(2, records, (7, 7), errors, errors)
-    flat, flat_errors = trace(step=0.5, fine=0.0)
+        model.model_error(2, records, (7, 7), errors, errors, PAIR)
+    with pytest.raises(MeasureError, match="never reaches the lock pair"):
+        model.model_error(2, records, (4, 8), errors, errors, ((2, 3), (2, 4)))
+    flat, flat_errors = trace(step=0.5, fine=0.5)
     with pytest.raises(MeasureError):
-        model.model_error(2, flat, (4, 8), flat_errors, flat_errors)
+        model.model_error(2, flat, (4, 8), flat_errors, flat_errors, ((4, 7), (4, 8)))
+
+
+def test_fine_move_and_carries():
+    assert model.fine_move((4, 8), True) == (4, 9) and model.fine_move((4, 8), False) == (4, 7)
+    assert model.fine_move((4, 15), True) == (5, 6)
+    assert model.fine_move((4, 3), False) == (3, 12)
+
+
+def log(text):
+    """Records from lines of cycle, action, coarse, fine, locked."""
+    records = []
+    for line in text.strip().splitlines():
+        cycle, action, coarse, fine, locked = line.split()
+        records.append({"cycle": int(cycle), "time": 0.0, "action": action, "coarse": int(coarse),
+                        "fine": int(fine), "locked": int(locked)})
+    return records
+
+
+def test_lock_pair_from_the_last_decision():
+    early_last = log("5 D 4 8 0\n6 - 4 7 0\n7 U 4 7 0\n8 - 4 8 0\n9 D 4 8 0\n10 U 4 7 0\n11 - 4 7 1")
+    assert model.lock_pair(early_last) == ((4, 7), (4, 8))
+    late_last = log("5 U 4 7 0\n6 D 4 8 0\n7 U 4 7 0\n8 D 4 8 0\n9 - 4 8 1")
+    assert model.lock_pair(late_last) == ((4, 7), (4, 8))
+    # late at fine 3: the pair straddles the carry
+    carry = log("5 U 3 12 0\n6 D 4 3 0\n7 U 3 12 0\n8 D 4 3 0\n9 - 4 3 1")
+    assert model.lock_pair(carry) == ((3, 12), (4, 3))
+    assert model.lock_pair(log("5 U 4 7 0\n6 D 4 8 0")) is None
+    # a lock before `after` is not this run's
+    assert model.lock_pair(late_last, after=9) is None
+    with pytest.raises(MeasureError):
+        model.lock_pair(log("5 - 4 7 0\n6 - 4 7 1"))
+
+
+def bang_bang(step, start=70.0, preset_code=(4, 8), cycles=60, period=PERIOD):
+    """A synthetic loop: codes from preset_code in force from cycle 4, the counter acting every
+    third cycle on the sign of the error, which moves by `step` ps a fine code, and locking on
+    three alternating decisions. Returns records, reference and pad edges with every edge of a
+    cycle at its code's error."""
+    records, refs, pads = [], [], []
+    code, decisions, locked, offset = tuple(preset_code), [], False, 0
+    for cycle in range(cycles):
+        here = code if cycle >= 4 else (0, 3)
+        error = start + step * offset if cycle >= 4 else 400.0
+        base = cycle * 8 * period
+        action = "-"
+        if cycle >= 4 and not locked and (cycle - 4) % 3 == 2:
+            action = "U" if error < 0 else "D"
+            decisions.append(action)
+        records.append({"cycle": cycle, "time": (base + 4.3 * period) * 1e-12, "action": action,
+                        "coarse": here[0], "fine": here[1], "locked": int(locked)})
+        for edge in range(8):
+            refs.append(base + edge * period)
+            pads.append(base + edge * period + error)
+        if action != "-":
+            if len(decisions) >= 3 and decisions[-1] != decisions[-2] != decisions[-3]:
+                locked = True
+            else:
+                code = model.fine_move(code, action == "U")
+                offset += 1 if action == "U" else -1
+    return records, np.array(refs), np.array(pads)
+
+
+def compared(transistor_step, model_step, start=70.0):
+    records, refs, pads = bang_bang(transistor_step, start)
+    model_records, model_refs, model_pads = bang_bang(model_step, start)
+    return model.compare_runs(2, records, (4, 8), model.cycle_errors(records, refs, pads, PERIOD), model_records,
+                              model.cycle_errors(model_records, model_refs, model_pads, PERIOD))
+
+
+def test_compare_runs_right_step_passes():
+    figures = compared(15.0, 15.0)
+    assert figures["model_error_pct"] == 0.0 and figures["mismatch"] is None
+    assert figures["pair"] == figures["model_pair"] == ((4, 3), (4, 4))
+    # 70 ps late: four codes down to 10 ps, where the pair is first reached
+    assert figures["step_ps"] == pytest.approx(60.0)
+    # a step 10% long stays within the row, at the same pair
+    figures = compared(15.0, 16.5)
+    assert figures["mismatch"] is None and figures["model_error_pct"] == pytest.approx(10.0)
+    assert figures["model_error_pct"] < model.AGREEMENT_LIMIT_PCT
+
+
+def test_compare_runs_twice_the_step_fails():
+    figures = compared(15.0, 30.0)
+    assert figures["model_error_pct"] > model.AGREEMENT_LIMIT_PCT
+    assert figures["model_pair"] != figures["pair"] and "froze at 4 5 and 4 6" in figures["mismatch"]
+    assert figures["model_error_pct"] == model.PAIR_MISMATCH_PCT
+    # and the other way about
+    assert compared(30.0, 15.0)["model_error_pct"] > model.AGREEMENT_LIMIT_PCT
+
+
+def test_compare_runs_from_below_and_wrong_sign():
+    figures = compared(15.0, 15.0, start=-70.0)
+    assert figures["model_error_pct"] == 0.0 and figures["step_ps"] == pytest.approx(-60.0)
+    # a model whose delay falls as the code rises runs away and never locks
+    figures = compared(15.0, -15.0)
+    assert figures["model_pair"] is None and figures["mismatch"] == "the model did not lock"
+    assert figures["model_error_pct"] >= model.PAIR_MISMATCH_PCT
+
+
+def test_compare_runs_without_a_transistor_lock_fails():
+    records, refs, pads = bang_bang(15.0, cycles=15)
+    errors = model.cycle_errors(records, refs, pads, PERIOD)
+    with pytest.raises(MeasureError, match="no lock"):
+        model.compare_runs(2, records, (4, 8), errors, records, errors)
 
 
 def test_code_gaps_sign_carry_and_missing_cycle():
@@ -512,7 +635,7 @@ def test_code_gaps_sign_carry_and_missing_cycle():
     shifted[6]["fine"] += 2
     shifted[9]["coarse"], shifted[9]["fine"] = 3, 15
     apart = model.code_gaps(records, shifted, 4, 12)
-    assert apart == [(6, (4, 8), (4, 10), 2), (9, (4, 8), (3, 15), -3)]
+    assert apart == [(6, (4, 7), (4, 9), 2), (9, (4, 6), (3, 15), -1)]
     assert model.code_gaps(shifted, records, 4, 12)[0][3] == -2
     assert model.code_gaps(records, records, 4, 12) == []
     with pytest.raises(MeasureError):
@@ -562,16 +685,22 @@ def scaled_fine_steps(source, target, factor):
     target.write_text("\n".join(lines) + "\n")
 
 
+# the carry preset at tt on the committed tables, from which the model locks within 60 cycles
+CARRY_TT = (6, 13)
+
+
 @needs_icarus
 def test_model_against_itself_and_scaled_table(tmp_path):
     if not TABLES_TT.is_file():
         pytest.fail("tests/cases/tables_tt.txt is missing: run make tables")
-    preset, records, reference = replay(tmp_path / "reference", TABLES_TT, (4, 8))
-    _, _, same = replay(tmp_path / "same", TABLES_TT, (4, 8))
-    assert model.model_error(preset, records, (4, 8), reference, same)["model_error_pct"] == 0.0
+    preset, records, reference = replay(tmp_path / "reference", TABLES_TT, CARRY_TT, cycles=60)
+    _, same_records, same = replay(tmp_path / "same", TABLES_TT, CARRY_TT, cycles=60)
+    figures = model.compare_runs(preset, records, CARRY_TT, reference, same_records, same)
+    assert figures["model_error_pct"] == 0.0 and figures["mismatch"] is None
     scaled_fine_steps(TABLES_TT, tmp_path / "scaled.txt", 2.0)
-    _, _, scaled = replay(tmp_path / "scaled", tmp_path / "scaled.txt", (4, 8))
-    assert model.model_error(preset, records, (4, 8), reference, scaled)["model_error_pct"] > model.AGREEMENT_LIMIT_PCT
+    _, scaled_records, scaled = replay(tmp_path / "scaled", tmp_path / "scaled.txt", CARRY_TT, cycles=60)
+    figures = model.compare_runs(preset, records, CARRY_TT, reference, scaled_records, scaled)
+    assert figures["model_error_pct"] > model.AGREEMENT_LIMIT_PCT
 
 
 @needs_icarus

@@ -166,3 +166,35 @@ def test_read_decisions_faults(tmp_path):
         loop.read_decisions(write(tmp_path, DECISIONS.replace("6 200 1 U", "6 200 1 X")))
     with pytest.raises(MeasureError):
         loop.read_decisions(write(tmp_path, DECISIONS.replace("preset 4\n", "")))
+
+
+def test_duty_cycle_known_answers():
+    for duty in (0.45, 0.5, 0.25):
+        time, value = clock(100e-12, duty=duty)
+        assert waves.duty_cycle(time, value, 0.9, [(0, 10 * PERIOD)]) == pytest.approx(100 * duty, abs=0.01)
+    # two windows add their whole periods
+    time, value = clock(100e-12, duty=0.45)
+    assert waves.duty_cycle(time, value, 0.9, [(0, 5 * PERIOD), (8 * PERIOD, 14 * PERIOD)]) == \
+        pytest.approx(45, abs=0.01)
+
+
+def test_duty_cycle_is_the_high_time():
+    # the inverted clock is high for the rest of the period
+    time, value = clock(100e-12, duty=0.45)
+    assert waves.duty_cycle(time, 1.8 - value, 0.9, [(0, 10 * PERIOD)]) == pytest.approx(55, abs=0.01)
+
+
+def test_duty_cycle_counts_a_runt_as_lost_high_time():
+    # a low runt 0.05 of a period wide at mid-level, in one of the nine whole periods
+    time, value = clock(100e-12)
+    runt = value.copy()
+    runt[(time > 3.3 * PERIOD) & (time < 3.35 * PERIOD)] = 0.0
+    assert waves.duty_cycle(time, runt, 0.9, [(0, 10 * PERIOD)]) == pytest.approx(50 - 100 * 0.05 / 9, abs=0.01)
+
+
+def test_duty_cycle_without_a_period_fails():
+    time, value = clock(100e-12)
+    with pytest.raises(MeasureError, match="no whole period"):
+        waves.duty_cycle(time, value, 0.9, [(0, 0.5 * PERIOD)])
+    with pytest.raises(MeasureError, match="no whole period"):
+        waves.duty_cycle(time, np.zeros_like(time), 0.9, [(0, 10 * PERIOD)])

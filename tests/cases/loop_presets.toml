@@ -1,17 +1,56 @@
-# Preset codes of the closed-loop bench at each corner: twelve fine steps or more above the code
-# where the model locks at that corner at 800 MHz (tt 7, 8; ss 2, 10; ff 3, 11, tables of
-# 2026-12-23), taking a coarse step as its measured 9.84, 10.04 and 10.04 fine steps, so that the
-# phase step passes a carry and the code next to the balance is a small share of it. Each step
-# further costs three logic cycles of the loop's transient. The bench prints the error it
-# started with (preset_error_steps).
-[tt]
+# Preset codes and start rails of the closed-loop bench (bench/loop.py), by mode and corner.
+#
+# [carry.C], CI's runs: a preset two or three fine moves before a carry whose landing code lies
+# within two codes of the corner's lock code in tests/cases/lock_codes.toml (tt 7, 8; ss 2, 10;
+# ff 3, 11 on the tables of 2026-12-23), counting the carry as a move. carry_presets() in
+# bench/loop.py lists every such preset for a lock code, two moves before three, and
+# tests/test_loop.py checks the ones below against lock_codes.toml, so a new lock code fails
+# that test until these are chosen again from its list. The fine counter covers codes 3 to 15
+# and carries by ten codes at either end, so a carry down lands at fine 12 and a carry up at
+# fine 6. tt comes from below (6, 13 over 6, 15 to 7, 6), ss and ff from above (3, 4 over 3, 3
+# to 2, 12, and 4, 4 over 4, 3 to 3, 12). Each move costs three logic cycles of the transient.
+#
+# [whole.C], make loop: twelve fine steps or more above the model's lock code, taking a coarse
+# step as its measured 9.84, 10.04 and 10.04 fine steps at tt, ss and ff, so that the phase step
+# passes a carry and the code next to the balance is a small share of it.
+#
+# The bench prints the error it started with (preset_error_steps).
+
+[carry.tt]
+coarse = 6
+fine = 13
+
+[carry.ss]
+coarse = 3
+fine = 4
+
+[carry.ff]
+coarse = 4
+fine = 4
+
+[whole.tt]
 coarse = 8
 fine = 11
 
-[ss]
+[whole.ss]
 coarse = 3
 fine = 12
 
-[ff]
+[whole.ff]
 coarse = 4
 fine = 14
+
+# [rails.C], rail start levels (volts) of the runs from reset at the crossing corners, which
+# tests/cases/lock_codes.toml does not hold: vdd less each rail's loaded drop in the linereg
+# bench at the process corner's lock code (make crossings, 2026-12-23, schematic), and for
+# vdd_copy its running level less its step when mon_en rises, so its level at rest.
+
+[rails.ss_cold]
+vdd_coarse = 1.382
+vdd_line = 1.379
+vdd_copy = 1.522
+
+[rails.ff_hot_low]
+vdd_coarse = 1.524
+vdd_line = 1.523
+vdd_copy = 1.690
