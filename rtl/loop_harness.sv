@@ -2,7 +2,7 @@
 //
 // Reset is pulsed before the first clk edge, and the preset registers come out of reset
 // holding PRESET_COARSE and PRESET_FINE, so one control write loads them (monitor
-// enable off, window code 1). With PRESET_LOAD at 0 there is no such write, and the
+// enable off, window code 1). With PRESET_LOAD at 0 that write loads nothing, and the
 // logic searches from reset at coarse 0, fine 3. A second write in the first locked
 // cycle turns the monitor on, and the logic raises mon_en at the edge after it, two
 // cycles after locked rose. Cycles count clk rising edges after reset; the log
@@ -30,8 +30,9 @@ module loop_harness #(
     output logic                     locked
 );
 
-  // control words: enable, preset load, window code 1 (W = 2), monitor off or on
+  // control words: enable, preset load or not, window code 1 (W = 2), monitor off or on
   localparam logic [7:0] CONTROL_PRESET  = 8'h19;
+  localparam logic [7:0] CONTROL_START   = 8'h11;
   localparam logic [7:0] CONTROL_MONITOR = 8'h15;
 
   // The synchroniser releases the logic after cycle 2, so the first write goes out then.
@@ -78,9 +79,11 @@ module loop_harness #(
     reg_we    = 1'b0;
     reg_addr  = 3'd0;
     reg_wdata = 8'd0;
-    if (PRESET_LOAD && cycle == PRESET_CYCLE) begin
+    // The monitor enable resets to 1, so a run from reset turns it off here too, and mon_en
+    // rises two cycles after locked in either kind of run.
+    if (cycle == PRESET_CYCLE) begin
       reg_we    = 1'b1;
-      reg_wdata = CONTROL_PRESET;
+      reg_wdata = PRESET_LOAD ? CONTROL_PRESET : CONTROL_START;
     end else if (locked && lock_age == 0) begin
       reg_we    = 1'b1;
       reg_wdata = CONTROL_MONITOR;
