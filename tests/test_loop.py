@@ -613,3 +613,42 @@ def test_read_decisions_from_reset(tmp_path):
     path.write_text("preset 2\n3 100 0 - 0 3 0\n")
     with pytest.raises(MeasureError):
         loop.read_decisions(path, preset_line=False)
+
+
+# The harness in Icarus alone, with the detector reading early throughout: the preset write,
+# or in a run from reset the write that turns the monitor off, and the log.
+HARNESS_BENCH = """`timescale 1ps/1ps
+module harness_bench;
+  logic clk = 0;
+  logic [25:0] coarse_sel;
+  logic [4:0] fine_swa, mon_swa;
+  logic [5:0] fine_swb, mon_swb;
+  logic mon_en, locked;
+  loop_harness #(.PRESET_COARSE(6), .PRESET_FINE(13), .PRESET_LOAD(PRESET_BIT)) harness (
+      .clk(clk), .early(1'b1), .mon_early(1'b0), .*);
+  always #5000 clk = ~clk;
+  initial begin
+    repeat (9) @(posedge clk);
+    #1 $display("monitor enable %b", harness.u_logic.mon_enable);
+    $finish;
+  end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("load", [0, 1])
+def test_harness_start_write(tmp_path, load):
+    (tmp_path / "bench.sv").write_text(HARNESS_BENCH.replace("PRESET_BIT", f"1'b{load}"))
+    sources = sorted(str(path) for path in (loop.ROOT / "rtl").glob("*.sv"))
+    build = subprocess.run(["iverilog", "-g2012", "-s", "harness_bench", "-o", "bench.vvp", "bench.sv", *sources],
+                           cwd=tmp_path, capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    done = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=tmp_path, capture_output=True, text=True)
+    assert "monitor enable 0" in done.stdout, done.stdout
+    preset, records = loop.read_decisions(tmp_path / "decisions.txt", preset_line=bool(load))
+    codes = [(record["coarse"], record["fine"]) for record in records if record["cycle"] in (4, 5, 6)]
+    if load:
+        assert preset == 2 and codes == [(6, 13)] * 3
+    else:
+        # the search steps the coarse code once a cycle from coarse 0, fine 3
+        assert preset == -1 and codes == [(0, 3), (1, 3), (2, 3)]
