@@ -31,8 +31,8 @@ PERIOD = 1.25e-9
 # locked one fine code higher, for 3.4 times the CPU time, which CI's time does not allow.
 STEPS_PER_PERIOD = 250
 # Longest run of each mode in reference cycles; a run that locks stops STOP_PERIODS after
-# mon_en rises. The carry runs lock in 24 to 30 logic cycles, the whole ones in 44 to 50 and
-# the model from reset in 23 to 41.
+# mon_en rises, two logic cycles after lock. The model locks in 19 to 25 logic cycles
+# from the carry presets, in 46 to 52 from the whole ones and in 23 to 41 from reset.
 MODES = {"carry": 400, "whole": 520, "reset": 640}
 PRESETS = ROOT / "tests" / "cases" / "loop_presets.toml"
 LOGIC_DIVIDE = 8
