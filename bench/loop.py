@@ -64,10 +64,11 @@ STOP_PERIODS = SKIP_PERIODS + WINDOW_PERIODS + 1
 
 # the copy runs one window in eight at the monitor's smallest idle gap of seven windows
 COPY_SHARE = 1 / 8
-# In a cycle whose codes changed, the pad is taken from reference edge 6 of the cycle's
-# eight (0 to 7), as the switching bench found it settled from the sixth edge after the
-# selects switch; in a later cycle at the same codes, from every edge.
-SETTLED_EDGE = 6
+# The first reference edges of each stay at a code that the pad is not taken from: the eight
+# of the cycle in which the codes changed and two of the next. At ss after a carry, and at ss,
+# 1.71 V, -40 C after a fine step, the pad was still 8 and 7 ps off at the change's edge 7
+# and within 0.8 ps from edge 2 of the next cycle (loop runs of 2026-12-24).
+SETTLE_EDGES = 10
 # the phase error printed when a code of the lock pair has no settled pad edge: half a period
 UNMEASURED_PHASE_PS = PERIOD / 2 * 1e12
 
@@ -377,16 +378,16 @@ def cycle_edges(record, ref_edges):
 
 def settled_edges(records, code, ref_edges, after=-1):
     """The reference edges at which the pad shows `code` settled, over the unlocked records after
-    cycle `after`: from edge SETTLED_EDGE of a cycle in which the codes changed, every edge of a
-    later cycle at the same codes."""
-    chosen, previous = [], None
+    cycle `after`: every edge of each stay at the code but its first SETTLE_EDGES."""
+    chosen, previous, stay = [], None, 0
     for record in records:
         here = (record["coarse"], record["fine"])
+        stay = stay + 1 if here == previous else 0
+        previous = here
         if record["cycle"] > after and not record["locked"] and here == tuple(code):
             edges = cycle_edges(record, ref_edges)
             if edges is not None:
-                chosen.extend(edges if previous == here else edges[SETTLED_EDGE:])
-        previous = here
+                chosen.extend(edges[max(0, SETTLE_EDGES - LOGIC_DIVIDE * stay):])
     return np.array(chosen)
 
 

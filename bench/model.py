@@ -941,26 +941,43 @@ def lock_pair(records, after=-1):
     return fine_move(frozen, False), frozen
 
 
+def settled_cycles(records):
+    """The cycles of a log whose codes were in force in the cycle before as well."""
+    settled, previous = set(), None
+    for record in records:
+        code = (record["coarse"], record["fine"])
+        if code == previous:
+            settled.add(record["cycle"])
+        previous = code
+    return settled
+
+
 def model_error(preset, records, preset_code, transistor, model, pair):
     """Largest difference in phase error from the preset to the lock pair, as a share of the
     phase corrected, in percent.
 
     The phase step is the preset load. Both runs are aligned at it: their logic cycles count from
-    the same reset, and the preset is loaded in the same cycle. The first cycle compared is the
-    first transistor record after the preset whose codes are the preset codes, and the last the
-    first one after it whose codes are either code of the transistors' lock pair. The step is
-    the transistors' phase error in the first cycle less that in the last, and every cycle from
-    the first to the last must have a figure in both runs. The result is
+    the same reset, and the preset is loaded in the same cycle. Only the transistors' settled
+    cycles are compared, those whose codes were in force in the cycle before too: at ss the pad
+    was still 8 ps off at reference edge 7 of a carry's cycle and came within 0.5 ps by edge 2 of
+    the next (loop run of 2026-12-24), while the model's pad settles at once. The first cycle
+    compared is the first settled one after the preset at the preset codes, the last the first
+    settled one after it at either code of the transistors' lock pair. The step is the
+    transistors' phase error in the first cycle less that in the last, and every settled cycle
+    from the first to the last must have a figure in both runs. The result is
     100 * max |e_model - e_transistor| / |step| over those cycles."""
+    settled = settled_cycles(records)
     first = next((record["cycle"] for record in records
-                  if record["cycle"] > preset and (record["coarse"], record["fine"]) == tuple(preset_code)), None)
+                  if record["cycle"] > preset and record["cycle"] in settled
+                  and (record["coarse"], record["fine"]) == tuple(preset_code)), None)
     if first is None:
-        raise MeasureError(f"no record after the preset at cycle {preset} holds the preset codes {preset_code}")
+        raise MeasureError(f"no settled record after the preset at cycle {preset} holds the preset codes {preset_code}")
     last = next((record["cycle"] for record in records
-                 if record["cycle"] > first and (record["coarse"], record["fine"]) in pair), None)
+                 if record["cycle"] > first and record["cycle"] in settled
+                 and (record["coarse"], record["fine"]) in pair), None)
     if last is None:
-        raise MeasureError(f"the transistor log never reaches the lock pair {pair} after cycle {first}")
-    compared = list(range(first, last + 1))
+        raise MeasureError(f"the transistor log never settles at the lock pair {pair} after cycle {first}")
+    compared = [cycle for cycle in range(first, last + 1) if cycle in settled]
     missing = [cycle for cycle in compared if cycle not in transistor]
     if missing:
         raise MeasureError(f"transistor run has no phase error for cycles {missing[:5]}")

@@ -526,14 +526,15 @@ LOW_CODE, HIGH_CODE = (7, 7), (7, 8)
 def dither(errors, codes=None, garbage=200e-12, cycles=12):
     """Reference and pad edges, and records, of a loop dithering between two codes: each logic
     cycle's code from `codes`, locked from cycle 9 on. A settled edge carries its code's error
-    from `errors`; the edges before SETTLED_EDGE of a cycle whose code changed carry `garbage`."""
+    from `errors`; the first SETTLE_EDGES edges of each stay at a code carry `garbage`."""
     codes = codes or [LOW_CODE] * 3 + [HIGH_CODE] * 3 + [LOW_CODE] * 6
     ref = REF_DELAY + PERIOD * np.arange(8 * cycles)
-    pad, records, previous = [], [], None
+    pad, records, previous, stay = [], [], None, 0
     for cycle in range(cycles):
         code = codes[cycle]
+        stay = stay + 1 if code == previous else 0
         for edge in range(8):
-            settled = code == previous or edge >= loop.SETTLED_EDGE
+            settled = 8 * stay + edge >= loop.SETTLE_EDGES
             pad.append(ref[8 * cycle + edge] + (errors[code] if settled else garbage))
         records.append({"cycle": cycle, "time": ref[8 * cycle + 4] + 0.3 * PERIOD, "early": 0, "action": "-",
                         "coarse": code[0], "fine": code[1], "locked": int(cycle >= 9)})
@@ -546,9 +547,9 @@ def dither(errors, codes=None, garbage=200e-12, cycles=12):
 def test_pair_phase_known_answers():
     records, ref, pad, tail = dither({LOW_CODE: -6e-12, HIGH_CODE: 9e-12})
     codes = loop.pair_phase(records, (LOW_CODE, HIGH_CODE), LOW_CODE, ref, pad, tail)
-    # LOW: cycles 0 and 6 from edge 6 (2 + 2), cycles 1, 2, 7, 8 whole (32); HIGH: cycle 3 from edge 6, 4 and 5 whole
+    # each stay of three cycles gives 14 edges: none of its first cycle, six of its second, eight of its third
     assert [(code, dither_edges, tail_edges) for code, _, dither_edges, tail_edges in codes] == [
-        (LOW_CODE, 36, 8), (HIGH_CODE, 18, 0)]
+        (LOW_CODE, 28, 8), (HIGH_CODE, 14, 0)]
     assert codes[0][1] == pytest.approx(-6e-12, abs=1e-15)
     assert codes[1][1] == pytest.approx(9e-12, abs=1e-15)
     assert loop.pair_error(codes) == (pytest.approx(9.0), None)
@@ -572,11 +573,11 @@ def test_pair_error_worst_in_both_orders():
 
 def test_pair_phase_tail_goes_to_the_frozen_code():
     # frozen at the high code, the tail's edges count there; here the tail has the low code's
-    # error, so the high code's mean moves to (18 * 9 + 8 * -6) / 26
+    # error, so the high code's mean moves to (14 * 9 + 8 * -6) / 22
     records, ref, pad, tail = dither({LOW_CODE: -6e-12, HIGH_CODE: 9e-12})
     codes = loop.pair_phase(records, (LOW_CODE, HIGH_CODE), HIGH_CODE, ref, pad, tail)
     assert (codes[0][3], codes[1][3]) == (0, 8)
-    assert codes[1][1] == pytest.approx((18 * 9e-12 - 8 * 6e-12) / 26, abs=1e-15)
+    assert codes[1][1] == pytest.approx((14 * 9e-12 - 8 * 6e-12) / 22, abs=1e-15)
 
 
 def test_pair_phase_skips_the_unsettled_edges_and_earlier_cycles():
@@ -585,7 +586,7 @@ def test_pair_phase_skips_the_unsettled_edges_and_earlier_cycles():
         pytest.approx(9.0)
     # records up to cycle 5 left out: only cycles 6 to 8 of the low code remain, and the high code has none
     codes = loop.pair_phase(records, (LOW_CODE, HIGH_CODE), LOW_CODE, ref, pad, tail, after=5)
-    assert codes[0][2] == 18 and codes[1][1] is None and codes[1][2] == 0
+    assert codes[0][2] == 14 and codes[1][1] is None and codes[1][2] == 0
 
 
 def test_pair_code_without_a_settled_edge_gives_a_failing_figure():

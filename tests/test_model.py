@@ -456,7 +456,8 @@ PAIR = ((4, 3), (4, 4))
 def trace(step=40.0, fine=10.0, first=4):
     """Records and per-cycle errors of a loop preset at cycle 2: its codes (4, 8) are in force from
     cycle `first`, `step` late, and it moves one fine code down every second cycle until balanced,
-    reaching code 4, one of PAIR, in cycle 12 with the defaults."""
+    reaching code 4, one of PAIR, in cycle 12 with the defaults. The settled cycles, whose codes
+    held in the cycle before, are the odd ones from 5."""
     records, errors, error, code = [], {}, step, 8
     for cycle in range(30):
         preset = cycle >= first
@@ -474,12 +475,13 @@ def test_model_error_identical_is_zero():
     figures = model.model_error(2, records, (4, 8), errors, dict(errors), PAIR)
     assert figures["model_error_pct"] == 0.0
     assert figures["step_ps"] == pytest.approx(40.0)
-    assert (figures["first_cycle"], figures["last_cycle"]) == (4, 12)
+    assert (figures["first_cycle"], figures["last_cycle"]) == (5, 13)
 
 
-def test_model_error_one_cycle_shift_is_caught():
+def test_model_error_lag_of_a_stay_is_caught():
+    # a model pad two cycles behind its codes reads the previous code's error in every settled cycle
     records, errors = trace()
-    shifted = {cycle: errors[cycle - 1] if cycle > 4 else errors[cycle] for cycle in errors}
+    shifted = {cycle: errors[cycle - 2] if cycle > 5 else errors[cycle] for cycle in errors}
     figures = model.model_error(2, records, (4, 8), errors, shifted, PAIR)
     assert figures["model_error_pct"] == pytest.approx(25.0)
     assert figures["model_error_pct"] > model.AGREEMENT_LIMIT_PCT
@@ -488,25 +490,31 @@ def test_model_error_one_cycle_shift_is_caught():
 def test_model_error_worst_in_either_direction():
     records, errors = trace()
     late = dict(errors)
-    late[8] += 6.0
-    late[12] -= 2.0
+    late[9] += 6.0
+    late[13] -= 2.0
     early = dict(errors)
-    early[8] -= 2.0
-    early[12] += 6.0
-    assert model.model_error(2, records, (4, 8), errors, late, PAIR)["worst_cycle"] == 8
-    assert model.model_error(2, records, (4, 8), errors, early, PAIR)["worst_cycle"] == 12
+    early[9] -= 2.0
+    early[13] += 6.0
+    assert model.model_error(2, records, (4, 8), errors, late, PAIR)["worst_cycle"] == 9
+    assert model.model_error(2, records, (4, 8), errors, early, PAIR)["worst_cycle"] == 13
     assert model.model_error(2, records, (4, 8), errors, late, PAIR)["model_error_pct"] == pytest.approx(15.0)
 
 
 def test_model_error_stops_at_the_pair():
-    # a difference after the cycle that first reaches the pair is not compared
+    # a difference after the first settled cycle at the pair, or in a cycle whose codes changed, is not compared
     records, errors = trace()
-    after = dict(errors)
-    after[13] += 30.0
-    assert model.model_error(2, records, (4, 8), errors, after, PAIR)["model_error_pct"] == 0.0
-    # a pair one code higher is reached in cycle 10, where 10 ps remain: the step is 30 ps
+    other = dict(errors)
+    other[14] += 30.0
+    other[8] += 30.0
+    assert model.model_error(2, records, (4, 8), errors, other, PAIR)["model_error_pct"] == 0.0
+    # a pair one code higher settles in cycle 11, where 10 ps remain: the step is 30 ps
     figures = model.model_error(2, records, (4, 8), errors, dict(errors), ((4, 4), (4, 5)))
-    assert (figures["last_cycle"], figures["step_ps"]) == (10, pytest.approx(30.0))
+    assert (figures["last_cycle"], figures["step_ps"]) == (11, pytest.approx(30.0))
+
+
+def test_settled_cycles():
+    records, _ = trace()
+    assert model.settled_cycles(records) == {1, 2, 3} | set(range(5, 14, 2)) | set(range(13, 30))
 
 
 def test_model_error_missing_cycle_or_step_fails():
@@ -518,7 +526,7 @@ def test_model_error_missing_cycle_or_step_fails():
         model.model_error(2, records, (4, 8), partial, errors, PAIR)
     with pytest.raises(MeasureError):
         model.model_error(2, records, (7, 7), errors, errors, PAIR)
-    with pytest.raises(MeasureError, match="never reaches the lock pair"):
+    with pytest.raises(MeasureError, match="never settles at the lock pair"):
         model.model_error(2, records, (4, 8), errors, errors, ((2, 3), (2, 4)))
     flat, flat_errors = trace(step=0.5, fine=0.5)
     with pytest.raises(MeasureError):
