@@ -450,13 +450,18 @@ def position(code):
 
 
 def carry_path(preset, lock):
-    """The codes that the fine counter passes from preset to lock's place (position()), carries
-    included, and the number of the move that carried first (None if none)."""
+    """The codes that the fine counter passes from preset until it first meets the lock pair,
+    carries included, and the number of the move that carried first (None if none).
+
+    lock is the pair's early code L. From above the loop first reads early at L's place; from
+    below it reads late only at L + 1's, so a path from below ends one code past L. Both
+    representations of a place count, since a place within the fine range's overlap has two."""
     from model import fine_move
 
-    up = position(preset) < position(lock)
+    up = position(preset) <= position(lock)
+    end = position(lock) + 1 if up else position(lock)
     path, carried = [tuple(preset)], None
-    while position(path[-1]) != position(lock):
+    while position(path[-1]) != end:
         code = fine_move(path[-1], up)
         if not 0 <= code[0] <= COARSE_TOP:
             raise MeasureError(f"the way from {preset} to {lock} leaves the coarse codes")
@@ -466,16 +471,16 @@ def carry_path(preset, lock):
     return path, carried
 
 
-def carry_presets(lock):
-    """Every preset whose CARRY_MOVES-th move towards lock is a carry landing within CARRY_NEAR
-    codes of it, fewer moves first."""
+def carry_presets(lock, near=CARRY_NEAR):
+    """Every preset whose CARRY_MOVES-th move towards lock is a carry landing within near codes
+    of it, fewer moves first."""
     chosen = []
     for coarse in range(COARSE_TOP + 1):
         for fine in range(FINE_LOW, FINE_HIGH + 1):
             if position((coarse, fine)) == position(lock):
                 continue
             path, carried = carry_path((coarse, fine), lock)
-            if carried in CARRY_MOVES and abs(position(path[carried]) - position(lock)) <= CARRY_NEAR:
+            if carried in CARRY_MOVES and abs(position(path[carried]) - position(lock)) <= near:
                 chosen.append((carried, (coarse, fine)))
     return [code for _, code in sorted(chosen)]
 

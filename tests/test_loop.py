@@ -348,10 +348,14 @@ def test_committed_presets_are_loop_codes():
 
 def test_carry_path_known_answers():
     # up through 6, 15 to 7, 6, the third move
-    assert loop.carry_path((6, 13), (7, 8)) == ([(6, 13), (6, 14), (6, 15), (7, 6), (7, 7), (7, 8)], 3)
+    assert loop.carry_path((6, 13), (7, 8)) == ([(6, 13), (6, 14), (6, 15), (7, 6), (7, 7), (7, 8), (7, 9)], 3)
     # down through 3, 3 to 2, 12, the second move
     assert loop.carry_path((3, 4), (2, 10)) == ([(3, 4), (3, 3), (2, 12), (2, 11), (2, 10)], 2)
-    assert loop.carry_path((7, 4), (7, 8)) == ([(7, 4), (7, 5), (7, 6), (7, 7), (7, 8)], None)
+    assert loop.carry_path((7, 4), (7, 8)) == ([(7, 4), (7, 5), (7, 6), (7, 7), (7, 8), (7, 9)], None)
+    # from below the pair 6, 15 and 7, 6 straddles the carry: the loop reads late only after it
+    assert loop.carry_path((6, 14), (7, 5)) == ([(6, 14), (6, 15), (7, 6)], 2)
+    # from above it stops at L's own place
+    assert loop.carry_path((7, 8), (7, 5)) == ([(7, 8), (7, 7), (7, 6), (7, 5)], None)
     with pytest.raises(MeasureError):
         loop.carry_path((24, 5), (26, 6))
 
@@ -362,18 +366,38 @@ def test_carry_presets_rule():
     assert loop.carry_presets((7, 6)) == [(6, 14), (6, 13)]
     assert loop.carry_presets((2, 10)) == [(3, 4), (3, 5)]
     assert loop.carry_presets((3, 12)) == [(4, 4), (4, 5)]
+    assert loop.carry_presets((7, 5)) == [(6, 14), (6, 13)]
     # fine 9 lies three codes from either landing
     assert loop.carry_presets((7, 9)) == []
+
+
+def test_carry_presets_wider_landing():
+    # fine 9 has carries three codes away, up from below and down from above
+    assert loop.carry_presets((3, 9), near=3) == [(2, 14), (4, 4), (2, 13), (4, 5)]
+    # fine 4 has none: from below 1, 15 is the pair's late place and from above 2, 4 its early one
+    assert loop.carry_presets((2, 4), near=3) == []
 
 
 def test_committed_carry_presets_follow_the_rule():
     import model
 
+    table = loop.read_presets()["carry"]
     for corner in ("tt", "ss", "ff"):
         lock = model.lock_code(corner)
-        candidates = loop.carry_presets(lock)
-        assert loop.presets(corner, "carry") in candidates, (
+        entry = table[corner]
+        preset = loop.presets(corner, "carry")
+        if entry.get("carry", True) is False:
+            # a lock code with no carry near it, listed as such: the rule has no candidate even
+            # one code wider, and the preset is a plain step of two or three codes from above
+            assert loop.carry_presets(lock, near=loop.CARRY_NEAR + 1) == []
+            assert 2 <= loop.position(preset) - loop.position(lock) <= 3
+            continue
+        near = entry.get("near", loop.CARRY_NEAR)
+        candidates = loop.carry_presets(lock, near)
+        assert preset in candidates, (
             f"the carry preset at {corner} does not suit the lock code {lock}: choose one of {candidates}")
+        if near != loop.CARRY_NEAR:
+            assert loop.carry_presets(lock, near - 1) == [], f"{corner}: a carry nearer than {near} codes exists"
 
 
 def test_rail_starts(tmp_path):

@@ -1,17 +1,23 @@
 # Preset codes and start rails of the closed-loop bench (bench/loop.py), by mode and corner.
 #
 # [carry.C], CI's runs: a preset two or three fine moves before a carry whose landing code lies
-# within two codes of the corner's lock code in tests/cases/lock_codes.toml (tt 7, 8; ss 2, 10;
-# ff 3, 11 on the tables of 2026-12-23), counting the carry as a move. carry_presets() in
+# within two codes of the corner's lock code in tests/cases/lock_codes.toml (tt 7, 5; ss 2, 4;
+# ff 3, 9 on the tables of 2026-12-24), counting the carry as a move. carry_presets() in
 # bench/loop.py lists every such preset for a lock code, two moves before three, and
 # tests/test_loop.py checks the ones below against lock_codes.toml, so a new lock code fails
 # that test until these are chosen again from its list. The fine counter covers codes 3 to 15
 # and carries by ten codes at either end, so a carry down lands at fine 12 and a carry up at
-# fine 6. tt comes from below (6, 13 over 6, 15 to 7, 6), ss and ff from above (3, 4 over 3, 3
-# to 2, 12, and 4, 4 over 4, 3 to 3, 12). Each move costs three logic cycles of the transient.
+# fine 6, and a place within the overlap has two codes. From below the loop reads late first at
+# the pair's late place, from above early at its early place.
+#
+# tt comes from below over 6, 15 to 7, 6, so its pair straddles the carry. At ff the nearest
+# carries land three codes from the lock code (near = 3), and at ss none lands within three
+# (carry = false): from below the loop meets 1, 15, the late place, before the carry to 2, 6,
+# and from above it meets 2, 4 before the carry at 2, 3. The ss run is then a plain step of
+# three codes from above. Both are listed as open items. Each move costs three logic cycles.
 #
 # [whole.C], make loop: twelve fine steps or more above the model's lock code, taking a coarse
-# step as its measured 9.84, 10.04 and 10.04 fine steps at tt, ss and ff, so that the phase step
+# step as its measured 10.22, 10.18 and 10.14 fine steps at tt, ss and ff, so that the phase step
 # passes a carry and the code next to the balance is a small share of it.
 #
 # The bench prints the error it started with (preset_error_steps).
@@ -21,24 +27,26 @@ coarse = 6
 fine = 13
 
 [carry.ss]
-coarse = 3
-fine = 4
+coarse = 2
+fine = 7
+carry = false
 
 [carry.ff]
 coarse = 4
 fine = 4
+near = 3
 
 [whole.tt]
 coarse = 8
-fine = 11
+fine = 8
 
 [whole.ss]
 coarse = 3
-fine = 12
+fine = 6
 
 [whole.ff]
 coarse = 4
-fine = 14
+fine = 12
 
 # [rails.C], rail start levels (volts) of the runs from reset at the crossing corners, which
 # tests/cases/lock_codes.toml does not hold: vdd less each rail's loaded drop in the linereg
