@@ -36,6 +36,8 @@ lenvern linereg bench: the quiet rails under the whole core at 800 MHz, at the c
 * Rail levels held in the operating point: the lines' loaded levels from the first run, and the
 * copy's own rest level until the static point.
 .param icline={vdd-0.3} iccoarse={vdd-0.3} iccopy={vdd-0.1}
+* level of finebuf's latch node q at the start, in units of vdd
+.param qhigh=0
 * stand-in loads of the ripple run
 .param lline=6 lcoarse=25 lcopy=6
 
@@ -135,6 +137,13 @@ xrlp rcopy 0 0 sky130_fd_pr__res_xhigh_po w=10 l={lcopy}
 * and the lines stopped, the static point's gmin and source stepping can fail from a cold start,
 * and the operating point then falls back to one that drops the held levels.
 .nodeset v(xdll.xreg.gl)={vdd} v(xdll.xreg.gc)={vdd} v(xregr.gl)={vdd} v(xregr.gc)={vdd}
+* finebuf's shifter is a latch, and at ff the operating points' gmin and source stepping fail
+* without a start level for it. Its nodes start at the level the line's input sets: ref_in low
+* at every run's start gives fout high, q low and qb high, in the loop's finebuf and in the
+* copy's, whose en low acts as ref_in low; the static point, ref_in high with the copy on, sets
+* qhigh to 1.
+.nodeset v(xdll.xfinebuf.q)={qhigh*vdd} v(xdll.xfinebuf.qb)={(1-qhigh)*vdd}
++ v(xdll.xmon.xbuf.q)={qhigh*vdd} v(xdll.xmon.xbuf.qb)={(1-qhigh)*vdd}
 
 * No device bypass: the rail's level is the figure.
 .option method=trap
@@ -224,6 +233,7 @@ alterparam iccopy = $v
 set iline = $&iline
 set icoarse = $&icoarse
 set icopy = $&icopy
+alterparam qhigh = 1
 reset
 
 * Static point: the clock stopped with the lines' outputs high, the copy on, and the rails held
@@ -249,6 +259,7 @@ if $ripple_run = 1
   set ll = 6
   set lc = 25
   set lp = 6
+  alterparam qhigh = 0
   repeat 3
     alterparam lline = $ll
     alterparam lcoarse = $lc
