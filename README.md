@@ -83,14 +83,23 @@ reasons in `signoff/pending`, which CI prints.
   (codes 1, 6, 11 and 16) still crosses C to B and B to A at one position. Every path passes
   eight stages and two crossing gates.
 - The fine cell is 4.5 times the coarse width, with crossing gates as wide as its stages, as wide
-  as the power row allows once the monitor copy runs only a quarter of the time. The crossings
+  as the power row allows once the monitor copy runs only an eighth of the time. The crossings
   into chain A restore the untimed edge through stage-width pfets driven from a shadow of chain
   B, so the input gate needs no skew, and each enable comes from the one select before its stage,
   so no enable of the path falls on a code change.
 - The coarse line's entry gates have twice the pfet width, because the reference swings to vdd
   above their rail, and its last stage drives cout's wire at three times the width, so the line
   keeps its duty cycle at ss, 1.71 V, −40 °C. A 16-stage dummy line on the same rail keeps its
-  current, and so vdd_coarse, the same at codes 0 to 16.
+  current, and so vdd_coarse, the same at codes 0 to 16. Its entry gates are half size on a
+  half-size buffer, since they only have to toggle, which saves 0.07 mW at tt.
+- finebuf takes the line from its rail to vdd. A rail inverter and the line's own phase drive a
+  cross-coupled (DCVS) level shifter on vdd, whose pfets are sized so that the rail inverter's
+  delay and the pfet's rise cancel, and three inverters on vdd follow it. A gate on vdd fed from
+  the rail switches near vdd/2 while its input swings only to the rail, and lost up to 17% of
+  the period of high time at ss, 1.71 V, −40 °C. The receiver's trip point is at mid-rail, so
+  that the received clock is 50% high.
+- The monitor's smallest idle gap is seven windows, so its copy runs at most an eighth of the
+  time, and the logic's own power fits the power row beside the loop's.
 - The monitor copy has its own enable (mon_en) on the second gate of its input buffer, so it runs
   only for calibration and readings, while the coarse line sees the same load either way.
 - The lock indicator freezes both codes on three alternating decisions and also on four that
@@ -98,7 +107,10 @@ reasons in `signoff/pending`, which CI prints.
   decision for skews inside its resolution window, so a code inside the window reads early when
   reached from below and late from above, and the dither around it never alternates three
   times; the ff loop ran 37 logic cycles that way without locking.
-- The replica's receiver and rxbuf copies are quarter size with quarter loads.
+- The replica's copies are scaled with their loads: the clk_driver copy at half size into half of
+  clk_wr's load, the receiver copy at a quarter and the rxbuf copy's output stage at an eighth.
+  Each keeps the edges and delay of the full block within about 1.5 ps for a fraction of its
+  power.
 - Codes change only while locked is low, and the PHY holds writes until locked. A change
   reaches the pad within the first two or three periods after the selects switch: the pad may
   lose one or two rising edges, see one to three edges moved by up to about 500 ps, or get a
