@@ -996,19 +996,28 @@ def fine_move(code, up):
 def lock_pair(records, after=-1):
     """The lock pair (L, L + 1) of a log's first lock after cycle `after`, or None without one.
 
-    The decision that froze the codes is the last U or D before the first locked record: an
-    early one (U) at F gives L = F, a late one (D) gives L + 1 = F, as the logic's lock rule."""
+    The pair is the frozen code F, in force in the first locked cycle, and the code the loop
+    came to F from, the other end of its last move. On three alternating decisions that is the
+    pair the loop dithered between. On U U D D or D D U U the loop froze at the middle code, a
+    code inside the detector's window, and the pair is the middle code and the one it turned
+    at last; a pair taken from the last decision's sign would name the code past the middle,
+    which the loop did not visit after its turn."""
     records = [record for record in records if record["cycle"] > after]
     first = next((index for index, record in enumerate(records) if record["locked"]), None)
     if first is None:
         return None
-    decided = [record for record in records[:first] if record["action"] != "-"]
-    if not decided:
+    if not any(record["action"] != "-" for record in records[:first]):
         raise MeasureError(f"cycle {records[first]['cycle']} is locked with no fine decision before it")
-    frozen = (decided[-1]["coarse"], decided[-1]["fine"])
-    if decided[-1]["action"] == "U":
-        return frozen, fine_move(frozen, True)
-    return fine_move(frozen, False), frozen
+    frozen = (records[first]["coarse"], records[first]["fine"])
+    came = next(((record["coarse"], record["fine"]) for record in reversed(records[:first])
+                 if (record["coarse"], record["fine"]) != frozen), None)
+    if came is None:
+        raise MeasureError(f"cycle {records[first]['cycle']} is locked at {frozen} with no move to it")
+    if came == fine_move(frozen, False):
+        return came, frozen
+    if came == fine_move(frozen, True):
+        return frozen, came
+    raise MeasureError(f"cycle {records[first]['cycle']}: the loop came to {frozen} from {came}, not a fine step away")
 
 
 def settled_cycles(records):

@@ -557,6 +557,15 @@ def test_lock_pair_from_the_last_decision():
     # late at fine 3: the pair straddles the carry
     carry = log("5 U 3 12 0\n6 D 4 3 0\n7 U 3 12 0\n8 D 4 3 0\n9 - 4 3 1")
     assert model.lock_pair(carry) == ((3, 12), (4, 3))
+    # D D U U around 2, 4: frozen at the middle code after the turn at 2, 3, not 2, 4 and 2, 5
+    paired = log("5 D 2 5 0\n6 D 2 4 0\n7 U 2 3 0\n8 U 2 4 0\n9 - 2 4 1")
+    assert model.lock_pair(paired) == ((2, 3), (2, 4))
+    # U U D D around 2, 4 from below
+    assert model.lock_pair(log("5 U 2 3 0\n6 U 2 4 0\n7 D 2 5 0\n8 D 2 4 0\n9 - 2 4 1")) == ((2, 4), (2, 5))
+    with pytest.raises(MeasureError, match="not a fine step away"):
+        model.lock_pair(log("5 U 2 2 0\n6 U 2 4 0\n7 - 2 4 1"))
+    with pytest.raises(MeasureError, match="no move to it"):
+        model.lock_pair(log("5 U 2 4 0\n6 - 2 4 1"))
     assert model.lock_pair(log("5 U 4 7 0\n6 D 4 8 0")) is None
     # a lock before `after` is not this run's
     assert model.lock_pair(late_last, after=9) is None
