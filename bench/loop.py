@@ -411,12 +411,25 @@ def pair_phase(records, pair, frozen, ref_edges, pad_edges, tail, after=-1, peri
 
 
 def pair_error(codes):
-    """phase_error_ps: the larger in magnitude of the two codes' means, in ps, and a reason when a
+    """phase_error_ps: the largest in magnitude of the codes' means, in ps, and a reason when a
     code has no settled edge, in which case the figure is UNMEASURED_PHASE_PS."""
     missing = [code for code, mean, _, _ in codes if mean is None]
     if missing:
         return UNMEASURED_PHASE_PS, "no settled pad edge at code {} {}".format(*missing[0])
-    return larger(codes[0][1], codes[1][1]) * 1e12, None
+    worst = codes[0][1]
+    for _, mean, _, _ in codes[1:]:
+        worst = larger(worst, mean)
+    return worst * 1e12, None
+
+
+def judged_codes(pair, frozen, paired):
+    """The codes whose pad error phase_error_ps judges: the lock pair, and on a freeze by U U D D
+    or D D U U both neighbours of the middle code, since the loop turned at each of them."""
+    if not paired:
+        return pair
+    from model import fine_move
+
+    return fine_move(frozen, False), tuple(frozen), fine_move(frozen, True)
 
 
 def read_presets(path=PRESETS):
@@ -568,7 +581,8 @@ def main(arguments):
     pair = lock_pair(records, preset)
     ref_edges = waves.crossings(time, vectors[0], vdd / 2)
     pad_edges = waves.crossings(time, vectors[1], vdd / 2)
-    codes = pair_phase(records, pair, summary["lock_code"], ref_edges, pad_edges, figures["tail_windows"], preset)
+    judged = judged_codes(pair, summary["lock_code"], summary["paired"])
+    codes = pair_phase(records, judged, summary["lock_code"], ref_edges, pad_edges, figures["tail_windows"], preset)
     for code, mean, dither, tail in codes:
         shown = "no settled edge" if mean is None else f"{mean * 1e12:+.2f} ps"
         print(f"phase error at code {code[0]} {code[1]}: {shown}, over {dither} settled edges of the dither "

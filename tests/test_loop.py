@@ -677,3 +677,17 @@ def test_harness_start_write(tmp_path, load):
     else:
         # the search steps the coarse code once a cycle from coarse 0, fine 3
         assert preset == -1 and codes == [(0, 3), (1, 3), (2, 3)]
+
+
+def test_judged_codes_and_the_worst_of_three():
+    assert loop.judged_codes(((2, 3), (2, 4)), (2, 4), 0) == ((2, 3), (2, 4))
+    # a freeze on U U D D at 2, 12 judges 2, 11, 2, 12 and 2, 13
+    assert loop.judged_codes(((2, 12), (2, 13)), (2, 12), 1) == ((2, 11), (2, 12), (2, 13))
+    assert loop.judged_codes(((3, 12), (4, 3)), (4, 3), 1) == ((3, 12), (4, 3), (4, 4))
+    codes = [((2, 11), -41.9e-12, 14, 0), ((2, 12), -12.7e-12, 28, 16), ((2, 13), 8.1e-12, 14, 0)]
+    assert loop.pair_error(codes) == (pytest.approx(-41.9), None)
+    assert loop.pair_error(codes[::-1]) == (pytest.approx(-41.9), None)
+    codes[2] = ((2, 13), 50e-12, 14, 0)
+    assert loop.pair_error(codes) == (pytest.approx(50.0), None)
+    figure, reason = loop.pair_error(codes[:2] + [((2, 13), None, 0, 0)])
+    assert figure == loop.UNMEASURED_PHASE_PS and "2 13" in reason
