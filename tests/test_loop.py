@@ -387,10 +387,14 @@ def test_committed_carry_presets_follow_the_rule():
         entry = table[corner]
         preset = loop.presets(corner, "carry")
         if entry.get("carry", True) is False:
-            # a lock code with no carry near it, listed as such: the rule has no candidate even
-            # one code wider, and the preset is a plain step of two or three codes from above
-            assert loop.carry_presets(lock, near=loop.CARRY_NEAR + 1) == []
-            assert 2 <= loop.position(preset) - loop.position(lock) <= 3
+            # a lock pair with no carry near it, listed as such: the rule has no candidate even
+            # one code wider for the pair's early code, and the preset is a plain step of two or
+            # three codes above the pair's late place
+            early, late = (tuple(code) for code in entry["pair"])
+            assert loop.position(late) == loop.position(early) + 1
+            assert abs(loop.position(early) - loop.position(lock)) <= 1
+            assert loop.carry_presets(early, near=loop.CARRY_NEAR + 1) == []
+            assert 2 <= loop.position(preset) - loop.position(late) <= 3
             continue
         near = entry.get("near", loop.CARRY_NEAR)
         candidates = loop.carry_presets(lock, near)

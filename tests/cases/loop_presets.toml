@@ -10,11 +10,14 @@
 # fine 6, and a place within the overlap has two codes. From below the loop reads late first at
 # the pair's late place, from above early at its early place.
 #
-# tt comes from below over 6, 15 to 7, 6, so its pair straddles the carry. At ff the nearest
-# carries land three codes from the lock code (near = 3), and at ss none lands within three
-# (carry = false): from below the loop meets 1, 15, the late place, before the carry to 2, 6,
-# and from above it meets 2, 4 before the carry at 2, 3. The ss run is then a plain step of
-# three codes from above. Both are listed as open items. Each move costs three logic cycles.
+# The lock codes of the tables of 2026-12-24 sit where no carry lands near the balance at tt and
+# ss. The loops at those codes locked between 7, 4 and 7, 5 at tt and between 2, 3 and 2, 4 at ss
+# (loop bench, signoff sim, 2026-12-24): from below the loop meets the pair's late place (6, 15
+# or 1, 14) before the carry up, and from above its early place before the carry down. Their
+# runs are a plain step of three codes from above (carry = false, with the pair seen), listed
+# as an open item. At ff the nearest carries land three codes from the lock code (near = 3);
+# the ff loop locked between 3, 9 and 3, 10, two codes under its carry's landing at 3, 12.
+# Each move costs three logic cycles.
 #
 # [whole.C], make loop: twelve fine steps or more above the model's lock code, taking a coarse
 # step as its measured 10.22, 10.18 and 10.14 fine steps at tt, ss and ff, so that the phase step
@@ -23,13 +26,16 @@
 # The bench prints the error it started with (preset_error_steps).
 
 [carry.tt]
-coarse = 6
-fine = 13
+coarse = 7
+fine = 8
+carry = false
+pair = [[7, 4], [7, 5]]
 
 [carry.ss]
 coarse = 2
 fine = 7
 carry = false
+pair = [[2, 3], [2, 4]]
 
 [carry.ff]
 coarse = 4
