@@ -135,21 +135,20 @@ The project needs `signoff` (the sign-off command, installed on the project's ma
 the SKY130 kit in `$PDK_ROOT`.
 
 ```
-make loop CORNER=tt     # the closed loop on transistors at one corner (tt, ss or ff)
+make loop CORNER=tt     # the whole closed loop on transistors from a twelve-step preset (tt, ss or ff)
 make test               # unit tests, the logic bench, signoff run, then the tables check
 ```
 
-`make setup` installs the Python packages of `requirements.txt`; `.ci/run` does it first. The
-transistor loop takes 50 to 56 minutes of CPU a corner in CI on the machine of the last run, for
-504 to 564 ns from a twelve-step preset, at its 5 ps step without device bypass, and replays its
-preset in the model on the committed tables. It sets the time of CI, which runs it at three
-corners. `make test` runs signoff with one job more than the machine has cores, so that all
-three loop corners start at once, and then checks that the model bench's tables equal the
-committed ones (`make tables` rewrites them). `doc/verification.rst` gives each bench's minutes
-and the time of the CI runs against the 60 minutes allowed on an idle 8-core machine; the
-specification aims at 30. The last CI run took 75.8 minutes, against 35 for the commit before on
-a faster machine. On the slower machine the model's decks took the same CPU time for both
-commits, so the growth is the machine's, and the time is listed in `signoff/pending`.
+`make setup` installs the Python packages of `requirements.txt`; `.ci/run` does it first. CI's
+loop bench runs the closed loop on transistors from a preset a few codes from lock, through a
+carry where the lock code has one near it (ff today), through lock and the monitor window, 264
+to 294 ns at its 5 ps step without device bypass, and replays the same start in the model on the
+committed tables. `make loop` keeps the whole loop from the twelve-step preset, and `make
+loop-crossings` runs the loop from reset at ss, 1.71 V, −40 °C and ff, 1.71 V, 125 °C. `make test`
+runs signoff with one job more than the machine has cores, and then checks that the model bench's
+tables equal the committed ones (`make tables` rewrites them). `doc/verification.rst` gives each
+bench's CPU minutes in the last CI run against the plan's table, and CI's time against the 45
+minutes allowed on an idle 8-core machine; the specification aims at 30. CI_TIME_SENTENCE
 
 Other targets run outside CI, and their results are recorded in `doc/verification.rst`:
 
@@ -162,6 +161,8 @@ make supply        # the core with 20 mV pp of 10 MHz supply ripple, with linere
 make settling      # linereg's rails from power-up at the slow and fast R·C corners, cold and hot
 make switching     # one code change at fixed codes, fine step and carry each way, tt, ss, ff
 make crossings     # coarse, fine and linereg benches at the four crossing corners
+make loop-crossings   # the closed loop from reset at ss, 1.71 V, -40 C and ff, 1.71 V, 125 C
+make duty          # DQS, the write clock and each node's high time at fixed lock codes, five corners
 make fine-bench MC=1  # the fine bench's fixed-seed 20-sample mismatch run at tt, with its summary
 ```
 
