@@ -28,7 +28,9 @@ def run_folders(root):
     if not root.is_dir():
         raise CountError(f"{root}: no such folder")
     found = {path.parent for name in LOGS for pattern in (name, name + ".cmd") for path in root.rglob(pattern)}
-    return sorted(found)
+    # A fault's own folder holds signoff's log of the fault beside its patch.log; its bench runs
+    # lie below it, in run/.
+    return sorted(folder for folder in found if not (folder / "patch.log").is_file())
 
 
 def run_minutes(folder):

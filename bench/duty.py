@@ -14,7 +14,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -22,6 +21,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waves  # noqa: E402
+from loop import run_ngspice  # noqa: E402
 from model import code_selects, lock_code, rail_starts, read_columns  # noqa: E402
 from waves import MeasureError  # noqa: E402
 
@@ -243,16 +243,8 @@ def run(folder, vdd, coarse, fine, rails):
     parameters = {"vdd": vdd, "period": PERIOD, "tstep": STEP, "tstop": RUN_PERIODS * PERIOD} | rails
     line = ".param " + " ".join(f"{key}={value:.6g}" for key, value in parameters.items())
     (folder / "run.spice").write_text(line + "\n")
-    with open(folder / "ngspice.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "duty.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    returncode = os.waitstatus_to_exitcode(status)
-    text = (folder / "ngspice.log").read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if re.search(r"^\s*(Error|ERROR|Fatal)|Timestep too small|simulation\(s\) aborted", line)]
-    if returncode or bad:
-        raise MeasureError(f"ngspice failed (exit {returncode}): {' | '.join(bad[:3])}")
-    return read_columns(folder / "duty.txt"), (usage.ru_utime + usage.ru_stime) / 60
+    cpu_minutes, _ = run_ngspice(folder, "duty.sp")
+    return read_columns(folder / "duty.txt"), cpu_minutes
 
 
 def print_figures(result):

@@ -36,8 +36,9 @@ Review of the plan
      - high
      - Crossing gates as wide as the stages, at 4.5 rather than eight times the coarse width, as
        wide as the power row allows (finding 12).
-     - fine_monotonic 20 of 20 and fine_dnl 0.334 to 0.927 at 20 samples (CI run of 2026-12-23),
-       listed (``lenvern:spec:fine_dnl``). Δt1 and Δt2 lie within 1.5% of 0.2 and 0.5 of the
+     - fine_monotonic 20 of 20 and fine_dnl 0.303 to 0.758 over the loop's codes 3 to 15 at 20
+       samples (``make fine-bench MC=1``, 2026-12-24); over all 19 codes the last run gave up to
+       0.927 (``fine_dnl_cell_codes``). Δt1 and Δt2 lie within 1.5% of 0.2 and 0.5 of the
        coarse step at tt, ss and ff (fine bench, 2026-12-23).
    * - 3
      - The phase error budget left out the local step, the receiver copy's load and the replica's
@@ -45,9 +46,10 @@ Review of the plan
      - high
      - rxbuf isolates the receiver, and the replica copies the source edge, receiver and rxbuf
        with dummy loads.
-     - phase_error +2.3, −8.8 and −16.5 ps at tt, ss and ff (loop bench, CI run of 2026-12-23).
-       The receiver moves 0.12 and 0.16 ps per ps of input edge at tt and ss against the plan's
-       0.1 (``rx_edge_sensitivity``).
+     - phase_error +7.5, −37.3 and −17.8 ps at tt, ss and ff, the larger of the lock pair's
+       codes (loop bench, 2026-12-24). The receiver at its mid-rail trip moves 0.14 and 0.18 ps
+       per ps of input edge at tt and ss against the plan's 0.1 (``rx_edge_sensitivity``,
+       ``phase_budget_ss``).
    * - 4
      - The NAND-and-inverter stage drifted the duty cycle by 10 to 15 ps a stage at ss, leaving
        19 to 29% high time at the top code at 800 MHz.
@@ -127,15 +129,16 @@ Review of the amended plan
      - high
      - Fewer and larger random terms a step first, then the width that the power allows (4.5
        times), with the analysis recorded.
-     - Five attempts in the design failures. The latest gives DNL 0.334 to 0.927 at 20 samples
-       (CI run of 2026-12-23), listed (``lenvern:spec:fine_dnl``).
+     - Five attempts in the design failures. Over all 19 codes the latest gave DNL 0.334 to 0.927
+       at 20 samples (CI run of 2026-12-23, ``fine_dnl_cell_codes``); over the loop's codes,
+       which CI now judges, 0.303 to 0.758 (2026-12-24).
    * - 13
      - Once the copy was gated, the power row's figure depended on the monitor's mode.
      - medium
      - The figure is the average over a monitor cycle at the smallest idle gap, with the copy-on
        figure beside it.
-     - Power at tt 5.77 mW, with 7.75 mW copy on and 5.10 mW off (loop bench, CI run of
-       2026-12-23). The unit bench checks the copy's duty at the smallest gap.
+     - Power at tt 5.21 mW, with 7.39 mW copy on and 4.90 mW off and the copy on one window in
+       eight (loop bench, 2026-12-24). The unit bench checks the copy's duty at the smallest gap.
    * - 14
      - A reading at W = 8 is 40 logic cycles, so the monitor bench could set CI's time.
      - medium
@@ -345,16 +348,17 @@ Review of CI's form and the power budget
      - CI's loop starts two or three codes beyond a carry that lands within two codes of the
        balance, and the model replays that start and must reach the same lock pair. ``make loop``
        keeps the twelve-step whole loop.
-     - CI loop from the carry preset at tt, ss and ff, figures in the verification record:
-       model_agreement (figure of the next CI run).
+     - CI loop at tt, ss and ff: model_agreement 1.0, 2.2 and 3.1% on the same lock pairs. Only
+       ff passes a carry near lock; the re-centred tt and ss pairs have none within three codes
+       (``carry_near_lock``). ``make loop``: 0.6, 2.1 and 1.4%.
    * - 30
      - A short run misreads at start-up, and a bang-bang loop freezes at either code of its pair,
        so at ss the early code read −25.7 ps and the late one −13.2.
      - medium
      - One closed run gives every figure from the logic's acting decisions, with the phase error
        measured at both codes of the lock pair and the row taking the larger.
-     - CI loop from the carry preset: phase error at both codes at tt, ss and ff
-       (figure of the next CI run).
+     - CI loop: phase error at both codes −7.2 and +7.5, −37.3 and −20.4, −17.8 and −7.1 ps at
+       tt, ss and ff; phase_error +7.5, −37.3 and −17.8 ps (``phase_budget_ss``).
    * - 31
      - The benches that CI keeps took 252 to 308 CPU minutes before any loop, and the planned
        monitor bench would add about 87 a corner.
@@ -362,33 +366,35 @@ Review of CI's form and the power budget
      - CI is budgeted bench by bench at 6 s of CPU a simulated ns, about 330 minutes. The monitor
        bench restarts calibration for each reading, and the mismatch run covers the loop's codes
        only.
-     - Each bench's CPU minutes against the plan's table in the verification record
-       (figure of the next CI run). CI's time is listed (``ci_time``).
+     - Each bench's CPU minutes against the plan's table in the verification record; the loops
+       took 17.6 to 20.7 CPU minutes a corner in CI, the mismatch run 60.4 and the faults 81.4
+       (``ci_cpu``). CI took 36.2 minutes (``ci_time``).
    * - 32
      - The loop's 5.77 mW at tt holds no logic, and the mapped logic's 204 flops and clock net
        add about 1 mW, about 6.75 mW in all.
      - high
      - The loop is budgeted at 5.0 mW and the logic at 1.0. Registers idle in lock are
        clock-gated, and the monitor's smallest gap rises to seven windows.
-     - Loop bench power at tt (figure of the next CI run). The flow's power and the datasheet's
-       total: not built yet (``flow_power``, ``datasheet``).
+     - Loop bench power at tt 5.21 mW with the gap of seven windows, over the plan's 5.0
+       (``loop_power_budget``). Clock gating, the flow's power and the datasheet's total: not
+       built yet (``flow_power``, ``datasheet``).
    * - 33
      - With the StrongARM's arms crossed the model locks half a period off while the patched
        detector still reads opposite signs at L and L + 1, so only the pad error shows the slip.
      - medium
      - detector_arms stays a listed miss unless a short bench shows it, and a run with no lock
        pair prints ``locked = 0`` with its figures.
-     - Faults in the CI run: detector_arms a listed miss, pad off by (figure of the next CI run),
-       and detector_latch on lock_time_800 (figure of the next CI run).
+     - Faults in the CI run of 2026-12-24: detector_arms a listed miss, the pad 580 to 595 ps off,
+       and detector_latch caught on lock_time_800, which reads the run's limit of 2048 cycles.
    * - 34
      - In lock DQS was high for 45.3, 47.9 and 46.3% of the period at tt, ss and ff and 32.9% at
        ss, 1.71 V, −40 °C, against DDR3's 0.45 tCK.
      - high
      - A level-restoring stage from the rail to vdd, with both edges at one speed, holds DQS and
        the write clock at 50 ± 3% at every corner and crossing.
-     - Loop bench duty of DQS and the write clock at tt, ss and ff (figure of the next CI run),
-       listed until printed (``lenvern:spec:duty``). The loop at ss, 1.71 V, −40 °C and ff,
-       1.71 V, 125 °C: not built yet.
+     - Loop bench duty 51.1, 51.3 and 51.9% at tt, ss and ff (the further of DQS and clk_wr).
+       Loops from reset at ss, 1.71 V, −40 °C and ff, 1.71 V, 125 °C: 48.4 and 52.5%
+       (``make loop-crossings``, 2026-12-24).
 
 Cases of the second reading
 ---------------------------

@@ -805,3 +805,30 @@ Replica on the coarse bench's output
    measured to the detector. At ff gmin stepping then failed and settled on a mid-rail solution,
    fb at 0.79 V, and the top code's run started with false output edges. The input buffer's and
    fb's states are now given to the operating point (coarse bench, 2026-12-23).
+
+Model and transistors at different pairs after a freeze on D D U U
+   The first CI-form loop at ss on the re-centred codes (``signoff sim``, 2026-12-24, schematic)
+   printed model_error_pct = 100: the transistors froze on three alternating decisions at 2, 4
+   after a turn at 2, 3, and the model froze on D D U U at 2, 4 after the same turn, code 2, 4
+   lying 1.3 ps inside the model detector's window. The bench took the pair from the sign of the
+   last decision, which named 2, 4 and 2, 5 for the model, a code it had not visited since its
+   turn. The pair is now the frozen code and the code the loop came to it from; the same runs
+   then agree within 2.2% on the same pair. The phase error of a freeze on D D U U or U U D D is
+   judged at the middle code and both neighbours, the codes the loop turned at.
+
+No carry near the balance at the re-centred codes
+   The duty mend lengthened finebuf by 60 ps at ss, and the lock codes moved from 7, 8, 2, 10
+   and 3, 11 to 7, 5, 2, 4 and 3, 9 at tt, ss and ff. A carry up lands at fine 6 and a carry down
+   at fine 12, so a loop whose pair lies at fine 3 to 5 meets that pair from either side before
+   it carries. The first tt run from 6, 13 locked at 6, 14 and 6, 15 after one move and passed no
+   carry. The tt and ss runs are now steps of three codes from above, and only ff passes a carry
+   near lock (``carry_near_lock``).
+
+Replica tracking at ss after the receiver's mid-rail trip
+   With the receiver's trip point at mid-rail its rising delay moves 0.18 ps per ps of input edge
+   at ss, against 0.16 before. The replica's receiver copy sees the edge of its clk_driver copy,
+   slower at ss than the reference's 100 ps edge, so at ss the detector balances with the pad
+   about 28 ps early, against about 17 ps before the duty mend. The ss loop reads −37.3 and
+   −20.4 ps at its pair (loop bench, 2026-12-24, schematic), inside the 40 ps row and past the
+   plan's 37 (``phase_budget_ss``). A receiver with less edge sensitivity, or a replica source
+   edge that follows the reference's, is the fix in view.

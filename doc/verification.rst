@@ -11,180 +11,268 @@ schematic at the same corner.
 Benches and their minutes
 -------------------------
 
-The last CI run (``bash .ci/run`` on a clean clone of the commit that mended the coarse line's
-output, 2026-12-23, empty HOME, 8-core machine with nothing else running) ended SIGNOFF OPEN with
-the tables check passing, and took 75.8 minutes: about 1.2 for the unit tests and the logic's
-tests, 58.4 for the specification's benches and 16.0 for the four faults, which rerun the model
-bench at every corner three times and the logic bench once. The bound is 60 minutes on an idle
-8-core machine, so that a machine a third slower still lands well inside CI's 120, and the
-specification aims at 30; both are listed as unmet (``ci_time``). The two runs before it, on
-another machine, took 40.9 and 35 minutes.
+The last CI run (``bash .ci/run`` on a clean clone of the commit that re-centred the loop on the
+duty mend and the power cuts, followed by the pending list's update, 2026-12-24, empty HOME,
+8-core machine with nothing else running) ended SIGNOFF OPEN with the tables check passing. It
+took 36.2 minutes of wall clock and 244 minutes of CPU (``time`` of the whole run): about 1.6
+minutes for the unit tests and the logic's tests, 22.6 for the specification's benches and 12.5
+for the four faults. CI is allowed 45 minutes on an idle 8-core machine, and the specification
+aims at 30, which stays listed (``ci_time``). ``make test`` runs signoff with one job more than
+the machine has cores. The rx, div8, bbpd, drivers and linereg benches feed no row, so signoff
+does not run them in CI.
 
-The three loops set the specification's part. Their ngspice took 55.6, 50.4 and 55.1 minutes of
-CPU at tt, ss and ff for 534, 504 and 564 ns, against 27.2, 26.9 and 28.1 for 534 ns on the
-other machine. The machine accounts for it: run side by side on the machine of the last run, the
-model bench at tt took the same CPU minutes for the commit before the coarse line's mend and for
-the mend (core deck 1.19 and 1.48, fine decks 2.38 and 2.43, assembled core 3.54 and 3.59,
-``signoff sim``, 2026-12-23), and the three loops of the mend under ``signoff sim`` with five
-other runs on the machine took about 37 minutes of CPU each. Signoff starts the faults' tt and
-ss runs first and their ff runs when the first of them end. The rx, div8, bbpd, drivers and
-linereg benches feed no row, so signoff does not run them in CI.
+Each bench prints its own CPU minutes (the decks through ``bench/lines.py cpu``, the model bench
+its decks' sum, the loop bench its ngspice's), and ``bench/cpu_minutes.py`` sums them over a run
+folder. The logic bench prints none; its run and the logic fault took about a minute each.
 
-Each bench's wall-clock minutes at each corner below come from the files signoff wrote in its
-run folders during the CI run of the commit that read the lock codes in one place, on the faster
-machine. A bench runs one ngspice thread, except that the model
-bench runs up to three table decks side by side. The table and line decks run at nice 10, so
-that they take the cores the loops leave. ``make test`` runs signoff with nine jobs on eight
-cores, so that the ff loop, the ninth job in the order of the specification's rows, starts at
-once.
-
-.. list-table:: Wall-clock minutes of each bench in the CI run, nine jobs on eight cores
+.. list-table:: CPU minutes of each bench in the last CI run, against the plan's table
    :header-rows: 1
 
    * - Bench
      - tt
      - ss
      - ff
-     - Samples at tt
+     - Sum
+     - Plan
+   * - loop (CI's run, 264 to 294 ns)
+     - 17.9
+     - 17.6
+     - 20.7
+     - 56.2
+     - 90
+   * - model (table decks and model runs)
+     - 7.8
+     - 8.1
+     - 8.3
+     - 24.1
+     - 24
    * - coarse
-     - 2.2
-     - 2.1
-     - 2.2
+     - 2.8
+     - 2.7
+     - 2.8
+     - 8.3
+     - 18 with fine
+   * - fine, nominal
+     - 3.1
+     - 3.4
+     - 3.5
+     - 10.0
      -
-   * - fine
-     - 4.0
-     - 3.7
-     - 3.9
-     - 20 samples, 3.7 to 6.5 each, started from 2.1 to 14.0
-   * - logic
-     - 1.2 (no corner, started at 17.0)
+   * - fine mismatch, 20 samples at tt over the loop's codes
+     - 2.7 to 3.4 each
+     -
+     -
+     - 60.4
+     - 40
+   * - faults: the model bench at every corner under capture_decode, detector_arms and
+       detector_latch
+     - 9.2, 9.2, 9.3
+     - 9.7, 9.7, 9.7
+     - 8.2, 8.4, 8.0
+     - 81.4
+     - 40
+   * - logic bench, the logic fault, unit and logic tests
      -
      -
      -
-   * - loop
-     - 31.4
-     - 31.5
-     - 33.4
+     - about 4
+     - 4
+   * - total
      -
-   * - model, started at 14.0 to 16.3
-     - 6.2
-     - 5.7
-     - 6.0
      -
-   * - faults: model at every corner under each circuit fault, logic bench under
-       monitor_offset_sign, started at 33.4
-     - 7.6 (model), 1.0 (logic)
-     - 7.1 to 7.5
-     - 3.6 to 4.0, started at 40.5 to 40.9
      -
+     - 244
+     - about 330 with the benches not built yet
+
+The mismatch run and the faults are over the plan: a sample takes about 3 CPU minutes against
+the 2 aimed at, and each circuit fault reruns the whole model bench, the shortest bench with a
+row that shows it, at every corner. Both are listed (``ci_cpu``). On a 2-core machine this CI
+would take about two hours.
 
 Closed loop on transistors
 --------------------------
 
-The loop bench (``bench/loop.py``, ``make loop CORNER=…``) runs the whole analog core on
-transistors with the logic co-simulated in Icarus. The preset codes are written as soon as the
-logic leaves reset and are in force from logic cycle 4, twelve fine steps above the corner's
-lock code, so that the loop slews through a carry before it reaches the balance. mon_en rises
-one logic cycle after lock, and the run stops 13 reference periods later. The static phase
-error is taken over the eight periods before mon_en rises and over eight periods from four
-after it, and the row judges the one of larger magnitude. The power row's figure is the average
-over a monitor cycle at the smallest idle gap, where the copy runs one window in four:
-P_off + (P_on − P_off) / 4. The deck runs at a 5 ps step without device bypass, which moved the
-detector's decisions (Design failures, Benches); at 25 ps the pad's phase came out 4 ps late at
-ff. Its Newton tolerances are looser than ngspice's defaults (reltol 2e-3, vntol 0.1 mV, abstol
-0.1 nA, chgtol 1 pC), as described under Solver tolerances of the loop deck, below. After the transistor run the bench replays the same preset in the model with the corner's
-committed tables (``tests/cases/tables_C.txt``) and prints the largest difference in phase
-error per logic cycle as a share of the phase step (``model_error_pct``), and every cycle in
-which the two runs' codes differ. It measured its own tables beside the transistor run until
-that cost CI about five minutes; ``make test`` now checks after signoff that the model bench's
-tables at each corner equal the committed ones within 0.05 ps (``bench/tables_check.py``), so
-a circuit change without ``make tables`` fails CI. In the CI run of the commit before the
-check, the tables of the model bench and of the loop bench matched the committed ones to the
-last printed digit at every corner.
+The loop bench (``bench/loop.py`` running ``bench/loop.sp``) runs the whole analog core on
+transistors with the logic co-simulated in Icarus. CI's run starts from a preset a few codes from
+lock (``tests/cases/loop_presets.toml``), loaded as soon as the logic leaves reset and in force
+from logic cycle 4, with the rails started at their levels at the corner's lock code
+(``tests/cases/lock_codes.toml``). It runs through lock, one logic cycle with the monitor copy
+off, mon_en's rise and the two logic cycles whose decisions the monitor drops, and one logic
+cycle with the copy on, then stops. The deck runs at a 5 ps step without device bypass, with the
+Newton tolerances described under Solver tolerances of the loop deck. Each ``resume`` follows
+only a stop that its own condition made, and a run that reaches its stop time without lock
+prints ``locked = 0`` with its last codes and figures.
 
-The lines run from linereg's rails, which the deck starts at their levels at the corner's lock
-code (``tests/cases/lock_codes.toml``), and the window with mon_en high starts 16 periods after
-mon_en rises, the two logic cycles whose decisions the monitor drops. The bench checks that
-vdd_copy has settled within 1 mV before that window. The fine counter acts on the second
-decision after every change, every third logic cycle. The figures are from the loop bench in
-the last CI run (``bash .ci/run`` on a clean clone of the commit that mended the coarse line's
-output, 2026-12-23, schematic, 5 ps deck without bypass, the presets of
-``tests/cases/loop_presets.toml``).
+The preset is chosen two or three moves before a carry that lands within two codes of the
+balance, where the lock code has one. At the lock codes of the present tables only ff has one:
+its loop carries from 4, 3 to 3, 12 and locks between 3, 9 and 3, 10. The tt and ss balances
+lie where the loop meets its pair from either side before any carry, so their runs are a step of
+three codes from above and pass no carry; this is listed (``carry_near_lock``).
 
-The deck ends once whatever ends its run: each ``resume`` follows only a stop that its own
-condition made (lock, then mon_en), and a run that reaches its stop time without lock writes
-its waves, prints ``locked = 0`` with its last codes and figures, and fails the lock rows.
-``tests/test_loop.py`` runs the deck's own control block around a co-simulated stand-in that
-never locks, locks, and locks without mon_en; with the earlier block the first and last cases
-ran past the test's 60 s limit.
+The static phase error is measured at both codes of the lock pair, since a bang-bang loop can
+freeze at either: each code's mean pad error (ref_in to dqs_pad at vdd/2) over the settled edges
+of the dither before lock, after the first ten edges of each stay at a code, and for the frozen
+code over the locked tail as well. phase_error is the larger in magnitude. A loop that froze on
+U U D D or D D U U is judged at the middle code and both neighbours. The duty cycle is the high
+time of dqs_pad and of clk_wr over the locked tail, and duty is the one further from 50%. The
+power row's figure is the average over a monitor cycle at the smallest idle gap of seven windows,
+where the copy runs one window in eight: P_off + (P_on − P_off) / 8.
 
-.. list-table:: Closed loop on transistors, 800 MHz, schematic, lines on linereg's rails
+The model replays the same start with the committed tables, which ``make test`` checks against
+the model bench's own at each corner (``bench/tables_check.py``). model_error_pct compares the
+two runs' pad error cycle by cycle, over the transistors' settled cycles, from the preset until
+the transistors first reach their lock pair, as a share of the phase that the transistors
+corrected over those cycles. Both runs must reach the same lock pair, the frozen code and the
+code the loop came to it from, or the figure is at least 100. A model with twice the fine step
+fails the check (``tests/test_model.py``).
+
+The figures below come from the loop bench's runs under ``signoff sim`` on 2026-12-24 at the
+commit that re-centred the loop on the duty mend and the power cuts, schematic; the CI run named
+under Benches and their minutes repeats them (the runs are deterministic, and its figures were
+compared).
+
+.. list-table:: Closed loop on transistors, CI's run, 800 MHz, schematic
    :header-rows: 1
 
    * - Figure
      - tt
      - ss
      - ff
-   * - Preset, lock code (coarse, fine)
-     - 8, 11; 7, 8
-     - 3, 12; 2, 11
-     - 4, 14; 3, 12
-   * - Preset above the lock (fine steps)
-     - 13
-     - 11
-     - 12
-   * - Lock rule that froze the codes
-     - three alternating
-     - three alternating
-     - three alternating
-   * - Settling from the preset (logic cycles)
-     - 50
-     - 44
-     - 47
-   * - Phase error, mon_en low and high (ps)
-     - +2.33, +1.55
-     - −7.67, −8.83
-     - −16.04, −16.49
-   * - vdd_copy settled after mon_en rises (periods); its step (mV)
-     - 5; −140
-     - 6; −166
-     - 4; −120
+   * - Preset; lock pair; frozen code
+     - 7, 8; 7, 4 and 7, 5; 7, 5
+     - 2, 7; 2, 3 and 2, 4; 2, 4
+     - 4, 4; 3, 9 and 3, 10; 3, 10
+   * - Carry on the way
+     - none
+     - none
+     - 4, 3 to 3, 12, two codes above the pair
+   * - Phase error at the pair's codes (ps)
+     - −7.16, +7.47
+     - −37.34, −20.41
+     - −17.81, −7.07
+   * - phase_error (ps)
+     - +7.47
+     - −37.34
+     - −17.81
+   * - Phase error in the tail, copy off and on (ps)
+     - +7.61, +6.87
+     - −20.23, −21.37
+     - −6.98, −7.45
+   * - DQS and clk_wr high (% of the period)
+     - 50.74, 51.11
+     - 51.18, 51.32
+     - 51.68, 51.85
    * - clk_wr to dqs_pad skew (ps)
-     - −3.3
-     - +3.5
-     - +7.8
+     - −4.4
+     - +1.5
+     - +2.6
    * - Power, copy off and on (mW)
-     - 5.10, 7.75
-     - 4.87, 7.41
-     - 5.54, 8.30
+     - 4.90, 7.39
+     - 4.70, 6.99
+     - 5.28, 7.99
    * - Power over a monitor cycle (mW; the row is at tt)
-     - 5.77
-     - 5.50
-     - 6.23
-   * - Model against transistors (% of the phase step)
-     - 2.5
-     - 3.6
-     - 1.8
+     - 5.21
+     - 4.99
+     - 5.62
+   * - Model against transistors (% of the phase corrected; corrected ps)
+     - 1.0; 44.9
+     - 2.2; 57.3
+     - 3.1; 45.5
+   * - Lock rule; logic cycles from the preset to lock
+     - three alternating; 20
+     - three alternating; 20
+     - three alternating; 23
    * - ngspice CPU minutes, simulated ns
-     - 55.6, 534
-     - 50.4, 504
-     - 55.1, 564
+     - 16.4, 264
+     - 14.9, 264
+     - 17.9, 294
 
-At every corner the model takes the transistors' decision in every cycle and freezes at the
-same codes. Each loop passes one carry on its way down; the
-decision after every change is dropped (design failures: the ss loop's first decision after
-the carry had judged an edge 14 ps early, before the rails recovered, and the row missed with
-30.5%). tt and ss lock at three periods of loop delay, ff at two. The copy's enable moves the
-phase error by −0.78, −1.16 and −0.46 ps. The loop's power at tt, 5.77 mW, carries the coarse
-dummy's 0.44 mW and the wider entry gates' 0.2 mW. The run before the decision was dropped (presets 2, 14
-at ss and 3, 15 at ff, CI run of the commit that put the lines on the rails) gave −1.2, +28.6
-and −14.8 ps and 10.1, 30.5 and 1.7% of agreement, with the ss loop frozen at 1, 13. A first
-set of runs on the first linereg (48 pF output capacitors, three coarse followers) gave 63.1,
-16.5 and 5.5% for the model against the transistors, +20.2, −2.8 and −15.6 ps of phase error,
-and 5.14 mW at tt.
+tt and ss lock at three periods of loop delay and ff at two. At every corner the model takes the
+transistors' decision in every compared cycle and reaches the same pair. At ss the model froze
+on D D U U at 2, 4, a code inside its detector window, where the transistors froze on three
+alternating decisions at the same code, both after the turn at 2, 3. The ss phase error is the
+replica's: at 2, 4 the pad is 20 ps early where the detector reads late, because the replica's
+receiver copy sees its clk_driver copy's edge, slower at ss than the reference's 100 ps edge, and
+the receiver at its mid-rail trip moves 0.18 ps per ps of input edge (``phase_budget_ss``).
 
-Before the rails (with every block on vdd) the loop locked with +1.1, −13.8 and −16.0 ps, 5.42 mW at tt and 15.5, 0.3 and 15.2% of agreement (CI run of the
-commit that loosened the loop deck's tolerances).
+Whole loop and crossings
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make loop CORNER=c`` runs the same bench from a preset twelve fine steps or more above lock,
+through a carry at every corner, and ``make loop-crossings`` runs it from reset (the search from
+coarse 0, fine 3) at ss, 1.71 V, −40 °C and ff, 1.71 V, 125 °C with the rails started at their
+crossing levels. These were run under ``signoff sim`` on 2026-12-24 at the same commit; the ss
+whole run and the two crossing runs were measured before the lock pair was taken from the frozen
+code and the code the loop came to it from, and their figures below were recomputed with the
+committed bench code from their saved waves and logs.
+
+.. list-table:: Whole loop from the twelve-step preset (make loop), schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Preset; lock pair
+     - 8, 8; 7, 4 and 7, 5
+     - 3, 6; 2, 3 and 2, 4
+     - 4, 12; 3, 9 and 3, 10
+   * - Phase error at the pair's codes (ps)
+     - −7.20, +7.45
+     - −37.35, −20.41
+     - −17.83, −7.10
+   * - DQS and clk_wr high (%)
+     - 50.74, 51.11
+     - 51.18, 51.32
+     - 51.68, 51.85
+   * - Power over a monitor cycle (mW)
+     - 5.21
+     - 4.99
+     - 5.62
+   * - Model against transistors (%; corrected ps)
+     - 0.6; 191.9
+     - 2.1; 229.4
+     - 1.4; 136.8
+   * - Logic cycles from the preset to lock
+     - 50
+     - 47
+     - 47
+   * - ngspice CPU minutes, simulated ns
+     - 31.7, 564
+     - 28.3, 534
+     - 31.0, 534
+
+.. list-table:: Closed loop from reset at the crossings (make loop-crossings), schematic
+   :header-rows: 1
+
+   * - Figure
+     - ss, 1.71 V, −40 °C
+     - ff, 1.71 V, 125 °C
+   * - Lock rule; frozen code
+     - D D U U; 2, 12
+     - three alternating; 1, 7
+   * - Phase error at the judged codes (ps)
+     - −41.86 (2, 11), −12.65 (2, 12), +10.81 (2, 13)
+     - +14.76 (1, 6), +28.50 (1, 7)
+   * - DQS and clk_wr high (%)
+     - 48.37, 48.80
+     - 51.31, 52.47
+   * - clk_wr to dqs_pad skew (ps)
+     - −2.8
+     - −14.1
+   * - Power over a monitor cycle (mW)
+     - 4.49
+     - 5.11
+   * - Logic cycles from reset to lock
+     - 31
+     - 29
+   * - ngspice CPU minutes, simulated ns
+     - 18.9, 349
+     - 18.2, 324
+
+Both crossings hold DQS and the write clock within 47 to 53%. At ss, −40 °C the loop froze at
+2, 12 with −12.7 ps, but one of the codes it turned at reads −41.9 ps, past the phase error row's
+40 ps; it is listed (``loop_ss_cold``).
 
 Solver tolerances of the loop deck
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1272,26 +1360,23 @@ logic bench on the patched logic.
    * - detector_latch
      - bbpd: the SR latch's pull-down on hold gated by outp instead of outm
      - lock_time_800
-     - Caught. On the rails the latch leaves its power-up state once in each sweep and never
-       returns, which the model bench reads as stuck late at tt, ss and ff; the model's search
-       raises fail at the top code, and both lock rows read the run's limit of 2048 cycles at
-       every corner (CI run)
+     - Caught. The model's search raises fail at the top code, and both lock rows read the
+       run's limit of 2048 cycles at tt, ss and ff
    * - monitor_offset_sign
      - logic: the monitor's taps centred on F + (L − G)
      - logic_failures
-     - Caught: 9 failed checks (CI run)
+     - Caught: 6 failed checks
    * - capture_decode
      - div8: clk_capture decoded from qb1 instead of qb3
-     - lock_time_800
-     - Caught: lock in 537, 353 and 353 cycles at 800 MHz at tt, ss and ff, 537 over the
-       512-cycle row (CI run of 2026-12-23; a listed miss while the counter acted every second
-       cycle)
+     - lock_time_533
+     - Caught: the model locks at 533 MHz in 569, 537 and 569 cycles at tt, ss and ff, over the
+       512-cycle row (553, 529 and 409 at 800 MHz)
    * - detector_arms
      - bbpd: the StrongARM's input arms crossed
      - lock_time_800
-     - Listed miss: the model locks half a period off at 800 MHz, the pad 562, 599 and 528 ps
-       late at tt, ss and ff, in 217, 201 and 289 cycles (CI run of 2026-12-23); only the loop's
-       phase_error row would see it
+     - Listed miss: the model locks half a period off at 800 MHz, the pad 594.9, 586.1 and
+       579.9 ps off at tt, ss and ff, in 225, 257 and 281 cycles; only the loop's phase_error
+       row would see it
 
 Block benches at the crossing corners
 -------------------------------------

@@ -108,3 +108,18 @@ def test_missing_or_empty_folder_fails(tmp_path):
         cpu_minutes.count(tmp_path)
     run = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True)
     assert run.returncode == 2
+
+
+def test_fault_folder_log_is_not_a_run(tmp_path):
+    # signoff's own log of a fault sits beside its patch.log, with the bench runs in run/
+    fault = tmp_path / "faults" / "detector_arms"
+    bench_run(tmp_path, "faults/detector_arms/run/spec/model/tt", "command.log", "cpu_minutes = 9.25\n")
+    (fault / "patch.log").write_text("patching file spice/bbpd.spice\n")
+    (fault / "run.log").write_text("fault detector_arms: no item went from pass to fail\n")
+    (fault / "run.log.cmd").write_text("signoff fault\n")
+    rows, left_out = cpu_minutes.count(tmp_path)
+    assert [row[3] for row in rows] == [9.25] and left_out == []
+    # without the patch.log the same log is a run with no figure, which fails
+    (fault / "patch.log").unlink()
+    with pytest.raises(cpu_minutes.CountError):
+        cpu_minutes.count(tmp_path)

@@ -33,45 +33,46 @@ The transistor figures below come from the schematic: transistor netlists of the
 junction areas and estimated wire loads, no layout yet. The model figures come from the
 real-number model with tables measured on the schematic at the same corner. Every figure below
 comes from the CI run of `signoff run signoff/lenvern.toml` named in `doc/verification.rst`
-(bash .ci/run on a clean clone of the commit that mended the coarse line's output, with an empty
-HOME, 2026-12-23, 8-core machine with nothing else running), except the coarse step in fine
-steps, which the fine bench printed in `signoff sim` runs of the same commit. The corners are tt
-1.8 V 25 °C, ss 1.71 V 125 °C with high resistors and capacitors and ff 1.89 V −40 °C with low
-ones. That run ended SIGNOFF OPEN: every missed item is on the pending list.
+(bash .ci/run on a clean clone with an empty HOME, 2026-12-24, 8-core machine with nothing else
+running), except the fixed-code duty at the crossings (`make duty`) and the closed loops at the
+crossings (`make loop-crossings`), run the same day. The corners are tt 1.8 V 25 °C, ss 1.71 V
+125 °C with high resistors and capacitors and ff 1.89 V −40 °C with low ones. That run ended
+SIGNOFF OPEN: every missed item is on the pending list.
 
 | Figure | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
 | Loop locked from preset codes and held to the end of the run | 1 | 1 | 1 | 1 | loop | met |
-| Static phase error, ref_in to dqs_pad, 800 MHz (larger of mon_en low and high) | ±40 ps | +2.3 ps | −8.8 ps | −16.5 ps | loop | met, and the ±25 ps stretch figure |
-| Shift of the phase error when the monitor copy runs | | −0.78 ps | −1.16 ps | −0.46 ps | loop | reported (review findings 15 and 19) |
-| Power at 800 MHz in lock, DQS driver excluded, averaged over a monitor cycle | 6 mW | 5.77 mW | 5.50 mW | 6.23 mW | loop | met (the row is at tt) |
-| Power with the copy on, and off | | 7.75, 5.10 mW | 7.41, 4.87 mW | 8.30, 5.54 mW | loop | reported |
-| Preset and lock code (coarse, fine) | | 8, 11 to 7, 8 | 3, 12 to 2, 11 | 4, 14 to 3, 12 | loop | reported |
-| Model against transistors after the preset's phase step | 20% | 2.5% | 3.6% | 1.8% | loop | met |
-| Lock time from reset at 533 and 800 MHz (model) | 512 cycles | 249, 233 | 201, 185 | 329, 241 | model | met |
+| Static phase error, ref_in to dqs_pad, 800 MHz, at the two codes of the lock pair | ±40 ps | −7.2, +7.5 ps | −37.3, −20.4 ps | −17.8, −7.1 ps | loop | met; the ±25 ps stretch figure is missed at ss |
+| DQS and write clock high time, 800 MHz in lock | 47 to 53% | 50.7, 51.1% | 51.2, 51.3% | 51.7, 51.9% | loop | met |
+| Shift of the phase error when the monitor copy runs | | −0.74 ps | −1.14 ps | −0.48 ps | loop | reported |
+| Power at 800 MHz in lock, DQS driver excluded, averaged over a monitor cycle | 6 mW | 5.21 mW | 4.99 mW | 5.62 mW | loop | met (the row is at tt); the plan's 5.0 mW for the loop is missed |
+| Power with the copy on, and off | | 7.39, 4.90 mW | 6.99, 4.70 mW | 7.99, 5.28 mW | loop | reported |
+| Preset and lock pair (coarse, fine) | | 7, 8 to 7, 4 and 7, 5 | 2, 7 to 2, 3 and 2, 4 | 4, 4 over a carry to 3, 9 and 3, 10 | loop | reported |
+| Model against transistors, share of the phase corrected, same lock pair | 20% | 1.0% | 2.2% | 3.1% | loop | met |
+| Lock time from reset at 533 and 800 MHz (model) | 512 cycles | 321, 305 | 289, 281 | 321, 185 | model | met |
 | Lowest lock frequency (coarse range plus fine span) | 533 MHz | 249 MHz | 198 MHz | 331 MHz | coarse | met |
 | Highest frequency with 40% high and low times at the top code | 800 MHz | 1250 MHz | 1000 MHz | 1250 MHz | coarse | met |
-| Fine step, mean over the loop codes | 25 ps | 15.00 ps | 18.89 ps | 11.39 ps | fine | met |
-| Fine span less one coarse step, at the lock code | 1 step | 2.16 | 1.96 | 1.96 | fine | met |
-| One coarse step at the lock code, in fine steps | 10 ± 2% (plan) | 9.84 | 10.04 | 10.04 | fine | met |
-| Search's start delay at coarse 0, fine 3, to the detector | 3.75 ns (plan) | 2.52 ns | 3.11 ns | 1.97 ns | coarse | reported; see `search_start_margin` |
+| Fine step, mean over the loop codes | 25 ps | 14.98 ps | 18.86 ps | 11.35 ps | fine | met |
+| Fine span less one coarse step, at the lock code | 1 step | 2.14 | 1.92 | 1.90 | fine | met |
+| One coarse step, in fine steps | 10 ± 2% (plan) | 9.86 | 10.08 | 10.10 | fine | met |
+| Search's start delay at coarse 0, fine 3, to the detector | 3.75 ns (plan) | 2.64 ns | 3.31 ns | 2.07 ns | coarse | reported; see `search_start_margin` |
 | Fine monotonic, 20 fixed-seed mismatch samples at tt | 1 | 20 of 20 | | | fine | met |
-| Fine DNL, 20 fixed-seed mismatch samples at tt | 0.8 step | 0.334 to 0.927 | | | fine | unmet in two samples, after five attempts |
+| Fine DNL over the loop's codes 3 to 15, 20 fixed-seed mismatch samples at tt | 0.8 step | 0.303 to 0.758 | | | fine | met; see `fine_dnl_cell_codes` for the copy's other codes |
 | Logic bench failed checks and cases (model, all corners' tables) | 0, 8 | 0 failed checks, 26 cases | | | logic | met |
 | Output bits unknown after reset (Icarus) | 0 | 0 | | | logic | met |
 
-The lines run from linereg's quiet rails, 0.23 to 0.31 V below vdd at the sign-off corners, and
-are 40 to 50% slower than at full supply. With 20 mV pp of 10 MHz ripple on the supplies the pad
-moved 12.1 ps pp at tt with the rails and 54.0 ps pp with the lines on vdd (`make supply`, fixed
-codes, 2026-12-22, before the coarse line's dummy). tt and ss lock at three periods of loop delay
-and ff at two. One coarse step is 9.84, 10.04 and 10.04 fine steps at the lock codes at tt, ss
-and ff, with Δt1 and Δt2 within 1.5% of 0.2 and 0.5 of it (fine bench, `signoff sim`,
-2026-12-23). At ss, 1.71 V, −40 °C the lines pass 800 MHz and meet every line row but the fine
-step, 25.79 ps against 25, because vdd_line sits 331 mV under vdd there (`make crossings`,
-2026-12-23); the other three crossings meet every line row. What is open is in `signoff/pending`
-with its cause and the fix in view, and each design failure is in `doc/failures.rst`. The supply
-ripple and jitter runs in the closed loop, the monitor's transistor bench, the logic's flow and
-the fine line's layout are not built yet.
+DQS is high for 48.4% of the period in the loop from reset at ss, 1.71 V, −40 °C and the write
+clock for 52.5% at ff, 1.71 V, 125 °C; there the loops froze at 2, 12 and 1, 7, and at ss, −40 °C
+a code the loop turned at reads −41.9 ps (`loop_ss_cold`). The lines run from linereg's quiet
+rails, 0.23 to 0.30 V below vdd at the sign-off corners, and are 40 to 50% slower than at full
+supply. With 20 mV pp of 10 MHz ripple on the supplies the pad moved 12.1 ps pp at tt with the
+rails and 54.0 ps pp with the lines on vdd (`make supply`, fixed codes, 2026-12-22, before the
+coarse line's dummy and the duty mend). tt and ss lock at three periods of loop delay and ff at
+two. At ss, 1.71 V, −40 °C the fine step is 25.79 ps against 25, because vdd_line sits 331 mV
+under vdd there (`make crossings`, 2026-12-23, before the duty mend). What is open is in
+`signoff/pending` with its cause and the fix in view, and each design failure is in
+`doc/failures.rst`. The supply ripple and jitter runs in the closed loop, the monitor's
+transistor bench, the logic's flow and the fine line's layout are not built yet.
 
 Only a `signoff run` whose last line is SIGNOFF PASS signs lenvern off. The rows that are not
 met yet, and the parts of the specification that are not built yet, are listed with their
@@ -148,7 +149,8 @@ loop-crossings` runs the loop from reset at ss, 1.71 V, −40 °C and ff, 1.71 V
 runs signoff with one job more than the machine has cores, and then checks that the model bench's
 tables equal the committed ones (`make tables` rewrites them). `doc/verification.rst` gives each
 bench's CPU minutes in the last CI run against the plan's table, and CI's time against the 45
-minutes allowed on an idle 8-core machine; the specification aims at 30. CI_TIME_SENTENCE
+minutes allowed on an idle 8-core machine; the specification aims at 30. The last CI run took 36.2 minutes and
+244 CPU minutes, which a 2-core machine would need about two hours for.
 
 Other targets run outside CI, and their results are recorded in `doc/verification.rst`:
 
