@@ -904,7 +904,7 @@ Quiet rails
 linereg (``spice/linereg.spice``) makes three rails from vdd with source followers of the kit's
 3.3 V native nfet at 0.9 µm on RC-filtered copies of vdd (poles at 200 and 206 kHz, gate
 filters of 100 and 250 pF of thin-oxide nfet). vdd_coarse feeds the coarse line and its
-16-stage dummy (five followers of 93.5 µm), vdd_line the loop's fine cell and finebuf (twelve of
+16-stage dummy (five followers of 85 µm), vdd_line the loop's fine cell and finebuf's rail inverter (twelve of
 100 µm), and vdd_copy the monitor's copy and its finebuf (twelve, with a gate filter of its
 own). Bleeders of 8 µA hold each follower in conduction, and the rails have output capacitors
 of 5.6, 16 and 16 pF. Every other block stays on vdd or vdd_dqs.
@@ -1137,8 +1137,8 @@ course 11 ns into the ripple. By the sensitivities measured with every block on 
 receiver, rxbuf and DQS driver, which stay on vdd, would account for about 4.6 ps pp of what
 remains (an estimate; the run does not split it).
 
-finebuf (Wn 2 µm, Wp 4 µm) drives about 60 fF of driver inputs with slow edges. The ripple and
-jitter runs in the closed loop will feel those edges, so finebuf is to be sized again with them.
+These ripple figures predate finebuf's level shifter, which moved finebuf's output stages from
+vdd_line to vdd; the ripple run in the closed loop is still to be built.
 
 Power by block
 --------------
@@ -1146,72 +1146,68 @@ Power by block
 The power bench (``bench/power.sp``, ``make power``) lays the ``dll`` subcircuit out block by
 block with the same nets and wire loads and gives each block its own supply, so each supply
 carries the charge of the nets its block drives. linereg has a supply of its own, which carries
-the lines' current through the followers and the bleeders'. The split among the rails comes from
-the followers' drain currents less each bleeder's. The bench runs at tt and 800 MHz at the tt
-lock code (coarse 6, fine 10), with the loop bench's source and loads, and averages over two
-logic cycles from 41 periods on, since vdd_coarse at a few stages' current takes about 30
-periods to settle from the operating point. The figures come from the schematic
-(``make power``, 2026-12-22) with the first linereg (three coarse followers, 12 µA bleeders); the
-loop bench's power figures are the present design's.
+the lines' current through the followers and the bleeders'; the split among the rails comes from
+the followers' drain currents less each bleeder's. The bench runs at tt and 800 MHz at the lock
+code of that day (coarse 7, fine 8), with the loop bench's source and loads, its rails started at
+their loaded levels. The figures come from the schematic (``make power``, 2026-12-24) before
+finebuf gained its level shifter, with the monitor's gap of seven windows; the shifter and the
+receiver's mid-rail trip added about 0.17 mW at tt (duty bench), and the loop bench's figures
+are the present design's.
 
-.. list-table:: Power in lock at tt, 800 MHz (µW)
+.. list-table:: Power in lock at tt, 800 MHz, before and after the power cuts (µW, copy off / on)
    :header-rows: 1
 
    * - Block
-     - Copy off
-     - Copy on
+     - Before
+     - After
    * - rx
-     - 157
-     - 158
-   * - rxbuf, with the ``ck`` net (entry gates, divider and detector clocks, 30 fF wire)
-     - 751
-     - 751
+     - 157 / 158
+     - 157 / 157
+   * - rxbuf, with the ``ck`` net
+     - 846 / 846
+     - 847 / 847
    * - div8, with a 50 fF logic clock tree
-     - 113
-     - 114
+     - 114 / 114
+     - 114 / 113
    * - linereg, with the lines it feeds
-     - 2084
-     - 3834
-   * - of which the coarse line, its 26 entry gates included (vdd_coarse)
-     - 238
-     - 238
-   * - of which the fine cell and finebuf (vdd_line)
-     - 1775
-     - 1775
-   * - of which the monitor's copy and its finebuf (vdd_copy)
-     - 15
-     - 1766
-   * - of which the bleeders (µA)
-     - 30.9
-     - 30.2
+     - 2604 / 4394
+     - 2537 / 4327
+   * - of which vdd_coarse (coarse line and its dummy)
+     - 703 / 703
+     - 636 / 636
+   * - of which vdd_line (fine cell and finebuf)
+     - 1834 / 1834
+     - 1834 / 1834
+   * - of which vdd_copy (monitor copy and its finebuf)
+     - 31 / 1822
+     - 31 / 1822
    * - clk_driver, with ``clk_wr`` at 100 fF
-     - 502
-     - 501
+     - 502 / 502
+     - 503 / 503
    * - replica
-     - 729
-     - 727
+     - 756 / 756
+     - 462 / 462
    * - bbpd
-     - 98
-     - 98
+     - 100 / 100
+     - 100 / 100
    * - monitor replica
-     - 0
-     - 728
+     - 0 / 756
+     - 0 / 462
    * - monitor bbpd
-     - 48
-     - 124
-   * - Core total
-     - 4482
-     - 7035
-   * - DQS driver into 2 pF, outside the power row
-     - 9628
-     - 9605
+     - 48 / 98
+     - 48 / 99
+   * - Core total (mW)
+     - 5.127 / 7.724
+     - 4.768 / 7.069
+   * - Average over a monitor cycle (mW)
+     - 5.776, copy on a quarter of the time
+     - 5.056, copy on an eighth of the time
 
-The monitor runs its copy at most one window in four (the smallest idle gap is three windows),
-so the average over a monitor cycle is 4.48 + (7.03 − 4.48) / 4 = 5.12 mW, against 5.55 mW with
-every block on vdd (the same bench before the rails, at the lock code of that time). The lines'
-current scales with their rail's level, about 0.28 V below vdd, and the followers draw it from
-vdd. The bleeders' 30 µA is 55 µW. With the copy off, its first input
-gate still switches, as the plan intends, and its detector is still clocked.
+The cuts are the monitor's gap of seven windows (0.325 mW), the replica's clk_driver copy at half
+size into half the load (0.252 mW), the replica's rxbuf copy with its output stage at an eighth
+(0.080 mW) and the coarse dummy's entries at half size with the coarse followers at 85 µm
+(0.066 mW). The replica's delay moved by −1.6 to +1.2 ps at tt, ss and ff. With the copy off its
+first input gate still switches, as the plan intends, and its detector is still clocked.
 
 Real-number model
 -----------------
