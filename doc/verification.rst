@@ -126,10 +126,9 @@ corrected over those cycles. Both runs must reach the same lock pair, the frozen
 code the loop came to it from, or the figure is at least 100. A model with twice the fine step
 fails the check (``tests/test_model.py``).
 
-The figures below come from the loop bench's runs under ``signoff sim`` on 2026-12-24 at the
-commit that re-centred the loop on the duty mend and the power cuts, schematic; the CI run named
-under Benches and their minutes repeats them (the runs are deterministic, and its figures were
-compared).
+The figures below come from the loop bench in the CI run named under Benches and their minutes
+(schematic); the CPU minutes are those of ``signoff sim`` runs of the same day, which gave the same
+figures, and CI's own are in the table of minutes above.
 
 .. list-table:: Closed loop on transistors, CI's run, 800 MHz, schematic
    :header-rows: 1
@@ -201,7 +200,8 @@ Whole loop and crossings
 ``make loop CORNER=c`` runs the same bench from a preset twelve fine steps or more above lock,
 through a carry at every corner, and ``make loop-crossings`` runs it from reset (the search from
 coarse 0, fine 3) at ss, 1.71 V, −40 °C and ff, 1.71 V, 125 °C with the rails started at their
-crossing levels. These were run under ``signoff sim`` on 2026-12-24 at the same commit; the ss
+crossing levels. These were run under ``signoff sim`` on 2026-12-24 with the present circuits,
+tables and presets of the whole runs; the ss
 whole run and the two crossing runs were measured before the lock pair was taken from the frozen
 code and the code the loop came to it from, and their figures below were recomputed with the
 committed bench code from their saved waves and logs.
