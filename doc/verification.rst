@@ -17,7 +17,9 @@ duty mend and the power cuts, followed by the pending list's update, 2026-12-24,
 took 36.2 minutes of wall clock and 244 minutes of CPU (``time`` of the whole run): about 1.6
 minutes for the unit tests and the logic's tests, 22.6 for the specification's benches and 12.5
 for the four faults. CI is allowed 45 minutes on an idle 8-core machine, and the specification
-aims at 30, which stays listed (``ci_time``). ``make test`` runs signoff with one job more than
+aims at 30, which stays listed (``ci_time``). A second run on a clean clone of the commit that
+added these records, on the same idle machine, gave the same figures in 39.2 minutes and 272 CPU
+minutes. ``make test`` runs signoff with one job more than
 the machine has cores. The rx, div8, bbpd, drivers and linereg benches feed no row, so signoff
 does not run them in CI.
 
