@@ -832,3 +832,24 @@ Replica tracking at ss after the receiver's mid-rail trip
    −20.4 ps at its pair (loop bench, 2026-12-24, schematic), inside the 40 ps row and past the
    plan's 37 (``phase_budget_ss``). A receiver with less edge sensitivity, or a replica source
    edge that follows the reference's, is the fix in view.
+
+Loop harness's monitor in a run from reset
+   The first loop from reset at ss, 1.71 V, −40 °C (``signoff sim``, 2026-12-24) stopped with a
+   bench error after 17.7 CPU minutes: the monitor enable comes out of reset set, so mon_en rose
+   one logic cycle after lock and the window with the copy off was missing. The harness now
+   writes a start word that turns the monitor off in a run from reset, as the preset write does,
+   and an Icarus test covers both kinds of start.
+
+Unsettled pad edges after a carry
+   At ss after a carry, and at ss, −40 °C after a fine step, the pad was still 7 to 8 ps off at
+   reference edge 7 of the cycle in which the selects switched, so skipping six edges let
+   unsettled edges into the pair's phase error and the model comparison (agreement 14.7% at ss).
+   The pair's figure now skips the first ten edges of each stay at a code, and the comparison
+   keeps only cycles whose codes were in force the cycle before (7.3% on the same run).
+
+Linereg bench's operating point at ff with the level shifter
+   Once finebuf held its DCVS shifter, gmin and source stepping failed at ff and the
+   pseudo-transient start ran past 17 CPU minutes (``signoff sim``, 2026-12-24). The shifter's
+   latch nodes in the loop's and the copy's finebuf now get start levels that match the line's
+   input at each start; ff runs through in 6.4 CPU minutes and tt gives its earlier figures
+   within 0.1 mV.
