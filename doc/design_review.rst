@@ -375,9 +375,9 @@ Review of CI's form and the power budget
      - high
      - The loop is budgeted at 5.0 mW and the logic at 1.0. Registers idle in lock are
        clock-gated, and the monitor's smallest gap rises to seven windows.
-     - Loop bench power at tt 5.21 mW with the gap of seven windows, over the plan's 5.0
-       (``loop_power_budget``). Clock gating, the flow's power and the datasheet's total: not
-       built yet (``flow_power``, ``datasheet``).
+     - Loop bench power at tt 5.21 mW for the core, over the plan's 5.0 (``loop_power_budget``);
+       with the logic's estimated 1 mW the power row is missed (``flow_power``). Clock gating,
+       the flow's power and the datasheet's total: not built yet (``datasheet``).
    * - 33
      - With the StrongARM's arms crossed the model locks half a period off while the patched
        detector still reads opposite signs at L and L + 1, so only the pad error shows the slip.

@@ -35,9 +35,12 @@ real-number model with tables measured on the schematic at the same corner. Ever
 comes from the CI run of `signoff run signoff/lenvern.toml` named in `doc/verification.rst`
 (bash .ci/run on a clean clone with an empty HOME, 2026-12-24, 8-core machine with nothing else
 running), except the fixed-code duty at the crossings (`make duty`) and the closed loops at the
-crossings (`make loop-crossings`), run the same day. The corners are tt 1.8 V 25 °C, ss 1.71 V
-125 °C with high resistors and capacitors and ff 1.89 V −40 °C with low ones. That run ended
-SIGNOFF OPEN: every missed item is on the pending list.
+crossings (`make loop-crossings`), run the same day. That run ended SIGNOFF OPEN: every missed
+item is on the pending list. The corners are tt 1.8 V 25 °C, ss 1.71 V 125 °C with high
+resistors and capacitors and ff 1.89 V −40 °C with low ones. The static phase error figures hold
+only for the benches' ref_in drive, a 50 Ω source with 100 ps edges (10 to 90%): the receiver
+moves 0.14 (tt) to 0.20 ps (ss, 1.71 V, −40 °C) per ps of input edge, and the replica does not
+follow the reference's edge.
 
 | Figure | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -45,7 +48,7 @@ SIGNOFF OPEN: every missed item is on the pending list.
 | Static phase error, ref_in to dqs_pad, 800 MHz, at the two codes of the lock pair | ±40 ps | −7.2, +7.5 ps | −37.3, −20.4 ps | −17.8, −7.1 ps | loop | met; the ±25 ps stretch figure is missed at ss |
 | DQS and write clock high time, 800 MHz in lock | 47 to 53% | 50.7, 51.1% | 51.2, 51.3% | 51.7, 51.9% | loop | met |
 | Shift of the phase error when the monitor copy runs | | −0.74 ps | −1.14 ps | −0.48 ps | loop | reported |
-| Power at 800 MHz in lock, DQS driver excluded, averaged over a monitor cycle | 6 mW | 5.21 mW | 4.99 mW | 5.62 mW | loop | met (the row is at tt); the plan's 5.0 mW for the loop is missed |
+| Power of the core at 800 MHz in lock, DQS driver excluded, averaged over a monitor cycle | 6 mW | 5.21 mW | 4.99 mW | 5.62 mW | loop | missed once the logic is counted: 5.21 mW for the core plus about 1 mW for the logic (estimate, design review finding 32); the plan's 5.0 mW for the loop is missed |
 | Power with the copy on, and off | | 7.39, 4.90 mW | 6.99, 4.70 mW | 7.99, 5.28 mW | loop | reported |
 | Preset and lock pair (coarse, fine) | | 7, 8 to 7, 4 and 7, 5 | 2, 7 to 2, 3 and 2, 4 | 4, 4 over a carry to 3, 9 and 3, 10 | loop | reported |
 | Model against transistors, share of the phase corrected, same lock pair | 20% | 1.0% | 2.2% | 3.1% | loop | met |
@@ -65,10 +68,8 @@ DQS is high for 48.4% of the period in the loop from reset at ss, 1.71 V, −40 
 clock for 52.5% at ff, 1.71 V, 125 °C; there the loops froze at 2, 12 and 1, 7, and at ss, −40 °C
 a code the loop turned at reads −41.9 ps (`loop_ss_cold`). The lines run from linereg's quiet
 rails, 0.23 to 0.30 V below vdd at the sign-off corners, and are 40 to 50% slower than at full
-supply. With 20 mV pp of 10 MHz ripple on the supplies the pad moved 12.1 ps pp at tt with the
-rails and 54.0 ps pp with the lines on vdd (`make supply`, fixed codes, 2026-12-22, before the
-coarse line's dummy and the duty mend). tt and ss lock at three periods of loop delay and ff at
-two. At ss, 1.71 V, −40 °C the fine step is 25.79 ps against 25, because vdd_line sits 331 mV
+supply. The pad's movement under supply ripple in the present circuit comes with the
+closed-loop ripple run. tt and ss lock at three periods of loop delay and ff at two. At ss, 1.71 V, −40 °C the fine step is 25.79 ps against 25, because vdd_line sits 331 mV
 under vdd there (`make crossings`, 2026-12-23, before the duty mend). What is open is in
 `signoff/pending` with its cause and the fix in view, and each design failure is in
 `doc/failures.rst`. The supply ripple and jitter runs in the closed loop, the monitor's
@@ -100,7 +101,7 @@ reasons in `signoff/pending`, which CI prints.
   the period of high time at ss, 1.71 V, −40 °C. The receiver's trip point is at mid-rail, so
   that the received clock is 50% high.
 - The monitor's smallest idle gap is seven windows, so its copy runs at most an eighth of the
-  time, and the logic's own power fits the power row beside the loop's.
+  time.
 - The monitor copy has its own enable (mon_en) on the second gate of its input buffer, so it runs
   only for calibration and readings, while the coarse line sees the same load either way.
 - The lock indicator freezes both codes on three alternating decisions and also on four that
