@@ -144,7 +144,7 @@ Review of the amended plan
      - medium
      - CI runs the monitor bench at W = 2, and ``make bist`` runs W = 8 over the whole sweep.
      - Monitor bench and ``make bist``: not built yet (``bist``). The last CI run took
-       75.8 minutes (``ci_time``).
+       49.7 minutes (``ci_time``).
    * - 15
      - The copy's enable changed the coarse output's load, so the loop's delay moved by half a
        step to a step whenever mon_en toggled.
@@ -240,7 +240,7 @@ Review of the Supply amendment
      - medium
      - The budget is rebased on recorded rates, and settling is measured with the lines
        unclocked.
-     - Each bench's minutes in the verification record. The last CI run took 75.8 minutes
+     - Each bench's minutes in the verification record. The last CI run took 49.7 minutes
        (``ci_time``).
 
 Review of the quiet rails
@@ -367,8 +367,8 @@ Review of CI's form and the power budget
        bench restarts calibration for each reading, and the mismatch run covers the loop's codes
        only.
      - Each bench's CPU minutes against the plan's table in the verification record; the loops
-       took 17.6 to 20.7 CPU minutes a corner in CI, the mismatch run 60.4 and the faults 81.4
-       (``ci_cpu``). CI took 36.2 minutes (``ci_time``).
+       took 28.6 to 33.7 CPU minutes a corner in the last CI run, the mismatch run 104.6 and
+       the faults 92.6, 357 in all (``ci_cpu``). CI took 49.7 minutes (``ci_time``).
    * - 32
      - The loop's 5.77 mW at tt holds no logic, and the mapped logic's 204 flops and clock net
        add about 1 mW, about 6.75 mW in all.

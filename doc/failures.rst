@@ -305,6 +305,13 @@ Loop power at tt over the plan's 5.0 mW
    monitor's detector, still clocked while the copy is off, draws 48 µW, and the copy's idle
    input gate 31 µW; these are the next places to look.
 
+Power row counted without the logic
+   The loop bench runs the logic in d_cosim behind bridges, so its 5.21 mW at tt holds no flop
+   or clock net, and the power row was called met on it. The mapped logic's 204 flops and clock
+   net draw about 1 mW (design review finding 32, estimate), so the IP draws about 6.2 mW
+   against 6. The row is now stated as missed with the logic (``flow_power``); clock gating of
+   the registers idle in lock and the flow's power figure are still to come.
+
 Lost high time at the line's rail edge, and the duty mend
    finebuf, 2/4 µm on vdd_line, drove the DQS driver, clk_driver and replica inputs, which run
    from vdd and switch near vdd/2, while the line reached only its rail; the high time was lost
@@ -671,6 +678,14 @@ CI over its time after the carry fix
    carry rather than two (394 ns a loop). The runs after each step took 47.0 and 46.0 minutes,
    the last with 29.9 for the specification and 15.3 for the faults, so the time is still one
    minute over and listed (CI runs of 2026-12-22).
+
+CI over its time on a slower machine
+   The clean-clone CI run of the commit that corrected the README's power row took 49.7
+   minutes and 357 CPU minutes, against 36.2 and 39.2 minutes for the two runs before it; only
+   documents had changed, and each bench took 1.1 to 1.7 times its CPU minutes in the first.
+   At the earlier machine's speed CI has 6 to 9 minutes in hand, which a machine a third slower
+   uses up. Not mended yet: shorter loop runs and a cheaper fault bench are in view (``ci_time``,
+   ``ci_cpu``).
 
 Last logic cycle cut by the earlier stop
    With the loop run stopping 13 periods after mon_en rises, the last logged cycle had no

@@ -11,17 +11,18 @@ schematic at the same corner.
 Benches and their minutes
 -------------------------
 
-The last CI run (``bash .ci/run`` on a clean clone of the commit that re-centred the loop on the
-duty mend and the power cuts, followed by the pending list's update, 2026-12-24, empty HOME,
-8-core machine with nothing else running) ended SIGNOFF OPEN with the tables check passing. It
-took 36.2 minutes of wall clock and 244 minutes of CPU (``time`` of the whole run): about 1.6
-minutes for the unit tests and the logic's tests, 22.6 for the specification's benches and 12.5
-for the four faults. CI is allowed 45 minutes on an idle 8-core machine, and the specification
-aims at 30, which stays listed (``ci_time``). A second run on a clean clone of the commit that
-added these records, on the same idle machine, gave the same figures in 39.2 minutes and 272 CPU
-minutes. ``make test`` runs signoff with one job more than
-the machine has cores. The rx, div8, bbpd, drivers and linereg benches feed no row, so signoff
-does not run them in CI.
+The last CI run (``bash .ci/run`` on a clean clone of the commit that corrected the README's
+power row, reference edge and ripple figure, 2026-12-24, empty HOME, 8-core machine with nothing
+else running) ended SIGNOFF OPEN with the tables check passing and each row's figure as the
+README gives it. It took 49.7 minutes of wall clock and 357 minutes of user CPU (``time`` of the
+whole run): about 1.5 minutes for the unit tests and the logic's tests, 34.5 for the
+specification's benches and 13.7 for the four faults. CI is allowed 45 minutes on an idle 8-core
+machine, and the specification aims at 30; both are missed and listed (``ci_time``). The two
+runs before it, on clean clones of the commits that re-centred the loop and that added these
+records, took 36.2 and 39.2 minutes and 244 and 272 CPU minutes. Only documents changed since
+the second of them, so on this run's machine the same benches took 1.5 and 1.3 times their CPU
+minutes. ``make test`` runs signoff with one job more than the machine has cores. The rx, div8,
+bbpd, drivers and linereg benches feed no row, so signoff does not run them in CI.
 
 Each bench prints its own CPU minutes (the decks through ``bench/lines.py cpu``, the model bench
 its decks' sum, the loop bench its ngspice's), and ``bench/cpu_minutes.py`` sums them over a run
@@ -37,41 +38,41 @@ folder. The logic bench prints none; its run and the logic fault took about a mi
      - Sum
      - Plan
    * - loop (CI's run, 264 to 294 ns)
-     - 17.9
-     - 17.6
-     - 20.7
-     - 56.2
+     - 29.1
+     - 28.6
+     - 33.7
+     - 91.4
      - 90
    * - model (table decks and model runs)
-     - 7.8
-     - 8.1
-     - 8.3
-     - 24.1
+     - 11.2
+     - 11.5
+     - 11.1
+     - 33.8
      - 24
    * - coarse
-     - 2.8
-     - 2.7
-     - 2.8
-     - 8.3
+     - 4.3
+     - 4.1
+     - 4.2
+     - 12.6
      - 18 with fine
    * - fine, nominal
-     - 3.1
-     - 3.4
-     - 3.5
-     - 10.0
+     - 4.8
+     - 5.6
+     - 5.8
+     - 16.2
      -
    * - fine mismatch, 20 samples at tt over the loop's codes
-     - 2.7 to 3.4 each
+     - 4.2 to 6.8 each
      -
      -
-     - 60.4
+     - 104.6
      - 40
    * - faults: the model bench at every corner under capture_decode, detector_arms and
        detector_latch
-     - 9.2, 9.2, 9.3
-     - 9.7, 9.7, 9.7
-     - 8.2, 8.4, 8.0
-     - 81.4
+     - 10.8, 10.3, 10.8
+     - 10.7, 11.5, 11.1
+     - 9.1, 9.3, 9.1
+     - 92.6
      - 40
    * - logic bench, the logic fault, unit and logic tests
      -
@@ -83,13 +84,16 @@ folder. The logic bench prints none; its run and the logic fault took about a mi
      -
      -
      -
-     - 244
+     - 357
      - about 330 with the benches not built yet
 
-The mismatch run and the faults are over the plan: a sample takes about 3 CPU minutes against
-the 2 aimed at, and each circuit fault reruns the whole model bench, the shortest bench with a
-row that shows it, at every corner. Both are listed (``ci_cpu``). On a 2-core machine this CI
-would take about two hours.
+Every bench but the logic's is over the plan in this run: the loops by 1.4 CPU minutes, the
+model bench by 9.8, the line benches by 10.8, the mismatch run by 64.6 and the faults by 52.6.
+In the first of the two runs before it the loops took 56.2, the model bench 24.1, the line
+benches 18.3, the mismatch run 60.4 and the faults 81.4. The mismatch run and the faults are
+over the plan on either machine: a sample takes 3 to 7 CPU minutes against the 2 aimed at, and
+each circuit fault reruns the whole model bench, the shortest bench with a row that shows it,
+at every corner. All are listed (``ci_cpu``).
 
 Closed loop on transistors
 --------------------------
@@ -1387,8 +1391,11 @@ coarse, fine and linereg benches ran on the lines' rails (``signoff sim bench/cr
 2026-12-23, each at its process corner's lock code); the linereg figures are in Quiet rails,
 above. The fine figures at ff, 1.71 V, 125 °C come from the bench's script rerun on that run's
 waves after it learned to set aside an edge garbled by the next switch. The rx, div8, bbpd and
-drivers rows are from the runs of 2026-12-21; those blocks run from vdd, and nothing in them has
-changed since.
+drivers rows are from the runs of 2026-12-21; those blocks run from vdd. The receiver's trip
+point has since moved to mid-rail, and its rerun at ss, 1.71 V, −40 °C (``signoff sim
+bench/crossings.toml rx --corner ss_cold``, 2026-12-24, 0.6 CPU minutes) gave a rising delay of
+72.9 ps at a 100 ps edge and 0.21 and 0.36 ps per ps of input edge, rising and falling, against
+the table's 68.9 ps, 0.20 and 0.39 at that corner; its other corners were not rerun.
 
 .. list-table:: Block benches at the crossing corners, schematic
    :header-rows: 1
@@ -1526,8 +1533,8 @@ path.
 Four figures of the blocks on vdd move at the crossings enough to note. The DQS driver runs
 13.9 ps behind clk_driver on the rising edge at ff, 1.71 V and 125 °C, against +3.8 ps at tt and
 −2.9 ps at ff, 1.89 V and −40 °C, so at that corner the pad lands 10 to 17 ps later against the
-replica; the static phase error at the crossing corners was not run. The receiver moves 0.20 ps
-per ps of input edge at ss and −40 °C, twice the plan's 0.1. The detector's hysteresis grows to
+replica; the static phase error at the crossing corners was not run. The receiver moves 0.21 ps
+per ps of input edge at ss and −40 °C with its trip at mid-rail, twice the plan's 0.1. The detector's hysteresis grows to
 8 ps at ss and −40 °C, which widens the band in which the loop can freeze but does not move the
 offset.
 

@@ -39,8 +39,8 @@ crossings (`make loop-crossings`), run the same day. That run ended SIGNOFF OPEN
 item is on the pending list. The corners are tt 1.8 V 25 °C, ss 1.71 V 125 °C with high
 resistors and capacitors and ff 1.89 V −40 °C with low ones. The static phase error figures hold
 only for the benches' ref_in drive, a 50 Ω source with 100 ps edges (10 to 90%): the receiver
-moves 0.14 (tt) to 0.20 ps (ss, 1.71 V, −40 °C) per ps of input edge, and the replica does not
-follow the reference's edge.
+moves 0.14 (tt) to 0.21 ps (ss, 1.71 V, −40 °C) per ps of input edge (rx bench, schematic,
+2026-12-24), and the replica does not follow the reference's edge.
 
 | Figure | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -68,12 +68,12 @@ DQS is high for 48.4% of the period in the loop from reset at ss, 1.71 V, −40 
 clock for 52.5% at ff, 1.71 V, 125 °C; there the loops froze at 2, 12 and 1, 7, and at ss, −40 °C
 a code the loop turned at reads −41.9 ps (`loop_ss_cold`). The lines run from linereg's quiet
 rails, 0.23 to 0.30 V below vdd at the sign-off corners, and are 40 to 50% slower than at full
-supply. The pad's movement under supply ripple in the present circuit comes with the
-closed-loop ripple run. tt and ss lock at three periods of loop delay and ff at two. At ss, 1.71 V, −40 °C the fine step is 25.79 ps against 25, because vdd_line sits 331 mV
-under vdd there (`make crossings`, 2026-12-23, before the duty mend). What is open is in
-`signoff/pending` with its cause and the fix in view, and each design failure is in
-`doc/failures.rst`. The supply ripple and jitter runs in the closed loop, the monitor's
-transistor bench, the logic's flow and the fine line's layout are not built yet.
+supply. tt and ss lock at three periods of loop delay and ff at two. At ss, 1.71 V, −40 °C the
+fine step is 25.79 ps against 25, because vdd_line sits 331 mV under vdd there (`make
+crossings`, 2026-12-23, before the duty mend). What is open is in `signoff/pending` with its
+cause and the fix in view, and each design failure is in `doc/failures.rst`. The closed-loop
+supply ripple run, which gives the present circuit's ripple figure, the jitter run, the
+monitor's transistor bench, the logic's flow and the fine line's layout are not built yet.
 
 Only a `signoff run` whose last line is SIGNOFF PASS signs lenvern off. The rows that are not
 met yet, and the parts of the specification that are not built yet, are listed with their
@@ -150,8 +150,10 @@ loop-crossings` runs the loop from reset at ss, 1.71 V, −40 °C and ff, 1.71 V
 runs signoff with one job more than the machine has cores, and then checks that the model bench's
 tables equal the committed ones (`make tables` rewrites them). `doc/verification.rst` gives each
 bench's CPU minutes in the last CI run against the plan's table, and CI's time against the 45
-minutes allowed on an idle 8-core machine; the specification aims at 30. The last CI run took 36.2 minutes and
-244 CPU minutes, which a 2-core machine would need about two hours for.
+minutes allowed on an idle 8-core machine; the specification aims at 30. The last CI run took
+49.7 minutes and 357 CPU minutes, over both, on a machine where the same benches took 1.3 to 1.5
+times the CPU minutes of the two runs before it (36.2 and 39.2 minutes); a 2-core machine would
+need about three hours.
 
 Other targets run outside CI, and their results are recorded in `doc/verification.rst`:
 
